@@ -1,0 +1,377 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "characterise/characterise.hpp"
+#include "common/error.hpp"
+
+namespace probearc::characterise {
+
+namespace {
+
+std::string number(double value) {
+  std::ostringstream out;
+  out.precision(9);
+  out << value;
+  return out.str();
+}
+
+std::string net(const std::string& port) {
+  if (port == "VDD") return "vdd";
+  if (port == "VSS") return "vss";
+  return port;
+}
+
+std::string port_list(const std::vector<std::string>& ports) {
+  std::string text;
+  for (const auto& port : ports) text += (text.empty() ? "" : " ") + net(port);
+  return text;
+}
+
+std::string read_text(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read " + path);
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  return buffer.str();
+}
+
+struct SideText {
+  std::string params, sources, alters, echoes, prints;
+};
+
+SideText side_text(const std::map<std::string, bool>& side, double vdd, const std::string& tag) {
+  SideText text;
+  for (const auto& [pin, level] : side) {
+    std::string parameter = "v_" + pin;
+    text.params += ".param " + parameter + "=0\n";
+    text.sources += "VSIDE_" + pin + " " + pin + " 0 {" + parameter + "}\n";
+    text.alters += "alterparam " + parameter + " = " + number(level ? vdd : 0.0) + "\n";
+    text.echoes += "let echo_" + parameter + " = v(" + pin + ")[0]\n";
+    text.prints += "echo probearc " + tag + " echo_" + parameter + " = $&echo_" + parameter + "\n";
+  }
+  return text;
+}
+
+bool window_too_short(const std::string& error) {
+  return error.find("out of interval") != std::string::npos || error.find("not settled") != std::string::npos;
+}
+
+}  // namespace
+
+// CORNERS
+
+std::string kit_root() {
+  const char* root = std::getenv("PDK_ROOT");
+  return std::string(root && *root ? root : "/opt/pdk") + "/ihp-sg13g2";
+}
+
+Corner corner_by_name(const std::string& name) {
+  if (name == "tt") return {"tt", "mos_tt", 1.2, 25, "sg13g2_stdcell_typ_1p20V_25C.lib"};
+  throw Error("unknown corner '" + name + "' (this release characterises tt)");
+}
+
+std::string shipped_liberty_path(const Corner& corner) {
+  return kit_root() + "/libs.ref/sg13g2_stdcell/lib/" + corner.liberty;
+}
+
+std::string kit_lef_path() { return kit_root() + "/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"; }
+
+double lef_area(const std::string& lef_path, const std::string& cell) {
+  std::ifstream in(lef_path);
+  if (!in) throw Error("cannot read LEF " + lef_path);
+  std::string line;
+  bool inside = false;
+  int number_of_line = 0;
+  while (std::getline(in, line)) {
+    ++number_of_line;
+    std::istringstream words(line);
+    std::string first, second;
+    words >> first >> second;
+    if (first == "MACRO") inside = second == cell;
+    if (inside && first == "SIZE") {
+      std::string by;
+      double width = 0, height = 0;
+      std::istringstream size(line);
+      size >> first >> width >> by >> height;
+      if (by != "BY" || !(width > 0) || !(height > 0)) throw Error(lef_path, number_of_line, "unreadable SIZE of " + cell);
+      return width * height;
+    }
+  }
+  throw Error(lef_path, 0, "no MACRO " + cell + " with a SIZE");
+}
+
+Thresholds thresholds_from(const liberty::Header& header) {
+  Thresholds t;
+  t.input_rise = header.input_threshold_pct_rise / 100;
+  t.input_fall = header.input_threshold_pct_fall / 100;
+  t.output_rise = header.output_threshold_pct_rise / 100;
+  t.output_fall = header.output_threshold_pct_fall / 100;
+  t.slew_lower_rise = header.slew_lower_threshold_pct_rise / 100;
+  t.slew_upper_rise = header.slew_upper_threshold_pct_rise / 100;
+  t.slew_lower_fall = header.slew_lower_threshold_pct_fall / 100;
+  t.slew_upper_fall = header.slew_upper_threshold_pct_fall / 100;
+  t.derate = header.slew_derate_from_library;
+  if (!(t.derate > 0)) throw Error("slew_derate_from_library must be positive");
+  if (std::fabs((t.slew_upper_rise - t.slew_lower_rise) - (t.slew_upper_fall - t.slew_lower_fall)) > 1e-9)
+    throw Error("rise and fall slew thresholds span different ranges, which one input ramp cannot serve");
+  return t;
+}
+
+double edge_value(const Edges& edges, int table) {
+  switch (table) {
+    case 0: return edges.cell_rise;
+    case 1: return edges.cell_fall;
+    case 2: return edges.rise_transition;
+    case 3: return edges.fall_transition;
+  }
+  throw Error("no table " + std::to_string(table));
+}
+
+const char* table_name(int table) {
+  static const char* names[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+  if (table < 0 || table > 3) throw Error("no table " + std::to_string(table));
+  return names[table];
+}
+
+// CHARACTERISER
+
+Characteriser::Characteriser(const Corner& corner, const Options& options)
+    : corner_(corner), options_(options), header_(liberty::read_header(shipped_liberty_path(corner))),
+      thresholds_(thresholds_from(header_)),
+      runner_([&] {
+        spice::Setup setup;
+        setup.run_root = options.out_dir + "/runs/" + corner.name;
+        setup.cache_dir = options.out_dir + "/cache";
+        setup.workers = options.workers;
+        return setup;
+      }()) {
+  if (std::fabs(header_.nom_voltage - corner.vdd) > 1e-9 || std::fabs(header_.nom_temperature - corner.temperature) > 1e-9)
+    throw Error("the shipped header of " + corner.liberty + " is not at " + corner.name + "'s voltage and temperature");
+  arc_template_ = read_text(options_.decks_dir + "/arc.sp");
+  arc_point_template_ = read_text(options_.decks_dir + "/arc_point.ctl");
+  cap_template_ = read_text(options_.decks_dir + "/capacitance.sp");
+  cap_point_template_ = read_text(options_.decks_dir + "/capacitance_point.ctl");
+}
+
+std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell_name, const std::vector<std::string>& ports,
+                                                         const std::string& related, const std::string& output,
+                                                         const std::vector<Stimulus>& stimuli,
+                                                         std::vector<std::string>* errors) {
+  const Thresholds& t = thresholds_;
+  const double vdd = corner_.vdd;
+  const double t0 = 20e-12;
+  std::vector<std::optional<Edges>> results(stimuli.size());
+  std::vector<std::string> failures(stimuli.size());
+  std::vector<double> window_scale(stimuli.size(), 1.0);
+  std::vector<std::size_t> pending(stimuli.size());
+  for (std::size_t k = 0; k < stimuli.size(); ++k) pending[k] = k;
+
+  // Window retries: a point that did not settle or whose crossing fell past
+  // the stop time is run again with four times the window, twice at most.
+  for (int attempt = 0; attempt < 3 && !pending.empty(); ++attempt) {
+    std::vector<spice::Deck> decks;
+    std::vector<std::vector<std::size_t>> members;
+    for (std::size_t start = 0; start < pending.size(); start += options_.points_per_deck) {
+      std::size_t end = std::min(pending.size(), start + static_cast<std::size_t>(options_.points_per_deck));
+      spice::Deck deck;
+      deck.name = cell_name + "." + related + "." + output + "." + std::to_string(++deck_serial_);
+      std::string points;
+      SideText declared = side_text(stimuli[pending[start]].side, vdd, "");
+      std::vector<std::size_t> group;
+      for (std::size_t p = start; p < end; ++p) {
+        std::size_t k = pending[p];
+        const Stimulus& s = stimuli[k];
+        std::string tag = "p" + std::to_string(k);
+        SideText side = side_text(s.side, vdd, tag);
+        double ramp = s.slew * t.derate / (t.slew_upper_rise - t.slew_lower_rise);
+        double window = s.window * window_scale[k];
+        double t1 = t0 + ramp + window;
+        double tstop = t1 + ramp + window;
+        bool a_rise = s.output_rises_first;
+        auto rail_fraction = [&](bool rising, bool upper) {
+          return rising ? (upper ? t.slew_upper_rise : t.slew_lower_rise) : (upper ? t.slew_upper_fall : t.slew_lower_fall);
+        };
+        std::map<std::string, std::string> fields{
+            {"tag", tag},
+            {"ramp", number(ramp)},
+            {"load", number(s.load)},
+            {"t1", number(t1)},
+            {"side_alters", side.alters},
+            {"output", output},
+            {"related", related},
+            {"stop_condition", a_rise ? "< " + number(0.5 * t.slew_lower_fall * vdd)
+                                      : "> " + number((1 - 0.5 * (1 - t.slew_upper_rise)) * vdd)},
+            {"tstep", number(s.max_step)},
+            {"tstop", number(tstop)},
+            {"tmax", number(s.max_step)},
+            {"input_rise", number(t.input_rise * vdd)},
+            {"input_fall", number(t.input_fall * vdd)},
+            {"output_a", number((a_rise ? t.output_rise : t.output_fall) * vdd)},
+            {"output_b", number((a_rise ? t.output_fall : t.output_rise) * vdd)},
+            {"edge_a", a_rise ? "rise" : "fall"},
+            {"edge_b", a_rise ? "fall" : "rise"},
+            {"slew_a_from", number(rail_fraction(a_rise, !a_rise) * vdd)},
+            {"slew_a_to", number(rail_fraction(a_rise, a_rise) * vdd)},
+            {"slew_b_from", number(rail_fraction(!a_rise, a_rise) * vdd)},
+            {"slew_b_to", number(rail_fraction(!a_rise, !a_rise) * vdd)},
+            {"t_start", number(t0)},
+            {"t_settled", number(t1)},
+            {"input_slew_from", number(t.slew_lower_rise * vdd)},
+            {"input_slew_to", number(t.slew_upper_rise * vdd)},
+            {"side_echoes", side.echoes},
+            {"side_prints", side.prints},
+        };
+        points += spice::render(arc_point_template_, fields, options_.decks_dir + "/arc_point.ctl");
+
+        spice::Point point;
+        point.tag = tag;
+        point.results = {"delay_a", "slew_a", "delay_b", "slew_b", "level_start", "level_settled"};
+        point.expected["slew"] = s.slew * t.derate;
+        point.expected["load"] = s.load;
+        point.expected["vdd"] = vdd;
+        for (const auto& [pin, level] : s.side) point.expected["v_" + pin] = level ? vdd : 0.0;
+        deck.points.push_back(point);
+        group.push_back(k);
+      }
+      std::map<std::string, std::string> fields{
+          {"cell", cell_name},         {"related", related},
+          {"output", output},          {"corner", corner_.name},
+          {"section", corner_.section}, {"netlist", options_.netlist},
+          {"temperature", number(corner_.temperature)}, {"vdd", number(vdd)},
+          {"side_params", declared.params}, {"side_sources", declared.sources},
+          {"ports", port_list(ports)}, {"points", points},
+      };
+      deck.text = spice::render(arc_template_, fields, options_.decks_dir + "/arc.sp");
+      deck.reads = {options_.netlist};
+      decks.push_back(std::move(deck));
+      members.push_back(group);
+    }
+
+    auto outcomes = runner_.run_all(decks);
+    std::vector<std::size_t> retry;
+    for (std::size_t d = 0; d < outcomes.size(); ++d) {
+      for (std::size_t p = 0; p < members[d].size(); ++p) {
+        std::size_t k = members[d][p];
+        const auto& point = outcomes[d].points.at(p);
+        if (!outcomes[d].from_cache) ++transients_;
+        if (!point.ok) {
+          failures[k] = point.error;
+          if (window_too_short(point.error)) retry.push_back(k);
+          continue;
+        }
+        const Stimulus& s = stimuli[k];
+        double start = point.values.at("level_start"), settled = point.values.at("level_settled");
+        double start_rail = s.output_rises_first ? 0.0 : vdd;
+        double end_rail = vdd - start_rail;
+        if (std::fabs(start - start_rail) > 0.1 * vdd) {
+          failures[k] = "output of " + cell_name + " starts at " + number(start) + " V, not at its rail, in " + outcomes[d].log_path;
+          continue;
+        }
+        if (std::fabs(settled - end_rail) > 0.01 * vdd) {
+          failures[k] = "output of " + cell_name + " not settled (" + number(settled) + " V) before the second edge in " + outcomes[d].log_path;
+          retry.push_back(k);
+          continue;
+        }
+        Edges e;
+        double slew_a = point.values.at("slew_a") / t.derate, slew_b = point.values.at("slew_b") / t.derate;
+        if (s.output_rises_first) {
+          e = {point.values.at("delay_a"), point.values.at("delay_b"), slew_a, slew_b};
+        } else {
+          e = {point.values.at("delay_b"), point.values.at("delay_a"), slew_b, slew_a};
+        }
+        results[k] = e;
+        failures[k].clear();
+      }
+    }
+    for (std::size_t k : retry) window_scale[k] *= 4;
+    pending = retry;
+  }
+
+  if (errors) {
+    for (std::size_t k = 0; k < stimuli.size(); ++k)
+      if (!results[k]) errors->push_back(failures[k].empty() ? "no result" : failures[k]);
+  }
+  return results;
+}
+
+std::pair<double, double> Characteriser::input_capacitance(const std::string& cell_name, const std::vector<std::string>& ports,
+                                                           const std::string& pin, const std::vector<std::string>& outputs,
+                                                           const std::vector<std::map<std::string, bool>>& states) {
+  if (states.empty()) throw Error("no side state to measure the capacitance of " + cell_name + "/" + pin);
+  const Thresholds& t = thresholds_;
+  const double vdd = corner_.vdd;
+  const double slew = header_.slew_index.at(1) * header_.time_unit_seconds;
+  const double ramp = slew * t.derate / (t.slew_upper_rise - t.slew_lower_rise);
+  const double t0 = 20e-12, settle = 3e-9;
+  const double t1 = t0 + ramp + settle;
+  const double tstop = t1 + ramp + settle;
+  const double load = header_.load_index.front() * header_.capacitance_unit_farads;
+
+  std::string loads;
+  for (const auto& output : outputs) loads += "CLOAD_" + output + " " + output + " 0 " + number(load) + "\n";
+
+  spice::Deck deck;
+  deck.name = cell_name + "." + pin + ".capacitance." + std::to_string(++deck_serial_);
+  std::string points;
+  SideText declared = side_text(states.front(), vdd, "");
+  for (std::size_t k = 0; k < states.size(); ++k) {
+    std::string tag = "c" + std::to_string(k);
+    SideText side = side_text(states[k], vdd, tag);
+    std::map<std::string, std::string> fields{
+        {"tag", tag},
+        {"ramp", number(ramp)},
+        {"t1", number(t1)},
+        {"side_alters", side.alters},
+        {"tstep", number(2e-12)},
+        {"tstop", number(tstop)},
+        {"tmax", number(std::max(ramp / 50, 0.5e-12))},
+        {"t_rise_from", number(t0)},
+        {"t_rise_to", number(t1)},
+        {"t_fall_from", number(t1)},
+        {"t_fall_to", number(tstop)},
+        {"pin", pin},
+        {"input_slew_from", number(t.slew_lower_rise * vdd)},
+        {"input_slew_to", number(t.slew_upper_rise * vdd)},
+        {"side_echoes", side.echoes},
+        {"side_prints", side.prints},
+    };
+    points += spice::render(cap_point_template_, fields, options_.decks_dir + "/capacitance_point.ctl");
+    spice::Point point;
+    point.tag = tag;
+    point.results = {"charge_rise", "charge_fall"};
+    point.expected["slew"] = slew * t.derate;
+    point.expected["vdd"] = vdd;
+    for (const auto& [side_pin, level] : states[k]) point.expected["v_" + side_pin] = level ? vdd : 0.0;
+    deck.points.push_back(point);
+  }
+  std::map<std::string, std::string> fields{
+      {"cell", cell_name},          {"pin", pin},
+      {"corner", corner_.name},     {"section", corner_.section},
+      {"netlist", options_.netlist}, {"temperature", number(corner_.temperature)},
+      {"vdd", number(vdd)},         {"side_params", declared.params},
+      {"side_sources", declared.sources}, {"loads", loads},
+      {"ports", port_list(ports)},  {"points", points},
+  };
+  deck.text = spice::render(cap_template_, fields, options_.decks_dir + "/capacitance.sp");
+  deck.reads = {options_.netlist};
+
+  auto outcome = runner_.run(deck);
+  double rise = 0, fall = 0;
+  for (const auto& point : outcome.points) {
+    if (!outcome.from_cache) ++transients_;
+    if (!point.ok) throw Error("capacitance of " + cell_name + "/" + pin + " failed: " + point.error);
+    // The source delivers charge into the pin while it rises, which ngspice reports as negative current.
+    rise += -point.values.at("charge_rise") / vdd;
+    fall += point.values.at("charge_fall") / vdd;
+  }
+  rise /= outcome.points.size();
+  fall /= outcome.points.size();
+  if (!(rise > 0) || !(fall > 0)) throw Error("capacitance of " + cell_name + "/" + pin + " is not positive");
+  return {rise, fall};
+}
+
+}  // namespace probearc::characterise

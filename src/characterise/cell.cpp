@@ -1,0 +1,430 @@
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <set>
+#include <sstream>
+
+#include "characterise/characterise.hpp"
+#include "common/error.hpp"
+#include "netlist/netlist.hpp"
+
+namespace probearc::characterise {
+
+namespace {
+
+constexpr double kProbeSmallLoad = 10e-15;
+constexpr double kProbeLargeLoad = 100e-15;
+
+std::string describe(const std::map<std::string, bool>& side) {
+  std::string text;
+  for (const auto& [pin, level] : side) text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
+  return text.empty() ? "(no side input)" : text;
+}
+
+bool rises_first(const arcs::Arc& arc, std::size_t state) {
+  const auto& edge = arc.on_rise.at(state);
+  if (edge.first == '0' && edge.second == '1') return true;
+  if (edge.first == '1' && edge.second == '0') return false;
+  throw Error("arc " + arc.related_pin + " to " + arc.output + " does not toggle its output in state " + std::to_string(state));
+}
+
+// Generic first guess, used before any point of the pair has been measured.
+void plan_generic(Stimulus& s, double drive) {
+  double transition = 15e-12 + drive * s.load;
+  double delay = 0.5 * s.slew + 0.5 * transition;
+  s.window = 3 * (delay + transition) + 50e-12;
+  s.max_step = std::max(std::min(transition, delay + 10e-12) / 50, 0.05e-12);
+}
+
+struct Guide {                     // screening corners of one state: [slew low/high][load low/high]
+  double slew[2], load[2];
+  Edges corner[2][2];
+};
+
+void plan_guided(Stimulus& s, const Guide& g) {
+  auto fraction = [](double x, double low, double high) { return std::clamp((x - low) / (high - low), 0.0, 1.0); };
+  double u = fraction(s.slew, g.slew[0], g.slew[1]);
+  double v = fraction(s.load, g.load[0], g.load[1]);
+  auto at = [&](int table) {
+    return (1 - u) * (1 - v) * edge_value(g.corner[0][0], table) + u * (1 - v) * edge_value(g.corner[1][0], table) +
+           (1 - u) * v * edge_value(g.corner[0][1], table) + u * v * edge_value(g.corner[1][1], table);
+  };
+  plan_stimulus(s, std::max(at(0), at(1)), std::max(at(2), at(3)));
+  s.max_step = std::max(0.8 * std::min({at(0), at(1), at(2), at(3)}) / 50, 0.05e-12);
+}
+
+}  // namespace
+
+void plan_stimulus(Stimulus& s, double delay, double transition) {
+  s.window = 3 * (std::max(delay, 0.0) + transition) + 50e-12;
+  s.max_step = std::max(0.8 * std::min(std::max(delay, 0.0) + 1e-12, transition) / 50, 0.05e-12);
+}
+
+std::vector<std::string> Characteriser::prove(const arcs::Discovery& discovery, const netlist::Cell& cell) {
+  std::vector<std::string> failed;
+  double slew = header_.slew_index.at(1) * header_.time_unit_seconds;
+  double load = kProbeSmallLoad;
+  for (const auto& arc : discovery.arcs) {
+    if (arc.timing_type != "combinational") continue;
+    std::vector<Stimulus> stimuli;
+    for (std::size_t k = 0; k < arc.states.size(); ++k) {
+      Stimulus s;
+      s.side = arc.states[k].values;
+      s.slew = slew;
+      s.load = load;
+      s.output_rises_first = rises_first(arc, k);
+      plan_generic(s, 20e-12 / 1e-15);
+      stimuli.push_back(s);
+    }
+    std::vector<std::string> errors;
+    auto results = measure(cell.name, cell.ports, arc.related_pin, arc.output, stimuli, &errors);
+    for (std::size_t k = 0; k < results.size(); ++k)
+      if (!results[k]) {
+        failed.push_back(arc.related_pin + " to " + arc.output + (arc.when.empty() ? "" : " when " + arc.when) +
+                         " does not toggle in state " + describe(arc.states[k].values) + ": " +
+                         (errors.empty() ? std::string("no result") : errors.front()));
+        break;
+      }
+  }
+  return failed;
+}
+
+CellRecord Characteriser::characterise(const std::string& cell_name) {
+  CellRecord record;
+  record.cell = cell_name;
+  long transients_before = transients_;
+  netlist::Cell cell = netlist::read_cell(options_.netlist, cell_name);
+  record.discovery = arcs::discover(cell);
+  record.area = lef_area(kit_lef_path(), cell_name);
+  for (const auto& problem : record.discovery.problems) {
+    record.cell_ok = false;
+    record.left_out.push_back(cell_name + ": " + problem);
+  }
+  if (!record.cell_ok) return record;
+
+  // SENSITISATION PROOF
+  for (const auto& failure : prove(record.discovery, cell)) {
+    record.left_out.push_back(cell_name + ": " + failure);
+  }
+
+  const double time_unit = header_.time_unit_seconds;
+  const double cap_unit = header_.capacitance_unit_farads;
+  const double min_load = header_.load_index.front() * cap_unit;
+  const double max_transition = header_.default_max_transition * time_unit;
+  const double fastest = header_.slew_index.front() * time_unit;
+
+  // Pairs, in discovery order
+  std::vector<std::pair<std::string, std::string>> pair_keys;
+  for (const auto& arc : record.discovery.arcs) {
+    if (arc.timing_type != "combinational") {
+      record.left_out.push_back(cell_name + ": " + arc.related_pin + " to " + arc.output + " " + arc.timing_type +
+                                " is not characterised in this release");
+      continue;
+    }
+    std::pair<std::string, std::string> key{arc.related_pin, arc.output};
+    if (std::find(pair_keys.begin(), pair_keys.end(), key) == pair_keys.end()) pair_keys.push_back(key);
+  }
+
+  // DRIVE PROBE
+  // max_capacitance is the load at which the slower output edge, driven by
+  // the fastest input slew, reaches the header's default_max_transition.
+  std::map<std::string, double> slope_of;
+  for (const auto& [related, output] : pair_keys) {
+    std::vector<Stimulus> stimuli;
+    for (const auto& arc : record.discovery.arcs) {
+      if (arc.related_pin != related || arc.output != output || arc.timing_type != "combinational") continue;
+      for (double load : {kProbeSmallLoad, kProbeLargeLoad}) {
+        Stimulus s;
+        s.side = arc.states.front().values;
+        s.slew = fastest;
+        s.load = load;
+        s.output_rises_first = rises_first(arc, 0);
+        plan_generic(s, 20e-12 / 1e-15);
+        stimuli.push_back(s);
+      }
+    }
+    std::vector<std::string> errors;
+    auto results = measure(cell_name, cell.ports, related, output, stimuli, &errors);
+    for (std::size_t k = 0; k + 1 < results.size(); k += 2) {
+      if (!results[k] || !results[k + 1]) throw Error("drive probe of " + cell_name + " " + related + " to " + output + " failed: " + (errors.empty() ? "" : errors.front()));
+      for (int table : {2, 3}) {
+        double small = edge_value(*results[k], table), large = edge_value(*results[k + 1], table);
+        double slope = (large - small) / (kProbeLargeLoad - kProbeSmallLoad);
+        if (!(slope > 0)) throw Error("output transition of " + cell_name + "/" + output + " does not grow with load");
+        double limit = kProbeSmallLoad + (max_transition - small) / slope;
+        slope_of[output] = std::max(slope_of[output], slope);
+        if (!record.max_capacitance.count(output) || limit < record.max_capacitance[output]) record.max_capacitance[output] = limit;
+      }
+    }
+  }
+  for (auto& [output, limit] : record.max_capacitance) {
+    double in_units = limit / cap_unit;
+    double scale = std::pow(10.0, std::floor(std::log10(in_units)) - 2);
+    limit = std::floor(in_units / scale) * scale * cap_unit;
+  }
+  drive_ = slope_of;
+
+  // PAIRS
+  for (const auto& [related, output] : pair_keys) {
+    PairRecord pair;
+    pair.related = related;
+    pair.output = output;
+    std::vector<const arcs::Arc*> pair_arcs;
+    for (const auto& arc : record.discovery.arcs)
+      if (arc.related_pin == related && arc.output == output && arc.timing_type == "combinational") pair_arcs.push_back(&arc);
+
+    // Every side state once, with its output edge on the rising input
+    std::vector<bool> state_rises;
+    for (const auto* arc : pair_arcs)
+      for (std::size_t k = 0; k < arc->states.size(); ++k)
+        if (std::find(pair.states.begin(), pair.states.end(), arc->states[k].values) == pair.states.end()) {
+          pair.states.push_back(arc->states[k].values);
+          state_rises.push_back(rises_first(*arc, k));
+        }
+    auto state_index = [&](const std::map<std::string, bool>& side) {
+      return static_cast<std::size_t>(std::find(pair.states.begin(), pair.states.end(), side) - pair.states.begin());
+    };
+
+    double max_load = record.max_capacitance.at(output);
+    Grid start = starting_grid(header_.slew_index, min_load / cap_unit, max_load / cap_unit);
+    for (double& s : start.slew) s *= time_unit;
+    for (double& c : start.load) c *= cap_unit;
+
+    try {
+      // SCREENING
+      std::vector<std::pair<double, double>> screen_points{
+          {start.slew.front(), start.load.front()}, {start.slew.front(), start.load.back()},
+          {start.slew.back(), start.load.front()},  {start.slew.back(), start.load.back()},
+          {0.5 * (start.slew.front() + start.slew.back()), 0.5 * (start.load.front() + start.load.back())}};
+      std::vector<Stimulus> stimuli;
+      for (std::size_t state = 0; state < pair.states.size(); ++state)
+        for (const auto& [slew, load] : screen_points) {
+          Stimulus s;
+          s.side = pair.states[state];
+          s.slew = slew;
+          s.load = load;
+          s.output_rises_first = state_rises[state];
+          plan_generic(s, drive_.at(output));
+          stimuli.push_back(s);
+        }
+      std::vector<std::string> errors;
+      auto screened = measure(cell_name, cell.ports, related, output, stimuli, &errors);
+      for (const auto& result : screened)
+        if (!result) throw Error("screening failed: " + (errors.empty() ? std::string("no result") : errors.front()));
+
+      std::vector<Guide> guides(pair.states.size());
+      for (std::size_t state = 0; state < pair.states.size(); ++state) {
+        Guide& g = guides[state];
+        g.slew[0] = start.slew.front();
+        g.slew[1] = start.slew.back();
+        g.load[0] = start.load.front();
+        g.load[1] = start.load.back();
+        std::size_t base = state * screen_points.size();
+        g.corner[0][0] = *screened[base + 0];
+        g.corner[0][1] = *screened[base + 1];
+        g.corner[1][0] = *screened[base + 2];
+        g.corner[1][1] = *screened[base + 3];
+      }
+
+      // Slowest states per arc and output edge
+      std::set<std::size_t> tracked;
+      for (const auto* arc : pair_arcs) {
+        ArcRecord arc_record;
+        arc_record.arc = *arc;
+        for (int table : {0, 1}) {
+          std::vector<std::vector<double>> delays;
+          std::vector<std::size_t> members;
+          for (const auto& side : arc->states) {
+            std::size_t state = state_index(side.values);
+            members.push_back(state);
+            std::vector<double> row;
+            for (std::size_t p = 0; p < screen_points.size(); ++p)
+              row.push_back(edge_value(*screened[state * screen_points.size() + p], table));
+            delays.push_back(row);
+          }
+          for (std::size_t pick : slowest_states(delays, ScreenLimits{})) {
+            (table == 0 ? arc_record.rise_states : arc_record.fall_states).push_back(members[pick]);
+            tracked.insert(members[pick]);
+          }
+        }
+        pair.arcs.push_back(arc_record);
+      }
+
+      // GRID REFINEMENT
+      // One grid per pin pair. Each point yields every written table's value,
+      // and refinement goes on until all of them interpolate within bound. A
+      // table takes the largest value of its picked states, delay and
+      // transition each on its own, because the transition of the slowest
+      // state jumps where another state becomes the slowest.
+      std::vector<std::size_t> tracked_states(tracked.begin(), tracked.end());
+      auto slot_of = [&](std::size_t state) {
+        return static_cast<std::size_t>(std::find(tracked_states.begin(), tracked_states.end(), state) - tracked_states.begin());
+      };
+      Sampler sampler = [&](const std::vector<std::pair<double, double>>& points) {
+        std::vector<Stimulus> batch;
+        for (const auto& [slew, load] : points)
+          for (std::size_t state : tracked_states) {
+            Stimulus s;
+            s.side = pair.states[state];
+            s.slew = slew;
+            s.load = load;
+            s.output_rises_first = state_rises[state];
+            plan_guided(s, guides[state]);
+            batch.push_back(s);
+          }
+        std::vector<std::string> batch_errors;
+        auto results = measure(cell_name, cell.ports, related, output, batch, &batch_errors);
+        std::vector<std::vector<double>> values;
+        for (std::size_t p = 0; p < points.size(); ++p) {
+          for (std::size_t k = 0; k < tracked_states.size(); ++k)
+            if (!results[p * tracked_states.size() + k])
+              throw Error("grid point failed: " + (batch_errors.empty() ? std::string("no result") : batch_errors.front()));
+          std::vector<double> row;
+          for (const auto& arc_record : pair.arcs) {
+            double slowest[2] = {0, 0}, transition[2] = {0, 0};
+            for (int edge = 0; edge < 2; ++edge)
+              for (std::size_t state : edge == 0 ? arc_record.rise_states : arc_record.fall_states) {
+                const Edges& e = *results[p * tracked_states.size() + slot_of(state)];
+                slowest[edge] = std::max(slowest[edge], edge_value(e, edge));
+                transition[edge] = std::max(transition[edge], edge_value(e, 2 + edge));
+              }
+            row.insert(row.end(), {slowest[0], slowest[1], transition[0], transition[1]});
+          }
+          values.push_back(row);
+        }
+        return values;
+      };
+      RefineLimits limits;
+      pair.refinement = refine(start, sampler, limits);
+      if (!pair.refinement.converged) {
+        std::ostringstream reason;
+        reason << "grid did not converge within " << limits.max_points << " points an axis; worst interpolation miss "
+               << pair.refinement.worst_error * 100 << "% of its bound at " << pair.refinement.worst_where;
+        throw Error(reason.str());
+      }
+
+      // TABLES
+      const Grid& grid = pair.refinement.grid;
+      for (std::size_t a = 0; a < pair.arcs.size(); ++a) {
+        for (int table = 0; table < 4; ++table) {
+          liberty::Table t;
+          for (double s : grid.slew) t.index_1.push_back(s / time_unit);
+          for (double c : grid.load) t.index_2.push_back(c / cap_unit);
+          for (double s : grid.slew) {
+            std::vector<double> row;
+            for (double c : grid.load) row.push_back(pair.refinement.samples.at({s, c}).at(a * 4 + table) / time_unit);
+            t.values.push_back(row);
+          }
+          pair.arcs[a].tables[table] = t;
+        }
+      }
+      pair.ok = true;
+    } catch (const Error& error) {
+      pair.ok = false;
+      pair.problem = error.what();
+      record.left_out.push_back(cell_name + ": " + related + " to " + output + ": " + error.what());
+    }
+    record.pairs.push_back(pair);
+  }
+
+  // INPUT CAPACITANCE
+  std::vector<std::string> outputs;
+  for (const auto& output : record.discovery.outputs) outputs.push_back(output.name);
+  for (const auto& pin : record.discovery.inputs) {
+    std::vector<std::map<std::string, bool>> states;
+    for (const auto& arc : record.discovery.arcs)
+      if (arc.related_pin == pin)
+        for (const auto& side : arc.states)
+          if (std::find(states.begin(), states.end(), side.values) == states.end()) states.push_back(side.values);
+    record.pin_capacitance[pin] = input_capacitance(cell_name, cell.ports, pin, outputs, states);
+  }
+
+  bool any_pair_failed = std::any_of(record.pairs.begin(), record.pairs.end(), [](const PairRecord& p) { return !p.ok; });
+  record.cell_ok = !any_pair_failed && record.left_out.empty();
+  record.transients = transients_ - transients_before;
+  return record;
+}
+
+liberty::Cell Characteriser::to_liberty(const CellRecord& record) const {
+  const double cap_unit = header_.capacitance_unit_farads;
+  liberty::Cell cell;
+  cell.name = record.cell;
+  cell.area = record.area;
+  for (const auto& pin : record.discovery.inputs) {
+    liberty::Pin p;
+    p.name = pin;
+    p.direction = "input";
+    const auto& [rise, fall] = record.pin_capacitance.at(pin);
+    p.rise_capacitance = rise / cap_unit;
+    p.fall_capacitance = fall / cap_unit;
+    p.capacitance = 0.5 * (rise + fall) / cap_unit;
+    p.max_transition = header_.default_max_transition;
+    cell.pins.push_back(p);
+  }
+  for (const auto& output : record.discovery.outputs) {
+    liberty::Pin p;
+    p.name = output.name;
+    p.direction = "output";
+    p.function = output.function;
+    p.three_state = output.three_state;
+    p.max_capacitance = record.max_capacitance.at(output.name) / cap_unit;
+    for (const auto& pair : record.pairs) {
+      if (pair.output != output.name || !pair.ok) continue;
+      for (const auto& arc_record : pair.arcs) {
+        liberty::TimingArc timing;
+        timing.related_pin = arc_record.arc.related_pin;
+        timing.timing_type = arc_record.arc.timing_type;
+        timing.timing_sense = arc_record.arc.timing_sense;
+        timing.when = arc_record.arc.when;
+        timing.cell_rise = arc_record.tables[0];
+        timing.cell_fall = arc_record.tables[1];
+        timing.rise_transition = arc_record.tables[2];
+        timing.fall_transition = arc_record.tables[3];
+        p.timing.push_back(timing);
+      }
+    }
+    cell.pins.push_back(p);
+  }
+  return cell;
+}
+
+nlohmann::json Characteriser::to_json(const CellRecord& record) const {
+  nlohmann::json j;
+  j["cell"] = record.cell;
+  j["corner"] = corner_.name;
+  j["discovery"] = arcs::to_json(record.discovery);
+  j["area_um2"] = record.area;
+  j["transients"] = record.transients;
+  j["cell_ok"] = record.cell_ok;
+  j["left_out"] = record.left_out;
+  for (const auto& [output, limit] : record.max_capacitance) j["max_capacitance_pf"][output] = limit / header_.capacitance_unit_farads;
+  for (const auto& [pin, value] : record.pin_capacitance)
+    j["pin_capacitance_pf"][pin] = {value.first / header_.capacitance_unit_farads, value.second / header_.capacitance_unit_farads};
+  for (const auto& pair : record.pairs) {
+    nlohmann::json p;
+    p["related"] = pair.related;
+    p["output"] = pair.output;
+    p["ok"] = pair.ok;
+    p["problem"] = pair.problem;
+    p["states"] = pair.states.size();
+    p["grid_points"] = {pair.refinement.grid.slew.size(), pair.refinement.grid.load.size()};
+    p["simulated_points"] = pair.refinement.samples.size();
+    p["passes"] = pair.refinement.passes;
+    p["worst_interpolation_miss_of_bound"] = pair.refinement.worst_error;
+    for (const auto& arc_record : pair.arcs) {
+      nlohmann::json a;
+      a["when"] = arc_record.arc.when;
+      a["timing_sense"] = arc_record.arc.timing_sense;
+      std::vector<std::string> rise, fall;
+      for (auto state : arc_record.rise_states) rise.push_back(describe(pair.states[state]));
+      for (auto state : arc_record.fall_states) fall.push_back(describe(pair.states[state]));
+      a["rise_states"] = rise;
+      a["fall_states"] = fall;
+      p["arcs"].push_back(a);
+    }
+    j["pairs"].push_back(p);
+  }
+  return j;
+}
+
+}  // namespace probearc::characterise

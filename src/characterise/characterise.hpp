@@ -1,0 +1,169 @@
+#pragma once
+
+#include <functional>
+#include <map>
+#include <optional>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "arcs/discovery.hpp"
+#include "liberty/liberty.hpp"
+#include "spice/spice.hpp"
+
+namespace probearc::characterise {
+
+// CORNERS
+struct Corner {
+  std::string name;
+  std::string section;        // cornerMOSlv.lib section
+  double vdd = 0;
+  double temperature = 0;
+  std::string liberty;        // shipped Liberty whose header we match
+};
+Corner corner_by_name(const std::string& name);   // throws for an unknown corner
+std::string kit_root();                           // $PDK_ROOT/ihp-sg13g2
+std::string shipped_liberty_path(const Corner& corner);
+std::string kit_lef_path();
+double lef_area(const std::string& lef_path, const std::string& cell);   // SIZE w BY h, in um2
+
+// THRESHOLDS
+struct Thresholds {
+  double input_rise, input_fall;          // fractions of VDD
+  double output_rise, output_fall;
+  double slew_lower_rise, slew_upper_rise;
+  double slew_lower_fall, slew_upper_fall;
+  double derate;
+};
+Thresholds thresholds_from(const liberty::Header& header);
+
+// ONE MEASURED POINT
+// Values of one side state at one (slew, load), in seconds. The related pin
+// rises first and falls second, so the output edges follow the state's sense.
+struct Edges {
+  double cell_rise = 0, cell_fall = 0, rise_transition = 0, fall_transition = 0;
+};
+double edge_value(const Edges& edges, int table);   // 0 cell_rise, 1 cell_fall, 2 rise_transition, 3 fall_transition
+const char* table_name(int table);
+
+struct Stimulus {
+  std::map<std::string, bool> side;       // every input but the related pin
+  double slew = 0;                        // s, Liberty transition of the related pin
+  double load = 0;                        // F
+  bool output_rises_first = true;         // output edge when the related pin rises
+  double window = 0;                      // s, time allowed for each output edge to settle
+  double max_step = 0;                    // s, transient time step limit
+};
+
+// Window and time step from expected delay and output transition (s). The
+// step is a fiftieth of the shorter of the two, so the input ramp never sets it.
+void plan_stimulus(Stimulus& stimulus, double delay, double transition);
+
+// GRID
+struct Grid {
+  std::vector<double> slew, load;          // s, F; ascending
+};
+struct RefineLimits {
+  double relative = 0.025;
+  double absolute = 1e-12;                 // s
+  std::size_t max_points = 12;
+  int max_passes = 12;
+};
+// A sampler returns, for each requested (slew, load) point, one value per
+// tracked table (every state and table of the pin pair), in a fixed order.
+using Sampler = std::function<std::vector<std::vector<double>>(const std::vector<std::pair<double, double>>&)>;
+struct RefineResult {
+  Grid grid;
+  bool converged = false;
+  double worst_error = 0;                  // largest interpolation miss of the last pass, as a fraction of its bound
+  std::string worst_where;
+  int passes = 0;
+  std::map<std::pair<double, double>, std::vector<double>> samples;   // every simulated point
+};
+RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits& limits);
+double bilinear(const std::vector<double>& xs, const std::vector<double>& ys,
+                const std::vector<std::vector<double>>& values, double x, double y);
+std::vector<double> split_axis(const std::vector<double>& axis, const std::vector<bool>& split);
+Grid starting_grid(const std::vector<double>& slew_index, double min_load, double max_load);
+
+// SCREENING
+// delays[state][point] for one output edge; picks the slowest state and any
+// other state slower than it by more than the margin at some point.
+struct ScreenLimits {
+  double relative = 0.005;
+  double absolute = 0.2e-12;
+};
+std::vector<std::size_t> slowest_states(const std::vector<std::vector<double>>& delays, const ScreenLimits& limits);
+
+// CELL FLOW
+struct Options {
+  std::string netlist;                     // kit SPICE by default
+  std::string decks_dir = "decks";
+  std::string out_dir = "build";
+  int workers = 1;
+  int points_per_deck = 16;
+  double max_transition_for_load = 1.5e-9; // s, sets max_capacitance
+};
+
+struct ArcRecord {                          // what one written arc came from
+  arcs::Arc arc;
+  std::vector<std::size_t> rise_states, fall_states;   // indices into arc.states picked by screening
+  std::optional<liberty::Table> tables[4];
+};
+struct PairRecord {
+  std::string related, output;
+  std::vector<std::map<std::string, bool>> states;      // every side state of the pair, in screening order
+  RefineResult refinement;
+  std::vector<ArcRecord> arcs;
+  bool ok = false;
+  std::string problem;
+};
+struct CellRecord {
+  std::string cell;
+  arcs::Discovery discovery;
+  std::vector<PairRecord> pairs;
+  std::map<std::string, double> max_capacitance;      // per output, F
+  std::map<std::string, std::pair<double, double>> pin_capacitance;   // rise, fall, F
+  double area = 0;
+  long transients = 0;
+  std::vector<std::string> left_out;                   // arcs or the cell, with the reason and measured error
+  bool cell_ok = true;
+};
+
+class Characteriser {
+ public:
+  Characteriser(const Corner& corner, const Options& options);
+
+  CellRecord characterise(const std::string& cell_name);
+  std::vector<std::string> prove(const arcs::Discovery& discovery, const netlist::Cell& cell);   // arcs that do not toggle
+  liberty::Cell to_liberty(const CellRecord& record) const;
+  nlohmann::json to_json(const CellRecord& record) const;
+
+  // measurement primitives, also used by the replay check
+  std::vector<std::optional<Edges>> measure(const std::string& cell_name, const std::vector<std::string>& ports,
+                                           const std::string& related, const std::string& output,
+                                           const std::vector<Stimulus>& stimuli, std::vector<std::string>* errors);
+  std::pair<double, double> input_capacitance(const std::string& cell_name, const std::vector<std::string>& ports,
+                                              const std::string& pin, const std::vector<std::string>& outputs,
+                                              const std::vector<std::map<std::string, bool>>& states);
+  const Thresholds& thresholds() const { return thresholds_; }
+  const liberty::Header& header() const { return header_; }
+  long transients() const { return transients_; }
+
+ private:
+  double estimate_window(const std::string& output, double slew, double load) const;
+
+  Corner corner_;
+  Options options_;
+  liberty::Header header_;
+  Thresholds thresholds_;
+  spice::Runner runner_;
+  std::string arc_template_, arc_point_template_, cap_template_, cap_point_template_;
+  std::map<std::string, double> drive_;       // s per F of output transition, per output
+  long transients_ = 0;
+  int deck_serial_ = 0;
+};
+
+}  // namespace probearc::characterise

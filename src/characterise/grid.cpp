@@ -1,0 +1,211 @@
+#include <algorithm>
+#include <cmath>
+#include <set>
+#include <sstream>
+
+#include "characterise/characterise.hpp"
+#include "common/error.hpp"
+
+namespace probearc::characterise {
+
+namespace {
+
+std::size_t interval_of(const std::vector<double>& axis, double value) {
+  if (axis.size() < 2) throw Error("an axis needs two points to interpolate");
+  auto upper = std::upper_bound(axis.begin(), axis.end(), value);
+  std::size_t index = upper == axis.begin() ? 0 : static_cast<std::size_t>(upper - axis.begin()) - 1;
+  return std::min(index, axis.size() - 2);
+}
+
+double midpoint(double a, double b) { return 0.5 * (a + b); }
+
+// Miss as a fraction of the bound, so 1 is exactly on the limit.
+double miss(double interpolated, double simulated, const RefineLimits& limits) {
+  double bound = std::max(limits.relative * std::fabs(simulated), limits.absolute);
+  return std::fabs(interpolated - simulated) / bound;
+}
+
+}  // namespace
+
+double bilinear(const std::vector<double>& xs, const std::vector<double>& ys,
+                const std::vector<std::vector<double>>& values, double x, double y) {
+  if (values.size() != xs.size()) throw Error("table rows do not match index_1");
+  for (const auto& row : values)
+    if (row.size() != ys.size()) throw Error("table columns do not match index_2");
+  std::size_t i = interval_of(xs, x);
+  std::size_t j = interval_of(ys, y);
+  double u = (x - xs[i]) / (xs[i + 1] - xs[i]);
+  double v = (y - ys[j]) / (ys[j + 1] - ys[j]);
+  return (1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j] +
+         (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1];
+}
+
+std::vector<double> split_axis(const std::vector<double>& axis, const std::vector<bool>& split) {
+  if (split.size() + 1 != axis.size()) throw Error("split flags do not match the axis");
+  std::vector<double> result;
+  for (std::size_t i = 0; i < axis.size(); ++i) {
+    result.push_back(axis[i]);
+    if (i < split.size() && split[i]) result.push_back(midpoint(axis[i], axis[i + 1]));
+  }
+  return result;
+}
+
+Grid starting_grid(const std::vector<double>& slew_index, double min_load, double max_load) {
+  if (slew_index.size() < 2) throw Error("the delay template has fewer than two slew points");
+  if (!(max_load > min_load)) throw Error("max_capacitance is not above the smallest load");
+
+  // Every other template slew, ends kept
+  Grid grid;
+  for (std::size_t i = 0; i < slew_index.size(); i += 2) grid.slew.push_back(slew_index[i]);
+  if (grid.slew.back() != slew_index.back()) grid.slew.push_back(slew_index.back());
+
+  // Loads spaced like the shipped template: 0.13 and 0.36 of the range
+  grid.load = {min_load, min_load + 0.13 * (max_load - min_load), min_load + 0.36 * (max_load - min_load), max_load};
+  return grid;
+}
+
+RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits& limits) {
+  if (start.slew.size() < 2 || start.load.size() < 2) throw Error("a starting grid needs two points an axis");
+  RefineResult result;
+  result.grid = start;
+  std::size_t tables = 0;
+
+  auto value = [&](double s, double c, std::size_t t) { return result.samples.at({s, c})[t]; };
+
+  for (int pass = 1; pass <= limits.max_passes; ++pass) {
+    result.passes = pass;
+    const auto& slews = result.grid.slew;
+    const auto& loads = result.grid.load;
+
+    // SIMULATE GRID, CENTRES AND EDGE MIDPOINTS
+    std::vector<std::pair<double, double>> needed;
+    std::set<std::pair<double, double>> queued;
+    auto want = [&](double s, double c) {
+      if (result.samples.count({s, c}) || queued.count({s, c})) return;
+      queued.insert({s, c});
+      needed.push_back({s, c});
+    };
+    for (std::size_t i = 0; i < slews.size(); ++i)
+      for (std::size_t j = 0; j < loads.size(); ++j) {
+        want(slews[i], loads[j]);
+        if (i + 1 < slews.size()) want(midpoint(slews[i], slews[i + 1]), loads[j]);
+        if (j + 1 < loads.size()) want(slews[i], midpoint(loads[j], loads[j + 1]));
+        if (i + 1 < slews.size() && j + 1 < loads.size())
+          want(midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1]));
+      }
+    if (!needed.empty()) {
+      auto values = sample(needed);
+      if (values.size() != needed.size()) throw Error("the sampler returned the wrong number of points");
+      for (std::size_t k = 0; k < needed.size(); ++k) {
+        if (tables == 0) tables = values[k].size();
+        if (values[k].size() != tables || tables == 0) throw Error("the sampler returned a ragged or empty point");
+        result.samples[needed[k]] = values[k];
+      }
+    }
+
+    // CHECK INTERPOLATION
+    std::vector<bool> split_slew(slews.size() - 1, false), split_load(loads.size() - 1, false);
+    std::vector<double> slew_worst(slews.size() - 1, 0), load_worst(loads.size() - 1, 0);
+    double worst = 0;
+    std::string worst_where;
+    auto note = [&](double error, double s, double c, std::size_t t) {
+      if (error > worst) {
+        worst = error;
+        std::ostringstream where;
+        where << "table " << t << " at slew " << s << " s, load " << c << " F";
+        worst_where = where.str();
+      }
+    };
+
+    for (std::size_t i = 0; i + 1 < slews.size(); ++i)
+      for (std::size_t j = 0; j < loads.size(); ++j) {
+        double s = midpoint(slews[i], slews[i + 1]);
+        for (std::size_t t = 0; t < tables; ++t) {
+          double e = miss(0.5 * (value(slews[i], loads[j], t) + value(slews[i + 1], loads[j], t)), value(s, loads[j], t), limits);
+          slew_worst[i] = std::max(slew_worst[i], e);
+          note(e, s, loads[j], t);
+        }
+      }
+    for (std::size_t j = 0; j + 1 < loads.size(); ++j)
+      for (std::size_t i = 0; i < slews.size(); ++i) {
+        double c = midpoint(loads[j], loads[j + 1]);
+        for (std::size_t t = 0; t < tables; ++t) {
+          double e = miss(0.5 * (value(slews[i], loads[j], t) + value(slews[i], loads[j + 1], t)), value(slews[i], c, t), limits);
+          load_worst[j] = std::max(load_worst[j], e);
+          note(e, slews[i], c, t);
+        }
+      }
+    for (std::size_t i = 0; i < split_slew.size(); ++i) split_slew[i] = slew_worst[i] > 1;
+    for (std::size_t j = 0; j < split_load.size(); ++j) split_load[j] = load_worst[j] > 1;
+
+    // A centre that misses splits the axis whose midpoints miss most in that cell.
+    for (std::size_t i = 0; i + 1 < slews.size(); ++i)
+      for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
+        double s = midpoint(slews[i], slews[i + 1]);
+        double c = midpoint(loads[j], loads[j + 1]);
+        double centre_worst = 0;
+        for (std::size_t t = 0; t < tables; ++t) {
+          double interpolated = 0.25 * (value(slews[i], loads[j], t) + value(slews[i + 1], loads[j], t) +
+                                        value(slews[i], loads[j + 1], t) + value(slews[i + 1], loads[j + 1], t));
+          double e = miss(interpolated, value(s, c, t), limits);
+          centre_worst = std::max(centre_worst, e);
+          note(e, s, c, t);
+        }
+        if (centre_worst <= 1 || split_slew[i] || split_load[j]) continue;
+        if (slew_worst[i] >= load_worst[j]) split_slew[i] = true;
+        if (load_worst[j] >= slew_worst[i]) split_load[j] = true;
+      }
+
+    result.worst_error = worst;
+    result.worst_where = worst_where;
+    bool any = std::any_of(split_slew.begin(), split_slew.end(), [](bool b) { return b; }) ||
+               std::any_of(split_load.begin(), split_load.end(), [](bool b) { return b; });
+    if (!any) {
+      result.converged = true;
+      return result;
+    }
+
+    Grid next{split_axis(slews, split_slew), split_axis(loads, split_load)};
+    if (next.slew.size() > limits.max_points || next.load.size() > limits.max_points) return result;
+    result.grid = next;
+  }
+  return result;
+}
+
+std::vector<std::size_t> slowest_states(const std::vector<std::vector<double>>& delays, const ScreenLimits& limits) {
+  if (delays.empty()) throw Error("screening has no state");
+  std::size_t points = delays.front().size();
+  if (points == 0) throw Error("screening has no point");
+  for (const auto& row : delays) {
+    if (row.size() != points) throw Error("screening states have different point counts");
+    for (double d : row)
+      if (!std::isfinite(d)) throw Error("screening holds a value that is not a number");
+  }
+
+  // Slowest on the sum over the screening points
+  std::size_t chosen = 0;
+  double best = -1;
+  for (std::size_t s = 0; s < delays.size(); ++s) {
+    double sum = 0;
+    for (double d : delays[s]) sum += d;
+    if (sum > best) {
+      best = sum;
+      chosen = s;
+    }
+  }
+
+  std::vector<std::size_t> picked{chosen};
+  for (std::size_t s = 0; s < delays.size(); ++s) {
+    if (s == chosen) continue;
+    for (std::size_t p = 0; p < points; ++p) {
+      double margin = std::max(limits.relative * delays[chosen][p], limits.absolute);
+      if (delays[s][p] - delays[chosen][p] > margin) {
+        picked.push_back(s);
+        break;
+      }
+    }
+  }
+  return picked;
+}
+
+}  // namespace probearc::characterise

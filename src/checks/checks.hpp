@@ -1,0 +1,40 @@
+#pragma once
+
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "characterise/characterise.hpp"
+#include "liberty/liberty.hpp"
+
+namespace probearc::checks {
+
+// STATISTICS
+double median(std::vector<double> values);                  // throws on an empty or non-finite list
+struct Histogram {
+  std::vector<double> edges;                                  // bin edges, ascending
+  std::vector<int> counts;                                    // counts[k] for [edges[k], edges[k+1]); the last bin is open
+};
+Histogram histogram(const std::vector<double>& values, const std::vector<double>& edges);
+std::string histogram_text(const Histogram& h, const std::string& unit);
+
+// UNSEEN POINTS
+// One fresh point per cell of a table's grid, a third of the way across it
+// in both axes, which refinement (halving) never simulates.
+std::vector<std::pair<double, double>> fresh_points(const std::vector<double>& index_1, const std::vector<double>& index_2);
+// Miss of a table value against a simulation, as a fraction of the bound
+// max(relative * |simulated|, absolute); above 1 fails.
+double bound_ratio(double table, double simulated, double relative, double absolute);
+
+// KIT COMPARISON
+// Writes kit_arcs.md and kit_tables_CORNER.md into report_dir. Returns 1 when
+// a function or three_state differs from the shipped Liberty.
+int compare_kit(const characterise::Corner& corner, const std::string& netlist, const std::string& our_library,
+                const std::vector<std::string>& cells, const std::string& report_dir);
+
+// Replays every table of the cells found in our library at fresh points.
+// Returns 1 when a point misses the bound or cannot be simulated.
+int replay(characterise::Characteriser& characteriser, const std::string& netlist, const std::string& our_library,
+           const std::vector<std::string>& cells, const std::string& report);
+
+}  // namespace probearc::checks

@@ -1,0 +1,177 @@
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "arcs/discovery.hpp"
+#include "characterise/characterise.hpp"
+#include "checks/checks.hpp"
+#include "common/error.hpp"
+#include "liberty/liberty.hpp"
+#include "netlist/netlist.hpp"
+
+namespace fs = std::filesystem;
+using namespace probearc;
+
+namespace {
+
+struct Arguments {
+  std::string command;
+  std::string corner = "tt";
+  std::string netlist;
+  std::string out = "build";
+  std::string output_file;
+  std::string report;
+  int workers = 1;
+  std::vector<std::string> names;
+};
+
+[[noreturn]] void usage(const std::string& message) {
+  std::cerr << "probearc: " << message << "\n"
+            << "usage: probearc discover [--netlist F] CELL...\n"
+            << "       probearc prove --corner C [-j N] CELL...\n"
+            << "       probearc characterise --corner C [-j N] CELL...\n"
+            << "       probearc merge --corner C -o FILE CELL.lib...\n"
+            << "       probearc compare-kit --corner C --report FILE LIB CELL...\n"
+            << "       probearc replay --corner C [-j N] --report FILE LIB CELL...\n";
+  std::exit(2);
+}
+
+Arguments parse(int argc, char** argv) {
+  if (argc < 2) usage("no command");
+  Arguments args;
+  args.command = argv[1];
+  for (int i = 2; i < argc; ++i) {
+    std::string word = argv[i];
+    auto value = [&]() -> std::string {
+      if (i + 1 >= argc) usage(word + " needs a value");
+      return argv[++i];
+    };
+    if (word == "--corner") args.corner = value();
+    else if (word == "--netlist") args.netlist = value();
+    else if (word == "--out") args.out = value();
+    else if (word == "-o") args.output_file = value();
+    else if (word == "--report") args.report = value();
+    else if (word == "-j") {
+      std::string count = value();
+      try {
+        args.workers = std::stoi(count);
+      } catch (const std::exception&) {
+        usage("-j needs a count, not '" + count + "'");
+      }
+      if (args.workers < 1) usage("-j needs a count of at least 1");
+    } else if (!word.empty() && word[0] == '-') usage("unknown option " + word);
+    else args.names.push_back(word);
+  }
+  if (args.netlist.empty()) args.netlist = netlist::default_netlist_path();
+  return args;
+}
+
+void write_file(const fs::path& path, const std::string& text) {
+  fs::create_directories(path.parent_path());
+  std::ofstream out(path);
+  if (!out) throw Error("cannot write " + path.string());
+  out << text;
+  if (!out) throw Error("write to " + path.string() + " failed");
+}
+
+characterise::Options options_from(const Arguments& args) {
+  characterise::Options options;
+  options.netlist = fs::absolute(args.netlist).string();
+  options.out_dir = fs::absolute(args.out).string();
+  options.decks_dir = fs::absolute("decks").string();
+  options.workers = args.workers;
+  return options;
+}
+
+int discover(const Arguments& args) {
+  if (args.names.empty()) usage("discover needs at least one cell");
+  for (const auto& name : args.names) {
+    auto cell = netlist::read_cell(args.netlist, name);
+    auto discovery = arcs::discover(cell);
+    std::cout << arcs::to_text(discovery) << "\n";
+    write_file(fs::path(args.out) / "discovery" / (name + ".json"), arcs::to_json(discovery).dump(2) + "\n");
+  }
+  return 0;
+}
+
+int prove(const Arguments& args) {
+  if (args.names.empty()) usage("prove needs at least one cell");
+  characterise::Characteriser characteriser(characterise::corner_by_name(args.corner), options_from(args));
+  int failures = 0;
+  for (const auto& name : args.names) {
+    auto cell = netlist::read_cell(args.netlist, name);
+    auto discovery = arcs::discover(cell);
+    auto failed = characteriser.prove(discovery, cell);
+    std::size_t combinational = 0;
+    for (const auto& arc : discovery.arcs) combinational += arc.timing_type == "combinational";
+    std::cout << name << ": " << combinational - failed.size() << " of " << combinational
+              << " combinational arcs toggle their output\n";
+    for (const auto& line : failed) std::cout << "  does not toggle: " << line << "\n";
+    failures += static_cast<int>(failed.size());
+  }
+  return failures == 0 ? 0 : 1;
+}
+
+int characterise_cells(const Arguments& args) {
+  if (args.names.empty()) usage("characterise needs at least one cell");
+  characterise::Characteriser characteriser(characterise::corner_by_name(args.corner), options_from(args));
+  fs::path folder = fs::path(args.out) / "cells" / args.corner;
+  for (const auto& name : args.names) {
+    auto record = characteriser.characterise(name);
+    write_file(folder / (name + ".json"), characteriser.to_json(record).dump(2) + "\n");
+    fs::remove(folder / (name + ".lib"));
+    fs::remove(folder / (name + ".missed"));
+    if (record.cell_ok) {
+      write_file(folder / (name + ".lib"), liberty::write_cell(characteriser.to_liberty(record)));
+      std::cout << name << ": written, " << record.transients << " transients\n";
+    } else {
+      std::string text;
+      for (const auto& line : record.left_out) text += line + "\n";
+      write_file(folder / (name + ".missed"), text);
+      std::cout << name << ": left out of the library, " << record.transients << " transients\n" << text;
+    }
+  }
+  return 0;
+}
+
+int merge(const Arguments& args) {
+  if (args.output_file.empty()) usage("merge needs -o FILE");
+  auto corner = characterise::corner_by_name(args.corner);
+  auto header = liberty::read_header(characterise::shipped_liberty_path(corner));
+  write_file(args.output_file, liberty::merge_cell_files(header, "probearc_" + args.corner, args.names));
+  return 0;
+}
+
+int compare_kit(const Arguments& args) {
+  if (args.names.size() < 2 || args.report.empty()) usage("compare-kit needs --report FILE, a library and cells");
+  std::vector<std::string> cells(args.names.begin() + 1, args.names.end());
+  auto corner = characterise::corner_by_name(args.corner);
+  return checks::compare_kit(corner, args.netlist, args.names.front(), cells, args.report);
+}
+
+int replay(const Arguments& args) {
+  if (args.names.size() < 2 || args.report.empty()) usage("replay needs --report FILE, a library and cells");
+  std::vector<std::string> cells(args.names.begin() + 1, args.names.end());
+  characterise::Characteriser characteriser(characterise::corner_by_name(args.corner), options_from(args));
+  return checks::replay(characteriser, args.netlist, args.names.front(), cells, args.report);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  Arguments args = parse(argc, argv);
+  try {
+    if (args.command == "discover") return discover(args);
+    if (args.command == "prove") return prove(args);
+    if (args.command == "characterise") return characterise_cells(args);
+    if (args.command == "merge") return merge(args);
+    if (args.command == "compare-kit") return compare_kit(args);
+    if (args.command == "replay") return replay(args);
+    usage("unknown command " + args.command);
+  } catch (const std::exception& error) {
+    std::cerr << "probearc: " << error.what() << "\n";
+    return 1;
+  }
+}

@@ -1,0 +1,87 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace probearc::spice {
+
+// DECK TEMPLATES
+// Fields are written {{name}}. A field left unfilled, a given field that the
+// template does not use, or a malformed field throws.
+std::string render(const std::string& template_text,
+                   const std::map<std::string, std::string>& fields,
+                   const std::string& template_label);
+std::string read_template(const std::string& path);
+
+// SESSIONS
+struct Point {                                // one stimulus inside a session
+  std::string tag;                            // unique inside the deck, [A-Za-z0-9_]+
+  std::map<std::string, double> expected;     // log holds `probearc <tag> echo_<name> = v`
+  double tolerance = 1e-3;                    // relative, or 1e-15 absolute for a request of 0
+  std::vector<std::string> results;           // each printed as `probearc <tag> <name> = <number>`
+};
+
+struct Deck {
+  std::string name;                           // file stem, [A-Za-z0-9_.-]+
+  std::string text;                           // whole deck, control section included
+  std::vector<Point> points;
+  std::vector<std::string> reads;             // further files the session reads
+};
+
+struct PointResult {
+  std::string tag;
+  bool ok = false;
+  std::map<std::string, double> values;       // empty unless ok
+  std::string error;                          // first reason, naming deck and log
+};
+
+struct DeckResult {
+  std::string name, deck_path, log_path;      // paths empty when from_cache
+  bool from_cache = false;
+  std::vector<PointResult> points;            // same order as Deck::points
+};
+
+struct Setup {
+  std::string pdk_root;                       // empty: $PDK_ROOT, then /opt/pdk
+  std::string pdk = "ihp-sg13g2";
+  std::string run_root;                       // worker k runs in run_root/worker<k>/
+  std::string cache_dir;                      // empty disables the cache
+  int workers = 1;
+  std::string ngspice = "ngspice";
+  std::vector<std::string> spiceinit_extra;   // appended to the run folder's .spiceinit
+};
+
+// LOG CHECK
+struct LogResult {
+  std::vector<PointResult> points;
+};
+
+LogResult parse_log(const std::string& log_text, const std::vector<Point>& points,
+                    const std::string& deck_path, const std::string& log_path);
+
+// CACHE
+// SHA-256 hex of every byte the session reads. Relative names in the deck
+// resolve against deck_folder first (run_root/worker0 when empty), then the
+// kit's models folder and the stdcell SPICE folder.
+std::string cache_key(const Setup& setup, const Deck& deck, const std::string& spiceinit_text,
+                      const std::string& deck_folder = "");
+
+// WORKER POOL
+class Runner {
+ public:
+  explicit Runner(Setup setup);
+
+  DeckResult run(const Deck& deck, int worker = 0);
+  std::vector<DeckResult> run_all(const std::vector<Deck>& decks);  // one thread per worker
+  const Setup& setup() const;
+
+  std::string spiceinit_text() const;         // kit .spiceinit plus the extra lines
+
+ private:
+  Setup setup_;
+  std::string spiceinit_;
+  std::string executable_;
+};
+
+}  // namespace probearc::spice

@@ -1,0 +1,49 @@
+CORNER   ?= tt
+BUILD    ?= $(abspath ../build)
+PROBEARC ?= $(BUILD)/cmake/probearc
+LIBRARY  ?= $(BUILD)/lib/$(CORNER)/probearc_$(CORNER).lib
+JOBS     ?= 1
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+# Every path is made absolute, because ngspice runs from its own folder.
+override BUILD    := $(abspath $(BUILD))
+override PROBEARC := $(abspath $(PROBEARC))
+override LIBRARY  := $(abspath $(LIBRARY))
+
+SPICEINIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+RUN       = $(BUILD)/paths/$(CORNER)
+STA_LOG   = $(RUN)/sta.log
+SPICE_DIR = $(RUN)/spice
+SPICE_LOG = $(SPICE_DIR)/chain.log
+REPORT    = $(BUILD)/reports/timed_paths_$(CORNER).md
+
+STA_COMMAND   = LIBRARY=$(LIBRARY) sta -no_init -exit $(CURDIR)/timed_path.tcl
+SPICE_COMMAND = cd $(SPICE_DIR) && PDK=ihp-sg13g2 ngspice -b -o chain.log chain.sp
+
+# chain.sp loads mos_tt at 25 C, so it is the reference for tt only.
+ifneq ($(CORNER),tt)
+$(error timed paths have an ngspice reference for CORNER=tt only, not $(CORNER))
+endif
+
+.PHONY: all
+.DELETE_ON_ERROR:
+
+all: $(STA_LOG) $(SPICE_LOG)
+	$(PROBEARC) paths --sta $(STA_LOG) --spice $(SPICE_LOG) --report $(REPORT)
+
+# OPENSTA
+$(STA_LOG): timed_path.tcl chain.v $(LIBRARY)
+	@mkdir -p $(@D)
+	@{ echo "probearc command = $(STA_COMMAND)"; $(STA_COMMAND); } > $@ 2>&1 || { tail -n 20 $@; exit 1; }
+
+# NGSPICE
+# ngspice sends only its banner to the terminal under -o, and the log holds the
+# rest. The command is appended to the log so the report can name it.
+$(SPICE_LOG): chain.sp $(SPICEINIT)
+	rm -rf $(SPICE_DIR)
+	mkdir -p $(SPICE_DIR)
+	cp $(SPICEINIT) $(SPICE_DIR)/.spiceinit
+	cp chain.sp $(SPICE_DIR)/chain.sp
+	@$(SPICE_COMMAND) > $(SPICE_DIR)/console.txt 2>&1 || { tail -n 20 $@; exit 1; }
+	@echo "probearc command = $(SPICE_COMMAND)" >> $@

@@ -1,0 +1,6 @@
+library (extra) {
+  cell (c1) {
+    area : 1;
+  }
+}
+}

@@ -1,0 +1,8 @@
+library (order) {
+  lu_table_template (shape_2x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.2, 0.1");
+    index_2 ("1, 2, 3");
+  }
+}

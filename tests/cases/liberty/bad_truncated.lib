@@ -1,0 +1,6 @@
+library (truncated) {
+  cell (c1) {
+    area : 1;
+    pin (A) {
+      direction : input;
+    }

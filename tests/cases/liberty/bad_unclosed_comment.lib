@@ -1,0 +1,4 @@
+library (comment) {
+  delay_model : table_lookup;
+  /* no closing mark
+}

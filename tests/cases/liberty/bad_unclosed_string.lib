@@ -1,0 +1,4 @@
+library (string) {
+  comment : "no closing quote;
+  delay_model : table_lookup;
+}

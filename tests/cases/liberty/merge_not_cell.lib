@@ -1,0 +1,3 @@
+library (inner) {
+  delay_model : table_lookup;
+}

@@ -1,0 +1,6 @@
+cell (first) {
+  area : 1;
+}
+cell (second) {
+  area : 1;
+}

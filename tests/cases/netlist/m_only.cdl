@@ -1,0 +1,4 @@
+.SUBCKT inv_m Y A VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
+.ENDS

@@ -1,0 +1,174 @@
+#include <cmath>
+
+#include <gtest/gtest.h>
+
+#include "characterise/characterise.hpp"
+#include "common/error.hpp"
+
+using namespace probearc;
+using namespace probearc::characterise;
+
+namespace {
+
+// Corners all differ: 1, 2, 4, 8
+const std::vector<double> xs{0.0, 1.0, 3.0};
+const std::vector<double> ys{10.0, 20.0};
+const std::vector<std::vector<double>> table{{1.0, 2.0}, {3.0, 5.0}, {4.0, 8.0}};
+
+Sampler analytic(std::function<double(double, double)> f, int* calls = nullptr) {
+  return [f, calls](const std::vector<std::pair<double, double>>& points) {
+    std::vector<std::vector<double>> values;
+    for (const auto& [s, c] : points) values.push_back({f(s, c)});
+    if (calls) *calls += static_cast<int>(points.size());
+    return values;
+  };
+}
+
+}  // namespace
+
+// INTERPOLATION
+
+TEST(Bilinear, OnGridPointsReturnsTheTable) {
+  EXPECT_DOUBLE_EQ(bilinear(xs, ys, table, 1.0, 20.0), 5.0);
+  EXPECT_DOUBLE_EQ(bilinear(xs, ys, table, 3.0, 10.0), 4.0);
+}
+
+TEST(Bilinear, OffGridInBothAxes) {
+  // Halfway in x between rows 0 and 1, a quarter in y: (1,2)->1.25, (3,5)->3.5, mean 2.375
+  EXPECT_NEAR(bilinear(xs, ys, table, 0.5, 12.5), 2.375, 1e-12);
+}
+
+TEST(Bilinear, OffGridInTheLastInterval) {
+  // x = 2 is halfway between rows 1 and 2; y = 15 halfway: (3+5+4+8)/4 = 5
+  EXPECT_NEAR(bilinear(xs, ys, table, 2.0, 15.0), 5.0, 1e-12);
+  // Near the last corner
+  EXPECT_NEAR(bilinear(xs, ys, table, 2.9, 19.0), 0.05 * 0.1 * 3 + 0.95 * 0.1 * 4 + 0.05 * 0.9 * 5 + 0.95 * 0.9 * 8, 1e-12);
+}
+
+TEST(Bilinear, RaggedTableFails) {
+  std::vector<std::vector<double>> ragged{{1.0, 2.0}, {3.0}, {4.0, 8.0}};
+  EXPECT_THROW(bilinear(xs, ys, ragged, 0.5, 12.0), Error);
+  EXPECT_THROW(bilinear({0.0}, ys, {{1.0, 2.0}}, 0.0, 12.0), Error);
+}
+
+// REFINEMENT
+
+TEST(Refine, LinearFunctionConvergesOnTheFirstPass) {
+  int calls = 0;
+  Grid start{{0, 1, 2, 3}, {0, 1, 2, 3}};
+  auto result = refine(start, analytic([](double s, double c) { return 10 + 2 * s + 3 * c; }, &calls), RefineLimits{});
+  EXPECT_TRUE(result.converged);
+  EXPECT_EQ(result.passes, 1);
+  EXPECT_EQ(result.grid.slew.size(), 4u);
+  EXPECT_EQ(calls, 16 + 24 + 9);
+}
+
+TEST(Refine, CurvatureSplitsOnlyTheAxisThatBends) {
+  // Quadratic in slew only; load is linear
+  Grid start{{0, 1, 2, 3}, {0, 1, 2, 3}};
+  auto result = refine(start, analytic([](double s, double c) { return 1 + s * s + c; }), RefineLimits{0.025, 1e-9, 12, 12});
+  EXPECT_TRUE(result.converged);
+  EXPECT_GT(result.grid.slew.size(), 4u);
+  EXPECT_EQ(result.grid.load.size(), 4u);
+
+  // Fresh points a third across every cell stay inside the bound
+  for (std::size_t i = 0; i + 1 < result.grid.slew.size(); ++i) {
+    double s = result.grid.slew[i] + (result.grid.slew[i + 1] - result.grid.slew[i]) / 3;
+    double c = 0.4;
+    std::vector<std::vector<double>> values;
+    for (double x : result.grid.slew) {
+      std::vector<double> row;
+      for (double y : result.grid.load) row.push_back(1 + x * x + y);
+      values.push_back(row);
+    }
+    double exact = 1 + s * s + c;
+    EXPECT_LE(std::fabs(bilinear(result.grid.slew, result.grid.load, values, s, c) - exact), 0.025 * exact);
+  }
+}
+
+TEST(Refine, AxisPastTwelvePointsIsAMiss) {
+  // A kink that no halving of [0, 3] reaches exactly keeps splitting
+  Grid start{{0, 1, 2, 3}, {0, 3}};
+  RefineLimits limits{1e-6, 1e-12, 12, 30};
+  auto result = refine(start, analytic([](double s, double) { return 1 + std::fabs(s - 1.2345); }), limits);
+  EXPECT_FALSE(result.converged);
+  EXPECT_LE(result.grid.slew.size(), 12u);
+  EXPECT_GT(result.worst_error, 1.0);
+  EXPECT_FALSE(result.worst_where.empty());
+}
+
+TEST(Refine, JustInsideAndJustPastTheBound) {
+  // Midpoint of s^2 on [0, 1] misses by 0.25 against a value of 1 + 0.25 plus offset.
+  // With an absolute bound of 0.2501 it passes, with 0.2499 it splits.
+  Grid start{{0, 1}, {0, 1}};
+  auto f = analytic([](double s, double) { return s * s; });
+  auto inside = refine(start, f, RefineLimits{0.0, 0.2501, 12, 1});
+  EXPECT_TRUE(inside.converged);
+  auto past = refine(start, f, RefineLimits{0.0, 0.2499, 12, 1});
+  EXPECT_FALSE(past.converged);
+}
+
+TEST(Refine, GarbledSamplerFails) {
+  Grid start{{0, 1}, {0, 1}};
+  Sampler short_sampler = [](const std::vector<std::pair<double, double>>& points) {
+    return std::vector<std::vector<double>>(points.size() - 1, {1.0});
+  };
+  EXPECT_THROW(refine(start, short_sampler, RefineLimits{}), Error);
+  Sampler empty_rows = [](const std::vector<std::pair<double, double>>& points) {
+    return std::vector<std::vector<double>>(points.size());
+  };
+  EXPECT_THROW(refine(start, empty_rows, RefineLimits{}), Error);
+  EXPECT_THROW(refine(Grid{{0}, {0, 1}}, short_sampler, RefineLimits{}), Error);
+}
+
+TEST(SplitAxis, InsertsMidpoints) {
+  auto axis = split_axis({0, 2, 6}, {false, true});
+  ASSERT_EQ(axis.size(), 4u);
+  EXPECT_DOUBLE_EQ(axis[2], 4.0);
+  EXPECT_THROW(split_axis({0, 2, 6}, {true}), Error);
+}
+
+TEST(StartingGrid, SpansTheTemplateAndTheLoadRange) {
+  auto grid = starting_grid({0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074}, 0.001, 0.3);
+  EXPECT_EQ(grid.slew, (std::vector<double>{0.0186, 0.174, 0.6408, 2.5074}));
+  EXPECT_DOUBLE_EQ(grid.load.front(), 0.001);
+  EXPECT_DOUBLE_EQ(grid.load.back(), 0.3);
+  EXPECT_THROW(starting_grid({0.0186}, 0.001, 0.3), Error);
+  EXPECT_THROW(starting_grid({0.0186, 2.5}, 0.3, 0.3), Error);
+}
+
+// SCREENING
+
+TEST(Screening, PicksTheSlowestInEitherOrder) {
+  ScreenLimits limits;
+  EXPECT_EQ(slowest_states({{10, 20}, {11, 21}}, limits).front(), 1u);
+  EXPECT_EQ(slowest_states({{11, 21}, {10, 20}}, limits).front(), 0u);
+}
+
+TEST(Screening, AnotherStateJustPastTheMarginGetsItsOwnGrid) {
+  ScreenLimits limits{0.005, 0.2e-12};
+  // State 0 is slowest on the sum; state 1 is slower at the second point.
+  double base = 100e-12;
+  auto inside = slowest_states({{2 * base, base}, {base, base * 1.0049}}, limits);
+  EXPECT_EQ(inside, (std::vector<std::size_t>{0}));
+  auto past = slowest_states({{2 * base, base}, {base, base * 1.0051}}, limits);
+  EXPECT_EQ(past, (std::vector<std::size_t>{0, 1}));
+  // Swapped order
+  auto swapped = slowest_states({{base, base * 1.0051}, {2 * base, base}}, limits);
+  EXPECT_EQ(swapped, (std::vector<std::size_t>{1, 0}));
+}
+
+TEST(Screening, AbsoluteMarginRulesForShortDelays) {
+  ScreenLimits limits{0.005, 0.2e-12};
+  double base = 10e-12;   // 0.5% is 0.05 ps, below the 0.2 ps floor
+  EXPECT_EQ(slowest_states({{2 * base, base}, {base, base + 0.19e-12}}, limits).size(), 1u);
+  EXPECT_EQ(slowest_states({{2 * base, base}, {base, base + 0.21e-12}}, limits).size(), 2u);
+}
+
+TEST(Screening, GarbledInputFails) {
+  ScreenLimits limits;
+  EXPECT_THROW(slowest_states({}, limits), Error);
+  EXPECT_THROW(slowest_states({{1.0}, {1.0, 2.0}}, limits), Error);
+  EXPECT_THROW(slowest_states({{1.0, NAN}}, limits), Error);
+  EXPECT_THROW(slowest_states({{}}, limits), Error);
+}

@@ -1,0 +1,47 @@
+#include <cmath>
+
+#include <gtest/gtest.h>
+
+#include "checks/checks.hpp"
+#include "common/error.hpp"
+
+using namespace probearc;
+using namespace probearc::checks;
+
+TEST(Median, OddEvenAndOrder) {
+  EXPECT_DOUBLE_EQ(median({3, 1, 2}), 2);
+  EXPECT_DOUBLE_EQ(median({1, 2, 3}), 2);
+  EXPECT_DOUBLE_EQ(median({4, 1, 3, 2}), 2.5);
+  EXPECT_THROW(median({}), Error);
+  EXPECT_THROW(median({1, NAN, 3}), Error);
+}
+
+TEST(Histogram, BinsAndOpenLastBin) {
+  auto h = histogram({-7, -3, 0, 4.9, 5, 60}, {-10, -5, 0, 5, 10});
+  EXPECT_EQ(h.counts, (std::vector<int>{1, 1, 2, 2}));
+  EXPECT_THROW(histogram({1}, {0}), Error);
+  EXPECT_THROW(histogram({-20}, {-10, 0}), Error);
+  EXPECT_THROW(histogram({NAN}, {-10, 0}), Error);
+  EXPECT_THROW(histogram({1}, {5, 0}), Error);
+  EXPECT_NE(histogram_text(h, "%").find("and above"), std::string::npos);
+}
+
+TEST(FreshPoints, AThirdAcrossEveryCell) {
+  auto points = fresh_points({0, 3, 9}, {1, 4});
+  ASSERT_EQ(points.size(), 2u);
+  EXPECT_DOUBLE_EQ(points[0].first, 1);
+  EXPECT_DOUBLE_EQ(points[0].second, 2);
+  EXPECT_DOUBLE_EQ(points[1].first, 5);
+  EXPECT_THROW(fresh_points({0}, {1, 4}), Error);
+}
+
+TEST(BoundRatio, JustInsideAndJustPastBothBounds) {
+  // 5% of 100 ps is 5 ps, above the 2 ps floor
+  EXPECT_LT(bound_ratio(104.99e-12, 100e-12, 0.05, 2e-12), 1);
+  EXPECT_GT(bound_ratio(105.01e-12, 100e-12, 0.05, 2e-12), 1);
+  EXPECT_GT(bound_ratio(94.99e-12, 100e-12, 0.05, 2e-12), 1);
+  // 5% of 20 ps is 1 ps, so the 2 ps floor rules
+  EXPECT_LT(bound_ratio(21.99e-12, 20e-12, 0.05, 2e-12), 1);
+  EXPECT_GT(bound_ratio(22.01e-12, 20e-12, 0.05, 2e-12), 1);
+  EXPECT_THROW(bound_ratio(NAN, 20e-12, 0.05, 2e-12), Error);
+}

@@ -1,0 +1,34 @@
+# probearc
+
+probearc characterises SG13G2 standard cells from their transistor netlists. It reads a cell from the kit's SPICE or CDL netlist, finds its logic and timing arcs by switch-level analysis, proves every arc in ngspice, measures NLDM tables on a grid that it refines until bilinear interpolation holds, and writes Liberty that OpenSTA and Yosys read.
+
+## Commands
+
+On a fresh machine, from the project root:
+
+```
+make lib     # the release cells at tt: build/lib/tt/probearc_tt.lib
+make test    # unit tests, discovery, kit comparison, unseen-point replay and timed paths
+```
+
+Both install the Debian packages that they need (`tools/install-deps`, run as root) and build with CMake. `make lib JOBS=N` sets the number of ngspice workers, one thread each. CI runs `.ci/run`, which calls `make test` and then the sign-off.
+
+The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1 and sg13g2_mux4_1. Discovery and the comparison of logic with the shipped Liberty also cover sg13g2_ebufn_2 and sg13g2_einvn_8, whose tri-state arcs are not characterised yet (see signoff/pending).
+
+## Tools it needs
+
+| tool | use |
+|---|---|
+| CMake, g++ (C++17), Eigen, GoogleTest, nlohmann-json, OpenSSL | build and unit tests (Debian packages) |
+| ngspice 45 with the kit's PSP 103.6 OSDI models | every simulation |
+| OpenSTA (`sta`), Yosys | reading and timing the written Liberty |
+| `signoff` | the project's sign-off, configured in signoff/stdcell.toml |
+| the ihp-sg13g2 PDK under `$PDK_ROOT` | netlists, models, the shipped Liberty header and LEF |
+
+`signoff run signoff/stdcell.toml` re-simulates the written library and judges it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
+
+## What the library holds
+
+Every number in the written Liberty comes from our own ngspice runs, except two kinds of value. The header (units, thresholds, slew derate, operating conditions) is read from the shipped Liberty of the same corner, so that our tables are measured as the kit defines them. The cell area is the footprint from the kit's LEF (SIZE), because the netlist holds no geometry. No table or cell of the shipped Liberty is read for characterisation. They are read only by the comparison that reports our error against them.
+
+The method, conventions and measured accuracy are in doc/characterisation.md, and the review of the plan is in doc/design_review.rst.
