@@ -14,7 +14,7 @@ REPORTS   = $(BUILD)/reports
 SOURCES   = $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 DECKS     = $(wildcard decks/*)
 
-.PHONY: all lib test unit discover cells replay kit paths clean
+.PHONY: all lib redo test unit discover cells replay kit paths clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -26,7 +26,7 @@ $(BUILD)/.deps: tools/install-deps
 
 $(PROBEARC): $(BUILD)/.deps $(SOURCES) $(wildcard tests/*.cpp)
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
-	cmake --build $(CMAKE_DIR) -j $(JOBS)
+	cmake --build $(CMAKE_DIR) --target probearc -j $(JOBS)
 
 # LIBRARY
 $(CELL_DIR)/%.json: $(PROBEARC) $(DECKS)
@@ -35,16 +35,27 @@ $(CELL_DIR)/%.json: $(PROBEARC) $(DECKS)
 cells: $(CELLS:%=$(CELL_DIR)/%.json)
 
 # A cell left out of the library leaves a .missed file with its measured error instead of a .lib.
-$(LIBRARY): $(CELLS:%=$(CELL_DIR)/%.json)
-	@mkdir -p $(@D)
-	$(PROBEARC) merge --corner $(CORNER) -o $@ $$(for cell in $(CELLS); do \
+define merge
+	@mkdir -p $(dir $(LIBRARY))
+	$(PROBEARC) merge --corner $(CORNER) -o $(LIBRARY) $$(for cell in $(CELLS); do \
 	  [ -f $(CELL_DIR)/$$cell.lib ] && echo $(CELL_DIR)/$$cell.lib; done)
 	@for cell in $(CELLS); do [ -f $(CELL_DIR)/$$cell.missed ] && { echo "left out: $$cell"; cat $(CELL_DIR)/$$cell.missed; }; true; done
+endef
+
+$(LIBRARY): $(CELLS:%=$(CELL_DIR)/%.json)
+	$(merge)
 
 lib: $(LIBRARY)
 
+# Re-characterise only the cells in REDO with the binary of CMAKE_DIR and merge
+# again; a planted fault builds its own binary in a fresh CMAKE_DIR this way.
+redo: $(PROBEARC)
+	$(PROBEARC) characterise --corner $(CORNER) -j $(JOBS) --out $(BUILD) $(REDO)
+	$(merge)
+
 # TESTS AND CHECKS
 unit: $(PROBEARC)
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
 
 discover: $(PROBEARC)

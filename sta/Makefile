@@ -2,7 +2,6 @@ CORNER   ?= tt
 BUILD    ?= $(abspath ../build)
 PROBEARC ?= $(BUILD)/cmake/probearc
 LIBRARY  ?= $(BUILD)/lib/$(CORNER)/probearc_$(CORNER).lib
-JOBS     ?= 1
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
@@ -12,6 +11,7 @@ override PROBEARC := $(abspath $(PROBEARC))
 override LIBRARY  := $(abspath $(LIBRARY))
 
 SPICEINIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+NETLIST   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 RUN       = $(BUILD)/paths/$(CORNER)
 STA_LOG   = $(RUN)/sta.log
 SPICE_DIR = $(RUN)/spice
@@ -26,24 +26,26 @@ ifneq ($(CORNER),tt)
 $(error timed paths have an ngspice reference for CORNER=tt only, not $(CORNER))
 endif
 
-.PHONY: all
+.PHONY: all logs
 .DELETE_ON_ERROR:
 
-all: $(STA_LOG) $(SPICE_LOG)
+all: logs
 	$(PROBEARC) paths --sta $(STA_LOG) --spice $(SPICE_LOG) --report $(REPORT)
+
+logs: $(STA_LOG) $(SPICE_LOG)
 
 # OPENSTA
 $(STA_LOG): timed_path.tcl chain.v $(LIBRARY)
 	@mkdir -p $(@D)
-	@{ echo "probearc command = $(STA_COMMAND)"; $(STA_COMMAND); } > $@ 2>&1 || { tail -n 20 $@; exit 1; }
+	{ echo "probearc command = $(STA_COMMAND)"; $(STA_COMMAND); } > $@ 2>&1 || { tail -n 20 $@; exit 1; }
 
 # NGSPICE
 # ngspice sends only its banner to the terminal under -o, and the log holds the
 # rest. The command is appended to the log so the report can name it.
-$(SPICE_LOG): chain.sp $(SPICEINIT)
+$(SPICE_LOG): chain.sp $(SPICEINIT) $(NETLIST)
 	rm -rf $(SPICE_DIR)
 	mkdir -p $(SPICE_DIR)
 	cp $(SPICEINIT) $(SPICE_DIR)/.spiceinit
 	cp chain.sp $(SPICE_DIR)/chain.sp
-	@$(SPICE_COMMAND) > $(SPICE_DIR)/console.txt 2>&1 || { tail -n 20 $@; exit 1; }
+	$(SPICE_COMMAND) > $(SPICE_DIR)/console.txt 2>&1 || { tail -n 20 $@; exit 1; }
 	@echo "probearc command = $(SPICE_COMMAND)" >> $@

@@ -1,4 +1,4 @@
-* probearc timed path, xnor2_1 nor4_2 a221oi_1 mux4_1 in series at transistor level
+* Timed-path chain of xnor2_1, nor4_2, a221oi_1 and mux4_1 at transistor level
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .temp 25
@@ -15,6 +15,7 @@ VZERO zero 0 0
 VIN in 0 PWL(0 0 1n 0 1.16667n 1.2 6n 1.2 6.16667n 0)
 
 * SHORT CHAIN
+* Side inputs are tied as in chain.v.
 Xs1 s1 in one vdd vss sg13g2_xnor2_1
 Xs2 s2 s1 zero zero zero vdd vss sg13g2_nor4_2
 Xs3 s3 s2 one one zero zero vdd vss sg13g2_a221oi_1

@@ -1,4 +1,4 @@
-// Timed-path design: xnor2_1, nor4_2, a221oi_1 and mux4_1 in series, once to out and twice to out_long.
+// Timed-path chain of xnor2_1, nor4_2, a221oi_1 and mux4_1, once to out and twice to out_long.
 module chain (in, out, out_long);
   input in;
   output out;

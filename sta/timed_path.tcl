@@ -1,7 +1,5 @@
-# Run as: LIBRARY=lib sta -no_init -exit sta/timed_path.tcl
-# DESIGN may name another netlist of module chain; it defaults to chain.v beside this script.
-
 # INPUTS
+# LIBRARY names the Liberty under test, and DESIGN can replace chain.v.
 if {![info exists ::env(LIBRARY)]} {
   error "LIBRARY is not set"
 }

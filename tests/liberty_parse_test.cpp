@@ -33,46 +33,46 @@ const Group& child(const Group& group, const std::string& type) {
   throw Error("test: no group " + type + " in " + group.type);
 }
 
-class Features : public ::testing::Test {
+class LibertyFeatures : public ::testing::Test {
  protected:
   static void SetUpTestSuite() { tree = new Group(parse_file(case_path("syntax_features.lib"))); }
   static void TearDownTestSuite() { delete tree; }
   static Group* tree;
 };
-Group* Features::tree = nullptr;
+Group* LibertyFeatures::tree = nullptr;
 
 // FEATURES
-TEST_F(Features, CommentsKeepLineNumbers) {
+TEST_F(LibertyFeatures, CommentsKeepLineNumbers) {
   EXPECT_EQ(tree->type, "library");
   EXPECT_EQ(tree->line, 3);
   EXPECT_EQ(attribute(*tree, "delay_model").values, std::vector<std::string>{"table_lookup"});
   EXPECT_EQ(attribute(*tree, "capacitive_load_unit").line, 6);
 }
 
-TEST_F(Features, QuotedStringKeepsCommas) {
+TEST_F(LibertyFeatures, QuotedStringKeepsCommas) {
   const Attribute& comment = attribute(*tree, "comment");
   EXPECT_FALSE(comment.complex);
   EXPECT_EQ(comment.values, std::vector<std::string>{"a, b, and c"});
 }
 
-TEST_F(Features, ContinuationInsideString) {
+TEST_F(LibertyFeatures, ContinuationInsideString) {
   EXPECT_EQ(attribute(*tree, "long_text").values[0], "first part second part");
   EXPECT_EQ(child(*tree, "lu_table_template").line, 11);
 }
 
-TEST_F(Features, NumbersStayText) {
+TEST_F(LibertyFeatures, NumbersStayText) {
   EXPECT_EQ(attribute(*tree, "nom_voltage").values[0], "-1.5e-3");
   EXPECT_EQ(attribute(*tree, "capacitive_load_unit").values, (std::vector<std::string>{"1", "pf"}));
 }
 
-TEST_F(Features, DefineIsComplexAttribute) {
+TEST_F(LibertyFeatures, DefineIsComplexAttribute) {
   const Attribute& define = attribute(*tree, "define");
   EXPECT_TRUE(define.complex);
   EXPECT_EQ(define.values, (std::vector<std::string>{"probearc_vmin", "timing", "float"}));
   EXPECT_EQ(define.line, 4);
 }
 
-TEST_F(Features, NestedGroups) {
+TEST_F(LibertyFeatures, NestedGroups) {
   const Group& cell = child(*tree, "cell");
   EXPECT_EQ(cell.names, std::vector<std::string>{"c1"});
   EXPECT_EQ(child(cell, "ff").names, (std::vector<std::string>{"IQ", "IQN"}));

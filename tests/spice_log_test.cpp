@@ -240,3 +240,43 @@ TEST(SpiceLog, GarbledPointListThrows) {
   nameless[0].results.push_back("");
   EXPECT_THROW(parse_log(log, nameless, deck_path, log_path), Error);
 }
+
+// STOP WHEN
+// xnor2_stop_when.txt is a real log of two arc points, each ended by its own
+// `stop when`, copied from a characterisation run folder.
+namespace {
+
+std::vector<Point> xnor2_points() {
+  std::vector<Point> points;
+  for (const char* tag : {"p0", "p1"}) {
+    Point point{tag, {{"load", 10e-15}, {"vdd", 1.2}}, 1e-3,
+                {"delay_a", "slew_a", "delay_b", "slew_b", "level_start", "level_settled"}};
+    points.push_back(point);
+  }
+  return points;
+}
+
+}  // namespace
+
+TEST(SpiceLog, PlannedStopIsNotAFailure) {
+  auto points = parse_log(read_case("xnor2_stop_when.txt"), xnor2_points(), deck_path, log_path).points;
+  ASSERT_EQ(points.size(), 2u);
+  EXPECT_TRUE(points[0].ok) << points[0].error;
+  EXPECT_TRUE(points[1].ok) << points[1].error;
+  EXPECT_DOUBLE_EQ(points[0].values.at("delay_a"), 1.15174e-10);
+}
+
+TEST(SpiceLog, InterruptionWithoutOurStopConditionFails) {
+  std::string log = drop_line(read_case("xnor2_stop_when.txt"),
+                              "2 : condition met: stop  when time > 1.3434e-09 when v(y) < 0.12");
+  auto points = parse_log(log, xnor2_points(), deck_path, log_path).points;
+  EXPECT_FALSE(points[0].ok);
+  EXPECT_FALSE(points[1].ok);
+  EXPECT_TRUE(mentions(points[1].error, "interrupted")) << points[1].error;
+}
+
+TEST(SpiceLog, InterruptionWithoutPauseRequestFails) {
+  std::string log = drop_line(read_case("xnor2_stop_when.txt"), "doAnalyses: pause requested");
+  auto points = parse_log(log, xnor2_points(), deck_path, log_path).points;
+  EXPECT_FALSE(points[0].ok);
+}

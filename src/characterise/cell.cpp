@@ -3,6 +3,7 @@
 #include <iostream>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
@@ -13,6 +14,12 @@ namespace probearc::characterise {
 namespace {
 
 constexpr double kProbeSmallLoad = 10e-15;
+
+// The time step limit is a twentieth of the shorter of delay and output
+// transition. On mux4_1 at 2.04 ns slew and 9 to 16 fF, a fortieth and a
+// tenth gave delays within 0.01% and transitions within 0.15%, at a quarter
+// of the run time, and the slow input ramp otherwise sets the cost.
+constexpr double kStepDivisor = 20;
 constexpr double kProbeLargeLoad = 100e-15;
 
 std::string describe(const std::map<std::string, bool>& side) {
@@ -32,8 +39,8 @@ bool rises_first(const arcs::Arc& arc, std::size_t state) {
 void plan_generic(Stimulus& s, double drive) {
   double transition = 15e-12 + drive * s.load;
   double delay = 0.5 * s.slew + 0.5 * transition;
-  s.window = 3 * (delay + transition) + 50e-12;
-  s.max_step = std::max(std::min(transition, delay + 10e-12) / 50, 0.05e-12);
+  s.window = 1.5 * (delay + 3 * transition) + 50e-12;
+  s.max_step = std::max(std::min(transition, delay + 10e-12) / kStepDivisor, 0.05e-12);
 }
 
 struct Guide {                     // screening corners of one state: [slew low/high][load low/high]
@@ -50,14 +57,16 @@ void plan_guided(Stimulus& s, const Guide& g) {
            (1 - u) * v * edge_value(g.corner[0][1], table) + u * v * edge_value(g.corner[1][1], table);
   };
   plan_stimulus(s, std::max(at(0), at(1)), std::max(at(2), at(3)));
-  s.max_step = std::max(0.8 * std::min({at(0), at(1), at(2), at(3)}) / 50, 0.05e-12);
+  s.max_step = std::max(std::min({at(0), at(1), at(2), at(3)}) / kStepDivisor, 0.05e-12);
 }
 
 }  // namespace
 
+// An output within 1% of its rail is about 2.8 transitions past its 50%
+// crossing for an exponential edge; the window allows three.
 void plan_stimulus(Stimulus& s, double delay, double transition) {
-  s.window = 3 * (std::max(delay, 0.0) + transition) + 50e-12;
-  s.max_step = std::max(0.8 * std::min(std::max(delay, 0.0) + 1e-12, transition) / 50, 0.05e-12);
+  s.window = std::max(delay, 0.0) + 3 * transition + 50e-12;
+  s.max_step = std::max(std::min(std::max(delay, 0.0) + 1e-12, transition) / kStepDivisor, 0.05e-12);
 }
 
 std::vector<std::string> Characteriser::prove(const arcs::Discovery& discovery, const netlist::Cell& cell) {
@@ -251,19 +260,22 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       }
 
       // GRID REFINEMENT
-      // One grid per pin pair. Each point yields every written table's value,
-      // and refinement goes on until all of them interpolate within bound. A
-      // table takes the largest value of its picked states, delay and
+      // The grid is refined on the slowest state of each output edge, with
+      // centres and edge midpoints. Every other picked state then runs on
+      // that grid and its cell centres only, because a pin pair of mux4_1
+      // holds up to 16 states and midpoints for all of them cost too much.
+      // A table takes the largest value of its picked states, delay and
       // transition each on its own, because the transition of the slowest
       // state jumps where another state becomes the slowest.
       std::vector<std::size_t> tracked_states(tracked.begin(), tracked.end());
-      auto slot_of = [&](std::size_t state) {
-        return static_cast<std::size_t>(std::find(tracked_states.begin(), tracked_states.end(), state) - tracked_states.begin());
-      };
-      Sampler sampler = [&](const std::vector<std::pair<double, double>>& points) {
+      std::map<std::tuple<std::size_t, double, double>, Edges> measured;
+      auto ensure = [&](const std::vector<std::pair<double, double>>& points, const std::vector<std::size_t>& states) {
         std::vector<Stimulus> batch;
+        std::vector<std::tuple<std::size_t, double, double>> keys;
         for (const auto& [slew, load] : points)
-          for (std::size_t state : tracked_states) {
+          for (std::size_t state : states) {
+            auto key = std::make_tuple(state, slew, load);
+            if (measured.count(key) || std::find(keys.begin(), keys.end(), key) != keys.end()) continue;
             Stimulus s;
             s.side = pair.states[state];
             s.slew = slew;
@@ -271,48 +283,156 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
             s.output_rises_first = state_rises[state];
             plan_guided(s, guides[state]);
             batch.push_back(s);
+            keys.push_back(key);
           }
+        if (batch.empty()) return;
         std::vector<std::string> batch_errors;
         auto results = measure(cell_name, cell.ports, related, output, batch, &batch_errors);
+        for (std::size_t k = 0; k < results.size(); ++k) {
+          if (!results[k]) throw Error("grid point failed: " + (batch_errors.empty() ? std::string("no result") : batch_errors.front()));
+          measured[keys[k]] = *results[k];
+        }
+      };
+      auto arc_values = [&](double slew, double load) {
+        std::vector<double> row;
+        for (const auto& arc_record : pair.arcs) {
+          double slowest[2] = {0, 0}, transition[2] = {0, 0};
+          for (int edge = 0; edge < 2; ++edge)
+            for (std::size_t state : edge == 0 ? arc_record.rise_states : arc_record.fall_states) {
+              const Edges& e = measured.at({state, slew, load});
+              slowest[edge] = std::max(slowest[edge], edge_value(e, edge));
+              transition[edge] = std::max(transition[edge], edge_value(e, 2 + edge));
+            }
+          row.insert(row.end(), {slowest[0], slowest[1], transition[0], transition[1]});
+        }
+        return row;
+      };
+
+      auto widest_arc = std::find_if(pair.arcs.begin(), pair.arcs.end(), [](const ArcRecord& a) { return a.arc.when.empty(); });
+      const ArcRecord& widest = widest_arc != pair.arcs.end() ? *widest_arc : pair.arcs.front();
+      std::vector<std::size_t> representatives{widest.rise_states.front()};
+      if (widest.fall_states.front() != representatives.front()) representatives.push_back(widest.fall_states.front());
+
+      Sampler representative_sampler = [&](const std::vector<std::pair<double, double>>& points) {
+        ensure(points, representatives);
         std::vector<std::vector<double>> values;
-        for (std::size_t p = 0; p < points.size(); ++p) {
-          for (std::size_t k = 0; k < tracked_states.size(); ++k)
-            if (!results[p * tracked_states.size() + k])
-              throw Error("grid point failed: " + (batch_errors.empty() ? std::string("no result") : batch_errors.front()));
+        for (const auto& [slew, load] : points) {
           std::vector<double> row;
-          for (const auto& arc_record : pair.arcs) {
-            double slowest[2] = {0, 0}, transition[2] = {0, 0};
-            for (int edge = 0; edge < 2; ++edge)
-              for (std::size_t state : edge == 0 ? arc_record.rise_states : arc_record.fall_states) {
-                const Edges& e = *results[p * tracked_states.size() + slot_of(state)];
-                slowest[edge] = std::max(slowest[edge], edge_value(e, edge));
-                transition[edge] = std::max(transition[edge], edge_value(e, 2 + edge));
-              }
-            row.insert(row.end(), {slowest[0], slowest[1], transition[0], transition[1]});
-          }
+          for (std::size_t state : representatives)
+            for (int table = 0; table < 4; ++table) row.push_back(edge_value(measured.at({state, slew, load}), table));
           values.push_back(row);
         }
         return values;
       };
       RefineLimits limits;
-      pair.refinement = refine(start, sampler, limits);
-      if (!pair.refinement.converged) {
+      auto not_converged = [&](const RefineResult& result) {
         std::ostringstream reason;
         reason << "grid did not converge within " << limits.max_points << " points an axis; worst interpolation miss "
-               << pair.refinement.worst_error * 100 << "% of its bound at " << pair.refinement.worst_where;
-        throw Error(reason.str());
+               << result.worst_error * 100 << "% of its bound at " << result.worst_where;
+        return Error(reason.str());
+      };
+      RefineResult first = refine(start, representative_sampler, limits);
+      if (!first.converged) throw not_converged(first);
+
+      // Centre check of every picked state. A written table whose centre
+      // misses splits an interval of that grid cell, and the check runs again
+      // on the new grid, up to the 12-point limit.
+      Grid grid = first.grid;
+      bool centres_hold = false;
+      double worst = 0;
+      std::string worst_where;
+      int rounds = 0;
+      for (;;) {
+        const auto& slews = grid.slew;
+        const auto& loads = grid.load;
+        std::vector<std::pair<double, double>> grid_points, centres;
+        for (double slew : slews)
+          for (double load : loads) grid_points.push_back({slew, load});
+        for (std::size_t i = 0; i + 1 < slews.size(); ++i)
+          for (std::size_t j = 0; j + 1 < loads.size(); ++j)
+            centres.push_back({0.5 * (slews[i] + slews[i + 1]), 0.5 * (loads[j] + loads[j + 1])});
+        ensure(grid_points, tracked_states);
+        ensure(centres, tracked_states);
+
+        std::vector<bool> split_slew(slews.size() - 1, false), split_load(loads.size() - 1, false);
+        std::vector<std::pair<std::size_t, std::size_t>> missed;
+        worst = 0;
+        for (std::size_t i = 0; i + 1 < slews.size(); ++i)
+          for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
+            auto corner_00 = arc_values(slews[i], loads[j]), corner_10 = arc_values(slews[i + 1], loads[j]);
+            auto corner_01 = arc_values(slews[i], loads[j + 1]), corner_11 = arc_values(slews[i + 1], loads[j + 1]);
+            double slew = 0.5 * (slews[i] + slews[i + 1]), load = 0.5 * (loads[j] + loads[j + 1]);
+            auto centre = arc_values(slew, load);
+            for (std::size_t t = 0; t < centre.size(); ++t) {
+              double interpolated = 0.25 * (corner_00[t] + corner_10[t] + corner_01[t] + corner_11[t]);
+              double ratio = std::fabs(interpolated - centre[t]) / std::max(limits.relative * std::fabs(centre[t]), limits.absolute);
+              if (ratio > worst) {
+                worst = ratio;
+                std::ostringstream where;
+                where << "arc table " << t << " at slew " << slew << " s, load " << load << " F";
+                worst_where = where.str();
+              }
+              if (ratio > 1) missed.push_back({i, j});
+            }
+          }
+
+        // A missed cell runs its edge midpoints too and splits the axis whose midpoints miss more.
+        std::vector<std::pair<double, double>> midpoints;
+        for (const auto& [i, j] : missed) {
+          double slew = 0.5 * (slews[i] + slews[i + 1]), load = 0.5 * (loads[j] + loads[j + 1]);
+          midpoints.insert(midpoints.end(), {{slew, loads[j]}, {slew, loads[j + 1]}, {slews[i], load}, {slews[i + 1], load}});
+        }
+        ensure(midpoints, tracked_states);
+        for (const auto& [i, j] : missed) {
+          double slew = 0.5 * (slews[i] + slews[i + 1]), load = 0.5 * (loads[j] + loads[j + 1]);
+          auto edge_miss = [&](double s0, double c0, double s1, double c1, double sm, double cm) {
+            auto a = arc_values(s0, c0), b = arc_values(s1, c1), m = arc_values(sm, cm);
+            double ratio = 0;
+            for (std::size_t t = 0; t < m.size(); ++t)
+              ratio = std::max(ratio, std::fabs(0.5 * (a[t] + b[t]) - m[t]) / std::max(limits.relative * std::fabs(m[t]), limits.absolute));
+            return ratio;
+          };
+          double along_slew = std::max(edge_miss(slews[i], loads[j], slews[i + 1], loads[j], slew, loads[j]),
+                                       edge_miss(slews[i], loads[j + 1], slews[i + 1], loads[j + 1], slew, loads[j + 1]));
+          double along_load = std::max(edge_miss(slews[i], loads[j], slews[i], loads[j + 1], slews[i], load),
+                                       edge_miss(slews[i + 1], loads[j], slews[i + 1], loads[j + 1], slews[i + 1], load));
+          if (along_slew >= along_load) split_slew[i] = true;
+          if (along_load >= along_slew) split_load[j] = true;
+        }
+        if (missed.empty()) {
+          centres_hold = true;
+          break;
+        }
+        Grid next{split_axis(slews, split_slew), split_axis(loads, split_load)};
+        if (next.slew.size() > limits.max_points || next.load.size() > limits.max_points) break;
+        grid = next;
+        ++rounds;
       }
+      pair.refinement = first;
+      pair.refinement.grid = grid;
+      pair.refinement.converged = centres_hold;
+      pair.refinement.passes = first.passes + rounds;
+      pair.refinement.worst_error = std::max(first.worst_error, worst);
+      if (worst > first.worst_error) pair.refinement.worst_where = worst_where;
+      if (!centres_hold) throw not_converged(pair.refinement);
+      pair.centre_rounds = rounds;
+      pair.transients_measured = static_cast<long>(measured.size());
 
       // TABLES
-      const Grid& grid = pair.refinement.grid;
+      std::vector<std::vector<std::vector<double>>> values;   // [slew][load][arc table]
+      for (double slew : grid.slew) {
+        std::vector<std::vector<double>> row;
+        for (double load : grid.load) row.push_back(arc_values(slew, load));
+        values.push_back(row);
+      }
       for (std::size_t a = 0; a < pair.arcs.size(); ++a) {
         for (int table = 0; table < 4; ++table) {
           liberty::Table t;
-          for (double s : grid.slew) t.index_1.push_back(s / time_unit);
-          for (double c : grid.load) t.index_2.push_back(c / cap_unit);
-          for (double s : grid.slew) {
+          for (double slew : grid.slew) t.index_1.push_back(slew / time_unit);
+          for (double load : grid.load) t.index_2.push_back(load / cap_unit);
+          for (std::size_t i = 0; i < grid.slew.size(); ++i) {
             std::vector<double> row;
-            for (double c : grid.load) row.push_back(pair.refinement.samples.at({s, c}).at(a * 4 + table) / time_unit);
+            for (std::size_t j = 0; j < grid.load.size(); ++j) row.push_back(values[i][j].at(a * 4 + table) / time_unit);
             t.values.push_back(row);
           }
           pair.arcs[a].tables[table] = t;
@@ -411,6 +531,8 @@ nlohmann::json Characteriser::to_json(const CellRecord& record) const {
     p["simulated_points"] = pair.refinement.samples.size();
     p["passes"] = pair.refinement.passes;
     p["worst_interpolation_miss_of_bound"] = pair.refinement.worst_error;
+    p["centre_check_rounds"] = pair.centre_rounds;
+    p["state_points_measured"] = pair.transients_measured;
     for (const auto& arc_record : pair.arcs) {
       nlohmann::json a;
       a["when"] = arc_record.arc.when;

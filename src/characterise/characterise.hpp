@@ -116,6 +116,8 @@ struct PairRecord {
   std::string related, output;
   std::vector<std::map<std::string, bool>> states;      // every side state of the pair, in screening order
   RefineResult refinement;
+  int centre_rounds = 0;                 // splits made by the centre check of every picked state
+  long transients_measured = 0;          // state and point pairs run for the tables
   std::vector<ArcRecord> arcs;
   bool ok = false;
   std::string problem;

@@ -55,9 +55,9 @@ bool is_sta_problem(const std::string& line) {
 
 bool is_spice_problem(const std::string& line) {
   static const char* const needles[] = {
-      "error",       "warning",          "failed",         "out of interval", "no such vector",
-      "no such variable", "not found",   "timestep too small", "singular matrix", "aborted",
-      "fatal",       "interrupted",
+      "error",     "warning",          "failed",             "out of interval", "no such vector",
+      "not found", "no such variable", "timestep too small", "singular matrix", "aborted",
+      "fatal",     "interrupted",
   };
   const std::string folded = lower(line);
   for (const char* needle : needles) {

@@ -42,7 +42,7 @@ bool to_number(const std::string& text, double& value) {
   const char* first = text.data();
   const char* last = text.data() + text.size();
   if (first != last && *first == '+') ++first;
-  if (first == last) return false;
+  if (first == last || *first == '+' || (*first == '-' && first != text.data())) return false;
   const auto result = std::from_chars(first, last, value);
   return result.ec == std::errc() && result.ptr == last && std::isfinite(value);
 }
@@ -53,7 +53,8 @@ std::vector<double> number_list(const std::string& text, const std::string& file
   std::size_t start = 0;
   for (;;) {
     const std::size_t comma = text.find(',', start);
-    const std::string field = trim(text.substr(start, comma == std::string::npos ? std::string::npos : comma - start));
+    const std::size_t length = comma == std::string::npos ? std::string::npos : comma - start;
+    const std::string field = trim(text.substr(start, length));
     double value = 0;
     if (!to_number(field, value)) throw Error(file, line, what + ": '" + field + "' is not a number");
     numbers.push_back(value);

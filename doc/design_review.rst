@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by reviewers who had only the
+specification and the plan. Findings DR1 to DR12 come from that round, and
+cases C1 to C4 from a second reading of the plan. Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that
+covers it. A row marked *not built* names a test that does not exist yet; the
+part it covers stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A time step tied to the input ramp made mux4_1 at 18.6 ps and 300 fF take
+       4.9 s an edge at 1 ps against 0.48 s at 10 ps, for a 0.06% change.
+     - high
+     - The maximum step is a fiftieth of the shorter of the expected delay and
+       output transition, the PWL corners are breakpoints, and ``stop when``
+       ends each run after the second output edge.
+     - Step rule in src/characterise (built). Step test at the two most
+       expensive mux4_1 corners against a tenth of the step: *not built*.
+   * - DR2
+     - Monte Carlo samples shared one cache key because the seed lives in
+       .spiceinit, so 200 samples returned sample 1.
+     - high
+     - The key is the SHA-256 of every byte the session reads: deck,
+       .spiceinit, included netlist, model files, OSDI files and the ngspice
+       version.
+     - tests/spice_cache_test.cpp: two seeds give two keys and two values; an
+       edited netlist copy misses the cache.
+   * - DR3
+     - A misspelt ``alterparam`` keeps the old stimulus while ngspice prints a
+       clean number and exits 0.
+     - high
+     - Start and end markers per point, the stimulus echoed from the
+       simulator's own vectors and compared, and any error line between the
+       markers fails the point.
+     - tests/spice_log_test.cpp: a failed alterparam with a clean number, an
+       echoed load that differs, garbled and missing lines.
+   * - DR4
+     - ebufn_2 disabled floats at 0.63 V or 1.10 V, so DC levels of a
+       disabled driver are set by leakage.
+     - high
+     - Enabled state by the 10% rule, disabled state and disable arcs by the
+       output current, and no floating node is read.
+     - Tri-state arcs and Vmin: *not built*.
+   * - DR5
+     - Refining at half the bound on axis midpoints alone leaves 4.8% at a
+       cell centre.
+     - high
+     - Centres and edge midpoints are simulated; an interval splits at 2.5% or
+       1 ps; the off-grid replay uses points a third of the way across each
+       final cell, which halving never reaches.
+     - tests/characterise_grid_test.cpp; ``make replay`` in CI, worst error
+       per arc class in its report.
+   * - DR6
+     - A full grid for any state slower at any point gave 64 grids for mux4_1
+       instead of 12.
+     - high
+     - The slowest state is picked per output edge; another state gets a grid
+       only when it is slower by more than 0.5% or 0.2 ps at a screening
+       point.
+     - tests/characterise_grid_test.cpp (screening cases); signoff arcs check
+       on the slowest side state. Transient counts per cell are in each
+       cell's JSON record; the benchmark is *not built*.
+   * - DR7
+     - The CI budget left out the cold cache, the replay and the planted
+       faults, whose copies rebuild with CMake's absolute paths.
+     - high
+     - CI runs cold and prints its stage times; a source fault configures a
+       fresh build folder in the copy and re-characterises only its cell
+       (``make redo``).
+     - .ci/run stage times; the [[fault]] entries of signoff/stdcell.toml.
+   * - DR8
+     - Locked limits naming tt, ss and ff while CI built tt only failed eight
+       items on every landing.
+     - high
+     - The lock holds tt only; each further corner comes with its own
+       configuration and locked limits.
+     - ``signoff run signoff/stdcell.toml`` in CI.
+   * - DR9
+     - Dropping a series nFET from a graph that fed only Vmin changed no
+       judged figure, and a short aborted the build.
+     - medium
+     - One conduction graph feeds function, arcs and (later) Vmin; the fault
+       removes the device as an open; a fight leaves the cell out.
+     - [[fault]] a221oi_open_series_nfet; tests/arcs_discovery_test.cpp.
+   * - DR10
+     - OpenSTA adds the tri-state pin's own 4.5 to 7.4 fF to the load that the
+       transistor simulation already holds.
+     - medium
+     - Keep the signoff command's load convention and report the OpenSTA
+       offset per tri-state cell and edge.
+     - Offset report and timed paths through ebufn_2 and einvn_8: *not built*.
+   * - DR11
+     - Eight fixed halvings give 6.25 mV, and a repeat shifted by 2.5 mV can
+       never fail.
+     - medium
+     - Stop at a 2 mV bracket and repeat from a different bracket.
+     - Vmin repeatability test: *not built*.
+   * - DR12
+     - n = SS/60 lies between 1.0 and 1.7, so the C term of equation (1) takes
+       the logarithm of a negative number, and n = 2 passes an n < 2 guard.
+     - medium
+     - ``isfinite`` on every term, C refused for n at or below 2, "not
+       evaluable as printed" with n.
+     - Tests at n = 1.99, 2.00 and 2.01: *not built*.
+   * - C1
+     - Vmin judged in the slowest side state by delay: near Vmin leakage
+       through unselected gates decides, and no one side state is worst for
+       both output levels of mux4_1.
+     - high
+     - Vmin must hold in every side state that sensitises the arc, both DC
+       levels, and Monte Carlo uses the same rule.
+     - *not built*; stands in signoff/pending.
+   * - C2
+     - The Monte Carlo deck did not say whether global variation and mismatch
+       are applied together, so either alone passes every check.
+     - high
+     - One Monte Carlo deck applies mos_tt_stat and mos_tt_mismatch together;
+       a test compares its Vt,sat variance with the sum of the two measured
+       apart.
+     - *not built*; stands in signoff/pending.
+   * - C3
+     - The CI budget counted the final grid only, not the centres and
+       midpoints of the last refinement pass.
+     - medium
+     - One grid per pin pair, refined for every picked state's table at
+       once, so each cube no longer has its own refinement. Measured costs
+       replace the planned 0.5 s a transient (about 0.1 s measured here).
+     - CI stage times printed by .ci/run; transients per cell in each cell's
+       JSON record.
+   * - C4
+     - The six-cell library has no inverter or two-input NAND or NOR, so Yosys
+       cannot map even y = !(a & b).
+     - medium
+     - Add sg13g2_inv_1 and sg13g2_nand2_1 to the characterised cells.
+     - Yosys mapping: *not built*; stands in signoff/pending.

@@ -1,0 +1,191 @@
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include <gtest/gtest.h>
+
+#include "characterise/characterise.hpp"
+#include "common/error.hpp"
+#include "netlist/netlist.hpp"
+#include "spice/spice.hpp"
+
+namespace fs = std::filesystem;
+using namespace probearc;
+using namespace probearc::characterise;
+
+namespace {
+
+const std::string source = PROBEARC_SOURCE_DIR;
+const std::vector<std::string> xnor2_ports{"Y", "A", "B", "VDD", "VSS"};
+
+std::string read(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+fs::path scratch(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / ("probearc_bench_" + name + "_" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+Options options_in(const fs::path& folder, const std::string& decks = source + "/decks") {
+  Options options;
+  options.netlist = netlist::default_netlist_path();
+  options.decks_dir = decks;
+  options.out_dir = folder.string();
+  options.workers = 2;
+  return options;
+}
+
+Stimulus xnor2_rising(double slew, double load) {
+  Stimulus s;
+  s.side = {{"B", true}};
+  s.slew = slew;
+  s.load = load;
+  s.output_rises_first = true;
+  plan_stimulus(s, 300e-12, 400e-12);
+  return s;
+}
+
+}  // namespace
+
+// SECOND DECK
+// One delay and one slew of xnor2_1 against a deck written apart from the
+// templates: one edge, a fixed 0.5 ps step, crossing times measured with `when`.
+TEST(ArcBench, Xnor2DelayAndSlewAgreeWithAnIndependentDeck) {
+  auto folder = scratch("independent");
+  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  std::vector<std::string> errors;
+  auto ours = characteriser.measure("sg13g2_xnor2_1", xnor2_ports, "A", "Y", {xnor2_rising(200e-12, 50e-15)}, &errors);
+  ASSERT_TRUE(ours.front()) << (errors.empty() ? "" : errors.front());
+
+  spice::Setup setup;
+  setup.run_root = (folder / "independent").string();
+  spice::Runner runner(setup);
+  spice::Deck deck;
+  deck.name = "xnor2_independent";
+  deck.text = spice::render(read(source + "/tests/cases/characterise/xnor2_independent.sp"),
+                            {{"netlist", netlist::default_netlist_path()}}, "xnor2_independent.sp");
+  deck.points = {{"single", {}, 1e-3, {"delay", "transition"}}};
+  auto result = runner.run(deck);
+  ASSERT_TRUE(result.points.front().ok) << result.points.front().error;
+  double delay = result.points.front().values.at("delay");
+  double transition = result.points.front().values.at("transition");
+
+  // 1% catches a factor of 2 and a swapped edge (fall differs from rise by more than 20% here)
+  EXPECT_NEAR(ours.front()->cell_rise, delay, 0.01 * delay);
+  EXPECT_NEAR(ours.front()->rise_transition, transition, 0.01 * transition);
+  EXPECT_GT(std::fabs(ours.front()->cell_fall - delay), 0.05 * delay);
+  fs::remove_all(folder);
+}
+
+// WINDOW RETRIES
+// xnor2_1 driving 300 fF needs several ns to settle within 1% of the rail.
+// A window a tenth of that settles on the third try (16 times); a hundredth
+// does not, and the point fails with its reason.
+TEST(ArcBench, WindowRetriesStopAfterTwoRetries) {
+  auto folder = scratch("retry");
+  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Stimulus third_try = xnor2_rising(18.6e-12, 300e-15);
+  third_try.window = 0.7e-9;
+  third_try.max_step = 10e-12;
+  Stimulus never = third_try;
+  never.window = 0.07e-9;
+  std::vector<std::string> errors;
+  auto results = characteriser.measure("sg13g2_xnor2_1", xnor2_ports, "A", "Y", {third_try, never}, &errors);
+  EXPECT_TRUE(results[0]);
+  EXPECT_FALSE(results[1]);
+  ASSERT_EQ(errors.size(), 1u);
+  bool window_reason = errors.front().find("not settled") != std::string::npos ||
+                       errors.front().find("out of interval") != std::string::npos;
+  EXPECT_TRUE(window_reason) << errors.front();
+  fs::remove_all(folder);
+}
+
+// A WRONG SENSE
+// The output does not start where the requested edge needs it, so the point fails.
+TEST(ArcBench, SwappedSenseFails) {
+  auto folder = scratch("sense");
+  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Stimulus wrong = xnor2_rising(100e-12, 10e-15);
+  wrong.output_rises_first = false;
+  std::vector<std::string> errors;
+  auto results = characteriser.measure("sg13g2_xnor2_1", xnor2_ports, "A", "Y", {wrong}, &errors);
+  EXPECT_FALSE(results.front());
+  ASSERT_EQ(errors.size(), 1u);
+  EXPECT_NE(errors.front().find(".log"), std::string::npos) << errors.front();
+  fs::remove_all(folder);
+}
+
+// A GARBLED MEASUREMENT
+// A copy of the deck templates with one measure aimed at a net that does not
+// exist must fail the point, never return a number.
+TEST(ArcBench, GarbledMeasureFails) {
+  auto folder = scratch("garbled");
+  fs::path decks = folder / "decks";
+  fs::create_directories(decks);
+  for (const auto& entry : fs::directory_iterator(source + "/decks")) fs::copy(entry.path(), decks / entry.path().filename());
+  std::string point = read((decks / "arc_point.ctl").string());
+  auto at = point.find("meas tran slew_b trig v({{output}})");
+  ASSERT_NE(at, std::string::npos);
+  point.replace(at, std::string("meas tran slew_b trig v({{output}})").size(), "meas tran slew_b trig v(nowhere)");
+  std::ofstream((decks / "arc_point.ctl").string()) << point;
+
+  Characteriser characteriser(corner_by_name("tt"), options_in(folder, decks.string()));
+  std::vector<std::string> errors;
+  auto results = characteriser.measure("sg13g2_xnor2_1", xnor2_ports, "A", "Y", {xnor2_rising(100e-12, 10e-15)}, &errors);
+  EXPECT_FALSE(results.front());
+  EXPECT_EQ(errors.size(), 1u);
+  fs::remove_all(folder);
+}
+
+TEST(ArcBench, MissingTemplateOrCornerFails) {
+  auto folder = scratch("missing");
+  EXPECT_THROW(Characteriser(corner_by_name("tt"), options_in(folder, (folder / "nodecks").string())), Error);
+  EXPECT_THROW(corner_by_name("nokit"), Error);
+  fs::remove_all(folder);
+}
+
+TEST(LefArea, ReadsTheFootprintAndRefusesAnUnknownCell) {
+  EXPECT_NEAR(lef_area(kit_lef_path(), "sg13g2_xnor2_1"), 3.84 * 3.78, 1e-9);
+  EXPECT_THROW(lef_area(kit_lef_path(), "sg13g2_nocell_1"), Error);
+  EXPECT_THROW(lef_area("/nonexistent.lef", "sg13g2_xnor2_1"), Error);
+}
+
+// PIN CAPACITANCE, SECOND METHOD
+// Charge over swing for a ramp against the time the pin takes to reach 63.2%
+// of VDD through 20 kohm (one RC constant). The gate capacitance is not
+// linear, so the two agree to about 10%, which still catches a factor of 2.
+TEST(PinCapacitance, Xnor2AAgreesWithAnRcChargeTime) {
+  auto folder = scratch("capacitance");
+  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  auto [rise, fall] = characteriser.input_capacitance("sg13g2_xnor2_1", xnor2_ports, "A", {"Y"}, {{{"B", true}}});
+
+  probearc::spice::Setup setup;
+  setup.run_root = (folder / "rc").string();
+  spice::Runner runner(setup);
+  spice::Deck deck;
+  deck.name = "xnor2_pin_rc";
+  deck.text = spice::render(read(source + "/tests/cases/characterise/xnor2_pin_rc.sp"),
+                            {{"netlist", netlist::default_netlist_path()}}, "xnor2_pin_rc.sp");
+  deck.points = {{"rc", {}, 1e-3, {"capacitance"}}};
+  auto result = runner.run(deck);
+  ASSERT_TRUE(result.points.front().ok) << result.points.front().error;
+  double rc = result.points.front().values.at("capacitance");
+
+  EXPECT_GT(rise, 1e-15);
+  EXPECT_NEAR(rise, rc, 0.2 * rc);
+  EXPECT_NEAR(fall, rise, 0.2 * rise);
+  fs::remove_all(folder);
+}
+
+TEST(PinCapacitance, NoSideStateFails) {
+  auto folder = scratch("capacitance_none");
+  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  EXPECT_THROW(characteriser.input_capacitance("sg13g2_xnor2_1", xnor2_ports, "A", {"Y"}, {}), Error);
+  fs::remove_all(folder);
+}

@@ -1,0 +1,42 @@
+# Characterisation method
+
+probearc measures every table of a cell in ngspice with the kit's PSP models and the kit's own SPICE netlist, the same netlist that the signoff command simulates. This note gives the conventions that the measurements follow and the accuracy that they reach.
+
+## Flow
+
+For each cell, probearc:
+
+1. reads the cell from the netlist and builds one conduction graph per channel-connected component;
+2. evaluates every input vector by conduction, which gives each output's function, its Z set and, by the Boolean difference, the side states in which each input controls each output;
+3. groups those side states by sense into disjoint when cubes, and adds one unconditional arc per input and output pair;
+4. proves every arc in ngspice (the output must leave its starting rail and settle at the other one in every side state);
+5. measures the tables and the input capacitances, and writes one Liberty file per cell, which make merges under the header.
+
+## Conventions
+
+The header of the shipped Liberty of the same corner gives the thresholds, the slew derate, the units and the index template. No table of the shipped Liberty is read, except by the comparison that reports our error against it.
+
+| quantity | definition |
+|---|---|
+| input waveform | straight ramp from rail to rail, lasting slew times derate over (upper less lower slew threshold) |
+| delay | input at its 50% threshold to output at its 50% threshold |
+| transition | output between the 20% and 80% thresholds, divided by the derate (the derate is 1 at tt) |
+| load | ideal capacitor to VSS of the index_2 value, the load that the signoff command applies |
+| side inputs | DC sources at VSS or VDD as the state says |
+| pin capacitance | charge over swing of the pin's source for a rail-to-rail ramp at the second template slew, rise and fall apart, averaged over every side state in which the pin controls an output, with the outputs at the smallest template load |
+| max_capacitance | the load at which the slower output edge, driven by the fastest template slew, reaches the header's default_max_transition, rounded down to three figures |
+| area | the cell's footprint from the kit's LEF (SIZE), the one value not from our runs or the header |
+
+Each transient drives the related pin up and then down, so one run gives both output edges. The second edge starts after a settling window, and the output must be within 1% of its rail by then. A point whose output has not settled, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The maximum time step is a fiftieth of the shorter of the expected delay and output transition (taken from the screening runs), and `stop when` ends each run once the output has passed its last threshold.
+
+## Side states and tables
+
+All side states of an input and output pair are first run at the four corners and the centre of the grid. For each arc and output edge, the state with the largest summed delay is picked, and any other state that is slower than it by more than 0.5% or 0.2 ps at some screening point is picked too. A when arc's table is the point-by-point largest value over its picked states, and the unconditional arc's table the largest over all picked states of the pair. Delay and transition each take their own largest value, because the transition of the slowest state jumps where another state becomes the slowest, and no grid can interpolate a jump.
+
+A pair with one cube writes only its unconditional arc, because the when arc would hold the same tables.
+
+## Grid
+
+Each pair starts on every other slew of the shipped template and four loads from 1 fF to max_capacitance. After each pass the centre of every grid cell and the midpoints of its edges are simulated, and every written table of the pair is checked there against bilinear interpolation. An interval is split where a midpoint misses by more than 2.5% or 1 ps, whichever is larger, and a centre that misses splits the axis whose midpoints miss most in that cell. Refinement stops when nothing splits. An axis that would pass 12 points leaves the pair's arcs out of the library, and the cell is listed with its measured miss.
+
+The final grid is checked at every point that a new split would use, so the replay gate runs at points that refinement never simulated: one per grid cell, a third of the way across it in both axes.
