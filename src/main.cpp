@@ -7,6 +7,7 @@
 #include "arcs/discovery.hpp"
 #include "characterise/characterise.hpp"
 #include "checks/checks.hpp"
+#include "checks/paths.hpp"
 #include "common/error.hpp"
 #include "liberty/liberty.hpp"
 #include "netlist/netlist.hpp"
@@ -23,6 +24,7 @@ struct Arguments {
   std::string out = "build";
   std::string output_file;
   std::string report;
+  std::string sta_log, spice_log;
   int workers = 1;
   std::vector<std::string> names;
 };
@@ -34,7 +36,8 @@ struct Arguments {
             << "       probearc characterise --corner C [-j N] CELL...\n"
             << "       probearc merge --corner C -o FILE CELL.lib...\n"
             << "       probearc compare-kit --corner C --report FILE LIB CELL...\n"
-            << "       probearc replay --corner C [-j N] --report FILE LIB CELL...\n";
+            << "       probearc replay --corner C [-j N] --report FILE LIB CELL...\n"
+            << "       probearc paths --sta LOG --spice LOG --report FILE\n";
   std::exit(2);
 }
 
@@ -53,6 +56,8 @@ Arguments parse(int argc, char** argv) {
     else if (word == "--out") args.out = value();
     else if (word == "-o") args.output_file = value();
     else if (word == "--report") args.report = value();
+    else if (word == "--sta") args.sta_log = value();
+    else if (word == "--spice") args.spice_log = value();
     else if (word == "-j") {
       std::string count = value();
       try {
@@ -158,6 +163,12 @@ int replay(const Arguments& args) {
   return checks::replay(characteriser, args.netlist, args.names.front(), cells, args.report);
 }
 
+int paths(const Arguments& args) {
+  if (args.sta_log.empty() || args.spice_log.empty() || args.report.empty())
+    usage("paths needs --sta LOG, --spice LOG and --report FILE");
+  return checks::timed_paths(args.sta_log, args.spice_log, args.report, 0.10);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -169,6 +180,7 @@ int main(int argc, char** argv) {
     if (args.command == "merge") return merge(args);
     if (args.command == "compare-kit") return compare_kit(args);
     if (args.command == "replay") return replay(args);
+    if (args.command == "paths") return paths(args);
     usage("unknown command " + args.command);
   } catch (const std::exception& error) {
     std::cerr << "probearc: " << error.what() << "\n";

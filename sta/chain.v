@@ -11,8 +11,9 @@ module chain (in, out, out_long);
   // xnor2 B=1 passes A, and it is the slower of the two side states for both edges.
   // nor4 B=C=D=0 is its only sensitising state.
   // a221oi A2=1, C1=0 with B1=1, B2=0 is the slowest of its three sensitising
-  // states (one B pFET conducts and net4 hangs on Y through B1's nFET), so the
-  // chain matches the unconditional arc, which is the worst over the states.
+  // states for the rising output (one B pFET conducts, and net4 hangs on Y
+  // through B1's nFET), so both its own when arc and the unconditional arc
+  // take their rising table from this state.
   // mux4 S0=S1=0 selects A0, and A1..A3 tied low do not move the A0 delay.
 
   // SHORT CHAIN

@@ -236,24 +236,29 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       }
 
       // Slowest states per arc and output edge
+      // Delay and transition are screened apart, because the state with the
+      // slowest delay is often not the one with the slowest output edge.
       std::set<std::size_t> tracked;
       for (const auto* arc : pair_arcs) {
         ArcRecord arc_record;
         arc_record.arc = *arc;
-        for (int table : {0, 1}) {
-          std::vector<std::vector<double>> delays;
-          std::vector<std::size_t> members;
-          for (const auto& side : arc->states) {
-            std::size_t state = state_index(side.values);
-            members.push_back(state);
-            std::vector<double> row;
-            for (std::size_t p = 0; p < screen_points.size(); ++p)
-              row.push_back(edge_value(*screened[state * screen_points.size() + p], table));
-            delays.push_back(row);
-          }
-          for (std::size_t pick : slowest_states(delays, ScreenLimits{})) {
-            (table == 0 ? arc_record.rise_states : arc_record.fall_states).push_back(members[pick]);
-            tracked.insert(members[pick]);
+        for (int edge : {0, 1}) {
+          auto& picks = edge == 0 ? arc_record.rise_states : arc_record.fall_states;
+          for (int table : {edge, edge + 2}) {
+            std::vector<std::vector<double>> values;
+            std::vector<std::size_t> members;
+            for (const auto& side : arc->states) {
+              std::size_t state = state_index(side.values);
+              members.push_back(state);
+              std::vector<double> row;
+              for (std::size_t p = 0; p < screen_points.size(); ++p)
+                row.push_back(edge_value(*screened[state * screen_points.size() + p], table));
+              values.push_back(row);
+            }
+            for (std::size_t pick : slowest_states(values, ScreenLimits{})) {
+              if (std::find(picks.begin(), picks.end(), members[pick]) == picks.end()) picks.push_back(members[pick]);
+              tracked.insert(members[pick]);
+            }
           }
         }
         pair.arcs.push_back(arc_record);

@@ -31,12 +31,14 @@ Each transient drives the related pin up and then down, so one run gives both ou
 
 ## Side states and tables
 
-All side states of an input and output pair are first run at the four corners and the centre of the grid. For each arc and output edge, the state with the largest summed delay is picked, and any other state that is slower than it by more than 0.5% or 0.2 ps at some screening point is picked too. A when arc's table is the point-by-point largest value over its picked states, and the unconditional arc's table the largest over all picked states of the pair. Delay and transition each take their own largest value, because the transition of the slowest state jumps where another state becomes the slowest, and no grid can interpolate a jump.
+All side states of an input and output pair are first run at the four corners and the centre of the grid. For each arc and output edge, the state with the largest summed delay is picked, and so is the state with the largest summed transition, because the two are often different states (a221oi_1 and mux4_1 showed transition misses of up to 18% at fresh points while only delay picked). Any other state that is slower than a pick by more than 0.5% or 0.2 ps at some screening point, in delay or in transition, is picked too. A when arc's table is the point-by-point largest value over its picked states, and the unconditional arc's table the largest over all picked states of the pair. Delay and transition each take their own largest value, because the transition of the slowest state jumps where another state becomes the slowest, and no grid can interpolate a jump.
 
 A pair with one cube writes only its unconditional arc, because the when arc would hold the same tables.
 
 ## Grid
 
-Each pair starts on every other slew of the shipped template and four loads from 1 fF to max_capacitance. After each pass the centre of every grid cell and the midpoints of its edges are simulated, and every written table of the pair is checked there against bilinear interpolation. An interval is split where a midpoint misses by more than 2.5% or 1 ps, whichever is larger, and a centre that misses splits the axis whose midpoints miss most in that cell. Refinement stops when nothing splits. An axis that would pass 12 points leaves the pair's arcs out of the library, and the cell is listed with its measured miss.
+Each pair starts on every other slew of the shipped template and four loads from 1 fF to max_capacitance. The grid is refined first on the two representative states (the slowest delay of each output edge over the whole pair). After each pass the centre of every grid cell and the midpoints of its edges are simulated, and the representatives' four tables are checked there against bilinear interpolation. An interval is split where a midpoint misses by more than 2.5% or 1 ps, whichever is larger, and a centre that misses splits the axis whose midpoints miss most in that cell. Refinement stops when nothing splits.
+
+Every other picked state is then run at the grid points and cell centres, and every written table (the largest value over its picked states) is checked at each centre. A cell whose centre misses runs its edge midpoints as well and splits the axis whose midpoints miss more, and the check repeats. We check the other states at centres only because a pin pair of mux4_1 holds 16 side states, and midpoints for all of them would double its cost. An axis that would pass 12 points leaves the pair's arcs out of the library, and the cell is listed with its measured miss.
 
 The final grid is checked at every point that a new split would use, so the replay gate runs at points that refinement never simulated: one per grid cell, a third of the way across it in both axes.
