@@ -2,8 +2,9 @@ CORNER   ?= tt
 BUILD    ?= $(abspath ../build)
 PROBEARC ?= $(BUILD)/cmake/probearc
 LIBRARY  ?= $(BUILD)/lib/$(CORNER)/probearc_$(CORNER).lib
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 
 # Every path is made absolute, because ngspice runs from its own folder.
 override BUILD    := $(abspath $(BUILD))

@@ -10,6 +10,8 @@
 #include <sys/wait.h>
 
 #include <gtest/gtest.h>
+
+#include "common/pdk.hpp"
 #include <unistd.h>
 
 #include "liberty/liberty.hpp"
@@ -24,8 +26,7 @@ std::string case_path(const std::string& name) {
 }
 
 std::string kit_liberty() {
-  const char* root = std::getenv("PDK_ROOT");
-  return std::string(root ? root : "/opt/pdk") +
+  return probearc::pdk_root() +
          "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
 }
 

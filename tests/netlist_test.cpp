@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "common/pdk.hpp"
+
 #include <algorithm>
 #include <cstdlib>
 #include <fstream>
@@ -23,9 +25,7 @@ std::string case_path(const std::string& name) {
 }
 
 std::string kit_dir() {
-  const char* root = std::getenv("PDK_ROOT");
-  std::string pdk = root && *root ? root : "/opt/pdk";
-  return pdk + "/ihp-sg13g2/libs.ref/sg13g2_stdcell";
+  return probearc::pdk_root() + "/ihp-sg13g2/libs.ref/sg13g2_stdcell";
 }
 
 std::string kit_spice() { return kit_dir() + "/spice/sg13g2_stdcell.spice"; }
@@ -737,13 +737,11 @@ TEST_F(DefaultPath, FollowsPdkRoot) {
             "/tmp/nokit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice");
 }
 
-TEST_F(DefaultPath, FallsBackToOptPdk) {
+TEST_F(DefaultPath, UnsetOrEmptyPdkRootFails) {
   unsetenv("PDK_ROOT");
-  EXPECT_EQ(default_netlist_path(),
-            "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice");
+  EXPECT_THROW(default_netlist_path(), Error);
   setenv("PDK_ROOT", "", 1);
-  EXPECT_EQ(default_netlist_path(),
-            "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice");
+  EXPECT_THROW(default_netlist_path(), Error);
 }
 
 TEST_F(DefaultPath, MissingKitFails) {

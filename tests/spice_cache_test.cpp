@@ -7,6 +7,7 @@
 #include <unistd.h>
 
 #include "common/error.hpp"
+#include "common/pdk.hpp"
 #include "spice/spice.hpp"
 
 using probearc::Error;
@@ -20,8 +21,7 @@ std::string case_path(const std::string& name) {
 }
 
 std::string pdk_root() {
-  const char* root = std::getenv("PDK_ROOT");
-  return root && *root ? root : "/opt/pdk";
+  return probearc::pdk_root();
 }
 
 std::string kit_netlist() {

@@ -7,6 +7,7 @@
 #include <unistd.h>
 
 #include "common/error.hpp"
+#include "common/pdk.hpp"
 #include "spice/spice.hpp"
 
 using probearc::Error;
@@ -20,8 +21,7 @@ std::string case_path(const std::string& name) {
 }
 
 std::string kit_netlist() {
-  const char* root = std::getenv("PDK_ROOT");
-  return std::string(root && *root ? root : "/opt/pdk") +
+  return probearc::pdk_root() +
          "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
 }
 

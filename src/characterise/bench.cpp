@@ -7,6 +7,7 @@
 
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
+#include "common/pdk.hpp"
 
 namespace probearc::characterise {
 
@@ -65,8 +66,7 @@ bool window_too_short(const std::string& error) {
 // CORNERS
 
 std::string kit_root() {
-  const char* root = std::getenv("PDK_ROOT");
-  return std::string(root && *root ? root : "/opt/pdk") + "/ihp-sg13g2";
+  return pdk_root() + "/ihp-sg13g2";
 }
 
 Corner corner_by_name(const std::string& name) {

@@ -10,6 +10,7 @@
 #include <sstream>
 
 #include "common/error.hpp"
+#include "common/pdk.hpp"
 
 namespace probearc::netlist {
 
@@ -609,9 +610,7 @@ std::map<std::string, Direction> port_directions(const Cell& cell) {
 }
 
 std::string default_netlist_path() {
-  const char* root = std::getenv("PDK_ROOT");
-  std::string pdk = root && *root ? root : "/opt/pdk";
-  return pdk + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+  return pdk_root() + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
 }
 
 const char* to_string(Direction direction) {

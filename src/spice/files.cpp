@@ -7,6 +7,7 @@
 #include <unistd.h>
 
 #include "common/error.hpp"
+#include "common/pdk.hpp"
 #include "spice/detail.hpp"
 
 namespace probearc::spice::detail {
@@ -55,9 +56,7 @@ void write_file_atomic(const std::string& path, const std::string& text) {
 // KIT PATHS
 std::string pdk_root(const Setup& setup) {
   if (!setup.pdk_root.empty()) return setup.pdk_root;
-  const char* environment = std::getenv("PDK_ROOT");
-  if (environment && *environment) return environment;
-  return "/opt/pdk";
+  return probearc::pdk_root();
 }
 
 std::string kit_spiceinit_path(const Setup& setup) {

@@ -43,7 +43,7 @@ struct DeckResult {
 };
 
 struct Setup {
-  std::string pdk_root;                       // empty: $PDK_ROOT, then /opt/pdk
+  std::string pdk_root;                       // empty: $PDK_ROOT, which must be set
   std::string pdk = "ihp-sg13g2";
   std::string run_root;                       // worker k runs in run_root/worker<k>/
   std::string cache_dir;                      // empty disables the cache

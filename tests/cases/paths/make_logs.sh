@@ -6,7 +6,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../../.." && pwd)
 fixtures="$root/tests/fixtures/paths"
 library=$(cd "$(dirname "$LIBRARY")" && pwd)/$(basename "$LIBRARY")
-export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}"
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 

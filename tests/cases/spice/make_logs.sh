@@ -2,7 +2,7 @@
 set -eu
 
 here=$(cd "$(dirname "$0")" && pwd)
-export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}"
 export PDK=ihp-sg13g2
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
