@@ -14,7 +14,7 @@ REPORTS   = $(BUILD)/reports
 SOURCES   = $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 DECKS     = $(wildcard decks/*)
 
-.PHONY: all lib redo test unit discover cells replay kit paths clean
+.PHONY: all lib redo test unit discover cells replay kit paths reports clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -71,6 +71,15 @@ paths: $(LIBRARY)
 	$(MAKE) -C sta CORNER=$(CORNER) BUILD=$(abspath $(BUILD)) PROBEARC=$(abspath $(PROBEARC)) LIBRARY=$(abspath $(LIBRARY)) JOBS=$(JOBS)
 
 test: unit discover kit replay paths
+
+# The short reports of the last `make test`, copied into reports/ with the run
+# that made them and with the project root taken out of their paths.
+reports:
+	@mkdir -p reports
+	@for report in $(REPORTS)/*.md; do \
+	  { echo "<!-- Copied by make reports from $$report after make test at commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), JOBS=$(JOBS) on $$(nproc) cores. -->"; \
+	    sed -e 's|$(CURDIR)/||g' $$report; } > reports/$$(basename $$report); done
+	@ls reports
 
 clean:
 	rm -rf $(BUILD)
