@@ -172,3 +172,36 @@ TEST(Screening, GarbledInputFails) {
   EXPECT_THROW(slowest_states({{1.0, NAN}}, limits), Error);
   EXPECT_THROW(slowest_states({{}}, limits), Error);
 }
+
+// POINT-BY-POINT MAXIMUM
+
+TEST(WorstEdges, EachQuantityTakesItsOwnLargestInEitherOrder) {
+  Edges slow_delay{30e-12, 20e-12, 10e-12, 12e-12};
+  Edges slow_edge{25e-12, 22e-12, 14e-12, 11e-12};
+  for (const auto& states : {std::vector<Edges>{slow_delay, slow_edge}, std::vector<Edges>{slow_edge, slow_delay}}) {
+    Edges worst = worst_edges(states, states);
+    EXPECT_DOUBLE_EQ(worst.cell_rise, 30e-12);
+    EXPECT_DOUBLE_EQ(worst.cell_fall, 22e-12);
+    EXPECT_DOUBLE_EQ(worst.rise_transition, 14e-12);
+    EXPECT_DOUBLE_EQ(worst.fall_transition, 12e-12);
+  }
+}
+
+TEST(WorstEdges, RiseAndFallTakeTheirOwnStates) {
+  Edges a{30e-12, 20e-12, 10e-12, 12e-12};
+  Edges b{25e-12, 22e-12, 14e-12, 11e-12};
+  Edges worst = worst_edges({a}, {b});
+  EXPECT_DOUBLE_EQ(worst.cell_rise, 30e-12);
+  EXPECT_DOUBLE_EQ(worst.rise_transition, 10e-12);
+  EXPECT_DOUBLE_EQ(worst.cell_fall, 22e-12);
+  EXPECT_DOUBLE_EQ(worst.fall_transition, 11e-12);
+}
+
+TEST(WorstEdges, EmptyOrGarbledStatesFail) {
+  Edges a{30e-12, 20e-12, 10e-12, 12e-12};
+  EXPECT_THROW(worst_edges({}, {a}), Error);
+  EXPECT_THROW(worst_edges({a}, {}), Error);
+  Edges bad = a;
+  bad.rise_transition = NAN;
+  EXPECT_THROW(worst_edges({bad}, {a}), Error);
+}

@@ -45,3 +45,23 @@ TEST(BoundRatio, JustInsideAndJustPastBothBounds) {
   EXPECT_GT(bound_ratio(22.01e-12, 20e-12, 0.05, 2e-12), 1);
   EXPECT_THROW(bound_ratio(NAN, 20e-12, 0.05, 2e-12), Error);
 }
+
+TEST(WorstPoint, KeepsTheLargestShareInEitherOrder) {
+  WorstPoint forward, backward;
+  forward.offer(0.4, -2.0, -1.0, "first");
+  forward.offer(0.9, 4.5, 3.0, "second");
+  backward.offer(0.9, 4.5, 3.0, "second");
+  backward.offer(0.4, -2.0, -1.0, "first");
+  for (const auto& w : {forward, backward}) {
+    EXPECT_DOUBLE_EQ(w.ratio, 0.9);
+    EXPECT_EQ(w.where, "second");
+    EXPECT_DOUBLE_EQ(w.error_pct, 4.5);
+    EXPECT_EQ(w.points, 2);
+  }
+}
+
+TEST(WorstPoint, NotANumberFails) {
+  WorstPoint w;
+  EXPECT_THROW(w.offer(NAN, 0, 0, "x"), Error);
+  EXPECT_THROW(w.offer(1, NAN, 0, "x"), Error);
+}

@@ -301,14 +301,11 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       auto arc_values = [&](double slew, double load) {
         std::vector<double> row;
         for (const auto& arc_record : pair.arcs) {
-          double slowest[2] = {0, 0}, transition[2] = {0, 0};
-          for (int edge = 0; edge < 2; ++edge)
-            for (std::size_t state : edge == 0 ? arc_record.rise_states : arc_record.fall_states) {
-              const Edges& e = measured.at({state, slew, load});
-              slowest[edge] = std::max(slowest[edge], edge_value(e, edge));
-              transition[edge] = std::max(transition[edge], edge_value(e, 2 + edge));
-            }
-          row.insert(row.end(), {slowest[0], slowest[1], transition[0], transition[1]});
+          std::vector<Edges> rising, falling;
+          for (std::size_t state : arc_record.rise_states) rising.push_back(measured.at({state, slew, load}));
+          for (std::size_t state : arc_record.fall_states) falling.push_back(measured.at({state, slew, load}));
+          Edges worst = worst_edges(rising, falling);
+          row.insert(row.end(), {worst.cell_rise, worst.cell_fall, worst.rise_transition, worst.fall_transition});
         }
         return row;
       };

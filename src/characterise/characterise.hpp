@@ -97,6 +97,10 @@ struct ScreenLimits {
 };
 std::vector<std::size_t> slowest_states(const std::vector<std::vector<double>>& delays, const ScreenLimits& limits);
 
+// A table's value at one point: the largest of each quantity over the states
+// picked for that output edge, each quantity on its own.
+Edges worst_edges(const std::vector<Edges>& rise_states, const std::vector<Edges>& fall_states);
+
 // CELL FLOW
 struct Options {
   std::string netlist;                     // kit SPICE by default

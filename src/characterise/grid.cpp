@@ -208,4 +208,20 @@ std::vector<std::size_t> slowest_states(const std::vector<std::vector<double>>& 
   return picked;
 }
 
+Edges worst_edges(const std::vector<Edges>& rise_states, const std::vector<Edges>& fall_states) {
+  if (rise_states.empty() || fall_states.empty()) throw Error("a table needs at least one state for each output edge");
+  Edges worst{-1, -1, -1, -1};
+  for (const Edges& e : rise_states) {
+    if (!std::isfinite(e.cell_rise) || !std::isfinite(e.rise_transition)) throw Error("a measured rise is not a number");
+    worst.cell_rise = std::max(worst.cell_rise, e.cell_rise);
+    worst.rise_transition = std::max(worst.rise_transition, e.rise_transition);
+  }
+  for (const Edges& e : fall_states) {
+    if (!std::isfinite(e.cell_fall) || !std::isfinite(e.fall_transition)) throw Error("a measured fall is not a number");
+    worst.cell_fall = std::max(worst.cell_fall, e.cell_fall);
+    worst.fall_transition = std::max(worst.fall_transition, e.fall_transition);
+  }
+  return worst;
+}
+
 }  // namespace probearc::characterise

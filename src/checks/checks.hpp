@@ -26,6 +26,17 @@ std::vector<std::pair<double, double>> fresh_points(const std::vector<double>& i
 // max(relative * |simulated|, absolute); above 1 fails.
 double bound_ratio(double table, double simulated, double relative, double absolute);
 
+// The worst replayed point of one arc class: the largest share of bound seen,
+// with its signed error and where it was. Ties keep the first point.
+struct WorstPoint {
+  double ratio = -1;
+  double error_pct = 0;
+  double error_ps = 0;
+  std::string where;
+  long points = 0;
+  void offer(double ratio, double error_pct, double error_ps, const std::string& where);   // throws on a NaN
+};
+
 // KIT COMPARISON
 // Writes kit_arcs.md and kit_tables_CORNER.md into report_dir. Returns 1 when
 // a function or three_state differs from the shipped Liberty.

@@ -19,14 +19,6 @@ namespace {
 constexpr double kRelative = 0.05;
 constexpr double kAbsolute = 2e-12;   // s
 
-struct ClassWorst {
-  double ratio = 0;
-  double error_pct = 0;
-  double error_ps = 0;
-  std::string where;
-  long points = 0;
-};
-
 bool same_arc(const liberty::TimingArc& timing, const arcs::Arc& arc) {
   return timing.related_pin == arc.related_pin && timing.timing_type == arc.timing_type && timing.when == arc.when;
 }
@@ -38,7 +30,7 @@ int replay(characterise::Characteriser& characteriser, const std::string& netlis
   const auto library = liberty::read_library(our_library);
   const double time_unit = characteriser.header().time_unit_seconds;
   const double cap_unit = characteriser.header().capacitance_unit_farads;
-  std::map<std::string, ClassWorst> worst;    // class -> worst point
+  std::map<std::string, WorstPoint> worst;    // class -> worst point
   std::vector<std::string> misses;
   long transients_before = characteriser.transients();
 
@@ -119,14 +111,13 @@ int replay(characterise::Characteriser& characteriser, const std::string& netlis
 
           for (std::size_t p = 0; p < points.size(); ++p) {
             const auto& [slew, load] = points[p];
+            // The table claims the slowest delay and the slowest transition of the states its when allows.
+            std::vector<characterise::Edges> member_edges;
+            for (std::size_t member : members) member_edges.push_back(*results[p * states.size() + member]);
+            const characterise::Edges worst_state = characterise::worst_edges(member_edges, member_edges);
             for (int edge = 0; edge < 2; ++edge) {
-              // The table claims the slowest delay and the slowest transition of the states its when allows.
-              double slowest = 0, its_transition = 0;
-              for (std::size_t member : members) {
-                const auto& e = *results[p * states.size() + member];
-                slowest = std::max(slowest, characterise::edge_value(e, edge));
-                its_transition = std::max(its_transition, characterise::edge_value(e, 2 + edge));
-              }
+              double slowest = characterise::edge_value(worst_state, edge);
+              double its_transition = characterise::edge_value(worst_state, 2 + edge);
               for (int kind = 0; kind < 2; ++kind) {
                 const auto& table = kind == 0 ? (edge == 0 ? timing->cell_rise : timing->cell_fall)
                                               : (edge == 0 ? timing->rise_transition : timing->fall_transition);
@@ -134,18 +125,11 @@ int replay(characterise::Characteriser& characteriser, const std::string& netlis
                 double tabled = liberty::interpolate(*table, slew, load) * time_unit;
                 double ratio = bound_ratio(tabled, simulated, kRelative, kAbsolute);
                 std::string klass = timing->timing_type + (kind == 0 ? " delay" : " transition");
-                auto& w = worst[klass];
-                ++w.points;
-                if (ratio >= w.ratio) {
-                  w.ratio = ratio;
-                  w.error_pct = 100 * (tabled - simulated) / simulated;
-                  w.error_ps = (tabled - simulated) * 1e12;
-                  std::ostringstream where;
-                  where << cell_name << " " << related << " to " << pin.name
-                        << (timing->when.empty() ? "" : " when " + timing->when) << " "
-                        << characterise::table_name(kind * 2 + edge) << " at " << slew << " ns, " << load << " pF";
-                  w.where = where.str();
-                }
+                std::ostringstream where;
+                where << cell_name << " " << related << " to " << pin.name
+                      << (timing->when.empty() ? "" : " when " + timing->when) << " "
+                      << characterise::table_name(kind * 2 + edge) << " at " << slew << " ns, " << load << " pF";
+                worst[klass].offer(ratio, 100 * (tabled - simulated) / simulated, (tabled - simulated) * 1e12, where.str());
                 if (ratio > 1) {
                   std::ostringstream line;
                   line << cell_name << " " << related << " to " << pin.name << (timing->when.empty() ? "" : " when " + timing->when)

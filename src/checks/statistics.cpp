@@ -56,4 +56,14 @@ double bound_ratio(double table, double simulated, double relative, double absol
   return std::fabs(table - simulated) / std::max(relative * std::fabs(simulated), absolute);
 }
 
+void WorstPoint::offer(double candidate, double pct, double ps, const std::string& place) {
+  if (!std::isfinite(candidate) || !std::isfinite(pct) || !std::isfinite(ps)) throw Error("a replayed error is not a number");
+  ++points;
+  if (candidate <= ratio) return;
+  ratio = candidate;
+  error_pct = pct;
+  error_ps = ps;
+  where = place;
+}
+
 }  // namespace probearc::checks
