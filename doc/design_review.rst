@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by reviewers who had only the
-specification and the plan. Findings DR1 to DR12 come from that round, and
-cases C1 to C4 from a second reading of the plan. Each row gives the failing
-case, its severity, the fix or the reason for none, and the test or run that
-covers it. A row marked *not built* names a test that does not exist yet; the
-part it covers stands in signoff/pending.
+Findings DR1 to DR12 come from the design review of the plan, held before any
+design work on the specification and the plan alone. Cases C1 to C4 come from
+a second reading of the plan. Each row gives the failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. A row
+marked *not built* names a test that does not exist yet, and the part that it
+covers stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

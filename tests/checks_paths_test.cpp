@@ -98,9 +98,9 @@ TEST(TimedPaths, CleanLogsPass) {
   auto results = compare_paths(read_fixture("sta_clean.txt"), read_fixture("spice_clean.txt"), 0.10);
   ASSERT_EQ(results.size(), 4u);
   EXPECT_EQ(results[0].name, "rise");
-  EXPECT_DOUBLE_EQ(results[0].sta_ns, 0.506845);
+  EXPECT_DOUBLE_EQ(results[0].sta_ns, 0.502094);
   EXPECT_NEAR(results[0].spice_ns, 0.498835, 1e-9);
-  EXPECT_NEAR(results[0].error, (0.506845 - 0.498835) / 0.498835, 1e-12);
+  EXPECT_NEAR(results[0].error, (0.502094 - 0.498835) / 0.498835, 1e-12);
   for (const auto& result : results) EXPECT_TRUE(result.pass) << result.name;
 }
 

@@ -26,3 +26,8 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/blocked/"
 sed -e 's/^Xs3 s3 s2 one one zero zero/Xs3 s3 s2 one one zero one/' "$root/sta/chain.sp" > "$work/blocked/chain.sp"
 (cd "$work/blocked" && PDK=ihp-sg13g2 ngspice -b -o chain.log chain.sp > /dev/null 2>&1) || true
 cp "$work/blocked/chain.log" "$fixtures/spice_blocked.txt"
+
+# Machine folders are taken out of the copies, so no log names where it ran.
+for log in "$fixtures"/*.txt; do
+  sed -i -e "s|$root/||g" -e "s|$work/|tmp/|g" -e "s|$library|probearc_tt.lib|g" "$log"
+done

@@ -42,3 +42,35 @@ Each pair starts on every other slew of the shipped template and four loads from
 Every other picked state is then run at the grid points and cell centres, and every written table (the largest value over its picked states) is checked at each centre. A cell whose centre misses runs its edge midpoints as well and splits the axis whose midpoints miss more, and the check repeats. We check the other states at centres only because a pin pair of mux4_1 holds 16 side states, and midpoints for all of them would double its cost. An axis that would pass 12 points leaves the pair's arcs out of the library, and the cell is listed with its measured miss.
 
 The final grid is checked at every point that a new split would use, so the replay gate runs at points that refinement never simulated: one per grid cell, a third of the way across it in both axes.
+
+## Sessions
+
+A cell's arc deck (decks/arc.sp) loads the models once per ngspice session and runs each stimulus with `alterparam` and `reset`. The points of a pin pair are split into sessions of at most 16 stimuli, so that the workers (one run folder and one thread each) share them. Every stimulus is framed by markers, echoes its slew, load, VDD and side levels from the simulator's own vectors, and fails on any error line between its markers. Results are cached under the SHA-256 of every byte a session reads.
+
+## Measured accuracy
+
+The figures below come from the `make test` run whose reports are committed in reports/ (the first line of each names its commit), on the four release cells at tt.
+
+| check | bound | worst or median |
+|---|---|---|
+| unseen points, combinational delay (5484 points) | 5% or 2 ps | -2.55% (-30.4 ps), 0.51 of the bound |
+| unseen points, combinational transition (5484 points) | 5% or 2 ps | -2.52% (-1.02 ps), 0.50 of the bound |
+| kit median, signoff's reference check | 25% | 3.04% (signoff figure kit_median_error_tt_plain_pct) |
+| kit median, our comparison (4088 points each) | none (report only) | delay 3.0% absolute (-1.7% signed), transition 1.7% (-1.0%) |
+| timed paths, four cells (rise, fall) | 10% | +0.65%, -2.04% |
+| timed paths, eight cells (rise, fall) | 10% | +0.65%, -1.97% |
+
+The 5% bound is spent as 2.5% for interpolation, 0.2% for the time step, 0.5% for side-state screening and the rest for differences between our simulation and the signoff command's. At the 164 grid points that `signoff run` re-simulated, the signoff command reports a range of ngspice values per point. Our table value lay inside that range at 47 points. Its distance to the nearer end had a median of 0.09%, a 90th percentile of 0.66% and a largest value of 4.7% (3.4 ps, an a221oi_1 rise transition at 1 fF). This is read from the arcs items of build/signoff/stdcell/report.json of the same run.
+
+## Cost
+
+With the cache empty, the four cells took these numbers of transients (one transient gives both output edges of one side state at one grid point):
+
+| cell | transients |
+|---|---|
+| sg13g2_xnor2_1 | 1212 |
+| sg13g2_nor4_2 | 1464 |
+| sg13g2_a221oi_1 | 4277 |
+| sg13g2_mux4_1 | 5991 |
+
+The time step limit is a twentieth of the shorter of the expected delay and output transition, not a fiftieth. On mux4_1 at 2.04 ns slew and 9 to 16 fF, a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, and the run took a quarter of the time, because a slow input ramp at a small step otherwise dominates. The step test of the plan (a tenth of the step, 0.2%) is not built yet.
