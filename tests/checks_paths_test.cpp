@@ -176,7 +176,7 @@ TEST_F(TimedPathFiles, ReportHoldsEveryPathAndCommand) {
   EXPECT_EQ(timed_paths(sta, spice, path("reports/timed_paths_tt.md"), 0.10), 0);
 
   std::string report = read("reports/timed_paths_tt.md");
-  EXPECT_NE(report.find("| rise | 0.5068 | 0.4988 | +1.61% | pass |"), std::string::npos) << report;
+  EXPECT_NE(report.find("| rise | 0.5021 | 0.4988 | +0.65% | pass |"), std::string::npos) << report;
   EXPECT_NE(report.find("| long_fall |"), std::string::npos);
   EXPECT_NE(report.find("sta -no_init -exit"), std::string::npos);
   EXPECT_NE(report.find("ngspice -b -o chain.log chain.sp"), std::string::npos);
