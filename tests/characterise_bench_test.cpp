@@ -51,6 +51,20 @@ Stimulus xnor2_rising(double slew, double load) {
   return s;
 }
 
+// A deck of tests/cases/characterise with one point, run apart from the templates
+spice::PointResult run_case(const fs::path& folder, const std::string& name, const std::string& tag,
+                            const std::vector<std::string>& results) {
+  spice::Setup setup;
+  setup.run_root = (folder / name).string();
+  spice::Runner runner(setup);
+  spice::Deck deck;
+  deck.name = name;
+  deck.text = spice::render(read(source + "/tests/cases/characterise/" + name + ".sp"),
+                            {{"netlist", netlist::default_netlist_path()}}, name + ".sp");
+  deck.points = {{tag, {}, 1e-3, results}};
+  return runner.run(deck).points.front();
+}
+
 }  // namespace
 
 // SECOND DECK
@@ -63,18 +77,10 @@ TEST(ArcBench, Xnor2DelayAndSlewAgreeWithAnIndependentDeck) {
   auto ours = characteriser.measure("sg13g2_xnor2_1", xnor2_ports, "A", "Y", {xnor2_rising(200e-12, 50e-15)}, &errors);
   ASSERT_TRUE(ours.front()) << (errors.empty() ? "" : errors.front());
 
-  spice::Setup setup;
-  setup.run_root = (folder / "independent").string();
-  spice::Runner runner(setup);
-  spice::Deck deck;
-  deck.name = "xnor2_independent";
-  deck.text = spice::render(read(source + "/tests/cases/characterise/xnor2_independent.sp"),
-                            {{"netlist", netlist::default_netlist_path()}}, "xnor2_independent.sp");
-  deck.points = {{"single", {}, 1e-3, {"delay", "transition"}}};
-  auto result = runner.run(deck);
-  ASSERT_TRUE(result.points.front().ok) << result.points.front().error;
-  double delay = result.points.front().values.at("delay");
-  double transition = result.points.front().values.at("transition");
+  auto result = run_case(folder, "xnor2_independent", "single", {"delay", "transition"});
+  ASSERT_TRUE(result.ok) << result.error;
+  double delay = result.values.at("delay");
+  double transition = result.values.at("transition");
 
   // 1% catches a factor of 2 and a swapped edge (fall differs from rise by more than 20% here)
   EXPECT_NEAR(ours.front()->cell_rise, delay, 0.01 * delay);
@@ -165,17 +171,9 @@ TEST(PinCapacitance, Xnor2AAgreesWithAnRcChargeTime) {
   Characteriser characteriser(corner_by_name("tt"), options_in(folder));
   auto [rise, fall] = characteriser.input_capacitance("sg13g2_xnor2_1", xnor2_ports, "A", {"Y"}, {{{"B", true}}});
 
-  probearc::spice::Setup setup;
-  setup.run_root = (folder / "rc").string();
-  spice::Runner runner(setup);
-  spice::Deck deck;
-  deck.name = "xnor2_pin_rc";
-  deck.text = spice::render(read(source + "/tests/cases/characterise/xnor2_pin_rc.sp"),
-                            {{"netlist", netlist::default_netlist_path()}}, "xnor2_pin_rc.sp");
-  deck.points = {{"rc", {}, 1e-3, {"capacitance"}}};
-  auto result = runner.run(deck);
-  ASSERT_TRUE(result.points.front().ok) << result.points.front().error;
-  double rc = result.points.front().values.at("capacitance");
+  auto result = run_case(folder, "xnor2_pin_rc", "rc", {"capacitance"});
+  ASSERT_TRUE(result.ok) << result.error;
+  double rc = result.values.at("capacitance");
 
   EXPECT_GT(rise, 1e-15);
   EXPECT_NEAR(rise, rc, 0.2 * rc);
