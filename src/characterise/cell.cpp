@@ -264,6 +264,38 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         pair.arcs.push_back(arc_record);
       }
 
+      // The unconditional arc of a pair with when arcs is the point-by-point
+      // slowest over its cubes, so its picks are the union of theirs, with
+      // the slowest summed delay first. Screening it against every state of
+      // the pair instead picked 10 to 16 of mux4_1's 16 select states.
+      bool has_cubes = std::any_of(pair.arcs.begin(), pair.arcs.end(), [](const ArcRecord& a) { return !a.arc.when.empty(); });
+      if (has_cubes) {
+        tracked.clear();
+        for (auto& arc_record : pair.arcs) {
+          if (!arc_record.arc.when.empty()) {
+            tracked.insert(arc_record.rise_states.begin(), arc_record.rise_states.end());
+            tracked.insert(arc_record.fall_states.begin(), arc_record.fall_states.end());
+          }
+        }
+        for (auto& arc_record : pair.arcs) {
+          if (!arc_record.arc.when.empty()) continue;
+          for (int edge : {0, 1}) {
+            auto& picks = edge == 0 ? arc_record.rise_states : arc_record.fall_states;
+            picks.clear();
+            for (const auto& cube : pair.arcs)
+              if (!cube.arc.when.empty())
+                for (std::size_t state : edge == 0 ? cube.rise_states : cube.fall_states)
+                  if (std::find(picks.begin(), picks.end(), state) == picks.end()) picks.push_back(state);
+            auto summed = [&](std::size_t state) {
+              double sum = 0;
+              for (std::size_t p = 0; p < screen_points.size(); ++p) sum += edge_value(*screened[state * screen_points.size() + p], edge);
+              return sum;
+            };
+            std::stable_sort(picks.begin(), picks.end(), [&](std::size_t a, std::size_t b) { return summed(a) > summed(b); });
+          }
+        }
+      }
+
       // GRID REFINEMENT
       // The grid is refined on the slowest state of each output edge, with
       // centres and edge midpoints. Every other picked state then runs on

@@ -31,7 +31,7 @@ Each transient drives the related pin up and then down, so one run gives both ou
 
 ## Side states and tables
 
-All side states of an input and output pair are first run at the four corners and the centre of the grid. For each arc and output edge, the state with the largest summed delay is picked, and so is the state with the largest summed transition, because the two are often different states (a221oi_1 and mux4_1 showed transition misses of up to 18% at fresh points while only delay picked). Any other state that is slower than a pick by more than 0.5% or 0.2 ps at some screening point, in delay or in transition, is picked too. A when arc's table is the point-by-point largest value over its picked states, and the unconditional arc's table the largest over all picked states of the pair. Delay and transition each take their own largest value, because the transition of the slowest state jumps where another state becomes the slowest, and no grid can interpolate a jump.
+All side states of an input and output pair are first run at the four corners and the centre of the grid. For each arc and output edge, the state with the largest summed delay is picked, and so is the state with the largest summed transition, because the two are often different states (a221oi_1 and mux4_1 showed transition misses of up to 18% at fresh points while only delay picked). Any other state that is slower than a pick by more than 0.5% or 0.2 ps at some screening point, in delay or in transition, is picked too. A when arc's table is the point-by-point largest value over its picked states. The unconditional arc's table is the point-by-point largest over its cubes, so its picks are the union of the cubes' picks. A pair with one cube screens its unconditional arc directly. Delay and transition each take their own largest value, because the transition of the slowest state jumps where another state becomes the slowest, and no grid can interpolate a jump.
 
 A pair with one cube writes only its unconditional arc, because the when arc would hold the same tables.
 
