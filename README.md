@@ -31,4 +31,16 @@ The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1 and s
 
 Every number in the written Liberty comes from our own ngspice runs, except two kinds of value. The header (units, thresholds, slew derate, operating conditions) is read from the shipped Liberty of the same corner, so that our tables are measured as the kit defines them. The cell area is the footprint from the kit's LEF (SIZE), because the netlist holds no geometry. No table or cell of the shipped Liberty is read for characterisation. They are read only by the comparison that reports our error against them.
 
+## Checks and reports
+
+`make test` runs the unit tests and then the project's own checks, each of which fails the run when missed:
+
+| check | bound | report |
+|---|---|---|
+| discovered function and three_state against the shipped Liberty | equal truth tables | build/reports/kit_arcs.md |
+| every table replayed at fresh points in ngspice | 5% or 2 ps, the larger | build/reports/replay_tt.md |
+| a chain of the four cells in OpenSTA against ngspice | 10% a path | build/reports/timed_paths_tt.md |
+
+The error histogram against the shipped tables (build/reports/kit_tables_tt.md) is a report; the median bound of 25% is the signoff command's reference check. `make reports` copies the reports of the last run into reports/, with the commit that made them.
+
 The method, conventions and measured accuracy are in doc/characterisation.md, and the review of the plan is in doc/design_review.rst.
