@@ -15,7 +15,9 @@ namespace {
 namespace fs = std::filesystem;
 
 std::string case_path(const std::string& name) {
-  return std::string(PROBEARC_SOURCE_DIR) + "/tests/cases/liberty/" + name;
+  // Headers cut from the kit's Liberty are fixtures; the rest are our own cases.
+  const char* folder = name.rfind("header_", 0) == 0 ? "/tests/fixtures/liberty/" : "/tests/cases/liberty/";
+  return std::string(PROBEARC_SOURCE_DIR) + folder + name;
 }
 
 Header typical_header() { return read_header(case_path("header_typ.lib")); }
