@@ -77,7 +77,7 @@ test: unit discover kit replay paths
 reports:
 	@mkdir -p reports
 	@for report in $(REPORTS)/*.md; do \
-	  { echo "<!-- Copied by make reports from $$report after make test at commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), JOBS=$(JOBS) on $$(nproc) cores. -->"; \
+	  { echo "<!-- Copied by make reports from $$report after make test at commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d). -->"; \
 	    sed -e 's|$(CURDIR)/||g' $$report; } > reports/$$(basename $$report); done
 	@ls reports
 

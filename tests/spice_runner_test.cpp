@@ -189,3 +189,16 @@ TEST(SpiceRunner, GarbledDeckThrows) {
   EXPECT_THROW(runner.run(deck, -1), Error);
   EXPECT_THROW(runner.run_all({deck, deck}), Error);
 }
+
+// The same bytes under another deck name are the same session.
+TEST(SpiceRunner, RenamedDeckWithEqualBytesComesFromTheCache) {
+  Scratch scratch("renamed");
+  Runner runner(make_setup(scratch, 1));
+  auto first = runner.run(inverter_deck("inv_first", 5e-15, 20e-15));
+  ASSERT_FALSE(first.from_cache);
+  auto second = runner.run(inverter_deck("inv_second", 5e-15, 20e-15));
+  EXPECT_TRUE(second.from_cache);
+  EXPECT_EQ(second.points.at(0).values, first.points.at(0).values);
+  auto other = runner.run(inverter_deck("inv_third", 6e-15, 20e-15));
+  EXPECT_FALSE(other.from_cache);
+}

@@ -266,7 +266,9 @@ std::optional<std::vector<PointResult>> load_record(const std::string& path, con
   std::vector<PointResult> points;
   try {
     if (record.at("key").get<std::string>() != key) return std::nullopt;
-    if (record.at("deck").get<std::string>() != deck.name) return std::nullopt;
+    // The deck name is a label that holds a serial number, so two sessions
+    // with equal bytes may carry two names; only the key decides.
+    record.at("deck").get<std::string>();
     const json& stored = record.at("points");
     if (!stored.is_array() || stored.size() != deck.points.size()) return std::nullopt;
 
