@@ -49,7 +49,7 @@ A cell's arc deck (decks/arc.sp) loads the models once per ngspice session and r
 
 ## Measured accuracy
 
-The figures below come from the `make test` run whose reports are committed in reports/ (the first line of each names its commit), on the four release cells at tt.
+The figures below come from the `make test` run whose reports are committed in reports/ (the first line of each names its commit), on the four release cells at tt, and the signoff figure from `signoff run` on the same library. A CI run of a clean clone on two cores gave the same figures.
 
 | check | bound | worst or median |
 |---|---|---|
@@ -64,13 +64,13 @@ The 5% bound is spent as 2.5% for interpolation, 0.2% for the time step, 0.5% fo
 
 ## Cost
 
-With the cache empty, the four cells took these numbers of transients (one transient gives both output edges of one side state at one grid point):
+With the cache empty (the CI run of a clean clone on two cores, 1110 s in all), the four cells took these numbers of transients (one transient gives both output edges of one side state at one grid point), and the unseen-point replay took 5211 more:
 
 | cell | transients |
 |---|---|
 | sg13g2_xnor2_1 | 1212 |
 | sg13g2_nor4_2 | 1464 |
 | sg13g2_a221oi_1 | 4277 |
-| sg13g2_mux4_1 | 5991 |
+| sg13g2_mux4_1 | 4289 |
 
 The time step limit is a twentieth of the shorter of the expected delay and output transition, not a fiftieth. On mux4_1 at 2.04 ns slew and 9 to 16 fF, a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, and the run took a quarter of the time, because a slow input ramp at a small step otherwise dominates. The step test of the plan (a tenth of the step, 0.2%) is not built yet.
