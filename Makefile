@@ -76,9 +76,10 @@ test: unit discover kit replay paths
 # that made them and with the project root taken out of their paths.
 reports:
 	@mkdir -p reports
-	@for report in $(REPORTS)/*.md; do \
-	  { echo "<!-- Copied by make reports from $$report after make test at commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d). -->"; \
-	    sed -e 's|$(CURDIR)/||g' $$report; } > reports/$$(basename $$report); done
+	@state="commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)reports' || echo ' with uncommitted changes')"; \
+	for report in $(REPORTS)/*.md; do \
+	  { echo "<!-- Copied by make reports from $$report after make test at $$state, $$(date -u +%Y-%m-%d). -->"; \
+	    sed -e 's|$(CURDIR)/||g' $$report; } > reports/.copy && mv reports/.copy reports/$$(basename $$report); done
 	@ls reports
 
 clean:
