@@ -205,3 +205,50 @@ TEST(WorstEdges, EmptyOrGarbledStatesFail) {
   bad.rise_transition = NAN;
   EXPECT_THROW(worst_edges({bad}, {a}), Error);
 }
+
+// CENTRE CHECK OF EVERY STATE
+
+TEST(RefineCentres, LinearFunctionHoldsWithoutMidpoints) {
+  int calls = 0;
+  Grid start{{0, 1, 2, 3}, {0, 1, 2}};
+  auto result = refine_centres(start, analytic([](double s, double c) { return 10 + 2 * s + 3 * c; }, &calls), RefineLimits{});
+  EXPECT_TRUE(result.converged);
+  EXPECT_EQ(result.passes, 1);
+  EXPECT_EQ(calls, 12 + 6);
+}
+
+TEST(RefineCentres, CurvatureSplitsOnlyTheAxisThatBends) {
+  Grid start{{0, 1, 2, 3}, {0, 1, 2, 3}};
+  auto result = refine_centres(start, analytic([](double s, double c) { return 1 + s * s + c; }), RefineLimits{0.025, 1e-9, 12, 12});
+  EXPECT_TRUE(result.converged);
+  EXPECT_GT(result.grid.slew.size(), 4u);
+  EXPECT_EQ(result.grid.load.size(), 4u);
+}
+
+TEST(RefineCentres, JustInsideAndJustPastTheBound) {
+  // The centre of s^2 on [0, 1] misses by 0.25
+  Grid start{{0, 1}, {0, 1}};
+  auto f = analytic([](double s, double) { return s * s; });
+  EXPECT_TRUE(refine_centres(start, f, RefineLimits{0.0, 0.2501, 12, 1}).converged);
+  auto past = refine_centres(start, f, RefineLimits{0.0, 0.2499, 12, 1});
+  EXPECT_FALSE(past.converged);
+  EXPECT_GT(past.worst_error, 1.0);
+  EXPECT_FALSE(past.worst_where.empty());
+}
+
+TEST(RefineCentres, AxisPastTwelvePointsIsAMiss) {
+  Grid start{{0, 1, 2, 3}, {0, 3}};
+  auto result = refine_centres(start, analytic([](double s, double) { return 1 + std::fabs(s - 1.2345); }),
+                               RefineLimits{1e-6, 1e-12, 12, 30});
+  EXPECT_FALSE(result.converged);
+  EXPECT_LE(result.grid.slew.size(), 12u);
+}
+
+TEST(RefineCentres, GarbledSamplerFails) {
+  Grid start{{0, 1}, {0, 1}};
+  Sampler short_sampler = [](const std::vector<std::pair<double, double>>& points) {
+    return std::vector<std::vector<double>>(points.size() - 1, {1.0});
+  };
+  EXPECT_THROW(refine_centres(start, short_sampler, RefineLimits{}), Error);
+  EXPECT_THROW(refine_centres(Grid{{0}, {0, 1}}, short_sampler, RefineLimits{}), Error);
+}

@@ -14,13 +14,13 @@ namespace probearc::characterise {
 namespace {
 
 constexpr double kProbeSmallLoad = 10e-15;
+constexpr double kProbeLargeLoad = 100e-15;
 
 // The time step limit is a twentieth of the shorter of delay and output
 // transition. On mux4_1 at 2.04 ns slew and 9 to 16 fF, a fortieth and a
 // tenth gave delays within 0.01% and transitions within 0.15%, at a quarter
 // of the run time, and the slow input ramp otherwise sets the cost.
 constexpr double kStepDivisor = 20;
-constexpr double kProbeLargeLoad = 100e-15;
 
 std::string describe(const std::map<std::string, bool>& side) {
   std::string text;
@@ -299,8 +299,8 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       // GRID REFINEMENT
       // The grid is refined on the slowest state of each output edge, with
       // centres and edge midpoints. Every other picked state then runs on
-      // that grid and its cell centres only, because a pin pair of mux4_1
-      // holds up to 16 states and midpoints for all of them cost too much.
+      // that grid and its cell centres, and edge midpoints only where a
+      // centre misses, because a pin pair of mux4_1 holds up to 16 states.
       // A table takes the largest value of its picked states, delay and
       // transition each on its own, because the transition of the slowest
       // state jumps where another state becomes the slowest.
@@ -368,89 +368,26 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       RefineResult first = refine(start, representative_sampler, limits);
       if (!first.converged) throw not_converged(first);
 
-      // Centre check of every picked state. A written table whose centre
-      // misses splits an interval of that grid cell, and the check runs again
-      // on the new grid, up to the 12-point limit.
-      Grid grid = first.grid;
-      bool centres_hold = false;
-      double worst = 0;
-      std::string worst_where;
-      int rounds = 0;
-      for (;;) {
-        const auto& slews = grid.slew;
-        const auto& loads = grid.load;
-        std::vector<std::pair<double, double>> grid_points, centres;
-        for (double slew : slews)
-          for (double load : loads) grid_points.push_back({slew, load});
-        for (std::size_t i = 0; i + 1 < slews.size(); ++i)
-          for (std::size_t j = 0; j + 1 < loads.size(); ++j)
-            centres.push_back({0.5 * (slews[i] + slews[i + 1]), 0.5 * (loads[j] + loads[j + 1])});
-        ensure(grid_points, tracked_states);
-        ensure(centres, tracked_states);
-
-        std::vector<bool> split_slew(slews.size() - 1, false), split_load(loads.size() - 1, false);
-        std::vector<std::pair<std::size_t, std::size_t>> missed;
-        worst = 0;
-        for (std::size_t i = 0; i + 1 < slews.size(); ++i)
-          for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
-            auto corner_00 = arc_values(slews[i], loads[j]), corner_10 = arc_values(slews[i + 1], loads[j]);
-            auto corner_01 = arc_values(slews[i], loads[j + 1]), corner_11 = arc_values(slews[i + 1], loads[j + 1]);
-            double slew = 0.5 * (slews[i] + slews[i + 1]), load = 0.5 * (loads[j] + loads[j + 1]);
-            auto centre = arc_values(slew, load);
-            for (std::size_t t = 0; t < centre.size(); ++t) {
-              double interpolated = 0.25 * (corner_00[t] + corner_10[t] + corner_01[t] + corner_11[t]);
-              double ratio = std::fabs(interpolated - centre[t]) / std::max(limits.relative * std::fabs(centre[t]), limits.absolute);
-              if (ratio > worst) {
-                worst = ratio;
-                std::ostringstream where;
-                where << "arc table " << t << " at slew " << slew << " s, load " << load << " F";
-                worst_where = where.str();
-              }
-              if (ratio > 1) missed.push_back({i, j});
-            }
-          }
-
-        // A missed cell runs its edge midpoints too and splits the axis whose midpoints miss more.
-        std::vector<std::pair<double, double>> midpoints;
-        for (const auto& [i, j] : missed) {
-          double slew = 0.5 * (slews[i] + slews[i + 1]), load = 0.5 * (loads[j] + loads[j + 1]);
-          midpoints.insert(midpoints.end(), {{slew, loads[j]}, {slew, loads[j + 1]}, {slews[i], load}, {slews[i + 1], load}});
-        }
-        ensure(midpoints, tracked_states);
-        for (const auto& [i, j] : missed) {
-          double slew = 0.5 * (slews[i] + slews[i + 1]), load = 0.5 * (loads[j] + loads[j + 1]);
-          auto edge_miss = [&](double s0, double c0, double s1, double c1, double sm, double cm) {
-            auto a = arc_values(s0, c0), b = arc_values(s1, c1), m = arc_values(sm, cm);
-            double ratio = 0;
-            for (std::size_t t = 0; t < m.size(); ++t)
-              ratio = std::max(ratio, std::fabs(0.5 * (a[t] + b[t]) - m[t]) / std::max(limits.relative * std::fabs(m[t]), limits.absolute));
-            return ratio;
-          };
-          double along_slew = std::max(edge_miss(slews[i], loads[j], slews[i + 1], loads[j], slew, loads[j]),
-                                       edge_miss(slews[i], loads[j + 1], slews[i + 1], loads[j + 1], slew, loads[j + 1]));
-          double along_load = std::max(edge_miss(slews[i], loads[j], slews[i], loads[j + 1], slews[i], load),
-                                       edge_miss(slews[i + 1], loads[j], slews[i + 1], loads[j + 1], slews[i + 1], load));
-          if (along_slew >= along_load) split_slew[i] = true;
-          if (along_load >= along_slew) split_load[j] = true;
-        }
-        if (missed.empty()) {
-          centres_hold = true;
-          break;
-        }
-        Grid next{split_axis(slews, split_slew), split_axis(loads, split_load)};
-        if (next.slew.size() > limits.max_points || next.load.size() > limits.max_points) break;
-        grid = next;
-        ++rounds;
-      }
+      // Centre check of every picked state on the representatives' grid
+      Sampler every_state = [&](const std::vector<std::pair<double, double>>& points) {
+        ensure(points, tracked_states);
+        std::vector<std::vector<double>> values;
+        for (const auto& [slew, load] : points) values.push_back(arc_values(slew, load));
+        return values;
+      };
+      RefineResult checked = refine_centres(first.grid, every_state, limits);
       pair.refinement = first;
-      pair.refinement.grid = grid;
-      pair.refinement.converged = centres_hold;
-      pair.refinement.passes = first.passes + rounds;
-      pair.refinement.worst_error = std::max(first.worst_error, worst);
-      if (worst > first.worst_error) pair.refinement.worst_where = worst_where;
-      if (!centres_hold) throw not_converged(pair.refinement);
-      pair.centre_rounds = rounds;
+      pair.refinement.grid = checked.grid;
+      pair.refinement.converged = checked.converged;
+      pair.refinement.passes = first.passes + checked.passes;
+      if (checked.worst_error > first.worst_error) {
+        pair.refinement.worst_error = checked.worst_error;
+        pair.refinement.worst_where = checked.worst_where;
+      }
+      if (!checked.converged) throw not_converged(pair.refinement);
+      pair.centre_rounds = checked.passes - 1;
       pair.transients_measured = static_cast<long>(measured.size());
+      const Grid& grid = checked.grid;
 
       // TABLES
       std::vector<std::vector<std::vector<double>>> values;   // [slew][load][arc table]
@@ -562,7 +499,7 @@ nlohmann::json Characteriser::to_json(const CellRecord& record) const {
     p["problem"] = pair.problem;
     p["states"] = pair.states.size();
     p["grid_points"] = {pair.refinement.grid.slew.size(), pair.refinement.grid.load.size()};
-    p["simulated_points"] = pair.refinement.samples.size();
+    p["representative_points"] = pair.refinement.samples.size();
     p["passes"] = pair.refinement.passes;
     p["worst_interpolation_miss_of_bound"] = pair.refinement.worst_error;
     p["centre_check_rounds"] = pair.centre_rounds;

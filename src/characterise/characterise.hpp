@@ -83,6 +83,10 @@ struct RefineResult {
   std::map<std::pair<double, double>, std::vector<double>> samples;   // every simulated point
 };
 RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits& limits);
+// Refines a grid that another sampler already refined, by its cell centres
+// alone: a cell whose centre misses also runs its four edge midpoints and
+// splits the axis whose midpoints miss more (both on a tie).
+RefineResult refine_centres(const Grid& start, const Sampler& sample, const RefineLimits& limits);
 double bilinear(const std::vector<double>& xs, const std::vector<double>& ys,
                 const std::vector<std::vector<double>>& values, double x, double y);
 std::vector<double> split_axis(const std::vector<double>& axis, const std::vector<bool>& split);

@@ -172,6 +172,97 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
   return result;
 }
 
+RefineResult refine_centres(const Grid& start, const Sampler& sample, const RefineLimits& limits) {
+  if (start.slew.size() < 2 || start.load.size() < 2) throw Error("a starting grid needs two points an axis");
+  RefineResult result;
+  result.grid = start;
+  std::size_t tables = 0;
+
+  auto run = [&](const std::vector<std::pair<double, double>>& points) {
+    std::vector<std::pair<double, double>> needed;
+    for (const auto& point : points)
+      if (!result.samples.count(point) && std::find(needed.begin(), needed.end(), point) == needed.end()) needed.push_back(point);
+    if (needed.empty()) return;
+    auto values = sample(needed);
+    if (values.size() != needed.size()) throw Error("the sampler returned the wrong number of points");
+    for (std::size_t k = 0; k < needed.size(); ++k) {
+      if (tables == 0) tables = values[k].size();
+      if (values[k].size() != tables || tables == 0) throw Error("the sampler returned a ragged or empty point");
+      result.samples[needed[k]] = values[k];
+    }
+  };
+  // Largest miss over every table of the midpoint or centre m against the mean of the given corners
+  auto worst_miss = [&](std::initializer_list<std::pair<double, double>> corners, std::pair<double, double> m) {
+    double worst = 0;
+    const auto& at_m = result.samples.at(m);
+    for (std::size_t t = 0; t < tables; ++t) {
+      double mean = 0;
+      for (const auto& corner : corners) mean += result.samples.at(corner)[t];
+      mean /= static_cast<double>(corners.size());
+      worst = std::max(worst, miss(mean, at_m[t], limits));
+    }
+    return worst;
+  };
+
+  for (int pass = 1; pass <= limits.max_passes; ++pass) {
+    result.passes = pass;
+    const auto& slews = result.grid.slew;
+    const auto& loads = result.grid.load;
+
+    // GRID POINTS AND CENTRES
+    std::vector<std::pair<double, double>> points;
+    for (double s : slews)
+      for (double c : loads) points.push_back({s, c});
+    for (std::size_t i = 0; i + 1 < slews.size(); ++i)
+      for (std::size_t j = 0; j + 1 < loads.size(); ++j)
+        points.push_back({midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1])});
+    run(points);
+
+    std::vector<std::pair<std::size_t, std::size_t>> missed;
+    double worst = 0;
+    for (std::size_t i = 0; i + 1 < slews.size(); ++i)
+      for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
+        std::pair<double, double> centre{midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1])};
+        double e = worst_miss({{slews[i], loads[j]}, {slews[i + 1], loads[j]}, {slews[i], loads[j + 1]}, {slews[i + 1], loads[j + 1]}}, centre);
+        if (e > worst) {
+          worst = e;
+          std::ostringstream where;
+          where << "centre at slew " << centre.first << " s, load " << centre.second << " F";
+          result.worst_where = where.str();
+        }
+        if (e > 1) missed.push_back({i, j});
+      }
+    result.worst_error = worst;
+    if (missed.empty()) {
+      result.converged = true;
+      return result;
+    }
+
+    // EDGE MIDPOINTS OF MISSED CELLS
+    std::vector<std::pair<double, double>> midpoints;
+    for (const auto& [i, j] : missed) {
+      double s = midpoint(slews[i], slews[i + 1]), c = midpoint(loads[j], loads[j + 1]);
+      midpoints.insert(midpoints.end(), {{s, loads[j]}, {s, loads[j + 1]}, {slews[i], c}, {slews[i + 1], c}});
+    }
+    run(midpoints);
+    std::vector<bool> split_slew(slews.size() - 1, false), split_load(loads.size() - 1, false);
+    for (const auto& [i, j] : missed) {
+      double s = midpoint(slews[i], slews[i + 1]), c = midpoint(loads[j], loads[j + 1]);
+      double along_slew = std::max(worst_miss({{slews[i], loads[j]}, {slews[i + 1], loads[j]}}, {s, loads[j]}),
+                                   worst_miss({{slews[i], loads[j + 1]}, {slews[i + 1], loads[j + 1]}}, {s, loads[j + 1]}));
+      double along_load = std::max(worst_miss({{slews[i], loads[j]}, {slews[i], loads[j + 1]}}, {slews[i], c}),
+                                   worst_miss({{slews[i + 1], loads[j]}, {slews[i + 1], loads[j + 1]}}, {slews[i + 1], c}));
+      if (along_slew >= along_load) split_slew[i] = true;
+      if (along_load >= along_slew) split_load[j] = true;
+    }
+
+    Grid next{split_axis(slews, split_slew), split_axis(loads, split_load)};
+    if (next.slew.size() > limits.max_points || next.load.size() > limits.max_points) return result;
+    result.grid = next;
+  }
+  return result;
+}
+
 std::vector<std::size_t> slowest_states(const std::vector<std::vector<double>>& delays, const ScreenLimits& limits) {
   if (delays.empty()) throw Error("screening has no state");
   std::size_t points = delays.front().size();

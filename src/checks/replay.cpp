@@ -132,9 +132,7 @@ int replay(characterise::Characteriser& characteriser, const std::string& netlis
                 worst[klass].offer(ratio, 100 * (tabled - simulated) / simulated, (tabled - simulated) * 1e12, where.str());
                 if (ratio > 1) {
                   std::ostringstream line;
-                  line << cell_name << " " << related << " to " << pin.name << (timing->when.empty() ? "" : " when " + timing->when)
-                       << " " << characterise::table_name(kind * 2 + edge) << " at " << slew << " ns, " << load
-                       << " pF: table " << tabled * 1e12 << " ps, ngspice " << simulated * 1e12 << " ps";
+                  line << where.str() << ": table " << tabled * 1e12 << " ps, ngspice " << simulated * 1e12 << " ps";
                   misses.push_back(line.str());
                 }
               }

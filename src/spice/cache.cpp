@@ -268,7 +268,7 @@ std::optional<std::vector<PointResult>> load_record(const std::string& path, con
     if (record.at("key").get<std::string>() != key) return std::nullopt;
     // The deck name is a label that holds a serial number, so two sessions
     // with equal bytes may carry two names; only the key decides.
-    record.at("deck").get<std::string>();
+    if (!record.at("deck").is_string()) return std::nullopt;
     const json& stored = record.at("points");
     if (!stored.is_array() || stored.size() != deck.points.size()) return std::nullopt;
 
