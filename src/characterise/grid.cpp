@@ -19,6 +19,20 @@ std::size_t interval_of(const std::vector<double>& axis, double value) {
 
 double midpoint(double a, double b) { return 0.5 * (a + b); }
 
+// Runs the sampler on points not simulated yet and keeps every value; all
+// points must carry the same number of tables.
+void take_samples(RefineResult& result, std::size_t& tables, const Sampler& sample,
+                  const std::vector<std::pair<double, double>>& needed) {
+  if (needed.empty()) return;
+  auto values = sample(needed);
+  if (values.size() != needed.size()) throw Error("the sampler returned the wrong number of points");
+  for (std::size_t k = 0; k < needed.size(); ++k) {
+    if (tables == 0) tables = values[k].size();
+    if (values[k].size() != tables || tables == 0) throw Error("the sampler returned a ragged or empty point");
+    result.samples[needed[k]] = values[k];
+  }
+}
+
 // Miss as a fraction of the bound, so 1 is exactly on the limit.
 double miss(double interpolated, double simulated, const RefineLimits& limits) {
   double bound = std::max(limits.relative * std::fabs(simulated), limits.absolute);
@@ -93,15 +107,7 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
         if (i + 1 < slews.size() && j + 1 < loads.size())
           want(midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1]));
       }
-    if (!needed.empty()) {
-      auto values = sample(needed);
-      if (values.size() != needed.size()) throw Error("the sampler returned the wrong number of points");
-      for (std::size_t k = 0; k < needed.size(); ++k) {
-        if (tables == 0) tables = values[k].size();
-        if (values[k].size() != tables || tables == 0) throw Error("the sampler returned a ragged or empty point");
-        result.samples[needed[k]] = values[k];
-      }
-    }
+    take_samples(result, tables, sample, needed);
 
     // CHECK INTERPOLATION
     std::vector<bool> split_slew(slews.size() - 1, false), split_load(loads.size() - 1, false);
@@ -182,14 +188,7 @@ RefineResult refine_centres(const Grid& start, const Sampler& sample, const Refi
     std::vector<std::pair<double, double>> needed;
     for (const auto& point : points)
       if (!result.samples.count(point) && std::find(needed.begin(), needed.end(), point) == needed.end()) needed.push_back(point);
-    if (needed.empty()) return;
-    auto values = sample(needed);
-    if (values.size() != needed.size()) throw Error("the sampler returned the wrong number of points");
-    for (std::size_t k = 0; k < needed.size(); ++k) {
-      if (tables == 0) tables = values[k].size();
-      if (values[k].size() != tables || tables == 0) throw Error("the sampler returned a ragged or empty point");
-      result.samples[needed[k]] = values[k];
-    }
+    take_samples(result, tables, sample, needed);
   };
   // Largest miss over every table of the midpoint or centre m against the mean of the given corners
   auto worst_miss = [&](std::initializer_list<std::pair<double, double>> corners, std::pair<double, double> m) {
