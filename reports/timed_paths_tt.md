@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/timed_paths_tt.md after make test at commit 0c43506, 2026-12-19. -->
+<!-- Copied by make reports from build/reports/timed_paths_tt.md after make test at commit e83d1f4, 2026-12-19. -->
 # Timed paths
 
 OpenSTA times the chain of sta/chain.v with the library under test, and ngspice simulates the same chain at transistor level (sta/chain.sp). Each path delay must lie within 10% of the ngspice value.
