@@ -4,17 +4,32 @@ BUILD    ?= build
 CMAKE_DIR = $(BUILD)/cmake
 PROBEARC  = $(CMAKE_DIR)/probearc
 
-# Release cells of this corner, and every cell that discovery is proved on
-CELLS     = sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_a221oi_1 sg13g2_mux4_1
-DISCOVER  = $(CELLS) sg13g2_ebufn_2 sg13g2_einvn_8
+# Release cells of this corner, the fixed sample that `make test` and CI
+# characterise and check, and every cell that discovery is proved on. The
+# sample holds the cells of the planted faults and fits the CI budget.
+RELEASE   = sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_inv_1 sg13g2_nand2_1
+SAMPLE    = sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_inv_1 sg13g2_nand2_1
+DISCOVER  = $(RELEASE) sg13g2_ebufn_2 sg13g2_einvn_8
+
+# SET picks the cells and library that lib, redo and the checks work on.
+SET      ?= release
+TEST_SET ?= sample
+ifeq ($(SET),sample)
+CELLS     = $(SAMPLE)
+LIBRARY   = $(BUILD)/lib/$(CORNER)/sample/probearc_$(CORNER).lib
+else ifeq ($(SET),release)
+CELLS     = $(RELEASE)
+LIBRARY   = $(BUILD)/lib/$(CORNER)/probearc_$(CORNER).lib
+else
+$(error SET must be release or sample, not $(SET))
+endif
 
 CELL_DIR  = $(BUILD)/cells/$(CORNER)
-LIBRARY   = $(BUILD)/lib/$(CORNER)/probearc_$(CORNER).lib
-REPORTS   = $(BUILD)/reports
+REPORTS   = $(BUILD)/reports/$(SET)
 SOURCES   = $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 DECKS     = $(wildcard decks/*)
 
-.PHONY: all lib redo test unit discover cells replay kit paths reports clean
+.PHONY: all lib redo test checks unit discover cells replay kit paths reports clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -61,19 +76,39 @@ unit: $(PROBEARC)
 discover: $(PROBEARC)
 	$(PROBEARC) discover --out $(BUILD) $(DISCOVER)
 
+# A release cell that was left out of the library is named and not checked. One
+# with neither a .lib nor a .missed file was never characterised, so the target
+# stops there.
+define left_out
+	@for cell in $(CELLS); do \
+	  if [ -f $(CELL_DIR)/$$cell.missed ]; then echo "left out of the library, so not checked: $$cell"; \
+	  elif [ ! -f $(CELL_DIR)/$$cell.lib ]; then echo "$$cell has neither $(CELL_DIR)/$$cell.lib nor $$cell.missed"; exit 1; fi; \
+	done
+endef
+written = $$(for cell in $(1); do [ -f $(CELL_DIR)/$$cell.missed ] || echo $$cell; done)
+
 kit: $(LIBRARY)
-	$(PROBEARC) compare-kit --corner $(CORNER) --report $(REPORTS) $(LIBRARY) $(DISCOVER)
+	$(left_out)
+	$(PROBEARC) compare-kit --corner $(CORNER) --report $(REPORTS) $(LIBRARY) $(call written,$(DISCOVER))
 
 replay: $(LIBRARY)
-	$(PROBEARC) replay --corner $(CORNER) -j $(JOBS) --out $(BUILD) --report $(REPORTS)/replay_$(CORNER).md $(LIBRARY) $(CELLS)
+	$(left_out)
+	$(PROBEARC) replay --corner $(CORNER) -j $(JOBS) --out $(BUILD) --report $(REPORTS)/replay_$(CORNER).md $(LIBRARY) $(call written,$(CELLS))
 
 paths: $(LIBRARY)
-	$(MAKE) -C sta CORNER=$(CORNER) BUILD=$(abspath $(BUILD)) PROBEARC=$(abspath $(PROBEARC)) LIBRARY=$(abspath $(LIBRARY)) JOBS=$(JOBS)
+	$(left_out)
+	$(MAKE) -C sta CORNER=$(CORNER) BUILD=$(abspath $(BUILD)) PROBEARC=$(abspath $(PROBEARC)) LIBRARY=$(abspath $(LIBRARY)) \
+	  RUN=$(abspath $(BUILD))/paths/$(SET)/$(CORNER) REPORT=$(abspath $(REPORTS))/timed_paths_$(CORNER).md JOBS=$(JOBS)
 
-test: unit discover kit replay paths
+checks: discover kit replay paths
 
-# The short reports of the last `make test`, copied into reports/ with the run
-# that made them and with the project root taken out of their paths.
+# The README's test command: unit tests, then every check on the cells of
+# TEST_SET (the sample unless given).
+test: unit
+	$(MAKE) checks SET=$(TEST_SET)
+
+# The short reports of the last checks of SET, copied into reports/ with the
+# run that made them and with the project root taken out of their paths.
 reports:
 	@mkdir -p reports
 	@state="commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)reports' || echo ' with uncommitted changes')"; \

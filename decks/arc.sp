@@ -1,14 +1,14 @@
 * probearc {{cell}} arc {{related}} to {{output}} at {{corner}}
-.lib cornerMOSlv.lib {{section}}
+.include {{models}}
 .include {{netlist}}
 .temp {{temperature}}
 .option num_threads=1
-.param vdd={{vdd}} ramp=10p t0=20p t1=1n load=1f
+.param vdd={{vdd}} ramp=10p t0=20p load=1f v_from=0 v_to={{vdd}}
 {{side_params}}
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VIN {{related}} 0 PWL(0 0 {t0} 0 {t0+ramp} {vdd} {t1} {vdd} {t1+ramp} 0)
+VIN {{related}} 0 PWL(0 {v_from} {t0} {v_from} {t0+ramp} {v_to})
 {{side_sources}}
 CLOAD {{output}} 0 {load}
 XDUT {{ports}} {{cell}}

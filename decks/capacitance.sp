@@ -1,5 +1,5 @@
 * probearc {{cell}} input capacitance of {{pin}} at {{corner}}
-.lib cornerMOSlv.lib {{section}}
+.include {{models}}
 .include {{netlist}}
 .temp {{temperature}}
 .option num_threads=1

@@ -3,7 +3,8 @@ Design review
 
 Findings DR1 to DR12 come from the design review of the plan, held before any
 design work on the specification and the plan alone. Cases C1 to C4 come from
-a second reading of the plan. Each row gives the failing case, its severity,
+a second reading of the plan. DR13 to DR16 come from measurements on the first
+release and from the review of the changed plan. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. A row
 marked *not built* names a test that does not exist yet, and the part that it
 covers stands in signoff/pending.
@@ -21,10 +22,12 @@ covers stands in signoff/pending.
      - A time step tied to the input ramp made mux4_1 at 18.6 ps and 300 fF take
        4.9 s an edge at 1 ps against 0.48 s at 10 ps, for a 0.06% change.
      - high
-     - The maximum step is a fiftieth of the shorter of the expected delay and
-       output transition, the PWL corners are breakpoints, and ``stop when``
-       ends each run after the second output edge.
-     - Step rule in src/characterise (built). Step test at the two most
+     - The maximum step is a twentieth of the shorter of the expected delay
+       (plus 1 ps) and output transition, never below 0.05 ps (``step_limit``
+       in src/characterise). The PWL corners are breakpoints, and ``stop when``
+       ends each run once the output has passed its last slew threshold. The
+       0.2% that the accuracy budget gives the step is not measured yet.
+     - tests/characterise_plan_test.cpp (the rule). Step test at the two most
        expensive mux4_1 corners against a tenth of the step: *not built*.
    * - DR2
      - Monte Carlo samples shared one cache key because the seed lives in
@@ -89,9 +92,15 @@ covers stands in signoff/pending.
      - Dropping a series nFET from a graph that fed only Vmin changed no
        judged figure, and a short aborted the build.
      - medium
-     - One conduction graph feeds function, arcs and (later) Vmin; the fault
-       removes the device as an open; a fight leaves the cell out.
-     - [[fault]] a221oi_open_series_nfet; tests/arcs_discovery_test.cpp.
+     - One conduction graph feeds function, arcs and (later) Vmin, and the
+       fault removes the device as an open. The function proof runs every
+       input vector at DC in ngspice before any table, so the vectors that the
+       faulty graph calls Z are found driven low and the cell is left out, with
+       a record that names the vectors, the level and current, and the
+       three-state arcs of A1 and A2.
+     - [[fault]] a221oi_open_series_nfet (cell absent, and
+       tests/faults/function_record.py on the record);
+       tests/characterise_proof_test.cpp.
    * - DR10
      - OpenSTA adds the tri-state pin's own 4.5 to 7.4 fF to the load that the
        transistor simulation already holds.
@@ -143,3 +152,27 @@ covers stands in signoff/pending.
      - medium
      - Add sg13g2_inv_1 and sg13g2_nand2_1 to the characterised cells.
      - Yosys mapping: *not built*; stands in signoff/pending.
+   * - DR13
+     - The second edge of a two-edge transient started from a stack still
+       charged by the first: nor4_2 A to Y cell_rise at 285 ps and 3.65 fF
+       was 158.0 ps in our table against 179.4 ps from DC. The replay shared
+       the characterisation deck, so it could not see this.
+     - high
+     - Every edge runs in its own transient from the DC operating point of its
+       starting input vector. The replay has deck templates and measurement
+       code of its own, also from DC.
+     - tests/characterise_bench_test.cpp (the nor4_2 point against a deck
+       written by hand); the replay test that feeds the old nor4_2 tables and
+       must fail; ``make replay`` in CI.
+   * - DR16
+     - The budget counted the 49 points of a final grid; screening, the last
+       refinement pass and the replay make about 200 transients a table, and
+       one edge per transient doubles the count.
+     - high
+     - Budget on measured counts per table. A state runs only the output edges
+       that it was picked for, the screening corners are kept as grid values,
+       one model section is copied beside the deck, and CI characterises a
+       fixed sample of cells that fits 45 minutes on two cores of the slower
+       machines.
+     - Stage times printed by .ci/run; transients per cell in each cell's
+       JSON record and in doc/characterisation.md.

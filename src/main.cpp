@@ -29,24 +29,35 @@ struct Arguments {
   std::vector<std::string> names;
 };
 
+const char* const kUsage =
+    "usage: probearc discover [--netlist F] CELL...\n"
+    "       probearc prove --corner C [-j N] CELL...\n"
+    "       probearc characterise --corner C [-j N] CELL...\n"
+    "       probearc merge --corner C -o FILE CELL.lib...\n"
+    "       probearc compare-kit --corner C --report FILE LIB CELL...\n"
+    "       probearc replay --corner C [-j N] --report FILE LIB CELL...\n"
+    "       probearc paths --sta LOG --spice LOG --report FILE\n"
+    "       probearc chain [--netlist F] -o FOLDER DESCRIPTION LIB\n"
+    "options: --out FOLDER (default build), --netlist F (default: the kit's SPICE under $PDK_ROOT), -j N workers\n";
+
 [[noreturn]] void usage(const std::string& message) {
-  std::cerr << "probearc: " << message << "\n"
-            << "usage: probearc discover [--netlist F] CELL...\n"
-            << "       probearc prove --corner C [-j N] CELL...\n"
-            << "       probearc characterise --corner C [-j N] CELL...\n"
-            << "       probearc merge --corner C -o FILE CELL.lib...\n"
-            << "       probearc compare-kit --corner C --report FILE LIB CELL...\n"
-            << "       probearc replay --corner C [-j N] --report FILE LIB CELL...\n"
-            << "       probearc paths --sta LOG --spice LOG --report FILE\n";
+  std::cerr << "probearc: " << message << "\n" << kUsage;
   std::exit(2);
+}
+
+[[noreturn]] void help() {
+  std::cout << kUsage;
+  std::exit(0);
 }
 
 Arguments parse(int argc, char** argv) {
   if (argc < 2) usage("no command");
   Arguments args;
   args.command = argv[1];
+  if (args.command == "--help" || args.command == "-h" || args.command == "help") help();
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
+    if (word == "--help" || word == "-h") help();
     auto value = [&]() -> std::string {
       if (i + 1 >= argc) usage(word + " needs a value");
       return argv[++i];
@@ -108,6 +119,12 @@ int prove(const Arguments& args) {
   for (const auto& name : args.names) {
     auto cell = netlist::read_cell(args.netlist, name);
     auto discovery = arcs::discover(cell);
+    for (const auto& proof : characteriser.prove_function(discovery, cell)) {
+      std::cout << name << ": " << proof.vectors.size() - proof.misses.size() << " of " << proof.vectors.size()
+                << " input vectors give " << proof.output << " as discovered\n";
+      for (const auto& miss : proof.misses) std::cout << "  function proof: " << miss << "\n";
+      failures += static_cast<int>(proof.misses.size());
+    }
     auto failed = characteriser.prove(discovery, cell);
     std::size_t combinational = 0;
     for (const auto& arc : discovery.arcs) combinational += arc.timing_type == "combinational";
@@ -159,8 +176,13 @@ int compare_kit(const Arguments& args) {
 int replay(const Arguments& args) {
   if (args.names.size() < 2 || args.report.empty()) usage("replay needs --report FILE, a library and cells");
   std::vector<std::string> cells(args.names.begin() + 1, args.names.end());
-  characterise::Characteriser characteriser(characterise::corner_by_name(args.corner), options_from(args));
-  return checks::replay(characteriser, args.netlist, args.names.front(), cells, args.report);
+  checks::ReplaySetup setup;
+  setup.netlist = fs::absolute(args.netlist).string();
+  setup.out_dir = fs::absolute(args.out).string();
+  setup.decks_dir = fs::absolute("decks").string();
+  setup.workers = args.workers;
+  checks::ReplayBench bench(characterise::corner_by_name(args.corner), setup);
+  return checks::replay(bench, args.names.front(), cells, args.report);
 }
 
 int paths(const Arguments& args) {
@@ -169,11 +191,22 @@ int paths(const Arguments& args) {
   return checks::timed_paths(args.sta_log, args.spice_log, args.report, 0.10);
 }
 
+int chain(const Arguments& args) {
+  if (args.output_file.empty() || args.names.size() != 2) usage("chain needs -o FOLDER, a description and a library");
+  const auto chain = checks::write_chain(args.names[0], args.names[1], args.netlist, args.output_file);
+  for (const auto& stage : chain.left_out)
+    std::cout << "chain: stage " << stage.name << " left out, " << stage.cell << " is not in " << args.names[1] << "\n";
+  std::cout << "chain:";
+  for (const auto& stage : chain.stages) std::cout << " " << stage.name;
+  std::cout << (chain.short_inverting ? ", inverting" : ", not inverting") << ", written to " << args.output_file << "\n";
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-  Arguments args = parse(argc, argv);
   try {
+    Arguments args = parse(argc, argv);
     if (args.command == "discover") return discover(args);
     if (args.command == "prove") return prove(args);
     if (args.command == "characterise") return characterise_cells(args);
@@ -181,9 +214,13 @@ int main(int argc, char** argv) {
     if (args.command == "compare-kit") return compare_kit(args);
     if (args.command == "replay") return replay(args);
     if (args.command == "paths") return paths(args);
+    if (args.command == "chain") return chain(args);
     usage("unknown command " + args.command);
   } catch (const std::exception& error) {
     std::cerr << "probearc: " << error.what() << "\n";
+    return 1;
+  } catch (...) {
+    std::cerr << "probearc: stopped by an exception of unknown type\n";
     return 1;
   }
 }

@@ -14,39 +14,50 @@ override LIBRARY  := $(abspath $(LIBRARY))
 SPICEINIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 NETLIST   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 RUN       = $(BUILD)/paths/$(CORNER)
+CHAIN_DIR = $(RUN)/chain
+CHAIN     = $(CHAIN_DIR)/chain.v $(CHAIN_DIR)/chain.tcl $(CHAIN_DIR)/chain.sp
 STA_LOG   = $(RUN)/sta.log
 SPICE_DIR = $(RUN)/spice
 SPICE_LOG = $(SPICE_DIR)/chain.log
 REPORT    = $(BUILD)/reports/timed_paths_$(CORNER).md
 
-STA_COMMAND   = LIBRARY=$(LIBRARY) sta -no_init -exit $(CURDIR)/timed_path.tcl
+CHAIN_COMMAND = $(PROBEARC) chain -o $(CHAIN_DIR) $(CURDIR)/chain.txt $(LIBRARY)
+STA_COMMAND   = LIBRARY=$(LIBRARY) CHAIN=$(CHAIN_DIR) sta -no_init -exit $(CURDIR)/timed_path.tcl
 SPICE_COMMAND = cd $(SPICE_DIR) && PDK=ihp-sg13g2 ngspice -b -o chain.log chain.sp
 
-# chain.sp loads mos_tt at 25 C, so it is the reference for tt only.
+# The generated deck loads mos_tt at 25 C, so it is the reference for tt only.
 ifneq ($(CORNER),tt)
 $(error timed paths have an ngspice reference for CORNER=tt only, not $(CORNER))
 endif
 
-.PHONY: all logs
+.PHONY: all chain logs
 .DELETE_ON_ERROR:
 
 all: logs
 	$(PROBEARC) paths --sta $(STA_LOG) --spice $(SPICE_LOG) --report $(REPORT)
 
+chain: $(CHAIN)
+
 logs: $(STA_LOG) $(SPICE_LOG)
 
+# CHAIN
+# The Verilog, its path pins and the deck come from chain.txt, without the
+# stages whose cell the library lacks.
+$(CHAIN) &: chain.txt $(LIBRARY) $(PROBEARC)
+	$(CHAIN_COMMAND)
+
 # OPENSTA
-$(STA_LOG): timed_path.tcl chain.v $(LIBRARY)
+$(STA_LOG): timed_path.tcl $(CHAIN_DIR)/chain.v $(CHAIN_DIR)/chain.tcl $(LIBRARY)
 	@mkdir -p $(@D)
 	{ echo "probearc command = $(STA_COMMAND)"; $(STA_COMMAND); } > $@ 2>&1 || { tail -n 20 $@; exit 1; }
 
 # NGSPICE
 # ngspice sends only its banner to the terminal under -o, and the log holds the
 # rest. The command is appended to the log so the report can name it.
-$(SPICE_LOG): chain.sp $(SPICEINIT) $(NETLIST)
+$(SPICE_LOG): $(CHAIN_DIR)/chain.sp $(SPICEINIT) $(NETLIST)
 	rm -rf $(SPICE_DIR)
 	mkdir -p $(SPICE_DIR)
 	cp $(SPICEINIT) $(SPICE_DIR)/.spiceinit
-	cp chain.sp $(SPICE_DIR)/chain.sp
+	cp $(CHAIN_DIR)/chain.sp $(SPICE_DIR)/chain.sp
 	$(SPICE_COMMAND) > $(SPICE_DIR)/console.txt 2>&1 || { tail -n 20 $@; exit 1; }
 	@echo "probearc command = $(SPICE_COMMAND)" >> $@

@@ -1,3 +1,4 @@
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -46,7 +47,7 @@ Stimulus xnor2_rising(double slew, double load) {
   s.side = {{"B", true}};
   s.slew = slew;
   s.load = load;
-  s.output_rises_first = true;
+  s.rises_with_input = true;
   plan_stimulus(s, 300e-12, 400e-12);
   return s;
 }
@@ -89,6 +90,64 @@ TEST(ArcBench, Xnor2DelayAndSlewAgreeWithAnIndependentDeck) {
   fs::remove_all(folder);
 }
 
+// EDGE FROM DC
+// nor4_2 A falling with Y rising starts from the DC operating point of A high.
+// An edge that follows the opposite one in the same transient starts from a
+// stack still charged by it and was 10% faster here (162.3 ps against 179.4 ps).
+TEST(ArcBench, Nor4RiseFromDcAgreesWithAnIndependentDeck) {
+  auto folder = scratch("dc_start");
+  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Stimulus s;
+  s.side = {{"B", false}, {"C", false}, {"D", false}};
+  s.slew = 285e-12;
+  s.load = 3.65e-15;
+  s.rises_with_input = false;
+  plan_stimulus(s, 180e-12, 200e-12);
+  std::vector<std::string> errors;
+  auto ours = characteriser.measure("sg13g2_nor4_2", {"Y", "A", "B", "C", "D", "VDD", "VSS"}, "A", "Y", {s}, &errors);
+  ASSERT_TRUE(ours.front()) << (errors.empty() ? "" : errors.front());
+
+  // The deck written by hand for the replay's own test serves here too
+  spice::Setup setup;
+  setup.run_root = (folder / "hand").string();
+  spice::Runner runner(setup);
+  spice::Deck deck;
+  deck.name = "nor4_2_a_fall";
+  deck.text = read(source + "/tests/cases/checks/nor4_2_a_fall.sp");
+  deck.points = {{"hand", {}, 1e-3, {"delay", "transition"}}};
+  auto result = runner.run(deck).points.front();
+  ASSERT_TRUE(result.ok) << result.error;
+  double delay = result.values.at("delay");
+  double transition = result.values.at("transition");
+
+  // 1% catches the charged stack (10%), a factor of 2 and a swapped edge
+  EXPECT_NEAR(ours.front()->cell_rise, delay, 0.01 * delay);
+  EXPECT_NEAR(ours.front()->rise_transition, transition, 0.01 * transition);
+  EXPECT_GT(std::fabs(ours.front()->cell_fall - delay), 0.05 * delay);
+  fs::remove_all(folder);
+}
+
+// ONE EDGE ASKED FOR
+// The other edge is not run and stays NaN, so no table can take it by mistake.
+TEST(ArcBench, OneEdgeLeavesTheOtherNaN) {
+  auto folder = scratch("one_edge");
+  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Stimulus s = xnor2_rising(100e-12, 10e-15);
+  s.fall = false;
+  long before = characteriser.transients();
+  std::vector<std::string> errors;
+  auto result = characteriser.measure("sg13g2_xnor2_1", xnor2_ports, "A", "Y", {s}, &errors);
+  ASSERT_TRUE(result.front()) << (errors.empty() ? "" : errors.front());
+  EXPECT_GT(result.front()->cell_rise, 0);
+  EXPECT_TRUE(std::isnan(result.front()->cell_fall));
+  EXPECT_TRUE(std::isnan(result.front()->fall_transition));
+  EXPECT_EQ(characteriser.transients() - before, 1);
+
+  s.rise = false;
+  EXPECT_THROW(characteriser.measure("sg13g2_xnor2_1", xnor2_ports, "A", "Y", {s}, &errors), Error);
+  fs::remove_all(folder);
+}
+
 // WINDOW RETRIES
 // xnor2_1 driving 300 fF needs several ns to settle within 1% of the rail.
 // A window a tenth of that settles on the third try (16 times); a hundredth
@@ -118,7 +177,7 @@ TEST(ArcBench, SwappedSenseFails) {
   auto folder = scratch("sense");
   Characteriser characteriser(corner_by_name("tt"), options_in(folder));
   Stimulus wrong = xnor2_rising(100e-12, 10e-15);
-  wrong.output_rises_first = false;
+  wrong.rises_with_input = false;
   std::vector<std::string> errors;
   auto results = characteriser.measure("sg13g2_xnor2_1", xnor2_ports, "A", "Y", {wrong}, &errors);
   EXPECT_FALSE(results.front());
@@ -136,9 +195,10 @@ TEST(ArcBench, GarbledMeasureFails) {
   fs::create_directories(decks);
   for (const auto& entry : fs::directory_iterator(source + "/decks")) fs::copy(entry.path(), decks / entry.path().filename());
   std::string point = read((decks / "arc_point.ctl").string());
-  auto at = point.find("meas tran slew_b trig v({{output}})");
+  const std::string original = "meas tran transition trig v({{output}})";
+  auto at = point.find(original);
   ASSERT_NE(at, std::string::npos);
-  point.replace(at, std::string("meas tran slew_b trig v({{output}})").size(), "meas tran slew_b trig v(nowhere)");
+  point.replace(at, original.size(), "meas tran transition trig v(nowhere)");
   std::ofstream((decks / "arc_point.ctl").string()) << point;
 
   Characteriser characteriser(corner_by_name("tt"), options_in(folder, decks.string()));

@@ -24,6 +24,45 @@ Sampler analytic(std::function<double(double, double)> f, int* calls = nullptr) 
   };
 }
 
+Sampler ragged_sampler() {
+  return [](const std::vector<std::pair<double, double>>& points) {
+    std::vector<std::vector<double>> values(points.size(), {1.0, 2.0});
+    values.back() = {1.0};
+    return values;
+  };
+}
+
+Sampler nan_sampler() {
+  return [](const std::vector<std::pair<double, double>>& points) {
+    std::vector<std::vector<double>> values(points.size(), {1.0});
+    values.back() = {NAN};
+    return values;
+  };
+}
+
+// Template slews in ns and 1 fF to a max_capacitance of 623 fF, as sg13g2_inv_1 at tt
+Grid inverter_start() {
+  Grid grid = starting_grid({0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074}, 1.0, 623.0);
+  for (double& s : grid.slew) s *= 1e-9;
+  for (double& c : grid.load) c *= 1e-15;
+  return grid;
+}
+
+// Delay with a sharp bend where the input slew meets the output time
+// constant, which for a small load lies at the smallest slews
+double inverter_delay(double slew, double load) {
+  double tau = 5e-12 + 2.76e-12 * load / 1e-15;
+  return std::hypot(slew, tau) + 0.3 * std::sqrt(slew * tau);
+}
+
+// Piecewise linear through the integers 0 to 12 with a kink at each, plus
+// a curvature that unit intervals hold within a bound of 0.3
+double kinked(double s) {
+  double fraction = s - std::floor(s);
+  double triangle = static_cast<long>(std::floor(s)) % 2 == 0 ? fraction : 1 - fraction;
+  return s * s + 3 * triangle;
+}
+
 }  // namespace
 
 // INTERPOLATION
@@ -43,6 +82,21 @@ TEST(Bilinear, OffGridInTheLastInterval) {
   EXPECT_NEAR(bilinear(xs, ys, table, 2.0, 15.0), 5.0, 1e-12);
   // Near the last corner
   EXPECT_NEAR(bilinear(xs, ys, table, 2.9, 19.0), 0.05 * 0.1 * 3 + 0.95 * 0.1 * 4 + 0.05 * 0.9 * 5 + 0.95 * 0.9 * 8, 1e-12);
+}
+
+TEST(Bilinear, ThreeByThreeOffTheGridAndInTheLastInterval) {
+  // Every corner differs
+  const std::vector<double> x3{0.0, 1.0, 3.0};
+  const std::vector<double> y3{10.0, 20.0, 40.0};
+  const std::vector<std::vector<double>> t3{{1.0, 2.0, 4.0}, {3.0, 5.0, 9.0}, {4.0, 8.0, 16.0}};
+  EXPECT_DOUBLE_EQ(bilinear(x3, y3, t3, 3.0, 40.0), 16.0);
+  EXPECT_DOUBLE_EQ(bilinear(x3, y3, t3, 0.0, 40.0), 4.0);
+  // First cell, a quarter in x and a half in y: 0.375 * 1 + 0.125 * 3 + 0.375 * 2 + 0.125 * 5
+  EXPECT_NEAR(bilinear(x3, y3, t3, 0.25, 15.0), 2.125, 1e-12);
+  // Last cell in both axes, three quarters across: (5, 8, 9, 16) weighted 1/16, 3/16, 3/16, 9/16
+  EXPECT_NEAR(bilinear(x3, y3, t3, 2.5, 35.0), 12.5, 1e-12);
+  // Last interval of x only
+  EXPECT_NEAR(bilinear(x3, y3, t3, 2.0, 15.0), 0.5 * 0.5 * (3.0 + 5.0 + 4.0 + 8.0), 1e-12);
 }
 
 TEST(Bilinear, RaggedTableFails) {
@@ -119,6 +173,81 @@ TEST(Refine, GarbledSamplerFails) {
   };
   EXPECT_THROW(refine(start, empty_rows, RefineLimits{}), Error);
   EXPECT_THROW(refine(Grid{{0}, {0, 1}}, short_sampler, RefineLimits{}), Error);
+  EXPECT_THROW(refine(start, ragged_sampler(), RefineLimits{}), Error);
+  EXPECT_THROW(refine(start, nan_sampler(), RefineLimits{}), Error);
+}
+
+TEST(Refine, SharpBendAtTheSmallestSlewsConvergesWithinTwelvePoints) {
+  int calls = 0;
+  auto result = refine(inverter_start(), analytic(inverter_delay, &calls), RefineLimits{});
+  ASSERT_TRUE(result.converged);
+  EXPECT_LE(result.grid.slew.size(), 12u);
+  EXPECT_LE(result.grid.load.size(), 12u);
+  EXPECT_LE(result.worst_error, 1.0);
+  EXPECT_EQ(static_cast<std::size_t>(calls), result.samples.size());
+
+  // A third across every final cell, the replay points are never simulated
+  // and stay within the specification's 5% or 2 ps
+  const auto& g = result.grid;
+  std::vector<std::vector<double>> table;
+  for (double s : g.slew) {
+    table.emplace_back();
+    for (double c : g.load) table.back().push_back(inverter_delay(s, c));
+  }
+  for (std::size_t i = 0; i + 1 < g.slew.size(); ++i)
+    for (std::size_t j = 0; j + 1 < g.load.size(); ++j) {
+      double s = g.slew[i] + (g.slew[i + 1] - g.slew[i]) / 3;
+      double c = g.load[j] + (g.load[j + 1] - g.load[j]) / 3;
+      EXPECT_EQ(result.samples.count({s, c}), 0u);
+      double exact = inverter_delay(s, c);
+      EXPECT_LE(std::fabs(bilinear(g.slew, g.load, table, s, c) - exact), std::max(0.05 * exact, 2e-12));
+    }
+}
+
+TEST(Refine, SurfaceNeedingThirteenPointsIsAMiss) {
+  Grid start{{0, 4, 8, 12}, {0, 1}};
+  auto f = analytic([](double s, double) { return kinked(s); });
+  auto thirteen = refine(start, f, RefineLimits{0.0, 0.3, 13, 12});
+  EXPECT_TRUE(thirteen.converged);
+  EXPECT_EQ(thirteen.grid.slew.size(), 13u);
+
+  auto twelve = refine(start, f, RefineLimits{0.0, 0.3, 12, 12});
+  EXPECT_FALSE(twelve.converged);
+  EXPECT_LE(twelve.grid.slew.size(), 12u);
+  EXPECT_GT(twelve.worst_error, 1.0);
+  EXPECT_NE(twelve.worst_where.find("at slew"), std::string::npos);
+}
+
+TEST(Refine, MissedCentresTakeOneSplitEachInEitherOrder) {
+  // Curvature on both axes: every edge midpoint passes, every centre misses
+  // by the sum of its two edge misses (0.65 + 0.55 of the bound).
+  Grid start{{0, 1, 2, 3}, {0, 1, 2, 3}};
+  RefineLimits limits{0.0, 1.0, 12, 12};
+  auto slew_bends_more = refine(start, analytic([](double s, double c) { return 2.6 * s * s + 2.2 * c * c; }), limits);
+  EXPECT_TRUE(slew_bends_more.converged);
+  EXPECT_EQ(slew_bends_more.grid.slew.size(), 7u);
+  EXPECT_EQ(slew_bends_more.grid.load.size(), 4u);
+  auto load_bends_more = refine(start, analytic([](double s, double c) { return 2.2 * s * s + 2.6 * c * c; }), limits);
+  EXPECT_TRUE(load_bends_more.converged);
+  EXPECT_EQ(load_bends_more.grid.slew.size(), 4u);
+  EXPECT_EQ(load_bends_more.grid.load.size(), 7u);
+}
+
+TEST(Refine, MissedCentresUseTheAxisThatHasRoom) {
+  // Only the cells of the first slew interval miss (0.6 + 0.6 of the bound),
+  // so that interval alone would cover them
+  Grid start{{0, 1, 2, 3, 4, 5, 6}, {0, 1, 2, 3}};
+  auto f = analytic([](double s, double c) { return 2.4 * std::pow(std::min(s, 1.0), 2) + 2.4 * c * c; });
+  auto with_room = refine(start, f, RefineLimits{0.0, 1.0, 8, 12});
+  EXPECT_TRUE(with_room.converged);
+  EXPECT_EQ(with_room.grid.slew.size(), 8u);
+  EXPECT_EQ(with_room.grid.load.size(), 4u);
+
+  // With the slew axis full, every load interval is split instead
+  auto slew_full = refine(start, f, RefineLimits{0.0, 1.0, 7, 12});
+  EXPECT_TRUE(slew_full.converged);
+  EXPECT_EQ(slew_full.grid.slew.size(), 7u);
+  EXPECT_EQ(slew_full.grid.load.size(), 7u);
 }
 
 TEST(SplitAxis, InsertsMidpoints) {
@@ -251,4 +380,20 @@ TEST(RefineCentres, GarbledSamplerFails) {
   };
   EXPECT_THROW(refine_centres(start, short_sampler, RefineLimits{}), Error);
   EXPECT_THROW(refine_centres(Grid{{0}, {0, 1}}, short_sampler, RefineLimits{}), Error);
+  EXPECT_THROW(refine_centres(start, ragged_sampler(), RefineLimits{}), Error);
+  EXPECT_THROW(refine_centres(start, nan_sampler(), RefineLimits{}), Error);
+}
+
+TEST(RefineCentres, MissedCentresTakeOneSplitEachInEitherOrder) {
+  // As in refine, every centre misses by the sum of its two edge misses
+  Grid start{{0, 1, 2, 3}, {0, 1, 2, 3}};
+  RefineLimits limits{0.0, 1.0, 12, 12};
+  auto slew_bends_more = refine_centres(start, analytic([](double s, double c) { return 2.6 * s * s + 2.2 * c * c; }), limits);
+  EXPECT_TRUE(slew_bends_more.converged);
+  EXPECT_EQ(slew_bends_more.grid.slew.size(), 7u);
+  EXPECT_EQ(slew_bends_more.grid.load.size(), 4u);
+  auto load_bends_more = refine_centres(start, analytic([](double s, double c) { return 2.2 * s * s + 2.6 * c * c; }), limits);
+  EXPECT_TRUE(load_bends_more.converged);
+  EXPECT_EQ(load_bends_more.grid.slew.size(), 4u);
+  EXPECT_EQ(load_bends_more.grid.load.size(), 7u);
 }

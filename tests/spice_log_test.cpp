@@ -280,3 +280,30 @@ TEST(SpiceLog, InterruptionWithoutPauseRequestFails) {
   auto points = parse_log(log, xnor2_points(), deck_path, log_path).points;
   EXPECT_FALSE(points[0].ok);
 }
+
+// MISREPORTED STOP
+// In point e491 the planned stop is reported as a convergence failure.
+namespace {
+
+std::vector<Point> mux4_points() {
+  std::vector<Point> points;
+  for (int k = 480; k <= 495; ++k) points.push_back(Point{"e" + std::to_string(k), {}, 1e-3, {"delay", "span", "output_start"}});
+  return points;
+}
+
+}  // namespace
+
+TEST(SpiceLog, StopReportedAsNonConvergenceIsTheStop) {
+  auto points = parse_log(read_case("mux4_stop_misreported.txt"), mux4_points(), deck_path, log_path).points;
+  ASSERT_EQ(points.size(), 16u);
+  for (const auto& point : points) EXPECT_TRUE(point.ok) << point.error;
+}
+
+TEST(SpiceLog, NonConvergenceWithoutOurStopConditionFails) {
+  std::string log = read_case("mux4_stop_misreported.txt");
+  auto at = log.find("12: condition met: stop");
+  ASSERT_NE(at, std::string::npos);
+  log.erase(at, log.find('\n', at) - at);
+  auto points = parse_log(log, mux4_points(), deck_path, log_path).points;
+  for (const auto& point : points) EXPECT_FALSE(point.ok);
+}

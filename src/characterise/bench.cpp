@@ -141,12 +141,16 @@ const char* table_name(int table) {
 
 Characteriser::Characteriser(const Corner& corner, const Options& options)
     : corner_(corner), options_(options), header_(liberty::read_header(shipped_liberty_path(corner))),
-      thresholds_(thresholds_from(header_)),
+      thresholds_(thresholds_from(header_)), models_(corner.section + ".lib"),
       runner_([&] {
         spice::Setup setup;
         setup.run_root = options.out_dir + "/runs/" + corner.name;
         setup.cache_dir = options.out_dir + "/cache";
         setup.workers = options.workers;
+        // One section copied beside the deck loads in a fifth of the time of
+        // the whole corner file, with the same results.
+        setup.folder_files[corner.section + ".lib"] =
+            spice::library_section(kit_root() + "/libs.tech/ngspice/models/cornerMOSlv.lib", corner.section);
         return setup;
       }()) {
   if (std::fabs(header_.nom_voltage - corner.vdd) > 1e-9 || std::fabs(header_.nom_temperature - corner.temperature) > 1e-9)
@@ -155,6 +159,8 @@ Characteriser::Characteriser(const Corner& corner, const Options& options)
   arc_point_template_ = read_text(options_.decks_dir + "/arc_point.ctl");
   cap_template_ = read_text(options_.decks_dir + "/capacitance.sp");
   cap_point_template_ = read_text(options_.decks_dir + "/capacitance_point.ctl");
+  function_template_ = read_text(options_.decks_dir + "/function.sp");
+  function_point_template_ = read_text(options_.decks_dir + "/function_point.ctl");
 }
 
 std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell_name, const std::vector<std::string>& ports,
@@ -164,13 +170,27 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
   const Thresholds& t = thresholds_;
   const double vdd = corner_.vdd;
   const double t0 = 20e-12;
-  std::vector<std::optional<Edges>> results(stimuli.size());
-  std::vector<std::string> failures(stimuli.size());
-  std::vector<double> window_scale(stimuli.size(), 1.0);
-  std::vector<std::size_t> pending(stimuli.size());
-  for (std::size_t k = 0; k < stimuli.size(); ++k) pending[k] = k;
 
-  // Window retries: a point that did not settle or whose crossing fell past
+  // One job per requested output edge
+  struct Job {
+    std::size_t stimulus;
+    bool output_rises;
+    double window_scale = 1;
+  };
+  std::vector<Job> jobs;
+  for (std::size_t k = 0; k < stimuli.size(); ++k) {
+    if (!stimuli[k].rise && !stimuli[k].fall) throw Error("a stimulus of " + cell_name + " asks for no output edge");
+    if (stimuli[k].rise) jobs.push_back({k, true});
+    if (stimuli[k].fall) jobs.push_back({k, false});
+  }
+  std::vector<std::optional<Edges>> results(stimuli.size());
+  std::vector<Edges> edges(stimuli.size());
+  std::vector<int> edges_done(stimuli.size(), 0);
+  std::vector<std::string> failures(stimuli.size());
+  std::vector<std::size_t> pending(jobs.size());
+  for (std::size_t j = 0; j < jobs.size(); ++j) pending[j] = j;
+
+  // Window retries: an edge that did not settle or whose crossing fell past
   // the stop time is run again with four times the window, twice at most.
   for (int attempt = 0; attempt < 3 && !pending.empty(); ++attempt) {
     std::vector<spice::Deck> decks;
@@ -180,48 +200,46 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
       spice::Deck deck;
       deck.name = cell_name + "." + related + "." + output + "." + std::to_string(++deck_serial_);
       std::string points;
-      SideText declared = side_text(stimuli[pending[start]].side, vdd, "");
+      SideText declared = side_text(stimuli[jobs[pending[start]].stimulus].side, vdd, "");
       std::vector<std::size_t> group;
       for (std::size_t p = start; p < end; ++p) {
-        std::size_t k = pending[p];
-        const Stimulus& s = stimuli[k];
-        std::string tag = "p" + std::to_string(k);
+        const Job& job = jobs[pending[p]];
+        const Stimulus& s = stimuli[job.stimulus];
+        std::string tag = "p" + std::to_string(job.stimulus) + (job.output_rises ? "r" : "f");
         SideText side = side_text(s.side, vdd, tag);
+        bool input_rises = job.output_rises == s.rises_with_input;
         double ramp = s.slew * t.derate / (t.slew_upper_rise - t.slew_lower_rise);
-        double window = s.window * window_scale[k];
-        double t1 = t0 + ramp + window;
-        double tstop = t1 + ramp + window;
-        bool a_rise = s.output_rises_first;
-        auto rail_fraction = [&](bool rising, bool upper) {
-          return rising ? (upper ? t.slew_upper_rise : t.slew_lower_rise) : (upper ? t.slew_upper_fall : t.slew_lower_fall);
-        };
+        double tstop = t0 + ramp + s.window * job.window_scale;
+        double input_start = input_rises ? 0.0 : vdd;
+        double input_lower = (input_rises ? t.slew_lower_rise : t.slew_lower_fall) * vdd;
+        double input_upper = (input_rises ? t.slew_upper_rise : t.slew_upper_fall) * vdd;
+        double output_lower = (job.output_rises ? t.slew_lower_rise : t.slew_lower_fall) * vdd;
+        double output_upper = (job.output_rises ? t.slew_upper_rise : t.slew_upper_fall) * vdd;
         std::map<std::string, std::string> fields{
             {"tag", tag},
             {"ramp", number(ramp)},
             {"load", number(s.load)},
-            {"t1", number(t1)},
+            {"v_from", number(input_start)},
+            {"v_to", number(vdd - input_start)},
             {"side_alters", side.alters},
             {"output", output},
             {"related", related},
-            {"stop_condition", a_rise ? "< " + number(0.5 * t.slew_lower_fall * vdd)
-                                      : "> " + number((1 - 0.5 * (1 - t.slew_upper_rise)) * vdd)},
+            {"t_start", number(t0)},
+            {"t_ramp_end", number(t0 + ramp)},
+            // Past the last slew threshold by half its distance to the rail
+            {"stop_condition", job.output_rises ? "> " + number(vdd - 0.5 * (vdd - output_upper))
+                                                : "< " + number(0.5 * output_lower)},
             {"tstep", number(s.max_step)},
             {"tstop", number(tstop)},
             {"tmax", number(s.max_step)},
-            {"input_rise", number(t.input_rise * vdd)},
-            {"input_fall", number(t.input_fall * vdd)},
-            {"output_a", number((a_rise ? t.output_rise : t.output_fall) * vdd)},
-            {"output_b", number((a_rise ? t.output_fall : t.output_rise) * vdd)},
-            {"edge_a", a_rise ? "rise" : "fall"},
-            {"edge_b", a_rise ? "fall" : "rise"},
-            {"slew_a_from", number(rail_fraction(a_rise, !a_rise) * vdd)},
-            {"slew_a_to", number(rail_fraction(a_rise, a_rise) * vdd)},
-            {"slew_b_from", number(rail_fraction(!a_rise, a_rise) * vdd)},
-            {"slew_b_to", number(rail_fraction(!a_rise, !a_rise) * vdd)},
-            {"t_start", number(t0)},
-            {"t_settled", number(t1)},
-            {"input_slew_from", number(t.slew_lower_rise * vdd)},
-            {"input_slew_to", number(t.slew_upper_rise * vdd)},
+            {"input_mid", number((input_rises ? t.input_rise : t.input_fall) * vdd)},
+            {"output_mid", number((job.output_rises ? t.output_rise : t.output_fall) * vdd)},
+            {"input_edge", input_rises ? "rise" : "fall"},
+            {"output_edge", job.output_rises ? "rise" : "fall"},
+            {"transition_from", number(job.output_rises ? output_lower : output_upper)},
+            {"transition_to", number(job.output_rises ? output_upper : output_lower)},
+            {"input_slew_from", number(input_rises ? input_lower : input_upper)},
+            {"input_slew_to", number(input_rises ? input_upper : input_lower)},
             {"side_echoes", side.echoes},
             {"side_prints", side.prints},
         };
@@ -229,18 +247,19 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
 
         spice::Point point;
         point.tag = tag;
-        point.results = {"delay_a", "slew_a", "delay_b", "slew_b", "level_start", "level_settled"};
+        point.results = {"delay", "transition", "level_start", "level_end"};
         point.expected["slew"] = s.slew * t.derate;
         point.expected["load"] = s.load;
         point.expected["vdd"] = vdd;
+        point.expected["input_start"] = input_start;
         for (const auto& [pin, level] : s.side) point.expected["v_" + pin] = level ? vdd : 0.0;
         deck.points.push_back(point);
-        group.push_back(k);
+        group.push_back(pending[p]);
       }
       std::map<std::string, std::string> fields{
           {"cell", cell_name},         {"related", related},
           {"output", output},          {"corner", corner_.name},
-          {"section", corner_.section}, {"netlist", options_.netlist},
+          {"models", models_},         {"netlist", options_.netlist},
           {"temperature", number(corner_.temperature)}, {"vdd", number(vdd)},
           {"side_params", declared.params}, {"side_sources", declared.sources},
           {"ports", port_list(ports)}, {"points", points},
@@ -255,42 +274,53 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
     std::vector<std::size_t> retry;
     for (std::size_t d = 0; d < outcomes.size(); ++d) {
       for (std::size_t p = 0; p < members[d].size(); ++p) {
-        std::size_t k = members[d][p];
+        std::size_t j = members[d][p];
+        const Job& job = jobs[j];
         const auto& point = outcomes[d].points.at(p);
         if (!outcomes[d].from_cache) ++transients_;
         if (!point.ok) {
-          failures[k] = point.error;
-          if (window_too_short(point.error)) retry.push_back(k);
+          if (failures[job.stimulus].empty() || window_too_short(point.error)) failures[job.stimulus] = point.error;
+          if (window_too_short(point.error)) retry.push_back(j);
           continue;
         }
-        const Stimulus& s = stimuli[k];
-        double start = point.values.at("level_start"), settled = point.values.at("level_settled");
-        double start_rail = s.output_rises_first ? 0.0 : vdd;
+        double start = point.values.at("level_start"), end = point.values.at("level_end");
+        double start_rail = job.output_rises ? 0.0 : vdd;
         double end_rail = vdd - start_rail;
+        std::string edge = job.output_rises ? "rising" : "falling";
         if (std::fabs(start - start_rail) > 0.1 * vdd) {
-          failures[k] = "output of " + cell_name + " starts at " + number(start) + " V, not at its rail, in " + outcomes[d].log_path;
+          failures[job.stimulus] = "output of " + cell_name + " starts at " + number(start) + " V, not at the rail that its " +
+                                   edge + " edge needs, in " + outcomes[d].log_path;
           continue;
         }
-        if (std::fabs(settled - end_rail) > 0.01 * vdd) {
-          failures[k] = "output of " + cell_name + " not settled (" + number(settled) + " V) before the second edge in " + outcomes[d].log_path;
-          retry.push_back(k);
+        if (std::fabs(end - end_rail) > 0.1 * vdd) {
+          failures[job.stimulus] = "output of " + cell_name + " not settled within 10% of its rail (" + number(end) +
+                                   " V) at the end of its " + edge + " edge in " + outcomes[d].log_path;
+          retry.push_back(j);
           continue;
         }
-        Edges e;
-        double slew_a = point.values.at("slew_a") / t.derate, slew_b = point.values.at("slew_b") / t.derate;
-        if (s.output_rises_first) {
-          e = {point.values.at("delay_a"), point.values.at("delay_b"), slew_a, slew_b};
+        Edges& e = edges[job.stimulus];
+        double transition = point.values.at("transition") / t.derate;
+        if (job.output_rises) {
+          e.cell_rise = point.values.at("delay");
+          e.rise_transition = transition;
         } else {
-          e = {point.values.at("delay_b"), point.values.at("delay_a"), slew_b, slew_a};
+          e.cell_fall = point.values.at("delay");
+          e.fall_transition = transition;
         }
-        results[k] = e;
-        failures[k].clear();
+        ++edges_done[job.stimulus];
       }
     }
-    for (std::size_t k : retry) window_scale[k] *= 4;
+    for (std::size_t j : retry) jobs[j].window_scale *= 4;
     pending = retry;
   }
 
+  for (std::size_t k = 0; k < stimuli.size(); ++k) {
+    int wanted = (stimuli[k].rise ? 1 : 0) + (stimuli[k].fall ? 1 : 0);
+    if (edges_done[k] == wanted) {
+      results[k] = edges[k];
+      failures[k].clear();
+    }
+  }
   if (errors) {
     for (std::size_t k = 0; k < stimuli.size(); ++k)
       if (!results[k]) errors->push_back(failures[k].empty() ? "no result" : failures[k]);
@@ -350,7 +380,7 @@ std::pair<double, double> Characteriser::input_capacitance(const std::string& ce
   }
   std::map<std::string, std::string> fields{
       {"cell", cell_name},          {"pin", pin},
-      {"corner", corner_.name},     {"section", corner_.section},
+      {"corner", corner_.name},     {"models", models_},
       {"netlist", options_.netlist}, {"temperature", number(corner_.temperature)},
       {"vdd", number(vdd)},         {"side_params", declared.params},
       {"side_sources", declared.sources}, {"loads", loads},

@@ -22,13 +22,29 @@ constexpr double kProbeLargeLoad = 100e-15;
 // of the run time, and the slow input ramp otherwise sets the cost.
 constexpr double kStepDivisor = 20;
 
+}  // namespace
+
+double step_limit(double delay, double transition) {
+  return std::max(std::min(std::max(delay, 0.0) + 1e-12, transition) / kStepDivisor, 0.05e-12);
+}
+
+namespace {
+
+
+std::string number(double value) {
+  std::ostringstream out;
+  out.precision(6);
+  out << value;
+  return out.str();
+}
+
 std::string describe(const std::map<std::string, bool>& side) {
   std::string text;
   for (const auto& [pin, level] : side) text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
   return text.empty() ? "(no side input)" : text;
 }
 
-bool rises_first(const arcs::Arc& arc, std::size_t state) {
+bool rises_with_input(const arcs::Arc& arc, std::size_t state) {
   const auto& edge = arc.on_rise.at(state);
   if (edge.first == '0' && edge.second == '1') return true;
   if (edge.first == '1' && edge.second == '0') return false;
@@ -40,7 +56,7 @@ void plan_generic(Stimulus& s, double drive) {
   double transition = 15e-12 + drive * s.load;
   double delay = 0.5 * s.slew + 0.5 * transition;
   s.window = 1.5 * (delay + 3 * transition) + 50e-12;
-  s.max_step = std::max(std::min(transition, delay + 10e-12) / kStepDivisor, 0.05e-12);
+  s.max_step = step_limit(delay + 10e-12, transition);
 }
 
 struct Guide {                     // screening corners of one state: [slew low/high][load low/high]
@@ -57,7 +73,7 @@ void plan_guided(Stimulus& s, const Guide& g) {
            (1 - u) * v * edge_value(g.corner[0][1], table) + u * v * edge_value(g.corner[1][1], table);
   };
   plan_stimulus(s, std::max(at(0), at(1)), std::max(at(2), at(3)));
-  s.max_step = std::max(std::min({at(0), at(1), at(2), at(3)}) / kStepDivisor, 0.05e-12);
+  s.max_step = step_limit(std::min(at(0), at(1)), std::min(at(2), at(3)));
 }
 
 }  // namespace
@@ -66,7 +82,29 @@ void plan_guided(Stimulus& s, const Guide& g) {
 // crossing for an exponential edge; the window allows three.
 void plan_stimulus(Stimulus& s, double delay, double transition) {
   s.window = std::max(delay, 0.0) + 3 * transition + 50e-12;
-  s.max_step = std::max(std::min(std::max(delay, 0.0) + 1e-12, transition) / kStepDivisor, 0.05e-12);
+  s.max_step = step_limit(delay, transition);
+}
+
+double search_load(double load, double transition, double slope, const std::function<double(double)>& transition_at,
+                   const LoadSearch& search) {
+  if (!(search.target > 0) || !(search.tolerance > 0)) throw Error("a load search needs a positive target and tolerance");
+  double previous_load = load, previous_transition = std::nan("");
+  for (int step = 0;; ++step) {
+    if (!std::isfinite(load) || !std::isfinite(transition))
+      throw Error("a transition of " + number(transition) + " s at " + number(load) + " F is not a number");
+    if (std::fabs(transition - search.target) <= search.tolerance * search.target) return load;
+    if (step == search.max_steps)
+      throw Error("did not come within " + number(100 * search.tolerance) + "% of " + number(search.target) + " s in " +
+                  std::to_string(search.max_steps) + " steps (last " + number(load) + " F, " + number(transition) + " s)");
+    if (std::isfinite(previous_transition) && load != previous_load)
+      slope = (transition - previous_transition) / (load - previous_load);
+    if (!(slope > 0)) throw Error("the transition does not grow with load near " + number(load) + " F");
+    previous_load = load;
+    previous_transition = transition;
+    load += (search.target - transition) / slope;
+    if (!(load > search.floor)) throw Error("the load falls to " + number(load) + " F, at or below " + number(search.floor) + " F");
+    transition = transition_at(load);
+  }
 }
 
 std::vector<std::string> Characteriser::prove(const arcs::Discovery& discovery, const netlist::Cell& cell) {
@@ -81,7 +119,7 @@ std::vector<std::string> Characteriser::prove(const arcs::Discovery& discovery, 
       s.side = arc.states[k].values;
       s.slew = slew;
       s.load = load;
-      s.output_rises_first = rises_first(arc, k);
+      s.rises_with_input = rises_with_input(arc, k);
       plan_generic(s, 20e-12 / 1e-15);
       stimuli.push_back(s);
     }
@@ -111,6 +149,20 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
   }
   if (!record.cell_ok) return record;
 
+  // FUNCTION PROOF
+  // A cell whose transistors disagree with its discovered function is left
+  // out before any table is measured.
+  record.function_proofs = prove_function(record.discovery, cell);
+  for (const auto& proof : record.function_proofs)
+    for (const auto& miss : proof.misses) {
+      record.cell_ok = false;
+      record.left_out.push_back(cell_name + ": function proof: " + miss);
+    }
+  if (!record.cell_ok) {
+    record.transients = transients_ - transients_before;
+    return record;
+  }
+
   // SENSITISATION PROOF
   for (const auto& failure : prove(record.discovery, cell)) {
     record.left_out.push_back(cell_name + ": " + failure);
@@ -135,9 +187,11 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
   }
 
   // DRIVE PROBE
-  // max_capacitance is the load at which the slower output edge, driven by
-  // the fastest input slew, reaches the header's default_max_transition.
+  // Each pin pair's first state at two loads gives the drive slope and a first
+  // guess of max_capacitance, the load at which the slower output edge, driven
+  // by the fastest input slew, reaches the header's default_max_transition.
   std::map<std::string, double> slope_of;
+  std::map<std::string, double> guess_of;
   for (const auto& [related, output] : pair_keys) {
     std::vector<Stimulus> stimuli;
     for (const auto& arc : record.discovery.arcs) {
@@ -147,7 +201,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         s.side = arc.states.front().values;
         s.slew = fastest;
         s.load = load;
-        s.output_rises_first = rises_first(arc, 0);
+        s.rises_with_input = rises_with_input(arc, 0);
         plan_generic(s, 20e-12 / 1e-15);
         stimuli.push_back(s);
       }
@@ -162,16 +216,82 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         if (!(slope > 0)) throw Error("output transition of " + cell_name + "/" + output + " does not grow with load");
         double limit = kProbeSmallLoad + (max_transition - small) / slope;
         slope_of[output] = std::max(slope_of[output], slope);
-        if (!record.max_capacitance.count(output) || limit < record.max_capacitance[output]) record.max_capacitance[output] = limit;
+        if (!guess_of.count(output) || limit < guess_of[output]) guess_of[output] = limit;
       }
     }
   }
-  for (auto& [output, limit] : record.max_capacitance) {
-    double in_units = limit / cap_unit;
-    double scale = std::pow(10.0, std::floor(std::log10(in_units)) - 2);
-    limit = std::floor(in_units / scale) * scale * cap_unit;
-  }
   drive_ = slope_of;
+
+  // MAX_CAPACITANCE
+  // Every side state of every pair runs at the first guess, and the load is
+  // then moved on the slowest edge by the secant rule until that edge is
+  // within 0.5% of default_max_transition.
+  for (const auto& [output, guess] : guess_of) {
+    struct Candidate {
+      std::string related;
+      std::map<std::string, bool> side;
+      bool rises_with_input;
+    };
+    std::vector<Candidate> candidates;
+    for (const auto& arc : record.discovery.arcs) {
+      if (arc.output != output || arc.timing_type != "combinational") continue;
+      for (std::size_t k = 0; k < arc.states.size(); ++k) {
+        Candidate candidate{arc.related_pin, arc.states[k].values, rises_with_input(arc, k)};
+        bool known = std::any_of(candidates.begin(), candidates.end(), [&](const Candidate& c) {
+          return c.related == candidate.related && c.side == candidate.side;
+        });
+        if (!known) candidates.push_back(candidate);
+      }
+    }
+    auto run = [&](const Candidate& candidate, double load, bool rise, bool fall) {
+      Stimulus s;
+      s.side = candidate.side;
+      s.slew = fastest;
+      s.load = load;
+      s.rises_with_input = candidate.rises_with_input;
+      s.rise = rise;
+      s.fall = fall;
+      plan_generic(s, drive_.at(output));
+      std::vector<std::string> errors;
+      auto result = measure(cell_name, cell.ports, candidate.related, output, {s}, &errors);
+      if (!result.front())
+        throw Error("max_capacitance run of " + cell_name + " " + candidate.related + " to " + output + " failed: " +
+                    (errors.empty() ? std::string("no result") : errors.front()));
+      return *result.front();
+    };
+
+    double load = guess;
+    std::size_t slowest = 0;
+    bool slowest_rises = true;
+    double transition = -1;
+    for (std::size_t c = 0; c < candidates.size(); ++c) {
+      Edges e = run(candidates[c], load, true, true);
+      for (bool rising : {true, false}) {
+        double value = rising ? e.rise_transition : e.fall_transition;
+        if (value > transition) {
+          transition = value;
+          slowest = c;
+          slowest_rises = rising;
+        }
+      }
+    }
+    LoadSearch search;
+    search.target = max_transition;
+    search.floor = min_load;
+    try {
+      load = search_load(load, transition, drive_.at(output), [&](double next) {
+        Edges e = run(candidates[slowest], next, slowest_rises, !slowest_rises);
+        return slowest_rises ? e.rise_transition : e.fall_transition;
+      }, search);
+    } catch (const Error& error) {
+      throw Error("max_capacitance of " + cell_name + "/" + output + ": " + error.what());
+    }
+
+    // Four significant figures, rounded down, so the limit never exceeds the measured load
+    double in_units = load / cap_unit;
+    double scale = std::pow(10.0, std::floor(std::log10(in_units)) - 3);
+    record.max_capacitance[output] = std::floor(in_units / scale) * scale * cap_unit;
+  }
 
   // PAIRS
   for (const auto& [related, output] : pair_keys) {
@@ -188,7 +308,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       for (std::size_t k = 0; k < arc->states.size(); ++k)
         if (std::find(pair.states.begin(), pair.states.end(), arc->states[k].values) == pair.states.end()) {
           pair.states.push_back(arc->states[k].values);
-          state_rises.push_back(rises_first(*arc, k));
+          state_rises.push_back(rises_with_input(*arc, k));
         }
     auto state_index = [&](const std::map<std::string, bool>& side) {
       return static_cast<std::size_t>(std::find(pair.states.begin(), pair.states.end(), side) - pair.states.begin());
@@ -200,11 +320,18 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
     for (double& c : start.load) c *= cap_unit;
 
     try {
+      std::cerr << cell_name << " " << related << " to " << output << ": screening " << pair.states.size()
+                << " side states, " << transients_ - transients_before << " transients so far" << std::endl;
+
       // SCREENING
+      // The four grid corners are grid points of every later pass, so their
+      // runs are kept as table values. A pair with a single state needs no
+      // pick and screens its corners only, which serve as its guide.
       std::vector<std::pair<double, double>> screen_points{
           {start.slew.front(), start.load.front()}, {start.slew.front(), start.load.back()},
-          {start.slew.back(), start.load.front()},  {start.slew.back(), start.load.back()},
-          {0.5 * (start.slew.front() + start.slew.back()), 0.5 * (start.load.front() + start.load.back())}};
+          {start.slew.back(), start.load.front()},  {start.slew.back(), start.load.back()}};
+      if (pair.states.size() > 1)
+        screen_points.push_back({0.5 * (start.slew.front() + start.slew.back()), 0.5 * (start.load.front() + start.load.back())});
       std::vector<Stimulus> stimuli;
       for (std::size_t state = 0; state < pair.states.size(); ++state)
         for (const auto& [slew, load] : screen_points) {
@@ -212,7 +339,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
           s.side = pair.states[state];
           s.slew = slew;
           s.load = load;
-          s.output_rises_first = state_rises[state];
+          s.rises_with_input = state_rises[state];
           plan_generic(s, drive_.at(output));
           stimuli.push_back(s);
         }
@@ -221,6 +348,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       for (const auto& result : screened)
         if (!result) throw Error("screening failed: " + (errors.empty() ? std::string("no result") : errors.front()));
 
+      std::map<std::tuple<std::size_t, double, double>, Edges> measured;
       std::vector<Guide> guides(pair.states.size());
       for (std::size_t state = 0; state < pair.states.size(); ++state) {
         Guide& g = guides[state];
@@ -233,6 +361,8 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         g.corner[0][1] = *screened[base + 1];
         g.corner[1][0] = *screened[base + 2];
         g.corner[1][1] = *screened[base + 3];
+        for (std::size_t p = 0; p < 4; ++p)
+          measured[{state, screen_points[p].first, screen_points[p].second}] = *screened[base + p];
       }
 
       // Slowest states per arc and output edge
@@ -303,21 +433,33 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       // centre misses, because a pin pair of mux4_1 holds up to 16 states.
       // A table takes the largest value of its picked states, delay and
       // transition each on its own, because the transition of the slowest
-      // state jumps where another state becomes the slowest.
-      std::vector<std::size_t> tracked_states(tracked.begin(), tracked.end());
-      std::map<std::tuple<std::size_t, double, double>, Edges> measured;
-      auto ensure = [&](const std::vector<std::pair<double, double>>& points, const std::vector<std::size_t>& states) {
+      // state jumps where another state becomes the slowest. A state runs
+      // only the output edges that it was picked for.
+      std::vector<int> edges_of(pair.states.size(), 0);   // bit 0 rise, bit 1 fall
+      for (const auto& arc_record : pair.arcs) {
+        for (std::size_t state : arc_record.rise_states) edges_of[state] |= 1;
+        for (std::size_t state : arc_record.fall_states) edges_of[state] |= 2;
+      }
+      std::vector<std::pair<std::size_t, int>> tracked_states;
+      for (std::size_t state : tracked) tracked_states.push_back({state, edges_of[state]});
+      auto has_edge = [](const Edges& e, bool rising) { return std::isfinite(rising ? e.cell_rise : e.cell_fall); };
+      auto ensure = [&](const std::vector<std::pair<double, double>>& points, const std::vector<std::pair<std::size_t, int>>& requests) {
         std::vector<Stimulus> batch;
         std::vector<std::tuple<std::size_t, double, double>> keys;
         for (const auto& [slew, load] : points)
-          for (std::size_t state : states) {
+          for (const auto& [state, wanted] : requests) {
             auto key = std::make_tuple(state, slew, load);
-            if (measured.count(key) || std::find(keys.begin(), keys.end(), key) != keys.end()) continue;
+            auto found = measured.find(key);
+            bool rise = (wanted & 1) && (found == measured.end() || !has_edge(found->second, true));
+            bool fall = (wanted & 2) && (found == measured.end() || !has_edge(found->second, false));
+            if ((!rise && !fall) || std::find(keys.begin(), keys.end(), key) != keys.end()) continue;
             Stimulus s;
             s.side = pair.states[state];
             s.slew = slew;
             s.load = load;
-            s.output_rises_first = state_rises[state];
+            s.rises_with_input = state_rises[state];
+            s.rise = rise;
+            s.fall = fall;
             plan_guided(s, guides[state]);
             batch.push_back(s);
             keys.push_back(key);
@@ -327,7 +469,15 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         auto results = measure(cell_name, cell.ports, related, output, batch, &batch_errors);
         for (std::size_t k = 0; k < results.size(); ++k) {
           if (!results[k]) throw Error("grid point failed: " + (batch_errors.empty() ? std::string("no result") : batch_errors.front()));
-          measured[keys[k]] = *results[k];
+          Edges& entry = measured[keys[k]];
+          if (batch[k].rise) {
+            entry.cell_rise = results[k]->cell_rise;
+            entry.rise_transition = results[k]->rise_transition;
+          }
+          if (batch[k].fall) {
+            entry.cell_fall = results[k]->cell_fall;
+            entry.fall_transition = results[k]->fall_transition;
+          }
         }
       };
       auto arc_values = [&](double slew, double load) {
@@ -342,18 +492,21 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         return row;
       };
 
+      // Representatives refine their own edge's delay and transition only
       auto widest_arc = std::find_if(pair.arcs.begin(), pair.arcs.end(), [](const ArcRecord& a) { return a.arc.when.empty(); });
       const ArcRecord& widest = widest_arc != pair.arcs.end() ? *widest_arc : pair.arcs.front();
-      std::vector<std::size_t> representatives{widest.rise_states.front()};
-      if (widest.fall_states.front() != representatives.front()) representatives.push_back(widest.fall_states.front());
+      std::vector<std::pair<std::size_t, int>> representatives{{widest.rise_states.front(), 1}};
+      if (widest.fall_states.front() == widest.rise_states.front()) representatives.front().second = 3;
+      else representatives.push_back({widest.fall_states.front(), 2});
 
       Sampler representative_sampler = [&](const std::vector<std::pair<double, double>>& points) {
         ensure(points, representatives);
         std::vector<std::vector<double>> values;
         for (const auto& [slew, load] : points) {
           std::vector<double> row;
-          for (std::size_t state : representatives)
-            for (int table = 0; table < 4; ++table) row.push_back(edge_value(measured.at({state, slew, load}), table));
+          for (const auto& [state, wanted] : representatives)
+            for (int table = 0; table < 4; ++table)
+              if (wanted & (1 << (table % 2))) row.push_back(edge_value(measured.at({state, slew, load}), table));
           values.push_back(row);
         }
         return values;
@@ -361,11 +514,26 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       RefineLimits limits;
       auto not_converged = [&](const RefineResult& result) {
         std::ostringstream reason;
-        reason << "grid did not converge within " << limits.max_points << " points an axis; worst interpolation miss "
-               << result.worst_error * 100 << "% of its bound at " << result.worst_where;
+        reason << "grid did not converge within " << limits.max_points << " points an axis after " << result.passes
+               << " passes; worst interpolation miss " << result.worst_error * 100 << "% of its bound at "
+               << result.worst_where << "; grid reached " << result.grid.slew.size() << " slews by "
+               << result.grid.load.size() << " loads";
         return Error(reason.str());
       };
-      RefineResult first = refine(start, representative_sampler, limits);
+      auto count_edges = [&] {
+        pair.transients_measured = 0;
+        for (const auto& [key, e] : measured) pair.transients_measured += has_edge(e, true) + has_edge(e, false);
+      };
+      auto progress = [&](const char* step) {
+        return [&, step](int pass, const Grid& grid) {
+          std::cerr << cell_name << " " << related << " to " << output << ": " << step << " pass " << pass << ", grid "
+                    << grid.slew.size() << " by " << grid.load.size() << ", " << transients_ - transients_before
+                    << " transients so far" << std::endl;
+        };
+      };
+      RefineResult first = refine(start, representative_sampler, limits, progress("refinement"));
+      pair.refinement = first;
+      count_edges();
       if (!first.converged) throw not_converged(first);
 
       // Centre check of every picked state on the representatives' grid
@@ -375,8 +543,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         for (const auto& [slew, load] : points) values.push_back(arc_values(slew, load));
         return values;
       };
-      RefineResult checked = refine_centres(first.grid, every_state, limits);
-      pair.refinement = first;
+      RefineResult checked = refine_centres(first.grid, every_state, limits, progress("centre check of every picked state,"));
       pair.refinement.grid = checked.grid;
       pair.refinement.converged = checked.converged;
       pair.refinement.passes = first.passes + checked.passes;
@@ -384,9 +551,9 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         pair.refinement.worst_error = checked.worst_error;
         pair.refinement.worst_where = checked.worst_where;
       }
-      if (!checked.converged) throw not_converged(pair.refinement);
       pair.centre_rounds = checked.passes - 1;
-      pair.transients_measured = static_cast<long>(measured.size());
+      count_edges();
+      if (!checked.converged) throw not_converged(pair.refinement);
       const Grid& grid = checked.grid;
 
       // TABLES
@@ -488,6 +655,21 @@ nlohmann::json Characteriser::to_json(const CellRecord& record) const {
   j["transients"] = record.transients;
   j["cell_ok"] = record.cell_ok;
   j["left_out"] = record.left_out;
+  for (const auto& proof : record.function_proofs) {
+    nlohmann::json f;
+    f["output"] = proof.output;
+    f["vectors"] = proof.vectors.size();
+    f["smallest_driven_current_a"] = proof.enabled_current;
+    f["misses"] = proof.misses;
+    for (std::size_t m = 0; m < proof.missed.size(); ++m) {
+      const auto& vector = proof.vectors[proof.missed[m]];
+      f["missed_vectors"].push_back({{"inputs", describe_inputs(vector.inputs)},
+                                     {"switch_level", std::string(1, vector.expected)},
+                                     {"held_current_a", vector.held_current},
+                                     {"free_level_v", vector.free_level}});
+    }
+    j["function_proof"].push_back(f);
+  }
   for (const auto& [output, limit] : record.max_capacitance) j["max_capacitance_pf"][output] = limit / header_.capacitance_unit_farads;
   for (const auto& [pin, value] : record.pin_capacitance)
     j["pin_capacitance_pf"][pin] = {value.first / header_.capacitance_unit_farads, value.second / header_.capacitance_unit_farads};
@@ -498,12 +680,18 @@ nlohmann::json Characteriser::to_json(const CellRecord& record) const {
     p["ok"] = pair.ok;
     p["problem"] = pair.problem;
     p["states"] = pair.states.size();
-    p["grid_points"] = {pair.refinement.grid.slew.size(), pair.refinement.grid.load.size()};
-    p["representative_points"] = pair.refinement.samples.size();
-    p["passes"] = pair.refinement.passes;
-    p["worst_interpolation_miss_of_bound"] = pair.refinement.worst_error;
-    p["centre_check_rounds"] = pair.centre_rounds;
-    p["state_points_measured"] = pair.transients_measured;
+    // Refinement figures only where refinement ran; a pair that failed
+    // earlier has its reason in "problem" and no figures at all.
+    if (pair.refinement.passes > 0) {
+      p["grid_points"] = {pair.refinement.grid.slew.size(), pair.refinement.grid.load.size()};
+      p["representative_points"] = pair.refinement.samples.size();
+      p["passes"] = pair.refinement.passes;
+      p["converged"] = pair.refinement.converged;
+      p["worst_interpolation_miss_of_bound"] = pair.refinement.worst_error;
+      p["worst_interpolation_miss_at"] = pair.refinement.worst_where;
+      p["centre_check_rounds"] = pair.centre_rounds;
+      p["state_edges_measured"] = pair.transients_measured;
+    }
     for (const auto& arc_record : pair.arcs) {
       nlohmann::json a;
       a["when"] = arc_record.arc.when;

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cmath>
 #include <functional>
 #include <map>
 #include <optional>
@@ -40,10 +41,11 @@ struct Thresholds {
 Thresholds thresholds_from(const liberty::Header& header);
 
 // ONE MEASURED POINT
-// Values of one side state at one (slew, load), in seconds. The related pin
-// rises first and falls second, so the output edges follow the state's sense.
+// Values of one side state at one (slew, load), in seconds. Each output edge
+// is its own transient from the DC operating point of its starting input
+// vector. An edge that was not asked for stays NaN.
 struct Edges {
-  double cell_rise = 0, cell_fall = 0, rise_transition = 0, fall_transition = 0;
+  double cell_rise = std::nan(""), cell_fall = std::nan(""), rise_transition = std::nan(""), fall_transition = std::nan("");
 };
 double edge_value(const Edges& edges, int table);   // 0 cell_rise, 1 cell_fall, 2 rise_transition, 3 fall_transition
 const char* table_name(int table);
@@ -52,14 +54,18 @@ struct Stimulus {
   std::map<std::string, bool> side;       // every input but the related pin
   double slew = 0;                        // s, Liberty transition of the related pin
   double load = 0;                        // F
-  bool output_rises_first = true;         // output edge when the related pin rises
-  double window = 0;                      // s, time allowed for each output edge to settle
+  bool rises_with_input = true;         // the output rises when the related pin rises
+  bool rise = true, fall = true;          // output edges to measure
+  double window = 0;                      // s, time allowed for an output edge to settle
   double max_step = 0;                    // s, transient time step limit
 };
 
-// Window and time step from expected delay and output transition (s). The
-// step is a fiftieth of the shorter of the two, so the input ramp never sets it.
+// Window and time step from expected delay and output transition (s).
 void plan_stimulus(Stimulus& stimulus, double delay, double transition);
+// The transient's maximum step: a twentieth of the shorter of the expected
+// delay (plus 1 ps) and output transition, never below 0.05 ps, so the input
+// ramp never sets it.
+double step_limit(double delay, double transition);
 
 // GRID
 struct Grid {
@@ -71,6 +77,7 @@ struct RefineLimits {
   std::size_t max_points = 12;
   int max_passes = 12;
 };
+using Progress = std::function<void(int pass, const Grid& grid)>;   // called as each pass starts
 // A sampler returns, for each requested (slew, load) point, one value per
 // tracked table (every state and table of the pin pair), in a fixed order.
 using Sampler = std::function<std::vector<std::vector<double>>(const std::vector<std::pair<double, double>>&)>;
@@ -82,11 +89,15 @@ struct RefineResult {
   int passes = 0;
   std::map<std::pair<double, double>, std::vector<double>> samples;   // every simulated point
 };
-RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits& limits);
+// An interval is halved where an edge midpoint misses. Cells whose centre
+// misses are then covered greedily by few splits, each on an axis whose
+// edge midpoints carry at least a third of the cell's edge miss.
+RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits& limits, const Progress& progress = {});
 // Refines a grid that another sampler already refined, by its cell centres
-// alone: a cell whose centre misses also runs its four edge midpoints and
-// splits the axis whose midpoints miss more (both on a tie).
-RefineResult refine_centres(const Grid& start, const Sampler& sample, const RefineLimits& limits);
+// alone: a cell whose centre misses also runs its four edge midpoints, and
+// the missed cells are covered by splits as in refine.
+RefineResult refine_centres(const Grid& start, const Sampler& sample, const RefineLimits& limits,
+                            const Progress& progress = {});
 double bilinear(const std::vector<double>& xs, const std::vector<double>& ys,
                 const std::vector<std::vector<double>>& values, double x, double y);
 std::vector<double> split_axis(const std::vector<double>& axis, const std::vector<bool>& split);
@@ -104,6 +115,42 @@ std::vector<std::size_t> slowest_states(const std::vector<std::vector<double>>& 
 // A table's value at one point: the largest of each quantity over the states
 // picked for that output edge, each quantity on its own.
 Edges worst_edges(const std::vector<Edges>& rise_states, const std::vector<Edges>& fall_states);
+
+// FUNCTION PROOF
+// Every input vector at DC, with the output held at VDD/2 through an ammeter
+// and then left free.
+struct VectorLevel {
+  std::map<std::string, bool> inputs;
+  char expected = '?';                       // switch level: '0', '1' or 'Z'
+  double held_current = std::nan("");       // A, output held at VDD/2
+  double free_level = std::nan("");          // V, output free
+};
+struct FunctionProof {
+  std::string output;
+  std::vector<VectorLevel> vectors;
+  double enabled_current = 0;                // A, smallest held current of a driven vector
+  std::vector<std::string> misses;
+  std::vector<std::size_t> missed;           // vector of each miss
+};
+// A driven vector must settle within 10% of its rail with the output free. A
+// Z vector must draw less than 10% of the smallest driven current at VDD/2,
+// and its free level is read only to report a vector that is driven after all.
+void judge_function(FunctionProof& proof, double vdd);
+std::string describe_inputs(const std::map<std::string, bool>& values);
+
+// MAX_CAPACITANCE
+// Secant steps on the transition against load, from a load, its transition and
+// a first slope, until the transition is within the tolerance of the target.
+// Throws after max_steps, on a slope that is not positive, a load at or below
+// the floor, or a value that is not a number.
+struct LoadSearch {
+  double target = 0;                       // s
+  double tolerance = 0.005;                // of the target
+  int max_steps = 6;
+  double floor = 0;                        // F
+};
+double search_load(double load, double transition, double slope, const std::function<double(double)>& transition_at,
+                   const LoadSearch& search);
 
 // CELL FLOW
 struct Options {
@@ -125,7 +172,7 @@ struct PairRecord {
   std::vector<std::map<std::string, bool>> states;      // every side state of the pair, in screening order
   RefineResult refinement;
   int centre_rounds = 0;                 // splits made by the centre check of every picked state
-  long transients_measured = 0;          // state and point pairs run for the tables
+  long transients_measured = 0;          // output edges run for the tables, one transient each
   std::vector<ArcRecord> arcs;
   bool ok = false;
   std::string problem;
@@ -133,6 +180,7 @@ struct PairRecord {
 struct CellRecord {
   std::string cell;
   arcs::Discovery discovery;
+  std::vector<FunctionProof> function_proofs;
   std::vector<PairRecord> pairs;
   std::map<std::string, double> max_capacitance;      // per output, F
   std::map<std::string, std::pair<double, double>> pin_capacitance;   // rise, fall, F
@@ -148,6 +196,7 @@ class Characteriser {
 
   CellRecord characterise(const std::string& cell_name);
   std::vector<std::string> prove(const arcs::Discovery& discovery, const netlist::Cell& cell);   // arcs that do not toggle
+  std::vector<FunctionProof> prove_function(const arcs::Discovery& discovery, const netlist::Cell& cell);
   liberty::Cell to_liberty(const CellRecord& record) const;
   nlohmann::json to_json(const CellRecord& record) const;
 
@@ -163,14 +212,14 @@ class Characteriser {
   long transients() const { return transients_; }
 
  private:
-  double estimate_window(const std::string& output, double slew, double load) const;
-
   Corner corner_;
   Options options_;
   liberty::Header header_;
   Thresholds thresholds_;
+  std::string models_;                        // the corner's model section, copied beside every deck
   spice::Runner runner_;
   std::string arc_template_, arc_point_template_, cap_template_, cap_point_template_;
+  std::string function_template_, function_point_template_;
   std::map<std::string, double> drive_;       // s per F of output transition, per output
   long transients_ = 0;
   int deck_serial_ = 0;

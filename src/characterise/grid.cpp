@@ -1,7 +1,9 @@
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
@@ -29,6 +31,8 @@ void take_samples(RefineResult& result, std::size_t& tables, const Sampler& samp
   for (std::size_t k = 0; k < needed.size(); ++k) {
     if (tables == 0) tables = values[k].size();
     if (values[k].size() != tables || tables == 0) throw Error("the sampler returned a ragged or empty point");
+    for (double v : values[k])
+      if (!std::isfinite(v)) throw Error("the sampler returned a value that is not a number");
     result.samples[needed[k]] = values[k];
   }
 }
@@ -37,6 +41,64 @@ void take_samples(RefineResult& result, std::size_t& tables, const Sampler& samp
 double miss(double interpolated, double simulated, const RefineLimits& limits) {
   double bound = std::max(limits.relative * std::fabs(simulated), limits.absolute);
   return std::fabs(interpolated - simulated) / bound;
+}
+
+// A cell whose centre misses, with the largest miss of its own edge
+// midpoints along each axis
+struct MissedCell {
+  std::size_t slew, load;
+  double along_slew, along_load;
+};
+
+// Splits one interval of every missed cell that no split crosses yet. A
+// cell accepts either axis whose edge midpoints miss at least half as much
+// as the other's, because a split only cuts its own axis's share of the
+// centre miss. The interval shared by most open cells goes first, then the
+// larger edge miss, and a full axis last. Splitting the worse side of every
+// cell instead filled sg13g2_inv_1's load axis at 12 points while the
+// interval from 1 to 6 fF still missed.
+void cover(const std::vector<MissedCell>& missed, std::vector<bool>& split_slew, std::vector<bool>& split_load,
+           std::size_t max_points) {
+  auto has_room = [&](const std::vector<bool>& split) {
+    return split.size() + 1 + static_cast<std::size_t>(std::count(split.begin(), split.end(), true)) < max_points;
+  };
+  auto slew_helps = [](const MissedCell* cell) { return cell->along_slew >= 0.5 * cell->along_load; };
+  auto load_helps = [](const MissedCell* cell) { return cell->along_load >= 0.5 * cell->along_slew; };
+  std::vector<const MissedCell*> open;
+  for (const auto& cell : missed)
+    if (!split_slew[cell.slew] && !split_load[cell.load]) open.push_back(&cell);
+
+  while (!open.empty()) {
+    std::map<std::size_t, std::pair<int, double>> by_slew, by_load;   // cells and largest edge miss per interval
+    for (const auto* cell : open) {
+      if (slew_helps(cell)) {
+        auto& s = by_slew[cell->slew];
+        s.first += 1;
+        s.second = std::max(s.second, cell->along_slew);
+      }
+      if (load_helps(cell)) {
+        auto& l = by_load[cell->load];
+        l.first += 1;
+        l.second = std::max(l.second, cell->along_load);
+      }
+    }
+    bool slew_room = has_room(split_slew), load_room = has_room(split_load);
+    std::tuple<bool, int, double> best{false, -1, -1.0};
+    bool pick_slew = true;
+    std::size_t pick = 0;
+    for (const auto& [index, score] : by_slew) {
+      std::tuple<bool, int, double> candidate{slew_room, score.first, score.second};
+      if (candidate > best) best = candidate, pick = index, pick_slew = true;
+    }
+    for (const auto& [index, score] : by_load) {
+      std::tuple<bool, int, double> candidate{load_room, score.first, score.second};
+      if (candidate > best) best = candidate, pick = index, pick_slew = false;
+    }
+    (pick_slew ? split_slew : split_load)[pick] = true;
+    open.erase(std::remove_if(open.begin(), open.end(),
+                              [&](const MissedCell* cell) { return split_slew[cell->slew] || split_load[cell->load]; }),
+               open.end());
+  }
 }
 
 }  // namespace
@@ -78,7 +140,7 @@ Grid starting_grid(const std::vector<double>& slew_index, double min_load, doubl
   return grid;
 }
 
-RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits& limits) {
+RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits& limits, const Progress& progress) {
   if (start.slew.size() < 2 || start.load.size() < 2) throw Error("a starting grid needs two points an axis");
   RefineResult result;
   result.grid = start;
@@ -88,6 +150,7 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
 
   for (int pass = 1; pass <= limits.max_passes; ++pass) {
     result.passes = pass;
+    if (progress) progress(pass, result.grid);
     const auto& slews = result.grid.slew;
     const auto& loads = result.grid.load;
 
@@ -112,6 +175,8 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
     // CHECK INTERPOLATION
     std::vector<bool> split_slew(slews.size() - 1, false), split_load(loads.size() - 1, false);
     std::vector<double> slew_worst(slews.size() - 1, 0), load_worst(loads.size() - 1, 0);
+    std::vector<std::vector<double>> slew_row(slews.size() - 1, std::vector<double>(loads.size(), 0));      // [slew interval][load]
+    std::vector<std::vector<double>> load_column(loads.size() - 1, std::vector<double>(slews.size(), 0));   // [load interval][slew]
     double worst = 0;
     std::string worst_where;
     auto note = [&](double error, double s, double c, std::size_t t) {
@@ -129,6 +194,7 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
         for (std::size_t t = 0; t < tables; ++t) {
           double e = miss(0.5 * (value(slews[i], loads[j], t) + value(slews[i + 1], loads[j], t)), value(s, loads[j], t), limits);
           slew_worst[i] = std::max(slew_worst[i], e);
+          slew_row[i][j] = std::max(slew_row[i][j], e);
           note(e, s, loads[j], t);
         }
       }
@@ -138,13 +204,15 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
         for (std::size_t t = 0; t < tables; ++t) {
           double e = miss(0.5 * (value(slews[i], loads[j], t) + value(slews[i], loads[j + 1], t)), value(slews[i], c, t), limits);
           load_worst[j] = std::max(load_worst[j], e);
+          load_column[j][i] = std::max(load_column[j][i], e);
           note(e, slews[i], c, t);
         }
       }
     for (std::size_t i = 0; i < split_slew.size(); ++i) split_slew[i] = slew_worst[i] > 1;
     for (std::size_t j = 0; j < split_load.size(); ++j) split_load[j] = load_worst[j] > 1;
 
-    // A centre that misses splits the axis whose midpoints miss most in that cell.
+    // Missed centres
+    std::vector<MissedCell> missed;
     for (std::size_t i = 0; i + 1 < slews.size(); ++i)
       for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
         double s = midpoint(slews[i], slews[i + 1]);
@@ -157,10 +225,10 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
           centre_worst = std::max(centre_worst, e);
           note(e, s, c, t);
         }
-        if (centre_worst <= 1 || split_slew[i] || split_load[j]) continue;
-        if (slew_worst[i] >= load_worst[j]) split_slew[i] = true;
-        if (load_worst[j] >= slew_worst[i]) split_load[j] = true;
+        if (centre_worst > 1)
+          missed.push_back({i, j, std::max(slew_row[i][j], slew_row[i][j + 1]), std::max(load_column[j][i], load_column[j][i + 1])});
       }
+    cover(missed, split_slew, split_load, limits.max_points);
 
     result.worst_error = worst;
     result.worst_where = worst_where;
@@ -178,7 +246,8 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
   return result;
 }
 
-RefineResult refine_centres(const Grid& start, const Sampler& sample, const RefineLimits& limits) {
+RefineResult refine_centres(const Grid& start, const Sampler& sample, const RefineLimits& limits,
+                            const Progress& progress) {
   if (start.slew.size() < 2 || start.load.size() < 2) throw Error("a starting grid needs two points an axis");
   RefineResult result;
   result.grid = start;
@@ -205,6 +274,7 @@ RefineResult refine_centres(const Grid& start, const Sampler& sample, const Refi
 
   for (int pass = 1; pass <= limits.max_passes; ++pass) {
     result.passes = pass;
+    if (progress) progress(pass, result.grid);
     const auto& slews = result.grid.slew;
     const auto& loads = result.grid.load;
 
@@ -244,16 +314,17 @@ RefineResult refine_centres(const Grid& start, const Sampler& sample, const Refi
       midpoints.insert(midpoints.end(), {{s, loads[j]}, {s, loads[j + 1]}, {slews[i], c}, {slews[i + 1], c}});
     }
     run(midpoints);
-    std::vector<bool> split_slew(slews.size() - 1, false), split_load(loads.size() - 1, false);
+    std::vector<MissedCell> cells;
     for (const auto& [i, j] : missed) {
       double s = midpoint(slews[i], slews[i + 1]), c = midpoint(loads[j], loads[j + 1]);
       double along_slew = std::max(worst_miss({{slews[i], loads[j]}, {slews[i + 1], loads[j]}}, {s, loads[j]}),
                                    worst_miss({{slews[i], loads[j + 1]}, {slews[i + 1], loads[j + 1]}}, {s, loads[j + 1]}));
       double along_load = std::max(worst_miss({{slews[i], loads[j]}, {slews[i], loads[j + 1]}}, {slews[i], c}),
                                    worst_miss({{slews[i + 1], loads[j]}, {slews[i + 1], loads[j + 1]}}, {slews[i + 1], c}));
-      if (along_slew >= along_load) split_slew[i] = true;
-      if (along_load >= along_slew) split_load[j] = true;
+      cells.push_back({i, j, along_slew, along_load});
     }
+    std::vector<bool> split_slew(slews.size() - 1, false), split_load(loads.size() - 1, false);
+    cover(cells, split_slew, split_load, limits.max_points);
 
     Grid next{split_axis(slews, split_slew), split_axis(loads, split_load)};
     if (next.slew.size() > limits.max_points || next.load.size() > limits.max_points) return result;

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "characterise/characterise.hpp"
+#include "checks/replay_bench.hpp"
 #include "liberty/liberty.hpp"
 
 namespace probearc::checks {
@@ -43,9 +44,30 @@ struct WorstPoint {
 int compare_kit(const characterise::Corner& corner, const std::string& netlist, const std::string& our_library,
                 const std::vector<std::string>& cells, const std::string& report_dir);
 
-// Replays every table of the cells found in our library at fresh points.
-// Returns 1 when a point misses the bound or cannot be simulated.
-int replay(characterise::Characteriser& characteriser, const std::string& netlist, const std::string& our_library,
-           const std::vector<std::string>& cells, const std::string& report);
+// MAX_CAPACITANCE
+// Transitions of one output driving its written max_capacitance, one per side
+// state and output edge. The largest must lie within tolerance * limit of the
+// limit. An empty list, a value that is not a positive number or a bad limit
+// fails with a problem rather than a figure.
+struct TransitionSample {
+  double value = 0;                 // s
+  std::string where;
+};
+struct CapacitanceVerdict {
+  bool passed = false;
+  double largest = 0;               // s
+  std::string where;
+  double error = 0;                 // (largest - limit) / limit
+  std::string problem;
+};
+CapacitanceVerdict judge_max_capacitance(const std::vector<TransitionSample>& samples, double limit, double tolerance);
+
+// Replays every table of the cells found in our library at fresh points, each
+// edge from DC in the replay bench's own deck, and checks every output's
+// max_capacitance against default_max_transition. Returns 1 when a point
+// misses its bound or cannot be simulated. Given points (slew, load in
+// library units) replace the fresh points of every table.
+int replay(ReplayBench& bench, const std::string& our_library, const std::vector<std::string>& cells,
+           const std::string& report, const std::vector<std::pair<double, double>>& points = {});
 
 }  // namespace probearc::checks

@@ -1,3 +1,4 @@
+#include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -103,3 +104,41 @@ void check_points(const std::vector<Point>& points, const std::string& label) {
 }
 
 }  // namespace probearc::spice::detail
+
+namespace probearc::spice {
+
+std::string library_section(const std::string& library_path, const std::string& section) {
+  std::string text = detail::read_file(library_path);
+  std::istringstream in(text);
+  std::string line, body;
+  std::string wanted = section;
+  for (auto& c : wanted) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  int number = 0, opened_at = 0;
+  bool inside = false, found = false;
+  while (std::getline(in, line)) {
+    ++number;
+    std::istringstream words(line);
+    std::string directive, name, extra;
+    words >> directive >> name >> extra;
+    for (auto& c : directive) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    for (auto& c : name) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    if (directive == ".lib" && extra.empty() && name == wanted) {
+      if (found || inside) throw Error(library_path, number, "section " + section + " is defined twice");
+      inside = true;
+      opened_at = number;
+      continue;
+    }
+    if (inside && directive == ".endl") {
+      if (!name.empty() && name != wanted) throw Error(library_path, number, ".endl " + name + " closes section " + section);
+      inside = false;
+      found = true;
+      continue;
+    }
+    if (inside) body += line + "\n";
+  }
+  if (inside) throw Error(library_path, opened_at, "section " + section + " is not closed by .endl");
+  if (!found) throw Error(library_path + ": no section " + section);
+  return body;
+}
+
+}  // namespace probearc::spice

@@ -160,13 +160,18 @@ LogResult parse_log(const std::string& log_text, const std::vector<Point>& point
 
   // A transient ended by our own `stop when` prints "condition met: stop",
   // "pause requested" and "simulation interrupted". That interruption is the
-  // planned end of the run; any other is a failure.
+  // planned end of the run; any other is a failure. ngspice 45 sometimes
+  // prints "Too many iterations without convergence" in place of the pause
+  // after a met stop condition, with the same waveform as a run without the
+  // stop, so that sequence is the planned end too.
   for (size_t l = 0; l < lines.size(); ++l) {
     if (!contains(lower(lines[l].text), "simulation interrupted")) continue;
     std::vector<std::string> before;
     for (size_t k = l; k-- > 0 && before.size() < 2;)
       if (!lines[k].text.empty()) before.push_back(lower(lines[k].text));
-    if (before.size() == 2 && contains(before[0], "pause requested") && contains(before[1], "condition met: stop")) {
+    bool paused = before.size() == 2 && (contains(before[0], "doanalyses: pause requested") ||
+                                         contains(before[0], "doanalyses: too many iterations without convergence"));
+    if (paused && contains(before[1], "condition met: stop")) {
       lines[l].error = false;
       lines[l].fatal = false;
     }

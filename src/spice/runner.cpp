@@ -42,6 +42,10 @@ Runner::Runner(Setup setup) : setup_(std::move(setup)) {
     if (line.find('\n') != std::string::npos) throw Error("spiceinit line '" + line + "' holds a line break");
     spiceinit_ += line + "\n";
   }
+  for (const auto& [name, text] : setup_.folder_files) {
+    if (!detail::is_deck_name(name) || name[0] == '.' || name[0] == '-')
+      throw Error("run folder file name '" + name + "' is not [A-Za-z0-9_.-]+ or starts with a dot or dash");
+  }
 }
 
 const Setup& Runner::setup() const { return setup_; }
@@ -56,6 +60,10 @@ DeckResult Runner::run(const Deck& deck, int worker) {
   fs::path folder = fs::path(setup_.run_root) / ("worker" + std::to_string(worker));
   fs::create_directories(folder);
   detail::write_file_atomic((folder / ".spiceinit").string(), spiceinit_);
+  for (const auto& [name, text] : setup_.folder_files) {
+    auto present = detail::try_read_file((folder / name).string());
+    if (!present || *present != text) detail::write_file_atomic((folder / name).string(), text);
+  }
 
   DeckResult result;
   result.name = deck.name;

@@ -50,7 +50,14 @@ struct Setup {
   int workers = 1;
   std::string ngspice = "ngspice";
   std::vector<std::string> spiceinit_extra;   // appended to the run folder's .spiceinit
+  std::map<std::string, std::string> folder_files;   // name -> text, written beside every deck
 };
+
+// MODEL SECTIONS
+// The lines between `.lib NAME` and `.endl NAME` of a corner file, for a copy
+// that a deck includes instead of `.lib FILE NAME`. Throws when the section is
+// missing, unclosed or defined twice.
+std::string library_section(const std::string& library_path, const std::string& section);
 
 // LOG CHECK
 struct LogResult {

@@ -1,0 +1,21 @@
+* probearc replay of {{cell}} {{related}} to {{output}} at {{corner}}
+.include {{models}}
+.include {{netlist}}
+.temp {{temperature}}
+.option num_threads=1
+.param supply={{vdd}}
+.param edge_from=0 edge_to={{vdd}} edge_delay=25p edge_ramp=100p load_cap=1f
+{{side_params}}
+
+VSUPPLY vdd 0 {supply}
+VEDGE {{related}} 0 PULSE({edge_from} {edge_to} {edge_delay} {edge_ramp} {edge_ramp} 1 2)
+{{side_sources}}
+CREPLAY {{output}} 0 {load_cap}
+XCELL {{nets}} {{cell}}
+
+.control
+set noaskquit
+{{points}}
+quit
+.endc
+.end

@@ -1,0 +1,305 @@
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include "checks/paths.hpp"
+#include "common/error.hpp"
+#include "common/pdk.hpp"
+#include "netlist/netlist.hpp"
+
+using probearc::Error;
+using probearc::checks::build_chain;
+using probearc::checks::Chain;
+using probearc::checks::chain_cells;
+using probearc::checks::chain_deck;
+using probearc::checks::chain_tcl;
+using probearc::checks::chain_verilog;
+using probearc::checks::parse_chain;
+using probearc::checks::write_chain;
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string source_dir = PROBEARC_SOURCE_DIR;
+const std::string description = source_dir + "/sta/chain.txt";
+const std::string four_stages = source_dir + "/tests/cases/paths/chain_four.txt";   // the first four stages of chain.txt
+const std::string cells_case = source_dir + "/tests/cases/paths/chain_cells.lib";
+
+std::string read(const fs::path& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path.string());
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+bool holds(const std::string& text, const std::string& needle) { return text.find(needle) != std::string::npos; }
+
+// The case library without the cell groups named.
+std::string without_cells(const std::vector<std::string>& names) {
+  std::string text = read(cells_case);
+  for (const auto& name : names) {
+    const size_t start = text.find("  cell (" + name + ")");
+    if (start == std::string::npos) throw std::runtime_error(name + " is not in the case library");
+    const size_t end = text.find("\n  }\n", start);
+    text.erase(start, end + 5 - start);
+  }
+  return text;
+}
+
+std::vector<std::string> names_of(const std::vector<probearc::checks::ChainStage>& stages) {
+  std::vector<std::string> names;
+  for (const auto& stage : stages) names.push_back(stage.name);
+  return names;
+}
+
+void expect_error(const std::function<void()>& action, const std::string& needle) {
+  try {
+    action();
+    FAIL() << "no error, expected one holding '" << needle << "'";
+  } catch (const Error& error) {
+    EXPECT_TRUE(holds(error.what(), needle)) << error.what();
+  }
+}
+
+class ChainFiles : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    std::string pattern = (fs::temp_directory_path() / "probearc_chain_XXXXXX").string();
+    ASSERT_NE(mkdtemp(pattern.data()), nullptr);
+    folder_ = pattern;
+  }
+  void TearDown() override { fs::remove_all(folder_); }
+
+  std::string write(const std::string& name, const std::string& text) {
+    std::ofstream(folder_ / name) << text;
+    return (folder_ / name).string();
+  }
+
+  Chain chain_from(const std::string& library_text) {
+    return build_chain(parse_chain(read(four_stages), four_stages), chain_cells(write("library.lib", library_text)));
+  }
+
+  fs::path folder_;
+};
+
+// A rising and a falling measure of one deck, in ns.
+std::map<std::string, double> run_deck(const fs::path& folder, const std::string& deck) {
+  fs::create_directories(folder);
+  fs::copy_file(probearc::pdk_root() + "/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit",
+                fs::copy_options::overwrite_existing);
+  std::ofstream(folder / "deck.sp") << deck;
+  const std::string command = "cd '" + folder.string() + "' && PDK=ihp-sg13g2 ngspice -b -o deck.log deck.sp > console.txt 2>&1";
+  if (std::system(command.c_str()) != 0) throw std::runtime_error("ngspice failed in " + folder.string());
+
+  std::map<std::string, double> values;
+  std::istringstream log(read(folder / "deck.log"));
+  std::string line;
+  while (std::getline(log, line)) {
+    std::istringstream words(line);
+    std::string tool, kind, name, equals, value;
+    if (words >> tool >> kind >> name >> equals >> value && tool == "probearc" && kind == "path" && equals == "=")
+      values[name] = std::stod(value) * 1e9;
+  }
+  return values;
+}
+
+}  // namespace
+
+// DESCRIPTION
+TEST(ChainDescription, ReadsStagesAndTies) {
+  auto stages = parse_chain("# side inputs\nx sg13g2_xnor2_1 A B=1  # comment\n\nn sg13g2_nor4_2 A B=0 C=0 D=0\n", "chain");
+  ASSERT_EQ(stages.size(), 2u);
+  EXPECT_EQ(stages[0].cell, "sg13g2_xnor2_1");
+  EXPECT_EQ(stages[0].path_pin, "A");
+  ASSERT_EQ(stages[0].ties.size(), 1u);
+  EXPECT_EQ(stages[0].ties[0].first, "B");
+  EXPECT_TRUE(stages[0].ties[0].second);
+  EXPECT_EQ(stages[1].line, 4);
+  EXPECT_FALSE(stages[1].ties[2].second);
+}
+
+TEST(ChainDescription, GarbledLinesFail) {
+  auto parse = [](const std::string& text) { return [text] { parse_chain(text, "chain"); }; };
+  expect_error(parse("x sg13g2_xnor2_1\n"), "chain:1: a stage needs");
+  expect_error(parse("x sg13g2_xnor2_1 A B\n"), "PIN=0 or PIN=1, not 'B'");
+  expect_error(parse("x sg13g2_xnor2_1 A B=2\n"), "not 'B=2'");
+  expect_error(parse("x sg13g2_xnor2_1 A B=\n"), "not 'B='");
+  expect_error(parse("x sg13g2_xnor2_1 A =1\n"), "not '=1'");
+  expect_error(parse("x sg13g2_xnor2_1 A A=1\n"), "pin A of stage x is named twice");
+  expect_error(parse("n sg13g2_nor4_2 A B=0 B=1 C=0 D=0\n"), "pin B of stage n is named twice");
+  expect_error(parse("x sg13g2_xnor2_1 A B=1\n\nx sg13g2_xnor2_1 A B=1\n"), "chain:3: stage x repeated (first on line 1)");
+  expect_error(parse("1x sg13g2_xnor2_1 A B=1\n"), "'1x' is not a name");
+  expect_error(parse("# nothing\n\n"), "holds no stage");
+}
+
+// LIBRARY CELLS
+TEST_F(ChainFiles, CellsOfTheCaseLibrary) {
+  auto cells = chain_cells(cells_case);
+  ASSERT_EQ(cells.count("sg13g2_mux4_1"), 1u);
+  EXPECT_EQ(cells["sg13g2_mux4_1"].output, "X");
+  EXPECT_EQ(cells["sg13g2_mux4_1"].inputs.size(), 6u);
+  EXPECT_EQ(cells["sg13g2_ebufn_2"].three_state, "TE_B");
+}
+
+TEST_F(ChainFiles, MissingOrGarbledLibraryFails) {
+  EXPECT_THROW(chain_cells((folder_ / "none.lib").string()), Error);
+  EXPECT_THROW(chain_cells(write("garbled.lib", "library (x) {\n  cell (a) {\n")), Error);
+  expect_error([&] { chain_cells(write("cell.lib", "cell (x) {\n}\n")); }, "not library");
+}
+
+// CHAIN
+TEST_F(ChainFiles, FullLibraryKeepsEveryStage) {
+  Chain chain = chain_from(read(cells_case));
+  EXPECT_EQ(names_of(chain.stages), (std::vector<std::string>{"xnor2", "nor4", "a221oi", "mux4"}));
+  EXPECT_TRUE(chain.left_out.empty());
+  EXPECT_EQ(chain.inverting, (std::vector<bool>{false, true, true, false}));
+  EXPECT_FALSE(chain.short_inverting);
+
+  const std::string verilog = chain_verilog(chain);
+  EXPECT_TRUE(holds(verilog, "sg13g2_a221oi_1 s_a221oi (.A1(s2), .A2(1'b1), .B1(1'b1), .B2(1'b0), .C1(1'b0), .Y(s3));"));
+  EXPECT_TRUE(holds(verilog, "sg13g2_mux4_1 l_mux4_2 (.A0(l7), .A1(1'b0), .A2(1'b0), .A3(1'b0), .S0(1'b0), .S1(1'b0), .X(out_long));"));
+  EXPECT_TRUE(holds(chain_tcl(chain), "  rise rise rise out\n"));
+}
+
+TEST_F(ChainFiles, ProductChainKeepsEveryStage) {
+  Chain chain = build_chain(parse_chain(read(description), description), chain_cells(cells_case));
+  EXPECT_EQ(names_of(chain.stages), (std::vector<std::string>{"xnor2", "nor4", "a221oi", "mux4", "nand2", "inv"}));
+  EXPECT_TRUE(chain.left_out.empty());
+  EXPECT_EQ(chain.inverting, (std::vector<bool>{false, true, true, false, true, true}));
+  EXPECT_FALSE(chain.short_inverting);
+}
+
+TEST_F(ChainFiles, LeftOutCellDropsItsStage) {
+  Chain chain = chain_from(without_cells({"sg13g2_a221oi_1"}));
+  EXPECT_EQ(names_of(chain.stages), (std::vector<std::string>{"xnor2", "nor4", "mux4"}));
+  EXPECT_EQ(names_of(chain.left_out), (std::vector<std::string>{"a221oi"}));
+  EXPECT_TRUE(chain.short_inverting);
+
+  // xnor2 to nor4 to mux4 in both chains, and the long chain back to xnor2
+  const std::string verilog = chain_verilog(chain);
+  EXPECT_FALSE(holds(verilog, "a221oi_1 "));
+  EXPECT_TRUE(holds(verilog, "wire s1, s2;"));
+  EXPECT_TRUE(holds(verilog, "sg13g2_xnor2_1 s_xnor2 (.A(in), .B(1'b1), .Y(s1));"));
+  EXPECT_TRUE(holds(verilog, "sg13g2_nor4_2 s_nor4 (.A(s1), .B(1'b0), .C(1'b0), .D(1'b0), .Y(s2));"));
+  EXPECT_TRUE(holds(verilog, "sg13g2_mux4_1 s_mux4 (.A0(s2), .A1(1'b0), .A2(1'b0), .A3(1'b0), .S0(1'b0), .S1(1'b0), .X(out));"));
+  EXPECT_TRUE(holds(verilog, "sg13g2_mux4_1 l_mux4_1 (.A0(l2), .A1(1'b0), .A2(1'b0), .A3(1'b0), .S0(1'b0), .S1(1'b0), .X(l3));"));
+  EXPECT_TRUE(holds(verilog, "sg13g2_xnor2_1 l_xnor2_2 (.A(l3), .B(1'b1), .Y(l4));"));
+  EXPECT_TRUE(holds(verilog, "sg13g2_mux4_1 l_mux4_2 (.A0(l5), .A1(1'b0), .A2(1'b0), .A3(1'b0), .S0(1'b0), .S1(1'b0), .X(out_long));"));
+
+  // One inverting stage is gone, so the short chain ends on the opposite edge.
+  const std::string tcl = chain_tcl(chain);
+  EXPECT_TRUE(holds(tcl, "set path_pins {s_xnor2 A s_nor4 A s_mux4 A0 l_xnor2_1 A"));
+  EXPECT_TRUE(holds(tcl, "  rise rise fall out\n  fall fall rise out\n"));
+  EXPECT_TRUE(holds(tcl, "  long_rise rise rise out_long\n  long_fall fall fall out_long\n"));
+  EXPECT_TRUE(holds(tcl, "set left_out_stages {a221oi}"));
+}
+
+TEST_F(ChainFiles, LibraryWithoutChainCellsFails) {
+  expect_error([&] { chain_from(without_cells({"sg13g2_xnor2_1", "sg13g2_nor4_2", "sg13g2_a221oi_1", "sg13g2_mux4_1"})); },
+               "no stage of the chain is in the library (left out: xnor2, nor4, a221oi, mux4)");
+}
+
+TEST_F(ChainFiles, EnabledTriStateStages) {
+  auto cells = chain_cells(cells_case);
+  Chain chain = build_chain(parse_chain("buffer sg13g2_ebufn_2 A TE_B=0\ninverter sg13g2_einvn_8 A TE_B=0\n", "chain"), cells);
+  EXPECT_EQ(chain.outputs, (std::vector<std::string>{"Z", "Z"}));
+  EXPECT_EQ(chain.inverting, (std::vector<bool>{false, true}));
+  EXPECT_TRUE(chain.short_inverting);
+  EXPECT_TRUE(holds(chain_verilog(chain), "sg13g2_ebufn_2 s_buffer (.A(in), .TE_B(1'b0), .Z(s1));"));
+
+  expect_error([&] { build_chain(parse_chain("buffer sg13g2_ebufn_2 A TE_B=1\n", "chain"), cells); },
+               "leave output Z in high impedance");
+}
+
+TEST_F(ChainFiles, StageThatDoesNotMatchItsCellFails) {
+  auto cells = chain_cells(cells_case);
+  auto build = [&](const std::string& text) { return [&cells, text] { build_chain(parse_chain(text, "chain"), cells); }; };
+  expect_error(build("n sg13g2_nor4_2 A B=0 C=0\n"), "stage n (sg13g2_nor4_2, line 1): input D is not tied");
+  expect_error(build("n sg13g2_nor4_2 A B=0 C=0 D=0 E=0\n"), "E is not an input of the cell");
+  expect_error(build("n sg13g2_nor4_2 Y B=0 C=0 D=0\n"), "path pin Y is not an input");
+  expect_error(build("n sg13g2_nor4_2 A B=0 C=0 D=0 Y=0\n"), "Y is not an input");
+  expect_error(build("n sg13g2_nor4_2 A B=0 C=1 D=0\n"), "Y does not follow A");
+  expect_error(build("x sg13g2_xnor2_1 A B=1\nm sg13g2_mux4_1 A0 A1=0 A2=0 A3=0 S0=1 S1=0\n"), "X does not follow A0");
+}
+
+// Two inverting stages in either order leave the chain positive, and one makes it inverting.
+TEST_F(ChainFiles, ShortChainSenseIsTheParity) {
+  auto cells = chain_cells(cells_case);
+  const std::string nor4 = "n sg13g2_nor4_2 A B=0 C=0 D=0\n";
+  const std::string a221oi = "a sg13g2_a221oi_1 A1 A2=1 B1=1 B2=0 C1=0\n";
+  const std::string xnor2 = "x sg13g2_xnor2_1 A B=1\n";
+  EXPECT_FALSE(build_chain(parse_chain(nor4 + a221oi, "chain"), cells).short_inverting);
+  EXPECT_FALSE(build_chain(parse_chain(a221oi + nor4, "chain"), cells).short_inverting);
+  EXPECT_TRUE(build_chain(parse_chain(xnor2 + nor4, "chain"), cells).short_inverting);
+  EXPECT_TRUE(build_chain(parse_chain(nor4 + xnor2, "chain"), cells).short_inverting);
+}
+
+// DECK
+TEST_F(ChainFiles, DeckFollowsTheNetlistPortsAndEdges) {
+  Chain chain = chain_from(without_cells({"sg13g2_a221oi_1"}));
+  auto files = write_chain(four_stages, write("library.lib", without_cells({"sg13g2_a221oi_1"})),
+                           probearc::netlist::default_netlist_path(), (folder_ / "chain").string());
+  EXPECT_EQ(names_of(files.stages), names_of(chain.stages));
+
+  const std::string deck = read(folder_ / "chain" / "chain.sp");
+  EXPECT_TRUE(holds(deck, "Xs_nor4 s2 s1 zero zero zero vdd vss sg13g2_nor4_2\n"));
+  EXPECT_TRUE(holds(deck, "Xs_mux4 out s2 zero zero zero zero zero vdd vss sg13g2_mux4_1\n"));
+  EXPECT_TRUE(holds(deck, "Xl_xnor2_2 l4 l3 one vdd vss sg13g2_xnor2_1\n"));
+  EXPECT_TRUE(holds(deck, "meas tran path_rise trig v(in) val=0.6 rise=1 targ v(out) val=0.6 fall=1\n"));
+  EXPECT_TRUE(holds(deck, "meas tran path_long_fall trig v(in) val=0.6 fall=1 targ v(out_long) val=0.6 fall=1\n"));
+  EXPECT_TRUE(holds(read(folder_ / "chain" / "chain.v"), "module chain (in, out, out_long);"));
+  EXPECT_TRUE(fs::exists(folder_ / "chain" / "chain.tcl"));
+
+  expect_error([&] { chain_deck(chain, {{"sg13g2_xnor2_1", {"Y", "A", "B", "VDD", "VSS"}}}); },
+               "no .subckt port list for sg13g2_nor4_2");
+  expect_error([&] { chain_deck(chain, {{"sg13g2_xnor2_1", {"Y", "A", "B", "EN", "VDD", "VSS"}}}); },
+               "port EN of sg13g2_xnor2_1 is not in stage xnor2");
+  expect_error([&] { chain_deck(chain, {{"sg13g2_xnor2_1", {"Y", "A", "VDD", "VSS"}}}); },
+               "sg13g2_xnor2_1 has no port B in the netlist");
+}
+
+TEST_F(ChainFiles, MissingDescriptionFails) {
+  EXPECT_THROW(write_chain((folder_ / "none.txt").string(), cells_case, probearc::netlist::default_netlist_path(),
+                           (folder_ / "chain").string()),
+               Error);
+}
+
+// SECOND SIMULATION
+// The falling edges of the generated deck come after alterparam and reset. A
+// deck with the falling ramp written out, and one with the rising ramp, must
+// give the same delays, or an edge or its DC start was swapped.
+TEST_F(ChainFiles, EachEdgeMatchesItsOwnDeck) {
+  write_chain(description, cells_case, probearc::netlist::default_netlist_path(), (folder_ / "chain").string());
+  const std::string deck = read(folder_ / "chain" / "chain.sp");
+  const auto generated = run_deck(folder_ / "generated", deck);
+
+  const std::string body = deck.substr(0, deck.find(".param vstart"));
+  const std::string chains = deck.substr(deck.find("* SHORT CHAIN"), deck.find(".control") - deck.find("* SHORT CHAIN"));
+  auto alone = [&](const std::string& edge, const std::string& ramp, const std::string& short_end) {
+    return body + "VIN in 0 PWL(" + ramp + ")\n\n" + chains + ".control\ntran 2p 6n 0 10p\n" +
+           "meas tran path_" + edge + " trig v(in) val=0.6 " + edge + "=1 targ v(out) val=0.6 " + short_end + "=1\n" +
+           "meas tran path_long_" + edge + " trig v(in) val=0.6 " + edge + "=1 targ v(out_long) val=0.6 " + edge + "=1\n" +
+           "echo probearc path " + edge + " = $&path_" + edge + "\necho probearc path long_" + edge + " = $&path_long_" + edge +
+           "\nquit\n.endc\n.end\n";
+  };
+  auto rising = run_deck(folder_ / "rise", alone("rise", "0 0 1n 0 1.16667n 1.2", "rise"));
+  auto falling = run_deck(folder_ / "fall", alone("fall", "0 1.2 1n 1.2 1.16667n 0", "fall"));
+
+  for (const std::string name : {"rise", "fall", "long_rise", "long_fall"}) ASSERT_EQ(generated.count(name), 1u) << name;
+  EXPECT_NEAR(generated.at("rise"), rising.at("rise"), 0.0005 * rising.at("rise"));
+  EXPECT_NEAR(generated.at("long_rise"), rising.at("long_rise"), 0.0005 * rising.at("long_rise"));
+  EXPECT_NEAR(generated.at("fall"), falling.at("fall"), 0.0005 * falling.at("fall"));
+  EXPECT_NEAR(generated.at("long_fall"), falling.at("long_fall"), 0.0005 * falling.at("long_fall"));
+
+  // The two edges differ by more than the tolerance, so a swap would show.
+  EXPECT_GT(std::abs(falling.at("fall") - rising.at("rise")), 0.01 * rising.at("rise"));
+}

@@ -1,0 +1,286 @@
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include <unistd.h>
+
+#include <gtest/gtest.h>
+
+#include "characterise/characterise.hpp"
+#include "checks/checks.hpp"
+#include "checks/replay_bench.hpp"
+#include "common/error.hpp"
+#include "netlist/netlist.hpp"
+#include "spice/spice.hpp"
+
+namespace fs = std::filesystem;
+using namespace probearc;
+using namespace probearc::checks;
+
+namespace {
+
+const std::string source = PROBEARC_SOURCE_DIR;
+const std::vector<std::string> nor4_ports{"Y", "A", "B", "C", "D", "VDD", "VSS"};
+const std::map<std::string, bool> nor4_side{{"B", false}, {"C", false}, {"D", false}};
+
+std::string read(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+fs::path scratch(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / ("probearc_replay_" + name + "_" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+ReplaySetup setup_in(const fs::path& folder, const std::string& decks = source + "/decks") {
+  ReplaySetup setup;
+  setup.netlist = netlist::default_netlist_path();
+  setup.decks_dir = decks;
+  setup.out_dir = folder.string();
+  setup.workers = 2;
+  return setup;
+}
+
+// nor4_2 A to Y at 285 ps and 3.65 fF; A falling makes Y rise.
+ReplayEdge nor4_edge(bool input_rises) {
+  ReplayEdge edge;
+  edge.side = nor4_side;
+  edge.slew = 285e-12;
+  edge.load = 3.65e-15;
+  edge.input_rises = input_rises;
+  edge.output_rises = !input_rises;
+  edge.expected_delay = 160e-12;
+  edge.expected_transition = 100e-12;
+  return edge;
+}
+
+}  // namespace
+
+// MAX_CAPACITANCE JUDGEMENT
+
+TEST(MaxCapacitanceJudge, JustInsideAndJustPastTwoPercentOnBothSides) {
+  const double limit = 2.5074e-9;
+  EXPECT_TRUE(judge_max_capacitance({{1.0199 * limit, "above"}}, limit, 0.02).passed);
+  EXPECT_FALSE(judge_max_capacitance({{1.0201 * limit, "above"}}, limit, 0.02).passed);
+  EXPECT_TRUE(judge_max_capacitance({{0.9801 * limit, "below"}}, limit, 0.02).passed);
+  EXPECT_FALSE(judge_max_capacitance({{0.9799 * limit, "below"}}, limit, 0.02).passed);
+  EXPECT_NEAR(judge_max_capacitance({{0.9 * limit, "below"}}, limit, 0.02).error, -0.1, 1e-12);
+}
+
+TEST(MaxCapacitanceJudge, TakesTheSlowerEdgeInEitherOrder) {
+  const double limit = 2.5e-9;
+  // Only the larger value is within 2%, so taking the smaller one fails.
+  for (const auto& samples : {std::vector<TransitionSample>{{2.0e-9, "fast"}, {2.51e-9, "slow"}},
+                              std::vector<TransitionSample>{{2.51e-9, "slow"}, {2.0e-9, "fast"}}}) {
+    auto verdict = judge_max_capacitance(samples, limit, 0.02);
+    EXPECT_TRUE(verdict.passed);
+    EXPECT_DOUBLE_EQ(verdict.largest, 2.51e-9);
+    EXPECT_EQ(verdict.where, "slow");
+  }
+  // And the larger one fails even when the smaller one would pass.
+  for (const auto& samples : {std::vector<TransitionSample>{{2.5e-9, "on"}, {2.6e-9, "past"}},
+                              std::vector<TransitionSample>{{2.6e-9, "past"}, {2.5e-9, "on"}}}) {
+    auto verdict = judge_max_capacitance(samples, limit, 0.02);
+    EXPECT_FALSE(verdict.passed);
+    EXPECT_EQ(verdict.where, "past");
+  }
+}
+
+TEST(MaxCapacitanceJudge, EmptyOrNotANumberFails) {
+  const double limit = 2.5e-9;
+  auto empty = judge_max_capacitance({}, limit, 0.02);
+  EXPECT_FALSE(empty.passed);
+  EXPECT_FALSE(empty.problem.empty());
+  for (const auto& samples : {std::vector<TransitionSample>{{NAN, "nan"}, {2.5e-9, "on"}},
+                              std::vector<TransitionSample>{{2.5e-9, "on"}, {NAN, "nan"}},
+                              std::vector<TransitionSample>{{2.5e-9, "on"}, {-1e-9, "negative"}}}) {
+    auto verdict = judge_max_capacitance(samples, limit, 0.02);
+    EXPECT_FALSE(verdict.passed);
+    EXPECT_FALSE(verdict.problem.empty());
+  }
+  EXPECT_FALSE(judge_max_capacitance({{2.5e-9, "on"}}, NAN, 0.02).passed);
+  EXPECT_FALSE(judge_max_capacitance({{2.5e-9, "on"}}, 0, 0.02).passed);
+}
+
+// EDGE PLAN
+
+TEST(EdgePlan, StepIsAFiftiethOfTheShorterWithAFloor) {
+  EXPECT_DOUBLE_EQ(plan_edge(100e-12, 400e-12).max_step, 2e-12);
+  EXPECT_DOUBLE_EQ(plan_edge(400e-12, 100e-12).max_step, 2e-12);
+  EXPECT_DOUBLE_EQ(plan_edge(-100e-12, 400e-12).max_step, 2e-12);
+  EXPECT_DOUBLE_EQ(plan_edge(1e-12, 400e-12).max_step, 0.05e-12);
+  EXPECT_GT(plan_edge(100e-12, 400e-12).window, 900e-12);
+  EXPECT_THROW(plan_edge(NAN, 400e-12), Error);
+  EXPECT_THROW(plan_edge(100e-12, 0), Error);
+}
+
+// SECOND DECK
+// The bench's nor4_2 Y rise against a deck written by hand with a PWL input,
+// a fixed 0.2 ps step and edge-qualified crossings. The Y fall of the other
+// input edge differs by far more than 5%, so 1% catches a swapped edge.
+TEST(ReplayBench, Nor4DelayAgreesWithAHandWrittenDeck) {
+  auto folder = scratch("hand");
+  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  std::vector<std::string> errors;
+  auto ours = bench.run("sg13g2_nor4_2", nor4_ports, "A", "Y", {nor4_edge(false), nor4_edge(true)}, &errors);
+  ASSERT_TRUE(ours[0]) << errors[0];
+  ASSERT_TRUE(ours[1]) << errors[1];
+
+  spice::Setup setup;
+  setup.run_root = (folder / "hand").string();
+  spice::Runner runner(setup);
+  spice::Deck deck;
+  deck.name = "nor4_2_a_fall";
+  deck.text = read(source + "/tests/cases/checks/nor4_2_a_fall.sp");
+  deck.points = {{"hand", {}, 1e-3, {"delay", "transition"}}};
+  auto hand = runner.run(deck).points.front();
+  ASSERT_TRUE(hand.ok) << hand.error;
+  double delay = hand.values.at("delay");
+
+  EXPECT_NEAR(ours[0]->delay, delay, 0.01 * delay);
+  EXPECT_NEAR(ours[0]->transition, hand.values.at("transition"), 0.01 * hand.values.at("transition"));
+  EXPECT_GT(std::fabs(ours[1]->delay - delay), 0.05 * delay);
+  fs::remove_all(folder);
+}
+
+// A WRONG EDGE
+// The output of a falling Y edge starts low when A rises from DC, so asking
+// for a rising Y there must fail.
+TEST(ReplayBench, SwappedEdgeDirectionFails) {
+  auto folder = scratch("swapped");
+  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayEdge wrong = nor4_edge(true);
+  wrong.output_rises = true;
+  std::vector<std::string> errors;
+  auto results = bench.run("sg13g2_nor4_2", nor4_ports, "A", "Y", {wrong}, &errors);
+  EXPECT_FALSE(results.front());
+  ASSERT_EQ(errors.size(), 1u);
+  EXPECT_FALSE(errors.front().empty());
+  fs::remove_all(folder);
+}
+
+// A GARBLED TEMPLATE
+// A copy of the replay templates with one measure aimed at a net that does
+// not exist must fail the point, never return a number.
+TEST(ReplayBench, GarbledTemplateFails) {
+  auto folder = scratch("garbled");
+  fs::path decks = folder / "decks";
+  fs::create_directories(decks);
+  for (const char* name : {"replay.sp", "replay_point.ctl"}) fs::copy(source + "/decks/" + name, decks / name);
+  std::string point = read((decks / "replay_point.ctl").string());
+  const std::string aimed = "when v({{output}})={{out_mid}}";
+  auto at = point.find(aimed);
+  ASSERT_NE(at, std::string::npos);
+  point.replace(at, aimed.size(), "when v(nowhere)={{out_mid}}");
+  std::ofstream((decks / "replay_point.ctl").string()) << point;
+
+  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder, decks.string()));
+  std::vector<std::string> errors;
+  auto results = bench.run("sg13g2_nor4_2", nor4_ports, "A", "Y", {nor4_edge(false)}, &errors);
+  EXPECT_FALSE(results.front());
+  ASSERT_EQ(errors.size(), 1u);
+  EXPECT_NE(errors.front().find(".log"), std::string::npos) << errors.front();
+  fs::remove_all(folder);
+}
+
+TEST(ReplayBench, MissingTemplateFails) {
+  auto folder = scratch("missing");
+  EXPECT_THROW(ReplayBench(characterise::corner_by_name("tt"), setup_in(folder, (folder / "nodecks").string())), Error);
+  fs::path decks = folder / "decks";
+  fs::create_directories(decks);
+  fs::copy(source + "/decks/replay.sp", decks / "replay.sp");
+  EXPECT_THROW(ReplayBench(characterise::corner_by_name("tt"), setup_in(folder, decks.string())), Error);
+  EXPECT_THROW(characterise::corner_by_name("nokit"), Error);
+  fs::remove_all(folder);
+}
+
+// OLD TABLES
+// The nor4_2 A to Y tables of the last release were measured with the Y rise
+// following a Y fall in one transient. From DC that rise is slower by about
+// 12% at 285 ps and 3.65 fF, which the replay must report as a cell_rise miss.
+TEST(Replay, TwoEdgeNor4TablesMissOnCellRise) {
+  auto folder = scratch("two_edge");
+  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  std::string report = (folder / "replay.md").string();
+  int status = replay(bench, source + "/tests/cases/checks/nor4_2_two_edge.lib", {"sg13g2_nor4_2"}, report,
+                      {{0.285, 0.00365}});
+  EXPECT_EQ(status, 1);
+
+  std::string text = read(report);
+  const std::string miss = "- sg13g2_nor4_2 A to Y cell_rise at 0.285 ns, 0.00365 pF: table ";
+  auto at = text.find(miss);
+  ASSERT_NE(at, std::string::npos) << text;
+  double table = 0, simulated = 0;
+  ASSERT_EQ(std::sscanf(text.c_str() + at + miss.size(), "%lf ps, ngspice %lf ps", &table, &simulated), 2) << text;
+  EXPECT_NEAR(simulated, 179.4, 0.01 * 179.4);
+  EXPECT_LT(table, 0.95 * simulated);
+  EXPECT_EQ(text.find("could not be simulated"), std::string::npos) << text;
+  fs::remove_all(folder);
+}
+
+TEST(Replay, MissingLibraryOrPointFails) {
+  auto folder = scratch("no_library");
+  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  std::string report = (folder / "replay.md").string();
+  EXPECT_THROW(replay(bench, (folder / "none.lib").string(), {"sg13g2_nor4_2"}, report), Error);
+  EXPECT_THROW(replay(bench, source + "/tests/cases/checks/nor4_2_two_edge.lib", {"sg13g2_nor4_2"}, report, {{0.285, NAN}}),
+               Error);
+  fs::remove_all(folder);
+}
+
+// WINDOW RETRIES
+// Expecting 1 ps of delay and transition gives a window of 53 ps after the
+// ramp. Y rising into 30 fF needs several hundred ps more, so it is measured
+// on the third try (848 ps); into 300 fF it needs nanoseconds and fails after
+// two retries, so each edge runs exactly three times.
+TEST(ReplayBench, WindowRetriesStopAfterTwo) {
+  auto folder = scratch("retry");
+  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayEdge later = nor4_edge(false);
+  later.slew = 18.6e-12;
+  later.load = 30e-15;
+  later.expected_delay = 1e-12;
+  later.expected_transition = 1e-12;
+  ReplayEdge never = later;
+  never.load = 300e-15;
+  std::vector<std::string> errors;
+  auto results = bench.run("sg13g2_nor4_2", nor4_ports, "A", "Y", {later, never}, &errors);
+  EXPECT_TRUE(results[0]) << errors[0];
+  EXPECT_FALSE(results[1]);
+  EXPECT_NE(errors[1].find("out of interval"), std::string::npos) << errors[1];
+  EXPECT_NE(errors[1].find(".log"), std::string::npos) << errors[1];
+  EXPECT_EQ(bench.transients(), 6);
+  fs::remove_all(folder);
+}
+
+// MISREPORTED STOP
+// This mux4_1 edge makes ngspice 45 print "Too many iterations without
+// convergence" where `stop when` ends the run. The log check takes that as the
+// planned stop, and the delay must match the run without the stop line
+// (196.051 ps in a probe).
+TEST(ReplayBench, MisreportedStopIsThePlannedStop) {
+  auto folder = scratch("stop");
+  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayEdge edge;
+  edge.side = {{"A0", false}, {"A2", false}, {"A3", true}, {"S0", true}, {"S1", false}};
+  edge.slew = 70.4e-12;
+  edge.load = 2.714375e-15;
+  edge.input_rises = false;
+  edge.output_rises = false;
+  edge.expected_delay = 1.9056122e-10;
+  edge.expected_transition = 3.788083335e-11;
+  std::vector<std::string> errors;
+  auto results = bench.run("sg13g2_mux4_1", {"X", "A0", "A1", "A2", "A3", "S0", "S1", "VDD", "VSS"}, "A1", "X", {edge},
+                           &errors);
+  ASSERT_TRUE(results.front()) << errors.front();
+  EXPECT_EQ(bench.transients(), 1);
+  EXPECT_NEAR(results.front()->delay, 196.051e-12, 0.001e-12);
+  fs::remove_all(folder);
+}

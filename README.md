@@ -1,6 +1,6 @@
 # probearc
 
-probearc characterises SG13G2 standard cells from their transistor netlists. It reads a cell from the kit's SPICE or CDL netlist, finds its logic and timing arcs by switch-level analysis, proves every arc in ngspice, measures NLDM tables on a grid that it refines until bilinear interpolation holds, and writes Liberty that OpenSTA and Yosys read.
+probearc characterises SG13G2 standard cells from their transistor netlists. It reads a cell from the kit's SPICE or CDL netlist, finds its logic and timing arcs by switch-level analysis, proves the function and every arc in ngspice, measures NLDM tables on a grid that it refines until bilinear interpolation holds, and writes Liberty that OpenSTA and Yosys read.
 
 ## Commands
 
@@ -8,12 +8,14 @@ On a fresh machine, from the project root:
 
 ```
 make lib     # the release cells at tt: build/lib/tt/probearc_tt.lib
-make test    # unit tests, discovery, kit comparison, unseen-point replay and timed paths
+make test    # unit tests, then discovery, kit comparison, unseen-point replay and timed paths on the CI sample
 ```
 
-Both install the Debian packages that they need (`tools/install-deps`, run as root) and build with CMake. `make lib JOBS=N` sets the number of ngspice workers, one thread each. CI runs `.ci/run`, which calls `make test` and then the sign-off.
+Both install the Debian packages that they need (`tools/install-deps`, run as root) and build with CMake. `make lib JOBS=N` sets the number of ngspice workers, one thread each. `probearc --help` lists the subcommands.
 
-The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1 and sg13g2_mux4_1. Discovery and the comparison of logic with the shipped Liberty also cover sg13g2_ebufn_2 and sg13g2_einvn_8, whose tri-state arcs are not characterised yet (see signoff/pending).
+The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_inv_1 and sg13g2_nand2_1. Discovery and the comparison of logic with the shipped Liberty also cover sg13g2_ebufn_2 and sg13g2_einvn_8, whose tri-state arcs are not characterised yet (see signoff/pending).
+
+`make test` characterises and checks a fixed sample of the release cells (SAMPLE in the Makefile: sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_inv_1 and sg13g2_nand2_1), which holds the cells of the planted faults and fits the CI budget. `make test TEST_SET=release` runs the same checks on every release cell. CI runs `.ci/run`, which calls `make test` and then the sign-off of the sample.
 
 ## Tools it needs
 
@@ -22,14 +24,26 @@ The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1 and s
 | CMake, g++ (C++17), Eigen, GoogleTest, nlohmann-json, OpenSSL | build and unit tests (Debian packages) |
 | ngspice 45 with the kit's PSP 103.6 OSDI models | every simulation |
 | OpenSTA (`sta`), Yosys | reading and timing the written Liberty |
-| `signoff` | the project's sign-off, configured in signoff/stdcell.toml |
+| `signoff` | the project's sign-off, configured in signoff/stdcell.toml (the sample) and signoff/stdcell_release.toml (every release cell) |
 | the ihp-sg13g2 PDK under `$PDK_ROOT` | netlists, models, the shipped Liberty header and LEF |
+| python3 | the planted-fault scripts in tests/faults |
 
 `signoff run signoff/stdcell.toml` re-simulates the written library and judges it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
 
 ## What the library holds
 
-Every number in the written Liberty comes from our own ngspice runs, except two kinds of value. The header (units, thresholds, slew derate, operating conditions) is read from the shipped Liberty of the same corner, so that our tables are measured as the kit defines them. The cell area is the footprint from the kit's LEF (SIZE), because the netlist holds no geometry. No table or cell of the shipped Liberty is read for characterisation. They are read only by the comparison that reports our error against them.
+Every table, capacitance and max_capacitance in the written Liberty comes from our own ngspice runs. The values below do not:
+
+| value | source |
+|---|---|
+| units (time, voltage, current, resistance, leakage power, capacitive load) | the shipped Liberty header of the same corner |
+| input and output thresholds, slew thresholds, slew_derate_from_library | the shipped header, so that our tables are measured as the kit defines them |
+| nom_process, nom_voltage, nom_temperature and the operating conditions | the shipped header |
+| lu_table_template declarations and their index axes | the shipped header; our tables carry their own index_1 and index_2 from refinement, and the template's slew axis and smallest load seed the starting grid |
+| default_max_transition and every input pin's max_transition | the shipped header's default_max_transition |
+| area | the cell's footprint from the kit's LEF (SIZE), because the netlist holds no geometry |
+
+No table or cell of the shipped Liberty is read for characterisation. They are read only by the comparison that reports our error against them.
 
 ## Checks and reports
 
@@ -37,10 +51,11 @@ Every number in the written Liberty comes from our own ngspice runs, except two 
 
 | check | bound | report |
 |---|---|---|
-| discovered function and three_state against the shipped Liberty | equal truth tables | build/reports/kit_arcs.md |
-| every table replayed at fresh points in ngspice | 5% or 2 ps, the larger | build/reports/replay_tt.md |
-| a chain of the four cells in OpenSTA against ngspice | 10% a path | build/reports/timed_paths_tt.md |
+| discovered function and three_state against the shipped Liberty | equal truth tables | build/reports/SET/kit_arcs.md |
+| every table replayed at fresh points in ngspice, from deck templates of its own | 5% or 2 ps, the larger | build/reports/SET/replay_tt.md |
+| max_capacitance: the slower output edge at the fastest slew, in every side state | within 2% of default_max_transition | build/reports/SET/replay_tt.md |
+| a chain of the written cells (sta/chain.txt) in OpenSTA against ngspice, each edge from DC | 10% a path | build/reports/SET/timed_paths_tt.md |
 
-The error histogram against the shipped tables (build/reports/kit_tables_tt.md) is a report; the median bound of 25% is the signoff command's reference check. `make reports` copies the reports of the last run into reports/, with the commit that made them.
+The error histogram against the shipped tables (build/reports/SET/kit_tables_tt.md) is a report; the median bound of 25% is the signoff command's reference check. `make reports SET=release` copies the reports of the last checks of that set into reports/, with the commit that made them.
 
 The method, conventions and measured accuracy are in doc/characterisation.md, and the review of the plan is in doc/design_review.rst.

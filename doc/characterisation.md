@@ -9,8 +9,11 @@ For each cell, probearc:
 1. reads the cell from the netlist and builds one conduction graph per channel-connected component;
 2. evaluates every input vector by conduction, which gives each output's function, its Z set and, by the Boolean difference, the side states in which each input controls each output;
 3. groups those side states by sense into disjoint when cubes, and adds one unconditional arc per input and output pair;
-4. proves every arc in ngspice (the output must leave its starting rail and settle at the other one in every side state);
-5. measures the tables and the input capacitances, and writes one Liberty file per cell, which make merges under the header.
+4. proves the function in ngspice: every input vector at DC, where a driven output must settle within 10% of its rail and a Z output must draw less than 10% of the smallest driven current when held at VDD/2;
+5. proves every arc in ngspice (the output must leave its starting rail and come within 10% of the other one, for both edges, in every side state);
+6. measures the tables and the input capacitances, and writes one Liberty file per cell, which make merges under the header.
+
+A cell that fails the function proof is left out before any table is measured, and its JSON record names each vector that missed, the level and current measured there, and the three-state arcs that start or end at it.
 
 ## Conventions
 
@@ -24,20 +27,24 @@ The header of the shipped Liberty of the same corner gives the thresholds, the s
 | load | ideal capacitor to VSS of the index_2 value, the load that the signoff command applies |
 | side inputs | DC sources at VSS or VDD as the state says |
 | pin capacitance | charge over swing of the pin's source for a rail-to-rail ramp at the second template slew, rise and fall apart, averaged over every side state in which the pin controls an output, with the outputs at the smallest template load |
-| max_capacitance | the load at which the slower output edge, driven by the fastest template slew, reaches the header's default_max_transition, rounded down to three figures |
+| max_capacitance | the load at which the slower output edge, driven by the fastest template slew, reaches the header's default_max_transition, over every side state of every arc to the output, within 0.5% and rounded down to four figures |
 | area | the cell's footprint from the kit's LEF (SIZE), the one value not from our runs or the header |
 
-Each transient drives the related pin up and then down, so one run gives both output edges. The second edge starts after a settling window, and the output must be within 1% of its rail by then. A point whose output has not settled, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The maximum time step is a fiftieth of the shorter of the expected delay and output transition (taken from the screening runs), and `stop when` ends each run once the output has passed its last threshold.
+Every output edge is its own transient, which starts from the DC operating point of its starting input vector. Internal nodes of a series stack keep the charge of an earlier edge for hundreds of nanoseconds, so an edge that follows the opposite one in the same transient is faster than an edge from the steady state (nor4_2 A to Y cell_rise at 285 ps and 3.65 fF: 179.4 ps from DC, 162.3 ps 2 ns after the opposite edge). NLDM tables assume an input that has been stable since long before the edge, and the kit's tables agree with the DC start. Both edges of a side state share an ngspice session as two transients.
+
+The maximum time step is a twentieth of the shorter of the expected delay (plus 1 ps) and output transition, and never below 0.05 ps. The expected values come from the screening runs of the state. `stop when` ends each run once the input ramp is over and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The 0.2% of the accuracy budget that the step is given has not been measured yet (the step test is not built).
 
 ## Side states and tables
 
-All side states of an input and output pair are first run at the four corners and the centre of the grid. For each arc and output edge, the state with the largest summed delay is picked, and so is the state with the largest summed transition, because the two are often different states (a221oi_1 and mux4_1 showed transition misses of up to 18% at fresh points while only delay picked). Any other state that is slower than a pick by more than 0.5% or 0.2 ps at some screening point, in delay or in transition, is picked too. A when arc's table is the point-by-point largest value over its picked states. The unconditional arc's table is the point-by-point largest over its cubes, so its picks are the union of the cubes' picks. A pair with one cube screens its unconditional arc directly. Delay and transition each take their own largest value, because the transition of the slowest state jumps where another state becomes the slowest, and no grid can interpolate a jump.
+All side states of an input and output pair are first run at the four corners and the centre of the grid (a pair with one state runs the corners only). The corner runs are kept as table values, because the corners stay grid points. For each arc and output edge, the state with the largest summed delay is picked, and so is the state with the largest summed transition, because the two are often different states (a221oi_1 and mux4_1 showed transition misses of up to 18% at fresh points while only delay picked). Any other state that is slower than a pick by more than 0.5% or 0.2 ps at some screening point, in delay or in transition, is picked too. A when arc's table is the point-by-point largest value over its picked states. The unconditional arc's table is the point-by-point largest over its cubes, so its picks are the union of the cubes' picks. A pair with one cube screens its unconditional arc directly. Delay and transition each take their own largest value, because the transition of the slowest state jumps where another state becomes the slowest, and no grid can interpolate a jump. A state runs only the output edges that it was picked for.
 
 A pair with one cube writes only its unconditional arc, because the when arc would hold the same tables.
 
 ## Grid
 
-Each pair starts on every other slew of the shipped template and four loads from 1 fF to max_capacitance. The grid is refined first on the two representative states (the slowest delay of each output edge over the whole pair). After each pass the centre of every grid cell and the midpoints of its edges are simulated, and the representatives' four tables are checked there against bilinear interpolation. An interval is split where a midpoint misses by more than 2.5% or 1 ps, whichever is larger, and a centre that misses splits the axis whose midpoints miss most in that cell. Refinement stops when nothing splits.
+Each pair starts on every other slew of the shipped template and four loads from 1 fF to max_capacitance. The grid is refined first on the two representative states (the slowest summed delay of each output edge over the whole pair), each on its own edge's delay and transition. After each pass the centre of every grid cell and the midpoints of its edges are simulated, and those tables are checked there against bilinear interpolation. An interval is split where a midpoint misses by more than 2.5% or 1 ps, whichever is larger. A cell whose centre misses and that no such split crosses then takes one split of its own. It may use only an axis whose own edge midpoints miss by at least half as much as those of the other axis, and the interval that the most such cells share is split first, so one split serves a whole row or column of missed centres. An axis already at 12 points is used last. Refinement stops when nothing splits. Splits fall only on midpoints that were simulated, so refinement never reaches the points a third of the way across a cell.
+
+With the earlier rule, which split for every missed centre the axis whose midpoints missed most over the whole row or column, inv_1 A to Y reached 11 by 12 points and still missed by 195% of the bound (cell_rise at 135 ps and 3.53 fF). The new rule converges it at 12 by 12 with a largest miss of 96% of the bound, and gives the same grid as the earlier rule for every pair of xnor2_1, nor4_2, a221oi_1 and nand2_1 (runs of both rules on the same edge method).
 
 Every other picked state is then run at the grid points and cell centres, and every written table (the largest value over its picked states) is checked at each centre. A cell whose centre misses runs its edge midpoints as well and splits the axis whose midpoints miss more, and the check repeats. We check the other states at centres only because a pin pair of mux4_1 holds 16 side states, and midpoints for all of them would double its cost. An axis that would pass 12 points leaves the pair's arcs out of the library, and the cell is listed with its measured miss.
 
@@ -45,7 +52,7 @@ The final grid is checked at every point that a new split would use, so the repl
 
 ## Sessions
 
-A cell's arc deck (decks/arc.sp) loads the models once per ngspice session and runs each stimulus with `alterparam` and `reset`. The points of a pin pair are split into sessions of at most 16 stimuli, so that the workers (one run folder and one thread each) share them. Every stimulus is framed by markers, echoes its slew, load, VDD and side levels from the simulator's own vectors, and fails on any error line between its markers. Results are cached under the SHA-256 of every byte a session reads.
+A cell's arc deck (decks/arc.sp) loads the models once per ngspice session and runs each output edge with `alterparam` and `reset`. The corner's section of cornerMOSlv.lib is copied beside the deck at run time and included instead of the whole file, which loads in a fifth of the time and gives the same results (a test compares a delay both ways). The edges of a pin pair are split into sessions of at most 16 transients, so that the workers (one run folder and one thread each) share them. Every transient is framed by markers, echoes its slew, load, VDD, side levels and the related pin's starting level from the simulator's own vectors, and fails on any error line between its markers. Results are cached under the SHA-256 of every byte a session reads.
 
 ## Measured accuracy
 

@@ -10,3 +10,5 @@ The logs named `inv_1_*.txt` are real ngspice 45 output. make_logs.sh renders in
 | inv_1_bad_section.txt | `mos_xx` instead of `mos_tt` | ngspice stops, every point fails |
 
 The garbled variants (a value that is not a number, a missing marker or result line, a missing done line) are made by the tests from the clean log. echo_zero.txt is written by hand for the absolute floor that applies to a request of 0. random.sp prints one `sunif(0)` value, so two seeds in the `.spiceinit` must give two values and two cache keys.
+
+mux4_stop_misreported.txt is a real ngspice 45 log of a replay session of mux4_1 S0 to X, copied from its run folder. In point e491 the transient ended by our own `stop when` is reported as "Too many iterations without convergence" instead of "pause requested"; the same edge without the stop gives the same delay to six digits.
