@@ -13,12 +13,7 @@ namespace probearc::characterise {
 
 namespace {
 
-std::string number(double value) {
-  std::ostringstream out;
-  out.precision(9);
-  out << value;
-  return out.str();
-}
+std::string number(double value) { return spice::deck_number(value); }
 
 std::string net(const std::string& port) {
   if (port == "VDD") return "vdd";

@@ -15,12 +15,7 @@ constexpr double kStepFloor = 0.05e-12;      // s
 constexpr double kEdgeStart = 25e-12;        // s, input held at its starting rail until here
 constexpr int kWindowRetries = 2;
 
-std::string number(double value) {
-  std::ostringstream out;
-  out.precision(9);
-  out << value;
-  return out.str();
-}
+std::string number(double value) { return spice::deck_number(value); }
 
 // The cell's ground port is tied to node 0, so the load and every source share one reference.
 std::string node(const std::string& port) {

@@ -1,4 +1,5 @@
 #include <set>
+#include <sstream>
 
 #include "common/error.hpp"
 #include "spice/detail.hpp"
@@ -57,6 +58,13 @@ std::string read_template(const std::string& path) {
   if (text.find_first_not_of(" \t\r\n") == std::string::npos)
     throw Error(path, 1, "template is empty");
   return text;
+}
+
+std::string deck_number(double value) {
+  std::ostringstream out;
+  out.precision(9);
+  out << value;
+  return out.str();
 }
 
 }  // namespace probearc::spice

@@ -13,6 +13,9 @@ std::string render(const std::string& template_text,
                    const std::map<std::string, std::string>& fields,
                    const std::string& template_label);
 std::string read_template(const std::string& path);
+// A value as a deck writes it: nine significant figures, so an echoed
+// stimulus can be compared with the request to 1e-3.
+std::string deck_number(double value);
 
 // SESSIONS
 struct Point {                                // one stimulus inside a session

@@ -32,7 +32,7 @@ The header of the shipped Liberty of the same corner gives the thresholds, the s
 
 Every output edge is its own transient, which starts from the DC operating point of its starting input vector. Internal nodes of a series stack keep the charge of an earlier edge for hundreds of nanoseconds, so an edge that follows the opposite one in the same transient is faster than an edge from the steady state (nor4_2 A to Y cell_rise at 285 ps and 3.65 fF: 179.4 ps from DC, 162.3 ps 2 ns after the opposite edge). NLDM tables assume an input that has been stable since long before the edge, and the kit's tables agree with the DC start. Both edges of a side state share an ngspice session as two transients.
 
-The maximum time step is a twentieth of the shorter of the expected delay (plus 1 ps) and output transition, and never below 0.05 ps. The expected values come from the screening runs of the state. `stop when` ends each run once the input ramp is over and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The 0.2% of the accuracy budget that the step is given has not been measured yet (the step test is not built).
+The maximum time step is a twentieth of the shorter of the expected delay (plus 1 ps) and output transition, and never below 0.05 ps. The expected values come from the screening runs of the state. The plan's fiftieth was not kept, because on mux4_1 at 2.04 ns slew and 9 to 16 fF a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, at a quarter of the run time. `stop when` ends each run once the input ramp is over and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The 0.2% of the accuracy budget that the step is given has not been measured yet (the step test is not built).
 
 ## Side states and tables
 
@@ -54,30 +54,45 @@ The final grid is checked at every point that a new split would use, so the repl
 
 A cell's arc deck (decks/arc.sp) loads the models once per ngspice session and runs each output edge with `alterparam` and `reset`. The corner's section of cornerMOSlv.lib is copied beside the deck at run time and included instead of the whole file, which loads in a fifth of the time and gives the same results (a test compares a delay both ways). The edges of a pin pair are split into sessions of at most 16 transients, so that the workers (one run folder and one thread each) share them. Every transient is framed by markers, echoes its slew, load, VDD, side levels and the related pin's starting level from the simulator's own vectors, and fails on any error line between its markers. Results are cached under the SHA-256 of every byte a session reads.
 
+## Checks of our own
+
+The unseen-point replay (`probearc replay`) re-runs every table at one fresh point per grid cell, a third of the way across it in both axes. It has deck templates of its own (decks/replay.sp and decks/replay_point.ctl) and its own measurement code in src/checks, so a method error of characterisation cannot hide in both. Its input is a PULSE source, crossing times are measured with `when` and the delay is taken as their difference. Every edge starts from DC, as in characterisation. The same bench runs each output at its written max_capacitance and the fastest template slew, in every side state and for both edges, and the slower transition must lie within 2% of default_max_transition.
+
+The timed paths are generated from sta/chain.txt by `probearc chain`, which keeps the stages whose cell the library holds and writes the Verilog for OpenSTA and the ngspice deck of the same chain. Each input edge runs in its own transient from DC.
+
+ngspice 45 sometimes reports a transient that our `stop when` ended as "Too many iterations without convergence" in place of "pause requested" (mux4_1 A1 to X at 70.4 ps and 2.71 fF). The same edge without the stop gives the same delay to six digits, so the log check takes a met stop condition followed by either message as the planned end of the run.
+
 ## Measured accuracy
 
-The figures below come from the `make test` run whose reports are committed in reports/ (the first line of each names its commit), on the four release cells at tt, and the signoff figure from `signoff run` on the same library. A CI run of a clean clone on two cores gave the same figures.
+The figures below come from `make lib` and `make test TEST_SET=release` on the six release cells at tt, whose reports are committed in reports/ (the first line of each names the commit and run), and from `signoff run signoff/stdcell_release.toml` on the same library.
 
 | check | bound | worst or median |
 |---|---|---|
-| unseen points, combinational delay (5484 points) | 5% or 2 ps | -2.55% (-30.4 ps), 0.51 of the bound |
-| unseen points, combinational transition (5484 points) | 5% or 2 ps | -2.52% (-1.02 ps), 0.50 of the bound |
-| kit median, signoff's reference check | 25% | 3.04% (signoff figure kit_median_error_tt_plain_pct) |
-| kit median, our comparison (4088 points each) | none (report only) | delay 3.0% absolute (-1.7% signed), transition 1.7% (-1.0%) |
-| timed paths, four cells (rise, fall) | 10% | +0.65%, -2.04% |
-| timed paths, eight cells (rise, fall) | 10% | +0.65%, -1.97% |
+| unseen points, combinational delay (6002 points) | 5% or 2 ps | -2.55% (-30.5 ps), 0.51 of the bound |
+| unseen points, combinational transition (6002 points) | 5% or 2 ps | +2.46% (+26.7 ps), 0.49 of the bound |
+| max_capacitance, slower edge at the fastest slew | 2% of default_max_transition | -0.28% (inv_1) |
+| kit median, signoff's reference check | 25% | 3.03% (signoff figure kit_median_error_tt_plain_pct) |
+| kit median, our comparison (4382 points each) | none (report only) | delay 2.7% absolute (-1.3% signed), transition 1.8% (-1.0%) |
+| timed paths, six cells (rise, fall) | 10% | +3.13%, -0.94% |
+| timed paths, twelve cells (rise, fall) | 10% | +3.02%, -1.14% |
 
-The 5% bound is spent as 2.5% for interpolation, 0.2% for the time step, 0.5% for side-state screening and the rest for differences between our simulation and the signoff command's. At the 164 grid points that `signoff run` re-simulated, the signoff command reports a range of ngspice values per point. Our table value lay inside that range at 47 points. Its distance to the nearer end had a median of 0.09%, a 90th percentile of 0.66% and a largest value of 4.7% (3.4 ps, an a221oi_1 rise transition at 1 fF). This is read from the arcs items of build/signoff/stdcell/report.json of the same run.
+Before every edge started from DC, the same replay (its own deck, from DC) found 229 points past the bound in the library of the first release, all on stacked pull-up arcs of nor4_2 and a221oi_1. The worst were -12.31% in delay (a221oi_1 A1 to Y when A2&!B1&!C1 cell_rise at 31.6 ps and 2.09 fF) and +12.69% in transition. The timed-path fall error of that library was -4.39% against a reference whose edges start from DC, and -2.04% against the old reference, whose falling edge followed the rising one.
+
+The 5% bound is spent as 2.5% for interpolation, 0.2% for the time step (not measured yet), 0.5% for side-state screening and the rest for differences between our simulation and the signoff command's.
 
 ## Cost
 
-With the cache empty (the CI run of a clean clone on two cores, 1110 s in all), the four cells took these numbers of transients (one transient gives both output edges of one side state at one grid point), and the unseen-point replay took 5211 more:
+Each transient runs one output edge. With the cache empty, on two cores of this machine with nothing else running, `make lib` took 895 s for the six release cells and the replay of all six took 10996 transients more.
 
-| cell | transients |
-|---|---|
-| sg13g2_xnor2_1 | 1212 |
-| sg13g2_nor4_2 | 1464 |
-| sg13g2_a221oi_1 | 4277 |
-| sg13g2_mux4_1 | 4289 |
+| cell | transients | grids (slews by loads, per pin pair) |
+|---|---|---|
+| sg13g2_xnor2_1 | 2300 | A 10x8, B 12x11 |
+| sg13g2_nor4_2 | 2892 | A 11x8, B 11x9, C 11x9, D 11x10 |
+| sg13g2_a221oi_1 | 6748 | A1 10x9, A2 10x7, B1 10x9, B2 10x8, C1 11x9 |
+| sg13g2_mux4_1 | 6343 | A0 to A3 7x8, S0 7x8, S1 8x9 |
+| sg13g2_inv_1 | 1067 | A 12x12 |
+| sg13g2_nand2_1 | 1782 | A 11x12, B 11x10 |
 
-The time step limit is a twentieth of the shorter of the expected delay and output transition, not a fiftieth. On mux4_1 at 2.04 ns slew and 9 to 16 fF, a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, and the run took a quarter of the time, because a slow input ramp at a small step otherwise dominates. The step test of the plan (a tenth of the step, 0.2%) is not built yet.
+The first release ran both edges of a side state in one transient and took 1212, 1464, 4277 and 4289 transients for the first four cells. One edge per transient would double those counts. Three measures hold the rise to 1.5 to 2.0 times: a state runs only the output edges that it was picked for, the screening corners are kept as grid values (a pair with one state screens only those), and each representative state refines only its own edge's tables. The corner's model section copied beside the deck cuts the model load from about 0.27 s to 0.054 s a session.
+
+CI characterises and checks a fixed sample of the release cells (sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_inv_1 and sg13g2_nand2_1), which holds the cells of the planted faults. nor4_2 and mux4_1 are left out of it, because mux4_1 alone took about 480 s of the 895 s and most of the replay, and the budget of 45 minutes on two cores holds for machines about three times slower than this one.
