@@ -8,7 +8,7 @@ PROBEARC  = $(CMAKE_DIR)/probearc
 # characterise and check, and every cell that discovery is proved on. The
 # sample holds the cells of the planted faults and fits the CI budget.
 RELEASE   = sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_inv_1 sg13g2_nand2_1
-SAMPLE    = sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_inv_1 sg13g2_nand2_1
+SAMPLE    = sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_a221oi_1 sg13g2_inv_1 sg13g2_nand2_1
 DISCOVER  = $(RELEASE) sg13g2_ebufn_2 sg13g2_einvn_8
 
 # SET picks the cells and library that lib, redo and the checks work on.

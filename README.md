@@ -15,7 +15,7 @@ Both install the Debian packages that they need (`tools/install-deps`, run as ro
 
 The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_inv_1 and sg13g2_nand2_1. Discovery and the comparison of logic with the shipped Liberty also cover sg13g2_ebufn_2 and sg13g2_einvn_8, whose tri-state arcs are not characterised yet (see signoff/pending).
 
-`make test` characterises and checks a fixed sample of the release cells (SAMPLE in the Makefile: sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_inv_1 and sg13g2_nand2_1), which holds the cells of the planted faults and fits the CI budget. `make test TEST_SET=release` runs the same checks on every release cell. CI runs `.ci/run`, which calls `make test` and then the sign-off of the sample.
+`make test` characterises and checks a fixed sample of the release cells (SAMPLE in the Makefile: every release cell but sg13g2_mux4_1), which holds the cells of the planted faults and fits the CI budget. `make test TEST_SET=release` runs the same checks on every release cell. CI runs `.ci/run`, which calls `make test` and then the sign-off of the sample.
 
 ## Tools it needs
 

@@ -95,4 +95,4 @@ Each transient runs one output edge. With the cache empty, on two cores of this 
 
 The first release ran both edges of a side state in one transient and took 1212, 1464, 4277 and 4289 transients for the first four cells. One edge per transient would double those counts. Three measures hold the rise to 1.5 to 2.0 times: a state runs only the output edges that it was picked for, the screening corners are kept as grid values (a pair with one state screens only those), and each representative state refines only its own edge's tables. The corner's model section copied beside the deck cuts the model load from about 0.27 s to 0.054 s a session.
 
-CI characterises and checks a fixed sample of the release cells (sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_inv_1 and sg13g2_nand2_1), which holds the cells of the planted faults. nor4_2 and mux4_1 are left out of it, because mux4_1 alone took about 480 s of the 895 s and most of the replay, and the budget of 45 minutes on two cores holds for machines about three times slower than this one.
+CI characterises and checks a fixed sample of the release cells, every one but sg13g2_mux4_1, which holds the cells of the planted faults and nor4_2, whose stacked pull-up showed the error of a charged stack. mux4_1 alone took about 480 s of the 895 s of `make lib` and about half of the replay, so it would take CI past its budget of 45 minutes on two cores of the slower machines of this kind. It is checked by `make test TEST_SET=release` and `signoff run signoff/stdcell_release.toml` outside CI.
