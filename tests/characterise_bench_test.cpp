@@ -52,18 +52,36 @@ Stimulus xnor2_rising(double slew, double load) {
   return s;
 }
 
-// A deck of tests/cases/characterise with one point, run apart from the templates
-spice::PointResult run_case(const fs::path& folder, const std::string& name, const std::string& tag,
-                            const std::vector<std::string>& results) {
+// A whole deck with one point, run apart from the templates
+spice::PointResult run_deck(const fs::path& folder, const std::string& name, const std::string& text,
+                            const std::string& tag, const std::vector<std::string>& results) {
   spice::Setup setup;
   setup.run_root = (folder / name).string();
   spice::Runner runner(setup);
   spice::Deck deck;
   deck.name = name;
-  deck.text = spice::render(read(source + "/tests/cases/characterise/" + name + ".sp"),
-                            {{"netlist", netlist::default_netlist_path()}}, name + ".sp");
+  deck.text = text;
   deck.points = {{tag, {}, 1e-3, results}};
   return runner.run(deck).points.front();
+}
+
+spice::PointResult run_case(const fs::path& folder, const std::string& name, const std::string& tag,
+                            const std::vector<std::string>& results) {
+  std::string text = spice::render(read(source + "/tests/cases/characterise/" + name + ".sp"),
+                                   {{"netlist", netlist::default_netlist_path()}}, name + ".sp");
+  return run_deck(folder, name, text, tag, results);
+}
+
+// Our rising output edge within 1% of a deck written by hand, in delay and
+// transition, and our falling edge more than 5% away, which catches a factor
+// of 2 and a swapped edge.
+void expect_rise_agrees(const Edges& ours, const spice::PointResult& hand) {
+  ASSERT_TRUE(hand.ok) << hand.error;
+  double delay = hand.values.at("delay");
+  double transition = hand.values.at("transition");
+  EXPECT_NEAR(ours.cell_rise, delay, 0.01 * delay);
+  EXPECT_NEAR(ours.rise_transition, transition, 0.01 * transition);
+  EXPECT_GT(std::fabs(ours.cell_fall - delay), 0.05 * delay);
 }
 
 }  // namespace
@@ -78,15 +96,7 @@ TEST(ArcBench, Xnor2DelayAndSlewAgreeWithAnIndependentDeck) {
   auto ours = characteriser.measure("sg13g2_xnor2_1", xnor2_ports, "A", "Y", {xnor2_rising(200e-12, 50e-15)}, &errors);
   ASSERT_TRUE(ours.front()) << (errors.empty() ? "" : errors.front());
 
-  auto result = run_case(folder, "xnor2_independent", "single", {"delay", "transition"});
-  ASSERT_TRUE(result.ok) << result.error;
-  double delay = result.values.at("delay");
-  double transition = result.values.at("transition");
-
-  // 1% catches a factor of 2 and a swapped edge (fall differs from rise by more than 20% here)
-  EXPECT_NEAR(ours.front()->cell_rise, delay, 0.01 * delay);
-  EXPECT_NEAR(ours.front()->rise_transition, transition, 0.01 * transition);
-  EXPECT_GT(std::fabs(ours.front()->cell_fall - delay), 0.05 * delay);
+  expect_rise_agrees(*ours.front(), run_case(folder, "xnor2_independent", "single", {"delay", "transition"}));
   fs::remove_all(folder);
 }
 
@@ -108,22 +118,8 @@ TEST(ArcBench, Nor4RiseFromDcAgreesWithAnIndependentDeck) {
   ASSERT_TRUE(ours.front()) << (errors.empty() ? "" : errors.front());
 
   // The deck written by hand for the replay's own test serves here too
-  spice::Setup setup;
-  setup.run_root = (folder / "hand").string();
-  spice::Runner runner(setup);
-  spice::Deck deck;
-  deck.name = "nor4_2_a_fall";
-  deck.text = read(source + "/tests/cases/checks/nor4_2_a_fall.sp");
-  deck.points = {{"hand", {}, 1e-3, {"delay", "transition"}}};
-  auto result = runner.run(deck).points.front();
-  ASSERT_TRUE(result.ok) << result.error;
-  double delay = result.values.at("delay");
-  double transition = result.values.at("transition");
-
-  // 1% catches the charged stack (10%), a factor of 2 and a swapped edge
-  EXPECT_NEAR(ours.front()->cell_rise, delay, 0.01 * delay);
-  EXPECT_NEAR(ours.front()->rise_transition, transition, 0.01 * transition);
-  EXPECT_GT(std::fabs(ours.front()->cell_fall - delay), 0.05 * delay);
+  expect_rise_agrees(*ours.front(), run_deck(folder, "nor4_2_a_fall", read(source + "/tests/cases/checks/nor4_2_a_fall.sp"),
+                                             "hand", {"delay", "transition"}));
   fs::remove_all(folder);
 }
 

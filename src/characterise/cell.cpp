@@ -30,7 +30,6 @@ double step_limit(double delay, double transition) {
 
 namespace {
 
-
 std::string number(double value) {
   std::ostringstream out;
   out.precision(6);
@@ -260,18 +259,42 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       return *result.front();
     };
 
+    // Every candidate of a related pin in one batch, so the workers share them
     double load = guess;
     std::size_t slowest = 0;
     bool slowest_rises = true;
     double transition = -1;
-    for (std::size_t c = 0; c < candidates.size(); ++c) {
-      Edges e = run(candidates[c], load, true, true);
-      for (bool rising : {true, false}) {
-        double value = rising ? e.rise_transition : e.fall_transition;
-        if (value > transition) {
-          transition = value;
-          slowest = c;
-          slowest_rises = rising;
+    std::vector<std::string> related_pins;
+    for (const auto& candidate : candidates)
+      if (std::find(related_pins.begin(), related_pins.end(), candidate.related) == related_pins.end())
+        related_pins.push_back(candidate.related);
+    for (const auto& related : related_pins) {
+      std::vector<Stimulus> stimuli;
+      std::vector<std::size_t> members;
+      for (std::size_t c = 0; c < candidates.size(); ++c) {
+        if (candidates[c].related != related) continue;
+        Stimulus s;
+        s.side = candidates[c].side;
+        s.slew = fastest;
+        s.load = load;
+        s.rises_with_input = candidates[c].rises_with_input;
+        plan_generic(s, drive_.at(output));
+        stimuli.push_back(s);
+        members.push_back(c);
+      }
+      std::vector<std::string> errors;
+      auto results = measure(cell_name, cell.ports, related, output, stimuli, &errors);
+      for (std::size_t k = 0; k < results.size(); ++k) {
+        if (!results[k])
+          throw Error("max_capacitance run of " + cell_name + " " + related + " to " + output + " failed: " +
+                      (errors.empty() ? std::string("no result") : errors.front()));
+        for (bool rising : {true, false}) {
+          double value = rising ? results[k]->rise_transition : results[k]->fall_transition;
+          if (value > transition) {
+            transition = value;
+            slowest = members[k];
+            slowest_rises = rising;
+          }
         }
       }
     }
