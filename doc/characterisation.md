@@ -60,7 +60,7 @@ The unseen-point replay (`probearc replay`) re-runs every table at one fresh poi
 
 The timed paths are generated from sta/chain.txt by `probearc chain`, which keeps the stages whose cell the library holds and writes the Verilog for OpenSTA and the ngspice deck of the same chain. Each input edge runs in its own transient from DC.
 
-ngspice 45 sometimes reports a transient that our `stop when` ended as "Too many iterations without convergence" in place of "pause requested" (mux4_1 A1 to X at 70.4 ps and 2.71 fF). The same edge without the stop gives the same delay to six digits, so the log check takes a met stop condition followed by either message as the planned end of the run.
+ngspice 45 sometimes reports a transient that our `stop when` ended as "Too many iterations without convergence" in place of "pause requested" (mux4_1 A1 to X at 70.4 ps and 2.71 fF, and 143 sessions of mux4_1 in the release run). Three such sessions, two of characterisation and one of the replay, run again without their stop lines gave the same 96 delays and transitions to six digits, so the log check takes a met stop condition followed by either message as the planned end of the run.
 
 ## Measured accuracy
 
