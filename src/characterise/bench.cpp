@@ -8,6 +8,7 @@
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
 #include "common/pdk.hpp"
+#include "characterise/deck_text.hpp"
 
 namespace probearc::characterise {
 
@@ -21,12 +22,6 @@ std::string net(const std::string& port) {
   return port;
 }
 
-std::string port_list(const std::vector<std::string>& ports) {
-  std::string text;
-  for (const auto& port : ports) text += (text.empty() ? "" : " ") + net(port);
-  return text;
-}
-
 std::string read_text(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw Error("cannot read " + path);
@@ -35,28 +30,39 @@ std::string read_text(const std::string& path) {
   return buffer.str();
 }
 
-struct SideText {
-  std::string params, sources, alters, echoes, prints;
-};
+bool window_too_short(const std::string& error) {
+  return error.find("out of interval") != std::string::npos || error.find("not settled") != std::string::npos;
+}
 
-SideText side_text(const std::map<std::string, bool>& side, double vdd, const std::string& tag) {
+}  // namespace
+
+namespace detail {
+
+std::string port_list(const std::vector<std::string>& ports) {
+  std::string text;
+  for (const auto& port : ports) text += (text.empty() ? "" : " ") + net(port);
+  return text;
+}
+
+SideText side_text(const std::map<std::string, bool>& side, double vdd, const std::string& tag, Analysis analysis) {
+  const std::string first = analysis == Analysis::transient ? "[0]" : "";
   SideText text;
   for (const auto& [pin, level] : side) {
     std::string parameter = "v_" + pin;
     text.params += ".param " + parameter + "=0\n";
     text.sources += "VSIDE_" + pin + " " + pin + " 0 {" + parameter + "}\n";
     text.alters += "alterparam " + parameter + " = " + number(level ? vdd : 0.0) + "\n";
-    text.echoes += "let echo_" + parameter + " = v(" + pin + ")[0]\n";
+    text.echoes += "let echo_" + parameter + " = v(" + pin + ")" + first + "\n";
     text.prints += "echo probearc " + tag + " echo_" + parameter + " = $&echo_" + parameter + "\n";
   }
   return text;
 }
 
-bool window_too_short(const std::string& error) {
-  return error.find("out of interval") != std::string::npos || error.find("not settled") != std::string::npos;
-}
+}  // namespace detail
 
-}  // namespace
+using detail::port_list;
+using detail::side_text;
+using detail::SideText;
 
 // CORNERS
 

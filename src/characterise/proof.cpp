@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include "characterise/characterise.hpp"
+#include "characterise/deck_text.hpp"
 #include "common/error.hpp"
 #include "netlist/netlist.hpp"
 #include "switchlevel/model.hpp"
@@ -97,35 +98,27 @@ std::vector<FunctionProof> Characteriser::prove_function(const arcs::Discovery& 
       std::size_t end = std::min(proof.vectors.size(), start + static_cast<std::size_t>(options_.points_per_deck));
       spice::Deck deck;
       deck.name = cell.name + "." + output + ".function." + std::to_string(++deck_serial_);
-      std::string points, params, sources;
-      for (const auto& [pin, level] : proof.vectors[start].inputs) {
-        params += ".param v_" + pin + "=0\n";
-        sources += "VIN_" + pin + " " + pin + " 0 {v_" + pin + "}\n";
-      }
+      std::string points;
+      detail::SideText declared = detail::side_text(proof.vectors[start].inputs, vdd, "");
       std::vector<std::size_t> group;
       for (std::size_t k = start; k < end; ++k) {
         std::string tag = "v" + std::to_string(k);
-        std::string alters, echoes, prints;
+        detail::SideText inputs = detail::side_text(proof.vectors[k].inputs, vdd, tag, detail::Analysis::operating_point);
         spice::Point point;
         point.tag = tag;
         point.results = {"held_current", "free_level"};
         point.expected["held_resistance"] = kHeldResistance;
         point.expected["free_resistance"] = kFreeResistance;
         point.expected["vdd"] = vdd;
-        for (const auto& [pin, level] : proof.vectors[k].inputs) {
-          alters += "alterparam v_" + pin + " = " + number(level ? vdd : 0.0) + "\n";
-          echoes += "let echo_v_" + pin + " = v(" + pin + ")\n";
-          prints += "echo probearc " + tag + " echo_v_" + pin + " = $&echo_v_" + pin + "\n";
-          point.expected["v_" + pin] = level ? vdd : 0.0;
-        }
+        for (const auto& [pin, level] : proof.vectors[k].inputs) point.expected["v_" + pin] = level ? vdd : 0.0;
         std::map<std::string, std::string> fields{
             {"tag", tag},
-            {"input_alters", alters},
-            {"held_resistance", number(kHeldResistance)},
-            {"free_resistance", number(kFreeResistance)},
+            {"input_alters", inputs.alters},
+            {"held_resistance", spice::deck_number(kHeldResistance)},
+            {"free_resistance", spice::deck_number(kFreeResistance)},
             {"output", output},
-            {"input_echoes", echoes},
-            {"input_prints", prints},
+            {"input_echoes", inputs.echoes},
+            {"input_prints", inputs.prints},
         };
         points += spice::render(function_point_template_, fields, options_.decks_dir + "/function_point.ctl");
         deck.points.push_back(point);
@@ -137,15 +130,11 @@ std::vector<FunctionProof> Characteriser::prove_function(const arcs::Discovery& 
           {"corner", corner_.name},
           {"models", models_},
           {"netlist", options_.netlist},
-          {"temperature", number(corner_.temperature)},
-          {"vdd", number(vdd)},
-          {"input_params", params},
-          {"input_sources", sources},
-          {"ports", [&] {
-             std::string text;
-             for (const auto& port : cell.ports) text += (text.empty() ? "" : " ") + (port == "VDD" ? "vdd" : port == "VSS" ? "vss" : port);
-             return text;
-           }()},
+          {"temperature", spice::deck_number(corner_.temperature)},
+          {"vdd", spice::deck_number(vdd)},
+          {"input_params", declared.params},
+          {"input_sources", declared.sources},
+          {"ports", detail::port_list(cell.ports)},
           {"points", points},
       };
       deck.text = spice::render(function_template_, fields, options_.decks_dir + "/function.sp");
