@@ -7,9 +7,10 @@ PROBEARC  = $(CMAKE_DIR)/probearc
 # Release cells of this corner, the fixed sample that `make test` and CI
 # characterise and check, and every cell that discovery is proved on. The
 # sample holds the cells of the planted faults and fits the CI budget.
-RELEASE   = sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_inv_1 sg13g2_nand2_1
-SAMPLE    = sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_a221oi_1 sg13g2_inv_1 sg13g2_nand2_1
-DISCOVER  = $(RELEASE) sg13g2_ebufn_2 sg13g2_einvn_8
+RELEASE   = sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_inv_1 sg13g2_nand2_1 \
+            sg13g2_ebufn_2 sg13g2_einvn_8
+SAMPLE    = sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_a221oi_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_ebufn_2
+DISCOVER  = $(RELEASE)
 
 # SET picks the cells and library that lib, redo and the checks work on.
 SET      ?= release
@@ -44,6 +45,9 @@ $(PROBEARC): $(BUILD)/.deps $(SOURCES) $(wildcard tests/*.cpp)
 	cmake --build $(CMAKE_DIR) --target probearc -j $(JOBS)
 
 # LIBRARY
+# NETLIST replaces the kit's SPICE netlist, for a planted fault's copy only.
+NETLIST_OPTION = $(if $(NETLIST),--netlist $(NETLIST))
+
 $(CELL_DIR)/%.json: $(PROBEARC) $(DECKS)
 	$(PROBEARC) characterise --corner $(CORNER) -j $(JOBS) --out $(BUILD) $*
 
@@ -65,7 +69,7 @@ lib: $(LIBRARY)
 # Re-characterise only the cells in REDO with the binary of CMAKE_DIR and merge
 # again; a planted fault builds its own binary in a fresh CMAKE_DIR this way.
 redo: $(PROBEARC)
-	$(PROBEARC) characterise --corner $(CORNER) -j $(JOBS) --out $(BUILD) $(REDO)
+	$(PROBEARC) characterise --corner $(CORNER) -j $(JOBS) --out $(BUILD) $(NETLIST_OPTION) $(REDO)
 	$(merge)
 
 # TESTS AND CHECKS
@@ -100,7 +104,18 @@ paths: $(LIBRARY)
 	$(MAKE) -C sta CORNER=$(CORNER) BUILD=$(abspath $(BUILD)) PROBEARC=$(abspath $(PROBEARC)) LIBRARY=$(abspath $(LIBRARY)) \
 	  RUN=$(abspath $(BUILD))/paths/$(SET)/$(CORNER) REPORT=$(abspath $(REPORTS))/timed_paths_$(CORNER).md JOBS=$(JOBS)
 
-checks: discover kit replay paths
+# OpenSTA against ngspice on the three-state outputs of the written cells of
+# CELLS. The target stops when CELLS has no such cell, because there would be
+# nothing to report.
+.PHONY: offset
+offset: $(LIBRARY)
+	$(left_out)
+	@cells="$$(for tristate in $(call written,$(CELLS)); do grep -q three_state $(CELL_DIR)/$$tristate.lib && echo $$tristate; done)"; \
+	if [ -z "$$cells" ]; then echo "offset: no written cell of CELLS has a three-state output"; exit 1; fi; \
+	$(PROBEARC) offset --corner $(CORNER) -j $(JOBS) --out $(BUILD) \
+	  --report $(REPORTS)/tristate_offset_$(CORNER).md $(LIBRARY) $$cells
+
+checks: discover kit replay paths offset
 
 # The README's test command: unit tests, then every check on the cells of
 # TEST_SET (the sample unless given).

@@ -11,7 +11,7 @@ VSS vss 0 0
 VIN {{related}} 0 PWL(0 {v_from} {t0} {v_from} {t0+ramp} {v_to})
 {{side_sources}}
 CLOAD {{output}} 0 {load}
-XDUT {{ports}} {{cell}}
+{{hold}}XDUT {{ports}} {{cell}}
 
 .control
 set noaskquit

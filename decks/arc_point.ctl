@@ -4,7 +4,7 @@ alterparam load = {{load}}
 alterparam v_from = {{v_from}}
 alterparam v_to = {{v_to}}
 {{side_alters}}
-reset
+{{hold_alter}}reset
 delete all
 stop when time > {{t_ramp_end}} when v({{output}}) {{stop_condition}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}

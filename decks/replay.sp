@@ -10,7 +10,7 @@
 VSUPPLY vdd 0 {supply}
 VEDGE {{related}} 0 PULSE({edge_from} {edge_to} {edge_delay} {edge_ramp} {edge_ramp} 1 2)
 {{side_sources}}
-CREPLAY {{output}} 0 {load_cap}
+{{hold}}CREPLAY {{output}} 0 {load_cap}
 XCELL {{nets}} {{cell}}
 
 .control

@@ -5,7 +5,7 @@ alterparam edge_delay = {{edge_delay}}
 alterparam edge_ramp = {{edge_ramp}}
 alterparam load_cap = {{load}}
 {{side_alters}}
-reset
+{{hold_alter}}reset
 delete all
 {{stop}}
 tran {{tmax}} {{tstop}} 0 {{tmax}}

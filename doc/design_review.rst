@@ -4,7 +4,10 @@ Design review
 Findings DR1 to DR12 come from the design review of the plan, held before any
 design work on the specification and the plan alone. Cases C1 to C4 come from
 a second reading of the plan. DR13 to DR16 come from measurements on the first
-release and from the review of the changed plan. Each row gives the failing case, its severity,
+release and from the review of the changed plan. DR21 and DR22 come from
+building the tri-state cells, and DR23 to DR26 from a review of that change by
+a reviewer who had no part in it and got only the specification, the plan and
+the change. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. A row
 marked *not built* names a test that does not exist yet, and the part that it
 covers stands in signoff/pending.
@@ -52,8 +55,14 @@ covers stands in signoff/pending.
        disabled driver are set by leakage.
      - high
      - Enabled state by the 10% rule, disabled state and disable arcs by the
-       output current, and no floating node is read.
-     - Tri-state arcs and Vmin: *not built*.
+       output current, and no floating node is read. An enable edge starts
+       with its output held at the other rail by ``.ic`` during the operating
+       point, and any edge whose output does not start within 2% of its rail
+       fails.
+     - tests/characterise_tristate_test.cpp (enable from the other rail in
+       both cells and states, a floating output never read, the 11% and 9%
+       current floors, a swapped sense); tests/checks_disable_replay_test.cpp;
+       the disable replay in CI. Vmin: *not built*.
    * - DR5
      - Refining at half the bound on axis midpoints alone leaves 4.8% at a
        cell centre.
@@ -107,7 +116,10 @@ covers stands in signoff/pending.
      - medium
      - Keep the signoff command's load convention and report the OpenSTA
        offset per tri-state cell and edge.
-     - Offset report and timed paths through ebufn_2 and einvn_8: *not built*.
+     - ``probearc offset`` writes reports/tristate_offset_tt.md (OpenSTA
+       against ngspice at 1, 10 and 50 fF); ebufn_2 and einvn_8 are stages of
+       sta/chain.txt, so the 10% path bound judges the effect where the cells
+       are written.
    * - DR11
      - Eight fixed halvings give 6.25 mV, and a repeat shifted by 2.5 mV can
        never fail.
@@ -176,3 +188,75 @@ covers stands in signoff/pending.
        machines.
      - Stage times printed by .ci/run; transients per cell in each cell's
        JSON record and in doc/characterisation.md.
+   * - DR21
+     - The enable rise of ebufn_2 at 2.5 ns slew runs from -189 ps at 1 fF to
+       17 ps at 8 fF and 164 ps at 16 fF, because a slow TE_B turns the series
+       pFET on before its 50% point. With load intervals halved and 12 points
+       an axis, refinement missed the bound by 27 times and the cell was left
+       out; with 16 points, by 1.03 times. einvn_8's enable delay crosses zero
+       along a diagonal from 1 ns and 1 fF to 2.3 ns and 26 fF, where the bound
+       is 1 ps, and missed at 16 slews even with the split below.
+     - high
+     - Load intervals split at their geometric mean, checked there with the
+       weights of linear interpolation; an axis may take 24 points, so the
+       cost grows only for arcs that need it. The time step counts a negative
+       expected delay by its size and a delay under 10 ps as 10 ps (it ran
+       4 ns transients at 0.05 ps).
+     - tests/characterise_grid_test.cpp (a load-linear table passes at the
+       geometric points, a square-root bend converges and holds at the third
+       points); tests/characterise_plan_test.cpp (the step); the replay at
+       points a third of the way across each final cell.
+   * - DR22
+     - A disable delay that ends at the last fall of the pin current through
+       10% jumped by 3.4 ps between 39.2 and 39.4 ps of slew on einvn_8 (1 to
+       Z), where a later rise of the current stopped reaching 10%, so no grid
+       could interpolate it.
+     - medium
+     - The delay and the 80% and 20% points of the disable transition are the
+       first falls after the edge, in characterisation and in the replay. A
+       point whose current has not settled below 10% at the end of its window
+       still fails.
+     - tests/characterise_tristate_test.cpp (hand deck within 3%, current
+       floors); tests/checks_disable_replay_test.cpp.
+   * - DR23
+     - OpenSTA looks a three-state output's table up at the external load plus
+       the pin's own capacitance. At ebufn_2's enable rise, 2.5 ns slew and
+       1 fF, where the delay is -188.5 ps and its slope about 35 ps/fF, it
+       reported -32.1 ps from a table that ngspice confirms (-28.5 ps at the
+       6.07 fF it looked up).
+     - high
+     - None to the convention, because the signoff command's arcs check
+       applies index_2 as the external capacitor. The offset is measured for
+       every tri-state cell, arc and edge at 0.0966 and 2.5074 ns and 1, 10 and
+       50 fF, and its worst stands in signoff/pending.
+     - ``probearc offset`` (reports/tristate_offset_tt.md); the timed paths
+       through ebufn_2 and einvn_8 (A to Z) in sta/chain.txt.
+   * - DR24
+     - The step rule still fell to 0.05 ps where the expected delay crosses
+       zero (ebufn_2 enable rise, 2.5 ns, 7.2 fF: 15.9 s a run, against 1.3 s
+       at 0.9 ps for the same delay within 0.001 ps).
+     - medium
+     - A delay under 10 ps counts as 10 ps in the step rule.
+     - tests/characterise_plan_test.cpp (StepLimit.DelayNearZeroCountsAsTenPicoseconds).
+   * - DR25
+     - A final grid of S by L points costs at least (2S-1)(2L-1) transients,
+       so ebufn_2's 15 by 16 enable table costs about 1100, against about 200
+       a table in the budget.
+     - medium
+     - The cost is measured per cell and printed (doc/characterisation.md,
+       each cell's JSON record), and ebufn_2 joins the CI sample on its
+       measured stage times. Stopping an arc whose worst miss stops falling
+       was not adopted, because the limit of 24 points already bounds a pair.
+     - CI stage times printed by .ci/run.
+   * - DR26
+     - The disable delay is not monotonic in slew (einvn_8 1 to Z: 24.3 ps at
+       18.6 ps, 32.0 ps at 37.3 ps, 23.5 ps at 82.4 ps), because the pin
+       current lingers between 9% and 11% of its enabled value for up to 10 ps.
+     - low
+     - No change. The reviewer's emulation of refinement found the bend with
+       8 slews, and the replay at thirds passed at 0.30 of the bound. The
+       weakness is real, though: in a netlist copy whose output pull-up XP3 is
+       twice as long, ebufn_2's 1 to Z disable table did not converge at 24
+       slews (236% of the bound at 0.105 ns), so a cell with a weaker pull-up
+       could be left out on this criterion alone.
+     - The disable replay in CI.

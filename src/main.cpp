@@ -1,12 +1,14 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <string>
 #include <vector>
 
 #include "arcs/discovery.hpp"
 #include "characterise/characterise.hpp"
 #include "checks/checks.hpp"
+#include "checks/offset.hpp"
 #include "checks/paths.hpp"
 #include "common/error.hpp"
 #include "liberty/liberty.hpp"
@@ -36,6 +38,7 @@ const char* const kUsage =
     "       probearc merge --corner C -o FILE CELL.lib...\n"
     "       probearc compare-kit --corner C --report FILE LIB CELL...\n"
     "       probearc replay --corner C [-j N] --report FILE LIB CELL...\n"
+    "       probearc offset --corner C [-j N] --report FILE LIB CELL...\n"
     "       probearc paths --sta LOG --spice LOG --report FILE\n"
     "       probearc chain [--netlist F] -o FOLDER DESCRIPTION LIB\n"
     "options: --out FOLDER (default build), --netlist F (default: the kit's SPICE under $PDK_ROOT), -j N workers\n";
@@ -126,11 +129,13 @@ int prove(const Arguments& args) {
       failures += static_cast<int>(proof.misses.size());
     }
     auto failed = characteriser.prove(discovery, cell);
-    std::size_t combinational = 0;
-    for (const auto& arc : discovery.arcs) combinational += arc.timing_type == "combinational";
-    std::cout << name << ": " << combinational - failed.size() << " of " << combinational
-              << " combinational arcs toggle their output\n";
-    for (const auto& line : failed) std::cout << "  does not toggle: " << line << "\n";
+    std::map<std::string, std::size_t> of_type;
+    for (const auto& arc : discovery.arcs) ++of_type[arc.timing_type];
+    std::cout << name << ": " << discovery.arcs.size() - failed.size() << " of " << discovery.arcs.size()
+              << " arcs sensitised (";
+    for (const auto& [type, count] : of_type) std::cout << (type == of_type.begin()->first ? "" : ", ") << count << " " << type;
+    std::cout << ")\n";
+    for (const auto& line : failed) std::cout << "  not sensitised: " << line << "\n";
     failures += static_cast<int>(failed.size());
   }
   return failures == 0 ? 0 : 1;
@@ -202,6 +207,21 @@ int chain(const Arguments& args) {
   return 0;
 }
 
+int offset(const Arguments& args) {
+  if (args.names.size() < 2 || args.report.empty()) usage("offset needs --report FILE, a library and cells");
+  std::vector<std::string> cells(args.names.begin() + 1, args.names.end());
+  checks::ReplaySetup setup;
+  setup.netlist = fs::absolute(args.netlist).string();
+  setup.out_dir = fs::absolute(args.out).string();
+  setup.decks_dir = fs::absolute("decks").string();
+  setup.workers = args.workers;
+  checks::ReplayBench bench(characterise::corner_by_name(args.corner), setup);
+  checks::OffsetSetup runs;
+  runs.tcl = fs::absolute("sta/tristate_offset.tcl").string();
+  runs.run_folder = (fs::absolute(args.out) / "offset" / args.corner).string();
+  return checks::tristate_offset(bench, args.names.front(), cells, args.report, runs);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -215,6 +235,7 @@ int main(int argc, char** argv) {
     if (args.command == "replay") return replay(args);
     if (args.command == "paths") return paths(args);
     if (args.command == "chain") return chain(args);
+    if (args.command == "offset") return offset(args);
     usage("unknown command " + args.command);
   } catch (const std::exception& error) {
     std::cerr << "probearc: " << error.what() << "\n";

@@ -45,7 +45,16 @@ foreach inst [get_cells *] {
 report_disabled_edges
 foreach stage $chain_stages {
   set inst s_$stage
-  set output [get_pins -of_objects [get_cells $inst] -filter "direction == output"]
+  # A three-state output is a tristate pin to OpenSTA, not an output
+  set output {}
+  foreach pin [get_pins -of_objects [get_cells $inst]] {
+    if {[get_property $pin direction] in {output tristate}} {
+      lappend output $pin
+    }
+  }
+  if {[llength $output] != 1} {
+    error "$inst has [llength $output] outputs"
+  }
   report_edges -from $inst/[dict get $path_pins $inst] -to [get_full_name $output]
 }
 

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <gtest/gtest.h>
 
 #include <fstream>
@@ -207,6 +208,55 @@ TEST(ArcsKit, Einvn8) {
             (std::vector<std::string>{"TE_B>Z three_state_disable positive_unate [] 2",
                                       "TE_B>Z three_state_enable negative_unate [] 2"}));
   EXPECT_EQ(discovery.arcs[1].on_rise[0], std::make_pair('1', 'Z'));
+}
+
+TEST(ArcsEdges, TriStateEdgesOfEbufn2) {
+  const Discovery discovery = kit_discovery("sg13g2_ebufn_2");
+  const Arc& data = discovery.arcs[0];
+  const Arc& disable = discovery.arcs[1];
+  const Arc& enable = discovery.arcs[2];
+  auto pairs = [](const std::vector<StateEdge>& edges) {
+    std::vector<std::pair<bool, bool>> out;
+    for (const auto& edge : edges) out.emplace_back(edge.input_rises, edge.output_rises);
+    return out;
+  };
+  using Pairs = std::vector<std::pair<bool, bool>>;
+  EXPECT_EQ(pairs(state_edges(data, 0)), (Pairs{{true, true}, {false, false}}));
+  // TE_B rising lets go of Z: A=0 was pulling low, so 0 to Z is the rise table
+  EXPECT_EQ(pairs(state_edges(disable, 0)), (Pairs{{true, true}}));
+  EXPECT_EQ(pairs(state_edges(disable, 1)), (Pairs{{true, false}}));
+  // TE_B falling drives Z to A
+  EXPECT_EQ(pairs(state_edges(enable, 0)), (Pairs{{false, false}}));
+  EXPECT_EQ(pairs(state_edges(enable, 1)), (Pairs{{false, true}}));
+}
+
+TEST(ArcsEdges, ActiveHighEnableRisesWithItsPin) {
+  const Discovery discovery = discover(netlist::read_cell(handmade, "einv_en"));
+  auto found = std::find_if(discovery.arcs.begin(), discovery.arcs.end(),
+                            [](const Arc& arc) { return arc.timing_type == "three_state_enable"; });
+  ASSERT_NE(found, discovery.arcs.end());
+  const Arc& enable = *found;
+  EXPECT_TRUE(state_edges(enable, 0).front().input_rises);
+  EXPECT_TRUE(state_edges(enable, 0).front().output_rises);
+}
+
+TEST(ArcsEdges, LevelsThatDoNotFitTheTypeThrow) {
+  Arc arc;
+  arc.related_pin = "A";
+  arc.output = "Z";
+  arc.states.resize(1);
+  arc.on_rise = {{'0', 'Z'}};
+  arc.timing_type = "combinational";
+  EXPECT_THROW(state_edges(arc, 0), Error);
+  arc.on_rise = {{'0', '1'}};
+  arc.timing_type = "three_state_enable";
+  EXPECT_THROW(state_edges(arc, 0), Error);
+  arc.timing_type = "three_state_disable";
+  EXPECT_THROW(state_edges(arc, 0), Error);
+  arc.timing_type = "three_state";
+  arc.on_rise = {{'Z', '1'}};
+  EXPECT_THROW(state_edges(arc, 0), Error);
+  EXPECT_THROW(state_edges(arc, 1), std::out_of_range);
 }
 
 // HAND-MADE CELLS

@@ -257,6 +257,41 @@ TEST(SplitAxis, InsertsMidpoints) {
   EXPECT_THROW(split_axis({0, 2, 6}, {true}), Error);
 }
 
+TEST(SplitAxis, LoadsSplitAtTheirGeometricMean) {
+  auto axis = split_axis({1, 9, 25}, {true, true}, true);
+  EXPECT_EQ(axis, (std::vector<double>{1, 3, 9, 15, 25}));
+  // An interval from zero has no geometric mean and is halved
+  EXPECT_EQ(split_axis({0, 4}, {true}, true), (std::vector<double>{0, 2, 4}));
+}
+
+// A delay linear in load interpolates exactly at any load, so the start grid
+// must pass at once. Weighting the geometric midpoint as if it were the
+// arithmetic one would call it a miss and split.
+TEST(Refine, LinearInLoadPassesAtGeometricMidpoints) {
+  Grid start = inverter_start();
+  auto result = refine(start, analytic([](double s, double c) { return 0.3 * s + 2e3 * c + 5e-12; }), RefineLimits{});
+  EXPECT_TRUE(result.converged);
+  EXPECT_EQ(result.passes, 1);
+  EXPECT_EQ(result.grid.load, start.load);
+}
+
+// A square-root bend at the smallest loads, like a slow enable edge, needs
+// most of its load points near 1 fF; every final grid cell must hold the
+// bound at its arithmetic third point as well, where the replay looks.
+TEST(Refine, SquareRootLoadConvergesAndHoldsAtThirdPoints) {
+  Grid start = inverter_start();
+  auto f = [](double s, double c) { return 0.2 * s + 95e-12 * std::sqrt(c / 1e-15) - 150e-12; };
+  auto result = refine(start, analytic(f), RefineLimits{0.025, 1e-12, 16, 16});
+  ASSERT_TRUE(result.converged);
+  const auto& loads = result.grid.load;
+  EXPECT_LT(loads[1], 3e-15);
+  for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
+    double c = loads[j] + (loads[j + 1] - loads[j]) / 3;
+    double linear = f(0, loads[j]) + (f(0, loads[j + 1]) - f(0, loads[j])) / 3;
+    EXPECT_LT(std::fabs(linear - f(0, c)), std::max(0.05 * std::fabs(f(0, c)), 2e-12)) << "load " << c;
+  }
+}
+
 TEST(StartingGrid, SpansTheTemplateAndTheLoadRange) {
   auto grid = starting_grid({0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074}, 0.001, 0.3);
   EXPECT_EQ(grid.slew, (std::vector<double>{0.0186, 0.174, 0.6408, 2.5074}));

@@ -13,9 +13,21 @@ TEST(StepLimit, ATwentiethOfTheShorterOfDelayAndTransitionInBothOrders) {
   EXPECT_NEAR(step_limit(400e-12, 100e-12), 100e-12 / 20, 1e-18);
 }
 
-TEST(StepLimit, NeverBelowFiveHundredthsOfAPicosecondAndANegativeDelayCountsAsZero) {
+// A negative delay counts by its size: ebufn_2's enable rise at 2.5 ns slew and
+// 1 fF is -189 ps, and counting it as zero ran a 4 ns transient at 0.05 ps
+TEST(StepLimit, NeverBelowFiveHundredthsOfAPicosecondAndANegativeDelayCountsByItsSize) {
   EXPECT_NEAR(step_limit(0.1e-12, 0.5e-12), 0.05e-12, 1e-18);
-  EXPECT_NEAR(step_limit(-5e-12, 300e-12), 1e-12 / 20, 1e-18);
+  EXPECT_NEAR(step_limit(-50e-12, 300e-12), 51e-12 / 20, 1e-18);
+  EXPECT_NEAR(step_limit(50e-12, 300e-12), 51e-12 / 20, 1e-18);
+  EXPECT_NEAR(step_limit(-189e-12, 60e-12), 60e-12 / 20, 1e-18);
+}
+
+// A delay near zero (the zero line of a slow enable edge) counts as 10 ps
+TEST(StepLimit, DelayNearZeroCountsAsTenPicoseconds) {
+  EXPECT_NEAR(step_limit(-1.2e-12, 340e-12), 11e-12 / 20, 1e-18);
+  EXPECT_NEAR(step_limit(0.0, 340e-12), 11e-12 / 20, 1e-18);
+  EXPECT_NEAR(step_limit(10.5e-12, 340e-12), 11.5e-12 / 20, 1e-18);
+  EXPECT_NEAR(step_limit(2e-12, 5e-12), 5e-12 / 20, 1e-18);
 }
 
 TEST(PlanStimulus, WindowCoversDelayAndThreeTransitions) {

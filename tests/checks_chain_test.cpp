@@ -172,10 +172,11 @@ TEST_F(ChainFiles, FullLibraryKeepsEveryStage) {
 
 TEST_F(ChainFiles, ProductChainKeepsEveryStage) {
   Chain chain = build_chain(parse_chain(read(description), description), chain_cells(cells_case));
-  EXPECT_EQ(names_of(chain.stages), (std::vector<std::string>{"xnor2", "nor4", "a221oi", "mux4", "nand2", "inv"}));
+  EXPECT_EQ(names_of(chain.stages),
+            (std::vector<std::string>{"xnor2", "ebufn2", "nor4", "einvn8", "a221oi", "mux4", "nand2", "inv"}));
   EXPECT_TRUE(chain.left_out.empty());
-  EXPECT_EQ(chain.inverting, (std::vector<bool>{false, true, true, false, true, true}));
-  EXPECT_FALSE(chain.short_inverting);
+  EXPECT_EQ(chain.inverting, (std::vector<bool>{false, false, true, true, true, false, true, true}));
+  EXPECT_TRUE(chain.short_inverting);
 }
 
 TEST_F(ChainFiles, LeftOutCellDropsItsStage) {
@@ -291,8 +292,9 @@ TEST_F(ChainFiles, EachEdgeMatchesItsOwnDeck) {
            "echo probearc path " + edge + " = $&path_" + edge + "\necho probearc path long_" + edge + " = $&path_long_" + edge +
            "\nquit\n.endc\n.end\n";
   };
-  auto rising = run_deck(folder_ / "rise", alone("rise", "0 0 1n 0 1.16667n 1.2", "rise"));
-  auto falling = run_deck(folder_ / "fall", alone("fall", "0 1.2 1n 1.2 1.16667n 0", "fall"));
+  // Five of the eight stages invert, so the short chain's output falls as its input rises
+  auto rising = run_deck(folder_ / "rise", alone("rise", "0 0 1n 0 1.16667n 1.2", "fall"));
+  auto falling = run_deck(folder_ / "fall", alone("fall", "0 1.2 1n 1.2 1.16667n 0", "rise"));
 
   for (const std::string name : {"rise", "fall", "long_rise", "long_fall"}) ASSERT_EQ(generated.count(name), 1u) << name;
   EXPECT_NEAR(generated.at("rise"), rising.at("rise"), 0.0005 * rising.at("rise"));

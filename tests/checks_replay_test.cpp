@@ -284,3 +284,171 @@ TEST(ReplayBench, MisreportedStopIsThePlannedStop) {
   EXPECT_NEAR(results.front()->delay, 196.051e-12, 0.001e-12);
   fs::remove_all(folder);
 }
+
+// TRI-STATE CASES
+
+namespace {
+
+const std::vector<std::string> tristate_ports{"Z", "A", "TE_B", "VDD", "VSS"};
+
+// TE_B falling enables Z; ebufn_2 drives A, einvn_8 drives !A.
+ReplayEdge enable_edge(bool a, bool inverting) {
+  ReplayEdge edge;
+  edge.timing_type = "three_state_enable";
+  edge.side = {{"A", a}};
+  edge.slew = 96.6e-12;
+  edge.load = 10e-15;
+  edge.input_rises = false;
+  edge.output_rises = inverting ? !a : a;
+  edge.expected_delay = 80e-12;
+  edge.expected_transition = 40e-12;
+  return edge;
+}
+
+std::map<std::string, double> edge_values(double start) {
+  return {{"delay", 80e-12}, {"span", -40e-12}, {"output_start", start}};
+}
+
+}  // namespace
+
+// START LEVEL
+// A disabled ebufn_2 output floats at 0.63 V (A=0) and 1.08 V (A=1) at DC.
+// Neither may pass as the rail of a falling edge, whether combinational or
+// enable; the limit is 2% of VDD (24 mV).
+TEST(EdgeJudge, FloatingLevelIsNeverAStart) {
+  for (const char* type : {"combinational", "three_state_enable"}) {
+    ReplayEdge falling = enable_edge(false, false);
+    falling.timing_type = type;
+    EXPECT_TRUE(judge_edge_point(edge_values(1.2), falling, 1.2, 1).measurement) << type;
+    EXPECT_TRUE(judge_edge_point(edge_values(1.2 - 0.0239), falling, 1.2, 1).measurement) << type;
+    EXPECT_FALSE(judge_edge_point(edge_values(1.2 - 0.0241), falling, 1.2, 1).measurement) << type;
+    for (double floating : {0.63, 1.08}) {
+      auto verdict = judge_edge_point(edge_values(floating), falling, 1.2, 1);
+      EXPECT_FALSE(verdict.measurement) << type << " " << floating;
+      EXPECT_FALSE(verdict.retry);
+      EXPECT_NE(verdict.reason.find("starts at"), std::string::npos) << verdict.reason;
+    }
+  }
+  EXPECT_FALSE(judge_edge_point({{"delay", 80e-12}, {"span", -40e-12}}, enable_edge(false, false), 1.2, 1).measurement);
+}
+
+// ENABLE DECK LOGS
+// Real ngspice logs of one enable deck of ebufn_2 (ebufn_2_make_logs.sh). In
+// every variant only point e1 (A=1, Z rising from a 0 V hold) is changed.
+class EnableLog : public ::testing::Test {
+ protected:
+  EnableLog() : folder_(scratch("enable_log")), bench_(characterise::corner_by_name("tt"), setup_in(folder_)) {}
+  ~EnableLog() override { fs::remove_all(folder_); }
+
+  std::vector<spice::PointResult> parse(const std::string& name) {
+    std::vector<spice::Point> points{bench_.log_point("e0", enable_edge(false, false)),
+                                     bench_.log_point("e1", enable_edge(true, false))};
+    return spice::parse_log(read(source + "/tests/cases/checks/" + name), points, "deck.sp", "deck.log").points;
+  }
+
+  fs::path folder_;
+  ReplayBench bench_;
+};
+
+TEST_F(EnableLog, CleanLogStartsAtBothHeldRails) {
+  auto points = parse("ebufn_2_enable_clean.txt");
+  ASSERT_TRUE(points[0].ok) << points[0].error;
+  ASSERT_TRUE(points[1].ok) << points[1].error;
+  auto falling = judge_edge_point(points[0].values, enable_edge(false, false), 1.2, 1);
+  auto rising = judge_edge_point(points[1].values, enable_edge(true, false), 1.2, 1);
+  ASSERT_TRUE(falling.measurement) << falling.reason;
+  ASSERT_TRUE(rising.measurement) << rising.reason;
+  EXPECT_DOUBLE_EQ(falling.measurement->start_level, 1.2);
+  EXPECT_DOUBLE_EQ(rising.measurement->start_level, 0);
+  EXPECT_NEAR(rising.measurement->delay, 83.6775e-12, 1e-16);
+}
+
+TEST_F(EnableLog, GarbledMeasureLineFailsItsPoint) {
+  auto points = parse("ebufn_2_enable_garbled.txt");
+  EXPECT_TRUE(points[0].ok) << points[0].error;
+  EXPECT_FALSE(points[1].ok);
+  EXPECT_NE(points[1].error.find("crss"), std::string::npos) << points[1].error;
+}
+
+TEST_F(EnableLog, MissingMeasureLineFailsItsPoint) {
+  auto points = parse("ebufn_2_enable_missing.txt");
+  EXPECT_TRUE(points[0].ok) << points[0].error;
+  EXPECT_FALSE(points[1].ok);
+  EXPECT_NE(points[1].error.find("cross_out_mid"), std::string::npos) << points[1].error;
+}
+
+// A misspelt hold leaves e0's 1.2 V hold in place, so e1 starts at the wrong rail.
+TEST_F(EnableLog, MisspeltHoldFailsItsPoint) {
+  auto points = parse("ebufn_2_enable_bad_hold.txt");
+  EXPECT_TRUE(points[0].ok) << points[0].error;
+  EXPECT_FALSE(points[1].ok);
+  EXPECT_NE(points[1].error.find("hold_levl"), std::string::npos) << points[1].error;
+}
+
+// ENABLE EDGES IN NGSPICE
+// Both states of ebufn_2 and einvn_8 at one point. The output must start
+// exactly at the rail that .ic holds, and the bench must not be handed a
+// disable edge.
+TEST(ReplayBench, EnableEdgesStartAtTheHeldRail) {
+  auto folder = scratch("enable");
+  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  for (const char* cell : {"sg13g2_ebufn_2", "sg13g2_einvn_8"}) {
+    bool inverting = std::string(cell) == "sg13g2_einvn_8";
+    std::vector<ReplayEdge> edges{enable_edge(false, inverting), enable_edge(true, inverting)};
+    std::vector<std::string> errors;
+    auto results = bench.run(cell, tristate_ports, "TE_B", "Z", edges, &errors);
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+      ASSERT_TRUE(results[k]) << cell << ": " << errors[k];
+      EXPECT_NEAR(results[k]->start_level, edges[k].output_rises ? 0.0 : 1.2, 1e-6) << cell;
+      EXPECT_GT(results[k]->delay, 10e-12) << cell;
+      EXPECT_GT(results[k]->transition, 5e-12) << cell;
+    }
+  }
+  EXPECT_EQ(bench.transients(), 4);
+
+  ReplayEdge disable = enable_edge(false, false);
+  disable.timing_type = "three_state_disable";
+  EXPECT_THROW(bench.run("sg13g2_ebufn_2", tristate_ports, "TE_B", "Z", {disable}, nullptr), Error);
+  disable.timing_type = "three_state";
+  EXPECT_THROW(bench.run("sg13g2_ebufn_2", tristate_ports, "TE_B", "Z", {disable}, nullptr), Error);
+  fs::remove_all(folder);
+}
+
+// An enable edge asked for the wrong direction starts at the rail that the
+// driver then holds, so no threshold is ever crossed: three runs, no value.
+TEST(ReplayBench, SwappedEnableEdgeFails) {
+  auto folder = scratch("enable_swapped");
+  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayEdge wrong = enable_edge(true, true);
+  wrong.output_rises = !wrong.output_rises;
+  std::vector<std::string> errors;
+  auto results = bench.run("sg13g2_einvn_8", tristate_ports, "TE_B", "Z", {wrong}, &errors);
+  EXPECT_FALSE(results.front());
+  EXPECT_NE(errors.front().find("out of interval"), std::string::npos) << errors.front();
+  EXPECT_EQ(bench.transients(), 3);
+  fs::remove_all(folder);
+}
+
+// FLOATING OUTPUT
+// A to Z with TE_B high leaves Z floating. Neither A edge may give a value.
+TEST(ReplayBench, FloatingOutputIsNeverMeasured) {
+  auto folder = scratch("floating");
+  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  std::vector<ReplayEdge> edges;
+  for (bool rises : {true, false}) {
+    ReplayEdge edge;
+    edge.side = {{"TE_B", true}};
+    edge.slew = 96.6e-12;
+    edge.load = 10e-15;
+    edge.input_rises = rises;
+    edge.output_rises = rises;
+    edge.expected_delay = 120e-12;
+    edge.expected_transition = 50e-12;
+    edges.push_back(edge);
+  }
+  std::vector<std::string> errors;
+  auto results = bench.run("sg13g2_ebufn_2", tristate_ports, "A", "Z", edges, &errors);
+  EXPECT_FALSE(results[0]) << results[0]->delay;
+  EXPECT_FALSE(results[1]) << results[1]->delay;
+  fs::remove_all(folder);
+}

@@ -128,6 +128,28 @@ bool contains(const std::vector<std::string>& list, const std::string& item) {
 
 }  // namespace
 
+// EDGES
+std::vector<StateEdge> state_edges(const Arc& arc, std::size_t state) {
+  const auto [low, high] = arc.on_rise.at(state);
+  const std::string where = "arc " + arc.related_pin + " to " + arc.output + " (" + arc.timing_type + ") state " +
+                            std::to_string(state) + " goes " + std::string{low, high} + " as its pin rises";
+  if (arc.timing_type == "combinational") {
+    if (!driven(low) || !driven(high) || low == high) throw Error(where + ", which is not a toggle");
+    return {{true, high == '1'}, {false, low == '1'}};
+  }
+  if (arc.timing_type == "three_state_enable") {
+    if (low == 'Z' && driven(high)) return {{true, high == '1'}};
+    if (driven(low) && high == 'Z') return {{false, low == '1'}};
+    throw Error(where + ", which enables no driver");
+  }
+  if (arc.timing_type == "three_state_disable") {
+    if (driven(low) && high == 'Z') return {{true, low == '0'}};
+    if (low == 'Z' && driven(high)) return {{false, high == '0'}};
+    throw Error(where + ", which disables no driver");
+  }
+  throw Error(where + ": unknown timing_type");
+}
+
 // DISCOVERY
 Discovery discover(const netlist::Cell& cell) { return discover(switchlevel::Model(cell)); }
 

@@ -40,6 +40,18 @@ struct Discovery {
   std::vector<std::string> problems;  // a cell with any problem is left out of the library
 };
 
+// One output edge of an arc in one side state. Liberty's rise tables hold the
+// edges whose output_rises is true: for combinational and three_state_enable
+// arcs the output's new level is 1, and for three_state_disable arcs the
+// driver was pulling low before it let go (0 to Z).
+struct StateEdge {
+  bool input_rises;    // edge of the related pin that causes it
+  bool output_rises;
+};
+// Two edges for a combinational state, one for an enable or disable state.
+// Throws for a state whose levels do not fit the arc's timing_type.
+std::vector<StateEdge> state_edges(const Arc& arc, std::size_t state);
+
 Discovery discover(const netlist::Cell& cell);
 Discovery discover(const switchlevel::Model& model);
 

@@ -30,6 +30,9 @@ std::string read_text(const std::string& path) {
   return buffer.str();
 }
 
+// A disabled output draws less than this share of its enabled current
+constexpr double kDisabledShare = 0.1;
+
 bool window_too_short(const std::string& error) {
   return error.find("out of interval") != std::string::npos || error.find("not settled") != std::string::npos;
 }
@@ -162,6 +165,8 @@ Characteriser::Characteriser(const Corner& corner, const Options& options)
   cap_point_template_ = read_text(options_.decks_dir + "/capacitance_point.ctl");
   function_template_ = read_text(options_.decks_dir + "/function.sp");
   function_point_template_ = read_text(options_.decks_dir + "/function_point.ctl");
+  disable_template_ = read_text(options_.decks_dir + "/disable.sp");
+  disable_point_template_ = read_text(options_.decks_dir + "/disable_point.ctl");
 }
 
 std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell_name, const std::vector<std::string>& ports,
@@ -179,7 +184,12 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
     double window_scale = 1;
   };
   std::vector<Job> jobs;
+  const std::string type = stimuli.empty() ? "combinational" : stimuli.front().timing_type;
+  const bool disable = type == "three_state_disable";
+  const bool enable = type == "three_state_enable";
+  if (!disable && !enable && type != "combinational") throw Error("unknown timing_type " + type);
   for (std::size_t k = 0; k < stimuli.size(); ++k) {
+    if (stimuli[k].timing_type != type) throw Error("one measurement of " + cell_name + " mixes " + type + " and " + stimuli[k].timing_type);
     if (!stimuli[k].rise && !stimuli[k].fall) throw Error("a stimulus of " + cell_name + " asks for no output edge");
     if (stimuli[k].rise) jobs.push_back({k, true});
     if (stimuli[k].fall) jobs.push_back({k, false});
@@ -219,41 +229,54 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
         std::map<std::string, std::string> fields{
             {"tag", tag},
             {"ramp", number(ramp)},
-            {"load", number(s.load)},
             {"v_from", number(input_start)},
             {"v_to", number(vdd - input_start)},
             {"side_alters", side.alters},
-            {"output", output},
             {"related", related},
-            {"t_start", number(t0)},
-            {"t_ramp_end", number(t0 + ramp)},
-            // Past the last slew threshold by half its distance to the rail
-            {"stop_condition", job.output_rises ? "> " + number(vdd - 0.5 * (vdd - output_upper))
-                                                : "< " + number(0.5 * output_lower)},
+            {"output", output},
             {"tstep", number(s.max_step)},
             {"tstop", number(tstop)},
             {"tmax", number(s.max_step)},
             {"input_mid", number((input_rises ? t.input_rise : t.input_fall) * vdd)},
-            {"output_mid", number((job.output_rises ? t.output_rise : t.output_fall) * vdd)},
             {"input_edge", input_rises ? "rise" : "fall"},
-            {"output_edge", job.output_rises ? "rise" : "fall"},
-            {"transition_from", number(job.output_rises ? output_lower : output_upper)},
-            {"transition_to", number(job.output_rises ? output_upper : output_lower)},
             {"input_slew_from", number(input_rises ? input_lower : input_upper)},
             {"input_slew_to", number(input_rises ? input_upper : input_lower)},
             {"side_echoes", side.echoes},
             {"side_prints", side.prints},
         };
-        points += spice::render(arc_point_template_, fields, options_.decks_dir + "/arc_point.ctl");
-
         spice::Point point;
         point.tag = tag;
-        point.results = {"delay", "transition", "level_start", "level_end"};
         point.expected["slew"] = s.slew * t.derate;
-        point.expected["load"] = s.load;
         point.expected["vdd"] = vdd;
         point.expected["input_start"] = input_start;
         for (const auto& [pin, level] : s.side) point.expected["v_" + pin] = level ? vdd : 0.0;
+        if (disable) {
+          // Shares of the enabled output current, each at its first crossing
+          const double lower = job.output_rises ? t.slew_lower_rise : t.slew_lower_fall;
+          const double upper = job.output_rises ? t.slew_upper_rise : t.slew_upper_fall;
+          fields["stop_share"] = number(kDisabledShare);
+          fields["upper_share"] = number(1 - lower);
+          fields["lower_share"] = number(1 - upper);
+          points += spice::render(disable_point_template_, fields, options_.decks_dir + "/disable_point.ctl");
+          point.results = {"delay", "transition", "current_enabled", "share_end"};
+          point.expected["hold"] = 0.5 * vdd;
+        } else {
+          fields["load"] = number(s.load);
+          fields["t_start"] = number(t0);
+          fields["t_ramp_end"] = number(t0 + ramp);
+          // Past the last slew threshold by half its distance to the rail
+          fields["stop_condition"] = job.output_rises ? "> " + number(vdd - 0.5 * (vdd - output_upper))
+                                                      : "< " + number(0.5 * output_lower);
+          fields["output_mid"] = number((job.output_rises ? t.output_rise : t.output_fall) * vdd);
+          fields["output_edge"] = job.output_rises ? "rise" : "fall";
+          fields["transition_from"] = number(job.output_rises ? output_lower : output_upper);
+          fields["transition_to"] = number(job.output_rises ? output_upper : output_lower);
+          // A disabled output is held at the other rail until the transient starts
+          fields["hold_alter"] = enable ? "alterparam v_hold = " + number(job.output_rises ? 0.0 : vdd) + "\n" : "";
+          points += spice::render(arc_point_template_, fields, options_.decks_dir + "/arc_point.ctl");
+          point.results = {"delay", "transition", "level_start", "level_end"};
+          point.expected["load"] = s.load;
+        }
         deck.points.push_back(point);
         group.push_back(pending[p]);
       }
@@ -265,7 +288,12 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
           {"side_params", declared.params}, {"side_sources", declared.sources},
           {"ports", port_list(ports)}, {"points", points},
       };
-      deck.text = spice::render(arc_template_, fields, options_.decks_dir + "/arc.sp");
+      if (disable) {
+        deck.text = spice::render(disable_template_, fields, options_.decks_dir + "/disable.sp");
+      } else {
+        fields["hold"] = enable ? ".param v_hold=0\n.ic v(" + output + ")={v_hold}\n" : "";
+        deck.text = spice::render(arc_template_, fields, options_.decks_dir + "/arc.sp");
+      }
       deck.reads = {options_.netlist};
       decks.push_back(std::move(deck));
       members.push_back(group);
@@ -284,20 +312,40 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
           if (window_too_short(point.error)) retry.push_back(j);
           continue;
         }
-        double start = point.values.at("level_start"), end = point.values.at("level_end");
-        double start_rail = job.output_rises ? 0.0 : vdd;
-        double end_rail = vdd - start_rail;
         std::string edge = job.output_rises ? "rising" : "falling";
-        if (std::fabs(start - start_rail) > 0.1 * vdd) {
-          failures[job.stimulus] = "output of " + cell_name + " starts at " + number(start) + " V, not at the rail that its " +
-                                   edge + " edge needs, in " + outcomes[d].log_path;
-          continue;
-        }
-        if (std::fabs(end - end_rail) > 0.1 * vdd) {
-          failures[job.stimulus] = "output of " + cell_name + " not settled within 10% of its rail (" + number(end) +
-                                   " V) at the end of its " + edge + " edge in " + outcomes[d].log_path;
-          retry.push_back(j);
-          continue;
+        if (disable) {
+          // A driver that was pulling low draws current from the hold source
+          double enabled = point.values.at("current_enabled"), share = point.values.at("share_end");
+          if (!(std::fabs(enabled) > 0) || (enabled < 0) != job.output_rises) {
+            failures[job.stimulus] = "output of " + cell_name + " draws " + number(enabled) + " A at mid-rail before the " +
+                                     std::string(job.output_rises ? "0 to Z" : "1 to Z") + " edge, which is not a driver pulling " +
+                                     (job.output_rises ? "low" : "high") + ", in " + outcomes[d].log_path;
+            continue;
+          }
+          if (!(std::fabs(share) < kDisabledShare)) {
+            failures[job.stimulus] = "output current of " + cell_name + " not settled below " + number(100 * kDisabledShare) +
+                                     "% of its enabled value (" + number(100 * share) + "%) at the end of its disable edge in " +
+                                     outcomes[d].log_path;
+            retry.push_back(j);
+            continue;
+          }
+        } else {
+          double start = point.values.at("level_start"), end = point.values.at("level_end");
+          double start_rail = job.output_rises ? 0.0 : vdd;
+          double end_rail = vdd - start_rail;
+          // A driven output sits within microvolts of its rail at DC, and a
+          // disabled ebufn_2 floats at 1.08 V, inside 10% of VDD
+          if (std::fabs(start - start_rail) > 0.02 * vdd) {
+            failures[job.stimulus] = "output of " + cell_name + " starts at " + number(start) + " V, not at the rail that its " +
+                                     edge + " edge needs, in " + outcomes[d].log_path;
+            continue;
+          }
+          if (std::fabs(end - end_rail) > 0.1 * vdd) {
+            failures[job.stimulus] = "output of " + cell_name + " not settled within 10% of its rail (" + number(end) +
+                                     " V) at the end of its " + edge + " edge in " + outcomes[d].log_path;
+            retry.push_back(j);
+            continue;
+          }
         }
         Edges& e = edges[job.stimulus];
         double transition = point.values.at("transition") / t.derate;

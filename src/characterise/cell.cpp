@@ -24,8 +24,13 @@ constexpr double kStepDivisor = 20;
 
 }  // namespace
 
+// A negative delay (an output that passes 50% before a slow input does)
+// counts by its size, and a delay under 10 ps as 10 ps, because the 2 ps
+// floor of the bound rules there. Near the zero line of ebufn_2's enable
+// rise (2.5 ns, 7.2 fF) a 0.9 ps step gave -1.202 ps against -1.201 ps at a
+// 0.05 ps step, in a twelfth of the time.
 double step_limit(double delay, double transition) {
-  return std::max(std::min(std::max(delay, 0.0) + 1e-12, transition) / kStepDivisor, 0.05e-12);
+  return std::max(std::min(std::max(std::fabs(delay), 10e-12) + 1e-12, transition) / kStepDivisor, 0.05e-12);
 }
 
 namespace {
@@ -43,11 +48,30 @@ std::string describe(const std::map<std::string, bool>& side) {
   return text.empty() ? "(no side input)" : text;
 }
 
-bool rises_with_input(const arcs::Arc& arc, std::size_t state) {
-  const auto& edge = arc.on_rise.at(state);
-  if (edge.first == '0' && edge.second == '1') return true;
-  if (edge.first == '1' && edge.second == '0') return false;
-  throw Error("arc " + arc.related_pin + " to " + arc.output + " does not toggle its output in state " + std::to_string(state));
+// How one side state of an arc is driven: which output edges it has (bit 0
+// rise, bit 1 fall) and whether they follow the related pin's sense.
+struct StateDrive {
+  bool rises_with_input = true;
+  int edges = 0;
+};
+
+StateDrive state_drive(const arcs::Arc& arc, std::size_t state) {
+  StateDrive drive;
+  const auto edges = arcs::state_edges(arc, state);
+  drive.rises_with_input = edges.front().input_rises == edges.front().output_rises;
+  for (const auto& edge : edges) drive.edges |= edge.output_rises ? 1 : 2;
+  return drive;
+}
+
+Stimulus stimulus_for(const arcs::Arc& arc, std::size_t state) {
+  Stimulus s;
+  StateDrive drive = state_drive(arc, state);
+  s.timing_type = arc.timing_type;
+  s.side = arc.states.at(state).values;
+  s.rises_with_input = drive.rises_with_input;
+  s.rise = drive.edges & 1;
+  s.fall = drive.edges & 2;
+  return s;
 }
 
 // Generic first guess, used before any point of the pair has been measured.
@@ -71,8 +95,9 @@ void plan_guided(Stimulus& s, const Guide& g) {
     return (1 - u) * (1 - v) * edge_value(g.corner[0][0], table) + u * (1 - v) * edge_value(g.corner[1][0], table) +
            (1 - u) * v * edge_value(g.corner[0][1], table) + u * v * edge_value(g.corner[1][1], table);
   };
-  plan_stimulus(s, std::max(at(0), at(1)), std::max(at(2), at(3)));
-  s.max_step = step_limit(std::min(at(0), at(1)), std::min(at(2), at(3)));
+  // A state of an enable or disable arc has one output edge, so the other is NaN
+  plan_stimulus(s, std::fmax(at(0), at(1)), std::fmax(at(2), at(3)));
+  s.max_step = step_limit(std::fmin(at(0), at(1)), std::fmin(at(2), at(3)));
 }
 
 }  // namespace
@@ -110,15 +135,14 @@ std::vector<std::string> Characteriser::prove(const arcs::Discovery& discovery, 
   std::vector<std::string> failed;
   double slew = header_.slew_index.at(1) * header_.time_unit_seconds;
   double load = kProbeSmallLoad;
+  // An enable arc must drive its output from the other rail, and a disable
+  // arc must stop its output current at mid-rail.
   for (const auto& arc : discovery.arcs) {
-    if (arc.timing_type != "combinational") continue;
     std::vector<Stimulus> stimuli;
     for (std::size_t k = 0; k < arc.states.size(); ++k) {
-      Stimulus s;
-      s.side = arc.states[k].values;
+      Stimulus s = stimulus_for(arc, k);
       s.slew = slew;
       s.load = load;
-      s.rises_with_input = rises_with_input(arc, k);
       plan_generic(s, 20e-12 / 1e-15);
       stimuli.push_back(s);
     }
@@ -126,8 +150,8 @@ std::vector<std::string> Characteriser::prove(const arcs::Discovery& discovery, 
     auto results = measure(cell.name, cell.ports, arc.related_pin, arc.output, stimuli, &errors);
     for (std::size_t k = 0; k < results.size(); ++k)
       if (!results[k]) {
-        failed.push_back(arc.related_pin + " to " + arc.output + (arc.when.empty() ? "" : " when " + arc.when) +
-                         " does not toggle in state " + describe(arc.states[k].values) + ": " +
+        failed.push_back(arc.related_pin + " to " + arc.output + " " + arc.timing_type +
+                         (arc.when.empty() ? "" : " when " + arc.when) + " is not sensitised in state " + describe(arc.states[k].values) + ": " +
                          (errors.empty() ? std::string("no result") : errors.front()));
         break;
       }
@@ -173,15 +197,10 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
   const double max_transition = header_.default_max_transition * time_unit;
   const double fastest = header_.slew_index.front() * time_unit;
 
-  // Pairs, in discovery order
-  std::vector<std::pair<std::string, std::string>> pair_keys;
+  // Pin pairs and timing types, in discovery order
+  std::vector<std::tuple<std::string, std::string, std::string>> pair_keys;
   for (const auto& arc : record.discovery.arcs) {
-    if (arc.timing_type != "combinational") {
-      record.left_out.push_back(cell_name + ": " + arc.related_pin + " to " + arc.output + " " + arc.timing_type +
-                                " is not characterised in this release");
-      continue;
-    }
-    std::pair<std::string, std::string> key{arc.related_pin, arc.output};
+    std::tuple<std::string, std::string, std::string> key{arc.related_pin, arc.output, arc.timing_type};
     if (std::find(pair_keys.begin(), pair_keys.end(), key) == pair_keys.end()) pair_keys.push_back(key);
   }
 
@@ -191,7 +210,8 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
   // by the fastest input slew, reaches the header's default_max_transition.
   std::map<std::string, double> slope_of;
   std::map<std::string, double> guess_of;
-  for (const auto& [related, output] : pair_keys) {
+  for (const auto& [related, output, type] : pair_keys) {
+    if (type != "combinational") continue;
     std::vector<Stimulus> stimuli;
     for (const auto& arc : record.discovery.arcs) {
       if (arc.related_pin != related || arc.output != output || arc.timing_type != "combinational") continue;
@@ -200,7 +220,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         s.side = arc.states.front().values;
         s.slew = fastest;
         s.load = load;
-        s.rises_with_input = rises_with_input(arc, 0);
+        s.rises_with_input = state_drive(arc, 0).rises_with_input;
         plan_generic(s, 20e-12 / 1e-15);
         stimuli.push_back(s);
       }
@@ -220,34 +240,36 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
     }
   }
   drive_ = slope_of;
+  for (const auto& output : record.discovery.outputs)
+    if (!drive_.count(output.name))
+      throw Error(cell_name + "/" + output.name + " has no combinational arc to probe its drive with");
 
   // MAX_CAPACITANCE
   // Every side state of every pair runs at the first guess, and the load is
   // then moved on the slowest edge by the secant rule until that edge is
   // within 0.5% of default_max_transition.
   for (const auto& [output, guess] : guess_of) {
+    // Enabled drivers count too, because an enable edge drives the same load
     struct Candidate {
       std::string related;
-      std::map<std::string, bool> side;
-      bool rises_with_input;
+      Stimulus stimulus;
     };
     std::vector<Candidate> candidates;
     for (const auto& arc : record.discovery.arcs) {
-      if (arc.output != output || arc.timing_type != "combinational") continue;
+      if (arc.output != output || arc.timing_type == "three_state_disable") continue;
       for (std::size_t k = 0; k < arc.states.size(); ++k) {
-        Candidate candidate{arc.related_pin, arc.states[k].values, rises_with_input(arc, k)};
+        Candidate candidate{arc.related_pin, stimulus_for(arc, k)};
         bool known = std::any_of(candidates.begin(), candidates.end(), [&](const Candidate& c) {
-          return c.related == candidate.related && c.side == candidate.side;
+          return c.related == candidate.related && c.stimulus.timing_type == candidate.stimulus.timing_type &&
+                 c.stimulus.side == candidate.stimulus.side;
         });
         if (!known) candidates.push_back(candidate);
       }
     }
     auto run = [&](const Candidate& candidate, double load, bool rise, bool fall) {
-      Stimulus s;
-      s.side = candidate.side;
+      Stimulus s = candidate.stimulus;
       s.slew = fastest;
       s.load = load;
-      s.rises_with_input = candidate.rises_with_input;
       s.rise = rise;
       s.fall = fall;
       plan_generic(s, drive_.at(output));
@@ -259,25 +281,24 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       return *result.front();
     };
 
-    // Every candidate of a related pin in one batch, so the workers share them
+    // Every candidate of a related pin and timing type in one batch, so the workers share them
     double load = guess;
     std::size_t slowest = 0;
     bool slowest_rises = true;
     double transition = -1;
-    std::vector<std::string> related_pins;
-    for (const auto& candidate : candidates)
-      if (std::find(related_pins.begin(), related_pins.end(), candidate.related) == related_pins.end())
-        related_pins.push_back(candidate.related);
-    for (const auto& related : related_pins) {
+    std::vector<std::pair<std::string, std::string>> groups;
+    for (const auto& candidate : candidates) {
+      std::pair<std::string, std::string> group{candidate.related, candidate.stimulus.timing_type};
+      if (std::find(groups.begin(), groups.end(), group) == groups.end()) groups.push_back(group);
+    }
+    for (const auto& [related, type] : groups) {
       std::vector<Stimulus> stimuli;
       std::vector<std::size_t> members;
       for (std::size_t c = 0; c < candidates.size(); ++c) {
-        if (candidates[c].related != related) continue;
-        Stimulus s;
-        s.side = candidates[c].side;
+        if (candidates[c].related != related || candidates[c].stimulus.timing_type != type) continue;
+        Stimulus s = candidates[c].stimulus;
         s.slew = fastest;
         s.load = load;
-        s.rises_with_input = candidates[c].rises_with_input;
         plan_generic(s, drive_.at(output));
         stimuli.push_back(s);
         members.push_back(c);
@@ -317,24 +338,41 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
   }
 
   // PAIRS
-  for (const auto& [related, output] : pair_keys) {
+  for (const auto& [related, output, type] : pair_keys) {
     PairRecord pair;
     pair.related = related;
     pair.output = output;
+    pair.timing_type = type;
     std::vector<const arcs::Arc*> pair_arcs;
     for (const auto& arc : record.discovery.arcs)
-      if (arc.related_pin == related && arc.output == output && arc.timing_type == "combinational") pair_arcs.push_back(&arc);
+      if (arc.related_pin == related && arc.output == output && arc.timing_type == type) pair_arcs.push_back(&arc);
 
-    // Every side state once, with its output edge on the rising input
-    std::vector<bool> state_rises;
+    // Every side state once, with its output edges
+    std::vector<StateDrive> drives;
     for (const auto* arc : pair_arcs)
       for (std::size_t k = 0; k < arc->states.size(); ++k)
         if (std::find(pair.states.begin(), pair.states.end(), arc->states[k].values) == pair.states.end()) {
           pair.states.push_back(arc->states[k].values);
-          state_rises.push_back(rises_with_input(*arc, k));
+          drives.push_back(state_drive(*arc, k));
         }
     auto state_index = [&](const std::map<std::string, bool>& side) {
       return static_cast<std::size_t>(std::find(pair.states.begin(), pair.states.end(), side) - pair.states.begin());
+    };
+
+    // A disable arc's output is held at mid-rail, so every load of its grid
+    // shares the run at the smallest.
+    const bool load_free = type == "three_state_disable";
+    auto key_load = [&](double load) { return load_free ? min_load : load; };
+    auto stimulus_at = [&](std::size_t state, double slew, double load) {
+      Stimulus s;
+      s.timing_type = type;
+      s.side = pair.states[state];
+      s.slew = slew;
+      s.load = key_load(load);
+      s.rises_with_input = drives[state].rises_with_input;
+      s.rise = drives[state].edges & 1;
+      s.fall = drives[state].edges & 2;
+      return s;
     };
 
     double max_load = record.max_capacitance.at(output);
@@ -343,7 +381,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
     for (double& c : start.load) c *= cap_unit;
 
     try {
-      std::cerr << cell_name << " " << related << " to " << output << ": screening " << pair.states.size()
+      std::cerr << cell_name << " " << related << " to " << output << " " << type << ": screening " << pair.states.size()
                 << " side states, " << transients_ - transients_before << " transients so far" << std::endl;
 
       // SCREENING
@@ -358,11 +396,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       std::vector<Stimulus> stimuli;
       for (std::size_t state = 0; state < pair.states.size(); ++state)
         for (const auto& [slew, load] : screen_points) {
-          Stimulus s;
-          s.side = pair.states[state];
-          s.slew = slew;
-          s.load = load;
-          s.rises_with_input = state_rises[state];
+          Stimulus s = stimulus_at(state, slew, load);
           plan_generic(s, drive_.at(output));
           stimuli.push_back(s);
         }
@@ -385,7 +419,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         g.corner[1][0] = *screened[base + 2];
         g.corner[1][1] = *screened[base + 3];
         for (std::size_t p = 0; p < 4; ++p)
-          measured[{state, screen_points[p].first, screen_points[p].second}] = *screened[base + p];
+          measured[{state, screen_points[p].first, key_load(screen_points[p].second)}] = *screened[base + p];
       }
 
       // Slowest states per arc and output edge
@@ -402,12 +436,14 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
             std::vector<std::size_t> members;
             for (const auto& side : arc->states) {
               std::size_t state = state_index(side.values);
+              if (!(drives[state].edges & (1 << edge))) continue;
               members.push_back(state);
               std::vector<double> row;
               for (std::size_t p = 0; p < screen_points.size(); ++p)
                 row.push_back(edge_value(*screened[state * screen_points.size() + p], table));
               values.push_back(row);
             }
+            if (values.empty()) continue;
             for (std::size_t pick : slowest_states(values, ScreenLimits{})) {
               if (std::find(picks.begin(), picks.end(), members[pick]) == picks.end()) picks.push_back(members[pick]);
               tracked.insert(members[pick]);
@@ -471,16 +507,12 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         std::vector<std::tuple<std::size_t, double, double>> keys;
         for (const auto& [slew, load] : points)
           for (const auto& [state, wanted] : requests) {
-            auto key = std::make_tuple(state, slew, load);
+            auto key = std::make_tuple(state, slew, key_load(load));
             auto found = measured.find(key);
             bool rise = (wanted & 1) && (found == measured.end() || !has_edge(found->second, true));
             bool fall = (wanted & 2) && (found == measured.end() || !has_edge(found->second, false));
             if ((!rise && !fall) || std::find(keys.begin(), keys.end(), key) != keys.end()) continue;
-            Stimulus s;
-            s.side = pair.states[state];
-            s.slew = slew;
-            s.load = load;
-            s.rises_with_input = state_rises[state];
+            Stimulus s = stimulus_at(state, slew, load);
             s.rise = rise;
             s.fall = fall;
             plan_guided(s, guides[state]);
@@ -507,8 +539,8 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         std::vector<double> row;
         for (const auto& arc_record : pair.arcs) {
           std::vector<Edges> rising, falling;
-          for (std::size_t state : arc_record.rise_states) rising.push_back(measured.at({state, slew, load}));
-          for (std::size_t state : arc_record.fall_states) falling.push_back(measured.at({state, slew, load}));
+          for (std::size_t state : arc_record.rise_states) rising.push_back(measured.at({state, slew, key_load(load)}));
+          for (std::size_t state : arc_record.fall_states) falling.push_back(measured.at({state, slew, key_load(load)}));
           Edges worst = worst_edges(rising, falling);
           row.insert(row.end(), {worst.cell_rise, worst.cell_fall, worst.rise_transition, worst.fall_transition});
         }
@@ -518,6 +550,8 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       // Representatives refine their own edge's delay and transition only
       auto widest_arc = std::find_if(pair.arcs.begin(), pair.arcs.end(), [](const ArcRecord& a) { return a.arc.when.empty(); });
       const ArcRecord& widest = widest_arc != pair.arcs.end() ? *widest_arc : pair.arcs.front();
+      if (widest.rise_states.empty() || widest.fall_states.empty())
+        throw Error("the arc has no state for one of its output edges");
       std::vector<std::pair<std::size_t, int>> representatives{{widest.rise_states.front(), 1}};
       if (widest.fall_states.front() == widest.rise_states.front()) representatives.front().second = 3;
       else representatives.push_back({widest.fall_states.front(), 2});
@@ -529,7 +563,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
           std::vector<double> row;
           for (const auto& [state, wanted] : representatives)
             for (int table = 0; table < 4; ++table)
-              if (wanted & (1 << (table % 2))) row.push_back(edge_value(measured.at({state, slew, load}), table));
+              if (wanted & (1 << (table % 2))) row.push_back(edge_value(measured.at({state, slew, key_load(load)}), table));
           values.push_back(row);
         }
         return values;
@@ -549,7 +583,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       };
       auto progress = [&](const char* step) {
         return [&, step](int pass, const Grid& grid) {
-          std::cerr << cell_name << " " << related << " to " << output << ": " << step << " pass " << pass << ", grid "
+          std::cerr << cell_name << " " << related << " to " << output << " " << type << ": " << step << " pass " << pass << ", grid "
                     << grid.slew.size() << " by " << grid.load.size() << ", " << transients_ - transients_before
                     << " transients so far" << std::endl;
         };
@@ -603,7 +637,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
     } catch (const Error& error) {
       pair.ok = false;
       pair.problem = error.what();
-      record.left_out.push_back(cell_name + ": " + related + " to " + output + ": " + error.what());
+      record.left_out.push_back(cell_name + ": " + related + " to " + output + " " + type + ": " + error.what());
     }
     record.pairs.push_back(pair);
   }
@@ -618,6 +652,20 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         for (const auto& side : arc.states)
           if (std::find(states.begin(), states.end(), side.values) == states.end()) states.push_back(side.values);
     record.pin_capacitance[pin] = input_capacitance(cell_name, cell.ports, pin, outputs, states);
+  }
+
+  // TRI-STATE OUTPUT CAPACITANCE
+  // Charge over swing of the output pin with the driver disabled, over every
+  // input vector that leaves the output at Z
+  for (const auto& proof : record.function_proofs) {
+    std::vector<std::map<std::string, bool>> disabled;
+    for (const auto& vector : proof.vectors)
+      if (vector.expected == 'Z') disabled.push_back(vector.inputs);
+    if (disabled.empty()) continue;
+    std::vector<std::string> others;
+    for (const auto& output : outputs)
+      if (output != proof.output) others.push_back(output);
+    record.output_capacitance[proof.output] = input_capacitance(cell_name, cell.ports, proof.output, others, disabled);
   }
 
   bool any_pair_failed = std::any_of(record.pairs.begin(), record.pairs.end(), [](const PairRecord& p) { return !p.ok; });
@@ -649,6 +697,12 @@ liberty::Cell Characteriser::to_liberty(const CellRecord& record) const {
     p.function = output.function;
     p.three_state = output.three_state;
     p.max_capacitance = record.max_capacitance.at(output.name) / cap_unit;
+    if (!output.three_state.empty()) {
+      const auto& [rise, fall] = record.output_capacitance.at(output.name);
+      p.rise_capacitance = rise / cap_unit;
+      p.fall_capacitance = fall / cap_unit;
+      p.capacitance = 0.5 * (rise + fall) / cap_unit;
+    }
     for (const auto& pair : record.pairs) {
       if (pair.output != output.name || !pair.ok) continue;
       for (const auto& arc_record : pair.arcs) {
@@ -696,10 +750,14 @@ nlohmann::json Characteriser::to_json(const CellRecord& record) const {
   for (const auto& [output, limit] : record.max_capacitance) j["max_capacitance_pf"][output] = limit / header_.capacitance_unit_farads;
   for (const auto& [pin, value] : record.pin_capacitance)
     j["pin_capacitance_pf"][pin] = {value.first / header_.capacitance_unit_farads, value.second / header_.capacitance_unit_farads};
+  for (const auto& [pin, value] : record.output_capacitance)
+    j["output_capacitance_disabled_pf"][pin] = {value.first / header_.capacitance_unit_farads,
+                                                value.second / header_.capacitance_unit_farads};
   for (const auto& pair : record.pairs) {
     nlohmann::json p;
     p["related"] = pair.related;
     p["output"] = pair.output;
+    p["timing_type"] = pair.timing_type;
     p["ok"] = pair.ok;
     p["problem"] = pair.problem;
     p["states"] = pair.states.size();

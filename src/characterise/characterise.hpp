@@ -51,10 +51,13 @@ double edge_value(const Edges& edges, int table);   // 0 cell_rise, 1 cell_fall,
 const char* table_name(int table);
 
 struct Stimulus {
+  std::string timing_type = "combinational";   // or three_state_enable, three_state_disable
   std::map<std::string, bool> side;       // every input but the related pin
   double slew = 0;                        // s, Liberty transition of the related pin
-  double load = 0;                        // F
-  bool rises_with_input = true;         // the output rises when the related pin rises
+  double load = 0;                        // F, unused by a disable arc
+  // The output rises when the related pin rises. For a disable arc a rising
+  // output is the 0 to Z edge, whose driver was pulling low.
+  bool rises_with_input = true;
   bool rise = true, fall = true;          // output edges to measure
   double window = 0;                      // s, time allowed for an output edge to settle
   double max_step = 0;                    // s, transient time step limit
@@ -74,7 +77,7 @@ struct Grid {
 struct RefineLimits {
   double relative = 0.025;
   double absolute = 1e-12;                 // s
-  std::size_t max_points = 12;
+  std::size_t max_points = 24;
   int max_passes = 12;
 };
 using Progress = std::function<void(int pass, const Grid& grid)>;   // called as each pass starts
@@ -100,7 +103,9 @@ RefineResult refine_centres(const Grid& start, const Sampler& sample, const Refi
                             const Progress& progress = {});
 double bilinear(const std::vector<double>& xs, const std::vector<double>& ys,
                 const std::vector<std::vector<double>>& values, double x, double y);
-std::vector<double> split_axis(const std::vector<double>& axis, const std::vector<bool>& split);
+// Splits each flagged interval at its middle, or at its geometric mean where
+// geometric is set and the interval starts above zero (the load axis).
+std::vector<double> split_axis(const std::vector<double>& axis, const std::vector<bool>& split, bool geometric = false);
 Grid starting_grid(const std::vector<double>& slew_index, double min_load, double max_load);
 
 // SCREENING
@@ -168,7 +173,7 @@ struct ArcRecord {                          // what one written arc came from
   std::optional<liberty::Table> tables[4];
 };
 struct PairRecord {
-  std::string related, output;
+  std::string related, output, timing_type;
   std::vector<std::map<std::string, bool>> states;      // every side state of the pair, in screening order
   RefineResult refinement;
   int centre_rounds = 0;                 // splits made by the centre check of every picked state
@@ -184,6 +189,7 @@ struct CellRecord {
   std::vector<PairRecord> pairs;
   std::map<std::string, double> max_capacitance;      // per output, F
   std::map<std::string, std::pair<double, double>> pin_capacitance;   // rise, fall, F
+  std::map<std::string, std::pair<double, double>> output_capacitance;   // three-state outputs, driver off
   double area = 0;
   long transients = 0;
   std::vector<std::string> left_out;                   // arcs or the cell, with the reason and measured error
@@ -219,6 +225,7 @@ class Characteriser {
   std::string models_;                        // the corner's model section, copied beside every deck
   spice::Runner runner_;
   std::string arc_template_, arc_point_template_, cap_template_, cap_point_template_;
+  std::string disable_template_, disable_point_template_;
   std::string function_template_, function_point_template_;
   std::map<std::string, double> drive_;       // s per F of output transition, per output
   long transients_ = 0;

@@ -21,6 +21,14 @@ std::size_t interval_of(const std::vector<double>& axis, double value) {
 
 double midpoint(double a, double b) { return 0.5 * (a + b); }
 
+// Load intervals are split at their geometric mean, because delay and
+// transition bend most at the smallest loads. An enable arc of ebufn_2 at
+// 2.5 ns slew went from -189 ps at 1 fF to 17 ps at 8 fF and 164 ps at 16 fF.
+double load_midpoint(double a, double b) { return a > 0 ? std::sqrt(a * b) : midpoint(a, b); }
+
+// Share of the way from a to b at which load_midpoint lies
+double load_weight(double a, double b) { return (load_midpoint(a, b) - a) / (b - a); }
+
 // Runs the sampler on points not simulated yet and keeps every value; all
 // points must carry the same number of tables.
 void take_samples(RefineResult& result, std::size_t& tables, const Sampler& sample,
@@ -116,12 +124,13 @@ double bilinear(const std::vector<double>& xs, const std::vector<double>& ys,
          (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1];
 }
 
-std::vector<double> split_axis(const std::vector<double>& axis, const std::vector<bool>& split) {
+std::vector<double> split_axis(const std::vector<double>& axis, const std::vector<bool>& split, bool geometric) {
   if (split.size() + 1 != axis.size()) throw Error("split flags do not match the axis");
   std::vector<double> result;
   for (std::size_t i = 0; i < axis.size(); ++i) {
     result.push_back(axis[i]);
-    if (i < split.size() && split[i]) result.push_back(midpoint(axis[i], axis[i + 1]));
+    if (i < split.size() && split[i])
+      result.push_back(geometric ? load_midpoint(axis[i], axis[i + 1]) : midpoint(axis[i], axis[i + 1]));
   }
   return result;
 }
@@ -166,9 +175,9 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
       for (std::size_t j = 0; j < loads.size(); ++j) {
         want(slews[i], loads[j]);
         if (i + 1 < slews.size()) want(midpoint(slews[i], slews[i + 1]), loads[j]);
-        if (j + 1 < loads.size()) want(slews[i], midpoint(loads[j], loads[j + 1]));
+        if (j + 1 < loads.size()) want(slews[i], load_midpoint(loads[j], loads[j + 1]));
         if (i + 1 < slews.size() && j + 1 < loads.size())
-          want(midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1]));
+          want(midpoint(slews[i], slews[i + 1]), load_midpoint(loads[j], loads[j + 1]));
       }
     take_samples(result, tables, sample, needed);
 
@@ -200,9 +209,10 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
       }
     for (std::size_t j = 0; j + 1 < loads.size(); ++j)
       for (std::size_t i = 0; i < slews.size(); ++i) {
-        double c = midpoint(loads[j], loads[j + 1]);
+        double c = load_midpoint(loads[j], loads[j + 1]);
+        double w = load_weight(loads[j], loads[j + 1]);
         for (std::size_t t = 0; t < tables; ++t) {
-          double e = miss(0.5 * (value(slews[i], loads[j], t) + value(slews[i], loads[j + 1], t)), value(slews[i], c, t), limits);
+          double e = miss((1 - w) * value(slews[i], loads[j], t) + w * value(slews[i], loads[j + 1], t), value(slews[i], c, t), limits);
           load_worst[j] = std::max(load_worst[j], e);
           load_column[j][i] = std::max(load_column[j][i], e);
           note(e, slews[i], c, t);
@@ -216,11 +226,12 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
     for (std::size_t i = 0; i + 1 < slews.size(); ++i)
       for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
         double s = midpoint(slews[i], slews[i + 1]);
-        double c = midpoint(loads[j], loads[j + 1]);
+        double c = load_midpoint(loads[j], loads[j + 1]);
+        double w = load_weight(loads[j], loads[j + 1]);
         double centre_worst = 0;
         for (std::size_t t = 0; t < tables; ++t) {
-          double interpolated = 0.25 * (value(slews[i], loads[j], t) + value(slews[i + 1], loads[j], t) +
-                                        value(slews[i], loads[j + 1], t) + value(slews[i + 1], loads[j + 1], t));
+          double interpolated = 0.5 * ((1 - w) * (value(slews[i], loads[j], t) + value(slews[i + 1], loads[j], t)) +
+                                       w * (value(slews[i], loads[j + 1], t) + value(slews[i + 1], loads[j + 1], t)));
           double e = miss(interpolated, value(s, c, t), limits);
           centre_worst = std::max(centre_worst, e);
           note(e, s, c, t);
@@ -239,7 +250,7 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
       return result;
     }
 
-    Grid next{split_axis(slews, split_slew), split_axis(loads, split_load)};
+    Grid next{split_axis(slews, split_slew), split_axis(loads, split_load, true)};
     if (next.slew.size() > limits.max_points || next.load.size() > limits.max_points) return result;
     result.grid = next;
   }
@@ -259,15 +270,15 @@ RefineResult refine_centres(const Grid& start, const Sampler& sample, const Refi
       if (!result.samples.count(point) && std::find(needed.begin(), needed.end(), point) == needed.end()) needed.push_back(point);
     take_samples(result, tables, sample, needed);
   };
-  // Largest miss over every table of the midpoint or centre m against the mean of the given corners
-  auto worst_miss = [&](std::initializer_list<std::pair<double, double>> corners, std::pair<double, double> m) {
+  // Largest miss over every table of the midpoint or centre m against the
+  // interpolation of the given corners, each with its weight
+  auto worst_miss = [&](std::initializer_list<std::pair<std::pair<double, double>, double>> corners, std::pair<double, double> m) {
     double worst = 0;
     const auto& at_m = result.samples.at(m);
     for (std::size_t t = 0; t < tables; ++t) {
-      double mean = 0;
-      for (const auto& corner : corners) mean += result.samples.at(corner)[t];
-      mean /= static_cast<double>(corners.size());
-      worst = std::max(worst, miss(mean, at_m[t], limits));
+      double interpolated = 0;
+      for (const auto& [corner, weight] : corners) interpolated += weight * result.samples.at(corner)[t];
+      worst = std::max(worst, miss(interpolated, at_m[t], limits));
     }
     return worst;
   };
@@ -284,15 +295,17 @@ RefineResult refine_centres(const Grid& start, const Sampler& sample, const Refi
       for (double c : loads) points.push_back({s, c});
     for (std::size_t i = 0; i + 1 < slews.size(); ++i)
       for (std::size_t j = 0; j + 1 < loads.size(); ++j)
-        points.push_back({midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1])});
+        points.push_back({midpoint(slews[i], slews[i + 1]), load_midpoint(loads[j], loads[j + 1])});
     run(points);
 
     std::vector<std::pair<std::size_t, std::size_t>> missed;
     double worst = 0;
     for (std::size_t i = 0; i + 1 < slews.size(); ++i)
       for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
-        std::pair<double, double> centre{midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1])};
-        double e = worst_miss({{slews[i], loads[j]}, {slews[i + 1], loads[j]}, {slews[i], loads[j + 1]}, {slews[i + 1], loads[j + 1]}}, centre);
+        std::pair<double, double> centre{midpoint(slews[i], slews[i + 1]), load_midpoint(loads[j], loads[j + 1])};
+        double w = load_weight(loads[j], loads[j + 1]);
+        double e = worst_miss({{{slews[i], loads[j]}, 0.5 * (1 - w)}, {{slews[i + 1], loads[j]}, 0.5 * (1 - w)},
+                               {{slews[i], loads[j + 1]}, 0.5 * w}, {{slews[i + 1], loads[j + 1]}, 0.5 * w}}, centre);
         if (e > worst) {
           worst = e;
           std::ostringstream where;
@@ -310,23 +323,24 @@ RefineResult refine_centres(const Grid& start, const Sampler& sample, const Refi
     // EDGE MIDPOINTS OF MISSED CELLS
     std::vector<std::pair<double, double>> midpoints;
     for (const auto& [i, j] : missed) {
-      double s = midpoint(slews[i], slews[i + 1]), c = midpoint(loads[j], loads[j + 1]);
+      double s = midpoint(slews[i], slews[i + 1]), c = load_midpoint(loads[j], loads[j + 1]);
       midpoints.insert(midpoints.end(), {{s, loads[j]}, {s, loads[j + 1]}, {slews[i], c}, {slews[i + 1], c}});
     }
     run(midpoints);
     std::vector<MissedCell> cells;
     for (const auto& [i, j] : missed) {
-      double s = midpoint(slews[i], slews[i + 1]), c = midpoint(loads[j], loads[j + 1]);
-      double along_slew = std::max(worst_miss({{slews[i], loads[j]}, {slews[i + 1], loads[j]}}, {s, loads[j]}),
-                                   worst_miss({{slews[i], loads[j + 1]}, {slews[i + 1], loads[j + 1]}}, {s, loads[j + 1]}));
-      double along_load = std::max(worst_miss({{slews[i], loads[j]}, {slews[i], loads[j + 1]}}, {slews[i], c}),
-                                   worst_miss({{slews[i + 1], loads[j]}, {slews[i + 1], loads[j + 1]}}, {slews[i + 1], c}));
+      double s = midpoint(slews[i], slews[i + 1]), c = load_midpoint(loads[j], loads[j + 1]);
+      double w = load_weight(loads[j], loads[j + 1]);
+      double along_slew = std::max(worst_miss({{{slews[i], loads[j]}, 0.5}, {{slews[i + 1], loads[j]}, 0.5}}, {s, loads[j]}),
+                                   worst_miss({{{slews[i], loads[j + 1]}, 0.5}, {{slews[i + 1], loads[j + 1]}, 0.5}}, {s, loads[j + 1]}));
+      double along_load = std::max(worst_miss({{{slews[i], loads[j]}, 1 - w}, {{slews[i], loads[j + 1]}, w}}, {slews[i], c}),
+                                   worst_miss({{{slews[i + 1], loads[j]}, 1 - w}, {{slews[i + 1], loads[j + 1]}, w}}, {slews[i + 1], c}));
       cells.push_back({i, j, along_slew, along_load});
     }
     std::vector<bool> split_slew(slews.size() - 1, false), split_load(loads.size() - 1, false);
     cover(cells, split_slew, split_load, limits.max_points);
 
-    Grid next{split_axis(slews, split_slew), split_axis(loads, split_load)};
+    Grid next{split_axis(slews, split_slew), split_axis(loads, split_load, true)};
     if (next.slew.size() > limits.max_points || next.load.size() > limits.max_points) return result;
     result.grid = next;
   }

@@ -64,9 +64,10 @@ CapacitanceVerdict judge_max_capacitance(const std::vector<TransitionSample>& sa
 
 // Replays every table of the cells found in our library at fresh points, each
 // edge from DC in the replay bench's own deck, and checks every output's
-// max_capacitance against default_max_transition. Returns 1 when a point
-// misses its bound or cannot be simulated. Given points (slew, load in
-// library units) replace the fresh points of every table.
+// max_capacitance against default_max_transition. Disable tables run in a
+// DisableBench with the same setup. Returns 1 when a point misses its bound
+// or cannot be simulated. Given points (slew, load in library units) replace
+// the fresh points of every table.
 int replay(ReplayBench& bench, const std::string& our_library, const std::vector<std::string>& cells,
            const std::string& report, const std::vector<std::pair<double, double>>& points = {});
 

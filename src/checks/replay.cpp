@@ -5,6 +5,7 @@
 #include <iomanip>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <sstream>
 
 #include "arcs/discovery.hpp"
@@ -22,14 +23,6 @@ constexpr double kLimitTolerance = 0.02;        // of default_max_transition
 
 bool same_arc(const liberty::TimingArc& timing, const arcs::Arc& arc) {
   return timing.related_pin == arc.related_pin && timing.timing_type == arc.timing_type && timing.when == arc.when;
-}
-
-bool output_rises_with_input(const arcs::Arc& arc, std::size_t state) {
-  const auto& edge = arc.on_rise.at(state);
-  if (edge.first == '0' && edge.second == '1') return true;
-  if (edge.first == '1' && edge.second == '0') return false;
-  throw Error("arc " + arc.related_pin + " to " + arc.output + " does not toggle its output in side state " +
-              std::to_string(state));
 }
 
 std::string describe(const std::map<std::string, bool>& side) {
@@ -95,10 +88,11 @@ int replay(ReplayBench& bench, const std::string& our_library, const std::vector
   const double cap_unit = header.capacitance_unit_farads;
   const double limit_slew = header.slew_index.at(0);
   const double transition_limit = header.default_max_transition * time_unit;
-  std::map<std::string, WorstPoint> worst;    // class -> worst point
+  std::map<std::string, WorstPoint> worst_points;    // class -> worst point
   std::vector<std::string> misses;
   std::vector<LimitRow> limit_rows;
   const long transients_before = bench.transients();
+  std::optional<DisableBench> disable_bench;     // built for the first disable arc
   for (const auto& [slew, load] : given_points)
     if (!(slew > 0) || !(load > 0) || !std::isfinite(slew) || !std::isfinite(load))
       throw Error("replay: a given point needs a positive slew and load");
@@ -120,124 +114,153 @@ int replay(ReplayBench& bench, const std::string& our_library, const std::vector
         limit_failure = "no positive max_capacitance is written";
 
       for (const auto& [related, timings] : by_related) {
-        std::vector<const arcs::Arc*> matched;
-        for (const auto* timing : timings) {
-          auto found = std::find_if(discovery.arcs.begin(), discovery.arcs.end(), [&](const arcs::Arc& arc) {
-            return arc.output == pin.name && same_arc(*timing, arc);
-          });
-          if (found == discovery.arcs.end())
-            throw Error(cell_name + ": Liberty arc " + related + " to " + pin.name + " when '" + timing->when +
-                        "' is not among the discovered arcs");
-          matched.push_back(&*found);
-        }
+        // Timing groups of one timing_type share a grid and side states
+        std::map<std::string, std::vector<const liberty::TimingArc*>> by_type;
+        for (const auto* timing : timings) by_type[timing->timing_type].push_back(timing);
 
-        // Every side state of the pair, and those of its combinational arcs
-        std::vector<std::map<std::string, bool>> states;
-        std::vector<bool> rises;
-        std::vector<bool> combinational;
-        for (const auto* arc : matched)
-          for (std::size_t k = 0; k < arc->states.size(); ++k) {
-            auto at = std::find(states.begin(), states.end(), arc->states[k].values);
-            if (at == states.end()) {
-              states.push_back(arc->states[k].values);
-              rises.push_back(output_rises_with_input(*arc, k));
-              combinational.push_back(false);
-              at = states.end() - 1;
+        for (const auto& [type, group] : by_type) {
+          std::vector<const arcs::Arc*> matched;
+          for (const auto* timing : group) {
+            auto found = std::find_if(discovery.arcs.begin(), discovery.arcs.end(), [&](const arcs::Arc& arc) {
+              return arc.output == pin.name && same_arc(*timing, arc);
+            });
+            if (found == discovery.arcs.end())
+              throw Error(cell_name + ": Liberty arc " + related + " to " + pin.name + " (" + type + ") when '" +
+                          timing->when + "' is not among the discovered arcs");
+            matched.push_back(&*found);
+          }
+          const bool disable = type == "three_state_disable";
+          const std::string named_type = type == "combinational" ? "" : " " + type;
+
+          // Every side state of the group, with the output edges it has
+          std::vector<std::map<std::string, bool>> states;
+          std::vector<std::vector<arcs::StateEdge>> edges_of;
+          for (const auto* arc : matched)
+            for (std::size_t k = 0; k < arc->states.size(); ++k) {
+              auto found = arcs::state_edges(*arc, k);
+              auto at = std::find(states.begin(), states.end(), arc->states[k].values);
+              if (at == states.end()) {
+                states.push_back(arc->states[k].values);
+                edges_of.push_back(found);
+                continue;
+              }
+              const auto& known = edges_of[at - states.begin()];
+              bool same = known.size() == found.size();
+              for (std::size_t e = 0; same && e < known.size(); ++e)
+                same = known[e].input_rises == found[e].input_rises && known[e].output_rises == found[e].output_rises;
+              if (!same)
+                throw Error(cell_name + ": arcs of " + related + " to " + pin.name + " (" + type +
+                            ") disagree on the edges of side state " + describe(arc->states[k].values));
             }
-            if (arc->timing_type == "combinational") combinational[at - states.begin()] = true;
+
+          // Fresh points from the first table; every table of the group shares its index
+          const liberty::Table& reference = *group.front()->cell_rise;
+          for (const auto* timing : group)
+            for (const auto* table : {&timing->cell_rise, &timing->cell_fall, &timing->rise_transition, &timing->fall_transition})
+              if (!*table || (*table)->index_1 != reference.index_1 || (*table)->index_2 != reference.index_2)
+                throw Error(cell_name + ": " + type + " tables of " + related + " to " + pin.name + " do not share one index");
+          auto points = given_points.empty() ? fresh_points(reference.index_1, reference.index_2) : given_points;
+
+          // EDGES
+          // Every edge of every state at every point, then, for combinational
+          // and enable groups, the max_capacitance edges of every state.
+          std::vector<ReplayEdge> edges;
+          std::vector<std::vector<std::size_t>> first_edge(points.size(), std::vector<std::size_t>(states.size()));
+          auto add_edges = [&](std::size_t state, double slew, double load) {
+            for (const auto& found : edges_of[state]) {
+              ReplayEdge edge;
+              edge.timing_type = type;
+              edge.side = states[state];
+              edge.slew = slew * time_unit;
+              edge.load = load * cap_unit;
+              edge.input_rises = found.input_rises;
+              edge.output_rises = found.output_rises;
+              edge.expected_delay = table_guess(group, edge.output_rises, false, slew, load) * time_unit;
+              edge.expected_transition = table_guess(group, edge.output_rises, true, slew, load) * time_unit;
+              edges.push_back(edge);
+            }
+          };
+          for (std::size_t p = 0; p < points.size(); ++p)
+            for (std::size_t k = 0; k < states.size(); ++k) {
+              first_edge[p][k] = edges.size();
+              add_edges(k, points[p].first, points[p].second);
+            }
+          const std::size_t table_edges = edges.size();
+          if (limit_failure.empty() && !disable)
+            for (std::size_t k = 0; k < states.size(); ++k) add_edges(k, limit_slew, *pin.max_capacitance);
+
+          std::vector<std::string> errors;
+          std::vector<std::optional<ReplayMeasurement>> results;
+          if (disable) {
+            if (!disable_bench) disable_bench.emplace(bench.corner(), bench.setup());
+            results = disable_bench->run(cell_name, netlist_cell.ports, related, pin.name, edges, &errors);
+          } else {
+            results = bench.run(cell_name, netlist_cell.ports, related, pin.name, edges, &errors);
           }
 
-        // Fresh points from the first table; every table of the pair shares its index
-        const liberty::Table& reference = *timings.front()->cell_rise;
-        for (const auto* timing : timings)
-          for (const auto* table : {&timing->cell_rise, &timing->cell_fall, &timing->rise_transition, &timing->fall_transition})
-            if (!*table || (*table)->index_1 != reference.index_1 || (*table)->index_2 != reference.index_2)
-              throw Error(cell_name + ": tables of " + related + " to " + pin.name + " do not share one index");
-        auto points = given_points.empty() ? fresh_points(reference.index_1, reference.index_2) : given_points;
+          // MAX_CAPACITANCE SAMPLES
+          for (std::size_t e = table_edges; e < edges.size(); ++e) {
+            ++limit_row.edges;
+            std::string where = related + (edges[e].input_rises ? " rising" : " falling") + ", " + describe(edges[e].side);
+            if (!results[e]) {
+              if (limit_failure.empty()) limit_failure = "edge " + where + " could not be simulated: " + errors[e];
+              continue;
+            }
+            limit_samples.push_back({results[e]->transition, where});
+          }
 
-        // EDGES
-        // Both input edges of every state at every point, then the
-        // max_capacitance edges of the combinational states.
-        std::vector<ReplayEdge> edges;
-        auto add_edge = [&](std::size_t state, bool input_rises, double slew, double load) {
-          ReplayEdge edge;
-          edge.side = states[state];
-          edge.slew = slew * time_unit;
-          edge.load = load * cap_unit;
-          edge.input_rises = input_rises;
-          edge.output_rises = rises[state] == input_rises;
-          edge.expected_delay = table_guess(timings, edge.output_rises, false, slew, load) * time_unit;
-          edge.expected_transition = table_guess(timings, edge.output_rises, true, slew, load) * time_unit;
-          edges.push_back(edge);
-        };
-        for (const auto& [slew, load] : points)
-          for (std::size_t k = 0; k < states.size(); ++k)
-            for (bool input_rises : {true, false}) add_edge(k, input_rises, slew, load);
-        const std::size_t table_edges = edges.size();
-        if (limit_failure.empty())
-          for (std::size_t k = 0; k < states.size(); ++k)
-            if (combinational[k])
-              for (bool input_rises : {true, false}) add_edge(k, input_rises, limit_slew, *pin.max_capacitance);
-
-        std::vector<std::string> errors;
-        auto results = bench.run(cell_name, netlist_cell.ports, related, pin.name, edges, &errors);
-
-        // MAX_CAPACITANCE SAMPLES
-        for (std::size_t e = table_edges; e < edges.size(); ++e) {
-          ++limit_row.edges;
-          std::string where = related + (edges[e].input_rises ? " rising" : " falling") + ", " + describe(edges[e].side);
-          if (!results[e]) {
-            if (limit_failure.empty()) limit_failure = "edge " + where + " could not be simulated: " + errors[e];
+          // TABLES
+          auto failed = std::find_if(results.begin(), results.begin() + table_edges, [](const auto& r) { return !r; });
+          if (failed != results.begin() + table_edges) {
+            misses.push_back(cell_name + " " + related + " to " + pin.name + named_type +
+                             ": replay point could not be simulated: " + errors[failed - results.begin()]);
             continue;
           }
-          limit_samples.push_back({results[e]->transition, where});
-        }
 
-        // TABLES
-        auto failed = std::find_if(results.begin(), results.begin() + table_edges, [](const auto& r) { return !r; });
-        if (failed != results.begin() + table_edges) {
-          misses.push_back(cell_name + " " + related + " to " + pin.name + ": replay point could not be simulated: " +
-                           errors[failed - results.begin()]);
-          continue;
-        }
-        auto edges_at = [&](std::size_t point, std::size_t state) {
-          const auto& up = *results[(point * states.size() + state) * 2];
-          const auto& down = *results[(point * states.size() + state) * 2 + 1];
-          const auto& output_rise = rises[state] ? up : down;
-          const auto& output_fall = rises[state] ? down : up;
-          return characterise::Edges{output_rise.delay, output_fall.delay, output_rise.transition, output_fall.transition};
-        };
+          for (std::size_t a = 0; a < group.size(); ++a) {
+            const auto* timing = group[a];
+            const auto* arc = matched[a];
+            std::vector<std::size_t> members;
+            for (const auto& side : arc->states)
+              members.push_back(static_cast<std::size_t>(std::find(states.begin(), states.end(), side.values) - states.begin()));
 
-        for (std::size_t a = 0; a < timings.size(); ++a) {
-          const auto* timing = timings[a];
-          const auto* arc = matched[a];
-          std::vector<std::size_t> members;
-          for (const auto& side : arc->states)
-            members.push_back(static_cast<std::size_t>(std::find(states.begin(), states.end(), side.values) - states.begin()));
-
-          for (std::size_t p = 0; p < points.size(); ++p) {
-            const auto& [slew, load] = points[p];
-            // The table claims the slowest delay and the slowest transition of the states its when allows.
-            std::vector<characterise::Edges> member_edges;
-            for (std::size_t member : members) member_edges.push_back(edges_at(p, member));
-            const characterise::Edges worst_state = characterise::worst_edges(member_edges, member_edges);
-            for (int edge = 0; edge < 2; ++edge) {
-              for (int kind = 0; kind < 2; ++kind) {
-                const auto& table = kind == 0 ? (edge == 0 ? timing->cell_rise : timing->cell_fall)
-                                              : (edge == 0 ? timing->rise_transition : timing->fall_transition);
-                double simulated = characterise::edge_value(worst_state, kind * 2 + edge);
-                double tabled = liberty::interpolate(*table, slew, load) * time_unit;
-                double ratio = bound_ratio(tabled, simulated, kRelative, kAbsolute);
-                std::string klass = timing->timing_type + (kind == 0 ? " delay" : " transition");
-                std::ostringstream where;
-                where << cell_name << " " << related << " to " << pin.name
-                      << (timing->when.empty() ? "" : " when " + timing->when) << " "
-                      << characterise::table_name(kind * 2 + edge) << " at " << slew << " ns, " << load << " pF";
-                worst[klass].offer(ratio, 100 * (tabled - simulated) / simulated, (tabled - simulated) * 1e12, where.str());
-                if (ratio > 1) {
-                  std::ostringstream line;
-                  line << where.str() << ": table " << tabled * 1e12 << " ps, ngspice " << simulated * 1e12 << " ps";
-                  misses.push_back(line.str());
+            for (std::size_t p = 0; p < points.size(); ++p) {
+              const auto& [slew, load] = points[p];
+              // The table claims the slowest delay and the slowest transition
+              // of the states its when allows, for each output edge apart.
+              double worst[4] = {-1, -1, -1, -1};
+              bool seen[2] = {false, false};
+              for (std::size_t member : members)
+                for (std::size_t e = 0; e < edges_of[member].size(); ++e) {
+                  const ReplayMeasurement& measured = *results[first_edge[p][member] + e];
+                  int edge = edges_of[member][e].output_rises ? 0 : 1;
+                  seen[edge] = true;
+                  worst[edge] = std::max(worst[edge], measured.delay);
+                  worst[2 + edge] = std::max(worst[2 + edge], measured.transition);
+                }
+              for (int edge = 0; edge < 2; ++edge) {
+                for (int kind = 0; kind < 2; ++kind) {
+                  const auto& table = kind == 0 ? (edge == 0 ? timing->cell_rise : timing->cell_fall)
+                                                : (edge == 0 ? timing->rise_transition : timing->fall_transition);
+                  std::ostringstream where;
+                  where << cell_name << " " << related << " to " << pin.name
+                        << (timing->when.empty() ? "" : " when " + timing->when) << named_type << " "
+                        << characterise::table_name(kind * 2 + edge) << " at " << slew << " ns, " << load << " pF";
+                  if (!seen[edge]) {
+                    misses.push_back(where.str() + ": no side state of the arc makes this edge");
+                    continue;
+                  }
+                  double simulated = worst[kind * 2 + edge];
+                  double tabled = liberty::interpolate(*table, slew, load) * time_unit;
+                  double ratio = bound_ratio(tabled, simulated, kRelative, kAbsolute);
+                  std::string klass = type + (kind == 0 ? " delay" : " transition");
+                  worst_points[klass].offer(ratio, 100 * (tabled - simulated) / simulated, (tabled - simulated) * 1e12,
+                                            where.str());
+                  if (ratio > 1) {
+                    std::ostringstream line;
+                    line << where.str() << ": table " << tabled * 1e12 << " ps, ngspice " << simulated * 1e12 << " ps";
+                    misses.push_back(line.str());
+                  }
                 }
               }
             }
@@ -281,9 +304,13 @@ int replay(ReplayBench& bench, const std::string& our_library, const std::vector
   out << " Every edge starts from the DC operating point of its input vector,"
       << " one edge per transient, in a deck that shares no stimulus or measure line with characterisation."
       << " Each when arc is compared with the largest delay and the largest"
-      << " transition over its side states, and each unconditional arc with those over every state. The bound is 5% or 2 ps, whichever is larger.\n\n"
+      << " transition over its side states, and each unconditional arc with those over every state."
+      << " An enable edge starts with its output held at the other rail by .ic during the operating point."
+      << " A disable edge holds its output at VDD/2 through a 0 V ammeter, and its delay runs from the input's 50%"
+      << " crossing to the first fall of the pin current through 10% of its value averaged before the edge, in a deck"
+      << " of its own. The bound is 5% or 2 ps, whichever is larger.\n\n"
       << "| arc class | points | worst error (%) | worst error (ps) | worst share of bound | where |\n|---|---|---|---|---|---|\n";
-  for (const auto& [klass, w] : worst)
+  for (const auto& [klass, w] : worst_points)
     out << "| " << klass << " | " << w.points << " | " << std::fixed << std::setprecision(2) << w.error_pct << " | "
         << w.error_ps << " | " << w.ratio << " | " << w.where << " |\n";
   out.unsetf(std::ios::floatfield);
@@ -291,7 +318,8 @@ int replay(ReplayBench& bench, const std::string& our_library, const std::vector
 
   out << "\n## max_capacitance\n\n"
       << "Each output drives its written max_capacitance at the fastest slew of the shipped template (" << limit_slew
-      << " ns), in every side state of its combinational arcs and for both output edges, each from DC. The slower"
+      << " ns), in every side state of its combinational and enable arcs and for every output edge of that state,"
+      << " each from DC. The slowest"
       << " transition must lie within 2% of default_max_transition (" << header.default_max_transition << " ns).\n\n"
       << "| cell | output | max_capacitance (pF) | edges | largest transition (ns) | error (%) | where |\n"
       << "|---|---|---|---|---|---|---|\n";
@@ -307,7 +335,8 @@ int replay(ReplayBench& bench, const std::string& our_library, const std::vector
     out << std::setprecision(6);
   }
 
-  out << "\nTransients run: " << bench.transients() - transients_before << ".\n";
+  out << "\nTransients run: "
+      << bench.transients() - transients_before + (disable_bench ? disable_bench->transients() : 0) << ".\n";
   out << "\n";
   if (misses.empty()) out << "No point misses its bound.\n";
   else {
@@ -319,7 +348,7 @@ int replay(ReplayBench& bench, const std::string& our_library, const std::vector
   if (!file) throw Error("cannot write " + report);
   file << out.str();
   std::cout << out.str();
-  if (worst.empty()) {
+  if (worst_points.empty()) {
     std::cerr << "replay: no table was replayed\n";
     return 1;
   }

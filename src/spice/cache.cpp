@@ -11,6 +11,7 @@
 #include <openssl/evp.h>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "spice/detail.hpp"
 #include "spice/spice.hpp"
 
@@ -73,14 +74,6 @@ std::string lower(std::string text) {
   std::transform(text.begin(), text.end(), text.begin(),
                  [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
   return text;
-}
-
-std::vector<std::string> split_words(const std::string& text) {
-  std::vector<std::string> words;
-  std::istringstream in(text);
-  std::string word;
-  while (in >> word) words.push_back(word);
-  return words;
 }
 
 std::string unquote(std::string text) {

@@ -5,6 +5,7 @@
 #include <sstream>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "spice/detail.hpp"
 #include "spice/spice.hpp"
 
@@ -46,14 +47,6 @@ bool starts_with(const std::string& text, const std::string& prefix) {
 
 bool contains(const std::string& text, const std::string& needle) {
   return text.find(needle) != std::string::npos;
-}
-
-std::vector<std::string> split_words(const std::string& text) {
-  std::vector<std::string> words;
-  std::istringstream in(text);
-  std::string word;
-  while (in >> word) words.push_back(word);
-  return words;
 }
 
 bool parse_number(const std::string& text, double& value) {

@@ -13,9 +13,9 @@ make test    # unit tests, then discovery, kit comparison, unseen-point replay a
 
 Both install the Debian packages that they need (`tools/install-deps`, run as root) and build with CMake. `make lib JOBS=N` sets the number of ngspice workers, one thread each. `probearc --help` lists the subcommands.
 
-The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_inv_1 and sg13g2_nand2_1. Discovery and the comparison of logic with the shipped Liberty also cover sg13g2_ebufn_2 and sg13g2_einvn_8, whose tri-state arcs are not characterised yet (see signoff/pending).
+The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_inv_1, sg13g2_nand2_1 and the tri-state drivers sg13g2_ebufn_2 and sg13g2_einvn_8. A cell whose tables miss their bound is left out of the library with its measured error (a `.missed` file beside the cell's JSON record, and a row in signoff/pending).
 
-`make test` characterises and checks a fixed sample of the release cells (SAMPLE in the Makefile: every release cell but sg13g2_mux4_1), which holds the cells of the planted faults and fits the CI budget. `make test TEST_SET=release` runs the same checks on every release cell. CI runs `.ci/run`, which calls `make test` and then the sign-off of the sample.
+`make test` characterises and checks a fixed sample of the release cells (SAMPLE in the Makefile: every release cell but sg13g2_mux4_1 and sg13g2_einvn_8), which holds the cells of the planted faults and fits the CI budget. `make test TEST_SET=release` runs the same checks on every release cell. CI runs `.ci/run`, which calls `make test` and then the sign-off of the sample.
 
 ## Tools it needs
 
@@ -54,7 +54,9 @@ No table or cell of the shipped Liberty is read for characterisation. They are r
 | discovered function and three_state against the shipped Liberty | equal truth tables | build/reports/SET/kit_arcs.md |
 | every table replayed at fresh points in ngspice, from deck templates of its own | 5% or 2 ps, the larger | build/reports/SET/replay_tt.md |
 | max_capacitance: the slower output edge at the fastest slew, in every side state | within 2% of default_max_transition | build/reports/SET/replay_tt.md |
+| every disable table replayed at fresh points, the output held at VDD/2, from deck templates of its own | 5% or 2 ps, the larger | build/reports/SET/replay_tt.md |
 | a chain of the written cells (sta/chain.txt) in OpenSTA against ngspice, each edge from DC | 10% a path | build/reports/SET/timed_paths_tt.md |
+| OpenSTA against ngspice on the tri-state outputs at equal external load | report only | build/reports/SET/tristate_offset_tt.md |
 
 The error histogram against the shipped tables (build/reports/SET/kit_tables_tt.md) is a report; the median bound of 25% is the signoff command's reference check. `make reports SET=release` copies the reports of the last checks of that set into reports/, with the commit that made them.
 

@@ -10,7 +10,7 @@ For each cell, probearc:
 2. evaluates every input vector by conduction, which gives each output's function, its Z set and, by the Boolean difference, the side states in which each input controls each output;
 3. groups those side states by sense into disjoint when cubes, and adds one unconditional arc per input and output pair;
 4. proves the function in ngspice: every input vector at DC, where a driven output must settle within 10% of its rail and a Z output must draw less than 10% of the smallest driven current when held at VDD/2;
-5. proves every arc in ngspice (the output must leave its starting rail and come within 10% of the other one, for both edges, in every side state);
+5. proves every arc in ngspice in every side state: a combinational arc must take its output from one rail to within 10% of the other for both edges, an enable arc must drive its output from the other rail, and a disable arc must stop its output current (below 10% of its enabled value at VDD/2);
 6. measures the tables and the input capacitances, and writes one Liberty file per cell, which make merges under the header.
 
 A cell that fails the function proof is left out before any table is measured, and its JSON record names each vector that missed, the level and current measured there, and the three-state arcs that start or end at it.
@@ -27,12 +27,23 @@ The header of the shipped Liberty of the same corner gives the thresholds, the s
 | load | ideal capacitor to VSS of the index_2 value, the load that the signoff command applies |
 | side inputs | DC sources at VSS or VDD as the state says |
 | pin capacitance | charge over swing of the pin's source for a rail-to-rail ramp at the second template slew, rise and fall apart, averaged over every side state in which the pin controls an output, with the outputs at the smallest template load |
-| max_capacitance | the load at which the slower output edge, driven by the fastest template slew, reaches the header's default_max_transition, over every side state of every arc to the output, within 0.5% and rounded down to four figures |
+| enable arc | the output starts at the rail opposite to its new level, held there by `.ic` during the operating point while the driver is off and released at the start of the transient; delay and transition as above |
+| disable arc | the output is held at VDD/2 by an ideal source; delay from the input's 50% to the first fall of the pin current through 10% of its value at the operating point; transition from its first fall through 80% to its first fall through 20%, over the derate; cell_rise holds 0 to Z (the driver was pulling low) and cell_fall 1 to Z |
+| three-state output capacitance | as pin capacitance, on the output pin with the driver disabled, averaged over every input vector that gives Z, written as the output's capacitance, rise_capacitance and fall_capacitance |
+| max_capacitance | the load at which the slower output edge, driven by the fastest template slew, reaches the header's default_max_transition, over every side state of every combinational and enable arc to the output, within 0.5% and rounded down to four figures |
 | area | the cell's footprint from the kit's LEF (SIZE), the one value not from our runs or the header |
 
 Every output edge is its own transient, which starts from the DC operating point of its starting input vector. Internal nodes of a series stack keep the charge of an earlier edge for hundreds of nanoseconds, so an edge that follows the opposite one in the same transient is faster than an edge from the steady state (nor4_2 A to Y cell_rise at 285 ps and 3.65 fF: 179.4 ps from DC, 162.3 ps 2 ns after the opposite edge). NLDM tables assume an input that has been stable since long before the edge, and the kit's tables agree with the DC start. Both edges of a side state share an ngspice session as two transients.
 
-The maximum time step is a twentieth of the shorter of the expected delay (plus 1 ps) and output transition, and never below 0.05 ps. The expected values come from the screening runs of the state. The plan's fiftieth was not kept, because on mux4_1 at 2.04 ns slew and 9 to 16 fF a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, at a quarter of the run time. `stop when` ends each run once the input ramp is over and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The 0.2% of the accuracy budget that the step is given has not been measured yet (the step test is not built).
+The maximum time step is a twentieth of the shorter of the expected delay's size (plus 1 ps) and output transition, and never below 0.05 ps. A negative delay counts by its size, because the enable rise of ebufn_2 at 2.5 ns slew and 1 fF is -189 ps, and taking it as zero ran 4 ns transients at 0.05 ps. The expected values come from the screening runs of the state. The plan's fiftieth was not kept, because on mux4_1 at 2.04 ns slew and 9 to 16 fF a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, at a quarter of the run time. `stop when` ends each run once the input ramp is over and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The 0.2% of the accuracy budget that the step is given has not been measured yet (the step test is not built).
+
+## Three-state arcs
+
+An enable edge starts with the output at the other rail. A disabled output floats at a level that leakage sets (ebufn_2 at 0.63 V with A low and 1.08 V with A high), so the output node is held by `.ic` while the operating point is solved and is free from the first time step. An output that does not start within 2% of its rail fails the point, so a floating output is never read as a start level.
+
+A disable arc holds its output at VDD/2 with an ideal source, so the table does not depend on the load and every load column holds the run at the smallest load. The delay ends where the driver lets go of the pin, which is where its current first falls through 10% of its enabled value. We take the first crossing because the last one jumps. On einvn_8 (1 to Z) at fast slews, the current falls through 10%, rises above it once more and falls again. That second rise stops reaching 10% at 39.3 ps of slew, so the last crossing moved by 3.4 ps between two slews 0.15 ps apart and no grid could interpolate it. A point still fails if the current has not settled below 10% at the end of its window. The sign of the enabled current must match the edge (a driver pulling low draws current from the source), which catches a swapped sense.
+
+The disable transition tables hold the time that the pin current takes to fall from 80% to 20% of its enabled value, the same thresholds as a voltage transition. Once the driver is off the net keeps its charge, so no voltage transition follows a disable. A downstream gate sees no edge, and OpenSTA only carries the value on as the slew of a Z transition. We write a measured figure of the driver's turn-off that the replay can check, rather than a copy of the delay, which is what the kit's tables hold.
 
 ## Side states and tables
 
@@ -42,11 +53,11 @@ A pair with one cube writes only its unconditional arc, because the when arc wou
 
 ## Grid
 
-Each pair starts on every other slew of the shipped template and four loads from 1 fF to max_capacitance. The grid is refined first on the two representative states (the slowest summed delay of each output edge over the whole pair), each on its own edge's delay and transition. After each pass the centre of every grid cell and the midpoints of its edges are simulated, and those tables are checked there against bilinear interpolation. An interval is split where a midpoint misses by more than 2.5% or 1 ps, whichever is larger. A cell whose centre misses and that no such split crosses then takes one split of its own. It may use only an axis whose own edge midpoints miss by at least half as much as those of the other axis, and the interval that the most such cells share is split first, so one split serves a whole row or column of missed centres. An axis already at 12 points is used last. Refinement stops when nothing splits. Splits fall only on midpoints that were simulated, so refinement never reaches the points a third of the way across a cell.
+Each pair starts on every other slew of the shipped template and four loads from 1 fF to max_capacitance. A slew interval is halved when it is split, and a load interval is split at its geometric mean, which is also where refinement checks it (with the weights of linear interpolation at that load). Delay bends most at the smallest loads: the enable rise of ebufn_2 at 2.5 ns slew runs -189 ps at 1 fF, -150 ps at 2 fF, -85 ps at 4 fF, 17 ps at 8 fF and 164 ps at 16 fF, because a slow TE_B turns the series pFET on before its 50% point. With halved load intervals and 12 points an axis that arc missed the bound by 27 times, and with 16 points by 1.03 times. The grid is refined first on the two representative states (the slowest summed delay of each output edge over the whole pair), each on its own edge's delay and transition. After each pass the centre of every grid cell and the midpoints of its edges are simulated, and those tables are checked there against bilinear interpolation. An interval is split where a midpoint misses by more than 2.5% or 1 ps, whichever is larger. A cell whose centre misses and that no such split crosses then takes one split of its own. It may use only an axis whose own edge midpoints miss by at least half as much as those of the other axis, and the interval that the most such cells share is split first, so one split serves a whole row or column of missed centres. An axis already at 16 points is used last. Refinement stops when nothing splits. Splits fall only on midpoints that were simulated, so refinement never reaches the points a third of the way across a cell.
 
 With the earlier rule, which split for every missed centre the axis whose midpoints missed most over the whole row or column, inv_1 A to Y reached 11 by 12 points and still missed by 195% of the bound (cell_rise at 135 ps and 3.53 fF). The new rule converges it at 12 by 12 with a largest miss of 96% of the bound, and gives the same grid as the earlier rule for every pair of xnor2_1, nor4_2, a221oi_1 and nand2_1 (runs of both rules on the same edge method).
 
-Every other picked state is then run at the grid points and cell centres, and every written table (the largest value over its picked states) is checked at each centre. A cell whose centre misses runs its edge midpoints as well and splits the axis whose midpoints miss more, and the check repeats. We check the other states at centres only because a pin pair of mux4_1 holds 16 side states, and midpoints for all of them would double its cost. An axis that would pass 12 points leaves the pair's arcs out of the library, and the cell is listed with its measured miss.
+Every other picked state is then run at the grid points and cell centres, and every written table (the largest value over its picked states) is checked at each centre. A cell whose centre misses runs its edge midpoints as well and splits the axis whose midpoints miss more, and the check repeats. We check the other states at centres only because a pin pair of mux4_1 holds 16 side states, and midpoints for all of them would double its cost. An axis that would pass 16 points leaves the pair's arcs out of the library, and the cell is listed with its measured miss. The limit was 12 until the tri-state cells were built. Arcs that converged within 12 stop where they did, so the higher limit costs only the arcs that would otherwise be left out.
 
 The final grid is checked at every point that a new split would use, so the replay gate runs at points that refinement never simulated: one per grid cell, a third of the way across it in both axes.
 
@@ -58,23 +69,31 @@ A cell's arc deck (decks/arc.sp) loads the models once per ngspice session and r
 
 The unseen-point replay (`probearc replay`) re-runs every table at one fresh point per grid cell, a third of the way across it in both axes. It has deck templates of its own (decks/replay.sp and decks/replay_point.ctl) and its own measurement code in src/checks, so a method error of characterisation cannot hide in both. Its input is a PULSE source, crossing times are measured with `when` and the delay is taken as their difference. Every edge starts from DC, as in characterisation. The same bench runs each output at its written max_capacitance and the fastest template slew, in every side state and for both edges, and the slower transition must lie within 2% of default_max_transition.
 
+An enable edge of the replay starts with its output held at the other rail by `.ic`, as in characterisation. Disable tables are replayed by a bench of their own (decks/replay_disable.sp and decks/replay_disable_point.ctl), because the signoff command does not simulate them. It holds the pin at VDD/2 with an ideal source behind a 0 V ammeter, takes the enabled current as the mean over a stretch before a PULSE edge, and finds the 10%, 80% and 20% crossings of the normalised current with `when`. A test compares the disable delay of ebufn_2 at 96.6 ps with a deck written by hand that holds the pin with a precharged 1 nF capacitor (within 3%, both edges).
+
 The timed paths are generated from sta/chain.txt by `probearc chain`, which keeps the stages whose cell the library holds and writes the Verilog for OpenSTA and the ngspice deck of the same chain. Each input edge runs in its own transient from DC.
 
 ngspice 45 sometimes reports a transient that our `stop when` ended as "Too many iterations without convergence" in place of "pause requested" (mux4_1 A1 to X at 70.4 ps and 2.71 fF, and 143 sessions of mux4_1 in the release run). Three such sessions, two of characterisation and one of the replay, run again without their stop lines gave the same 96 delays and transitions to six digits, so the log check takes a met stop condition followed by either message as the planned end of the run.
 
 ## Measured accuracy
 
-The figures below come from `make lib` and `make test TEST_SET=release` on the six release cells at tt, whose reports are committed in reports/ (the first line of each names the commit and run), and from `signoff run signoff/stdcell_release.toml` on the same library.
+The figures below come from `make lib` and `make checks SET=release` on the eight release cells at tt, whose reports are committed in reports/ (the first line of each names the commit and run).
 
 | check | bound | worst or median |
 |---|---|---|
-| unseen points, combinational delay (6002 points) | 5% or 2 ps | -2.55% (-30.5 ps), 0.51 of the bound |
-| unseen points, combinational transition (6002 points) | 5% or 2 ps | +2.46% (+26.7 ps), 0.49 of the bound |
+| unseen points, combinational delay (6240 points) | 5% or 2 ps | -2.51% (-3.45 ps), 0.50 of the bound |
+| unseen points, combinational transition (6240 points) | 5% or 2 ps | +2.46% (+26.7 ps), 0.49 of the bound |
+| unseen points, three_state_enable delay (1068 points) | 5% or 2 ps | -3.49% (-0.89 ps), 0.44 of the bound |
+| unseen points, three_state_enable transition (1068 points) | 5% or 2 ps | +2.15% (+34.0 ps), 0.43 of the bound |
+| unseen points, three_state_disable delay (108 points) | 5% or 2 ps | -2.32% (-3.59 ps), 0.46 of the bound |
+| unseen points, three_state_disable transition (108 points) | 5% or 2 ps | -7.40% (-1.78 ps), 0.89 of the bound |
 | max_capacitance, slower edge at the fastest slew | 2% of default_max_transition | -0.28% (inv_1) |
-| kit median, signoff's reference check | 25% | 3.03% (signoff figure kit_median_error_tt_plain_pct) |
-| kit median, our comparison (4382 points each) | none (report only) | delay 2.7% absolute (-1.3% signed), transition 1.8% (-1.0%) |
-| timed paths, six cells (rise, fall) | 10% | +3.13%, -0.94% |
-| timed paths, twelve cells (rise, fall) | 10% | +3.02%, -1.14% |
+| kit median, our comparison, combinational (4578 points each) | none (report only) | delay 2.8% absolute (-1.5% signed), transition 1.9% (-1.0%) |
+| kit median, our comparison, tri-state (147 points each) | none (report only) | enable delay 5.8%, enable transition 2.3%, disable delay 10.5%, disable transition 69.9% |
+| timed paths, eight cells (rise, fall) | 10% | +9.37%, +7.55% |
+| timed paths, sixteen cells (rise, fall) | 10% | +8.35%, +8.30% |
+
+The disable transition differs from the kit's by design, because the kit's disable transition tables repeat its disable delays. The tri-state stages make the timed paths pessimistic, because OpenSTA adds each driver's own output capacitance (5.1 fF for ebufn_2, 18.4 fF for einvn_8) to a load that the transistor run already holds. `probearc offset` measures that offset alone, at 0.0966 and 2.5074 ns and 1, 10 and 50 fF external load. At 0.0966 ns and 10 fF it is +10.5 to +15.2 ps for ebufn_2 (9% to 18%) and +11.9 to +19.3 ps for einvn_8 (11% to 40%). The worst are the enable rises at 2.5074 ns and 1 fF, +160.7 ps (ebufn_2, -188.6 ps in ngspice against -27.9 ps in OpenSTA) and +169.4 ps (einvn_8), where the delay is negative and falls steeply with load.
 
 Before every edge started from DC, the same replay (its own deck, from DC) found 229 points past the bound in the library of the first release, all on stacked pull-up arcs of nor4_2 and a221oi_1. The worst were -12.31% in delay (a221oi_1 A1 to Y when A2&!B1&!C1 cell_rise at 31.6 ps and 2.09 fF) and +12.69% in transition. The timed-path fall error of that library was -4.39% against a reference whose edges start from DC, and -2.04% against the old reference, whose falling edge followed the rising one.
 
