@@ -53,11 +53,13 @@ A pair with one cube writes only its unconditional arc, because the when arc wou
 
 ## Grid
 
-Each pair starts on every other slew of the shipped template and four loads from 1 fF to max_capacitance. A slew interval is halved when it is split, and a load interval is split at its geometric mean, which is also where refinement checks it (with the weights of linear interpolation at that load). Delay bends most at the smallest loads: the enable rise of ebufn_2 at 2.5 ns slew runs -189 ps at 1 fF, -150 ps at 2 fF, -85 ps at 4 fF, 17 ps at 8 fF and 164 ps at 16 fF, because a slow TE_B turns the series pFET on before its 50% point. With halved load intervals and 12 points an axis that arc missed the bound by 27 times, and with 16 points by 1.03 times. The grid is refined first on the two representative states (the slowest summed delay of each output edge over the whole pair), each on its own edge's delay and transition. After each pass the centre of every grid cell and the midpoints of its edges are simulated, and those tables are checked there against bilinear interpolation. An interval is split where a midpoint misses by more than 2.5% or 1 ps, whichever is larger. A cell whose centre misses and that no such split crosses then takes one split of its own. It may use only an axis whose own edge midpoints miss by at least half as much as those of the other axis, and the interval that the most such cells share is split first, so one split serves a whole row or column of missed centres. An axis already at 16 points is used last. Refinement stops when nothing splits. Splits fall only on midpoints that were simulated, so refinement never reaches the points a third of the way across a cell.
+Each pair starts on every other slew of the shipped template and four loads from 1 fF to max_capacitance. The grid is refined first on the two representative states (the slowest summed delay of each output edge over the whole pair), each on its own edge's delay and transition. After each pass the centre of every grid cell and the midpoints of its edges are simulated, and those tables are checked there against bilinear interpolation. A slew interval is halved, and a load interval is split at its geometric mean, which is also where refinement checks it (with the weights of linear interpolation at that load). An interval is split where a midpoint misses by more than 2.5% or 1 ps, whichever is larger. A cell whose centre misses and that no such split crosses then takes one split of its own. It may use only an axis whose own edge midpoints miss by at least half as much as those of the other axis, and the interval that the most such cells share is split first, so one split serves a whole row or column of missed centres. An axis already at 24 points is used last. Refinement stops when nothing splits. Splits fall only on points that were simulated, so refinement never reaches the points a third of the way across a cell.
 
-With the earlier rule, which split for every missed centre the axis whose midpoints missed most over the whole row or column, inv_1 A to Y reached 11 by 12 points and still missed by 195% of the bound (cell_rise at 135 ps and 3.53 fF). The new rule converges it at 12 by 12 with a largest miss of 96% of the bound, and gives the same grid as the earlier rule for every pair of xnor2_1, nor4_2, a221oi_1 and nand2_1 (runs of both rules on the same edge method).
+Delay bends most at the smallest loads, which the geometric split serves. The enable rise of ebufn_2 at 2.5 ns slew runs -189 ps at 1 fF, -150 ps at 2 fF, -85 ps at 4 fF, 17 ps at 8 fF and 164 ps at 16 fF, because a slow TE_B turns the series pFET on before its 50% point. With halved load intervals and 12 points an axis, that arc missed the bound by 27 times, and with 16 points by 1.03 times. Split at the geometric mean, it converges at 15 slews by 16 loads. The enable delay of einvn_8 crosses zero along a diagonal from 1 ns and 1 fF to 2.3 ns and 26 fF, where the bound is 1 ps, and it needs 19 by 19 points. An axis may therefore take 24 points. A pair stops as soon as nothing splits, so the limit costs only the arcs that need it. The combinational pairs of the other six cells converge at 6 to 12 points an axis, and mux4_1 and inv_1 take fewer transients than with halved load intervals.
 
-Every other picked state is then run at the grid points and cell centres, and every written table (the largest value over its picked states) is checked at each centre. A cell whose centre misses runs its edge midpoints as well and splits the axis whose midpoints miss more, and the check repeats. We check the other states at centres only because a pin pair of mux4_1 holds 16 side states, and midpoints for all of them would double its cost. An axis that would pass 16 points leaves the pair's arcs out of the library, and the cell is listed with its measured miss. The limit was 12 until the tri-state cells were built. Arcs that converged within 12 stop where they did, so the higher limit costs only the arcs that would otherwise be left out.
+The rule that covers missed centres by shared splits replaced one that split, for every missed centre, the axis whose midpoints missed most over the whole row or column. With that rule inv_1 A to Y reached 11 by 12 points and still missed by 195% of the bound (cell_rise at 135 ps and 3.53 fF).
+
+Every other picked state is then run at the grid points and cell centres, and every written table (the largest value over its picked states) is checked at each centre. A cell whose centre misses runs its edge midpoints as well and splits the axis whose midpoints miss more, and the check repeats. We check the other states at centres only because a pin pair of mux4_1 holds 16 side states, and midpoints for all of them would double its cost. An axis that would pass 24 points leaves the pair's arcs out of the library, and the cell is listed with its measured miss.
 
 The final grid is checked at every point that a new split would use, so the replay gate runs at points that refinement never simulated: one per grid cell, a third of the way across it in both axes.
 
@@ -77,7 +79,7 @@ ngspice 45 sometimes reports a transient that our `stop when` ended as "Too many
 
 ## Measured accuracy
 
-The figures below come from `make lib` and `make checks SET=release` on the eight release cells at tt, whose reports are committed in reports/ (the first line of each names the commit and run).
+The figures below come from `make lib` and `make checks SET=release` on the eight release cells at tt at commit 8c73705, whose reports are committed in reports/ (the first line of each names the commit and run), and from `signoff run signoff/stdcell_release.toml` on the same library.
 
 | check | bound | worst or median |
 |---|---|---|
@@ -88,6 +90,7 @@ The figures below come from `make lib` and `make checks SET=release` on the eigh
 | unseen points, three_state_disable delay (108 points) | 5% or 2 ps | -2.32% (-3.59 ps), 0.46 of the bound |
 | unseen points, three_state_disable transition (108 points) | 5% or 2 ps | -7.40% (-1.78 ps), 0.89 of the bound |
 | max_capacitance, slower edge at the fastest slew | 2% of default_max_transition | -0.28% (inv_1) |
+| kit median, signoff's reference check | 25% | 3.42% (signoff figure kit_median_error_tt_plain_pct, `signoff run signoff/stdcell_release.toml`, SIGNOFF PASS) |
 | kit median, our comparison, combinational (4578 points each) | none (report only) | delay 2.8% absolute (-1.5% signed), transition 1.9% (-1.0%) |
 | kit median, our comparison, tri-state (147 points each) | none (report only) | enable delay 5.8%, enable transition 2.3%, disable delay 10.5%, disable transition 69.9% |
 | timed paths, eight cells (rise, fall) | 10% | +9.37%, +7.55% |
@@ -101,17 +104,19 @@ The 5% bound is spent as 2.5% for interpolation, 0.2% for the time step (not mea
 
 ## Cost
 
-Each transient runs one output edge. With the cache empty, on two cores of this machine with nothing else running, `make lib` took 895 s for the six release cells and the replay of all six took 10996 transients more.
+Each transient runs one output edge. With the cache empty, `make lib` of the eight release cells at commit 8c73705 took 1044 s with six workers on cores that other jobs were also using, and the replay of all eight took 11518 transients more.
 
 | cell | transients | grids (slews by loads, per pin pair) |
 |---|---|---|
-| sg13g2_xnor2_1 | 2300 | A 10x8, B 12x11 |
-| sg13g2_nor4_2 | 2892 | A 11x8, B 11x9, C 11x9, D 11x10 |
-| sg13g2_a221oi_1 | 6748 | A1 10x9, A2 10x7, B1 10x9, B2 10x8, C1 11x9 |
-| sg13g2_mux4_1 | 6343 | A0 to A3 7x8, S0 7x8, S1 8x9 |
-| sg13g2_inv_1 | 1067 | A 12x12 |
-| sg13g2_nand2_1 | 1782 | A 11x12, B 11x10 |
+| sg13g2_xnor2_1 | 2426 | A 10x8, B 12x12 |
+| sg13g2_nor4_2 | 3060 | A 11x9, B 11x9, C 11x9, D 11x11 |
+| sg13g2_a221oi_1 | 6790 | A1 10x8, A2 9x8, B1 10x8, B2 10x8, C1 11x10 |
+| sg13g2_mux4_1 | 5349 | A0 to A3 6x7, S0 7x7, S1 8x8 |
+| sg13g2_inv_1 | 975 | A 11x12 |
+| sg13g2_nand2_1 | 1866 | A 11x12, B 11x11 |
+| sg13g2_ebufn_2 | 2301 | A 9x7, TE_B disable 9x4, TE_B enable 15x16 |
+| sg13g2_einvn_8 | 3942 | A 11x14, TE_B disable 11x4, TE_B enable 19x19 |
 
-The first release ran both edges of a side state in one transient and took 1212, 1464, 4277 and 4289 transients for the first four cells. One edge per transient would double those counts. Three measures hold the rise to 1.5 to 2.0 times: a state runs only the output edges that it was picked for, the screening corners are kept as grid values (a pair with one state screens only those), and each representative state refines only its own edge's tables. The corner's model section copied beside the deck cuts the model load from about 0.27 s to 0.054 s a session.
+A disable table runs its smallest load only, so its 9 by 4 grid costs 34 transients. An enable table costs most, because its delay bends at small loads and crosses zero at slow slews: about 1800 transients for ebufn_2 and 2700 for einvn_8. With load intervals halved, mux4_1 took 6343 transients and inv_1 1067. The corner's model section copied beside the deck cuts the model load from about 0.27 s to 0.054 s a session.
 
-CI characterises and checks a fixed sample of the release cells, every one but sg13g2_mux4_1, which holds the cells of the planted faults and nor4_2, whose stacked pull-up showed the error of a charged stack. mux4_1 alone took about 480 s of the 895 s of `make lib` and about half of the replay, so it would take CI past its budget of 45 minutes on two cores of the slower machines of this kind. It is checked by `make test TEST_SET=release` and `signoff run signoff/stdcell_release.toml` outside CI.
+CI characterises and checks a fixed sample of the release cells, every one but sg13g2_mux4_1 and sg13g2_einvn_8. The sample holds the cells of the planted faults (a221oi_1, xnor2_1 and ebufn_2) and nor4_2, whose stacked pull-up showed the error of a charged stack. mux4_1 and einvn_8 are checked by `make test TEST_SET=release` and `signoff run signoff/stdcell_release.toml` outside CI. On a clean clone at commit 8c73705, CI took 1637 s on two cores of this machine while other jobs ran on its other cores (unit tests 241 s, sample library 608 s, checks 300 s, sign-off 488 s with its five planted faults), and signed off with SIGNOFF PASS.
