@@ -115,7 +115,24 @@ offset: $(LIBRARY)
 	$(PROBEARC) offset --corner $(CORNER) -j $(JOBS) --out $(BUILD) \
 	  --report $(REPORTS)/tristate_offset_$(CORNER).md $(LIBRARY) $$cells
 
-checks: discover kit replay paths offset
+# Yosys maps sta/map_design.v with the cells of LIBRARY, and the mapped netlist
+# is proved equivalent to the design.
+.PHONY: map
+map: $(LIBRARY)
+	$(PROBEARC) map -o $(BUILD)/map/$(SET)/$(CORNER) --report $(REPORTS)/map_$(CORNER).md $(LIBRARY) sta/map_design.v
+
+# OpenSTA reads the merged library, each cell file of the written cells of
+# CELLS, and the SPEF and SDF of the timed-path chain, and the report compares
+# the paths that the SDF gives with those that OpenSTA timed from the Liberty
+# and the SPEF.
+.PHONY: formats
+formats: $(LIBRARY)
+	$(left_out)
+	$(PROBEARC) formats --corner $(CORNER) -o $(BUILD)/formats/$(SET)/$(CORNER) \
+	  --report $(REPORTS)/formats_$(CORNER).md sta/chain.txt $(LIBRARY) \
+	  $$(for cell in $(call written,$(CELLS)); do echo $(CELL_DIR)/$$cell.lib; done)
+
+checks: discover kit replay paths offset formats map
 
 # The README's test command: unit tests, then every check on the cells of
 # TEST_SET (the sample unless given).

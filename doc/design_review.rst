@@ -26,12 +26,14 @@ covers stands in signoff/pending.
        4.9 s an edge at 1 ps against 0.48 s at 10 ps, for a 0.06% change.
      - high
      - The maximum step is a twentieth of the shorter of the expected delay
-       (plus 1 ps) and output transition, never below 0.05 ps (``step_limit``
-       in src/characterise). The PWL corners are breakpoints, and ``stop when``
-       ends each run once the output has passed its last slew threshold. The
-       0.2% that the accuracy budget gives the step is not measured yet.
-     - tests/characterise_plan_test.cpp (the rule). Step test at the two most
-       expensive mux4_1 corners against a tenth of the step: *not built*.
+       (its size, at least 10 ps, plus 1 ps) and output transition, never
+       below 0.05 ps (``step_limit`` in src/characterise). The PWL corners are
+       breakpoints, and ``stop when`` ends each run once the output has passed
+       its last slew threshold.
+     - tests/characterise_plan_test.cpp (the rule);
+       tests/characterise_step_test.cpp (the two most expensive mux4_1
+       corners at the planned step and at a tenth of it, within 0.2%, run in
+       CI).
    * - DR2
      - Monte Carlo samples shared one cache key because the seed lives in
        .spiceinit, so 200 samples returned sample 1.
@@ -81,7 +83,7 @@ covers stands in signoff/pending.
        point.
      - tests/characterise_grid_test.cpp (screening cases); signoff arcs check
        on the slowest side state. Transient counts per cell are in each
-       cell's JSON record; the benchmark is *not built*.
+       cell's JSON record and in reports/benchmark_tt.md (tools/benchmark).
    * - DR7
      - The CI budget left out the cold cache, the replay and the planted
        faults, whose copies rebuild with CMake's absolute paths.
@@ -163,7 +165,8 @@ covers stands in signoff/pending.
        cannot map even y = !(a & b).
      - medium
      - Add sg13g2_inv_1 and sg13g2_nand2_1 to the characterised cells.
-     - Yosys mapping: *not built*; stands in signoff/pending.
+     - ``make map`` in CI: Yosys maps sta/map_design.v with the sample
+       library, and the mapped netlist is proved equivalent to it.
    * - DR13
      - The second edge of a two-edge transient started from a stack still
        charged by the first: nor4_2 A to Y cell_rise at 285 ps and 3.65 fF

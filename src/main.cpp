@@ -8,6 +8,7 @@
 #include "arcs/discovery.hpp"
 #include "characterise/characterise.hpp"
 #include "checks/checks.hpp"
+#include "checks/map.hpp"
 #include "checks/offset.hpp"
 #include "checks/paths.hpp"
 #include "common/error.hpp"
@@ -28,19 +29,23 @@ struct Arguments {
   std::string report;
   std::string sta_log, spice_log;
   int workers = 1;
+  int points_per_deck = 0;                  // 0 keeps the characteriser's own
+  std::string pair;
   std::vector<std::string> names;
 };
 
 const char* const kUsage =
     "usage: probearc discover [--netlist F] CELL...\n"
     "       probearc prove --corner C [-j N] CELL...\n"
-    "       probearc characterise --corner C [-j N] CELL...\n"
+    "       probearc characterise --corner C [-j N] [--points-per-deck N] [--pair RELATED] CELL...\n"
     "       probearc merge --corner C -o FILE CELL.lib...\n"
     "       probearc compare-kit --corner C --report FILE LIB CELL...\n"
     "       probearc replay --corner C [-j N] --report FILE LIB CELL...\n"
     "       probearc offset --corner C [-j N] --report FILE LIB CELL...\n"
     "       probearc paths --sta LOG --spice LOG --report FILE\n"
     "       probearc chain [--netlist F] -o FOLDER DESCRIPTION LIB\n"
+    "       probearc formats --corner C -o FOLDER --report FILE DESCRIPTION LIB CELL.lib...\n"
+    "       probearc map -o FOLDER --report FILE LIB DESIGN\n"
     "options: --out FOLDER (default build), --netlist F (default: the kit's SPICE under $PDK_ROOT), -j N workers\n";
 
 [[noreturn]] void usage(const std::string& message) {
@@ -72,7 +77,16 @@ Arguments parse(int argc, char** argv) {
     else if (word == "--report") args.report = value();
     else if (word == "--sta") args.sta_log = value();
     else if (word == "--spice") args.spice_log = value();
-    else if (word == "-j") {
+    else if (word == "--pair") args.pair = value();
+    else if (word == "--points-per-deck") {
+      std::string count = value();
+      try {
+        args.points_per_deck = std::stoi(count);
+      } catch (const std::exception&) {
+        usage("--points-per-deck needs a count, not '" + count + "'");
+      }
+      if (args.points_per_deck < 1) usage("--points-per-deck needs a count of at least 1");
+    } else if (word == "-j") {
       std::string count = value();
       try {
         args.workers = std::stoi(count);
@@ -83,6 +97,8 @@ Arguments parse(int argc, char** argv) {
     } else if (!word.empty() && word[0] == '-') usage("unknown option " + word);
     else args.names.push_back(word);
   }
+  if (args.command != "characterise" && (args.points_per_deck > 0 || !args.pair.empty()))
+    usage("--points-per-deck and --pair serve characterise only");
   if (args.netlist.empty()) args.netlist = netlist::default_netlist_path();
   return args;
 }
@@ -101,6 +117,8 @@ characterise::Options options_from(const Arguments& args) {
   options.out_dir = fs::absolute(args.out).string();
   options.decks_dir = fs::absolute("decks").string();
   options.workers = args.workers;
+  if (args.points_per_deck > 0) options.points_per_deck = args.points_per_deck;
+  options.pair_related = args.pair;
   return options;
 }
 
@@ -147,6 +165,14 @@ int characterise_cells(const Arguments& args) {
   fs::path folder = fs::path(args.out) / "cells" / args.corner;
   for (const auto& name : args.names) {
     auto record = characteriser.characterise(name);
+
+    // One pin's pairs: a record of its own beside the cell's, and no Liberty
+    if (!args.pair.empty()) {
+      write_file(folder / (name + "." + args.pair + ".json"), characteriser.to_json(record).dump(2) + "\n");
+      std::cout << name << ": pairs of " << args.pair << " measured, " << record.transients << " transients\n";
+      for (const auto& line : record.left_out) std::cout << line << "\n";
+      continue;
+    }
     write_file(folder / (name + ".json"), characteriser.to_json(record).dump(2) + "\n");
     fs::remove(folder / (name + ".lib"));
     fs::remove(folder / (name + ".missed"));
@@ -222,6 +248,29 @@ int offset(const Arguments& args) {
   return checks::tristate_offset(bench, args.names.front(), cells, args.report, runs);
 }
 
+int map(const Arguments& args) {
+  if (args.output_file.empty() || args.report.empty() || args.names.size() != 2)
+    usage("map needs -o FOLDER, --report FILE, a library and a design");
+  checks::MapSetup setup;
+  setup.map_script = fs::absolute("sta/map.tcl").string();
+  setup.prove_script = fs::absolute("sta/map_prove.tcl").string();
+  setup.run_folder = args.output_file;
+  return checks::map_check(args.names[1], args.names[0], args.report, setup);
+}
+
+int formats(const Arguments& args) {
+  if (args.output_file.empty() || args.report.empty() || args.names.size() < 3)
+    usage("formats needs -o FOLDER, --report FILE, a chain description, a library and cell files");
+  checks::FormatsSetup setup;
+  setup.sdf_tcl = fs::absolute("sta/sdf_path.tcl").string();
+  setup.read_all_tcl = fs::absolute("sta/read_all.tcl").string();
+  setup.corner = args.corner;
+  setup.netlist = args.netlist;
+  setup.folder = args.output_file;
+  std::vector<std::string> cells(args.names.begin() + 2, args.names.end());
+  return checks::formats(setup, args.names[0], args.names[1], cells, args.report);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -236,6 +285,8 @@ int main(int argc, char** argv) {
     if (args.command == "paths") return paths(args);
     if (args.command == "chain") return chain(args);
     if (args.command == "offset") return offset(args);
+    if (args.command == "formats") return formats(args);
+    if (args.command == "map") return map(args);
     usage("unknown command " + args.command);
   } catch (const std::exception& error) {
     std::cerr << "probearc: " << error.what() << "\n";

@@ -15,14 +15,14 @@ SPICEINIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 NETLIST   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 RUN       = $(BUILD)/paths/$(CORNER)
 CHAIN_DIR = $(RUN)/chain
-CHAIN     = $(CHAIN_DIR)/chain.v $(CHAIN_DIR)/chain.tcl $(CHAIN_DIR)/chain.sp
+CHAIN     = $(CHAIN_DIR)/chain.v $(CHAIN_DIR)/chain.tcl $(CHAIN_DIR)/chain.sp $(CHAIN_DIR)/chain.spef
 STA_LOG   = $(RUN)/sta.log
 SPICE_DIR = $(RUN)/spice
 SPICE_LOG = $(SPICE_DIR)/chain.log
 REPORT    = $(BUILD)/reports/timed_paths_$(CORNER).md
 
 CHAIN_COMMAND = $(PROBEARC) chain -o $(CHAIN_DIR) $(CURDIR)/chain.txt $(LIBRARY)
-STA_COMMAND   = LIBRARY=$(LIBRARY) CHAIN=$(CHAIN_DIR) sta -no_init -exit $(CURDIR)/timed_path.tcl
+STA_COMMAND   = LIBRARY=$(LIBRARY) CHAIN=$(CHAIN_DIR) SPEF=$(CHAIN_DIR)/chain.spef sta -no_init -exit $(CURDIR)/timed_path.tcl
 SPICE_COMMAND = cd $(SPICE_DIR) && PDK=ihp-sg13g2 ngspice -b -o chain.log chain.sp
 
 # The generated deck loads mos_tt at 25 C, so it is the reference for tt only.
@@ -41,13 +41,13 @@ chain: $(CHAIN)
 logs: $(STA_LOG) $(SPICE_LOG)
 
 # CHAIN
-# The Verilog, its path pins and the deck come from chain.txt, without the
-# stages whose cell the library lacks.
+# The Verilog, its path pins, the deck and the SPEF come from chain.txt,
+# without the stages whose cell the library lacks.
 $(CHAIN) &: chain.txt $(LIBRARY) $(PROBEARC)
 	$(CHAIN_COMMAND)
 
 # OPENSTA
-$(STA_LOG): timed_path.tcl $(CHAIN_DIR)/chain.v $(CHAIN_DIR)/chain.tcl $(LIBRARY)
+$(STA_LOG): timed_path.tcl $(CHAIN_DIR)/chain.v $(CHAIN_DIR)/chain.tcl $(CHAIN_DIR)/chain.spef $(LIBRARY)
 	@mkdir -p $(@D)
 	{ echo "probearc command = $(STA_COMMAND)"; $(STA_COMMAND); } > $@ 2>&1 || { tail -n 20 $@; exit 1; }
 

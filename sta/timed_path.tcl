@@ -1,6 +1,7 @@
 # INPUTS
 # LIBRARY names the Liberty under test, and CHAIN the folder that
-# `probearc chain` wrote chain.v and chain.tcl into.
+# `probearc chain` wrote chain.v, chain.tcl and chain.spef into. With SPEF set,
+# the paths are timed again after that file is read, as wire_rise and so on.
 foreach name {LIBRARY CHAIN} {
   if {![info exists ::env($name)]} {
     error "$name is not set"
@@ -61,13 +62,38 @@ foreach stage $chain_stages {
 # PATHS
 # The generator works out from the cell functions on which edge each path
 # ends, and OpenSTA must find exactly that one path.
-foreach {name from_edge to_edge port} $timed_paths {
-  report_checks -unconstrained -${from_edge}_from in -${to_edge}_to $port \
-    -fields {slew cap input_pins} -digits 4
-  set ends [find_timing_paths -unconstrained -${from_edge}_from in -${to_edge}_to $port]
-  if {[llength $ends] != 1} {
-    error "path $name: [llength $ends] paths from in $from_edge to $port $to_edge"
+proc time_paths {prefix} {
+  foreach {name from_edge to_edge port} $::timed_paths {
+    report_checks -unconstrained -${from_edge}_from in -${to_edge}_to $port \
+      -fields {slew cap input_pins} -digits 4
+    set ends [find_timing_paths -unconstrained -${from_edge}_from in -${to_edge}_to $port]
+    if {[llength $ends] != 1} {
+      error "path $prefix$name: [llength $ends] paths from in $from_edge to $port $to_edge"
+    }
+    set arrival [[lindex $ends 0] data_arrival_time]
+    puts [format "probearc path %s%s = %.6f" $prefix $name [expr {$arrival * 1e9}]]
   }
-  set arrival [[lindex $ends 0] data_arrival_time]
-  puts [format "probearc path %s = %.6f" $name [expr {$arrival * 1e9}]]
+}
+
+# Every wire net must hold the expected wire, and the first one is echoed in pF.
+proc check_wires {state expected} {
+  set scene [sta::cmd_scene]
+  foreach name $::wire_nets {
+    set wire [expr {[[get_nets $name] wire_capacitance $scene max] * 1e12}]
+    if {abs($wire - $expected) > 1e-6 * $::wire_capacitance} {
+      error "net $name has $wire pF of wire, not $expected"
+    }
+  }
+  set first [lindex $::wire_nets 0]
+  puts [format "probearc wire %s = %.6g" $state [expr {[[get_nets $first] wire_capacitance $scene max] * 1e12}]]
+}
+
+check_wires off 0
+time_paths ""
+
+# WIRES
+if {[info exists ::env(SPEF)]} {
+  read_spef $::env(SPEF)
+  check_wires on $wire_capacitance
+  time_paths wire_
 }

@@ -19,9 +19,11 @@ using probearc::checks::build_chain;
 using probearc::checks::Chain;
 using probearc::checks::chain_cells;
 using probearc::checks::chain_deck;
+using probearc::checks::chain_spef;
 using probearc::checks::chain_tcl;
 using probearc::checks::chain_verilog;
 using probearc::checks::parse_chain;
+using probearc::checks::parse_description;
 using probearc::checks::write_chain;
 
 namespace fs = std::filesystem;
@@ -88,6 +90,11 @@ class ChainFiles : public ::testing::Test {
     return build_chain(parse_chain(read(four_stages), four_stages), chain_cells(write("library.lib", library_text)));
   }
 
+  // The four stages with a wire line of this value
+  std::string four_with_wire(const std::string& value = "2") {
+    return write("four_wire.txt", read(four_stages) + "\nwire " + value + " fF\n");
+  }
+
   fs::path folder_;
 };
 
@@ -139,6 +146,31 @@ TEST(ChainDescription, GarbledLinesFail) {
   expect_error(parse("x sg13g2_xnor2_1 A B=1\n\nx sg13g2_xnor2_1 A B=1\n"), "chain:3: stage x repeated (first on line 1)");
   expect_error(parse("1x sg13g2_xnor2_1 A B=1\n"), "'1x' is not a name");
   expect_error(parse("# nothing\n\n"), "holds no stage");
+}
+
+TEST(ChainDescription, ReadsTheWire) {
+  auto parsed = parse_description("x sg13g2_xnor2_1 A B=1\n\nwire 1.5 fF  # lumped\n", "chain");
+  EXPECT_DOUBLE_EQ(parsed.wire, 1.5e-15);
+  EXPECT_EQ(parsed.wire_line, 3);
+  ASSERT_EQ(parsed.stages.size(), 1u);
+  EXPECT_EQ(parse_description("x sg13g2_xnor2_1 A B=1\n", "chain").wire_line, 0);
+
+  const std::string product = read(description);
+  EXPECT_DOUBLE_EQ(parse_description(product, description).wire, 2e-15);
+  EXPECT_EQ(parse_chain(product, description).size(), 8u);
+}
+
+TEST(ChainDescription, GarbledWireFails) {
+  auto parse = [](const std::string& text) { return [text] { parse_description("x sg13g2_xnor2_1 A B=1\n" + text, "chain"); }; };
+  expect_error(parse("wire 2\n"), "chain:2: a wire line is 'wire VALUE fF'");
+  expect_error(parse("wire 2 pF\n"), "a wire line is 'wire VALUE fF'");
+  expect_error(parse("wire 2 fF 3\n"), "a wire line is 'wire VALUE fF'");
+  expect_error(parse("wire 2fF fF\n"), "wire '2fF' is not a positive number of fF");
+  expect_error(parse("wire two fF\n"), "wire 'two' is not a positive number");
+  expect_error(parse("wire 0 fF\n"), "wire '0' is not a positive number");
+  expect_error(parse("wire -1 fF\n"), "wire '-1' is not a positive number");
+  expect_error(parse("wire nan fF\n"), "wire 'nan' is not a positive number");
+  expect_error(parse("wire 2 fF\nwire 2 fF\n"), "chain:3: wire repeated (first on line 2)");
 }
 
 // LIBRARY CELLS
@@ -232,6 +264,40 @@ TEST_F(ChainFiles, StageThatDoesNotMatchItsCellFails) {
   expect_error(build("x sg13g2_xnor2_1 A B=1\nm sg13g2_mux4_1 A0 A1=0 A2=0 A3=0 S0=1 S1=0\n"), "X does not follow A0");
 }
 
+// WIRES
+// xnor2, nor4 and mux4: three nets in the short chain and six in the long one,
+// each with the 1.5 fF of the description in the SPEF's FF unit.
+TEST_F(ChainFiles, SpefHoldsTheWireOfEveryStageNet) {
+  Chain chain = chain_from(without_cells({"sg13g2_a221oi_1"}));
+  chain.wire = 1.5e-15;
+  const std::string spef = chain_spef(chain);
+  EXPECT_TRUE(holds(spef, "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"chain\"\n"));
+  EXPECT_TRUE(holds(spef, "*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n*T_UNIT 1 NS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n"));
+  EXPECT_TRUE(holds(spef,
+                    "*D_NET s1 1.5\n*CONN\n*I s_xnor2:Y O *D sg13g2_xnor2_1\n*I s_nor4:A I *D sg13g2_nor4_2\n"
+                    "*CAP\n1 s_xnor2:Y 1.5\n*RES\n1 s_xnor2:Y s_nor4:A 0\n*END\n"));
+  EXPECT_TRUE(holds(spef, "*D_NET out 1.5\n*CONN\n*P out O\n*I s_mux4:X O *D sg13g2_mux4_1\n*CAP\n1 s_mux4:X 1.5\n"
+                          "*RES\n1 s_mux4:X out 0\n*END\n"));
+  EXPECT_TRUE(holds(spef, "*D_NET l3 1.5\n*CONN\n*I l_mux4_1:X O *D sg13g2_mux4_1\n*I l_xnor2_2:A I *D sg13g2_xnor2_1\n"));
+  EXPECT_TRUE(holds(spef, "*D_NET out_long 1.5\n*CONN\n*P out_long O\n*I l_mux4_2:X O"));
+
+  size_t nets = 0;
+  for (size_t at = spef.find("*D_NET "); at != std::string::npos; at = spef.find("*D_NET ", at + 1)) ++nets;
+  EXPECT_EQ(nets, 9u);
+  EXPECT_EQ(probearc::checks::wire_nets(chain),
+            (std::vector<std::string>{"s1", "s2", "out", "l1", "l2", "l3", "l4", "l5", "out_long"}));
+  EXPECT_TRUE(holds(chain_tcl(chain), "set wire_nets {s1 s2 out l1 l2 l3 l4 l5 out_long}\nset wire_capacitance 0.0015 "));
+}
+
+TEST_F(ChainFiles, ChainWithoutWireFails) {
+  Chain chain = chain_from(read(cells_case));
+  expect_error([&] { chain_spef(chain); }, "no wire capacitance");
+  expect_error([&] { chain_deck(chain, {}); }, "no wire capacitance");
+  expect_error([&] { write_chain(four_stages, cells_case, probearc::netlist::default_netlist_path(), (folder_ / "chain").string()); },
+               "no 'wire VALUE fF' line");
+  EXPECT_FALSE(fs::exists(folder_ / "chain" / "chain.v"));
+}
+
 // Two inverting stages in either order leave the chain positive, and one makes it inverting.
 TEST_F(ChainFiles, ShortChainSenseIsTheParity) {
   auto cells = chain_cells(cells_case);
@@ -247,9 +313,11 @@ TEST_F(ChainFiles, ShortChainSenseIsTheParity) {
 // DECK
 TEST_F(ChainFiles, DeckFollowsTheNetlistPortsAndEdges) {
   Chain chain = chain_from(without_cells({"sg13g2_a221oi_1"}));
-  auto files = write_chain(four_stages, write("library.lib", without_cells({"sg13g2_a221oi_1"})),
+  chain.wire = 2e-15;
+  auto files = write_chain(four_with_wire(), write("library.lib", without_cells({"sg13g2_a221oi_1"})),
                            probearc::netlist::default_netlist_path(), (folder_ / "chain").string());
   EXPECT_EQ(names_of(files.stages), names_of(chain.stages));
+  EXPECT_DOUBLE_EQ(files.wire, 2e-15);
 
   const std::string deck = read(folder_ / "chain" / "chain.sp");
   EXPECT_TRUE(holds(deck, "Xs_nor4 s2 s1 zero zero zero vdd vss sg13g2_nor4_2\n"));
@@ -259,6 +327,18 @@ TEST_F(ChainFiles, DeckFollowsTheNetlistPortsAndEdges) {
   EXPECT_TRUE(holds(deck, "meas tran path_long_fall trig v(in) val=0.6 fall=1 targ v(out_long) val=0.6 fall=1\n"));
   EXPECT_TRUE(holds(read(folder_ / "chain" / "chain.v"), "module chain (in, out, out_long);"));
   EXPECT_TRUE(fs::exists(folder_ / "chain" / "chain.tcl"));
+  EXPECT_TRUE(holds(read(folder_ / "chain" / "chain.spef"), "*D_NET s2 2\n"));
+
+  // Wires at zero, then at the description's value for the last two edges
+  EXPECT_TRUE(holds(deck, ".param wire=0\n"));
+  EXPECT_TRUE(holds(deck, "Xs_nor4 s2 s1 zero zero zero vdd vss sg13g2_nor4_2\nCwire_s2 s2 0 {wire}\n"));
+  EXPECT_TRUE(holds(deck, "Cwire_out out 0 {wire}\nCout out 0 10f\n"));
+  EXPECT_TRUE(holds(deck, "Cwire_out_long out_long 0 {wire}\nCout_long out_long 0 10f\n"));
+  EXPECT_TRUE(holds(deck, "let wire_off = @cwire_s1[capacitance]\necho probearc wire off = $&wire_off\n"));
+  EXPECT_TRUE(holds(deck, "* RISING INPUT WITH WIRES\nalterparam wire=2e-15\nalterparam vstart=0\nalterparam vend=1.2\nreset\n"));
+  EXPECT_TRUE(holds(deck, "meas tran path_wire_long_fall trig v(in) val=0.6 fall=1 targ v(out_long) val=0.6 fall=1\n"));
+  EXPECT_TRUE(holds(deck, "echo probearc wire on = $&wire_on\n"));
+  EXPECT_LT(deck.find("echo probearc path long_fall"), deck.find("alterparam wire="));
 
   expect_error([&] { chain_deck(chain, {{"sg13g2_xnor2_1", {"Y", "A", "B", "VDD", "VSS"}}}); },
                "no .subckt port list for sg13g2_nor4_2");
@@ -269,6 +349,8 @@ TEST_F(ChainFiles, DeckFollowsTheNetlistPortsAndEdges) {
 }
 
 TEST_F(ChainFiles, MissingDescriptionFails) {
+  expect_error([&] { write_chain(four_with_wire("0"), cells_case, probearc::netlist::default_netlist_path(), (folder_ / "chain").string()); },
+               "not a positive number");
   EXPECT_THROW(write_chain((folder_ / "none.txt").string(), cells_case, probearc::netlist::default_netlist_path(),
                            (folder_ / "chain").string()),
                Error);
@@ -282,6 +364,7 @@ TEST_F(ChainFiles, EachEdgeMatchesItsOwnDeck) {
   write_chain(description, cells_case, probearc::netlist::default_netlist_path(), (folder_ / "chain").string());
   const std::string deck = read(folder_ / "chain" / "chain.sp");
   const auto generated = run_deck(folder_ / "generated", deck);
+  ASSERT_TRUE(holds(deck.substr(0, deck.find(".param vstart")), ".param wire=0\n"));
 
   const std::string body = deck.substr(0, deck.find(".param vstart"));
   const std::string chains = deck.substr(deck.find("* SHORT CHAIN"), deck.find(".control") - deck.find("* SHORT CHAIN"));
@@ -296,7 +379,7 @@ TEST_F(ChainFiles, EachEdgeMatchesItsOwnDeck) {
   auto rising = run_deck(folder_ / "rise", alone("rise", "0 0 1n 0 1.16667n 1.2", "fall"));
   auto falling = run_deck(folder_ / "fall", alone("fall", "0 1.2 1n 1.2 1.16667n 0", "rise"));
 
-  for (const std::string name : {"rise", "fall", "long_rise", "long_fall"}) ASSERT_EQ(generated.count(name), 1u) << name;
+  for (const auto& name : probearc::checks::timed_path_names()) ASSERT_EQ(generated.count(name), 1u) << name;
   EXPECT_NEAR(generated.at("rise"), rising.at("rise"), 0.0005 * rising.at("rise"));
   EXPECT_NEAR(generated.at("long_rise"), rising.at("long_rise"), 0.0005 * rising.at("long_rise"));
   EXPECT_NEAR(generated.at("fall"), falling.at("fall"), 0.0005 * falling.at("fall"));
@@ -304,4 +387,8 @@ TEST_F(ChainFiles, EachEdgeMatchesItsOwnDeck) {
 
   // The two edges differ by more than the tolerance, so a swap would show.
   EXPECT_GT(std::abs(falling.at("fall") - rising.at("rise")), 0.01 * rising.at("rise"));
+
+  // 2 fF on every net slows every path
+  for (const std::string name : {"rise", "fall", "long_rise", "long_fall"})
+    EXPECT_GT(generated.at("wire_" + name), 1.01 * generated.at(name)) << name;
 }

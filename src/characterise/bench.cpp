@@ -157,6 +157,8 @@ Characteriser::Characteriser(const Corner& corner, const Options& options)
             spice::library_section(kit_root() + "/libs.tech/ngspice/models/cornerMOSlv.lib", corner.section);
         return setup;
       }()) {
+  if (options_.points_per_deck < 1)
+    throw Error("a session needs at least one point, not " + std::to_string(options_.points_per_deck));
   if (std::fabs(header_.nom_voltage - corner.vdd) > 1e-9 || std::fabs(header_.nom_temperature - corner.temperature) > 1e-9)
     throw Error("the shipped header of " + corner.liberty + " is not at " + corner.name + "'s voltage and temperature");
   arc_template_ = read_text(options_.decks_dir + "/arc.sp");

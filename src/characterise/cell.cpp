@@ -171,6 +171,10 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
     record.left_out.push_back(cell_name + ": " + problem);
   }
   if (!record.cell_ok) return record;
+  const std::string& only = options_.pair_related;
+  if (!only.empty() && std::none_of(record.discovery.arcs.begin(), record.discovery.arcs.end(),
+                                    [&](const arcs::Arc& arc) { return arc.related_pin == only; }))
+    throw Error(cell_name + " has no arc from pin " + only);
 
   // FUNCTION PROOF
   // A cell whose transistors disagree with its discovered function is left
@@ -339,6 +343,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
 
   // PAIRS
   for (const auto& [related, output, type] : pair_keys) {
+    if (!only.empty() && related != only) continue;
     PairRecord pair;
     pair.related = related;
     pair.output = output;
@@ -640,6 +645,13 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       record.left_out.push_back(cell_name + ": " + related + " to " + output + " " + type + ": " + error.what());
     }
     record.pairs.push_back(pair);
+  }
+
+  // A record of one pin's pairs is left without capacitances, so no Liberty cell is written from it
+  if (!only.empty()) {
+    record.cell_ok = false;
+    record.transients = transients_ - transients_before;
+    return record;
   }
 
   // INPUT CAPACITANCE

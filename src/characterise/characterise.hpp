@@ -164,6 +164,7 @@ struct Options {
   std::string out_dir = "build";
   int workers = 1;
   int points_per_deck = 16;
+  std::string pair_related;                // runs only the pin pairs of this related pin, without pin capacitance
   double max_transition_for_load = 1.5e-9; // s, sets max_capacitance
 };
 

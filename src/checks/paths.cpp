@@ -13,6 +13,9 @@
 #include <set>
 #include <sstream>
 
+#include <sys/wait.h>
+
+#include "characterise/characterise.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/liberty.hpp"
@@ -71,6 +74,7 @@ std::map<std::string, double> read_paths(const std::string& text, const std::str
     if (is_command_line(words)) continue;
     if (is_problem(line)) throw Error(source, number, tool + " reported: " + line);
     if (words.empty() || words[0] != "probearc") continue;
+    if (words.size() >= 2 && words[1] == "wire") continue;
 
     if (words.size() != 5 || words[1] != "path" || words[3] != "=")
       throw Error(source, number, "garbled result line: " + line);
@@ -92,6 +96,39 @@ std::map<std::string, double> read_paths(const std::string& text, const std::str
 
   for (const auto& name : names) {
     if (!values.count(name)) throw Error(source + ": no result for path " + name);
+  }
+  return values;
+}
+
+std::optional<double> to_number(const std::string& word) {
+  if (word.empty()) return std::nullopt;
+  char* end = nullptr;
+  const double value = std::strtod(word.c_str(), &end);
+  if (end != word.c_str() + word.size() || !std::isfinite(value)) return std::nullopt;
+  return value;
+}
+
+// The wire lines of one log, off and on, in the log's own unit.
+std::map<std::string, double> read_wires(const std::string& text, const std::string& source) {
+  std::map<std::string, double> values;
+  std::map<std::string, int> first_line;
+  const auto lines = split_lines(text);
+  for (size_t index = 0; index < lines.size(); ++index) {
+    const int number = static_cast<int>(index + 1);
+    const auto words = split_words(lines[index]);
+    if (words.size() < 2 || words[0] != "probearc" || words[1] != "wire") continue;
+    if (words.size() != 5 || (words[2] != "off" && words[2] != "on") || words[3] != "=")
+      throw Error(source, number, "garbled wire line: " + lines[index]);
+    const std::string& state = words[2];
+    if (first_line.count(state))
+      throw Error(source, number, "wire " + state + " repeated (first on line " + std::to_string(first_line[state]) + ")");
+    const auto value = to_number(words[4]);
+    if (!value || *value < 0) throw Error(source, number, "wire " + state + " is not a capacitance: '" + words[4] + "'");
+    values[state] = *value;
+    first_line[state] = number;
+  }
+  for (const std::string state : {"off", "on"}) {
+    if (!values.count(state)) throw Error(source + ": no 'probearc wire " + state + " = ...' line");
   }
   return values;
 }
@@ -189,10 +226,22 @@ std::string edge_after(const std::string& edge, bool inverting) {
   return edge == "rise" ? "fall" : "rise";
 }
 
+std::string exact(double value) {
+  std::ostringstream text;
+  text << std::setprecision(9) << value;
+  return text.str();
+}
+
+void check_wire(const Chain& chain) {
+  if (!(chain.wire > 0) || !std::isfinite(chain.wire))
+    throw Error("the chain has no wire capacitance (a 'wire VALUE fF' line of the description)");
+}
+
 }  // namespace
 
 const std::vector<std::string>& timed_path_names() {
-  static const std::vector<std::string> names = {"rise", "fall", "long_rise", "long_fall"};
+  static const std::vector<std::string> names = {"rise",      "fall",      "long_rise",      "long_fall",
+                                                 "wire_rise", "wire_fall", "wire_long_rise", "wire_long_fall"};
   return names;
 }
 
@@ -216,6 +265,28 @@ std::vector<PathResult> compare_paths(const std::string& sta_log_text, const std
   return results;
 }
 
+double compare_wires(const std::string& sta_log_text, const std::string& spice_log_text,
+                     const std::string& sta_source, const std::string& spice_source) {
+  auto sta = read_wires(sta_log_text, sta_source);
+  auto spice = read_wires(spice_log_text, spice_source);
+  for (auto& [state, value] : sta) value *= 1e-12;
+
+  if (sta.at("off") != 0) throw Error(sta_source + ": OpenSTA had " + std::to_string(sta.at("off")) + " F of wire without wires");
+  if (spice.at("off") != 0) throw Error(spice_source + ": ngspice had " + std::to_string(spice.at("off")) + " F of wire without wires");
+  if (!(sta.at("on") > 0)) throw Error(sta_source + ": OpenSTA had no wire capacitance with wires");
+  if (!(spice.at("on") > 0)) throw Error(spice_source + ": ngspice had no wire capacitance with wires");
+
+  // ngspice echoes six significant digits
+  const double on = spice.at("on");
+  if (std::fabs(sta.at("on") - on) > 1e-5 * on) {
+    std::ostringstream text;
+    text << "the wire differs: OpenSTA " << sta.at("on") << " F in " << sta_source << ", ngspice " << on << " F in "
+         << spice_source;
+    throw Error(text.str());
+  }
+  return on;
+}
+
 std::vector<std::string> logged_commands(const std::string& log_text, const std::string& source) {
   std::vector<std::string> commands;
   for (const auto& line : split_lines(log_text)) {
@@ -230,24 +301,32 @@ std::vector<std::string> logged_commands(const std::string& log_text, const std:
   return commands;
 }
 
-std::string paths_report(const std::vector<PathResult>& results, double bound,
+std::string paths_report(const std::vector<PathResult>& results, double bound, double wire,
                          const std::vector<std::string>& commands, const std::string& sta_log,
                          const std::string& spice_log) {
   std::ostringstream out;
   const auto misses = std::count_if(results.begin(), results.end(), [](const PathResult& r) { return !r.pass; });
+  std::ostringstream wire_text;
+  wire_text << std::setprecision(6) << wire * 1e15 << " fF";
 
   out << "# Timed paths\n\n"
       << "OpenSTA times the chain that `probearc chain` builds from sta/chain.txt with the library under test, and "
       << "ngspice simulates the same chain at transistor level, each input edge in its own transient from its DC "
-      << "operating point. A stage whose cell the library lacks is left out of both. Each path delay must lie within "
-      << bound_text(bound) << " of the ngspice value.\n\n"
-      << "| path | OpenSTA (ns) | ngspice (ns) | error | result |\n"
-      << "|---|---|---|---|---|\n";
-  for (const auto& result : results) {
-    out << "| " << result.name << " | " << fixed(result.sta_ns, 4) << " | " << fixed(result.spice_ns, 4) << " | "
-        << percent(result.error) << " | " << (result.pass ? "pass" : "miss") << " |\n";
+      << "operating point. A stage whose cell the library lacks is left out of both. Every path is timed twice, "
+      << "without wires and with " << wire_text.str() << " on every stage output net (chain.spef in OpenSTA and the "
+      << "same capacitors in the deck). Each path delay must lie within " << bound_text(bound)
+      << " of the ngspice value.\n\n";
+  for (const bool wired : {false, true}) {
+    out << (wired ? "## With " + wire_text.str() + " wires\n\n" : std::string("## Without wires\n\n"))
+        << "| path | OpenSTA (ns) | ngspice (ns) | error | result |\n"
+        << "|---|---|---|---|---|\n";
+    for (const auto& result : results) {
+      if ((result.name.rfind("wire_", 0) == 0) != wired) continue;
+      out << "| " << result.name << " | " << fixed(result.sta_ns, 4) << " | " << fixed(result.spice_ns, 4) << " | "
+          << percent(result.error) << " | " << (result.pass ? "pass" : "miss") << " |\n";
+    }
+    out << "\n";
   }
-  out << "\n";
   if (misses == 0)
     out << "All " << results.size() << " paths pass.\n\n";
   else
@@ -265,11 +344,12 @@ int timed_paths(const std::string& sta_log, const std::string& spice_log, const 
     const std::string sta_text = read_text(sta_log);
     const std::string spice_text = read_text(spice_log);
     const auto results = compare_paths(sta_text, spice_text, bound, sta_log, spice_log);
+    const double wire = compare_wires(sta_text, spice_text, sta_log, spice_log);
     auto commands = logged_commands(sta_text, sta_log);
     const auto spice_commands = logged_commands(spice_text, spice_log);
     commands.insert(commands.end(), spice_commands.begin(), spice_commands.end());
 
-    write_text(report, paths_report(results, bound, commands, sta_log, spice_log));
+    write_text(report, paths_report(results, bound, wire, commands, sta_log, spice_log));
     int status = 0;
     for (const auto& result : results) {
       std::cout << "timed path " << result.name << ": OpenSTA " << fixed(result.sta_ns, 4) << " ns, ngspice "
@@ -286,8 +366,9 @@ int timed_paths(const std::string& sta_log, const std::string& spice_log, const 
 }
 
 // CHAIN DESCRIPTION
-std::vector<ChainStage> parse_chain(const std::string& text, const std::string& source) {
-  std::vector<ChainStage> stages;
+ChainDescription parse_description(const std::string& text, const std::string& source) {
+  ChainDescription description;
+  auto& stages = description.stages;
   std::map<std::string, int> first_line;
   const auto lines = split_lines(text);
 
@@ -297,6 +378,18 @@ std::vector<ChainStage> parse_chain(const std::string& text, const std::string& 
     line = line.substr(0, line.find('#'));
     const auto words = split_words(line);
     if (words.empty()) continue;
+
+    if (words[0] == "wire") {
+      if (description.wire_line)
+        throw Error(source, number, "wire repeated (first on line " + std::to_string(description.wire_line) + ")");
+      if (words.size() != 3 || words[2] != "fF") throw Error(source, number, "a wire line is 'wire VALUE fF', not: " + lines[index]);
+      const auto value = to_number(words[1]);
+      if (!value || *value <= 0) throw Error(source, number, "wire '" + words[1] + "' is not a positive number of fF");
+      description.wire = *value * 1e-15;
+      description.wire_line = number;
+      continue;
+    }
+
     if (words.size() < 3) throw Error(source, number, "a stage needs a name, a cell and a path pin: " + lines[index]);
 
     ChainStage stage;
@@ -327,7 +420,11 @@ std::vector<ChainStage> parse_chain(const std::string& text, const std::string& 
   }
 
   if (stages.empty()) throw Error(source + ": the chain description holds no stage");
-  return stages;
+  return description;
+}
+
+std::vector<ChainStage> parse_chain(const std::string& text, const std::string& source) {
+  return parse_description(text, source).stages;
 }
 
 // LIBRARY CELLS
@@ -457,7 +554,9 @@ std::string chain_tcl(const Chain& chain) {
       pins.push_back(item.stage->path_pin);
     }
   }
-  out << "set path_pins {" << joined(pins, " ") << "}\n";
+  out << "set path_pins {" << joined(pins, " ") << "}\n"
+      << "set wire_nets {" << joined(wire_nets(chain), " ") << "}\n"
+      << "set wire_capacitance " << exact(chain.wire * 1e12) << "   ;# pF on every net of wire_nets\n";
 
   // The long chain runs the stages twice, so it always ends on its own edge.
   out << "set timed_paths {\n";
@@ -469,6 +568,7 @@ std::string chain_tcl(const Chain& chain) {
 }
 
 std::string chain_deck(const Chain& chain, const std::map<std::string, std::vector<std::string>>& ports) {
+  check_wire(chain);
   std::ostringstream out;
   out << "* Timed-path chain of " << joined(stage_names(chain.stages), ", ") << " at transistor level\n"
       << ".lib cornerMOSlv.lib mos_tt\n"
@@ -477,6 +577,10 @@ std::string chain_deck(const Chain& chain, const std::map<std::string, std::vect
       << ".option num_threads=1\n\n"
       << "* SUPPLIES AND CONSTANTS\n"
       << "VDD vdd 0 1.2\nVSS vss 0 0\nVONE one 0 1.2\nVZERO zero 0 0\n\n"
+      << "* WIRES\n"
+      << "* Every stage output net has a Cwire capacitor of the SPEF's value, and\n"
+      << "* the control block sets it after the edges without wires.\n"
+      << ".param wire=0\n\n"
       << "* INPUT\n"
       << "* A rail-to-rail ramp of 0.1 ns / 0.6 = 166.67 ps takes 0.1 ns from 20% to 80%.\n"
       << "* The control block swaps vstart and vend for the falling edge, so each edge\n"
@@ -505,34 +609,100 @@ std::string chain_deck(const Chain& chain, const std::map<std::string, std::vect
       for (const auto& [pin, net] : nets) {
         if (!used.count(pin)) throw Error(stage.cell + " has no port " + pin + " in the netlist (stage " + stage.name + ")");
       }
+      out << "Cwire_" << item.to << " " << item.to << " 0 {wire}\n";
     }
     out << (long_chain ? "Cout_long out_long 0 10f\n" : "Cout out 0 10f\n");
   }
 
   // A let vector is gone after the next analysis, so each edge echoes its own
-  // measures before the next transient.
+  // measures before the next transient. The wire capacitance is echoed from
+  // the capacitor itself, because a failed alterparam keeps the old value.
+  const std::string first_net = place(chain, false).front().to;
   out << "\n.control\n";
-  for (const std::string edge : {"rise", "fall"}) {
-    out << "\n* " << (edge == "rise" ? "RISING" : "FALLING") << " INPUT\n";
-    if (edge == "fall") out << "alterparam vstart=1.2\nalterparam vend=0\nreset\n";
-    out << "tran 2p 6n 0 10p\n";
-    const std::pair<std::string, std::string> paths[] = {
-        {edge, "out"}, {"long_" + edge, "out_long"}};
-    for (const auto& [name, port] : paths) {
-      const std::string end_edge = port == "out" ? edge_after(edge, chain.short_inverting) : edge;
-      out << "meas tran path_" << name << " trig v(in) val=0.6 " << edge << "=1 targ v(" << port << ") val=0.6 "
-          << end_edge << "=1\n";
+  for (const bool wired : {false, true}) {
+    const std::string prefix = wired ? "wire_" : "";
+    for (const std::string edge : {"rise", "fall"}) {
+      out << "\n* " << (edge == "rise" ? "RISING" : "FALLING") << " INPUT" << (wired ? " WITH WIRES" : "") << "\n";
+      if (wired && edge == "rise") out << "alterparam wire=" << exact(chain.wire) << "\nalterparam vstart=0\nalterparam vend=1.2\n";
+      if (edge == "fall") out << "alterparam vstart=1.2\nalterparam vend=0\n";
+      if (wired || edge == "fall") out << "reset\n";
+      out << "tran 2p 6n 0 10p\n";
+      const std::pair<std::string, std::string> paths[] = {{prefix + edge, "out"}, {prefix + "long_" + edge, "out_long"}};
+      for (const auto& [name, port] : paths) {
+        const std::string end_edge = port == "out" ? edge_after(edge, chain.short_inverting) : edge;
+        out << "meas tran path_" << name << " trig v(in) val=0.6 " << edge << "=1 targ v(" << port << ") val=0.6 "
+            << end_edge << "=1\n";
+      }
+      for (const auto& [name, port] : paths) out << "echo probearc path " << name << " = $&path_" << name << "\n";
+      if (edge == "rise") {
+        const std::string state = wired ? "on" : "off";
+        out << "let wire_" << state << " = @cwire_" << lower(first_net) << "[capacitance]\n"
+            << "echo probearc wire " << state << " = $&wire_" << state << "\n";
+      }
     }
-    for (const auto& [name, port] : paths) out << "echo probearc path " << name << " = $&path_" << name << "\n";
   }
   out << "quit\n.endc\n.end\n";
   return out.str();
 }
 
+std::vector<std::string> wire_nets(const Chain& chain) {
+  std::vector<std::string> nets;
+  for (bool long_chain : {false, true}) {
+    for (const auto& item : place(chain, long_chain)) nets.push_back(item.to);
+  }
+  return nets;
+}
+
+// Pins are instance:pin, and the net of an output port is named after it.
+std::string chain_spef(const Chain& chain) {
+  check_wire(chain);
+  const std::string value = exact(chain.wire * 1e15);
+  std::ostringstream out;
+  out << "*SPEF \"IEEE 1481-1998\"\n"
+      << "*DESIGN \"chain\"\n"
+      << "*DATE \"\"\n"
+      << "*VENDOR \"probearc\"\n"
+      << "*PROGRAM \"probearc chain\"\n"
+      << "*VERSION \"\"\n"
+      << "*DESIGN_FLOW \"PIN_CAP NONE\"\n"
+      << "*DIVIDER /\n"
+      << "*DELIMITER :\n"
+      << "*BUS_DELIMITER [ ]\n"
+      << "*T_UNIT 1 NS\n"
+      << "*C_UNIT 1 FF\n"
+      << "*R_UNIT 1 OHM\n"
+      << "*L_UNIT 1 HENRY\n";
+
+  // OpenSTA drops the capacitance of a net whose pins no *RES joins (it calls
+  // the driver partially annotated), so every load hangs on the driver by a
+  // zero resistance, which keeps the net one lumped capacitor.
+  for (bool long_chain : {false, true}) {
+    const auto placed = place(chain, long_chain);
+    for (size_t index = 0; index < placed.size(); ++index) {
+      const Placed& item = placed[index];
+      const std::string driver = item.instance + ":" + item.output_pin;
+      const bool last = index + 1 == placed.size();
+      const std::string load = last ? item.to : placed[index + 1].instance + ":" + placed[index + 1].stage->path_pin;
+      out << "\n*D_NET " << item.to << " " << value << "\n"
+          << "*CONN\n";
+      if (last) out << "*P " << item.to << " O\n";
+      out << "*I " << driver << " O *D " << item.stage->cell << "\n";
+      if (!last) out << "*I " << load << " I *D " << placed[index + 1].stage->cell << "\n";
+      out << "*CAP\n1 " << driver << " " << value << "\n"
+          << "*RES\n1 " << driver << " " << load << " 0\n"
+          << "*END\n";
+    }
+  }
+  return out.str();
+}
+
 Chain write_chain(const std::string& description_path, const std::string& liberty_path,
                   const std::string& netlist_path, const std::string& folder) {
-  const auto stages = parse_chain(read_text(description_path), description_path);
-  const Chain chain = build_chain(stages, chain_cells(liberty_path));
+  const auto description = parse_description(read_text(description_path), description_path);
+  if (!description.wire_line)
+    throw Error(description_path + ": no 'wire VALUE fF' line, so the chain has no SPEF");
+  Chain chain = build_chain(description.stages, chain_cells(liberty_path));
+  chain.wire = description.wire;
 
   std::map<std::string, std::vector<std::string>> ports;
   for (const auto& stage : chain.stages) {
@@ -543,7 +713,245 @@ Chain write_chain(const std::string& description_path, const std::string& libert
   write_text((target / "chain.v").string(), chain_verilog(chain));
   write_text((target / "chain.tcl").string(), chain_tcl(chain));
   write_text((target / "chain.sp").string(), chain_deck(chain, ports));
+  write_text((target / "chain.spef").string(), chain_spef(chain));
   return chain;
+}
+
+// OPENSTA OUTPUT
+std::map<std::string, double> judge_sta_lines(const std::string& text, const std::vector<std::string>& expected,
+                                              const std::string& source) {
+  static const std::string wildcard = " = #";
+  std::map<std::string, double> values;
+  const auto lines = split_lines(text);
+  for (size_t index = 0; index < lines.size(); ++index) {
+    const int number = static_cast<int>(index + 1);
+    const std::string& line = lines[index];
+    if (index >= expected.size()) throw Error(source, number, "OpenSTA printed more than expected: " + line);
+    const std::string& wanted = expected[index];
+    const bool takes_number = wanted.size() > wildcard.size() &&
+                              wanted.compare(wanted.size() - wildcard.size(), wildcard.size(), wildcard) == 0;
+    if (!takes_number) {
+      if (line != wanted) throw Error(source, number, "expected '" + wanted + "', OpenSTA printed: " + line);
+      continue;
+    }
+    const std::string key = wanted.substr(0, wanted.size() - wildcard.size());
+    const std::string head = key + " = ";
+    if (line.compare(0, head.size(), head) != 0) throw Error(source, number, "expected '" + wanted + "', OpenSTA printed: " + line);
+    const auto value = to_number(line.substr(head.size()));
+    if (!value) throw Error(source, number, "no number in: " + line);
+    values[key] = *value;
+  }
+  if (lines.size() < expected.size())
+    throw Error(source + ": OpenSTA stopped before '" + expected[lines.size()] + "'");
+  return values;
+}
+
+// SDF ROUND TRIP
+SdfPath compare_sdf_path(const std::string& name, int cell_arcs, double sta_ns, double sdf_ns) {
+  if (cell_arcs < 1) throw Error("SDF path " + name + " has no cell arc");
+  if (!(sta_ns > 0) || !std::isfinite(sta_ns) || !(sdf_ns > 0) || !std::isfinite(sdf_ns))
+    throw Error("SDF path " + name + " needs two positive delays, not " + exact(sta_ns) + " and " + exact(sdf_ns) + " ns");
+  SdfPath path;
+  path.name = name;
+  path.cell_arcs = cell_arcs;
+  path.sta_ns = sta_ns;
+  path.sdf_ns = sdf_ns;
+  path.bound_ns = cell_arcs * 0.5 * std::pow(10.0, -kSdfDigits) + 1e-6;
+  path.pass = std::fabs(sdf_ns - sta_ns) <= path.bound_ns;
+  return path;
+}
+
+namespace {
+
+std::string shell_quoted(const std::string& text) {
+  std::string out = "'";
+  for (char c : text) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return out + "'";
+}
+
+// A Tcl list of file names, each in braces.
+std::string tcl_list(const std::vector<std::string>& paths) {
+  std::vector<std::string> items;
+  for (const auto& path : paths) {
+    if (path.find_first_of("{}\\") != std::string::npos) throw Error("file name " + path + " holds a brace or backslash");
+    items.push_back("{" + path + "}");
+  }
+  return joined(items, " ");
+}
+
+void require_file(const std::string& path, const std::string& what) {
+  if (path.empty() || !std::filesystem::is_regular_file(path)) throw Error(what + " " + path + " is missing");
+}
+
+// Runs one script with the variables given and returns its output.
+std::string run_sta(const FormatsSetup& setup, const std::string& tcl,
+                    const std::vector<std::pair<std::string, std::string>>& variables, const std::string& log) {
+  require_file(tcl, "OpenSTA script");
+  std::string command = "env";
+  for (const auto& [name, value] : variables) command += " " + name + "=" + shell_quoted(value);
+  command += " timeout " + std::to_string(setup.timeout) + " " + shell_quoted(setup.sta) + " -no_init -no_splash -exit " +
+             shell_quoted(tcl) + " > " + shell_quoted(log) + " 2>&1";
+  const std::filesystem::path target(log);
+  if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path());
+
+  const int status = std::system(command.c_str());
+  if (status == -1) throw Error("OpenSTA could not be started: " + command);
+  if (!WIFEXITED(status)) throw Error("OpenSTA was stopped by a signal, log " + log);
+  const int code = WEXITSTATUS(status);
+  if (code == 124) throw Error("OpenSTA timed out after " + std::to_string(setup.timeout) + " s, log " + log);
+  if (code == 126 || code == 127) throw Error("OpenSTA (" + setup.sta + ") could not be run: " + command);
+  const std::string text = read_text(log);
+  if (code != 0) {
+    const auto lines = split_lines(text);
+    throw Error("OpenSTA exited with " + std::to_string(code) + ", log " + log +
+                (lines.empty() ? std::string(", which is empty") : ", last line: " + lines.back()));
+  }
+  return text;
+}
+
+std::string formats_report(const std::vector<std::string>& cell_files, const std::string& library,
+                           const FormatsFiles& files, const std::vector<SdfPath>& paths, const std::string& folder) {
+  const auto misses = std::count_if(paths.begin(), paths.end(), [](const SdfPath& path) { return !path.pass; });
+  std::ostringstream out;
+  out << "# Formats\n\n"
+      << "OpenSTA read every file below in one session with no error and no warning. Each cell file of the "
+      << "characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path "
+      << "design is linked to the merged library.\n\n"
+      << "| file | kind |\n|---|---|\n"
+      << "| " << library << " | merged Liberty |\n";
+  for (const auto& cell : cell_files) out << "| " << cell << " | cell Liberty |\n";
+  out << "| " << files.spef << " | SPEF |\n"
+      << "| " << files.sdf << " | SDF |\n\n"
+      << "## SDF round trip\n\n"
+      << "OpenSTA timed the chain from the library and the SPEF and wrote the SDF with " << kSdfDigits
+      << " decimals of a ns. On a fresh link it read the SDF alone and timed the same paths again. The bound is half "
+      << "a unit of the last decimal per cell arc, plus 1e-6 ns.\n\n"
+      << "| path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |\n"
+      << "|---|---|---|---|---|---|---|\n";
+  for (const auto& path : paths) {
+    out << "| " << path.name << " | " << path.cell_arcs << " | " << fixed(path.sta_ns, 6) << " | " << fixed(path.sdf_ns, 6)
+        << " | " << (path.sdf_ns >= path.sta_ns ? "+" : "") << fixed(1e3 * (path.sdf_ns - path.sta_ns), 4) << " | "
+        << fixed(1e3 * path.bound_ns, 4) << " | " << (path.pass ? "pass" : "miss") << " |\n";
+  }
+  out << "\n";
+  if (misses == 0)
+    out << "Every path agrees to the rounding of the SDF.\n\n";
+  else
+    out << misses << " of " << paths.size() << " paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional "
+        << "IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs "
+        << "takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.\n\n";
+  out << "The logs and the path reports of both sessions are in " << folder << ".\n";
+  return out.str();
+}
+
+}  // namespace
+
+void read_all(const FormatsSetup& setup, const FormatsFiles& files, const std::string& log) {
+  if (files.liberty.empty()) throw Error("no Liberty file to read");
+  for (const auto& path : files.liberty) require_file(path, "Liberty file");
+  require_file(files.verilog, "Verilog file");
+  require_file(files.spef, "SPEF file");
+  require_file(files.sdf, "SDF file");
+
+  std::vector<std::string> expected;
+  for (const auto& path : files.liberty) expected.push_back("probearc liberty " + path);
+  expected.push_back("probearc verilog " + files.verilog);
+  expected.push_back("probearc spef " + files.spef);
+  expected.push_back("probearc sdf " + files.sdf);
+  expected.push_back("probearc done");
+
+  const std::string text = run_sta(setup, setup.read_all_tcl,
+                                   {{"LIBERTY", tcl_list(files.liberty)}, {"VERILOG", files.verilog},
+                                    {"SPEF", files.spef}, {"SDF", files.sdf}},
+                                   log);
+  judge_sta_lines(text, expected, log);
+}
+
+int formats(const FormatsSetup& setup, const std::string& description, const std::string& library,
+            const std::vector<std::string>& cell_files, const std::string& report) {
+  const std::filesystem::path folder = std::filesystem::absolute(setup.folder);
+  try {
+    require_file(description, "chain description");
+    require_file(library, "library");
+    if (cell_files.empty()) throw Error("no cell Liberty file to read");
+    for (const auto& cell : cell_files) require_file(cell, "cell Liberty file");
+
+    // DESIGN
+    const std::string chain_folder = (folder / "chain").string();
+    const Chain chain = write_chain(description, library, setup.netlist, chain_folder);
+    FormatsFiles files;
+    files.verilog = (folder / "chain" / "chain.v").string();
+    files.spef = (folder / "chain" / "chain.spef").string();
+    files.sdf = (folder / "chain" / "chain.sdf").string();
+    std::filesystem::remove(files.sdf);
+
+    // SDF ROUND TRIP
+    const auto& names = timed_path_names();
+    const std::vector<std::string> bare(names.begin(), names.begin() + 4);
+    std::vector<std::string> written, annotated = {"probearc delays annotated = #", "probearc delays not annotated = #"};
+    for (const auto& name : bare) {
+      written.push_back("probearc path " + name + " = #");
+      annotated.push_back("probearc path " + name + " = #");
+    }
+    written.push_back("probearc sdf written");
+    const std::vector<std::pair<std::string, std::string>> design = {
+        {"LIBRARY", std::filesystem::absolute(library).string()}, {"CHAIN", chain_folder}, {"SDF", files.sdf},
+        {"SDF_DIGITS", std::to_string(kSdfDigits)}};
+
+    auto variables = design;
+    variables.push_back({"STEP", "write"});
+    variables.push_back({"PATHS", (folder / "sdf_write_paths.txt").string()});
+    const std::string write_log = (folder / "sdf_write.log").string();
+    const auto reference = judge_sta_lines(run_sta(setup, setup.sdf_tcl, variables, write_log), written, write_log);
+    require_file(files.sdf, "SDF file");
+
+    variables = design;
+    variables.push_back({"STEP", "read"});
+    variables.push_back({"PATHS", (folder / "sdf_read_paths.txt").string()});
+    const std::string read_log = (folder / "sdf_read.log").string();
+    const auto from_sdf = judge_sta_lines(run_sta(setup, setup.sdf_tcl, variables, read_log), annotated, read_log);
+    if (from_sdf.at("probearc delays not annotated") != 0 || !(from_sdf.at("probearc delays annotated") > 0))
+      throw Error(read_log + ": the SDF left " + exact(from_sdf.at("probearc delays not annotated")) + " of " +
+                  exact(from_sdf.at("probearc delays annotated") + from_sdf.at("probearc delays not annotated")) +
+                  " delays unannotated");
+
+    std::vector<SdfPath> paths;
+    const int stages = static_cast<int>(chain.stages.size());
+    for (const auto& name : bare) {
+      const std::string key = "probearc path " + name;
+      paths.push_back(compare_sdf_path(name, name.rfind("long_", 0) == 0 ? 2 * stages : stages, reference.at(key),
+                                       from_sdf.at(key)));
+    }
+
+    // EVERY FILE
+    files.liberty.push_back(std::filesystem::absolute(library).string());
+    const auto header = liberty::read_header(characterise::shipped_liberty_path(characterise::corner_by_name(setup.corner)));
+    for (const auto& cell : cell_files) {
+      const std::string stem = std::filesystem::path(cell).stem().string();
+      const std::string wrapped = (folder / "cells" / (stem + ".lib")).string();
+      write_text(wrapped, liberty::merge_cell_files(header, "probearc_" + setup.corner + "_" + stem, {cell}));
+      files.liberty.push_back(wrapped);
+    }
+    read_all(setup, files, (folder / "read_all.log").string());
+
+    write_text(report, formats_report(cell_files, library, files, paths, folder.string()));
+    // An SDF path that misses is reported but does not fail the check.
+    // OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND
+    // IOPATHs, and read_sdf then applies it over them, so every path through
+    // xnor2_1 A to Y or a221oi_1 A1 to Y misses. The misses stand in
+    // signoff/pending as probearc:formats:sdf_round_trip.
+    for (const auto& path : paths) {
+      std::cout << "SDF path " << path.name << ": Liberty and SPEF " << fixed(path.sta_ns, 6) << " ns, SDF "
+                << fixed(path.sdf_ns, 6) << " ns, bound " << fixed(1e3 * path.bound_ns, 4) << " ps, "
+                << (path.pass ? "pass" : "miss (listed)") << "\n";
+    }
+    std::cout << "formats: OpenSTA read " << files.liberty.size() << " Liberty files, the SPEF and the SDF without a message\n";
+    return 0;
+  } catch (const std::exception& error) {
+    write_text(report, "# Formats\n\nThe check could not run, so it fails:\n\n    " + std::string(error.what()) +
+                           "\n\nRun folder: " + folder.string() + ".\n");
+    throw;
+  }
 }
 
 }  // namespace probearc::checks

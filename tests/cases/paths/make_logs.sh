@@ -25,8 +25,8 @@ sed -e '0,/delay_model/s//default_wire_load : "none_such";\n  delay_model/' "$li
 # C1 of the short chain's a221oi tied high blocks that path, so its two measures fail.
 mkdir "$work/blocked"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/blocked/"
-sed -e 's/^Xs_a221oi s3 s2 one one zero zero/Xs_a221oi s3 s2 one one zero one/' "$chain/chain.sp" > "$work/blocked/chain.sp"
-grep -q '^Xs_a221oi s3 s2 one one zero one ' "$work/blocked/chain.sp"
+sed -E 's/^(Xs_a221oi [^ ]+ [^ ]+ one one zero) zero/\1 one/' "$chain/chain.sp" > "$work/blocked/chain.sp"
+grep -q -E '^Xs_a221oi [^ ]+ [^ ]+ one one zero one ' "$work/blocked/chain.sp"
 (cd "$work/blocked" && PDK=ihp-sg13g2 ngspice -b -o chain.log chain.sp > /dev/null 2>&1) || true
 cp "$work/blocked/chain.log" "$fixtures/spice_blocked.txt"
 

@@ -8,7 +8,7 @@ On a fresh machine, from the project root:
 
 ```
 make lib     # the release cells at tt: build/lib/tt/probearc_tt.lib
-make test    # unit tests, then discovery, kit comparison, unseen-point replay and timed paths on the CI sample
+make test    # unit tests, then discovery, kit comparison, replay, timed paths, formats and mapping on the CI sample
 ```
 
 Both install the Debian packages that they need (`tools/install-deps`, run as root) and build with CMake. `make lib JOBS=N` sets the number of ngspice workers, one thread each. `probearc --help` lists the subcommands.
@@ -23,7 +23,8 @@ The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1, sg13
 |---|---|
 | CMake, g++ (C++17), Eigen, GoogleTest, nlohmann-json, OpenSSL | build and unit tests (Debian packages) |
 | ngspice 45 with the kit's PSP 103.6 OSDI models | every simulation |
-| OpenSTA (`sta`), Yosys | reading and timing the written Liberty |
+| OpenSTA (`sta`) | reading and timing the written Liberty, SPEF and SDF |
+| Yosys with ABC | mapping a small design with the written Liberty and proving the result equivalent |
 | `signoff` | the project's sign-off, configured in signoff/stdcell.toml (the sample) and signoff/stdcell_release.toml (every release cell) |
 | the ihp-sg13g2 PDK under `$PDK_ROOT` | netlists, models, the shipped Liberty header and LEF |
 | python3 | the planted-fault scripts in tests/faults |
@@ -56,8 +57,12 @@ No table or cell of the shipped Liberty is read for characterisation. They are r
 | max_capacitance: the slower output edge at the fastest slew, in every side state | within 2% of default_max_transition | build/reports/SET/replay_tt.md |
 | every disable table replayed at fresh points, the output held at VDD/2, from deck templates of its own | 5% or 2 ps, the larger | build/reports/SET/replay_tt.md |
 | a chain of the written cells (sta/chain.txt) in OpenSTA against ngspice, each edge from DC | 10% a path | build/reports/SET/timed_paths_tt.md |
+| the same chain with a lumped wire capacitance per net, from a SPEF that we write and the same capacitors in ngspice | 10% a path | build/reports/SET/timed_paths_tt.md |
+| OpenSTA reads every Liberty file written, the SPEF and the SDF | no error, no warning, no line that the check does not expect | build/reports/SET/formats_tt.md |
+| Yosys maps sta/map_design.v with the library | only our cells, proved equivalent to the design | build/reports/SET/map_tt.md |
 | OpenSTA against ngspice on the tri-state outputs at equal external load | report only | build/reports/SET/tristate_offset_tt.md |
+| the paths that OpenSTA's own SDF gives against its timing from the Liberty | report only (misses listed in signoff/pending) | build/reports/SET/formats_tt.md |
 
-The error histogram against the shipped tables (build/reports/SET/kit_tables_tt.md) is a report; the median bound of 25% is the signoff command's reference check. `make reports SET=release` copies the reports of the last checks of that set into reports/, with the commit that made them.
+The error histogram against the shipped tables (build/reports/SET/kit_tables_tt.md) is a report; the median bound of 25% is the signoff command's reference check. `make reports SET=release` copies the reports of the last checks of that set into reports/, with the commit that made them. `tools/benchmark` (not part of the tests) characterises the release cells cold, times one table with one ngspice process per point against the normal sessions, and writes reports/benchmark_tt.md.
 
 The method, conventions and measured accuracy are in doc/characterisation.md, and the review of the plan is in doc/design_review.rst.

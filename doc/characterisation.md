@@ -75,6 +75,24 @@ An enable edge of the replay starts with its output held at the other rail by `.
 
 The timed paths are generated from sta/chain.txt by `probearc chain`, which keeps the stages whose cell the library holds and writes the Verilog for OpenSTA and the ngspice deck of the same chain. Each input edge runs in its own transient from DC.
 
+### Formats and mapping
+
+The timed-path design carries a lumped wire capacitance on every stage output, stated once in sta/chain.txt (2 fF). `probearc chain` writes it into a SPEF (one *D_NET per net, its loads joined to the driver by 0 ohm, because OpenSTA drops the capacitance of a net that it finds partly annotated) and puts the same capacitors into the ngspice deck, and `make paths` judges every path with and without the wires. OpenSTA writes the SDF of the same design from our Liberty and reads it back on a fresh link, and `probearc formats` then has OpenSTA read the merged library, each cell file as a one-cell library, the SPEF and the SDF, and fails on any line of its output that it does not expect. The paths that the SDF gives are compared with OpenSTA's own timing to the rounding of the SDF's four decimals. They miss by up to 8.2 ps wherever a pin pair has when arcs, because OpenSTA 3.1.0 writes the unconditional IOPATH after the COND IOPATHs and read_sdf applies it over them (with the unconditional entries moved first, the four release paths agree within 0.26 ps). The misses are reported and listed in signoff/pending, and do not fail the check. OpenSTA also reads a Liberty attribute name that it does not know without a message, so a planted unknown attribute cannot fail the read check; the planted warning of its test is a timing_sense value that OpenSTA rejects.
+
+`probearc map` has Yosys map sta/map_design.v (an XNOR, a four-input NOR, an AOI221, a NAND, an inverter, a 4-to-1 mux and two bus outputs behind active-low enables) with the written library, checks that the mapped netlist holds only our cells, and proves it equivalent to the design with Yosys's SAT solver on a miter. The cells' models for the proof come from Yosys's read_liberty of our own file. A tri-state output is modelled as x while disabled, so the proof covers enable and data together. ABC's default script crashes on a library without a buffer cell, so the flow uses its classic `map` command. With the release library the design maps to one of each of the eight cells, and with the sample library to 19 cells (the mux from NAND2 gates and inverters).
+
+### Models that no tool reads
+
+OpenSTA and Yosys read the function, the pin capacitances and the tables, but some of what the library claims has a meaning that neither tool checks. Each such model is played back in ngspice against the kit's transistor netlist:
+
+| model | what no tool reads | playback |
+|---|---|---|
+| three_state_disable tables | the convention: the output held at VDD/2, delay to the first fall of the pin current through 10% | the disable replay, at one fresh point per grid cell of every disable table, from decks of its own (CI and release) |
+| max_capacitance | that the slower edge reaches default_max_transition there | the replay bench at the written load and the fastest template slew, every side state of the combinational and enable arcs |
+| three-state output capacitance | that it was measured with the driver off | a test against a small-signal AC run at mid-rail with the driver off (einvn_8 and ebufn_2, within 25%) |
+
+Vmin and the device parameters are not built yet, and their playback comes with them.
+
 ngspice 45 sometimes reports a transient that our `stop when` ended as "Too many iterations without convergence" in place of "pause requested" (mux4_1 A1 to X at 70.4 ps and 2.71 fF, and 143 sessions of mux4_1 in the release run). Three such sessions, two of characterisation and one of the replay, run again without their stop lines gave the same 96 delays and transitions to six digits, so the log check takes a met stop condition followed by either message as the planned end of the run.
 
 ## Measured accuracy
