@@ -113,6 +113,7 @@ The figures below come from `make lib` and `make checks SET=release` on the eigh
 | kit median, our comparison, tri-state (147 points each) | none (report only) | enable delay 5.8%, enable transition 2.3%, disable delay 10.5%, disable transition 69.9% |
 | timed paths, eight cells (rise, fall) | 10% | +9.37%, +7.55% |
 | timed paths, sixteen cells (rise, fall) | 10% | +8.35%, +8.30% |
+| timed paths with 2 fF wires, eight and sixteen cells (rise, fall) | 10% | +8.13%, +6.35%; +7.06%, +7.03% (at 096670f) |
 
 The disable transition differs from the kit's by design, because the kit's disable transition tables repeat its disable delays. The tri-state stages make the timed paths pessimistic, because OpenSTA adds each driver's own output capacitance (5.1 fF for ebufn_2, 18.4 fF for einvn_8) to a load that the transistor run already holds. `probearc offset` measures that offset alone, at 0.0966 and 2.5074 ns and 1, 10 and 50 fF external load. At 0.0966 ns and 10 fF it is +10.5 to +15.2 ps for ebufn_2 (9% to 18%) and +11.9 to +19.3 ps for einvn_8 (11% to 40%). The worst are the enable rises at 2.5074 ns and 1 fF, +160.7 ps (ebufn_2, -188.6 ps in ngspice against -27.9 ps in OpenSTA) and +169.4 ps (einvn_8), where the delay is negative and falls steeply with load.
 
