@@ -73,9 +73,18 @@ redo: $(PROBEARC)
 	$(merge)
 
 # TESTS AND CHECKS
-unit: $(PROBEARC)
+# The stamp keeps `make test` from running the unit tests again after `make
+# unit` passed on the same files, as CI calls both.
+UNIT_STAMP  = $(CMAKE_DIR)/unit.passed
+UNIT_INPUTS = $(shell find src tests decks sta tools -type f) CMakeLists.txt
+
+unit: $(UNIT_STAMP)
+
+$(UNIT_STAMP): $(PROBEARC) $(UNIT_INPUTS)
+	@rm -f $@
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
+	@touch $@
 
 discover: $(PROBEARC)
 	$(PROBEARC) discover --out $(BUILD) $(DISCOVER)

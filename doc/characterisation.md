@@ -35,7 +35,7 @@ The header of the shipped Liberty of the same corner gives the thresholds, the s
 
 Every output edge is its own transient, which starts from the DC operating point of its starting input vector. Internal nodes of a series stack keep the charge of an earlier edge for hundreds of nanoseconds, so an edge that follows the opposite one in the same transient is faster than an edge from the steady state (nor4_2 A to Y cell_rise at 285 ps and 3.65 fF: 179.4 ps from DC, 162.3 ps 2 ns after the opposite edge). NLDM tables assume an input that has been stable since long before the edge, and the kit's tables agree with the DC start. Both edges of a side state share an ngspice session as two transients.
 
-The maximum time step is a twentieth of the shorter of the expected delay's size (plus 1 ps) and output transition, and never below 0.05 ps. A negative delay counts by its size, because the enable rise of ebufn_2 at 2.5 ns slew and 1 fF is -189 ps, and taking it as zero ran 4 ns transients at 0.05 ps. The expected values come from the screening runs of the state. The plan's fiftieth was not kept, because on mux4_1 at 2.04 ns slew and 9 to 16 fF a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, at a quarter of the run time. `stop when` ends each run once the input ramp is over and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The 0.2% of the accuracy budget that the step is given has not been measured yet (the step test is not built).
+The maximum time step is a twentieth of the shorter of the expected delay's size (at least 10 ps, plus 1 ps) and output transition, and never below 0.05 ps. A negative delay counts by its size, because the enable rise of ebufn_2 at 2.5 ns slew and 1 fF is -189 ps, and taking it as zero ran 4 ns transients at 0.05 ps. A delay under 10 ps counts as 10 ps, because the 2 ps floor of the bound rules there. The expected values come from the screening runs of the state. The plan's fiftieth was not kept, because on mux4_1 at 2.04 ns slew and 9 to 16 fF a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, at a quarter of the run time. `stop when` ends each run once the input ramp is over and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The step test (tests/characterise_step_test.cpp, in CI) runs the costliest pin pair of mux4_1 (S1 to X, both representative states) at 18.6 ps with 0.6241 pF and at 2.5074 ns with 1 fF, at the planned step and at a tenth of it. Delay and transition agree within 0.2% (or 0.08 ps, the step's share of the 2 ps floor) at every corner and edge, at 0.32 of that allowance at worst, and ten times the step misses it by 2 to 15 times. The grid's four corner points themselves come from the screening runs, whose step is planned before any point is known, and the test does not cover them.
 
 ## Three-state arcs
 
@@ -119,7 +119,7 @@ The disable transition differs from the kit's by design, because the kit's disab
 
 Before every edge started from DC, the same replay (its own deck, from DC) found 229 points past the bound in the library of the first release, all on stacked pull-up arcs of nor4_2 and a221oi_1. The worst were -12.31% in delay (a221oi_1 A1 to Y when A2&!B1&!C1 cell_rise at 31.6 ps and 2.09 fF) and +12.69% in transition. The timed-path fall error of that library was -4.39% against a reference whose edges start from DC, and -2.04% against the old reference, whose falling edge followed the rising one.
 
-The 5% bound is spent as 2.5% for interpolation, 0.2% for the time step (not measured yet), 0.5% for side-state screening and the rest for differences between our simulation and the signoff command's.
+The 5% bound is spent as 2.5% for interpolation, 0.2% for the time step (measured by the step test), 0.5% for side-state screening and the rest for differences between our simulation and the signoff command's.
 
 ## Cost
 
@@ -136,6 +136,6 @@ Each transient runs one output edge. With the cache empty, `make lib` of the eig
 | sg13g2_ebufn_2 | 2301 | A 9x7, TE_B disable 9x4, TE_B enable 15x16 |
 | sg13g2_einvn_8 | 3942 | A 11x14, TE_B disable 11x4, TE_B enable 19x19 |
 
-A disable table runs its smallest load only, so its 9 by 4 grid costs 34 transients. An enable table costs most, because its delay bends at small loads and crosses zero at slow slews: about 1800 transients for ebufn_2 and 2700 for einvn_8. With load intervals halved, mux4_1 took 6343 transients and inv_1 1067. The corner's model section copied beside the deck cuts the model load from about 0.27 s to 0.054 s a session.
+A disable table runs its smallest load only, so its 9 by 4 grid costs 34 transients. An enable table costs most, because its delay bends at small loads and crosses zero at slow slews: about 1800 transients for ebufn_2 and 2700 for einvn_8. With load intervals halved, mux4_1 took 6343 transients and inv_1 1067. The corner's model section copied beside the deck cuts the model load from about 0.27 s to 0.054 s a session. reports/benchmark_tt.md, written by tools/benchmark from a cold run of its own, gives 10.2 transients per table entry over the eight cells and 2942 core-seconds in all (mux4_1 1449, inv_1 24). On mux4_1's S1 table, one ngspice process per transient took 1.31 times the core-seconds of sessions of 16 (1.07 and 1.60 in two rounds), because the long slow-slew transients outweigh the 0.10 core-s that each extra process costs.
 
 CI characterises and checks a fixed sample of the release cells, every one but sg13g2_mux4_1 and sg13g2_einvn_8. The sample holds the cells of the planted faults (a221oi_1, xnor2_1 and ebufn_2) and nor4_2, whose stacked pull-up showed the error of a charged stack. mux4_1 and einvn_8 are checked by `make test TEST_SET=release` and `signoff run signoff/stdcell_release.toml` outside CI. On a clean clone at commit 8c73705, CI took 1637 s on two cores of this machine while other jobs ran on its other cores (unit tests 241 s, sample library 608 s, checks 300 s, sign-off 488 s with its five planted faults), and signed off with SIGNOFF PASS.
