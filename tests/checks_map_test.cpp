@@ -53,6 +53,19 @@ void expect_error(const std::function<void()>& run, const std::string& reason) {
   }
 }
 
+// A copy of the stored mapped netlist with one text replaced, which must
+// stand in it exactly once, written into folder
+std::string variant(const fs::path& folder, const std::string& name, const std::string& from, const std::string& to) {
+  std::string text = read(cases + "mapped_release.v");
+  const auto at = text.find(from);
+  if (at == std::string::npos || text.find(from, at + 1) != std::string::npos)
+    throw Error("mapped_release.v does not hold '" + from + "' exactly once");
+  text.replace(at, from.size(), to);
+  const fs::path path = folder / name;
+  std::ofstream(path) << text;
+  return path.string();
+}
+
 std::vector<std::string> names_of(const std::map<std::string, int>& cells) {
   std::vector<std::string> names;
   for (const auto& [name, count] : cells) names.push_back(name);
@@ -255,9 +268,12 @@ TEST(MapProof, StoredNetlistIsEquivalent) {
 // the inverting driver a buffer, and the bus driver's enable another input.
 TEST(MapProof, OneChangedGateFailsTheProof) {
   const auto folder = run_folder("changed");
-  for (const auto& [file, output] : std::vector<std::pair<std::string, std::string>>{
-           {"changed_gate.v", "same"}, {"changed_driver.v", "bus_n"}, {"changed_enable.v", "bus"}}) {
-    const auto result = prove_mapped(design, cases + file, release_cells, setup_in(folder));
+  const std::vector<std::pair<std::string, std::string>> netlists{
+      {variant(folder, "changed_gate.v", "sg13g2_xnor2_1 _4_ (", "sg13g2_nand2_1 _4_ ("), "same"},
+      {variant(folder, "changed_driver.v", "sg13g2_einvn_8 _7_ (", "sg13g2_ebufn_2 _7_ ("), "bus_n"},
+      {variant(folder, "changed_enable.v", ".TE_B(drive_n),\n    .Z(bus)", ".TE_B(e),\n    .Z(bus)"), "bus"}};
+  for (const auto& [file, output] : netlists) {
+    const auto result = prove_mapped(design, file, release_cells, setup_in(folder));
     EXPECT_FALSE(result.proved) << file;
     EXPECT_FALSE(result.passed()) << file;
     EXPECT_TRUE(result.outside.empty()) << file;
@@ -273,13 +289,15 @@ TEST(MapProof, OneChangedGateFailsTheProof) {
 TEST(MapProof, CellsOutsideTheLibraryFail) {
   const auto folder = run_folder("outside");
 
-  const auto kit = prove_mapped(design, cases + "other_cell.v", release_cells, setup_in(folder));
+  const auto kit = prove_mapped(design, variant(folder, "other_cell.v", "sg13g2_inv_1 _0_ (", "sg13g2_inv_2 _0_ ("),
+                                release_cells, setup_in(folder));
   EXPECT_EQ(kit.outside, (std::vector<std::string>{"sg13g2_inv_2"}));
   EXPECT_NE(kit.problem.find("is not part of the design"), std::string::npos) << kit.problem;
   EXPECT_FALSE(kit.passed());
 
   // The Yosys inverter is still proved equivalent, and the cell check alone fails it.
-  const auto yosys = prove_mapped(design, cases + "yosys_cell.v", release_cells, setup_in(folder));
+  const auto yosys = prove_mapped(design, variant(folder, "yosys_cell.v", "sg13g2_inv_1 _0_ (", "\\$_NOT_ _0_ ("),
+                                  release_cells, setup_in(folder));
   EXPECT_EQ(yosys.outside, (std::vector<std::string>{"$_NOT_"}));
   EXPECT_TRUE(yosys.proved);
   EXPECT_FALSE(yosys.passed());
@@ -294,7 +312,11 @@ TEST(MapProof, CellsOutsideTheLibraryFail) {
 
 TEST(MapProof, GarbledNetlistFails) {
   const auto folder = run_folder("garbled");
-  expect_error([&] { prove_mapped(design, cases + "garbled.v", release_cells, setup_in(folder)); },
+  // Cut off after the mux4 select, so the module never closes
+  std::string text = read(cases + "mapped_release.v");
+  text = text.substr(0, text.find("    .X(chosen)"));
+  std::ofstream(folder / "garbled.v") << text;
+  expect_error([&] { prove_mapped(design, (folder / "garbled.v").string(), release_cells, setup_in(folder)); },
                "garbled.v:1: ERROR: syntax error, unexpected end of file");
   fs::remove_all(folder);
 }

@@ -257,8 +257,8 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
           const double lower = job.output_rises ? t.slew_lower_rise : t.slew_lower_fall;
           const double upper = job.output_rises ? t.slew_upper_rise : t.slew_upper_fall;
           fields["stop_share"] = number(kDisabledShare);
-          fields["upper_share"] = number(1 - lower);
-          fields["lower_share"] = number(1 - upper);
+          fields["upper_share"] = number(upper);
+          fields["lower_share"] = number(lower);
           points += spice::render(disable_point_template_, fields, options_.decks_dir + "/disable_point.ctl");
           point.results = {"delay", "transition", "current_enabled", "share_end"};
           point.expected["hold"] = 0.5 * vdd;
