@@ -141,7 +141,42 @@ formats: $(LIBRARY)
 	  --report $(REPORTS)/formats_$(CORNER).md sta/chain.txt $(LIBRARY) \
 	  $$(for cell in $(call written,$(CELLS)); do echo $(CELL_DIR)/$$cell.lib; done)
 
-checks: discover kit replay paths offset formats map
+# DEVICES
+# One `probearc devices` per process corner; the tt run also draws the spread
+# of Vt,sat from the kit's statistical sections. `equation` evaluates equation
+# (1) from what the runs wrote.
+DEVICE_CORNERS = tt ff ss fs sf
+DEVICE_DIR     = $(BUILD)/devices
+
+$(DEVICE_DIR)/%.json: $(PROBEARC) $(DECKS)
+	$(PROBEARC) devices --corner $* -j $(JOBS) --out $(BUILD) $(RELEASE)
+
+.PHONY: devices devices-tt
+devices: $(DEVICE_CORNERS:%=$(DEVICE_DIR)/%.json)
+	$(PROBEARC) equation --out $(BUILD) --report $(REPORTS)/devices.md $(RELEASE)
+
+devices-tt: $(DEVICE_DIR)/tt.json
+	$(PROBEARC) equation --out $(BUILD) --corner tt --report $(REPORTS)/devices_tt.md $(RELEASE)
+
+# VMIN
+# `probearc vmin` exits 3 when an arc has no Vmin, its repeat disagrees or the
+# transient check disagrees: a listed miss for the full run, which writes
+# every corner's report, and a failure of the fixed sample that make test runs.
+VMIN_SAMPLE = sg13g2_a221oi_1 sg13g2_ebufn_2
+
+.PHONY: vmin vmin-tt
+vmin: $(PROBEARC)
+	@mkdir -p $(REPORTS)
+	@for corner in $(DEVICE_CORNERS); do \
+	  $(PROBEARC) vmin --corner $$corner -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_$$corner.md $(RELEASE); \
+	  status=$$?; [ $$status -eq 0 -o $$status -eq 3 ] || exit $$status; \
+	done
+
+vmin-tt: $(PROBEARC)
+	@mkdir -p $(REPORTS)
+	$(PROBEARC) vmin --corner tt -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_sample_tt.md $(VMIN_SAMPLE)
+
+checks: discover kit replay paths offset formats map devices-tt vmin-tt
 
 # The README's test command: unit tests, then every check on the cells of
 # TEST_SET (the sample unless given).

@@ -3,8 +3,8 @@ Design review
 
 Findings DR1 to DR12 come from the design review of the plan, held before any
 design work on the specification and the plan alone. Cases C1 to C4 come from
-a second reading of the plan. DR13 to DR16 come from measurements on the first
-release and from the review of the changed plan. DR21 and DR22 come from
+a second reading of the plan. DR13 to DR16 and DR19 come from measurements on
+the first release and from the review of the changed plan. DR21 and DR22 come from
 building the tri-state cells, and DR23 to DR26 from a review of that change by
 a reviewer who had no part in it and got only the specification, the plan and
 the change. Each row gives the failing case, its severity,
@@ -126,15 +126,21 @@ covers stands in signoff/pending.
      - Eight fixed halvings give 6.25 mV, and a repeat shifted by 2.5 mV can
        never fail.
      - medium
-     - Stop at a 2 mV bracket and repeat from a different bracket.
-     - Vmin repeatability test: *not built*.
+     - Stop at a 2 mV bracket and repeat from a different bracket
+       ([50 mV, VDD less a third of the range]); the repeat must agree within
+       5 mV, and eight voltages from the Vmin up to VDD must pass too.
+     - tests/vmin_search_test.cpp (a planted non-monotonic judge is reported,
+       4.9 mV agrees and 5.1 mV does not); ``make vmin-tt`` in CI fails when
+       a repeat of its sample misses.
    * - DR12
      - n = SS/60 lies between 1.0 and 1.7, so the C term of equation (1) takes
        the logarithm of a negative number, and n = 2 passes an n < 2 guard.
      - medium
      - ``isfinite`` on every term, C refused for n at or below 2, "not
        evaluable as printed" with n.
-     - Tests at n = 1.99, 2.00 and 2.01: *not built*.
+     - tests/device_equation_test.cpp (n at 1.99, 2.00 and 2.01, a NaN in
+       every input, and no NaN in any result); the report prints "not
+       evaluable as printed" at every corner (reports/devices.md).
    * - C1
      - Vmin judged in the slowest side state by delay: near Vmin leakage
        through unselected gates decides, and no one side state is worst for
@@ -142,7 +148,9 @@ covers stands in signoff/pending.
      - high
      - Vmin must hold in every side state that sensitises the arc, both DC
        levels, and Monte Carlo uses the same rule.
-     - *not built*; stands in signoff/pending.
+     - tests/vmin_search_test.cpp (two side states whose high and low levels
+       fail first in opposite order give the highest edge, in both orders);
+       Monte Carlo: *not built*, stands in signoff/pending.
    * - C2
      - The Monte Carlo deck did not say whether global variation and mismatch
        are applied together, so either alone passes every check.
@@ -179,6 +187,15 @@ covers stands in signoff/pending.
      - tests/characterise_bench_test.cpp (the nor4_2 point against a deck
        written by hand); the replay test that feeds the old nor4_2 tables and
        must fail; ``make replay`` in CI.
+   * - DR14
+     - The plan put the Monte Carlo seed in .spiceinit, and three runs with
+       the same .spiceinit seed gave three samples, so a sample never repeats
+       and a cached result no longer matches a run.
+     - high
+     - ``.option seed=N`` in the deck (decks/device_spread.sp).
+     - tests/device_spread_test.cpp: two seeds give two samples and two cache
+       keys, one seed on two runs with the cache off gives one sample, for
+       the global and the mismatch section.
    * - DR16
      - The budget counted the 49 points of a final grid; screening, the last
        refinement pass and the replay make about 200 transients a table, and
@@ -191,6 +208,16 @@ covers stands in signoff/pending.
        machines.
      - Stage times printed by .ci/run; transients per cell in each cell's
        JSON record and in doc/characterisation.md.
+   * - DR19
+     - A bracket around equation (1) (706 mV without C) has a passing lower
+       end for every arc (98 to 205 mV), and a repeat bracket with its lower
+       end moved up by a third starts at 433 mV, so neither can run.
+     - medium
+     - Every search starts from [50 mV, corner VDD]; the repeat moves the
+       upper end down by a third and raises it again, twice at most, if it
+       fails. Equation (1) never sets a bracket.
+     - tests/vmin_search_test.cpp (edges just inside and just past the lower
+       end, a judge that fails at the upper end, the repeat's raises).
    * - DR21
      - The enable rise of ebufn_2 at 2.5 ns slew runs from -189 ps at 1 fF to
        17 ps at 8 fF and 164 ps at 16 fF, because a slow TE_B turns the series

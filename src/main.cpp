@@ -1,3 +1,5 @@
+#include <chrono>
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -12,6 +14,8 @@
 #include "checks/offset.hpp"
 #include "checks/paths.hpp"
 #include "common/error.hpp"
+#include "device/devices.hpp"
+#include "vmin/vmin.hpp"
 #include "liberty/liberty.hpp"
 #include "netlist/netlist.hpp"
 
@@ -31,6 +35,9 @@ struct Arguments {
   int workers = 1;
   int points_per_deck = 0;                  // 0 keeps the characteriser's own
   std::string pair;
+  std::vector<std::string> corners;         // every --corner, in order
+  int samples = 200;
+  long seed = 1;
   std::vector<std::string> names;
 };
 
@@ -46,6 +53,9 @@ const char* const kUsage =
     "       probearc chain [--netlist F] -o FOLDER DESCRIPTION LIB\n"
     "       probearc formats --corner C -o FOLDER --report FILE DESCRIPTION LIB CELL.lib...\n"
     "       probearc map -o FOLDER --report FILE LIB DESIGN\n"
+    "       probearc devices --corner C [-j N] [--samples N] [--seed S] CELL...\n"
+    "       probearc equation --report FILE [--corner C]... [--samples N] CELL...\n"
+    "       probearc vmin --corner C [-j N] [--report FILE] CELL...   (exit 3: a listed miss)\n"
     "options: --out FOLDER (default build), --netlist F (default: the kit's SPICE under $PDK_ROOT), -j N workers\n";
 
 [[noreturn]] void usage(const std::string& message) {
@@ -70,7 +80,27 @@ Arguments parse(int argc, char** argv) {
       if (i + 1 >= argc) usage(word + " needs a value");
       return argv[++i];
     };
-    if (word == "--corner") args.corner = value();
+    if (word == "--corner") {
+      args.corner = value();
+      args.corners.push_back(args.corner);
+    } else if (word == "--samples" || word == "--seed") {
+      std::string count = value();
+      long parsed = 0;
+      try {
+        size_t used = 0;
+        parsed = std::stol(count, &used);
+        if (used != count.size()) throw std::invalid_argument(count);
+      } catch (const std::exception&) {
+        usage(word + " needs a whole number, not '" + count + "'");
+      }
+      if (word == "--samples") {
+        if (parsed < 3 || parsed > 100000) usage("--samples needs a count from 3 to 100000");
+        args.samples = static_cast<int>(parsed);
+      } else {
+        if (parsed < 1) usage("--seed needs a positive number");
+        args.seed = parsed;
+      }
+    }
     else if (word == "--netlist") args.netlist = value();
     else if (word == "--out") args.out = value();
     else if (word == "-o") args.output_file = value();
@@ -159,6 +189,34 @@ int prove(const Arguments& args) {
   return failures == 0 ? 0 : 1;
 }
 
+vmin::Options vmin_options(const Arguments& args) {
+  vmin::Options options;
+  options.decks_dir = fs::absolute("decks").string();
+  options.out_dir = fs::absolute(args.out).string();
+  options.netlist = fs::absolute(args.netlist).string();
+  options.workers = args.workers;
+  return options;
+}
+
+// Every timing group gets the arc's Vmin at this corner, from the nominal
+// bisection of the same netlist. An arc without a Vmin, or whose repeat
+// disagrees, gets none and is printed.
+void annotate_vmin(liberty::Cell& cell, const Arguments& args) {
+  auto corner = device::process_corner(args.corner);
+  auto result = vmin::run_cell(corner, netlist::read_cell(args.netlist, cell.name), vmin_options(args), 0);
+  write_file(fs::path(args.out) / "vmin" / corner.name / (cell.name + ".json"), vmin::to_json(result).dump(1) + "\n");
+  for (auto& pin : cell.pins) {
+    for (auto& timing : pin.timing) {
+      for (const auto& arc : result.arcs) {
+        if (arc.output == pin.name && arc.related_pin == timing.related_pin && arc.timing_type == timing.timing_type &&
+            arc.when == timing.when && arc.found() && arc.agrees)
+          timing.vmin = arc.first.vmin();
+      }
+    }
+  }
+  for (const auto& miss : vmin::misses(result)) std::cout << "vmin miss: " << miss << "\n";
+}
+
 int characterise_cells(const Arguments& args) {
   if (args.names.empty()) usage("characterise needs at least one cell");
   characterise::Characteriser characteriser(characterise::corner_by_name(args.corner), options_from(args));
@@ -177,7 +235,9 @@ int characterise_cells(const Arguments& args) {
     fs::remove(folder / (name + ".lib"));
     fs::remove(folder / (name + ".missed"));
     if (record.cell_ok) {
-      write_file(folder / (name + ".lib"), liberty::write_cell(characteriser.to_liberty(record)));
+      liberty::Cell cell = characteriser.to_liberty(record);
+      annotate_vmin(cell, args);
+      write_file(folder / (name + ".lib"), liberty::write_cell(cell));
       std::cout << name << ": written, " << record.transients << " transients\n";
     } else {
       std::string text;
@@ -271,6 +331,125 @@ int formats(const Arguments& args) {
   return checks::formats(setup, args.names[0], args.names[1], cells, args.report);
 }
 
+device::RunOptions device_options(const Arguments& args) {
+  device::RunOptions options;
+  options.decks_dir = fs::absolute("decks").string();
+  options.out_dir = fs::absolute(args.out).string();
+  options.workers = args.workers;
+  return options;
+}
+
+nlohmann::json read_json(const fs::path& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read " + path.string());
+  try {
+    return nlohmann::json::parse(in);
+  } catch (const std::exception& error) {
+    throw Error(path.string() + ": " + error.what());
+  }
+}
+
+int devices(const Arguments& args) {
+  if (args.names.empty()) usage("devices needs the cells whose device geometries are swept");
+  auto start = std::chrono::steady_clock::now();
+  auto corner = device::process_corner(args.corner);
+  auto options = device_options(args);
+  std::vector<netlist::Cell> cells;
+  for (const auto& name : args.names) cells.push_back(netlist::read_cell(args.netlist, name));
+
+  auto result = device::sweep_corner(corner, cells, options);
+  device::check_second_method(result, options);
+  result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  fs::path folder = fs::path(args.out) / "devices";
+  write_file(folder / (corner.name + ".json"), device::to_json(result).dump(2) + "\n");
+  for (const auto& entry : result.devices) {
+    if (!entry.reference) continue;
+    std::printf("%s %s: Vt,lin %.1f mV, Vt,sat %.1f mV, SS %.2f mV/dec, n %.3f, lambda %.4f, beta %.3e A\n",
+                corner.name.c_str(), entry.model.c_str(), 1000 * entry.terms.vt_lin, 1000 * entry.terms.vt_sat,
+                1000 * entry.terms.swing, entry.terms.n, entry.terms.lambda, entry.terms.beta);
+  }
+
+  // The kit's statistical sections are typical only, so the spread runs with tt
+  if (corner.name == "tt") {
+    auto global = device::global_spread(args.samples, args.seed, options);
+    auto mismatch = device::mismatch_spread(args.samples, args.seed, options);
+    write_file(folder / "spread.json",
+               nlohmann::json{{"global", device::to_json(global)}, {"mismatch", device::to_json(mismatch)}}.dump(2) + "\n");
+    std::printf("sigma_glob %.1f mV (%d decks), sigma_mm %.1f mV (%d pairs in one deck)\n", 1000 * global.rss,
+                global.samples, 1000 * mismatch.rss, mismatch.samples);
+  }
+  std::printf("%s: %d sessions, %d run, %.1f s\n", corner.name.c_str(), result.sessions, result.sessions_run,
+              result.seconds);
+  return 0;
+}
+
+int equation(const Arguments& args) {
+  if (args.report.empty() || args.names.empty()) usage("equation needs --report FILE and the cells");
+  std::vector<std::string> names = args.corners.empty() ? device::process_corner_names() : args.corners;
+  fs::path folder = fs::path(args.out) / "devices";
+  auto spread = read_json(folder / "spread.json");
+  auto global = device::spread_from_json(spread.at("global"));
+  auto mismatch = device::spread_from_json(spread.at("mismatch"));
+
+  std::vector<arcs::Discovery> discoveries;
+  std::vector<switchlevel::Model> models;
+  for (const auto& name : args.names) {
+    auto cell = netlist::read_cell(args.netlist, name);
+    models.emplace_back(cell);
+    discoveries.push_back(arcs::discover(models.back()));
+    if (!discoveries.back().problems.empty()) throw Error(name + ": discovery has problems, so its arcs are not estimated");
+  }
+
+  std::vector<device::CornerDevices> corners;
+  std::vector<device::CornerEstimates> estimates;
+  std::string run = "`probearc devices` at";
+  for (const auto& name : names) {
+    corners.push_back(device::corner_devices_from_json(read_json(folder / (name + ".json"))));
+    if (corners.back().corner.name != name) throw Error((folder / (name + ".json")).string() + " holds corner " + corners.back().corner.name);
+    auto table = device::term_table(corners.back());
+    device::CornerEstimates corner;
+    corner.corner = name;
+    corner.reference = device::reference_equation(corners.back(), global.rss, mismatch.rss, args.samples);
+    for (std::size_t k = 0; k < models.size(); ++k)
+      corner.cells.push_back({args.names[k], device::arc_estimates(models[k], discoveries[k], table, global.rss, mismatch.rss, args.samples)});
+    estimates.push_back(corner);
+    run += " " + name;
+  }
+  run += " with the cells " ;
+  for (const auto& name : args.names) run += name + (name == args.names.back() ? "" : ", ");
+  write_file(args.report, device::devices_report(corners, global, mismatch, estimates, args.samples, run));
+  return 0;
+}
+
+int vmin_cells(const Arguments& args) {
+  if (args.names.empty()) usage("vmin needs at least one cell");
+  auto corner = device::process_corner(args.corner);
+  auto options = vmin_options(args);
+  std::vector<netlist::Cell> cells;
+  for (const auto& name : args.names) cells.push_back(netlist::read_cell(args.netlist, name));
+
+  auto results = vmin::run_cells(corner, cells, options);
+  std::vector<std::string> misses;
+  for (const auto& result : results) {
+    write_file(fs::path(args.out) / "vmin" / corner.name / (result.cell + ".json"), vmin::to_json(result).dump(1) + "\n");
+    double worst = 0;
+    for (const auto& arc : result.arcs) {
+      if (arc.first.found()) worst = std::max(worst, arc.first.vmin());
+    }
+    std::printf("%s %s: %zu arcs, worst Vmin %.1f mV, %d operating points (%d run), %.1f s\n", corner.name.c_str(),
+                result.cell.c_str(), result.arcs.size(), 1000 * worst, result.queries, result.queries_run, result.seconds);
+    auto found = vmin::misses(result);
+    misses.insert(misses.end(), found.begin(), found.end());
+  }
+  if (!args.report.empty()) {
+    std::string run = "the cells";
+    for (const auto& name : args.names) run += " " + name;
+    write_file(args.report, vmin::report(corner.name, results, run + " at " + corner.name));
+  }
+  for (const auto& miss : misses) std::printf("miss: %s\n", miss.c_str());
+  return misses.empty() ? 0 : 3;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -287,6 +466,9 @@ int main(int argc, char** argv) {
     if (args.command == "offset") return offset(args);
     if (args.command == "formats") return formats(args);
     if (args.command == "map") return map(args);
+    if (args.command == "devices") return devices(args);
+    if (args.command == "equation") return equation(args);
+    if (args.command == "vmin") return vmin_cells(args);
     usage("unknown command " + args.command);
   } catch (const std::exception& error) {
     std::cerr << "probearc: " << error.what() << "\n";

@@ -155,6 +155,26 @@ TEST(LibertyWrite, CellRoundTrip) {
   EXPECT_EQ(read.pins[3].timing[2].cell_rise->template_name, "delay_template_3x4");
 }
 
+TEST(LibertyWrite, VminIsDeclaredAndReadBack) {
+  Cell cell = sample_cell();
+  cell.pins[0].timing[1].vmin = 0.0983398;
+  const std::string text = write_cell(cell);
+  EXPECT_NE(text.find("probearc_vmin : 0.0983398;"), std::string::npos) << text;
+  const std::string library_text = write_library(typical_header(), "probearc_tt", {text});
+  EXPECT_NE(library_text.find("define (probearc_vmin, timing, float);"), std::string::npos);
+
+  const Scratch scratch("vmin");
+  const Library library = read_library(scratch.write("lib.lib", library_text));
+  const auto& timing = find_cell(library, "sg13g2_a21oi_1").pins[3].timing;
+  EXPECT_FALSE(timing[0].vmin.has_value());
+  ASSERT_TRUE(timing[1].vmin.has_value());
+  EXPECT_DOUBLE_EQ(*timing[1].vmin, 0.0983398);
+
+  // A library without the attribute declares nothing
+  const std::string plain = write_library(typical_header(), "probearc_tt", {write_cell(sample_cell())});
+  EXPECT_EQ(plain.find("define"), std::string::npos);
+}
+
 TEST(LibertyWrite, HeaderRoundTrip) {
   const Header header = typical_header();
   const Scratch scratch("header");

@@ -39,6 +39,7 @@ struct Table {                       // values[i][j] at index_1[i], index_2[j], 
 struct TimingArc {
   std::string related_pin, timing_type, timing_sense, when;   // when is empty for none
   std::optional<Table> cell_rise, cell_fall, rise_transition, fall_transition;
+  std::optional<double> vmin;   // V, the user attribute probearc_vmin
 };
 
 struct Pin {

@@ -83,6 +83,7 @@ class CellReader {
     arc.timing_type = text(group, "timing_type");
     arc.timing_sense = text(group, "timing_sense");
     arc.when = text(group, "when");
+    arc.vmin = number(group, "probearc_vmin");
     arc.cell_rise = table(group, "cell_rise");
     arc.cell_fall = table(group, "cell_fall");
     arc.rise_transition = table(group, "rise_transition");

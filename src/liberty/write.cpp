@@ -326,6 +326,7 @@ void write_pin(Writer& out, const Pin& pin) {
       const std::string condition = sdf_condition(arc.when);
       if (!condition.empty()) out.simple(3, "sdf_cond", quoted(condition));
     }
+    if (arc.vmin) out.simple(3, "probearc_vmin", detail::format_value(*arc.vmin));
     if (arc.cell_rise) out.table(3, "cell_rise", *arc.cell_rise);
     if (arc.rise_transition) out.table(3, "rise_transition", *arc.rise_transition);
     if (arc.cell_fall) out.table(3, "cell_fall", *arc.cell_fall);
@@ -418,6 +419,9 @@ std::string assemble(const Header& header, const std::string& library_name, cons
   out.simple(1, "pulling_resistance_unit", quoted(header.pulling_resistance_unit));
   out.simple(1, "leakage_power_unit", quoted(header.leakage_power_unit));
   out.line(1, "capacitive_load_unit (" + header.capacitive_load_unit_text + ");");
+  bool vmin = false;
+  for (const CellText& cell : cells) vmin = vmin || cell.text.find("probearc_vmin") != std::string::npos;
+  if (vmin) out.line(1, "define (probearc_vmin, timing, float);");
 
   // THRESHOLDS
   out.simple(1, "input_threshold_pct_rise", exact(header.input_threshold_pct_rise));

@@ -265,4 +265,14 @@ LogResult parse_log(const std::string& log_text, const std::vector<Point>& point
   return output;
 }
 
+std::string error_lines(const std::string& text) {
+  std::string found;
+  for (const auto& raw : split_lines(text)) {
+    std::string line = trim(raw);
+    if (starts_with(line, "probearc ")) continue;
+    if (is_error_text(line)) found += (found.empty() ? "" : "\n") + line;
+  }
+  return found;
+}
+
 }  // namespace probearc::spice

@@ -52,11 +52,7 @@ const Setup& Runner::setup() const { return setup_; }
 
 std::string Runner::spiceinit_text() const { return spiceinit_; }
 
-DeckResult Runner::run(const Deck& deck, int worker) {
-  check_deck(deck);
-  if (worker < 0 || worker >= setup_.workers)
-    throw Error("worker " + std::to_string(worker) + " is outside 0 to " + std::to_string(setup_.workers - 1));
-
+std::string Runner::prepare_folder(int worker) const {
   fs::path folder = fs::path(setup_.run_root) / ("worker" + std::to_string(worker));
   fs::create_directories(folder);
   detail::write_file_atomic((folder / ".spiceinit").string(), spiceinit_);
@@ -64,6 +60,15 @@ DeckResult Runner::run(const Deck& deck, int worker) {
     auto present = detail::try_read_file((folder / name).string());
     if (!present || *present != text) detail::write_file_atomic((folder / name).string(), text);
   }
+  return folder.string();
+}
+
+DeckResult Runner::run(const Deck& deck, int worker) {
+  check_deck(deck);
+  if (worker < 0 || worker >= setup_.workers)
+    throw Error("worker " + std::to_string(worker) + " is outside 0 to " + std::to_string(setup_.workers - 1));
+
+  fs::path folder = prepare_folder(worker);
 
   DeckResult result;
   result.name = deck.name;

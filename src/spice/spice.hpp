@@ -87,11 +87,45 @@ class Runner {
   const Setup& setup() const;
 
   std::string spiceinit_text() const;         // kit .spiceinit plus the extra lines
+  // Writes the worker's .spiceinit and folder files; returns the folder
+  std::string prepare_folder(int worker) const;
+  const std::string& executable() const { return executable_; }
 
  private:
   Setup setup_;
   std::string spiceinit_;
   std::string executable_;
 };
+
+// INTERACTIVE SESSIONS
+// One ngspice in pipe mode that keeps its circuit and models loaded while
+// the caller sends commands, for searches whose next step depends on the
+// last result. Everything ngspice writes goes to the session's log.
+class Session {
+ public:
+  Session(const Runner& runner, const Deck& deck, int worker, int reply_seconds = 600);
+  ~Session();
+  Session(const Session&) = delete;
+  Session& operator=(const Session&) = delete;
+
+  // Sends the commands and returns what ngspice wrote until it finished
+  // them. Throws when ngspice exits, gives no reply within reply_seconds, or
+  // writes an error line.
+  std::string ask(const std::string& commands);
+  const std::string& deck_path() const { return deck_path_; }
+  const std::string& log_path() const { return log_path_; }
+
+ private:
+  std::string read_until(const std::string& marker);
+  void stop();
+
+  int child_ = -1, input_ = -1, output_ = -1;
+  int reply_seconds_;
+  long asked_ = 0;
+  std::string deck_path_, log_path_, pending_;
+};
+
+// Error lines of an ngspice reply, empty when there are none
+std::string error_lines(const std::string& text);
 
 }  // namespace probearc::spice

@@ -1,0 +1,377 @@
+#include <atomic>
+#include <chrono>
+#include <cmath>
+#include <exception>
+#include <filesystem>
+#include <fstream>
+#include <memory>
+#include <mutex>
+#include <sstream>
+#include <thread>
+
+#include "arcs/discovery.hpp"
+#include "common/error.hpp"
+#include "common/pdk.hpp"
+#include "switchlevel/model.hpp"
+#include "vmin/vmin.hpp"
+
+namespace probearc::vmin {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace {
+
+std::string number(double value) { return spice::deck_number(value); }
+
+std::string read_text(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read deck template " + path);
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+std::string models_path() { return pdk_root() + "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"; }
+
+void write_atomic(const std::string& path, const std::string& text) {
+  fs::create_directories(fs::path(path).parent_path());
+  std::string temporary = path + ".part" + std::to_string(std::hash<std::thread::id>()(std::this_thread::get_id()));
+  {
+    std::ofstream out(temporary);
+    out << text;
+    if (!out) throw Error("cannot write " + temporary);
+  }
+  fs::rename(temporary, path);
+}
+
+// OPERATING POINTS OF ONE CELL DECK
+// Readings are kept by the requested VDD and the probe's role and vector, in
+// memory and in a record under the cache key of every byte the session reads.
+// The session starts at the first reading that neither holds.
+class Judgements {
+ public:
+  Judgements(const spice::Runner& runner, spice::Deck deck, const CellPlan& plan, bool cache, int worker)
+      : runner_(runner), deck_(std::move(deck)), plan_(plan), worker_(worker) {
+    if (!cache) return;
+    std::string folder = runner_.prepare_folder(worker_);
+    key_ = spice::cache_key(runner_.setup(), deck_, runner_.spiceinit_text(), folder);
+    record_ = (fs::path(runner_.setup().cache_dir) / "vmin" / key_.substr(0, 2) / (key_ + ".json")).string();
+    load();
+  }
+
+  double value(double vdd, std::size_t probe) {
+    const Probe& p = plan_.probes.at(probe);
+    std::string name = number(vdd) + " " + std::to_string(static_cast<int>(p.role)) + " " + std::to_string(p.vector);
+    ++queries_;
+    auto found = readings_.find(name);
+    if (found != readings_.end()) return found->second;
+    if (!session_) session_ = std::make_unique<spice::Session>(runner_, deck_, worker_);
+    double reading = parse_reply(session_->ask(query_commands(plan_, probe, vdd)), plan_, probe, vdd);
+    ++run_;
+    changed_ = true;
+    readings_.emplace(name, reading);
+    return reading;
+  }
+
+  Values at(double vdd) {
+    return [this, vdd](std::size_t probe) { return value(vdd, probe); };
+  }
+
+  void save() {
+    if (record_.empty() || !changed_) return;
+    write_atomic(record_, json{{"key", key_}, {"readings", readings_}}.dump() + "\n");
+    changed_ = false;
+  }
+
+  int queries() const { return queries_; }
+  int run() const { return run_; }
+
+ private:
+  // A record that is unreadable, for another key or with a value that is not
+  // a finite number is ignored
+  void load() {
+    std::ifstream in(record_);
+    if (!in) return;
+    json record = json::parse(in, nullptr, false);
+    if (record.is_discarded() || !record.is_object() || record.value("key", "") != key_) return;
+    std::map<std::string, double> loaded;
+    try {
+      for (const auto& [name, entry] : record.at("readings").items()) {
+        if (!entry.is_number()) return;
+        double reading = entry.get<double>();
+        if (!std::isfinite(reading)) return;
+        loaded.emplace(name, reading);
+      }
+    } catch (const json::exception&) {
+      return;
+    }
+    readings_ = std::move(loaded);
+  }
+
+  const spice::Runner& runner_;
+  spice::Deck deck_;
+  const CellPlan& plan_;
+  int worker_;
+  std::string record_, key_;
+  std::map<std::string, double> readings_;
+  std::unique_ptr<spice::Session> session_;
+  bool changed_ = false;
+  int queries_ = 0, run_ = 0;
+};
+
+// Stops at the first check that fails
+bool arc_passes(const CellPlan& plan, const ArcPlan& arc, double vdd, Judgements& judgements) {
+  Values values = judgements.at(vdd);
+  for (std::size_t index : arc.checks) {
+    if (!judge_check(plan.checks[index], vdd, values).pass) return false;
+  }
+  return true;
+}
+
+Search guarded(const std::function<Search()>& search) {
+  try {
+    return search();
+  } catch (const std::exception& error) {
+    Search failed;
+    failed.problem = std::string("the judge could not run: ") + error.what();
+    return failed;
+  }
+}
+
+// TRANSIENT CHECK
+TransientCheck transient_check(const device::ProcessCorner& corner, const netlist::Cell& cell, const CellPlan& plan,
+                               const ArcResult& result, Judgements& judgements, spice::Runner& runner,
+                               const Options& options, int worker) {
+  const ArcPlan* arc = nullptr;
+  for (const auto& candidate : plan.arcs) {
+    if (candidate.arc.related_pin == result.related_pin && candidate.arc.output == result.output &&
+        candidate.arc.when == result.when && candidate.arc.timing_type == result.timing_type)
+      arc = &candidate;
+  }
+  if (!arc) throw Error(cell.name + ": transient check of an arc that the plan does not hold");
+
+  // The deciding check's side state, with the related pin starting low
+  std::uint32_t related = 0;
+  for (std::size_t bit = 0; bit < plan.inputs.size(); ++bit) {
+    if (plan.inputs[bit] == arc->arc.related_pin) related = 1U << bit;
+  }
+  const Check* deciding = nullptr;
+  Values low = judgements.at(result.first.low);
+  for (std::size_t index : arc->checks) {
+    if (!judge_check(plan.checks[index], result.first.low, low).pass) {
+      deciding = &plan.checks[index];
+      break;
+    }
+  }
+  if (!deciding) throw Error(cell.name + ": no check of " + result.related_pin + " to " + result.output + " fails at its lower end");
+  std::uint32_t side = deciding->vector & ~related;
+
+  const Check* pair[2] = {nullptr, nullptr};
+  for (std::size_t index : arc->checks) {
+    const Check& check = plan.checks[index];
+    if ((check.vector & ~related) == side) pair[(check.vector & related) ? 1 : 0] = &check;
+  }
+  if (!pair[0] || !pair[1] || pair[0]->expected == 'Z' || pair[1]->expected == 'Z')
+    throw Error(cell.name + ": the transient check needs a driven output at both levels of the related pin");
+
+  TransientCheck check;
+  check.arc = result.related_pin + " to " + result.output + (result.when.empty() ? "" : " when " + result.when);
+  check.side = side_text(plan, arc->arc, side);
+  check.low = result.first.low;
+  check.high = result.first.high;
+  auto dc_pass = [&](double vdd) {
+    Values values = judgements.at(vdd);
+    return judge_check(*pair[0], vdd, values).pass && judge_check(*pair[1], vdd, values).pass;
+  };
+  check.dc_low_pass = dc_pass(check.low);
+  check.dc_high_pass = dc_pass(check.high);
+
+  // DECKS
+  std::string sides, ports;
+  for (std::size_t bit = 0; bit < plan.inputs.size(); ++bit) {
+    const std::string& pin = plan.inputs[bit];
+    if (pin == result.related_pin) continue;
+    sides += "B" + pin + " " + pin + " 0 V = v(vdd) * " + ((side >> bit) & 1U ? "1" : "0") + "\n";
+  }
+  for (const auto& port : plan.ports) {
+    if (port == plan.supply) ports += " vdd";
+    else if (port == plan.ground) ports += " vss";
+    else ports += " " + port;
+  }
+  std::string point_label = options.decks_dir + "/vmin_transient_point.ctl";
+  std::string point_template = read_text(point_label);
+  std::string label = options.decks_dir + "/vmin_transient.sp";
+  std::string deck_template = read_text(label);
+  for (double hold : kHolds) {
+    double rise_start = hold, rise_end = hold + kRamp, fall_start = 2 * hold + kRamp, fall_end = 2 * hold + 2 * kRamp;
+    double last = 3 * hold + 2 * kRamp, stop = last + kRamp, step = hold / 1000;
+    spice::Deck deck;
+    deck.name = "vmin_transient_" + cell.name + "_" + corner.name + "_" + std::to_string(std::lround(hold * 1e6)) + "us";
+    std::string points;
+    for (double vdd : {check.low, check.high}) {
+      spice::Point point;
+      point.tag = vdd == check.low ? "low" : "high";
+      point.results = {"level_first", "level_second", "level_third"};
+      point.expected["vdd"] = vdd;
+      points += spice::render(point_template,
+                              {{"tag", point.tag}, {"vdd", number(vdd)}, {"output", result.output},
+                               {"step", number(step)}, {"stop", number(stop)}, {"rise_start", number(rise_start)},
+                               {"fall_start", number(fall_start)}, {"last", number(last)}},
+                              point_label);
+      deck.points.push_back(point);
+    }
+    deck.text = spice::render(deck_template,
+                              {{"cell", cell.name},
+                               {"related", result.related_pin},
+                               {"output", result.output},
+                               {"corner", corner.name},
+                               {"hold", number(hold)},
+                               {"models", corner.section + ".lib"},
+                               {"netlist", options.netlist},
+                               {"temperature", number(corner.temperature)},
+                               {"vdd", number(corner.vdd)},
+                               {"rise_start", number(rise_start)},
+                               {"rise_end", number(rise_end)},
+                               {"fall_start", number(fall_start)},
+                               {"fall_end", number(fall_end)},
+                               {"stop", number(stop)},
+                               {"side_sources", sides},
+                               {"ports", ports},
+                               {"points", points}},
+                              label);
+    deck.reads = {options.netlist};
+    auto outcome = runner.run(deck, worker);
+
+    TransientRun run;
+    run.hold = hold;
+    for (std::size_t p = 0; p < 2; ++p) {
+      const auto& point = outcome.points.at(p);
+      if (!point.ok) throw Error(point.error);
+      std::vector<double> levels{point.values.at("level_first"), point.values.at("level_second"),
+                                 point.values.at("level_third")};
+      double vdd = p == 0 ? check.low : check.high;
+      char expected[3] = {pair[0]->expected, pair[1]->expected, pair[0]->expected};
+      bool pass = true;
+      for (int k = 0; k < 3; ++k) {
+        double rail = expected[k] == '1' ? vdd : 0.0;
+        pass = pass && std::fabs(levels[k] - rail) <= kLevelShare * vdd;
+      }
+      (p == 0 ? run.low_levels : run.high_levels) = levels;
+      (p == 0 ? run.low_pass : run.high_pass) = pass;
+    }
+    check.runs.push_back(run);
+  }
+  return check;
+}
+
+}  // namespace
+
+CellResult run_cell(const device::ProcessCorner& corner, const netlist::Cell& cell, const Options& options, int worker) {
+  auto start = std::chrono::steady_clock::now();
+  switchlevel::Model model(cell);
+  arcs::Discovery discovery = arcs::discover(model);
+  CellPlan plan = plan_cell(model, discovery, cell);
+
+  spice::Setup setup;
+  setup.run_root = options.out_dir + "/runs/vmin/" + corner.name;
+  if (options.cache) setup.cache_dir = options.out_dir + "/cache";
+  setup.workers = options.workers;
+  setup.folder_files[corner.section + ".lib"] = spice::library_section(models_path(), corner.section);
+  spice::Runner runner(setup);
+
+  spice::Deck deck;
+  deck.name = "vmin_" + cell.name + "_" + corner.name;
+  std::string label = options.decks_dir + "/vmin.sp";
+  deck.text = spice::render(read_text(label),
+                            {{"cell", cell.name},
+                             {"corner", corner.name},
+                             {"models", corner.section + ".lib"},
+                             {"netlist", options.netlist},
+                             {"temperature", number(corner.temperature)},
+                             {"vdd", number(corner.vdd)},
+                             {"probes", probe_lines(plan)}},
+                            label);
+  deck.reads = {options.netlist};
+  Judgements judgements(runner, deck, plan, options.cache, worker);
+
+  CellResult result;
+  result.cell = cell.name;
+  result.corner = corner.name;
+  for (const auto& arc : plan.arcs) {
+    Judge judge = [&](double vdd) { return arc_passes(plan, arc, vdd, judgements); };
+    ArcResult entry;
+    entry.related_pin = arc.arc.related_pin;
+    entry.output = arc.arc.output;
+    entry.timing_type = arc.arc.timing_type;
+    entry.when = arc.arc.when;
+    entry.first = guarded([&] {
+      Search search = bisect(judge, kLowest, corner.vdd);
+      check_above(judge, search, corner.vdd, kAboveChecks);
+      return search;
+    });
+    entry.repeat = guarded([&] { return repeat_search(judge, kLowest, corner.vdd); });
+    entry.agrees = repeat_agrees(entry.first, entry.repeat);
+
+    if (entry.first.found()) {
+      Values low = judgements.at(entry.first.low);
+      for (std::size_t index : arc.checks) {
+        const Check& check = plan.checks[index];
+        Outcome outcome = judge_check(check, entry.first.low, low);
+        if (outcome.pass) continue;
+        entry.deciding_side = side_text(plan, arc.arc, check.vector);
+        entry.deciding_vector = vector_text(plan, check.vector);
+        entry.deciding_level = check.expected;
+        entry.deciding_value = outcome.value;
+        entry.deciding_why = outcome.why;
+        break;
+      }
+    }
+    result.arcs.push_back(entry);
+  }
+
+  // One combinational arc per cell, the one with the highest Vmin
+  const ArcResult* chosen = nullptr;
+  for (const auto& entry : result.arcs) {
+    if (entry.timing_type != "combinational" || !entry.first.found()) continue;
+    if (!chosen || entry.first.vmin() > chosen->first.vmin()) chosen = &entry;
+  }
+  if (chosen) {
+    result.transient = transient_check(corner, cell, plan, *chosen, judgements, runner, options, worker);
+    result.has_transient = true;
+  }
+  judgements.save();
+  result.queries = judgements.queries();
+  result.queries_run = judgements.run();
+  result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  return result;
+}
+
+std::vector<CellResult> run_cells(const device::ProcessCorner& corner, const std::vector<netlist::Cell>& cells,
+                                  const Options& options) {
+  std::vector<CellResult> results(cells.size());
+  std::atomic<std::size_t> next{0};
+  std::exception_ptr failure;
+  std::mutex guard;
+  auto work = [&](int worker) {
+    while (true) {
+      std::size_t index = next++;
+      if (index >= cells.size()) return;
+      try {
+        results[index] = run_cell(corner, cells[index], options, worker);
+      } catch (...) {
+        std::lock_guard<std::mutex> lock(guard);
+        if (!failure) failure = std::current_exception();
+        return;
+      }
+    }
+  };
+  int count = static_cast<int>(std::min<std::size_t>(options.workers, cells.size()));
+  std::vector<std::thread> threads;
+  for (int worker = 0; worker < count; ++worker) threads.emplace_back(work, worker);
+  for (auto& thread : threads) thread.join();
+  if (failure) std::rethrow_exception(failure);
+  return results;
+}
+
+}  // namespace probearc::vmin

@@ -1,0 +1,78 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "device/devices.hpp"
+#include "netlist/netlist.hpp"
+#include "vmin/judge.hpp"
+#include "vmin/search.hpp"
+
+namespace probearc::vmin {
+
+constexpr int kAboveChecks = 8;               // voltages judged above each Vmin
+
+struct Options {
+  std::string decks_dir = "decks";
+  std::string out_dir = "build";
+  std::string netlist;
+  int workers = 1;
+  bool cache = true;
+};
+
+struct ArcResult {
+  std::string related_pin, output, timing_type, when;
+  Search first, repeat;
+  bool agrees = false;
+  // The check that failed at the first search's lower end
+  std::string deciding_side, deciding_vector, deciding_why;
+  char deciding_level = '?';
+  double deciding_value = 0;
+  bool found() const { return first.found() && repeat.found(); }
+};
+
+// Transients with 1 us ramps of the related pin in the deciding side state of
+// one arc, at both ends of its final bracket. 100 us holds are the planned
+// check; 10 ms holds let the slower corners settle.
+constexpr double kRamp = 1e-6;
+const std::vector<double> kHolds{100e-6, 10e-3};
+
+struct TransientRun {
+  double hold = 0;
+  std::vector<double> low_levels, high_levels;   // V at the end of each hold
+  bool low_pass = false, high_pass = false;
+};
+
+struct TransientCheck {
+  std::string arc, side;
+  double low = 0, high = 0;
+  bool dc_low_pass = false, dc_high_pass = false;
+  std::vector<TransientRun> runs;             // one per hold
+  bool agrees(const TransientRun& run) const { return run.low_pass == dc_low_pass && run.high_pass == dc_high_pass; }
+};
+
+struct CellResult {
+  std::string cell, corner;
+  std::vector<ArcResult> arcs;
+  bool has_transient = false;
+  TransientCheck transient;
+  int queries = 0, queries_run = 0;          // judged voltages, and those not from the cache
+  double seconds = 0;
+};
+
+CellResult run_cell(const device::ProcessCorner& corner, const netlist::Cell& cell, const Options& options, int worker);
+std::vector<CellResult> run_cells(const device::ProcessCorner& corner, const std::vector<netlist::Cell>& cells,
+                                  const Options& options);
+
+nlohmann::json to_json(const CellResult& result);
+CellResult cell_result_from_json(const nlohmann::json& json);
+
+// Misses of a cell: arcs without a Vmin, repeats that disagree, a transient
+// that disagrees. Empty when the cell passed.
+std::vector<std::string> misses(const CellResult& result);
+
+std::string report(const std::string& corner, const std::vector<CellResult>& results, const std::string& run);
+
+}  // namespace probearc::vmin

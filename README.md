@@ -8,7 +8,7 @@ On a fresh machine, from the project root:
 
 ```
 make lib     # the release cells at tt: build/lib/tt/probearc_tt.lib
-make test    # unit tests, then discovery, kit comparison, replay, timed paths, formats and mapping on the CI sample
+make test    # unit tests, then discovery, kit comparison, replay, timed paths, formats, mapping, device extraction and Vmin on the CI sample
 ```
 
 Both install the Debian packages that they need (`tools/install-deps`, run as root) and build with CMake. `make lib JOBS=N` sets the number of ngspice workers, one thread each. `probearc --help` lists the subcommands.
@@ -62,7 +62,9 @@ No table or cell of the shipped Liberty is read for characterisation. They are r
 | Yosys maps sta/map_design.v with the library | only our cells, proved equivalent to the design | build/reports/SET/map_tt.md |
 | OpenSTA against ngspice on the tri-state outputs at equal external load | report only | build/reports/SET/tristate_offset_tt.md |
 | the paths that OpenSTA's own SDF gives against its timing from the Liberty | report only (misses listed in signoff/pending) | build/reports/SET/formats_tt.md |
+| Vmin of every arc of a fixed sample (sg13g2_a221oi_1, sg13g2_ebufn_2) at tt: bisection to a 2 mV bracket, its repeat from another bracket, and transients at both ends of one arc per cell | repeat within 5 mV; the transient gives the DC verdict | build/reports/SET/vmin_sample_tt.md |
+| device terms at tt: Vt,lin and Vt,sat of the reference nFET and pFET against ngspice's own `meas` on another deck, and SS against a line fit | 1 mV, 10% | build/reports/SET/devices_tt.md |
 
-The error histogram against the shipped tables (build/reports/SET/kit_tables_tt.md) is a report; the median bound of 25% is the signoff command's reference check. `make reports SET=release` copies the reports of the last checks of that set into reports/, with the commit that made them. `tools/benchmark` (not part of the tests) characterises the release cells cold, times one table with one ngspice process per point against the normal sessions, and writes reports/benchmark_tt.md.
+The error histogram against the shipped tables (build/reports/SET/kit_tables_tt.md) is a report; the median bound of 25% is the signoff command's reference check. `make reports SET=release` copies the reports of the last checks of that set into reports/, with the commit that made them. `make devices` extracts the device terms at tt, ff, ss, fs and sf, draws the spread of Vt,sat and evaluates equation (1) of the Vmin estimation method for every release arc (build/reports/release/devices.md, copied to reports/devices.md). `make vmin` finds the Vmin of every release arc at the five corners (build/reports/release/vmin_CORNER.md), and `make lib` writes the tt value into each timing group as `probearc_vmin`. `tools/benchmark` (not part of the tests) characterises the release cells cold, times one table with one ngspice process per point against the normal sessions, and writes reports/benchmark_tt.md.
 
 The method, conventions and measured accuracy are in doc/characterisation.md, and the review of the plan is in doc/design_review.rst.

@@ -91,9 +91,62 @@ OpenSTA and Yosys read the function, the pin capacitances and the tables, but so
 | max_capacitance | that the slower edge reaches default_max_transition there | the replay bench at the written load and the fastest template slew, every side state of the combinational and enable arcs |
 | three-state output capacitance | that it was measured with the driver off | a test against a small-signal AC run at mid-rail with the driver off (einvn_8 and ebufn_2, within 25%) |
 
-Vmin and the device parameters are not built yet, and their playback comes with them.
+| device terms (beta, n, lambda) | that equation (2) with them gives the subthreshold current | Id 100 mV below Vt of every swept device and corner, at VDD and at 50 mV, against its own sweep (reports/devices.md, no pass mark) |
+
+| probearc_vmin | that the output holds its levels at that VDD and fails 2 mV below | the repeat from another bracket, and transients of one arc per cell at both ends of the bracket (reports/vmin_CORNER.md) |
 
 ngspice 45 sometimes reports a transient that our `stop when` ended as "Too many iterations without convergence" in place of "pause requested" (mux4_1 A1 to X at 70.4 ps and 2.71 fF, and 143 sessions of mux4_1 in the release run). Three such sessions, two of characterisation and one of the replay, run again without their stop lines gave the same 96 delays and transitions to six digits, so the log check takes a met stop condition followed by either message as the planned end of the run.
+
+## Device terms and equation (1)
+
+`probearc devices --corner C` sweeps sg13_lv_nmos and sg13_lv_pmos in one ngspice session per model and corner (decks/device_sweep.sp), at the reference geometry (W = 1 um, L = 0.13 um) and at every W, L and finger count of the release cells. Vgs runs from 0 to 1.2 V in 1 mV steps at |Vds| = 50 mV and 1.2 V, 25 C, at tt, ff, ss, fs and sf. The sweep prints the drain current at every step, and the extraction in src/device works on those numbers:
+
+| term | extraction |
+|---|---|
+| Vt,lin, Vt,sat | Vgs where Id reaches 100 nA times W/L, interpolated in log10 Id, at 50 mV and 1.2 V |
+| SS, n | the smallest dVgs/dlog10(Id) below Vt,lin, as a central difference over 10 mV; n = SS / 60 mV as the method prints it |
+| lambda, H | (Vt,lin - Vt,sat) / (1.2 V - 50 mV); H = 1 + lambda |
+| Ioff | the source current at Vgs = 0 and |Vds| = 1.2 V |
+| beta | equation (4), with Vsat read as Vt,sat |
+
+A sweep with a missing, negative or non-finite current, or one whose current falls as Vgs rises, stops the command. Each corner's reference thresholds are measured again by ngspice's own `meas ... when` in another deck with a 0.1 mV step, and the swing by a least-squares line of log10(Id) from Vt,lin - 250 mV to Vt,lin - 100 mV. The command fails when a threshold differs by more than 1 mV or the swing by more than 10%. At every corner the thresholds agree within 0.012 mV and the swings within 0.9%.
+
+The spread of Vt,sat at 1.2 V comes from the kit's typical statistical sections. Global variation is drawn once per deck, so mos_tt_stat runs 200 decks with seeds 1 to 200, each holding one nFET and one pFET. Mismatch is drawn per instance, so mos_tt_mismatch runs one deck of 200 pairs. The seed is `.option seed=N` in the deck. sigma_glob and sigma_mm are the root-sum-square of the nFET's and pFET's 3 sigma, and the same two figures serve every corner, because the kit has no global statistical model for the others.
+
+Equation (1) is evaluated for the reference pair at each corner and for every arc of the release cells. An arc's pull-up and pull-down networks are the conducting devices between its output and the rail in each sensitising vector. A network's beta is its conductance with every device taken as a conductance of its own beta, and its Vt,sat, n and H are those of the device with the highest Vt,sat. Every high network is paired with every low network, and the arc keeps the highest value. n lies between 1.27 and 1.59 everywhere, so the C term, whose logarithm needs n above 2, is refused and reported as not evaluable as printed, and the figure given is equation (1) without C. Equation (1) is a comparison, never a pass mark, and Vmin by simulation is what it will be compared with.
+
+| corner | nFET Vt,lin / Vt,sat (mV) | pFET Vt,lin / Vt,sat (mV) | n (nFET, pFET) | equation (1) without C, reference pair |
+|---|---|---|---|---|
+| tt | 453.2 / 379.2 | 450.7 / 383.4 | 1.405, 1.478 | 699.1 mV |
+| ff | 392.5 / 318.6 | 379.5 / 311.9 | 1.449, 1.573 | 610.2 mV |
+| ss | 514.3 / 446.3 | 526.4 / 459.7 | 1.272, 1.371 | 801.0 mV |
+| fs | 422.9 / 348.9 | 488.8 / 421.8 | 1.427, 1.424 | 714.4 mV |
+| sf | 484.0 / 413.0 | 415.3 / 347.8 | 1.338, 1.525 | 722.1 mV |
+
+These figures, with sigma_glob = 125.9 mV and sigma_mm = 38.3 mV, come from `make devices` at the commit named in reports/devices.md. Equation (2) printed with the factor 1 - exp(Vds/phi_t) is negative for every positive Vds, so the playback uses 1 - exp(-Vds/phi_t) and reports the printed form's value beside it. With beta from equation (4), equation (2) gives 0.85 to 0.94 of the simulated current 100 mV below Vt at 1.2 V, and 0.48 to 0.66 at 50 mV. A corner costs two sessions and about 3 s, and the spread about 14 s with four workers.
+
+## Vmin
+
+The Vmin of an arc is the lowest VDD at which its output settles at DC within 10% of the rail that the function gives, in every side state that sensitises the arc and with the related pin at each rail. Near Vmin the leakage of the unselected branches decides, so no one side state is worst for both output levels. A disabled output is held at each rail in turn, and must draw less than 10% of the current that the enabled driver (the related pin flipped) gives into the opposite rail. The voltage of a floating node is never read.
+
+`probearc vmin --corner C` builds one deck per cell and corner (decks/vmin.sp) with one copy of the cell for each role that it needs: a free output, and for a tri-state cell an output held at ground and one held at VDD. Every input is a B source tied to the supply node through a level source (`V = v(vdd) * v(l_A)`), so the inputs follow VDD. One ngspice session in pipe mode loads the models once, and each judgement sets the level sources and VDD with `alter` and runs an operating point. A copy per input vector in one deck was tried first, but 64 copies of mux4_1 took 4.3 s to load and up to 4 s an operating point, against about 10 ms for one copy. The judge stops an arc at the first vector that fails. Readings are cached by VDD, role and vector under the key of every byte that the session reads.
+
+The search halves [50 mV, VDD] until the bracket is 2 mV wide or less, and the Vmin is its upper end. The upper end must pass and the lower end must fail, and the halving stops after 16 judged voltages. Eight evenly spaced voltages from the Vmin up to VDD must pass too, so that a result that is not monotonic shows up. The repeat starts from [50 mV, VDD less a third of the range], raises its upper end by a third of the range while it fails (twice at most, and never above VDD), and must agree within 5 mV. Equation (1) never sets a bracket.
+
+One combinational arc per cell, the one with the highest Vmin, is run again as a transient in the side state that decided its lower end. The related pin ramps in 1 us, and the output is read at the end of each hold. With 100 us holds, as planned, the transient disagrees with the DC judge at the upper end for mux4_1 at tt and fs and for every cell at ss, because the output is still moving (mux4_1 A0 to X at tt reads 107.5 mV after 100 us and 108.9 mV after 10 ms, against 107.6 mV needed at 119.6 mV). With 10 ms holds every cell agrees at every corner. Both runs are reported, and the misses of the 100 us run stand in signoff/pending.
+
+| cell | tt | ff | ss | fs | sf |
+|---|---|---|---|---|---|
+| sg13g2_xnor2_1 | 141.0 | 156.7 | 135.4 | 128.6 | 220.7 |
+| sg13g2_nor4_2 | 106.2 | 99.4 | 93.8 | 181.4 | 173.5 |
+| sg13g2_a221oi_1 | 135.4 | 152.2 | 129.7 | 161.2 | 218.5 |
+| sg13g2_mux4_1 | 119.6 | 133.1 | 115.1 | 107.3 | 200.5 |
+| sg13g2_inv_1 | 98.3 | 112.9 | 96.0 | 90.4 | 175.8 |
+| sg13g2_nand2_1 | 142.1 | 157.8 | 135.4 | 84.8 | 220.7 |
+| sg13g2_ebufn_2 | 136.5 | 153.3 | 133.1 | 128.6 | 222.9 |
+| sg13g2_einvn_8 | 136.5 | 153.3 | 133.1 | 128.6 | 222.9 |
+
+The table gives the highest Vmin in mV over each cell's arcs, from `make vmin` (reports/vmin_CORNER.md). Every arc has a Vmin at every corner, and every repeat agrees within 1.2 mV. The tri-state cells are limited by their disable arcs, whose leakage held at a rail reaches 10% of the enabled current first. The low output decides 28 of the 50 arcs at tt and 32 at sf, where the nFET is weak, and the high output decides 34 at fs, where the pFET is weak. A test compares the bisection of inv_1 at tt with a VDD sweep in 1 mV steps from a deck written by hand (tests/cases/vmin/inv_1_sweep.sp), within 2 mV and with the same failing level. The characterisation at tt writes each arc's Vmin into its timing group as the user attribute `probearc_vmin` in volts, declared with `define (probearc_vmin, timing, float)`. OpenSTA and Yosys read it without a message and do not use it.
 
 ## Measured accuracy
 

@@ -1,0 +1,5 @@
+# Vmin cases
+
+| file | use |
+|---|---|
+| inv_1_sweep.sp | a deck written by hand that sweeps VDD from 50 to 200 mV in 1 mV steps over two sg13g2_inv_1, one input tied low and one tied high, for the comparison with the bisection in tests/vmin_sweep_test.cpp |
