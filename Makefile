@@ -189,7 +189,7 @@ reports:
 	@mkdir -p reports
 	@state="commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)reports' || echo ' with uncommitted changes')"; \
 	for report in $(REPORTS)/*.md; do \
-	  { echo "<!-- Copied by make reports from $$report after make test at $$state, $$(date -u +%Y-%m-%d). -->"; \
+	  { echo "<!-- Copied by make reports from $$report, written by the last run of its make target at $$state, $$(date -u +%Y-%m-%d). -->"; \
 	    sed -e 's|$(CURDIR)/||g' $$report; } > reports/.copy && mv reports/.copy reports/$$(basename $$report); done
 	@ls reports
 
