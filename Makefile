@@ -176,7 +176,33 @@ vmin-tt: $(PROBEARC)
 	@mkdir -p $(REPORTS)
 	$(PROBEARC) vmin --corner tt -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_sample_tt.md $(VMIN_SAMPLE)
 
-checks: discover kit replay paths offset formats map devices-tt vmin-tt
+# MONTE CARLO
+# The full set: 200 samples of every release cell at the five corners. CI runs
+# a fixed sample of 50 at tt and sf, and fails on a sample without a Vmin or a
+# failed pair test.
+MC_SAMPLE  = sg13g2_inv_1 sg13g2_nand2_1
+MC_CORNERS = tt sf
+
+.PHONY: vmin-mc vmin-mc-ci worst-sample-test
+vmin-mc: $(PROBEARC) $(DEVICE_CORNERS:%=$(DEVICE_DIR)/%.json)
+	@mkdir -p $(REPORTS)
+	$(PROBEARC) monte-carlo --samples 200 -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_mc.md $(RELEASE); \
+	  status=$$?; [ $$status -eq 0 -o $$status -eq 3 ]
+
+vmin-mc-ci: $(PROBEARC) $(MC_CORNERS:%=$(DEVICE_DIR)/%.json)
+	@mkdir -p $(REPORTS)
+	$(PROBEARC) monte-carlo $(MC_CORNERS:%=--corner %) --samples 50 -j $(JOBS) --out $(BUILD) \
+	  --report $(REPORTS)/vmin_mc_sample.md $(MC_SAMPLE)
+
+# The worst-sample pick and its test alone, so that a planted fault in it
+# builds in seconds
+worst-sample-test: $(BUILD)/.deps
+	@mkdir -p $(CMAKE_DIR)
+	$(CXX) -std=c++17 -O1 -Isrc -o $(CMAKE_DIR)/worst_sample_test tests/vmin_worst_sample_test.cpp \
+	  src/vmin/worst_sample.cpp -lgtest -lgtest_main -pthread
+	$(CMAKE_DIR)/worst_sample_test
+
+checks: discover kit replay paths offset formats map devices-tt vmin-tt vmin-mc-ci
 
 # The README's test command: unit tests, then every check on the cells of
 # TEST_SET (the sample unless given).

@@ -1,4 +1,5 @@
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -15,9 +16,12 @@
 #include "checks/paths.hpp"
 #include "common/error.hpp"
 #include "device/devices.hpp"
+#include "vmin/monte_carlo.hpp"
+#include "vmin/monte_carlo_report.hpp"
 #include "vmin/vmin.hpp"
 #include "liberty/liberty.hpp"
 #include "netlist/netlist.hpp"
+#include "switchlevel/model.hpp"
 
 namespace fs = std::filesystem;
 using namespace probearc;
@@ -56,6 +60,7 @@ const char* const kUsage =
     "       probearc devices --corner C [-j N] [--samples N] [--seed S] CELL...\n"
     "       probearc equation --report FILE [--corner C]... [--samples N] CELL...\n"
     "       probearc vmin --corner C [-j N] [--report FILE] CELL...   (exit 3: a listed miss)\n"
+    "       probearc monte-carlo [--corner C]... [-j N] [--samples N] [--seed S] --report FILE CELL...   (exit 3: a miss)\n"
     "options: --out FOLDER (default build), --netlist F (default: the kit's SPICE under $PDK_ROOT), -j N workers\n";
 
 [[noreturn]] void usage(const std::string& message) {
@@ -450,6 +455,72 @@ int vmin_cells(const Arguments& args) {
   return misses.empty() ? 0 : 3;
 }
 
+int monte_carlo(const Arguments& args) {
+  if (args.names.empty() || args.report.empty()) usage("monte-carlo needs --report FILE and at least one cell");
+  std::vector<std::string> corners = args.corners.empty() ? device::process_corner_names() : args.corners;
+  auto options = vmin_options(args);
+  auto devices = device_options(args);
+  fs::path folder = fs::path(args.out) / "devices";
+  auto spread = read_json(folder / "spread.json");
+  auto global = device::spread_from_json(spread.at("global"));
+  auto mismatch = device::spread_from_json(spread.at("mismatch"));
+  const int reference_count = 500;   // mismatch instances in one deck
+
+  std::vector<vmin::CornerMonteCarlo> results;
+  for (const auto& name : corners) {
+    vmin::CornerMonteCarlo corner;
+    corner.corner = device::process_corner(name);
+    auto terms = device::term_table(device::corner_devices_from_json(read_json(folder / (name + ".json"))));
+    corner.mismatch_reference = device::mismatch_spread(reference_count, args.seed, devices, corner.corner.mismatch_section);
+    double mismatch_n = std::pow(corner.mismatch_reference.sigma3_n / 3, 2);
+    double mismatch_p = std::pow(corner.mismatch_reference.sigma3_p / 3, 2);
+    double global_n = 0, global_p = 0;
+    int global_count = 0;
+    if (name == "tt") {
+      corner.global_reference = device::global_spread(global.samples, global.first_seed, devices);
+      global_n = std::pow(corner.global_reference->sigma3_n / 3, 2);
+      global_p = std::pow(corner.global_reference->sigma3_p / 3, 2);
+      global_count = corner.global_reference->samples;
+    }
+    for (const auto& cell_name : args.names) {
+      auto cell = netlist::read_cell(args.netlist, cell_name);
+      switchlevel::Model model(cell);
+      auto discovery = arcs::discover(model);
+      corner.estimates.push_back(device::arc_estimates(model, discovery, terms, global.rss, mismatch.rss, args.samples));
+      corner.nominal.push_back(vmin::run_cell(corner.corner, cell, options, 0));
+      auto samples = vmin::run_samples(corner.corner, cell, args.samples, args.seed, options);
+      write_file(fs::path(args.out) / "vmin_mc" / name / (cell_name + ".json"), vmin::to_json(samples).dump(1) + "\n");
+
+      std::vector<double> n1, n2, p1, p2;
+      for (const auto& sample : samples.samples) {
+        n1.push_back(sample.vt_n1);
+        n2.push_back(sample.vt_n2);
+        p1.push_back(sample.vt_p1);
+        p2.push_back(sample.vt_p2);
+      }
+      corner.pairs.push_back({vmin::pair_test(n1, n2, mismatch_n, reference_count, global_n, global_count),
+                              vmin::pair_test(p1, p2, mismatch_p, reference_count, global_p, global_count)});
+      std::printf("%s %s: %d samples, %.1f s\n", name.c_str(), cell_name.c_str(), args.samples, samples.seconds);
+      corner.cells.push_back(std::move(samples));
+    }
+    results.push_back(std::move(corner));
+  }
+
+  std::string run = "seeds " + std::to_string(args.seed) + " to " + std::to_string(args.seed + args.samples - 1) + " of";
+  for (const auto& name : args.names) run += " " + name;
+  run += " at";
+  for (const auto& name : corners) run += " " + name;
+  write_file(args.report, vmin::monte_carlo_report(results, args.samples, args.seed, run));
+  int misses = 0;
+  for (const auto& corner : results) {
+    for (const auto& miss : vmin::monte_carlo_misses(corner)) {
+      std::printf("miss: %s\n", miss.c_str());
+      ++misses;
+    }
+  }
+  return misses == 0 ? 0 : 3;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -469,6 +540,7 @@ int main(int argc, char** argv) {
     if (args.command == "devices") return devices(args);
     if (args.command == "equation") return equation(args);
     if (args.command == "vmin") return vmin_cells(args);
+    if (args.command == "monte-carlo") return monte_carlo(args);
     usage("unknown command " + args.command);
   } catch (const std::exception& error) {
     std::cerr << "probearc: " << error.what() << "\n";

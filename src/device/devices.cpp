@@ -68,22 +68,8 @@ spice::Deck spread_deck(const std::string& template_text, const std::string& tem
   point.tag = "spread";
   point.expected["gate_last"] = corner.vdd;
 
-  double target = kThresholdCurrent * kReference.w / kReference.l;
-  std::string devices, measures;
-  for (int k = 1; k <= pairs; ++k) {
-    std::string index = std::to_string(k);
-    devices += "VDN" + index + " dn" + index + " 0 " + number(vds) + "\n";
-    devices += "XN" + index + " dn" + index + " gn 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\n";
-    devices += "VDP" + index + " dp" + index + " 0 " + number(-vds) + "\n";
-    devices += "XP" + index + " dp" + index + " gp 0 0 sg13_lv_pmos w=1u l=0.13u ng=1\n";
-    // The nFET's drain current leaves its source's positive terminal
-    measures += "meas dc vt_n" + index + " when i(VDN" + index + ")=" + number(-target) + "\n";
-    measures += "meas dc vt_p" + index + " when i(VDP" + index + ")=" + number(target) + "\n";
-    measures += "echo probearc spread vt_n" + index + " = $&vt_n" + index + "\n";
-    measures += "echo probearc spread vt_p" + index + " = $&vt_p" + index + "\n";
-    point.results.push_back("vt_n" + index);
-    point.results.push_back("vt_p" + index);
-  }
+  ThresholdLines lines = threshold_lines(pairs, vds, point.tag);
+  point.results = lines.results;
   deck.points.push_back(point);
   deck.text = spice::render(template_text,
                             {{"vds", number(vds)},
@@ -92,11 +78,11 @@ spice::Deck spread_deck(const std::string& template_text, const std::string& tem
                              {"seed", std::to_string(seed)},
                              {"models", section + ".lib"},
                              {"temperature", number(corner.temperature)},
-                             {"devices", devices},
+                             {"devices", lines.devices},
                              {"tag", "spread"},
                              {"vdd", number(corner.vdd)},
                              {"gate_step", number(step)},
-                             {"measures", measures}},
+                             {"measures", lines.measures}},
                             template_label);
   return deck;
 }
@@ -285,6 +271,26 @@ TermTable term_table(const CornerDevices& devices) {
 }
 
 // SPREAD
+ThresholdLines threshold_lines(int pairs, double vds, const std::string& tag) {
+  double target = kThresholdCurrent * kReference.w / kReference.l;
+  ThresholdLines lines;
+  for (int k = 1; k <= pairs; ++k) {
+    std::string index = std::to_string(k);
+    lines.devices += "VDN" + index + " dn" + index + " 0 " + number(vds) + "\n";
+    lines.devices += "XN" + index + " dn" + index + " gn 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\n";
+    lines.devices += "VDP" + index + " dp" + index + " 0 " + number(-vds) + "\n";
+    lines.devices += "XP" + index + " dp" + index + " gp 0 0 sg13_lv_pmos w=1u l=0.13u ng=1\n";
+    // The nFET's drain current leaves its source's positive terminal
+    lines.measures += "meas dc vt_n" + index + " when i(VDN" + index + ")=" + number(-target) + "\n";
+    lines.measures += "meas dc vt_p" + index + " when i(VDP" + index + ")=" + number(target) + "\n";
+    lines.measures += "echo probearc " + tag + " vt_n" + index + " = $&vt_n" + index + "\n";
+    lines.measures += "echo probearc " + tag + " vt_p" + index + " = $&vt_p" + index + "\n";
+    lines.results.push_back("vt_n" + index);
+    lines.results.push_back("vt_p" + index);
+  }
+  return lines;
+}
+
 Spread global_spread(int samples, long first_seed, const RunOptions& options) {
   if (samples < 2) throw Error("a spread needs at least two samples, not " + std::to_string(samples));
   auto start = Clock::now();
@@ -316,19 +322,23 @@ Spread global_spread(int samples, long first_seed, const RunOptions& options) {
   return spread;
 }
 
-Spread mismatch_spread(int samples, long seed, const RunOptions& options) {
+Spread mismatch_spread(int samples, long seed, const RunOptions& options, const std::string& section) {
   if (samples < 2) throw Error("a spread needs at least two samples, not " + std::to_string(samples));
   auto start = Clock::now();
-  ProcessCorner corner = process_corner("tt");
+  // mos_ss_mismatch belongs to ss
+  std::size_t end = section.find('_', 4);
+  if (section.compare(0, 4, "mos_") != 0 || end == std::string::npos)
+    throw Error("mismatch section '" + section + "' is not mos_CORNER_mismatch");
+  ProcessCorner corner = process_corner(section.substr(4, end - 4));
   std::string label = options.decks_dir + "/device_spread.sp";
-  spice::Deck deck = spread_deck(read_text(label), label, corner, "mos_tt_mismatch", seed, samples, corner.vdd, kGateStep,
-                                 "mismatch_seed" + std::to_string(seed));
-  spice::Runner runner(setup_for(options, "mismatch", {"mos_tt_mismatch"}));
+  spice::Deck deck = spread_deck(read_text(label), label, corner, section, seed, samples, corner.vdd, kGateStep,
+                                 section + "_seed" + std::to_string(seed) + "_" + std::to_string(samples));
+  spice::Runner runner(setup_for(options, section, {section}));
   auto outcome = runner.run(deck);
   require_ok(outcome);
 
   Spread spread;
-  spread.section = "mos_tt_mismatch";
+  spread.section = section;
   spread.first_seed = seed;
   spread.samples = samples;
   std::vector<double> n, p;

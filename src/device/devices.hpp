@@ -96,11 +96,20 @@ struct Spread {
   double seconds = 0;
 };
 
+// Reference nFETs and pFETs with their own drain sources, their gates on
+// nodes gn and gp (gp = -gn), and the `meas` lines that print each one's Vt at
+// 100 nA times W/L as `probearc TAG vt_nK` and `vt_pK` while VG sweeps gn
+struct ThresholdLines {
+  std::string devices, measures;
+  std::vector<std::string> results;
+};
+ThresholdLines threshold_lines(int pairs, double vds, const std::string& tag);
+
 // Global variation draws once per deck, so mos_tt_stat runs one deck a
 // sample with seed first_seed + k. Mismatch draws per instance, so
 // mos_tt_mismatch runs one deck of `samples` nFET and pFET pairs.
 Spread global_spread(int samples, long first_seed, const RunOptions& options);
-Spread mismatch_spread(int samples, long seed, const RunOptions& options);
+Spread mismatch_spread(int samples, long seed, const RunOptions& options, const std::string& section = "mos_tt_mismatch");
 
 // Vt of the reference nFET and pFET at |Vds| = vds with the plain section of
 // a corner, measured by ngspice's own `meas` in the spread deck: the second

@@ -13,6 +13,7 @@
 #include "common/error.hpp"
 #include "common/pdk.hpp"
 #include "switchlevel/model.hpp"
+#include "vmin/judgements.hpp"
 #include "vmin/vmin.hpp"
 
 namespace probearc::vmin {
@@ -33,101 +34,6 @@ std::string read_text(const std::string& path) {
 }
 
 std::string models_path() { return pdk_root() + "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"; }
-
-void write_atomic(const std::string& path, const std::string& text) {
-  fs::create_directories(fs::path(path).parent_path());
-  std::string temporary = path + ".part" + std::to_string(std::hash<std::thread::id>()(std::this_thread::get_id()));
-  {
-    std::ofstream out(temporary);
-    out << text;
-    if (!out) throw Error("cannot write " + temporary);
-  }
-  fs::rename(temporary, path);
-}
-
-// OPERATING POINTS OF ONE CELL DECK
-// Readings are kept by the requested VDD and the probe's role and vector, in
-// memory and in a record under the cache key of every byte the session reads.
-// The session starts at the first reading that neither holds.
-class Judgements {
- public:
-  Judgements(const spice::Runner& runner, spice::Deck deck, const CellPlan& plan, bool cache, int worker)
-      : runner_(runner), deck_(std::move(deck)), plan_(plan), worker_(worker) {
-    if (!cache) return;
-    std::string folder = runner_.prepare_folder(worker_);
-    key_ = spice::cache_key(runner_.setup(), deck_, runner_.spiceinit_text(), folder);
-    record_ = (fs::path(runner_.setup().cache_dir) / "vmin" / key_.substr(0, 2) / (key_ + ".json")).string();
-    load();
-  }
-
-  double value(double vdd, std::size_t probe) {
-    const Probe& p = plan_.probes.at(probe);
-    std::string name = number(vdd) + " " + std::to_string(static_cast<int>(p.role)) + " " + std::to_string(p.vector);
-    ++queries_;
-    auto found = readings_.find(name);
-    if (found != readings_.end()) return found->second;
-    if (!session_) session_ = std::make_unique<spice::Session>(runner_, deck_, worker_);
-    double reading = parse_reply(session_->ask(query_commands(plan_, probe, vdd)), plan_, probe, vdd);
-    ++run_;
-    changed_ = true;
-    readings_.emplace(name, reading);
-    return reading;
-  }
-
-  Values at(double vdd) {
-    return [this, vdd](std::size_t probe) { return value(vdd, probe); };
-  }
-
-  void save() {
-    if (record_.empty() || !changed_) return;
-    write_atomic(record_, json{{"key", key_}, {"readings", readings_}}.dump() + "\n");
-    changed_ = false;
-  }
-
-  int queries() const { return queries_; }
-  int run() const { return run_; }
-
- private:
-  // A record that is unreadable, for another key or with a value that is not
-  // a finite number is ignored
-  void load() {
-    std::ifstream in(record_);
-    if (!in) return;
-    json record = json::parse(in, nullptr, false);
-    if (record.is_discarded() || !record.is_object() || record.value("key", "") != key_) return;
-    std::map<std::string, double> loaded;
-    try {
-      for (const auto& [name, entry] : record.at("readings").items()) {
-        if (!entry.is_number()) return;
-        double reading = entry.get<double>();
-        if (!std::isfinite(reading)) return;
-        loaded.emplace(name, reading);
-      }
-    } catch (const json::exception&) {
-      return;
-    }
-    readings_ = std::move(loaded);
-  }
-
-  const spice::Runner& runner_;
-  spice::Deck deck_;
-  const CellPlan& plan_;
-  int worker_;
-  std::string record_, key_;
-  std::map<std::string, double> readings_;
-  std::unique_ptr<spice::Session> session_;
-  bool changed_ = false;
-  int queries_ = 0, run_ = 0;
-};
-
-// Stops at the first check that fails
-bool arc_passes(const CellPlan& plan, const ArcPlan& arc, double vdd, Judgements& judgements) {
-  Values values = judgements.at(vdd);
-  for (std::size_t index : arc.checks) {
-    if (!judge_check(plan.checks[index], vdd, values).pass) return false;
-  }
-  return true;
-}
 
 Search guarded(const std::function<Search()>& search) {
   try {
