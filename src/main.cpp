@@ -443,6 +443,7 @@ int vmin_cells(const Arguments& args) {
     }
     std::printf("%s %s: %zu arcs, worst Vmin %.1f mV, %d operating points (%d run), %.1f s\n", corner.name.c_str(),
                 result.cell.c_str(), result.arcs.size(), 1000 * worst, result.queries, result.queries_run, result.seconds);
+    std::fflush(stdout);
     auto found = vmin::misses(result);
     misses.insert(misses.end(), found.begin(), found.end());
   }
@@ -465,19 +466,22 @@ int monte_carlo(const Arguments& args) {
   auto global = device::spread_from_json(spread.at("global"));
   auto mismatch = device::spread_from_json(spread.at("mismatch"));
   const int reference_count = 500;   // mismatch instances in one deck
+  const long kReferenceSeed = 100001;   // both references, apart from every sample seed
+  if (args.seed + args.samples > kReferenceSeed) usage("--seed and --samples reach the reference seeds from 100001");
 
   std::vector<vmin::CornerMonteCarlo> results;
   for (const auto& name : corners) {
     vmin::CornerMonteCarlo corner;
     corner.corner = device::process_corner(name);
     auto terms = device::term_table(device::corner_devices_from_json(read_json(folder / (name + ".json"))));
-    corner.mismatch_reference = device::mismatch_spread(reference_count, args.seed, devices, corner.corner.mismatch_section);
+    corner.mismatch_reference = device::mismatch_spread(reference_count, kReferenceSeed, devices, corner.corner.mismatch_section);
     double mismatch_n = std::pow(corner.mismatch_reference.sigma3_n / 3, 2);
     double mismatch_p = std::pow(corner.mismatch_reference.sigma3_p / 3, 2);
     double global_n = 0, global_p = 0;
     int global_count = 0;
     if (name == "tt") {
-      corner.global_reference = device::global_spread(global.samples, global.first_seed, devices);
+      // Equal seeds would draw the same global values as the samples
+      corner.global_reference = device::global_spread(global.samples, kReferenceSeed, devices);
       global_n = std::pow(corner.global_reference->sigma3_n / 3, 2);
       global_p = std::pow(corner.global_reference->sigma3_p / 3, 2);
       global_count = corner.global_reference->samples;
@@ -501,6 +505,7 @@ int monte_carlo(const Arguments& args) {
       corner.pairs.push_back({vmin::pair_test(n1, n2, mismatch_n, reference_count, global_n, global_count),
                               vmin::pair_test(p1, p2, mismatch_p, reference_count, global_p, global_count)});
       std::printf("%s %s: %d samples, %.1f s\n", name.c_str(), cell_name.c_str(), args.samples, samples.seconds);
+      std::fflush(stdout);
       corner.cells.push_back(std::move(samples));
     }
     results.push_back(std::move(corner));

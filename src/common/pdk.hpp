@@ -15,4 +15,7 @@ inline std::string pdk_root() {
   return root;
 }
 
+// The kit's corner file of the low-voltage MOS models
+inline std::string kit_mos_library() { return pdk_root() + "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"; }
+
 }  // namespace probearc

@@ -28,16 +28,6 @@ double seconds_since(Clock::time_point start) {
   return std::chrono::duration<double>(Clock::now() - start).count();
 }
 
-std::string read_text(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw Error("cannot read deck template " + path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-std::string models_path() { return pdk_root() + "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"; }
-
 const char* model_name(netlist::Polarity polarity) {
   return polarity == netlist::Polarity::N ? "sg13_lv_nmos" : "sg13_lv_pmos";
 }
@@ -55,7 +45,7 @@ spice::Setup setup_for(const RunOptions& options, const std::string& run, const 
   setup.run_root = options.out_dir + "/runs/devices/" + run;
   if (options.cache) setup.cache_dir = options.out_dir + "/cache";
   setup.workers = options.workers;
-  for (const auto& section : sections) setup.folder_files[section + ".lib"] = spice::library_section(models_path(), section);
+  for (const auto& section : sections) setup.folder_files[section + ".lib"] = spice::library_section(kit_mos_library(), section);
   return setup;
 }
 
@@ -171,8 +161,8 @@ CornerDevices sweep_corner(const ProcessCorner& corner, const std::vector<netlis
   }
 
   // ONE SESSION PER MODEL
-  std::string sweep_template = read_text(options.decks_dir + "/device_sweep.sp");
-  std::string point_template = read_text(options.decks_dir + "/device_sweep_point.ctl");
+  std::string sweep_template = spice::read_template(options.decks_dir + "/device_sweep.sp");
+  std::string point_template = spice::read_template(options.decks_dir + "/device_sweep_point.ctl");
   std::size_t points = gate_points(corner.vdd);
   std::vector<spice::Deck> decks;
   std::vector<std::vector<DeviceKey>> members;
@@ -296,7 +286,7 @@ Spread global_spread(int samples, long first_seed, const RunOptions& options) {
   auto start = Clock::now();
   ProcessCorner corner = process_corner("tt");
   std::string label = options.decks_dir + "/device_spread.sp";
-  std::string text = read_text(label);
+  std::string text = spice::read_template(label);
   std::vector<spice::Deck> decks;
   for (int k = 0; k < samples; ++k) {
     long seed = first_seed + k;
@@ -331,7 +321,7 @@ Spread mismatch_spread(int samples, long seed, const RunOptions& options, const 
     throw Error("mismatch section '" + section + "' is not mos_CORNER_mismatch");
   ProcessCorner corner = process_corner(section.substr(4, end - 4));
   std::string label = options.decks_dir + "/device_spread.sp";
-  spice::Deck deck = spread_deck(read_text(label), label, corner, section, seed, samples, corner.vdd, kGateStep,
+  spice::Deck deck = spread_deck(spice::read_template(label), label, corner, section, seed, samples, corner.vdd, kGateStep,
                                  section + "_seed" + std::to_string(seed) + "_" + std::to_string(samples));
   spice::Runner runner(setup_for(options, section, {section}));
   auto outcome = runner.run(deck);
@@ -355,7 +345,7 @@ Spread mismatch_spread(int samples, long seed, const RunOptions& options, const 
 std::pair<double, double> measured_thresholds(const ProcessCorner& corner, double vds, const RunOptions& options) {
   std::string label = options.decks_dir + "/device_spread.sp";
   // A finer step than the sweep's, so the two methods do not share a grid
-  spice::Deck deck = spread_deck(read_text(label), label, corner, corner.section, 1, 1, vds, kGateStep / 10,
+  spice::Deck deck = spread_deck(spice::read_template(label), label, corner, corner.section, 1, 1, vds, kGateStep / 10,
                                  "check_" + corner.name + "_" + (vds == kLinearVds ? "lin" : "sat"));
   spice::Runner runner(setup_for(options, "check_" + corner.name, {corner.section}));
   auto outcome = runner.run(deck);

@@ -26,16 +26,6 @@ namespace {
 
 std::string number(double value) { return spice::deck_number(value); }
 
-std::string read_text(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw Error("cannot read deck template " + path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-std::string models_path() { return pdk_root() + "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"; }
-
 std::string lower(std::string text) {
   std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
   return text;
@@ -82,13 +72,13 @@ Variation corner_variation(const device::ProcessCorner& corner) {
   if (corner.name == "tt") {
     variation.section = "mos_tt_stat";
     variation.file = "mos_tt_stat_mismatch.lib";
-    variation.text = derive_global_and_mismatch(spice::library_section(models_path(), "mos_tt_stat"), "mos_tt_stat");
+    variation.text = derive_global_and_mismatch(spice::library_section(kit_mos_library(), "mos_tt_stat"), "mos_tt_stat");
     variation.carries = "global variation (mos_tt_stat) and mismatch (the kit's mismatch model files) together";
     variation.global = true;
   } else {
     variation.section = corner.mismatch_section;
     variation.file = corner.mismatch_section + ".lib";
-    variation.text = spice::library_section(models_path(), corner.mismatch_section);
+    variation.text = spice::library_section(kit_mos_library(), corner.mismatch_section);
     variation.carries = "mismatch (" + corner.mismatch_section + ") on the " + corner.name + " corner, which is the global shift";
   }
   return variation;
@@ -118,7 +108,7 @@ CellSamples run_samples(const device::ProcessCorner& corner, const netlist::Cell
   spice::Runner runner(setup);
 
   std::string label = options.decks_dir + "/vmin_sample.sp";
-  std::string deck_template = read_text(label);
+  std::string deck_template = spice::read_template(label);
   auto pairs = device::threshold_lines(2, corner.vdd, "pair");
   // An interactive dc takes the source name in lower case
   std::string pair_commands = "dc vg 0 " + number(corner.vdd) + " " + number(device::kGateStep) + "\n" + pairs.measures +
@@ -249,6 +239,7 @@ PairTest pair_test(const std::vector<double>& first, const std::vector<double>& 
                    int mismatch_count, double global_variance, int global_count) {
   if (first.size() != second.size() || first.size() < 3) throw Error("pair test needs two equal lists of three samples or more");
   if (!(mismatch_variance > 0) || mismatch_count < 3) throw Error("pair test needs a positive mismatch variance of 3 samples or more");
+  if (global_count < 0) throw Error("pair test needs a global sample count of 0 or more");
   if (global_count > 0 && (!(global_variance > 0) || global_count < 3))
     throw Error("pair test needs a positive global variance of 3 samples or more");
 

@@ -126,10 +126,11 @@ std::string monte_carlo_report(const std::vector<CornerMonteCarlo>& corners, int
     // HISTOGRAMS
     out << "\nEquation (1) takes N = " << samples << " and the device terms of " << corner.corner.name
         << " from `probearc devices`. ";
-    if (!c_note.empty()) out << "Its C term is " << c_note << ", so the histograms below are of equation (1) without C. ";
+    if (!c_note.empty()) out << "Its C term is " << c_note << ". The histograms below are therefore of equation (1) without C. ";
     out << "Error is the equation less the simulation, as a share of the simulation. It is a comparison, never a pass "
            "mark.\n\n";
-    const std::vector<double> edges{-100, 0, 100, 200, 300, 400, 500, 600, 700, 800};
+    // The last bin is open above its lower edge
+    const std::vector<double> edges{-100, 0, 100, 200, 300, 400, 500, 600, 700, 800, 900};
     out << "Equation (1) without C against the nominal bisection, " << against_nominal.size() << " arcs:\n\n"
         << checks::histogram_text(checks::histogram(against_nominal, edges), "%") << "\n";
     out << "Equation (1) without C against the Monte Carlo maximum, " << against_maximum.size() << " arcs:\n\n"
@@ -138,12 +139,13 @@ std::string monte_carlo_report(const std::vector<CornerMonteCarlo>& corners, int
     // PAIR TEST
     out << "Pair test, 99% bounds of the sample count and of each reference's count. The mismatch reference is one "
            "deck of "
-        << corner.mismatch_reference.samples << " nFETs and pFETs under " << corner.mismatch_reference.section
+        << corner.mismatch_reference.samples << " nFETs and pFETs under " << corner.mismatch_reference.section << " with seed " << corner.mismatch_reference.first_seed
         << " (3 sigma " << millivolts(corner.mismatch_reference.sigma3_n) << " mV nFET, "
         << millivolts(corner.mismatch_reference.sigma3_p) << " mV pFET)";
     if (corner.global_reference)
       out << ", and the global reference " << corner.global_reference->samples << " decks under "
-          << corner.global_reference->section << " (3 sigma " << millivolts(corner.global_reference->sigma3_n)
+          << corner.global_reference->section << " with seeds from " << corner.global_reference->first_seed
+          << ", apart from the samples' (3 sigma " << millivolts(corner.global_reference->sigma3_n)
           << " mV nFET, " << millivolts(corner.global_reference->sigma3_p) << " mV pFET)";
     else out << "; the corner carries no global variation, so the pair mean must show half the mismatch variance alone";
     out << ".\n\n| cell | nFET difference / 2 mismatch | nFET mean / reference | pFET difference / 2 mismatch | pFET mean / "
@@ -155,16 +157,18 @@ std::string monte_carlo_report(const std::vector<CornerMonteCarlo>& corners, int
     }
 
     // COST
-    out << "\n| cell | seconds | seconds a sample, one worker | operating points a sample |\n|---|---|---|---|\n";
+    out << "\n| cell | seconds | seconds a sample, one worker | operating points a sample | of them run, not from "
+           "the cache |\n|---|---|---|---|---|\n";
     for (const auto& cell : corner.cells) {
-      double seconds = 0, points = 0;
+      double seconds = 0, points = 0, run = 0;
       for (const auto& sample : cell.samples) {
         seconds += sample.seconds;
         points += sample.queries;
+        run += sample.queries_run;
       }
       double count = cell.samples.empty() ? 1 : cell.samples.size();
       out << "| " << cell.cell << " | " << fixed(cell.seconds, 1) << " | " << fixed(seconds / count, 2) << " | "
-          << fixed(points / count, 0) << " |\n";
+          << fixed(points / count, 0) << " | " << fixed(run / count, 0) << " |\n";
     }
 
     auto misses = monte_carlo_misses(corner);

@@ -25,16 +25,6 @@ namespace {
 
 std::string number(double value) { return spice::deck_number(value); }
 
-std::string read_text(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw Error("cannot read deck template " + path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-std::string models_path() { return pdk_root() + "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"; }
-
 Search guarded(const std::function<Search()>& search) {
   try {
     return search();
@@ -106,9 +96,9 @@ TransientCheck transient_check(const device::ProcessCorner& corner, const netlis
     else ports += " " + port;
   }
   std::string point_label = options.decks_dir + "/vmin_transient_point.ctl";
-  std::string point_template = read_text(point_label);
+  std::string point_template = spice::read_template(point_label);
   std::string label = options.decks_dir + "/vmin_transient.sp";
-  std::string deck_template = read_text(label);
+  std::string deck_template = spice::read_template(label);
   for (double hold : kHolds) {
     double rise_start = hold, rise_end = hold + kRamp, fall_start = 2 * hold + kRamp, fall_end = 2 * hold + 2 * kRamp;
     double last = 3 * hold + 2 * kRamp, stop = last + kRamp, step = hold / 1000;
@@ -183,13 +173,13 @@ CellResult run_cell(const device::ProcessCorner& corner, const netlist::Cell& ce
   setup.run_root = options.out_dir + "/runs/vmin/" + corner.name;
   if (options.cache) setup.cache_dir = options.out_dir + "/cache";
   setup.workers = options.workers;
-  setup.folder_files[corner.section + ".lib"] = spice::library_section(models_path(), corner.section);
+  setup.folder_files[corner.section + ".lib"] = spice::library_section(kit_mos_library(), corner.section);
   spice::Runner runner(setup);
 
   spice::Deck deck;
   deck.name = "vmin_" + cell.name + "_" + corner.name;
   std::string label = options.decks_dir + "/vmin.sp";
-  deck.text = spice::render(read_text(label),
+  deck.text = spice::render(spice::read_template(label),
                             {{"cell", cell.name},
                              {"corner", corner.name},
                              {"models", corner.section + ".lib"},
