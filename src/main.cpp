@@ -210,11 +210,16 @@ void annotate_vmin(liberty::Cell& cell, const Arguments& args) {
   auto corner = device::process_corner(args.corner);
   auto result = vmin::run_cell(corner, netlist::read_cell(args.netlist, cell.name), vmin_options(args), 0);
   write_file(fs::path(args.out) / "vmin" / corner.name / (cell.name + ".json"), vmin::to_json(result).dump(1) + "\n");
+  // The transient check's arc keeps its Vmin only if the settled run agrees
+  std::string unsettled;
+  if (result.has_transient && !result.transient.runs.empty() && !result.transient.agrees(result.transient.runs.back()))
+    unsettled = result.transient.arc;
   for (auto& pin : cell.pins) {
     for (auto& timing : pin.timing) {
       for (const auto& arc : result.arcs) {
+        std::string name = arc.related_pin + " to " + arc.output + (arc.when.empty() ? "" : " when " + arc.when);
         if (arc.output == pin.name && arc.related_pin == timing.related_pin && arc.timing_type == timing.timing_type &&
-            arc.when == timing.when && arc.found() && arc.agrees)
+            arc.when == timing.when && arc.found() && arc.agrees && !(arc.timing_type == "combinational" && name == unsettled))
           timing.vmin = arc.first.vmin();
       }
     }
@@ -458,6 +463,7 @@ int vmin_cells(const Arguments& args) {
 
 int monte_carlo(const Arguments& args) {
   if (args.names.empty() || args.report.empty()) usage("monte-carlo needs --report FILE and at least one cell");
+  if (args.samples < 50 || args.samples > 200) usage("monte-carlo takes 50 to 200 samples");
   std::vector<std::string> corners = args.corners.empty() ? device::process_corner_names() : args.corners;
   auto options = vmin_options(args);
   auto devices = device_options(args);
@@ -474,6 +480,8 @@ int monte_carlo(const Arguments& args) {
     vmin::CornerMonteCarlo corner;
     corner.corner = device::process_corner(name);
     auto terms = device::term_table(device::corner_devices_from_json(read_json(folder / (name + ".json"))));
+    // Only tt carries global variation in its samples, so only there does equation (1) take it
+    corner.sigma_glob = name == "tt" ? global.rss : 0.0;
     corner.mismatch_reference = device::mismatch_spread(reference_count, kReferenceSeed, devices, corner.corner.mismatch_section);
     double mismatch_n = std::pow(corner.mismatch_reference.sigma3_n / 3, 2);
     double mismatch_p = std::pow(corner.mismatch_reference.sigma3_p / 3, 2);
@@ -490,7 +498,7 @@ int monte_carlo(const Arguments& args) {
       auto cell = netlist::read_cell(args.netlist, cell_name);
       switchlevel::Model model(cell);
       auto discovery = arcs::discover(model);
-      corner.estimates.push_back(device::arc_estimates(model, discovery, terms, global.rss, mismatch.rss, args.samples));
+      corner.estimates.push_back(device::arc_estimates(model, discovery, terms, corner.sigma_glob, mismatch.rss, args.samples));
       corner.nominal.push_back(vmin::run_cell(corner.corner, cell, options, 0));
       auto samples = vmin::run_samples(corner.corner, cell, args.samples, args.seed, options);
       write_file(fs::path(args.out) / "vmin_mc" / name / (cell_name + ".json"), vmin::to_json(samples).dump(1) + "\n");

@@ -376,3 +376,22 @@ TEST(ArcEstimates, HighestPairInEitherOrderOfSideStates) {
     }
   }
 }
+
+// A buffer's arc passes two stages: its inner inverter's output toggles with
+// the input too, so both stages' pairs enter, and an inner stage whose own
+// equation is higher decides
+TEST(ArcEstimates, InnerStagesOfABufferEnter) {
+  auto cell = netlist::read_cell(std::string(PROBEARC_SOURCE_DIR) + "/tests/cases/vmin/two_outputs.spice", "sg13g2_two_1");
+  switchlevel::Model model(cell);
+  auto discovery = arcs::discover(model);
+  TermTable table{{kNfetKey, terms_of(0.3914, 1.427, 1.0641, 3.172e-12)},
+                  {kPfetKey, terms_of(0.3587, 1.518, 1.0418, 1.904e-12)}};
+  auto estimates = arc_estimates(model, discovery, table, kSigmaGlob, kSigmaMm, kSamples);
+  const ArcEstimate& to_x = arc_from(estimates, "A", "");
+  ASSERT_EQ(to_x.output, "X");
+  EXPECT_EQ(to_x.pairs, 2);
+
+  // Both stages alike: the same value whichever decides
+  const ArcEstimate& to_y = estimates[0].output == "Y" ? estimates[0] : estimates[1];
+  EXPECT_NEAR(to_x.terms.without_c, to_y.terms.without_c, 1e-12);
+}

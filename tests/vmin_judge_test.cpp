@@ -147,54 +147,54 @@ TEST(VminPlan, Ebufn2DisabledChecksHoldBothRailsAgainstTheEnabledDriver) {
 }
 
 // DECK LINES
-TEST(VminProbeLines, Ebufn2HasLevelAndBothHoldCopies) {
+// One copy of the cell, so that a Monte Carlo sample judges one drawn cell;
+// the three-state output reaches its hold source through a switched resistor
+TEST(VminProbeLines, Ebufn2HasOneCopyAndASwitchedHold) {
   CellPlan plan = kit_plan("sg13g2_ebufn_2");
   std::string text = probe_lines(plan);
 
-  for (const std::string copy : {"cl", "ch0", "ch1"}) {
-    std::vector<std::string> instance = line_starting(text, "X" + copy);
-    ASSERT_FALSE(instance.empty()) << copy << "\n" << text;
-    ASSERT_EQ(instance.size(), plan.ports.size() + 2) << copy;
-    for (std::size_t port = 0; port < plan.ports.size(); ++port) {
-      const std::string& name = plan.ports[port];
-      std::string net = name == plan.supply ? "vdd" : name == plan.ground ? "vss" : copy + "_" + name;
-      EXPECT_EQ(instance[port + 1], net) << copy;
-    }
-    EXPECT_EQ(instance.back(), "sg13g2_ebufn_2");
+  std::vector<std::string> instance = line_starting(text, "Xcl");
+  ASSERT_EQ(instance.size(), plan.ports.size() + 2) << text;
+  for (std::size_t port = 0; port < plan.ports.size(); ++port) {
+    const std::string& name = plan.ports[port];
+    std::string net = name == plan.supply ? "vdd" : name == plan.ground ? "vss" : "cl_" + name;
+    EXPECT_EQ(instance[port + 1], net);
+  }
+  EXPECT_EQ(instance.back(), "sg13g2_ebufn_2");
+  std::size_t instances = 0;
+  for (const auto& line : split_lines(text)) instances += !line.empty() && line[0] == 'X';
+  EXPECT_EQ(instances, 1u) << text;
 
-    // Input rails follow the supply node
-    for (const auto& input : plan.inputs) {
-      std::vector<std::string> source = line_starting(text, "B" + copy + "_" + input);
-      ASSERT_FALSE(source.empty()) << copy << " " << input;
-      EXPECT_NE(text.find("V = v(vdd) * v(l" + copy + "_" + input + ")"), std::string::npos) << copy << " " << input;
-      EXPECT_FALSE(line_starting(text, "VL" + copy + "_" + input).empty()) << copy << " " << input;
-    }
+  // Input rails follow the supply node
+  for (const auto& input : plan.inputs) {
+    EXPECT_FALSE(line_starting(text, "Bcl_" + input).empty()) << input;
+    EXPECT_NE(text.find("V = v(vdd) * v(lcl_" + input + ")"), std::string::npos) << input;
+    EXPECT_FALSE(line_starting(text, "VLcl_" + input).empty()) << input;
   }
 
-  EXPECT_EQ(line_starting(text, "VHch0"), (std::vector<std::string>{"VHch0", "ch0_Z", "0", "0"}));
-  EXPECT_EQ(line_starting(text, "VHch1"), (std::vector<std::string>{"VHch1", "ch1_Z", "vdd", "0"}));
-  EXPECT_TRUE(line_starting(text, "VHcl").empty());
+  std::vector<std::string> hold = line_starting(text, "RHOLD");
+  ASSERT_EQ(hold.size(), 4u) << text;
+  EXPECT_EQ(hold[1], "cl_Z");
+  EXPECT_DOUBLE_EQ(std::strtod(hold[3].c_str(), nullptr), kFreeResistance);
+  EXPECT_NE(text.find("BHOLD hold_b 0 V = v(vdd) * v(lhold)"), std::string::npos) << text;
+  EXPECT_FALSE(line_starting(text, "VHOLD").empty());
 }
 
-TEST(VminProbeLines, InverterHasOnlyTheLevelCopy) {
+TEST(VminProbeLines, InverterHasNoHold) {
   CellPlan plan = kit_plan("sg13g2_inv_1");
   std::string text = probe_lines(plan);
 
   EXPECT_FALSE(line_starting(text, "Xcl").empty()) << text;
-  EXPECT_TRUE(line_starting(text, "Xch0").empty()) << text;
-  EXPECT_TRUE(line_starting(text, "Xch1").empty()) << text;
-  EXPECT_EQ(text.find("VH"), std::string::npos) << text;
-  EXPECT_EQ(text.find("ch0"), std::string::npos) << text;
-  EXPECT_EQ(text.find("ch1"), std::string::npos) << text;
+  EXPECT_EQ(text.find("HOLD"), std::string::npos) << text;
 }
 
-TEST(VminQuery, SetsTheProbeVectorAndVdd) {
+TEST(VminQuery, SetsTheProbeVectorHoldAndVdd) {
   const double vdd = 0.1234567;
   for (const std::string cell : {"sg13g2_ebufn_2", "sg13g2_nand2_1"}) {
     CellPlan plan = kit_plan(cell);
+    bool tristate = cell == "sg13g2_ebufn_2";
     for (std::size_t index = 0; index < plan.probes.size(); ++index) {
       const Probe& probe = plan.probes[index];
-      std::string copy = probe.role == Role::level ? "cl" : probe.role == Role::hold_low ? "ch0" : "ch1";
       std::string where = cell + " probe " + std::to_string(index) + " " + vector_text(plan, probe.vector);
       std::string text = query_commands(plan, index, vdd);
 
@@ -203,20 +203,25 @@ TEST(VminQuery, SetsTheProbeVectorAndVdd) {
         auto words = split_words(line);
         if (words.empty() || words[0] != "alter") continue;
         ASSERT_EQ(words.size(), 3U) << where << ": " << line;
-        ASSERT_EQ(words[2].rfind("dc=", 0), 0U) << where << ": " << line;
-        EXPECT_TRUE(altered.emplace(words[1], words[2].substr(3)).second) << where << ": " << words[1] << " twice";
+        std::string value = words[2].rfind("dc=", 0) == 0 ? words[2].substr(3) : words[2];
+        EXPECT_TRUE(altered.emplace(words[1], value).second) << where << ": " << words[1] << " twice";
       }
 
-      ASSERT_EQ(altered.size(), plan.inputs.size() + 1) << where << "\n" << text;
+      ASSERT_EQ(altered.size(), plan.inputs.size() + 1 + (tristate ? 2 : 0)) << where << "\n" << text;
       for (const auto& input : plan.inputs) {
-        std::string source = "VL" + copy + "_" + input;
+        std::string source = "VLcl_" + input;
         ASSERT_TRUE(altered.count(source)) << where << ": no " << source;
         EXPECT_EQ(altered[source], is_set(plan, probe.vector, input) ? "1" : "0") << where << " " << source;
       }
       ASSERT_TRUE(altered.count("VDD")) << where;
       EXPECT_DOUBLE_EQ(std::strtod(altered["VDD"].c_str(), nullptr), vdd) << where;
+      if (tristate) {
+        double resistance = std::strtod(altered["RHOLD"].c_str(), nullptr);
+        EXPECT_DOUBLE_EQ(resistance, probe.role == Role::level ? kFreeResistance : kHeldResistance) << where;
+        EXPECT_EQ(altered["VLHOLD"], probe.role == Role::hold_high ? "1" : "0") << where;
+      }
 
-      std::string reading = probe.role == Role::level ? "v(cl_" + probe.output + ")" : "i(VH" + copy + ")";
+      std::string reading = probe.role == Role::level ? "v(cl_" + probe.output + ")" : "i(VHOLD)";
       EXPECT_NE(text.find("let reading = " + reading + "\n"), std::string::npos) << where << "\n" << text;
       EXPECT_FALSE(line_starting(text, "op").empty()) << where;
     }

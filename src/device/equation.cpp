@@ -175,48 +175,71 @@ std::vector<ArcEstimate> arc_estimates(const switchlevel::Model& model, const ar
     return static_cast<std::uint32_t>(found - inputs.begin());
   };
 
+  // Stage outputs: nets of the cell that drive a gate. The rails, the inputs
+  // and the inner nodes of a stack are none.
+  std::set<std::string> gates, driven;
+  for (const auto& device : model.devices()) gates.insert(device.gate);
+  for (const auto& component : model.components()) {
+    for (const auto& net : component.nets) {
+      if (gates.count(net)) driven.insert(net);
+    }
+  }
+
   std::vector<ArcEstimate> estimates;
   for (const auto& arc : discovery.arcs) {
-    std::vector<Network> ups, downs;
-    std::set<std::vector<std::string>> seen_up, seen_down;
+    // Pull-up and pull-down networks of every stage on the sensitised path:
+    // the output, and each net that toggles with the related pin in a state
+    std::map<std::string, std::vector<Network>> ups, downs;
+    std::map<std::string, std::set<std::vector<std::string>>> seen_up, seen_down;
     for (const auto& state : arc.states) {
       std::uint32_t side = 0;
       for (const auto& [pin, value] : state.values) {
         if (value) side |= 1U << bit_of(pin);
       }
-      for (int level = 0; level < 2; ++level) {
-        std::uint32_t vector = side | (level ? 1U << bit_of(arc.related_pin) : 0U);
-        auto levels = model.evaluate(vector);
-        auto output = levels.at(arc.output);
-        if (output == switchlevel::Level::One) {
-          Network up = network_of(model, model.paths_to_supply(arc.output, vector), arc.output, model.supply(), table, vector);
-          if (seen_up.insert(up.devices).second) ups.push_back(up);
-        } else if (output == switchlevel::Level::Zero) {
-          Network down = network_of(model, model.paths_to_ground(arc.output, vector), arc.output, model.ground(), table, vector);
-          if (seen_down.insert(down.devices).second) downs.push_back(down);
+      std::uint32_t vectors[2] = {side, side | (1U << bit_of(arc.related_pin))};
+      auto low = model.evaluate(vectors[0]);
+      auto high = model.evaluate(vectors[1]);
+      std::set<std::string> stages = driven;
+      stages.insert(arc.output);
+      for (const auto& net : stages) {
+        auto before = low.at(net), after = high.at(net);
+        bool toggles = (before == switchlevel::Level::Zero && after == switchlevel::Level::One) ||
+                       (before == switchlevel::Level::One && after == switchlevel::Level::Zero);
+        if (net != arc.output && !toggles) continue;
+        for (int k = 0; k < 2; ++k) {
+          auto level = k == 0 ? before : after;
+          if (level == switchlevel::Level::One) {
+            Network up = network_of(model, model.paths_to_supply(net, vectors[k]), net, model.supply(), table, vectors[k]);
+            if (seen_up[net].insert(up.devices).second) ups[net].push_back(up);
+          } else if (level == switchlevel::Level::Zero) {
+            Network down = network_of(model, model.paths_to_ground(net, vectors[k]), net, model.ground(), table, vectors[k]);
+            if (seen_down[net].insert(down.devices).second) downs[net].push_back(down);
+          }
         }
       }
     }
     std::string label = model.cell_name() + " " + arc.related_pin + " to " + arc.output +
                         (arc.when.empty() ? "" : " when " + arc.when) + " (" + arc.timing_type + ")";
-    if (ups.empty() || downs.empty()) throw Error(label + ": the output is never held both high and low");
+    if (ups[arc.output].empty() || downs[arc.output].empty()) throw Error(label + ": the output is never held both high and low");
 
     std::vector<ArcEstimate> candidates;
     std::vector<double> values;
-    for (const auto& up : ups) {
-      for (const auto& down : downs) {
-        EquationInput input;
-        input.vtsum = up.vt_sat + down.vt_sat;
-        input.sigma_glob = sigma_glob;
-        input.sigma_mm = sigma_mm;
-        input.n = (up.n + down.n) / 2;
-        input.h = (up.h + down.h) / 2;
-        input.beta_p = up.beta;
-        input.beta_n = down.beta;
-        input.samples = samples;
-        ArcEstimate estimate{arc.related_pin, arc.output, arc.timing_type, arc.when, up, down, equation_1(input), 0};
-        values.push_back(estimate.terms.without_c);
-        candidates.push_back(std::move(estimate));
+    for (const auto& [net, net_ups] : ups) {
+      for (const auto& up : net_ups) {
+        for (const auto& down : downs[net]) {
+          EquationInput input;
+          input.vtsum = up.vt_sat + down.vt_sat;
+          input.sigma_glob = sigma_glob;
+          input.sigma_mm = sigma_mm;
+          input.n = (up.n + down.n) / 2;
+          input.h = (up.h + down.h) / 2;
+          input.beta_p = up.beta;
+          input.beta_n = down.beta;
+          input.samples = samples;
+          ArcEstimate estimate{arc.related_pin, arc.output, arc.timing_type, arc.when, net, up, down, equation_1(input), 0};
+          values.push_back(estimate.terms.without_c);
+          candidates.push_back(std::move(estimate));
+        }
       }
     }
     ArcEstimate chosen = candidates[highest(values, label)];

@@ -74,13 +74,15 @@ struct Network {
 // EVERY ARC
 struct ArcEstimate {
   std::string related_pin, output, timing_type, when;
+  std::string stage;                          // net that the chosen pair drives
   Network up, down;                           // the pair that gives the highest value
   EquationTerms terms;
   int pairs = 0;                              // pull-up and pull-down pairs judged
 };
 
-// Every pull-up network that holds the arc's output high in one of its
-// sensitising vectors against every pull-down network that holds it low; the
+// For the output and every net that toggles with the related pin in one of
+// the arc's side states, every pull-up network that holds the net high in a
+// sensitising vector against every pull-down network that holds it low; the
 // arc takes the pair whose equation (1) without C is highest.
 std::vector<ArcEstimate> arc_estimates(const switchlevel::Model& model, const arcs::Discovery& discovery,
                                        const TermTable& terms, double sigma_glob, double sigma_mm, int samples);

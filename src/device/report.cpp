@@ -145,13 +145,14 @@ std::string devices_report(const std::vector<CornerDevices>& corners, const Spre
   out << "Each arc pairs every pull-up network that holds its output high in one of its sensitising vectors with "
          "every pull-down network that holds it low, and keeps the pair with the highest value. A network's beta "
          "is the conductance between the output and the rail with each conducting device taken as a conductance of "
-         "its own beta, and its Vt,sat, n and H are those of its device with the highest Vt,sat. Only the output "
-         "stage enters. C is left out at every corner where n is at or below 2.\n\n";
+         "its own beta, and its Vt,sat, n and H are those of its device with the highest Vt,sat. Every stage on the "
+         "sensitised path enters: the output, and each net that toggles with the related pin in one of the arc's side "
+         "states. C is left out at every corner where n is at or below 2.\n\n";
   out << "| cell | arc |";
   for (const auto& devices : corners) out << " " << devices.corner.name << " (mV) |";
-  out << " beta_p / beta_n at " << corners.front().corner.name << " | pairs |\n|---|---|";
+  out << " stage at " << corners.front().corner.name << " | beta_p / beta_n there | pairs |\n|---|---|";
   for (std::size_t k = 0; k < corners.size(); ++k) out << "---|";
-  out << "---|---|\n";
+  out << "---|---|---|\n";
   const auto& first = estimates.front();
   for (std::size_t c = 0; c < first.cells.size(); ++c) {
     for (std::size_t a = 0; a < first.cells[c].arcs.size(); ++a) {
@@ -166,7 +167,7 @@ std::string devices_report(const std::vector<CornerDevices>& corners, const Spre
         const auto& terms = corner.cells[c].arcs[a].terms;
         out << " " << millivolts(terms.without_c) << " |";
       }
-      out << " " << fixed(arc.up.beta / arc.down.beta, 3) << " | " << arc.pairs << " |\n";
+      out << " " << arc.stage << " | " << fixed(arc.up.beta / arc.down.beta, 3) << " | " << arc.pairs << " |\n";
     }
   }
   out << "\n";

@@ -102,54 +102,49 @@ CellPlan plan_cell(const switchlevel::Model& model, const arcs::Discovery& disco
   return plan;
 }
 
-namespace {
-
-const char* copy_of(Role role) {
-  switch (role) {
-    case Role::level: return "cl";
-    case Role::hold_low: return "ch0";
-    default: return "ch1";
-  }
-}
-
-}  // namespace
-
+// One copy of the cell, so that a Monte Carlo sample judges one drawn cell.
+// A three-state output also reaches a hold source through RHOLD, which a
+// query switches between 1 mohm (held) and 1 Tohm (free), and the hold level
+// follows VDD through its own level source.
 std::string probe_lines(const CellPlan& plan) {
-  std::set<Role> roles;
-  std::set<std::string> outputs;
+  std::set<std::string> held;
   for (const auto& probe : plan.probes) {
-    roles.insert(probe.role);
-    outputs.insert(probe.output);
+    if (probe.role != Role::level) held.insert(probe.output);
   }
-  if (outputs.size() > 1 && roles.size() > 1) throw Error(plan.cell + ": hold probes on more than one output");
-  std::string text;
-  for (Role role : roles) {
-    std::string copy = copy_of(role);
-    std::string ports;
-    for (const auto& port : plan.ports) {
-      if (port == plan.supply) ports += " vdd";
-      else if (port == plan.ground) ports += " vss";
-      else ports += " " + copy + "_" + port;
-    }
-    for (const auto& input : plan.inputs) {
-      text += "VL" + copy + "_" + input + " l" + copy + "_" + input + " 0 0\n";
-      text += "B" + copy + "_" + input + " " + copy + "_" + input + " 0 V = v(vdd) * v(l" + copy + "_" + input + ")\n";
-    }
-    text += "X" + copy + ports + " " + plan.cell + "\n";
-    if (role != Role::level)
-      text += "VH" + copy + " " + copy + "_" + *outputs.begin() + " " + (role == Role::hold_low ? "0" : "vdd") + " 0\n";
+  if (held.size() > 1) throw Error(plan.cell + ": hold probes on more than one output");
+  std::string text, ports;
+  for (const auto& port : plan.ports) {
+    if (port == plan.supply) ports += " vdd";
+    else if (port == plan.ground) ports += " vss";
+    else ports += " cl_" + port;
+  }
+  for (const auto& input : plan.inputs) {
+    text += "VLcl_" + input + " lcl_" + input + " 0 0\n";
+    text += "Bcl_" + input + " cl_" + input + " 0 V = v(vdd) * v(lcl_" + input + ")\n";
+  }
+  text += "Xcl" + ports + " " + plan.cell + "\n";
+  if (!held.empty()) {
+    text += "RHOLD cl_" + *held.begin() + " hold_a " + number(kFreeResistance) + "\n";
+    text += "VHOLD hold_a hold_b 0\n";
+    text += "VLHOLD lhold 0 0\n";
+    text += "BHOLD hold_b 0 V = v(vdd) * v(lhold)\n";
   }
   return text;
 }
 
 std::string query_commands(const CellPlan& plan, std::size_t index, double vdd) {
   const Probe& probe = plan.probes.at(index);
-  std::string copy = copy_of(probe.role);
   std::string text;
   for (std::size_t bit = 0; bit < plan.inputs.size(); ++bit)
-    text += "alter VL" + copy + "_" + plan.inputs[bit] + " dc=" + ((probe.vector >> bit) & 1U ? "1" : "0") + "\n";
+    text += "alter VLcl_" + plan.inputs[bit] + " dc=" + ((probe.vector >> bit) & 1U ? "1" : "0") + "\n";
+  bool held = false;
+  for (const auto& other : plan.probes) held = held || other.role != Role::level;
+  if (held) {
+    text += "alter RHOLD " + number(probe.role == Role::level ? kFreeResistance : kHeldResistance) + "\n";
+    text += "alter VLHOLD dc=" + std::string(probe.role == Role::hold_high ? "1" : "0") + "\n";
+  }
   text += "alter VDD dc=" + number(vdd) + "\nop\nlet echo_vdd = v(vdd)\n";
-  text += "let reading = " + (probe.role == Role::level ? "v(" + copy + "_" + probe.output + ")" : "i(VH" + copy + ")") + "\n";
+  text += "let reading = " + (probe.role == Role::level ? "v(cl_" + probe.output + ")" : std::string("i(VHOLD)")) + "\n";
   text += "echo probearc q vdd = $&echo_vdd\necho probearc q reading = $&reading\ndestroy all\n";
   return text;
 }

@@ -14,6 +14,8 @@ namespace probearc::vmin {
 
 constexpr double kLevelShare = 0.10;          // of VDD, from the rail that the function gives
 constexpr double kDisabledShare = 0.10;       // of the enabled drive current
+constexpr double kHeldResistance = 1e-3;      // ohm, output to its hold source
+constexpr double kFreeResistance = 1e15;      // ohm, the same while the output is read free
 
 // One copy of the cell in the judge deck, with its own input vector
 enum class Role { level, hold_low, hold_high };
@@ -53,8 +55,8 @@ struct CellPlan {
 // Every side state of every arc with the related pin at each rail
 CellPlan plan_cell(const switchlevel::Model& model, const arcs::Discovery& discovery, const netlist::Cell& cell);
 
-// One copy of the cell for each role that the plan uses, its inputs driven
-// by sources tied to the supply node through level sources that a query sets
+// One copy of the cell, its inputs driven by sources tied to the supply node
+// through level sources that a query sets
 std::string probe_lines(const CellPlan& plan);
 
 // Commands of one operating point of one probe at `vdd`, and the reading of

@@ -28,6 +28,7 @@ void write_atomic(const std::string& path, const std::string& text) {
 
 Judgements::Judgements(const spice::Runner& runner, spice::Deck deck, const CellPlan& plan, bool cache, int worker)
     : runner_(runner), deck_(std::move(deck)), plan_(plan), worker_(worker) {
+  for (const auto& probe : plan_.probes) several_outputs_ = several_outputs_ || probe.output != plan_.probes.front().output;
   std::string folder = runner_.prepare_folder(worker_);
   key_ = spice::cache_key(runner_.setup(), deck_, runner_.spiceinit_text(), folder);
   if (!cache || runner_.setup().cache_dir.empty()) return;
@@ -43,6 +44,8 @@ spice::Session& Judgements::session() {
 double Judgements::value(double vdd, std::size_t probe) {
   const Probe& p = plan_.probes.at(probe);
   std::string name = spice::deck_number(vdd) + " " + std::to_string(static_cast<int>(p.role)) + " " + std::to_string(p.vector);
+  // The output enters the key where the plan reads more than one
+  if (several_outputs_) name += " " + p.output;
   ++queries_;
   auto found = readings_.find(name);
   if (found != readings_.end()) return found->second;

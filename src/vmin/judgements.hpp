@@ -43,6 +43,7 @@ class Judgements {
   std::map<std::string, double> readings_;
   std::unique_ptr<spice::Session> session_;
   bool changed_ = false;
+  bool several_outputs_ = false;
   int queries_ = 0, run_ = 0;
 };
 

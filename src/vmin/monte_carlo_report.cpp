@@ -124,8 +124,10 @@ std::string monte_carlo_report(const std::vector<CornerMonteCarlo>& corners, int
     }
 
     // HISTOGRAMS
-    out << "\nEquation (1) takes N = " << samples << " and the device terms of " << corner.corner.name
-        << " from `probearc devices`. ";
+    out << "\nEquation (1) takes N = " << samples << ", the device terms of " << corner.corner.name
+        << " from `probearc devices`, sigma_mm from mos_tt_mismatch and sigma_glob = " << millivolts(corner.sigma_glob)
+        << " mV" << (corner.sigma_glob > 0 ? " from mos_tt_stat" : ", because the samples here carry no global variation")
+        << ". ";
     if (!c_note.empty()) out << "Its C term is " << c_note << ". The histograms below are therefore of equation (1) without C. ";
     out << "Error is the equation less the simulation, as a share of the simulation. It is a comparison, never a pass "
            "mark.\n\n";

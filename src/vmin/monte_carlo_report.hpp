@@ -14,6 +14,7 @@ namespace probearc::vmin {
 
 struct CornerMonteCarlo {
   device::ProcessCorner corner;
+  double sigma_glob = 0;                                    // V, what equation (1) takes here
   std::vector<CellSamples> cells;
   std::vector<CellResult> nominal;                          // by cell
   std::vector<std::vector<device::ArcEstimate>> estimates;  // by cell, N = the sample count

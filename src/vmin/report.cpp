@@ -155,8 +155,9 @@ std::string report(const std::string& corner, const std::vector<CellResult>& res
   out << "Vmin of an arc is the lowest VDD at which its output settles at DC within 10% of the rail that the function "
          "gives, in every side state that sensitises it and with the related pin at each rail. A disabled output is "
          "held at each rail and must draw less than 10% of the enabled driver's current into the opposite rail. Each "
-         "voltage is one operating point of a deck that holds a copy of the cell per input vector, with the inputs "
-         "tied to the supply node, in one ngspice session per cell that changes VDD with `alter`. The search halves "
+         "judgement is one operating point of one copy of the cell, its inputs tied to the supply node through level "
+         "sources and a three-state output switched to its hold source through a resistor, in one ngspice session "
+         "per cell that sets the levels and VDD with `alter`. The search halves "
          "[50 mV, VDD] until the bracket is 2 mV wide; the Vmin is its upper end. The repeat starts from "
          "[50 mV, VDD less a third of the range] and must agree within 5 mV. After the search, eight evenly spaced "
          "voltages from the Vmin to VDD must pass too.\n\n";
