@@ -3,11 +3,12 @@ Design review
 
 Findings DR1 to DR12 come from the design review of the plan, held before any
 design work on the specification and the plan alone. Cases C1 to C4 come from
-a second reading of the plan. DR13 to DR16 and DR19 come from measurements on
-the first release and from the review of the changed plan. DR21 and DR22 come from
+a second reading of the plan. DR13 to DR20 come from measurements on the first
+release and from the review of the changed plan. DR21 and DR22 come from
 building the tri-state cells, and DR23 to DR26 from a review of that change by
 a reviewer who had no part in it and got only the specification, the plan and
-the change. Each row gives the failing case, its severity,
+the change. DR27 to DR34 come from such a review of the device, Vmin and Monte
+Carlo change. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. A row
 marked *not built* names a test that does not exist yet, and the part that it
 covers stands in signoff/pending.
@@ -42,7 +43,9 @@ covers stands in signoff/pending.
        .spiceinit, included netlist, model files, OSDI files and the ngspice
        version.
      - tests/spice_cache_test.cpp: two seeds give two keys and two values; an
-       edited netlist copy misses the cache.
+       edited netlist copy misses the cache. tests/vmin_monte_carlo_test.cpp:
+       two Monte Carlo seeds give two samples and keys, and a sample does not
+       depend on the number of workers.
    * - DR3
      - A misspelt ``alterparam`` keeps the old stimulus while ngspice prints a
        clean number and exits 0.
@@ -150,15 +153,16 @@ covers stands in signoff/pending.
        levels, and Monte Carlo uses the same rule.
      - tests/vmin_search_test.cpp (two side states whose high and low levels
        fail first in opposite order give the highest edge, in both orders);
-       Monte Carlo: *not built*, stands in signoff/pending.
+       the Monte Carlo bisects every sample with the same plan and judge.
    * - C2
      - The Monte Carlo deck did not say whether global variation and mismatch
        are applied together, so either alone passes every check.
      - high
-     - One Monte Carlo deck applies mos_tt_stat and mos_tt_mismatch together;
-       a test compares its Vt,sat variance with the sum of the two measured
-       apart.
-     - *not built*; stands in signoff/pending.
+     - One Monte Carlo deck applies global variation and mismatch together
+       through a section derived from mos_tt_stat (DR15). The variance ratio
+       of the plan was replaced by the pair test of DR18.
+     - The pair test in ``make vmin-mc-ci`` (CI) and in reports/vmin_mc.md;
+       the fault monte_carlo_mismatch_lost.
    * - C3
      - The CI budget counted the final grid only, not the centres and
        midpoints of the last refinement pass.
@@ -196,6 +200,18 @@ covers stands in signoff/pending.
      - tests/device_spread_test.cpp: two seeds give two samples and two cache
        keys, one seed on two runs with the cache off gives one sample, for
        the global and the mismatch section.
+   * - DR15
+     - Loading mos_tt_stat and mos_tt_mismatch side by side redefines the
+       device subcircuits, and the line order decides which variation
+       applies, with only warnings.
+     - high
+     - A section derived at run time from mos_tt_stat, whose include of the
+       plain model file is replaced by the kit's two mismatch model files
+       (``derive_global_and_mismatch`` in src/vmin). It is written into the
+       run folder on every run and never committed, and no deck loads two
+       model sections.
+     - tests/vmin_monte_carlo_test.cpp (the derived text, and a section
+       without the plain include or with it twice fails); the pair test.
    * - DR16
      - The budget counted the 49 points of a final grid; screening, the last
        refinement pass and the replay make about 200 transients a table, and
@@ -208,6 +224,30 @@ covers stands in signoff/pending.
        machines.
      - Stage times printed by .ci/run; transients per cell in each cell's
        JSON record and in doc/characterisation.md.
+   * - DR17
+     - Monte Carlo only at tt, but every corner has a mismatch section: inv_1
+       at sf is 175.8 mV nominal and 197.7 mV at the worst of 50 mismatch
+       samples, so the corners' Vmin is under-reported.
+     - high
+     - Global variation and mismatch at tt, the corner's own mismatch section
+       at ff, ss, fs and sf; the report says which variation each corner
+       carries.
+     - reports/vmin_mc.md, every corner; ``make vmin-mc-ci`` runs tt and sf
+       in CI.
+   * - DR18
+     - A variance ratio of both variations to the sum of each alone at 10%
+       cannot see mismatch dropped from the nFET (ratio 0.932 against 0.975),
+       because the nFET's global sigma of 39 mV hides a mismatch of 10.6 mV.
+     - medium
+     - Two identical nFETs and pFETs in every sample deck. The variance of the
+       difference within a pair must be twice the single-device mismatch
+       variance (one deck of 500 instances of the corner's mismatch section),
+       and the variance of the pair mean the global variance plus half the
+       mismatch variance, each within the 99% chi-square bounds of the sample
+       count and of the reference's count.
+     - tests/vmin_monte_carlo_test.cpp (synthetic samples with mismatch lost,
+       global lost and mismatch doubled); the fault
+       monte_carlo_mismatch_lost, whose decks load the plain sections.
    * - DR19
      - A bracket around equation (1) (706 mV without C) has a passing lower
        end for every arc (98 to 205 mV), and a repeat bracket with its lower
@@ -218,6 +258,16 @@ covers stands in signoff/pending.
        fails. Equation (1) never sets a bracket.
      - tests/vmin_search_test.cpp (edges just inside and just past the lower
        end, a judge that fails at the upper end, the repeat's raises).
+   * - DR20
+     - The plan printed "not evaluable as printed" instead of a histogram, and
+       n is below 2 at every corner, so no corner would ever get the error
+       histogram that the specification asks for.
+     - medium
+     - The histogram of equation (1) without C, labelled as such, next to the
+       note with n, at every corner, against the nominal bisection and
+       against the Monte Carlo maximum; never a pass mark.
+     - reports/vmin_mc.md; tests/vmin_monte_carlo_test.cpp (a NaN, an
+       infinity and a value on a bin edge).
    * - DR21
      - The enable rise of ebufn_2 at 2.5 ns slew runs from -189 ps at 1 fF to
        17 ps at 8 fF and 164 ps at 16 fF, because a slow TE_B turns the series
@@ -290,3 +340,72 @@ covers stands in signoff/pending.
        slews (236% of the bound at 0.105 ns), so a cell with a weaker pull-up
        could be left out on this criterion alone.
      - The disable replay in CI.
+   * - DR27
+     - A Monte Carlo sample of a three-state cell was judged on three copies
+       (free, held low, held high), each with its own mismatch draw, so the
+       judged cell was a mix of three: ebufn_2 at ss, seed 1, gave 121.9 mV
+       against about 127.5 mV for one copy judged whole.
+     - high
+     - One copy of the cell; its three-state output reaches a hold source
+       through a resistor that each judgement switches between 1 mohm and
+       1e15 ohm. The nominal Vmin did not move (ebufn_2 and einvn_8 at tt,
+       same values to four digits).
+     - tests/vmin_judge_test.cpp (one instance, the switched hold, the
+       queries); the Monte Carlo of ebufn_2 and einvn_8 run again.
+   * - DR28
+     - Stored readings were keyed by VDD, role and vector, so a cell with two
+       outputs gave one output's Vmin from the other's readings (161.2 mV for
+       an inverter stage whose own Vmin is 98.3 mV), with exit code 0.
+     - medium
+     - The output enters the key where the plan reads more than one output.
+     - tests/vmin_outputs_test.cpp with tests/cases/vmin/two_outputs.spice
+       (fails with the output left out of the key).
+   * - DR29
+     - The committed reports of 829ec4c held no error histogram of
+       equation (1), and the Vmin reports described a deck with a copy of the
+       cell per input vector, which the code no longer builds.
+     - medium
+     - reports/vmin_mc.md holds the histograms at every corner; the Vmin
+       reports describe the single copy.
+     - The reports of this change.
+   * - DR30
+     - Equation (1) per arc used the output stage only, so every arc of
+       mux4_1, ebufn_2 and einvn_8 got the inverter's value.
+     - medium
+     - Every stage on the sensitised path enters: the output and each net
+       that drives a gate and toggles with the related pin in a side state.
+     - tests/device_equation_test.cpp (ArcEstimates.InnerStagesOfABufferEnter).
+   * - DR31
+     - The disable-criterion Vmin of ebufn_2 and einvn_8, the highest of both
+       cells, has no second simulation, and a Vmin whose transient check
+       disagreed was still written to the Liberty.
+     - medium
+     - The Vmin of the transient check's arc is withheld when the settled
+       (10 ms) run disagrees. The worst disable arc of each three-state cell
+       is judged again at both ends of its bracket by a batch deck of its own
+       (decks/vmin_disable.sp), with separate copies held by ideal sources.
+     - ``make vmin-tt`` in CI (ebufn_2) and ``make vmin``: the check must give
+       the DC verdict at both ends, or the cell's report lists a miss.
+   * - DR32
+     - Equation (1) was compared at ff, ss, fs and sf with a global sigma of
+       125.9 mV that those samples do not carry.
+     - low
+     - The Monte Carlo comparison takes sigma_glob = 0 where the samples carry
+       no global variation, and says so. The device report's equation (1) per
+       corner keeps the typical sigmas, as a figure of the corner itself.
+     - reports/vmin_mc.md.
+   * - DR33
+     - ``probearc monte-carlo`` accepted 3 samples, whose pair-test bounds
+       (0 to 6.3) cannot fail.
+     - low
+     - The command takes 50 to 200 samples, as the specification says.
+     - ``make vmin-mc-ci`` (50) and ``make vmin-mc`` (200).
+   * - DR34
+     - The repeat reuses the readings of the first search, so for a
+       deterministic judge it can only catch a result that is not monotonic,
+       not an error of the operating point itself.
+     - low
+     - No change. The repeat is a different sequence of voltages over the same
+       judge, as planned; the hand sweep of inv_1 (a DC sweep on a deck of its
+       own) is the check of the judge.
+     - tests/vmin_sweep_test.cpp.

@@ -77,6 +77,14 @@ json to_json(const CellResult& result) {
     out["transient"] = {{"arc", t.arc}, {"side", t.side}, {"low", t.low}, {"high", t.high},
                         {"dc_low_pass", t.dc_low_pass}, {"dc_high_pass", t.dc_high_pass}, {"runs", runs}};
   }
+  out["has_disable"] = result.has_disable;
+  if (result.has_disable) {
+    const auto& d = result.disable;
+    out["disable"] = {{"arc", d.arc},           {"side", d.side},           {"low", d.low},
+                      {"high", d.high},         {"low_share", d.low_share}, {"high_share", d.high_share},
+                      {"low_pass", d.low_pass}, {"high_pass", d.high_pass}, {"dc_low_pass", d.dc_low_pass},
+                      {"dc_high_pass", d.dc_high_pass}};
+  }
   return out;
 }
 
@@ -124,6 +132,21 @@ CellResult cell_result_from_json(const json& j) {
     check.dc_low_pass = t.at("dc_low_pass");
     check.dc_high_pass = t.at("dc_high_pass");
   }
+  result.has_disable = j.value("has_disable", false);
+  if (result.has_disable) {
+    const auto& d = j.at("disable");
+    auto& check = result.disable;
+    check.arc = d.at("arc");
+    check.side = d.at("side");
+    check.low = d.at("low");
+    check.high = d.at("high");
+    check.low_share = d.at("low_share");
+    check.high_share = d.at("high_share");
+    check.low_pass = d.at("low_pass");
+    check.high_pass = d.at("high_pass");
+    check.dc_low_pass = d.at("dc_low_pass");
+    check.dc_high_pass = d.at("dc_high_pass");
+  }
   return result;
 }
 
@@ -145,6 +168,9 @@ std::vector<std::string> misses(const CellResult& result) {
                         hold_text(run.hold) + " holds does not give the DC verdict at both ends of its bracket");
     }
   }
+  if (result.has_disable && !result.disable.agrees())
+    found.push_back(result.cell + " at " + result.corner + ": the disable check of " + result.disable.arc +
+                    " does not give the DC verdict at both ends of its bracket");
   return found;
 }
 
@@ -218,6 +244,29 @@ std::string report(const std::string& corner, const std::vector<CellResult>& res
           << millivolts(t.low) << " | " << levels(run.low_levels) << " | " << verdict(t.dc_low_pass) << " / "
           << verdict(run.low_pass) << " | " << millivolts(t.high) << " | " << levels(run.high_levels) << " | "
           << verdict(t.dc_high_pass) << " / " << verdict(run.high_pass) << " |\n";
+    }
+  }
+
+  // DISABLE CHECK
+  bool any_disable = false;
+  for (const auto& result : results) any_disable = any_disable || result.has_disable;
+  if (any_disable) {
+    out << "\n## Disable check\n\nThe three_state_disable arc with the highest Vmin of each three-state cell is judged "
+           "again at both ends of its bracket by a batch deck of its own: an enabled copy held at the rail that it "
+           "does not drive, and two disabled copies held at ground and at VDD by ideal sources. The share is the "
+           "larger disabled current over the enabled one, which must stay under 10%.\n\n"
+           "| cell | arc | side state | lower end (mV) | share there | DC / check | upper end (mV) | share there | DC / "
+           "check |\n|---|---|---|---|---|---|---|---|---|\n";
+    auto verdict = [](bool pass) { return pass ? std::string("pass") : std::string("fail"); };
+    for (const auto& result : results) {
+      if (!result.has_disable) continue;
+      const auto& d = result.disable;
+      char low_share[32], high_share[32];
+      std::snprintf(low_share, sizeof low_share, "%.2f%%", 100 * d.low_share);
+      std::snprintf(high_share, sizeof high_share, "%.2f%%", 100 * d.high_share);
+      out << "| " << result.cell << " | " << d.arc << " | " << d.side << " | " << millivolts(d.low) << " | " << low_share
+          << " | " << verdict(d.dc_low_pass) << " / " << verdict(d.low_pass) << " | " << millivolts(d.high) << " | "
+          << high_share << " | " << verdict(d.dc_high_pass) << " / " << verdict(d.high_pass) << " |\n";
     }
   }
 

@@ -161,6 +161,97 @@ TransientCheck transient_check(const device::ProcessCorner& corner, const netlis
   return check;
 }
 
+DisableCheck disable_check(const device::ProcessCorner& corner, const netlist::Cell& cell, const CellPlan& plan,
+                           const ArcResult& result, Judgements& judgements, spice::Runner& runner, const Options& options,
+                           int worker) {
+  const ArcPlan* arc = nullptr;
+  for (const auto& candidate : plan.arcs) {
+    if (candidate.arc.related_pin == result.related_pin && candidate.arc.output == result.output &&
+        candidate.arc.when == result.when && candidate.arc.timing_type == result.timing_type)
+      arc = &candidate;
+  }
+  if (!arc) throw Error(cell.name + ": disable check of an arc that the plan does not hold");
+
+  // The disabled check that failed at the lower end, or the first one
+  const Check* check = nullptr;
+  Values low = judgements.at(result.first.low);
+  for (std::size_t index : arc->checks) {
+    const Check& candidate = plan.checks[index];
+    if (candidate.expected != 'Z') continue;
+    if (!check) check = &candidate;
+    if (!judge_check(candidate, result.first.low, low).pass) {
+      check = &candidate;
+      break;
+    }
+  }
+  if (!check) throw Error(cell.name + ": " + result.related_pin + " to " + result.output + " has no disabled state");
+  const Probe& enabled = plan.probes.at(check->enabled);
+
+  DisableCheck outcome;
+  outcome.arc = result.related_pin + " to " + result.output + " (" + result.timing_type + ")";
+  outcome.side = side_text(plan, arc->arc, check->vector);
+  outcome.low = result.first.low;
+  outcome.high = result.first.high;
+  outcome.dc_low_pass = judge_check(*check, outcome.low, judgements.at(outcome.low)).pass;
+  outcome.dc_high_pass = judge_check(*check, outcome.high, judgements.at(outcome.high)).pass;
+
+  // DECK
+  auto copy = [&](const std::string& name, std::uint32_t vector, const std::string& rail, const std::string& ammeter) {
+    std::string text, ports;
+    for (std::size_t bit = 0; bit < plan.inputs.size(); ++bit)
+      text += "B" + name + "_" + plan.inputs[bit] + " " + name + "_" + plan.inputs[bit] + " 0 V = v(vdd) * " +
+              ((vector >> bit) & 1U ? "1" : "0") + "\n";
+    for (const auto& port : plan.ports) {
+      if (port == plan.supply) ports += " vdd";
+      else if (port == plan.ground) ports += " vss";
+      else ports += " " + name + "_" + port;
+    }
+    text += "X" + name + ports + " " + plan.cell + "\n";
+    text += ammeter + " " + name + "_" + result.output + " " + rail + " 0\n";
+    return text;
+  };
+  std::string point_label = options.decks_dir + "/vmin_disable_point.ctl";
+  std::string point_template = spice::read_template(point_label);
+  spice::Deck deck;
+  deck.name = "vmin_disable_" + cell.name + "_" + corner.name;
+  std::string points;
+  for (double vdd : {outcome.low, outcome.high}) {
+    spice::Point point;
+    point.tag = vdd == outcome.low ? "low" : "high";
+    point.results = {"enabled", "held_low", "held_high"};
+    point.expected["vdd"] = vdd;
+    points += spice::render(point_template, {{"tag", point.tag}, {"vdd", number(vdd)}}, point_label);
+    deck.points.push_back(point);
+  }
+  std::string label = options.decks_dir + "/vmin_disable.sp";
+  deck.text = spice::render(spice::read_template(label),
+                            {{"cell", cell.name},
+                             {"related", result.related_pin},
+                             {"output", result.output},
+                             {"corner", corner.name},
+                             {"models", corner.section + ".lib"},
+                             {"netlist", options.netlist},
+                             {"temperature", number(corner.temperature)},
+                             {"vdd", number(corner.vdd)},
+                             {"enabled", copy("ce", enabled.vector, enabled.role == Role::hold_low ? "0" : "vdd", "VAE")},
+                             {"disabled_low", copy("cdl", check->vector, "0", "VAL")},
+                             {"disabled_high", copy("cdh", check->vector, "vdd", "VAH")},
+                             {"points", points}},
+                            label);
+  deck.reads = {options.netlist};
+  auto run = runner.run(deck, worker);
+  for (std::size_t p = 0; p < 2; ++p) {
+    const auto& point = run.points.at(p);
+    if (!point.ok) throw Error(point.error);
+    double enabled_current = std::fabs(point.values.at("enabled"));
+    double worst = std::max(std::fabs(point.values.at("held_low")), std::fabs(point.values.at("held_high")));
+    double share = enabled_current > 0 ? worst / enabled_current : INFINITY;
+    (p == 0 ? outcome.low_share : outcome.high_share) = share;
+    (p == 0 ? outcome.low_pass : outcome.high_pass) = worst < kDisabledShare * enabled_current;
+  }
+  return outcome;
+}
+
 }  // namespace
 
 CellResult run_cell(const device::ProcessCorner& corner, const netlist::Cell& cell, const Options& options, int worker) {
@@ -235,6 +326,16 @@ CellResult run_cell(const device::ProcessCorner& corner, const netlist::Cell& ce
   if (chosen) {
     result.transient = transient_check(corner, cell, plan, *chosen, judgements, runner, options, worker);
     result.has_transient = true;
+  }
+  // The three_state_disable arc with the highest Vmin
+  const ArcResult* disable = nullptr;
+  for (const auto& entry : result.arcs) {
+    if (entry.timing_type != "three_state_disable" || !entry.first.found()) continue;
+    if (!disable || entry.first.vmin() > disable->first.vmin()) disable = &entry;
+  }
+  if (disable) {
+    result.disable = disable_check(corner, cell, plan, *disable, judgements, runner, options, worker);
+    result.has_disable = true;
   }
   judgements.save();
   result.queries = judgements.queries();

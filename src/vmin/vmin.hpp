@@ -53,11 +53,26 @@ struct TransientCheck {
   bool agrees(const TransientRun& run) const { return run.low_pass == dc_low_pass && run.high_pass == dc_high_pass; }
 };
 
+// The disable criterion of the worst three_state_disable arc at both ends of
+// its final bracket, from a batch deck of its own: an enabled copy held at the
+// rail that it does not drive, and disabled copies held at each rail by ideal
+// sources
+struct DisableCheck {
+  std::string arc, side;
+  double low = 0, high = 0;
+  double low_share = 0, high_share = 0;       // larger disabled current over the enabled one
+  bool low_pass = false, high_pass = false;
+  bool dc_low_pass = false, dc_high_pass = false;
+  bool agrees() const { return low_pass == dc_low_pass && high_pass == dc_high_pass; }
+};
+
 struct CellResult {
   std::string cell, corner;
   std::vector<ArcResult> arcs;
   bool has_transient = false;
   TransientCheck transient;
+  bool has_disable = false;
+  DisableCheck disable;
   int queries = 0, queries_run = 0;          // judged voltages, and those not from the cache
   double seconds = 0;
 };
