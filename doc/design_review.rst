@@ -384,8 +384,9 @@ covers stands in signoff/pending.
        (10 ms) run disagrees. The worst disable arc of each three-state cell
        is judged again at both ends of its bracket by a batch deck of its own
        (decks/vmin_disable.sp), with separate copies held by ideal sources.
-     - ``make vmin-tt`` in CI (ebufn_2) and ``make vmin``: the check must give
-       the DC verdict at both ends, or the cell's report lists a miss.
+     - ``make vmin-tt`` in CI (ebufn_2) and ``make vmin``: the check's shares
+       must agree with the session's within 1% at both ends, or the cell's
+       report lists a miss.
    * - DR32
      - Equation (1) was compared at ff, ss, fs and sf with a global sigma of
        125.9 mV that those samples do not carry.

@@ -83,7 +83,8 @@ json to_json(const CellResult& result) {
     out["disable"] = {{"arc", d.arc},           {"side", d.side},           {"low", d.low},
                       {"high", d.high},         {"low_share", d.low_share}, {"high_share", d.high_share},
                       {"low_pass", d.low_pass}, {"high_pass", d.high_pass}, {"dc_low_pass", d.dc_low_pass},
-                      {"dc_high_pass", d.dc_high_pass}};
+                      {"dc_high_pass", d.dc_high_pass}, {"dc_low_share", d.dc_low_share},
+                      {"dc_high_share", d.dc_high_share}};
   }
   return out;
 }
@@ -146,6 +147,8 @@ CellResult cell_result_from_json(const json& j) {
     check.high_pass = d.at("high_pass");
     check.dc_low_pass = d.at("dc_low_pass");
     check.dc_high_pass = d.at("dc_high_pass");
+    check.dc_low_share = d.at("dc_low_share");
+    check.dc_high_share = d.at("dc_high_share");
   }
   return result;
 }
@@ -170,7 +173,7 @@ std::vector<std::string> misses(const CellResult& result) {
   }
   if (result.has_disable && !result.disable.agrees())
     found.push_back(result.cell + " at " + result.corner + ": the disable check of " + result.disable.arc +
-                    " does not give the DC verdict at both ends of its bracket");
+                    " does not give the session's share within 1% at both ends of its bracket");
   return found;
 }
 
@@ -254,16 +257,18 @@ std::string report(const std::string& corner, const std::vector<CellResult>& res
     out << "\n## Disable check\n\nThe three_state_disable arc with the highest Vmin of each three-state cell is judged "
            "again at both ends of its bracket by a batch deck of its own: an enabled copy held at the rail that it "
            "does not drive, and two disabled copies held at ground and at VDD by ideal sources. The share is the "
-           "larger disabled current over the enabled one, which must stay under 10%.\n\n"
-           "| cell | arc | side state | lower end (mV) | share there | DC / check | upper end (mV) | share there | DC / "
-           "check |\n|---|---|---|---|---|---|---|---|---|\n";
+           "larger disabled current over the enabled one, which must stay under 10%. Both shares must agree with the "
+           "session's within 1%; the verdicts are shown, but at the bracket ends the share lies so close to 10% that "
+           "the sixth printed digit decides them.\n\n"
+           "| cell | arc | side state | lower end (mV) | share, session / check | verdict, session / check | upper end "
+           "(mV) | share, session / check | verdict, session / check |\n|---|---|---|---|---|---|---|---|---|\n";
     auto verdict = [](bool pass) { return pass ? std::string("pass") : std::string("fail"); };
     for (const auto& result : results) {
       if (!result.has_disable) continue;
       const auto& d = result.disable;
-      char low_share[32], high_share[32];
-      std::snprintf(low_share, sizeof low_share, "%.2f%%", 100 * d.low_share);
-      std::snprintf(high_share, sizeof high_share, "%.2f%%", 100 * d.high_share);
+      char low_share[64], high_share[64];
+      std::snprintf(low_share, sizeof low_share, "%.3f%% / %.3f%%", 100 * d.dc_low_share, 100 * d.low_share);
+      std::snprintf(high_share, sizeof high_share, "%.3f%% / %.3f%%", 100 * d.dc_high_share, 100 * d.high_share);
       out << "| " << result.cell << " | " << d.arc << " | " << d.side << " | " << millivolts(d.low) << " | " << low_share
           << " | " << verdict(d.dc_low_pass) << " / " << verdict(d.low_pass) << " | " << millivolts(d.high) << " | "
           << high_share << " | " << verdict(d.dc_high_pass) << " / " << verdict(d.high_pass) << " |\n";

@@ -192,8 +192,12 @@ DisableCheck disable_check(const device::ProcessCorner& corner, const netlist::C
   outcome.side = side_text(plan, arc->arc, check->vector);
   outcome.low = result.first.low;
   outcome.high = result.first.high;
-  outcome.dc_low_pass = judge_check(*check, outcome.low, judgements.at(outcome.low)).pass;
-  outcome.dc_high_pass = judge_check(*check, outcome.high, judgements.at(outcome.high)).pass;
+  Outcome at_low = judge_check(*check, outcome.low, judgements.at(outcome.low));
+  Outcome at_high = judge_check(*check, outcome.high, judgements.at(outcome.high));
+  outcome.dc_low_pass = at_low.pass;
+  outcome.dc_high_pass = at_high.pass;
+  outcome.dc_low_share = at_low.value;
+  outcome.dc_high_share = at_high.value;
 
   // DECK
   auto copy = [&](const std::string& name, std::uint32_t vector, const std::string& rail, const std::string& ammeter) {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cmath>
 #include <string>
 #include <vector>
 
@@ -56,14 +57,21 @@ struct TransientCheck {
 // The disable criterion of the worst three_state_disable arc at both ends of
 // its final bracket, from a batch deck of its own: an enabled copy held at the
 // rail that it does not drive, and disabled copies held at each rail by ideal
-// sources
+// sources. The shares are compared, not the verdicts, because at the bracket
+// ends the share lies within a few parts in 1e4 of 10%, where the sixth
+// printed digit decides a verdict.
+constexpr double kShareAgreement = 0.01;      // relative
 struct DisableCheck {
   std::string arc, side;
   double low = 0, high = 0;
   double low_share = 0, high_share = 0;       // larger disabled current over the enabled one
+  double dc_low_share = 0, dc_high_share = 0; // the same from the session's judge
   bool low_pass = false, high_pass = false;
   bool dc_low_pass = false, dc_high_pass = false;
-  bool agrees() const { return low_pass == dc_low_pass && high_pass == dc_high_pass; }
+  bool agrees() const {
+    return std::fabs(low_share - dc_low_share) <= kShareAgreement * dc_low_share &&
+           std::fabs(high_share - dc_high_share) <= kShareAgreement * dc_high_share;
+  }
 };
 
 struct CellResult {
