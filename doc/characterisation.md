@@ -113,7 +113,7 @@ A sweep with a missing, negative or non-finite current, or one whose current fal
 
 The spread of Vt,sat at 1.2 V comes from the kit's typical statistical sections. Global variation is drawn once per deck, so mos_tt_stat runs 200 decks with seeds 1 to 200, each holding one nFET and one pFET. Mismatch is drawn per instance, so mos_tt_mismatch runs one deck of 200 pairs. The seed is `.option seed=N` in the deck. sigma_glob and sigma_mm are the root-sum-square of the nFET's and pFET's 3 sigma, and the same two figures serve every corner, because the kit has no global statistical model for the others.
 
-Equation (1) is evaluated for the reference pair at each corner and for every arc of the release cells. An arc's pull-up and pull-down networks are the conducting devices between its output and the rail in each sensitising vector. A network's beta is its conductance with every device taken as a conductance of its own beta, and its Vt,sat, n and H are those of the device with the highest Vt,sat. Every high network is paired with every low network, and the arc keeps the highest value. n lies between 1.27 and 1.59 everywhere, so the C term, whose logarithm needs n above 2, is refused and reported as not evaluable as printed, and the figure given is equation (1) without C. Equation (1) is a comparison, never a pass mark, and Vmin by simulation is what it will be compared with.
+Equation (1) is evaluated for the reference pair at each corner and for every arc of the release cells. An arc's pull-up and pull-down networks are the conducting devices between a stage's output and the rail in each sensitising vector, for the cell's output and for every net that drives a gate and toggles with the related pin in one of the arc's side states. A network's beta is its conductance with every device taken as a conductance of its own beta, and its Vt,sat, n and H are those of the device with the highest Vt,sat. Every high network of a stage is paired with every low network of the same stage, and the arc keeps the highest value over its stages. n lies between 1.27 and 1.59 everywhere, so the C term, whose logarithm needs n above 2, is refused and reported as not evaluable as printed, and the figure given is equation (1) without C. Equation (1) is a comparison, never a pass mark, and Vmin by simulation is what it will be compared with.
 
 | corner | nFET Vt,lin / Vt,sat (mV) | pFET Vt,lin / Vt,sat (mV) | n (nFET, pFET) | equation (1) without C, reference pair |
 |---|---|---|---|---|
@@ -129,11 +129,11 @@ These figures, with sigma_glob = 125.9 mV and sigma_mm = 38.3 mV, come from `mak
 
 The Vmin of an arc is the lowest VDD at which its output settles at DC within 10% of the rail that the function gives, in every side state that sensitises the arc and with the related pin at each rail. Near Vmin the leakage of the unselected branches decides, so no one side state is worst for both output levels. A disabled output is held at each rail in turn, and must draw less than 10% of the current that the enabled driver (the related pin flipped) gives into the opposite rail. The voltage of a floating node is never read.
 
-`probearc vmin --corner C` builds one deck per cell and corner (decks/vmin.sp) with one copy of the cell for each role that it needs: a free output, and for a tri-state cell an output held at ground and one held at VDD. Every input is a B source tied to the supply node through a level source (`V = v(vdd) * v(l_A)`), so the inputs follow VDD. One ngspice session in pipe mode loads the models once, and each judgement sets the level sources and VDD with `alter` and runs an operating point. A copy per input vector in one deck was tried first, but 64 copies of mux4_1 took 4.3 s to load and up to 4 s an operating point, against about 10 ms for one copy. The judge stops an arc at the first vector that fails. Readings are cached by VDD, role and vector under the key of every byte that the session reads.
+`probearc vmin --corner C` builds one deck per cell and corner (decks/vmin.sp) with one copy of the cell. Every input is a B source tied to the supply node through a level source (`V = v(vdd) * v(l_A)`), so the inputs follow VDD. A three-state output reaches a hold source, whose level also follows VDD, through a resistor that each judgement switches between 1 mohm (held) and 1e15 ohm (free). One ngspice session in pipe mode loads the models once, and each judgement sets the levels, the resistor and VDD with `alter` and runs an operating point. A copy per input vector in one deck was tried first, but 64 copies of mux4_1 took 4.3 s to load and up to 4 s an operating point, against about 10 ms for one copy. Three copies of a three-state cell (free, held low, held high) were tried next, but in a Monte Carlo sample each copy draws its own mismatch, so the judged cell was a mix of three (a review measured 6 mV on ebufn_2 at ss). The judge stops an arc at the first vector that fails. Readings are cached by VDD, role and vector under the key of every byte that the session reads.
 
 The search halves [50 mV, VDD] until the bracket is 2 mV wide or less, and the Vmin is its upper end. The upper end must pass and the lower end must fail, and the halving stops after 16 judged voltages. Eight evenly spaced voltages from the Vmin up to VDD must pass too, so that a result that is not monotonic shows up. The repeat starts from [50 mV, VDD less a third of the range], raises its upper end by a third of the range while it fails (twice at most, and never above VDD), and must agree within 5 mV. Equation (1) never sets a bracket.
 
-One combinational arc per cell, the one with the highest Vmin, is run again as a transient in the side state that decided its lower end. The related pin ramps in 1 us, and the output is read at the end of each hold. With 100 us holds, as planned, the transient disagrees with the DC judge at the upper end for mux4_1 at tt and fs and for every cell at ss, because the output is still moving (mux4_1 A0 to X at tt reads 107.5 mV after 100 us and 108.9 mV after 10 ms, against 107.6 mV needed at 119.6 mV). With 10 ms holds every cell agrees at every corner. Both runs are reported, and the misses of the 100 us run stand in signoff/pending.
+One combinational arc per cell, the one with the highest Vmin, is run again as a transient in the side state that decided its lower end. The related pin ramps in 1 us, and the output is read at the end of each hold. With 100 us holds, as planned, the transient disagrees with the DC judge at the upper end for mux4_1 at tt and fs and for every cell at ss, because the output is still moving (mux4_1 A0 to X at tt reads 107.5 mV after 100 us and 108.9 mV after 10 ms, against 107.6 mV needed at 119.6 mV). With 10 ms holds every cell agrees at every corner. Both runs are reported, and the misses of the 100 us run stand in signoff/pending. The worst disable arc of each three-state cell is judged again at both ends of its bracket by a batch deck of its own (decks/vmin_disable.sp), with an enabled copy held at the rail that it does not drive and two disabled copies held at ground and VDD by ideal sources. Its shares must agree with the session's within 1%. The verdicts are not compared, because at the bracket ends the share lies within a few parts in 1e4 of 10% (ebufn_2 at fs: 10.010% in the session and 9.997% in the check at 128.6 mV), closer than the simulator's relative tolerance of 1e-3.
 
 | cell | tt | ff | ss | fs | sf |
 |---|---|---|---|---|---|
@@ -143,10 +143,33 @@ One combinational arc per cell, the one with the highest Vmin, is run again as a
 | sg13g2_mux4_1 | 119.6 | 133.1 | 115.1 | 107.3 | 200.5 |
 | sg13g2_inv_1 | 98.3 | 112.9 | 96.0 | 90.4 | 175.8 |
 | sg13g2_nand2_1 | 142.1 | 157.8 | 135.4 | 84.8 | 220.7 |
-| sg13g2_ebufn_2 | 136.5 | 153.3 | 133.1 | 128.6 | 222.9 |
+| sg13g2_ebufn_2 | 136.5 | 153.3 | 133.1 | 129.7 | 222.9 |
 | sg13g2_einvn_8 | 136.5 | 153.3 | 133.1 | 128.6 | 222.9 |
 
-The table gives the highest Vmin in mV over each cell's arcs, from `make vmin` (reports/vmin_CORNER.md). Every arc has a Vmin at every corner, and every repeat agrees within 1.2 mV. The tri-state cells are limited by their disable arcs, whose leakage held at a rail reaches 10% of the enabled current first. The low output decides 28 of the 50 arcs at tt and 32 at sf, where the nFET is weak, and the high output decides 34 at fs, where the pFET is weak. A test compares the bisection of inv_1 at tt with a VDD sweep in 1 mV steps from a deck written by hand (tests/cases/vmin/inv_1_sweep.sp), within 2 mV and with the same failing level. The characterisation at tt writes each arc's Vmin into its timing group as the user attribute `probearc_vmin` in volts, declared with `define (probearc_vmin, timing, float)`. OpenSTA and Yosys read it without a message and do not use it.
+The table gives the highest Vmin in mV over each cell's arcs, from `make vmin` (reports/vmin_CORNER.md). Every arc has a Vmin at every corner, and every repeat agrees within 1.2 mV. The tri-state cells are limited by their disable arcs, whose leakage held at a rail reaches 10% of the enabled current first. The low output decides 28 of the 50 arcs at tt and 32 at sf, where the nFET is weak, and the high output decides 34 at fs, where the pFET is weak. A test compares the bisection of inv_1 at tt with a VDD sweep in 1 mV steps from a deck written by hand (tests/cases/vmin/inv_1_sweep.sp), within 2 mV and with the same failing level. A cold run at 829ec4c cost 0.6 s (inv_1) to 30 s (mux4_1, whose 14 arcs need about 1600 operating points) a cell and corner, transients included. The characterisation at tt writes each arc's Vmin into its timing group as the user attribute `probearc_vmin` in volts, declared with `define (probearc_vmin, timing, float)`. An arc gets none if it has no Vmin, if its repeat disagrees, or if it is the transient check's arc and the 10 ms run disagrees. OpenSTA and Yosys read it without a message and do not use it.
+
+### Monte Carlo
+
+`probearc monte-carlo` runs one deck per cell and sample (decks/vmin_sample.sp), each with `.option seed=N` and seeds 1 to 200, and bisects every arc of the sample from [50 mV, VDD] with the nominal plan and judge, changing VDD with `alter` so that the drawn devices stay the same. At tt the deck includes a section derived at run time from mos_tt_stat, whose include of the plain model file is replaced by the kit's two mismatch model files, so global variation and mismatch apply together. The kit has global statistical models for tt only, so ff, ss, fs and sf run their own mismatch section, the corner being the global shift. The worst sample is the one with the highest Vmin.
+
+Each sample deck also holds two identical reference nFETs and pFETs, whose Vt,sat is measured in the same session. Mismatch is the only difference within a pair, so the variance of the difference must be twice the single-device mismatch variance, taken from one deck of 500 instances under the corner's mismatch section with a seed apart from the samples'. The variance of the pair mean must be the global variance (200 decks of mos_tt_stat, at tt only) plus half the mismatch variance. Each ratio must lie within the 99% chi-square bounds of the sample count, widened by those of the reference's count. A copy whose decks load the plain sections fails this test (the fault monte_carlo_mismatch_lost).
+
+At the corners other than tt, the Monte Carlo's comparison takes equation (1) with sigma_glob = 0, because those samples carry no global variation. The figures below come from `make vmin-mc` with 200 samples (reports/vmin_mc.md names the commit). The table gives each cell's highest Vmin in mV over its arcs, nominal and as the Monte Carlo maximum.
+
+| cell | tt | ff | ss | fs | sf |
+|---|---|---|---|---|---|
+| sg13g2_xnor2_1 | 141.0 / 283.6 | 156.7 / 182.5 | 135.4 / 160.1 | 128.6 / 154.4 | 220.7 / 247.7 |
+| sg13g2_nor4_2 | 106.2 / 237.5 | 99.4 / 124.1 | 93.8 / 110.6 | 181.4 / 198.2 | 173.5 / 199.4 |
+| sg13g2_a221oi_1 | 135.4 / 284.7 | 152.2 / 178.0 | 129.7 / 153.3 | 161.2 / 183.6 | 218.5 / 244.3 |
+| sg13g2_mux4_1 | 119.6 / 272.4 | 133.1 / 166.8 | 115.1 / 148.8 | 107.3 / 143.2 | 200.5 / 235.3 |
+| sg13g2_inv_1 | 98.3 / 228.6 | 112.9 / 152.2 | 96.0 / 128.6 | 90.4 / 125.2 | 175.8 / 217.3 |
+| sg13g2_nand2_1 | 142.1 / 275.7 | 157.8 / 189.3 | 135.4 / 166.8 | 84.8 / 123.0 | 220.7 / 253.3 |
+| sg13g2_ebufn_2 | 136.5 / 274.6 | 153.3 / 171.3 | 133.1 / 153.3 | 129.7 / 155.6 | 222.9 / 242.0 |
+| sg13g2_einvn_8 | 136.5 / 283.6 | 153.3 / 162.3 | 133.1 / 143.2 | 128.6 / 138.7 | 222.9 / 233.1 |
+
+Every sample of every arc has a Vmin, and every pair test passes (ratios 0.86 to 1.24). At tt, where global variation applies, the sigma of an arc's Vmin is 27 to 38 mV, and one seed (80) sets the maximum of every arc. Mismatch alone gives 4 to 13 mV. Equation (1) without C lies above every simulated figure: by 401% to 689% of the nominal Vmin and 147% to 209% of the Monte Carlo maximum at tt, and by 155% to 541% of the maximum at the other corners. The histograms per corner are in the report.
+
+The first cold run of the 8000 samples took 50 minutes with six workers. A sample costs 0.25 to 0.36 s of one worker for inv_1, 2.0 to 2.8 s for a221oi_1 and 8.3 to 12.7 s for mux4_1, whose arcs need about 700 operating points a sample. CI runs 50 samples of inv_1 and nand2_1 at tt and sf.
 
 ## Measured accuracy
 
