@@ -399,7 +399,7 @@ covers stands in signoff/pending.
      - ``probearc monte-carlo`` accepted 3 samples, whose pair-test bounds
        (0 to 6.3) cannot fail.
      - low
-     - The command takes 50 to 200 samples, as the specification says.
+     - The command takes 50 to 200 samples, the specification's range.
      - ``make vmin-mc-ci`` (50) and ``make vmin-mc`` (200).
    * - DR34
      - The repeat reuses the readings of the first search, so for a
