@@ -26,4 +26,12 @@ inline std::vector<std::string> split_words(const std::string& text) {
   return words;
 }
 
+// A value in messages and reports, six significant digits
+inline std::string six_digits(double value) {
+  std::ostringstream out;
+  out.precision(6);
+  out << value;
+  return out.str();
+}
+
 }  // namespace probearc

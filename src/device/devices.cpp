@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "common/pdk.hpp"
 
 namespace probearc::device {
@@ -16,13 +17,6 @@ namespace {
 using Clock = std::chrono::steady_clock;
 
 std::string number(double value) { return spice::deck_number(value); }
-
-std::string short_number(double value) {
-  std::ostringstream text;
-  text.precision(6);
-  text << value;
-  return text.str();
-}
 
 double seconds_since(Clock::time_point start) {
   return std::chrono::duration<double>(Clock::now() - start).count();
@@ -219,7 +213,7 @@ CornerDevices sweep_corner(const ProcessCorner& corner, const std::vector<netlis
     if (!outcomes[d].from_cache) ++result.sessions_run;
     for (std::size_t g = 0; g < members[d].size(); ++g) {
       Extracted entry = found.at(members[d][g]);
-      std::string label = entry.model + " w=" + short_number(entry.geometry.w) + " l=" + short_number(entry.geometry.l) +
+      std::string label = entry.model + " w=" + six_digits(entry.geometry.w) + " l=" + six_digits(entry.geometry.l) +
                           " ng=" + std::to_string(entry.geometry.ng) + " at " + corner.name;
       const auto& linear_values = outcomes[d].points.at(2 * g).values;
       const auto& saturated_values = outcomes[d].points.at(2 * g + 1).values;
@@ -233,7 +227,7 @@ CornerDevices sweep_corner(const ProcessCorner& corner, const std::vector<netlis
         double threshold = at_vdd ? entry.terms.vt_sat : entry.terms.vt_lin;
         long index = std::lround((threshold - kPlaybackBelow - sweep->start) / sweep->step);
         if (index < 0 || index >= static_cast<long>(sweep->current.size()))
-          throw Error(label + ": playback point " + short_number(threshold - kPlaybackBelow) + " V is outside the sweep");
+          throw Error(label + ": playback point " + six_digits(threshold - kPlaybackBelow) + " V is outside the sweep");
         Playback playback;
         playback.vds = at_vdd ? corner.vdd : kLinearVds;
         playback.vgs = sweep->gate(index);
@@ -376,12 +370,12 @@ void check_second_method(CornerDevices& devices, const RunOptions& options) {
 
 void agree(double extracted, double second, double tolerance, const std::string& label) {
   if (!std::isfinite(extracted) || !std::isfinite(second) || !(std::fabs(extracted - second) <= tolerance))
-    throw Error(label + ": extracted " + short_number(extracted) + " against " + short_number(second) +
-                " by the second method, more than " + short_number(tolerance) + " apart");
+    throw Error(label + ": extracted " + six_digits(extracted) + " against " + six_digits(second) +
+                " by the second method, more than " + six_digits(tolerance) + " apart");
 }
 
 void agree_share(double extracted, double second, double share, const std::string& label) {
-  if (!std::isfinite(second) || second == 0) throw Error(label + ": second method gave " + short_number(second));
+  if (!std::isfinite(second) || second == 0) throw Error(label + ": second method gave " + six_digits(second));
   agree(extracted, second, share * std::fabs(second), label);
 }
 

@@ -3,25 +3,18 @@
 #include <algorithm>
 #include <cmath>
 #include <set>
-#include <sstream>
 
 #include <Eigen/Dense>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace probearc::device {
 
 namespace {
 
-std::string number(double value) {
-  std::ostringstream text;
-  text.precision(6);
-  text << value;
-  return text.str();
-}
-
 double require_finite(double value, const std::string& name) {
-  if (!std::isfinite(value)) throw Error("equation (1): " + name + " is not finite (" + number(value) + ")");
+  if (!std::isfinite(value)) throw Error("equation (1): " + name + " is not finite (" + six_digits(value) + ")");
   return value;
 }
 
@@ -36,8 +29,8 @@ EquationTerms equation_1(const EquationInput& input) {
   require_finite(input.n, "n");
   if (input.samples < 3) throw Error("equation (1): N must be at least 3 so that ln(N/2) is positive, got " + std::to_string(input.samples));
   if (!(input.beta_p > 0) || !(input.beta_n > 0))
-    throw Error("equation (1): beta_p " + number(input.beta_p) + " and beta_n " + number(input.beta_n) + " must be positive");
-  if (!(input.h > 0)) throw Error("equation (1): H " + number(input.h) + " is not positive");
+    throw Error("equation (1): beta_p " + six_digits(input.beta_p) + " and beta_n " + six_digits(input.beta_n) + " must be positive");
+  if (!(input.h > 0)) throw Error("equation (1): H " + six_digits(input.h) + " is not positive");
 
   EquationTerms terms;
   terms.threshold = require_finite((input.vtsum + input.sigma_glob) / std::sqrt(2.0), "the threshold term");
@@ -48,12 +41,12 @@ EquationTerms equation_1(const EquationInput& input) {
 
   // n = 2 passes a guard written as n < 2 and gives log(0)
   if (!(input.n > 2.0)) {
-    terms.c_note = "not evaluable as printed: n = " + number(input.n) + " is at or below 2, so ln(1 - 2/n) has no real value";
+    terms.c_note = "not evaluable as printed: n = " + six_digits(input.n) + " is at or below 2, so ln(1 - 2/n) has no real value";
     return terms;
   }
   double c = 20.0 * input.n * kThermalVoltage * std::log(1.0 - 2.0 / input.n);
   if (!std::isfinite(c)) {
-    terms.c_note = "not evaluable as printed: C is " + number(c) + " at n = " + number(input.n);
+    terms.c_note = "not evaluable as printed: C is " + six_digits(c) + " at n = " + six_digits(input.n);
     return terms;
   }
   terms.c = c;
@@ -123,6 +116,28 @@ std::size_t highest(const std::vector<double>& values, const std::string& label)
   return best;
 }
 
+EquationTerms pair_equation(const Network& up, const Network& down, double sigma_glob, double sigma_mm, int samples) {
+  EquationInput input;
+  input.vtsum = up.vt_sat + down.vt_sat;
+  input.sigma_glob = sigma_glob;
+  input.sigma_mm = sigma_mm;
+  input.n = (up.n + down.n) / 2;
+  input.h = (up.h + down.h) / 2;
+  input.beta_p = up.beta;
+  input.beta_n = down.beta;
+  input.samples = samples;
+  return equation_1(input);
+}
+
+Network single_device(const Terms& terms) {
+  Network network;
+  network.beta = terms.beta;
+  network.vt_sat = terms.vt_sat;
+  network.n = terms.n;
+  network.h = terms.h;
+  return network;
+}
+
 // EVERY ARC
 namespace {
 
@@ -149,8 +164,8 @@ Network network_of(const switchlevel::Model& model, const std::vector<switchleve
     const auto& device = model.device(name);
     auto found = table.find(key_of(device));
     if (found == table.end())
-      throw Error(model.cell_name() + ": no extracted terms for " + name + " (" + device.model + " w=" + number(device.w) +
-                  " l=" + number(device.l) + " ng=" + std::to_string(device.ng) + ")");
+      throw Error(model.cell_name() + ": no extracted terms for " + name + " (" + device.model + " w=" + six_digits(device.w) +
+                  " l=" + six_digits(device.l) + " ng=" + std::to_string(device.ng) + ")");
     const Terms& terms = found->second;
     conductors.push_back({device.drain, device.source, terms.beta * device.m});
     if (network.deciding.empty() || terms.vt_sat > network.vt_sat) {
@@ -227,16 +242,8 @@ std::vector<ArcEstimate> arc_estimates(const switchlevel::Model& model, const ar
     for (const auto& [net, net_ups] : ups) {
       for (const auto& up : net_ups) {
         for (const auto& down : downs[net]) {
-          EquationInput input;
-          input.vtsum = up.vt_sat + down.vt_sat;
-          input.sigma_glob = sigma_glob;
-          input.sigma_mm = sigma_mm;
-          input.n = (up.n + down.n) / 2;
-          input.h = (up.h + down.h) / 2;
-          input.beta_p = up.beta;
-          input.beta_n = down.beta;
-          input.samples = samples;
-          ArcEstimate estimate{arc.related_pin, arc.output, arc.timing_type, arc.when, net, up, down, equation_1(input), 0};
+          ArcEstimate estimate{arc.related_pin, arc.output, arc.timing_type, arc.when, net, up, down,
+                               pair_equation(up, down, sigma_glob, sigma_mm, samples), 0};
           values.push_back(estimate.terms.without_c);
           candidates.push_back(std::move(estimate));
         }

@@ -71,6 +71,11 @@ struct Network {
   std::string vector;                         // input levels that select it
 };
 
+// Equation (1) of a pull-up and a pull-down network: Vtsum and the beta ratio
+// from the two, n and H their means
+EquationTerms pair_equation(const Network& up, const Network& down, double sigma_glob, double sigma_mm, int samples);
+Network single_device(const Terms& terms);    // one device as its own network
+
 // EVERY ARC
 struct ArcEstimate {
   std::string related_pin, output, timing_type, when;

@@ -46,18 +46,8 @@ std::string c_text(const EquationTerms& terms) {
 }  // namespace
 
 EquationTerms reference_equation(const CornerDevices& devices, double sigma_glob, double sigma_mm, int samples) {
-  const Terms& n = reference_of(devices, netlist::Polarity::N).terms;
-  const Terms& p = reference_of(devices, netlist::Polarity::P).terms;
-  EquationInput input;
-  input.vtsum = n.vt_sat + p.vt_sat;
-  input.sigma_glob = sigma_glob;
-  input.sigma_mm = sigma_mm;
-  input.n = (n.n + p.n) / 2;
-  input.h = (n.h + p.h) / 2;
-  input.beta_p = p.beta;
-  input.beta_n = n.beta;
-  input.samples = samples;
-  return equation_1(input);
+  return pair_equation(single_device(reference_of(devices, netlist::Polarity::P).terms),
+                       single_device(reference_of(devices, netlist::Polarity::N).terms), sigma_glob, sigma_mm, samples);
 }
 
 std::string devices_report(const std::vector<CornerDevices>& corners, const Spread& global, const Spread& mismatch,

@@ -15,12 +15,6 @@ namespace {
 
 std::string number(double value) { return spice::deck_number(value); }
 
-std::string short_number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
-}
-
 std::size_t bit_of(const CellPlan& plan, const std::string& pin) {
   auto found = std::find(plan.inputs.begin(), plan.inputs.end(), pin);
   if (found == plan.inputs.end()) throw Error(plan.cell + ": " + pin + " is not an input");
@@ -169,7 +163,7 @@ double parse_reply(const std::string& reply, const CellPlan& plan, std::size_t i
   if (!values.count("reading")) throw Error(where + ": the reply holds no reading of the output");
   // Six digits are echoed
   if (!(std::fabs(values["vdd"] - vdd) <= 1e-5 * vdd))
-    throw Error(where + ": echoed VDD " + short_number(values["vdd"]) + " V is not the requested one");
+    throw Error(where + ": echoed VDD " + six_digits(values["vdd"]) + " V is not the requested one");
   return values["reading"];
 }
 
@@ -181,7 +175,7 @@ Outcome judge_check(const Check& check, double vdd, const Values& value) {
     outcome.value = level;
     outcome.pass = std::fabs(level - rail) <= kLevelShare * vdd;
     if (!outcome.pass)
-      outcome.why = check.output + " at " + short_number(1000 * level) + " mV, not within 10% of " +
+      outcome.why = check.output + " at " + six_digits(1000 * level) + " mV, not within 10% of " +
                     (check.expected == '1' ? "VDD" : "ground");
     return outcome;
   }
@@ -190,8 +184,8 @@ Outcome judge_check(const Check& check, double vdd, const Values& value) {
   outcome.value = enabled > 0 ? worst / enabled : INFINITY;
   outcome.pass = worst < kDisabledShare * enabled;
   if (!outcome.pass)
-    outcome.why = check.output + " disabled draws " + short_number(worst) + " A held at a rail, against " +
-                  short_number(enabled) + " A enabled";
+    outcome.why = check.output + " disabled draws " + six_digits(worst) + " A held at a rail, against " +
+                  six_digits(enabled) + " A enabled";
   return outcome;
 }
 

@@ -25,6 +25,15 @@ namespace {
 
 std::string number(double value) { return spice::deck_number(value); }
 
+const ArcPlan& plan_of(const CellPlan& plan, const ArcResult& result) {
+  for (const auto& candidate : plan.arcs) {
+    if (candidate.arc.related_pin == result.related_pin && candidate.arc.output == result.output &&
+        candidate.arc.when == result.when && candidate.arc.timing_type == result.timing_type)
+      return candidate;
+  }
+  throw Error(plan.cell + ": " + result.related_pin + " to " + result.output + " is not an arc of the plan");
+}
+
 Search guarded(const std::function<Search()>& search) {
   try {
     return search();
@@ -39,13 +48,7 @@ Search guarded(const std::function<Search()>& search) {
 TransientCheck transient_check(const device::ProcessCorner& corner, const netlist::Cell& cell, const CellPlan& plan,
                                const ArcResult& result, Judgements& judgements, spice::Runner& runner,
                                const Options& options, int worker) {
-  const ArcPlan* arc = nullptr;
-  for (const auto& candidate : plan.arcs) {
-    if (candidate.arc.related_pin == result.related_pin && candidate.arc.output == result.output &&
-        candidate.arc.when == result.when && candidate.arc.timing_type == result.timing_type)
-      arc = &candidate;
-  }
-  if (!arc) throw Error(cell.name + ": transient check of an arc that the plan does not hold");
+  const ArcPlan* arc = &plan_of(plan, result);
 
   // The deciding check's side state, with the related pin starting low
   std::uint32_t related = 0;
@@ -164,13 +167,7 @@ TransientCheck transient_check(const device::ProcessCorner& corner, const netlis
 DisableCheck disable_check(const device::ProcessCorner& corner, const netlist::Cell& cell, const CellPlan& plan,
                            const ArcResult& result, Judgements& judgements, spice::Runner& runner, const Options& options,
                            int worker) {
-  const ArcPlan* arc = nullptr;
-  for (const auto& candidate : plan.arcs) {
-    if (candidate.arc.related_pin == result.related_pin && candidate.arc.output == result.output &&
-        candidate.arc.when == result.when && candidate.arc.timing_type == result.timing_type)
-      arc = &candidate;
-  }
-  if (!arc) throw Error(cell.name + ": disable check of an arc that the plan does not hold");
+  const ArcPlan* arc = &plan_of(plan, result);
 
   // The disabled check that failed at the lower end, or the first one
   const Check* check = nullptr;
