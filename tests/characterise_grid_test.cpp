@@ -4,6 +4,7 @@
 
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
+#include "liberty/liberty.hpp"
 
 using namespace probearc;
 using namespace probearc::characterise;
@@ -14,6 +15,12 @@ namespace {
 const std::vector<double> xs{0.0, 1.0, 3.0};
 const std::vector<double> ys{10.0, 20.0};
 const std::vector<std::vector<double>> table{{1.0, 2.0}, {3.0, 5.0}, {4.0, 8.0}};
+
+// The lookup that the written library gets from its readers
+double lookup(const std::vector<double>& slews, const std::vector<double>& loads,
+              const std::vector<std::vector<double>>& values, double slew, double load) {
+  return liberty::interpolate(liberty::Table{"", slews, loads, values}, slew, load);
+}
 
 Sampler analytic(std::function<double(double, double)> f, int* calls = nullptr) {
   return [f, calls](const std::vector<std::pair<double, double>>& points) {
@@ -67,42 +74,41 @@ double kinked(double s) {
 
 // INTERPOLATION
 
-TEST(Bilinear, OnGridPointsReturnsTheTable) {
-  EXPECT_DOUBLE_EQ(bilinear(xs, ys, table, 1.0, 20.0), 5.0);
-  EXPECT_DOUBLE_EQ(bilinear(xs, ys, table, 3.0, 10.0), 4.0);
+TEST(Interpolation, OnGridPointsReturnsTheTable) {
+  EXPECT_DOUBLE_EQ(lookup(xs, ys, table, 1.0, 20.0), 5.0);
+  EXPECT_DOUBLE_EQ(lookup(xs, ys, table, 3.0, 10.0), 4.0);
 }
 
-TEST(Bilinear, OffGridInBothAxes) {
+TEST(Interpolation, OffGridInBothAxes) {
   // Halfway in x between rows 0 and 1, a quarter in y: (1,2)->1.25, (3,5)->3.5, mean 2.375
-  EXPECT_NEAR(bilinear(xs, ys, table, 0.5, 12.5), 2.375, 1e-12);
+  EXPECT_NEAR(lookup(xs, ys, table, 0.5, 12.5), 2.375, 1e-12);
 }
 
-TEST(Bilinear, OffGridInTheLastInterval) {
+TEST(Interpolation, OffGridInTheLastInterval) {
   // x = 2 is halfway between rows 1 and 2; y = 15 halfway: (3+5+4+8)/4 = 5
-  EXPECT_NEAR(bilinear(xs, ys, table, 2.0, 15.0), 5.0, 1e-12);
+  EXPECT_NEAR(lookup(xs, ys, table, 2.0, 15.0), 5.0, 1e-12);
   // Near the last corner
-  EXPECT_NEAR(bilinear(xs, ys, table, 2.9, 19.0), 0.05 * 0.1 * 3 + 0.95 * 0.1 * 4 + 0.05 * 0.9 * 5 + 0.95 * 0.9 * 8, 1e-12);
+  EXPECT_NEAR(lookup(xs, ys, table, 2.9, 19.0), 0.05 * 0.1 * 3 + 0.95 * 0.1 * 4 + 0.05 * 0.9 * 5 + 0.95 * 0.9 * 8, 1e-12);
 }
 
-TEST(Bilinear, ThreeByThreeOffTheGridAndInTheLastInterval) {
+TEST(Interpolation, ThreeByThreeOffTheGridAndInTheLastInterval) {
   // Every corner differs
   const std::vector<double> x3{0.0, 1.0, 3.0};
   const std::vector<double> y3{10.0, 20.0, 40.0};
   const std::vector<std::vector<double>> t3{{1.0, 2.0, 4.0}, {3.0, 5.0, 9.0}, {4.0, 8.0, 16.0}};
-  EXPECT_DOUBLE_EQ(bilinear(x3, y3, t3, 3.0, 40.0), 16.0);
-  EXPECT_DOUBLE_EQ(bilinear(x3, y3, t3, 0.0, 40.0), 4.0);
+  EXPECT_DOUBLE_EQ(lookup(x3, y3, t3, 3.0, 40.0), 16.0);
+  EXPECT_DOUBLE_EQ(lookup(x3, y3, t3, 0.0, 40.0), 4.0);
   // First cell, a quarter in x and a half in y: 0.375 * 1 + 0.125 * 3 + 0.375 * 2 + 0.125 * 5
-  EXPECT_NEAR(bilinear(x3, y3, t3, 0.25, 15.0), 2.125, 1e-12);
+  EXPECT_NEAR(lookup(x3, y3, t3, 0.25, 15.0), 2.125, 1e-12);
   // Last cell in both axes, three quarters across: (5, 8, 9, 16) weighted 1/16, 3/16, 3/16, 9/16
-  EXPECT_NEAR(bilinear(x3, y3, t3, 2.5, 35.0), 12.5, 1e-12);
+  EXPECT_NEAR(lookup(x3, y3, t3, 2.5, 35.0), 12.5, 1e-12);
   // Last interval of x only
-  EXPECT_NEAR(bilinear(x3, y3, t3, 2.0, 15.0), 0.5 * 0.5 * (3.0 + 5.0 + 4.0 + 8.0), 1e-12);
+  EXPECT_NEAR(lookup(x3, y3, t3, 2.0, 15.0), 0.5 * 0.5 * (3.0 + 5.0 + 4.0 + 8.0), 1e-12);
 }
 
-TEST(Bilinear, RaggedTableFails) {
+TEST(Interpolation, RaggedTableFails) {
   std::vector<std::vector<double>> ragged{{1.0, 2.0}, {3.0}, {4.0, 8.0}};
-  EXPECT_THROW(bilinear(xs, ys, ragged, 0.5, 12.0), Error);
-  EXPECT_THROW(bilinear({0.0}, ys, {{1.0, 2.0}}, 0.0, 12.0), Error);
+  EXPECT_THROW(lookup(xs, ys, ragged, 0.5, 12.0), Error);
 }
 
 // REFINEMENT
@@ -136,7 +142,7 @@ TEST(Refine, CurvatureSplitsOnlyTheAxisThatBends) {
       values.push_back(row);
     }
     double exact = 1 + s * s + c;
-    EXPECT_LE(std::fabs(bilinear(result.grid.slew, result.grid.load, values, s, c) - exact), 0.025 * exact);
+    EXPECT_LE(std::fabs(lookup(result.grid.slew, result.grid.load, values, s, c) - exact), 0.025 * exact);
   }
 }
 
@@ -200,7 +206,7 @@ TEST(Refine, SharpBendAtTheSmallestSlewsConvergesWithinTwelvePoints) {
       double c = g.load[j] + (g.load[j + 1] - g.load[j]) / 3;
       EXPECT_EQ(result.samples.count({s, c}), 0u);
       double exact = inverter_delay(s, c);
-      EXPECT_LE(std::fabs(bilinear(g.slew, g.load, table, s, c) - exact), std::max(0.05 * exact, 2e-12));
+      EXPECT_LE(std::fabs(lookup(g.slew, g.load, table, s, c) - exact), std::max(0.05 * exact, 2e-12));
     }
 }
 

@@ -8,9 +8,9 @@
 #include <gtest/gtest.h>
 #include <unistd.h>
 
-#include "checks/checks.hpp"
 #include "common/error.hpp"
 #include "common/pdk.hpp"
+#include "common/statistics.hpp"
 #include "common/text.hpp"
 #include "device/devices.hpp"
 #include "netlist/netlist.hpp"
@@ -377,19 +377,19 @@ TEST(VminArcSpread, NoSampleFound) {
 // REPORT HISTOGRAM
 TEST(VminReportHistogram, EdgesOpenLastBinAndBadValues) {
   const std::vector<double> edges{-100, 0, 100, 200, 300, 400, 500, 600, 700, 800};
-  auto counts = checks::histogram({100.0}, edges).counts;
+  auto counts = histogram({100.0}, edges).counts;
   ASSERT_EQ(counts.size(), edges.size() - 1);
   EXPECT_EQ(counts[2], 1) << "a value on an edge belongs to the bin that starts there";
   EXPECT_EQ(counts[1], 0);
 
-  counts = checks::histogram({-100.0, 800.0, 5000.0}, edges).counts;
+  counts = histogram({-100.0, 800.0, 5000.0}, edges).counts;
   EXPECT_EQ(counts.front(), 1);
   EXPECT_EQ(counts.back(), 2);
 
-  EXPECT_THROW(checks::histogram({NAN}, edges), Error);
-  EXPECT_THROW(checks::histogram({INFINITY}, edges), Error);
-  EXPECT_THROW(checks::histogram({-INFINITY}, edges), Error);
-  EXPECT_THROW(checks::histogram({-100.5}, edges), Error);
+  EXPECT_THROW(histogram({NAN}, edges), Error);
+  EXPECT_THROW(histogram({INFINITY}, edges), Error);
+  EXPECT_THROW(histogram({-INFINITY}, edges), Error);
+  EXPECT_THROW(histogram({-100.5}, edges), Error);
 }
 
 // SAMPLES IN NGSPICE

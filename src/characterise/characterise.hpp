@@ -101,8 +101,6 @@ RefineResult refine(const Grid& start, const Sampler& sample, const RefineLimits
 // the missed cells are covered by splits as in refine.
 RefineResult refine_centres(const Grid& start, const Sampler& sample, const RefineLimits& limits,
                             const Progress& progress = {});
-double bilinear(const std::vector<double>& xs, const std::vector<double>& ys,
-                const std::vector<std::vector<double>>& values, double x, double y);
 // Splits each flagged interval at its middle, or at its geometric mean where
 // geometric is set and the interval starts above zero (the load axis).
 std::vector<double> split_axis(const std::vector<double>& axis, const std::vector<bool>& split, bool geometric = false);

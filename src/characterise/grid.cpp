@@ -12,13 +12,6 @@ namespace probearc::characterise {
 
 namespace {
 
-std::size_t interval_of(const std::vector<double>& axis, double value) {
-  if (axis.size() < 2) throw Error("an axis needs two points to interpolate");
-  auto upper = std::upper_bound(axis.begin(), axis.end(), value);
-  std::size_t index = upper == axis.begin() ? 0 : static_cast<std::size_t>(upper - axis.begin()) - 1;
-  return std::min(index, axis.size() - 2);
-}
-
 double midpoint(double a, double b) { return 0.5 * (a + b); }
 
 // Load intervals are split at their geometric mean, because delay and
@@ -110,19 +103,6 @@ void cover(const std::vector<MissedCell>& missed, std::vector<bool>& split_slew,
 }
 
 }  // namespace
-
-double bilinear(const std::vector<double>& xs, const std::vector<double>& ys,
-                const std::vector<std::vector<double>>& values, double x, double y) {
-  if (values.size() != xs.size()) throw Error("table rows do not match index_1");
-  for (const auto& row : values)
-    if (row.size() != ys.size()) throw Error("table columns do not match index_2");
-  std::size_t i = interval_of(xs, x);
-  std::size_t j = interval_of(ys, y);
-  double u = (x - xs[i]) / (xs[i + 1] - xs[i]);
-  double v = (y - ys[j]) / (ys[j + 1] - ys[j]);
-  return (1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j] +
-         (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1];
-}
 
 std::vector<double> split_axis(const std::vector<double>& axis, const std::vector<bool>& split, bool geometric) {
   if (split.size() + 1 != axis.size()) throw Error("split flags do not match the axis");

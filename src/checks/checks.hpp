@@ -5,19 +5,11 @@
 #include <vector>
 
 #include "characterise/characterise.hpp"
+#include "common/statistics.hpp"
 #include "checks/replay_bench.hpp"
 #include "liberty/liberty.hpp"
 
 namespace probearc::checks {
-
-// STATISTICS
-double median(std::vector<double> values);                  // throws on an empty or non-finite list
-struct Histogram {
-  std::vector<double> edges;                                  // bin edges, ascending
-  std::vector<int> counts;                                    // counts[k] for [edges[k], edges[k+1]); the last bin is open
-};
-Histogram histogram(const std::vector<double>& values, const std::vector<double>& edges);
-std::string histogram_text(const Histogram& h, const std::string& unit);
 
 // UNSEEN POINTS
 // One fresh point per cell of a table's grid, a third of the way across it

@@ -2,8 +2,8 @@
 #include <cstdio>
 #include <sstream>
 
-#include "checks/checks.hpp"
 #include "common/error.hpp"
+#include "common/statistics.hpp"
 #include "vmin/monte_carlo_report.hpp"
 
 namespace probearc::vmin {
@@ -134,9 +134,9 @@ std::string monte_carlo_report(const std::vector<CornerMonteCarlo>& corners, int
     // The last bin is open above its lower edge
     const std::vector<double> edges{-100, 0, 100, 200, 300, 400, 500, 600, 700, 800, 900};
     out << "Equation (1) without C against the nominal bisection, " << against_nominal.size() << " arcs:\n\n"
-        << checks::histogram_text(checks::histogram(against_nominal, edges), "%") << "\n";
+        << histogram_text(histogram(against_nominal, edges), "%") << "\n";
     out << "Equation (1) without C against the Monte Carlo maximum, " << against_maximum.size() << " arcs:\n\n"
-        << checks::histogram_text(checks::histogram(against_maximum, edges), "%") << "\n";
+        << histogram_text(histogram(against_maximum, edges), "%") << "\n";
 
     // PAIR TEST
     out << "Pair test, 99% bounds of the sample count and of each reference's count. The mismatch reference is one "
