@@ -12,17 +12,35 @@ RELEASE   = sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_in
 SAMPLE    = sg13g2_xnor2_1 sg13g2_nor4_2 sg13g2_a221oi_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_ebufn_2
 DISCOVER  = $(RELEASE)
 
-# SET picks the cells and library that lib, redo and the checks work on.
+# A kit cell outside the release set that `make test` takes through the
+# CELLS route
+ROUTE_SAMPLE = sg13g2_buf_1
+
+# SET picks the cells and library that lib, redo and the checks work on. A
+# user's own list of kit cells in CELLS makes the set "cells", with a library
+# of its own.
+ifeq ($(origin CELLS),command line)
+SET      ?= cells
+TEST_SET ?= cells
+endif
 SET      ?= release
 TEST_SET ?= sample
-ifeq ($(SET),sample)
+ifeq ($(SET),cells)
+ifneq ($(origin CELLS),command line)
+$(error SET=cells takes its cells from CELLS="..." on the command line)
+endif
+LIBRARY   = $(BUILD)/lib/$(CORNER)/cells/probearc_$(CORNER).lib
+DISCOVER  = $(CELLS)
+else ifeq ($(origin CELLS),command line)
+$(error CELLS makes a set of its own, so SET must be cells or left out, not $(SET))
+else ifeq ($(SET),sample)
 CELLS     = $(SAMPLE)
 LIBRARY   = $(BUILD)/lib/$(CORNER)/sample/probearc_$(CORNER).lib
 else ifeq ($(SET),release)
 CELLS     = $(RELEASE)
 LIBRARY   = $(BUILD)/lib/$(CORNER)/probearc_$(CORNER).lib
 else
-$(error SET must be release or sample, not $(SET))
+$(error SET must be release, sample or cells, not $(SET))
 endif
 
 CELL_DIR  = $(BUILD)/cells/$(CORNER)
@@ -48,7 +66,18 @@ $(PROBEARC): $(BUILD)/.deps $(SOURCES) $(wildcard tests/*.cpp)
 # NETLIST replaces the kit's SPICE netlist, for a planted fault's copy only.
 NETLIST_OPTION = $(if $(NETLIST),--netlist $(NETLIST))
 
-$(CELL_DIR)/%.json: $(PROBEARC) $(DECKS)
+# Every cell name is checked against the netlist before any run, and the list
+# file changes only with the list, so the library is merged again when a cell
+# is dropped from it.
+CELL_LIST = $(dir $(LIBRARY))cells.txt
+
+.PHONY: FORCE
+$(CELL_LIST): $(PROBEARC) FORCE
+	@mkdir -p $(@D)
+	@$(PROBEARC) discover --out $(BUILD) $(CELLS) > /dev/null
+	@echo $(CELLS) | cmp -s - $@ || echo $(CELLS) > $@
+
+$(CELL_DIR)/%.json: $(PROBEARC) $(DECKS) | $(CELL_LIST)
 	$(PROBEARC) characterise --corner $(CORNER) -j $(JOBS) --out $(BUILD) $*
 
 cells: $(CELLS:%=$(CELL_DIR)/%.json)
@@ -61,7 +90,7 @@ define merge
 	@for cell in $(CELLS); do [ -f $(CELL_DIR)/$$cell.missed ] && { echo "left out: $$cell"; cat $(CELL_DIR)/$$cell.missed; }; true; done
 endef
 
-$(LIBRARY): $(CELLS:%=$(CELL_DIR)/%.json)
+$(LIBRARY): $(CELL_LIST) $(CELLS:%=$(CELL_DIR)/%.json)
 	$(merge)
 
 lib: $(LIBRARY)
@@ -202,12 +231,52 @@ worst-sample-test: $(BUILD)/.deps
 	  src/vmin/worst_sample.cpp -lgtest -lgtest_main -pthread
 	$(CMAKE_DIR)/worst_sample_test
 
+# USER CELLS
+# A user's list is checked cell by cell: discovery and the kit comparison,
+# the replay, the offset where a cell has a three-state output, and Vmin,
+# whose runs characterisation has already cached. The timed paths, mapping and
+# formats need the release cells, so they run on the release and sample sets.
+.PHONY: cells-offset cells-vmin signoff-config
+cells-offset: $(LIBRARY)
+	@if [ -n "$$(for cell in $(call written,$(CELLS)); do grep -l three_state $(CELL_DIR)/$$cell.lib; done)" ]; then \
+	  $(MAKE) offset; else echo "offset: no written cell of CELLS has a three-state output"; fi
+
+cells-vmin: $(LIBRARY)
+	$(left_out)
+	$(PROBEARC) vmin --corner $(CORNER) -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_$(CORNER).md $(call written,$(CELLS))
+
+# The sign-off configuration of the set, beside its library. Release and
+# sample have theirs in signoff/.
+SIGNOFF_CONFIG = $(dir $(LIBRARY))stdcell_cells.toml
+
+signoff-config: $(LIBRARY)
+ifneq ($(SET),cells)
+	$(error signoff-config writes the configuration of a CELLS list; the $(SET) set has its own in signoff/)
+endif
+ifneq ($(CORNER),tt)
+	$(error the locked sign-off limits cover tt only, not $(CORNER))
+endif
+	@{ echo "# Written by make signoff-config for CELLS; run it from the project root with signoff run $(SIGNOFF_CONFIG)"; \
+	   echo 'include = "signoff/stdcell.limits.toml"'; echo; \
+	   echo '[[corner]]'; echo 'name = "$(CORNER)"'; echo 'lib = ["$(LIBRARY)"]'; echo; \
+	   echo '[library]'; printf 'cells = ['; sep=; for cell in $(CELLS); do printf '%s"%s"' "$$sep" $$cell; sep=', '; done; echo ']'; \
+	 } > $(SIGNOFF_CONFIG)
+	@echo "signoff configuration: $(SIGNOFF_CONFIG)"
+
+ifeq ($(SET),cells)
+checks: discover kit replay cells-offset cells-vmin signoff-config
+else
 checks: discover kit replay paths offset formats map devices-tt vmin-tt vmin-mc-ci
+endif
 
 # The README's test command: unit tests, then every check on the cells of
-# TEST_SET (the sample unless given).
+# TEST_SET (the sample unless given), and the CELLS route on a kit cell
+# outside the release set.
 test: unit
 	$(MAKE) checks SET=$(TEST_SET)
+ifneq ($(TEST_SET),cells)
+	$(MAKE) checks CELLS="$(ROUTE_SAMPLE)"
+endif
 
 # The short reports of the last checks of SET, copied into reports/ with the
 # run that made them and with the project root taken out of their paths.
