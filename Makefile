@@ -59,7 +59,7 @@ $(BUILD)/.deps: tools/install-deps
 	@mkdir -p $(@D) && touch $@
 
 $(PROBEARC): $(BUILD)/.deps $(SOURCES) $(wildcard tests/*.cpp)
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo -DPROBEARC_COMPILER_CACHE=$(abspath $(BUILD))/ccache >/dev/null
 	cmake --build $(CMAKE_DIR) --target probearc -j $(JOBS)
 
 # LIBRARY
