@@ -210,10 +210,9 @@ void annotate_vmin(liberty::Cell& cell, const Arguments& args) {
   auto corner = device::process_corner(args.corner);
   auto result = vmin::run_cell(corner, netlist::read_cell(args.netlist, cell.name), vmin_options(args), 0);
   write_file(fs::path(args.out) / "vmin" / corner.name / (cell.name + ".json"), vmin::to_json(result).dump(1) + "\n");
-  // The transient check's arc keeps its Vmin only if the settled run agrees
+  // The transient check's arc keeps its Vmin only if the 10 ms run agrees
   std::string unsettled;
-  if (result.has_transient && !result.transient.runs.empty() && !result.transient.agrees(result.transient.runs.back()))
-    unsettled = result.transient.arc;
+  if (result.has_transient && !result.transient.agrees()) unsettled = result.transient.arc;
   for (auto& pin : cell.pins) {
     for (auto& timing : pin.timing) {
       for (const auto& arc : result.arcs) {

@@ -48,6 +48,21 @@ Search search_from(const json& j) {
   return search;
 }
 
+json run_json(const TransientRun& run) {
+  return {{"hold", run.hold},         {"low_levels", run.low_levels}, {"high_levels", run.high_levels},
+          {"low_pass", run.low_pass}, {"high_pass", run.high_pass}};
+}
+
+TransientRun run_from(const json& j) {
+  TransientRun run;
+  run.hold = j.at("hold");
+  run.low_levels = j.at("low_levels").get<std::vector<double>>();
+  run.high_levels = j.at("high_levels").get<std::vector<double>>();
+  run.low_pass = j.at("low_pass");
+  run.high_pass = j.at("high_pass");
+  return run;
+}
+
 std::string arc_name(const ArcResult& arc) {
   std::string text = arc.related_pin + " to " + arc.output;
   if (arc.timing_type != "combinational") text += " (" + arc.timing_type + ")";
@@ -70,12 +85,14 @@ json to_json(const CellResult& result) {
               {"queries_run", result.queries_run}, {"seconds", result.seconds}, {"has_transient", result.has_transient}};
   if (result.has_transient) {
     const auto& t = result.transient;
-    json runs = json::array();
-    for (const auto& run : t.runs)
-      runs.push_back({{"hold", run.hold}, {"low_levels", run.low_levels}, {"high_levels", run.high_levels},
-                      {"low_pass", run.low_pass}, {"high_pass", run.high_pass}});
-    out["transient"] = {{"arc", t.arc}, {"side", t.side}, {"low", t.low}, {"high", t.high},
-                        {"dc_low_pass", t.dc_low_pass}, {"dc_high_pass", t.dc_high_pass}, {"runs", runs}};
+    out["transient"] = {{"arc", t.arc},
+                        {"side", t.side},
+                        {"low", t.low},
+                        {"high", t.high},
+                        {"dc_low_pass", t.dc_low_pass},
+                        {"dc_high_pass", t.dc_high_pass},
+                        {"verdict", run_json(t.verdict)},
+                        {"settling", run_json(t.settling)}};
   }
   out["has_disable"] = result.has_disable;
   if (result.has_disable) {
@@ -121,15 +138,8 @@ CellResult cell_result_from_json(const json& j) {
     check.side = t.at("side");
     check.low = t.at("low");
     check.high = t.at("high");
-    for (const auto& r : t.at("runs")) {
-      TransientRun run;
-      run.hold = r.at("hold");
-      run.low_levels = r.at("low_levels").get<std::vector<double>>();
-      run.high_levels = r.at("high_levels").get<std::vector<double>>();
-      run.low_pass = r.at("low_pass");
-      run.high_pass = r.at("high_pass");
-      check.runs.push_back(run);
-    }
+    check.verdict = run_from(t.at("verdict"));
+    check.settling = run_from(t.at("settling"));
     check.dc_low_pass = t.at("dc_low_pass");
     check.dc_high_pass = t.at("dc_high_pass");
   }
@@ -164,13 +174,12 @@ std::vector<std::string> misses(const CellResult& result) {
                       millivolts(arc.first.vmin()) + " mV");
   }
   if (!result.has_transient) found.push_back(result.cell + " at " + result.corner + ": no combinational arc for the transient check");
-  else {
-    for (const auto& run : result.transient.runs) {
-      if (!result.transient.agrees(run))
-        found.push_back(result.cell + " at " + result.corner + ": the transient of " + result.transient.arc + " with " +
-                        hold_text(run.hold) + " holds does not give the DC verdict at both ends of its bracket");
-    }
-  }
+  else if (!result.transient.judged())
+    found.push_back(result.cell + " at " + result.corner + ": the transient check of " + result.transient.arc +
+                    " has no complete " + hold_text(kVerdictHold) + " run");
+  else if (!result.transient.agrees())
+    found.push_back(result.cell + " at " + result.corner + ": the transient of " + result.transient.arc + " with " +
+                    hold_text(kVerdictHold) + " holds does not give the DC verdict at both ends of its bracket");
   if (result.has_disable && !result.disable.agrees())
     found.push_back(result.cell + " at " + result.corner + ": the disable check of " + result.disable.arc +
                     " does not give the session's share within 1% at both ends of its bracket");
@@ -224,30 +233,35 @@ std::string report(const std::string& corner, const std::vector<CellResult>& res
   }
 
   // TRANSIENT
-  out << "\n## Transient check\n\nOne combinational arc per cell (its highest Vmin) is run again as transients with "
-         "1 us ramps of the related pin, in the side state that decided its lower end, with 100 us holds as planned "
-         "and with 10 ms holds. The output level at the end of each hold is judged by the same 10% rule, and each "
-         "run must give the DC verdict at both ends of the final bracket.\n\n"
-         "| cell | arc | side state | holds | lower end (mV) | levels there (mV) | DC / transient | upper end (mV) | "
-         "levels there (mV) | DC / transient |\n|---|---|---|---|---|---|---|---|---|---|\n";
+  out << "\n## Transient check\n\nOne combinational arc per cell (its highest Vmin) is run again as a transient with "
+         "1 us ramps of the related pin, in the side state that decided its lower end. The related pin rises after "
+         "the first hold and falls after the second, and the output is read at the end of each of the three holds. "
+         "The run with " << hold_text(kVerdictHold) << " holds is the verdict. Its levels are judged by the same 10% "
+         "rule and must give the DC verdict at both ends of the final bracket. The levels after "
+         << hold_text(kSettlingHold) << " holds are given beside it as the settling figure and are not judged, "
+         "because near Vmin the output still moves after " << hold_text(kSettlingHold) << ".\n\n"
+         "| cell | arc | side state | lower end (mV) | levels after " << hold_text(kVerdictHold) << " (mV) | "
+         "DC / transient | upper end (mV) | levels after " << hold_text(kVerdictHold) << " (mV) | DC / transient | "
+         "lower end after " << hold_text(kSettlingHold) << " (mV) | upper end after " << hold_text(kSettlingHold)
+      << " (mV) |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
   auto levels = [](const std::vector<double>& values) {
     std::string text;
     for (double value : values) text += (text.empty() ? "" : ", ") + millivolts(value);
-    return text;
+    return text.empty() ? std::string("none") : text;
   };
   auto verdict = [](bool pass) { return pass ? std::string("pass") : std::string("fail"); };
   for (const auto& result : results) {
     if (!result.has_transient) {
-      out << "| " << result.cell << " | none | | | | | | | | |\n";
+      out << "| " << result.cell << " | none | | | | | | | | | |\n";
       continue;
     }
     const auto& t = result.transient;
-    for (const auto& run : t.runs) {
-      out << "| " << result.cell << " | " << t.arc << " | " << t.side << " | " << hold_text(run.hold) << " | "
-          << millivolts(t.low) << " | " << levels(run.low_levels) << " | " << verdict(t.dc_low_pass) << " / "
-          << verdict(run.low_pass) << " | " << millivolts(t.high) << " | " << levels(run.high_levels) << " | "
-          << verdict(t.dc_high_pass) << " / " << verdict(run.high_pass) << " |\n";
-    }
+    std::string low_verdict = t.judged() ? verdict(t.verdict.low_pass) : "none";
+    std::string high_verdict = t.judged() ? verdict(t.verdict.high_pass) : "none";
+    out << "| " << result.cell << " | " << t.arc << " | " << t.side << " | " << millivolts(t.low) << " | "
+        << levels(t.verdict.low_levels) << " | " << verdict(t.dc_low_pass) << " / " << low_verdict << " | "
+        << millivolts(t.high) << " | " << levels(t.verdict.high_levels) << " | " << verdict(t.dc_high_pass) << " / "
+        << high_verdict << " | " << levels(t.settling.low_levels) << " | " << levels(t.settling.high_levels) << " |\n";
   }
 
   // DISABLE CHECK

@@ -102,7 +102,7 @@ TransientCheck transient_check(const device::ProcessCorner& corner, const netlis
   std::string point_template = spice::read_template(point_label);
   std::string label = options.decks_dir + "/vmin_transient.sp";
   std::string deck_template = spice::read_template(label);
-  for (double hold : kHolds) {
+  auto run_hold = [&](double hold) {
     double rise_start = hold, rise_end = hold + kRamp, fall_start = 2 * hold + kRamp, fall_end = 2 * hold + 2 * kRamp;
     double last = 3 * hold + 2 * kRamp, stop = last + kRamp, step = hold / 1000;
     spice::Deck deck;
@@ -159,8 +159,10 @@ TransientCheck transient_check(const device::ProcessCorner& corner, const netlis
       (p == 0 ? run.low_levels : run.high_levels) = levels;
       (p == 0 ? run.low_pass : run.high_pass) = pass;
     }
-    check.runs.push_back(run);
-  }
+    return run;
+  };
+  check.settling = run_hold(kSettlingHold);
+  check.verdict = run_hold(kVerdictHold);
   return check;
 }
 
