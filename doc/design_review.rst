@@ -8,7 +8,9 @@ release and from the review of the changed plan. DR21 and DR22 come from
 building the tri-state cells, and DR23 to DR26 from a review of that change by
 a reviewer who had no part in it and got only the specification, the plan and
 the change. DR27 to DR34 come from such a review of the device, Vmin and Monte
-Carlo change. Each row gives the failing case, its severity,
+Carlo change. DR35 to DR42 come from measurements on the second release and a
+review of the changed plan after it. Of those, only DR36 is added here, with
+its repair. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. A row
 marked *not built* names a test that does not exist yet, and the part that it
 covers stands in signoff/pending.
@@ -410,3 +412,19 @@ covers stands in signoff/pending.
        judge, as planned; the hand sweep of inv_1 (a DC sweep on a deck of its
        own) is the check of the judge.
      - tests/vmin_sweep_test.cpp.
+   * - DR36
+     - The planned transient check with 100 us holds judged an output that was
+       still moving. mux4_1 A0 to X at tt read 107.5 mV after 100 us and
+       108.9 mV after 10 ms, against 107.6 mV needed, so ten cases (mux4_1 at
+       tt and fs, every release cell at ss) disagreed with the DC judge at the
+       upper bracket end while every 10 ms run agreed.
+     - medium
+     - Holds of 10 ms, and only that run is judged. A result without a
+       complete 10 ms run is a miss. The 100 us run is kept and reported beside
+       the verdict as the settling figure, and its row left signoff/pending.
+     - The transient check at both bracket ends in CI (``make vmin-tt`` on
+       sg13g2_a221oi_1 and sg13g2_ebufn_2) and ``make vmin`` at the five
+       corners; tests/vmin_transient_test.cpp (a 100 us run that disagrees is
+       no miss, a 10 ms run that disagrees at either end is one, a missing or
+       short 10 ms run is one, and a record keeps both runs and refuses one
+       without the verdict).

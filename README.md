@@ -62,7 +62,7 @@ No table or cell of the shipped Liberty is read for characterisation. They are r
 | Yosys maps sta/map_design.v with the library | only our cells, proved equivalent to the design | build/reports/SET/map_tt.md |
 | OpenSTA against ngspice on the tri-state outputs at equal external load | report only | build/reports/SET/tristate_offset_tt.md |
 | the paths that OpenSTA's own SDF gives against its timing from the Liberty | report only (misses listed in signoff/pending) | build/reports/SET/formats_tt.md |
-| Vmin of every arc of a fixed sample (sg13g2_a221oi_1, sg13g2_ebufn_2) at tt: bisection to a 2 mV bracket, its repeat from another bracket, and transients at both ends of one arc per cell | repeat within 5 mV; the transient gives the DC verdict | build/reports/SET/vmin_sample_tt.md |
+| Vmin of every arc of a fixed sample (sg13g2_a221oi_1, sg13g2_ebufn_2) at tt: bisection to a 2 mV bracket, its repeat from another bracket, and transients with 10 ms holds at both ends of one arc per cell | repeat within 5 mV; the 10 ms transient gives the DC verdict | build/reports/SET/vmin_sample_tt.md |
 | Vmin Monte Carlo of a fixed sample (sg13g2_inv_1, sg13g2_nand2_1) at tt and sf, 50 seeds: every sample's bisection, and the reference pairs of each deck against the mismatch and global references | every sample has a Vmin; 99% chi-square bounds | build/reports/SET/vmin_mc_sample.md |
 | device terms at tt: Vt,lin and Vt,sat of the reference nFET and pFET against ngspice's own `meas` on another deck, and SS against a line fit | 1 mV, 10% | build/reports/SET/devices_tt.md |
 

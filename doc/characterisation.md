@@ -133,7 +133,7 @@ The Vmin of an arc is the lowest VDD at which its output settles at DC within 10
 
 The search halves [50 mV, VDD] until the bracket is 2 mV wide or less, and the Vmin is its upper end. The upper end must pass and the lower end must fail, and the halving stops after 16 judged voltages. Eight evenly spaced voltages from the Vmin up to VDD must pass too, so that a result that is not monotonic shows up. The repeat starts from [50 mV, VDD less a third of the range], raises its upper end by a third of the range while it fails (twice at most, and never above VDD), and must agree within 5 mV. Equation (1) never sets a bracket.
 
-One combinational arc per cell, the one with the highest Vmin, is run again as a transient in the side state that decided its lower end. The related pin ramps in 1 us, and the output is read at the end of each hold. With 100 us holds, as planned, the transient disagrees with the DC judge at the upper end for mux4_1 at tt and fs and for every cell at ss, because the output is still moving (mux4_1 A0 to X at tt reads 107.5 mV after 100 us and 108.9 mV after 10 ms, against 107.6 mV needed at 119.6 mV). With 10 ms holds every cell agrees at every corner. Both runs are reported, and the misses of the 100 us run stand in signoff/pending. The worst disable arc of each three-state cell is judged again at both ends of its bracket by a batch deck of its own (decks/vmin_disable.sp), with an enabled copy held at the rail that it does not drive and two disabled copies held at ground and VDD by ideal sources. Its shares must agree with the session's within 1%. The verdicts are not compared, because at the bracket ends the share lies within a few parts in 1e4 of 10% (ebufn_2 at fs: 10.010% in the session and 9.997% in the check at 128.6 mV), closer than the simulator's relative tolerance of 1e-3.
+One combinational arc per cell, the one with the highest Vmin, is run again as a transient in the side state that decided its lower end. The related pin ramps in 1 us, and the output is read at the end of each of three holds. The run with 10 ms holds is the verdict and must give the DC judge's pass or fail at both ends of the final bracket. A cell whose 10 ms run is missing or lacks a level is a miss. The same transient with 100 us holds, the length first planned, is reported beside the verdict as the settling figure and is not judged, because near Vmin the output is still moving after 100 us (mux4_1 A0 to X at tt reads 107.5 mV after 100 us and 108.9 mV after 10 ms, against 107.6 mV needed at 119.6 mV). Judged at 100 us, the upper end failed for mux4_1 at tt and fs and for every cell at ss (`make vmin` at 22db1dc). With 10 ms holds every cell agrees at every corner (`make vmin`, whose reports/vmin_CORNER.md name the commit). The worst disable arc of each three-state cell is judged again at both ends of its bracket by a batch deck of its own (decks/vmin_disable.sp), with an enabled copy held at the rail that it does not drive and two disabled copies held at ground and VDD by ideal sources. Its shares must agree with the session's within 1%. The verdicts are not compared, because at the bracket ends the share lies within a few parts in 1e4 of 10% (ebufn_2 at fs: 10.010% in the session and 9.997% in the check at 128.6 mV), closer than the simulator's relative tolerance of 1e-3.
 
 | cell | tt | ff | ss | fs | sf |
 |---|---|---|---|---|---|
