@@ -11,17 +11,34 @@ make lib     # the release cells at tt: build/lib/tt/probearc_tt.lib
 make test    # unit tests, then discovery, kit comparison, replay, timed paths, formats, mapping, device extraction and Vmin on the CI sample
 ```
 
-Both install the Debian packages that they need (`tools/install-deps`, run as root) and build with CMake. `make lib JOBS=N` sets the number of ngspice workers, one thread each. `probearc --help` lists the subcommands.
+Both install the Debian packages that they need (`tools/install-deps`, run as root) and build with CMake. `make lib JOBS=N` sets the number of ngspice workers, one thread each. `probearc --help` lists the subcommands, and `probearc COMMAND --help` gives a command's arguments, defaults and the folders that it writes. probearc can be run from any folder, because it reads its deck templates from the decks/ folder of the source tree that it was built from, or from `--decks DIR`.
 
 The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_inv_1, sg13g2_nand2_1 and the tri-state drivers sg13g2_ebufn_2 and sg13g2_einvn_8. A cell whose tables miss their bound is left out of the library with its measured error (a `.missed` file beside the cell's JSON record, and a row in signoff/pending).
 
-`make test` characterises and checks a fixed sample of the release cells (SAMPLE in the Makefile: every release cell but sg13g2_mux4_1 and sg13g2_einvn_8), which holds the cells of the planted faults and fits the CI budget. `make test TEST_SET=release` runs the same checks on every release cell. CI runs `.ci/run`, which calls `make test` and then the sign-off of the sample.
+Characterising a cell also finds the Vmin of every arc at tt (the bisection, its repeat and the transient check at both ends of the bracket), and the library carries it as `probearc_vmin` in each timing group. A run writes under build/: cells/CORNER (each cell's Liberty and JSON record), vmin/CORNER, cache (every simulation result, keyed by a hash of all that its session reads) and runs (one folder per ngspice worker). COST_PLACEHOLDER
+
+`make test` characterises and checks a fixed sample of the release cells (SAMPLE in the Makefile: every release cell but sg13g2_mux4_1 and sg13g2_einvn_8), which holds the cells of the planted faults and fits the CI budget, and takes sg13g2_buf_1 through the route for a user's own cells below. `make test TEST_SET=release` runs the same checks on every release cell. CI runs `.ci/run`, which calls `make test` and then the sign-off of the sample and of sg13g2_buf_1.
+
+## Your own cells
+
+Any combinational or three-state cell of the kit's netlist can be characterised by name into a library of its own:
+
+```
+make lib CELLS="sg13g2_nand3_1 sg13g2_o21ai_1"      # build/lib/tt/cells/probearc_tt.lib
+make checks CELLS="sg13g2_nand3_1 sg13g2_o21ai_1"   # its checks, and build/lib/tt/cells/stdcell_cells.toml
+signoff run build/lib/tt/cells/stdcell_cells.toml
+```
+
+Every name is checked against the netlist before anything is simulated, and an unknown name fails with the nearest cell names. The library is merged again whenever the list changes, while each cell's own results under build/cells/CORNER serve every set. On such a list `make checks` runs discovery and the kit comparison, the replay at unseen points with max_capacitance and the disable replay, the OpenSTA offset where a cell has a three-state output, and Vmin at tt. It then writes the sign-off configuration, which includes the locked tt limits and lists every cell of CELLS. The timed paths, the formats check and the mapping are built on the release cells, so they run on the release and sample sets only. `make test CELLS="..."` runs the unit tests first.
+
+At fff69d7, sg13g2_nand3_1 and sg13g2_o21ai_1 took 169 s to characterise and 48 s of checks on 4 workers. The signoff command gave SIGNOFF PASS with a kit median error of 4.3%, and the worst replayed point used 0.49 of the bound.
 
 ## Tools it needs
 
 | tool | use |
 |---|---|
 | CMake, g++ (C++17), Eigen, GoogleTest, nlohmann-json, OpenSSL | build and unit tests (Debian packages) |
+| ccache | a compiler cache in build/ccache, so that the copy of the project in which a planted fault is built recompiles only what the fault's patch touches (Debian package) |
 | ngspice 45 with the kit's PSP 103.6 OSDI models | every simulation |
 | OpenSTA (`sta`) | reading and timing the written Liberty, SPEF and SDF |
 | Yosys with ABC | mapping a small design with the written Liberty and proving the result equivalent |
