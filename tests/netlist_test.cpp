@@ -66,6 +66,7 @@ int line_in_cell(const std::string& path, const std::string& cell, const std::st
   return -1;
 }
 
+// Line 0 is an error of the whole file, whose message names the file alone
 void expect_error(const std::function<void()>& action, const std::string& file, int line,
                   const std::string& fragment) {
   try {
@@ -75,7 +76,8 @@ void expect_error(const std::function<void()>& action, const std::string& file, 
     std::string what = error.what();
     EXPECT_EQ(error.file(), file) << what;
     EXPECT_EQ(error.line(), line) << what;
-    EXPECT_EQ(what.rfind(file + ":" + std::to_string(line) + ": ", 0), 0u) << what;
+    std::string where = line > 0 ? file + ":" + std::to_string(line) + ": " : file + ": ";
+    EXPECT_EQ(what.rfind(where, 0), 0u) << what;
     EXPECT_NE(what.find(fragment), std::string::npos) << what;
   }
 }
@@ -183,9 +185,8 @@ TEST(DetectFormat, MAndXTransistorsTogetherFail) {
 
 TEST(DetectFormat, NoTransistorsFails) {
   std::string path = case_path("no_transistors.sp");
-  int last = static_cast<int>(lines_of(path).size());
-  expect_error([&] { detect_format(slurp(path), path); }, path, last, "neither CDL nor SPICE");
-  expect_error([&] { read_cell(path, "fill_1"); }, path, last, "neither CDL nor SPICE");
+  expect_error([&] { detect_format(slurp(path), path); }, path, 0, "neither CDL nor SPICE");
+  expect_error([&] { read_cell(path, "fill_1"); }, path, 0, "neither CDL nor SPICE");
   EXPECT_THROW(detect_format(""), Error);
 }
 
@@ -348,10 +349,12 @@ TEST(KitCells, AntennaDiodeIsRefused) {
                line_of(kit_cdl(), "DD1 VSS A dantenna"), "dantenna");
 }
 
-TEST(KitCells, MissingCellNamesFileLastLineAndCell) {
-  int last = static_cast<int>(lines_of(kit_spice()).size());
-  expect_error([] { read_cell(kit_spice(), "sg13g2_missing_1"); }, kit_spice(), last,
-               "sg13g2_missing_1");
+// No line of the file is at fault, so the message names the file alone
+TEST(KitCells, MissingCellNamesFileAndCellWithoutLine) {
+  expect_error([] { read_cell(kit_spice(), "sg13g2_missing_1"); }, kit_spice(), 0,
+               "cell sg13g2_missing_1 is not in the file; nearest: ");
+  expect_error([] { read_cell(kit_spice(), "sg13g2_nan2_2"); }, kit_spice(), 0,
+               "cell sg13g2_nan2_2 is not in the file; nearest: sg13g2_nand2_2, ");
 }
 
 TEST(KitCells, FillCellHasNoDevices) {
@@ -499,16 +502,47 @@ TEST(Structure, ContinuationWithNothingAbove) {
                "continuation line");
 }
 
+// A cell that the file lacks is no line's fault: the message names the file
+// and the nearest cells, and no line
 TEST(Structure, CellNotInFile) {
-  std::string path = case_path("garbled.sp");
-  int last = static_cast<int>(lines_of(path).size());
-  expect_error([&] { read_cell(path, "nand9"); }, path, last, "cell nand9 is not in the file");
+  std::string path = case_path("two_level.sp");
+  expect_error([&] { read_cell(path, "inw"); }, path, 0, "cell inw is not in the file; nearest: inv, top, buf2");
+  try {
+    read_cell(path, "inw");
+  } catch (const Error& error) {
+    EXPECT_EQ(std::string(error.what()), path + ": cell inw is not in the file; nearest: inv, top, buf2");
+  }
+}
+
+TEST(Structure, CheckCellsNamesEveryMissingCell) {
+  std::string path = case_path("two_level.sp");
+  EXPECT_NO_THROW(check_cells(path, {"top", "INV", "buf2"}));
+  expect_error([&] { check_cells(path, {"top", "bfu2", "inw", "bfu2"}); }, path, 0,
+               "2 cells are not in the file:\n  bfu2; nearest: buf2, inv, top\n  inw; nearest: inv, top, buf2");
+  expect_error([&] { check_cells(path, {"inw", "top"}); }, path, 0, "cell inw is not in the file; nearest: inv, ");
+  expect_error([&] { check_cells(case_path("no_such_file.sp"), {"inv"}); }, case_path("no_such_file.sp"), 0,
+               "no such netlist file");
+}
+
+// A name nearer by one edit comes first whichever order the names are in
+TEST(NearestNames, NearerNameFirstInEitherOrder) {
+  EXPECT_EQ(nearest_names("sg13g2_nan2_2", {"sg13g2_nor2_1", "sg13g2_nand2_2"}, 1),
+            (std::vector<std::string>{"sg13g2_nand2_2"}));
+  EXPECT_EQ(nearest_names("sg13g2_nan2_2", {"sg13g2_nand2_2", "sg13g2_nor2_1"}, 1),
+            (std::vector<std::string>{"sg13g2_nand2_2"}));
+  EXPECT_EQ(nearest_names("abcd", {"xbcd", "xycd", "abcd"}), (std::vector<std::string>{"abcd", "xbcd", "xycd"}));
+  EXPECT_EQ(nearest_names("abcd", {"xycd", "abcd", "xbcd"}), (std::vector<std::string>{"abcd", "xbcd", "xycd"}));
+  // Case is ignored, as in the cell lookup, and equal distances sort by name
+  EXPECT_EQ(nearest_names("INV", {"inx", "inv", "imv"}, 2), (std::vector<std::string>{"inv", "imv"}));
+  EXPECT_EQ(nearest_names("a", {"bb", "b"}, 5), (std::vector<std::string>{"b", "bb"}));
+  EXPECT_TRUE(nearest_names("a", {}).empty());
 }
 
 TEST(Structure, UnreadableOrEmptyFile) {
   std::string path = case_path("no_such_file.sp");
-  expect_error([&] { read_cell(path, "inv_ok"); }, path, 0, "cannot open");
-  expect_error([&] { list_cells(path); }, path, 0, "cannot open");
+  expect_error([&] { read_cell(path, "inv_ok"); }, path, 0, "no such netlist file");
+  expect_error([&] { list_cells(path); }, path, 0, "no such netlist file");
+  expect_error([&] { list_cells(case_path("")); }, case_path(""), 0, "is a folder");
   expect_error([&] { list_cells(case_path("empty.sp")); }, case_path("empty.sp"), 0,
                "no .subckt");
 }
@@ -566,8 +600,7 @@ TEST(Continuation, ParseCellFromText) {
   Cell cell = parse_cell(text, "inline", "Nand2_Cont");
   EXPECT_EQ(cell.file, "inline");
   EXPECT_EQ(cell.devices.at(0).file, "inline");
-  expect_error([&] { parse_cell(text, "inline", "nor2"); }, "inline",
-               static_cast<int>(lines_of(case_path("continuation.sp")).size()), "nor2");
+  expect_error([&] { parse_cell(text, "inline", "nor2"); }, "inline", 0, "cell nor2 is not in the file");
 }
 
 // FLATTENING
@@ -747,7 +780,7 @@ TEST_F(DefaultPath, UnsetOrEmptyPdkRootFails) {
 TEST_F(DefaultPath, MissingKitFails) {
   setenv("PDK_ROOT", "/tmp/nokit", 1);
   std::string path = default_netlist_path();
-  expect_error([&] { read_cell(path, "sg13g2_ebufn_2"); }, path, 0, "cannot open");
+  expect_error([&] { read_cell(path, "sg13g2_ebufn_2"); }, path, 0, "no such netlist file");
 }
 
 }  // namespace

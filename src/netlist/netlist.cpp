@@ -5,6 +5,7 @@
 #include <charconv>
 #include <cmath>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -58,19 +59,42 @@ bool is_mos_model(const std::string& model) {
   return folded == kNmos || folded == kPmos;
 }
 
-int count_lines(const std::string& text) {
-  int lines = static_cast<int>(std::count(text.begin(), text.end(), '\n'));
-  if (!text.empty() && text.back() != '\n') ++lines;
-  return lines;
-}
-
+// A missing or unreadable file is the file's fault, not a line's
 std::string read_text(const std::string& path) {
+  std::error_code code;
+  if (!std::filesystem::exists(path, code)) throw Error(path, "no such netlist file");
+  if (std::filesystem::is_directory(path, code)) throw Error(path, "is a folder, not a netlist file");
   std::ifstream stream(path, std::ios::binary);
-  if (!stream) throw Error(path, 0, "cannot open netlist");
+  if (!stream) throw Error(path, "cannot open netlist");
   std::ostringstream buffer;
   buffer << stream.rdbuf();
-  if (stream.bad()) throw Error(path, 0, "cannot read netlist");
+  if (stream.bad()) throw Error(path, "cannot read netlist");
   return buffer.str();
+}
+
+// Levenshtein distance of the folded names, as cells are looked up folded
+std::size_t edit_distance(const std::string& a, const std::string& b) {
+  const std::string x = fold(a), y = fold(b);
+  std::vector<std::size_t> row(y.size() + 1);
+  for (std::size_t j = 0; j <= y.size(); ++j) row[j] = j;
+  for (std::size_t i = 1; i <= x.size(); ++i) {
+    std::size_t diagonal = row[0];
+    row[0] = i;
+    for (std::size_t j = 1; j <= y.size(); ++j) {
+      std::size_t above = row[j];
+      row[j] = std::min({row[j] + 1, row[j - 1] + 1, diagonal + (x[i - 1] == y[j - 1] ? 0 : 1)});
+      diagonal = above;
+    }
+  }
+  return row[y.size()];
+}
+
+// "; nearest: a, b, c", the cells of names closest to cell_name
+std::string nearest_text(const std::string& cell_name, const std::vector<std::string>& names) {
+  std::string text;
+  auto nearest = nearest_names(cell_name, names);
+  for (std::size_t k = 0; k < nearest.size(); ++k) text += (k == 0 ? "; nearest: " : ", ") + nearest[k];
+  return text;
 }
 
 // TOKENS
@@ -208,7 +232,7 @@ Format detect(const std::string& text, const std::vector<Statement>& statements,
                     " on line " + std::to_string(cdl_line));
   if (cdl_line) return Format::Cdl;
   if (spice_line) return Format::Spice;
-  throw Error(file, count_lines(text),
+  throw Error(file,
               "neither CDL nor SPICE: no *.PININFO, no M device and no X instance of " +
                   std::string(kNmos) + " or " + kPmos);
 }
@@ -531,8 +555,11 @@ Cell parse_cell(const std::string& text, const std::string& file_label,
   Index index = build_index(statements, file_label);
 
   auto found = index.by_name.find(fold(cell_name));
-  if (found == index.by_name.end())
-    throw Error(file_label, count_lines(text), "cell " + cell_name + " is not in the file");
+  if (found == index.by_name.end()) {
+    std::vector<std::string> names;
+    for (const auto& block : index.blocks) names.push_back(block.name);
+    throw Error(file_label, "cell " + cell_name + " is not in the file" + nearest_text(cell_name, names));
+  }
   const Block& block = index.blocks[found->second];
 
   Cell cell;
@@ -555,10 +582,38 @@ Cell read_cell(const std::string& path, const std::string& cell_name) {
 std::vector<std::string> list_cells(const std::string& path) {
   std::string text = read_text(path);
   Index index = build_index(split_statements(text, path), path);
-  if (index.blocks.empty()) throw Error(path, count_lines(text), "no .subckt in the file");
+  if (index.blocks.empty()) throw Error(path, "no .subckt in the file");
   std::vector<std::string> names;
   for (const auto& block : index.blocks) names.push_back(block.name);
   return names;
+}
+
+std::vector<std::string> nearest_names(const std::string& name, const std::vector<std::string>& names,
+                                       std::size_t count) {
+  std::vector<std::pair<std::size_t, std::string>> ranked;
+  for (const auto& candidate : names) ranked.emplace_back(edit_distance(name, candidate), candidate);
+  std::sort(ranked.begin(), ranked.end());
+  std::vector<std::string> nearest;
+  for (std::size_t k = 0; k < ranked.size() && k < count; ++k) nearest.push_back(ranked[k].second);
+  return nearest;
+}
+
+void check_cells(const std::string& path, const std::vector<std::string>& cell_names) {
+  std::vector<std::string> names = list_cells(path);
+  std::set<std::string> known;
+  for (const auto& name : names) known.insert(fold(name));
+  std::vector<std::string> missing;
+  for (const auto& cell_name : cell_names) {
+    if (!known.count(fold(cell_name)) && std::find(missing.begin(), missing.end(), cell_name) == missing.end())
+      missing.push_back(cell_name);
+  }
+  if (missing.size() == 1)
+    throw Error(path, "cell " + missing.front() + " is not in the file" + nearest_text(missing.front(), names));
+  if (!missing.empty()) {
+    std::string message = std::to_string(missing.size()) + " cells are not in the file:";
+    for (const auto& cell_name : missing) message += "\n  " + cell_name + nearest_text(cell_name, names);
+    throw Error(path, message);
+  }
 }
 
 // PORTS

@@ -44,6 +44,15 @@ Cell parse_cell(const std::string& text, const std::string& file_label,
                 const std::string& cell_name);
 std::vector<std::string> list_cells(const std::string& path);
 
+// The count names nearest to name by edit distance, ignoring case, nearest
+// first; equal distances keep alphabetical order.
+std::vector<std::string> nearest_names(const std::string& name, const std::vector<std::string>& names,
+                                       std::size_t count = 3);
+
+// Throws one Error of the file, without a line, that names every cell of
+// cell_names that it lacks, each with its nearest cells.
+void check_cells(const std::string& path, const std::vector<std::string>& cell_names);
+
 double parse_value(const std::string& token);
 
 // VDD is Supply and VSS is Ground by name. Any other port is an Output when it
