@@ -387,7 +387,8 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
 
     try {
       std::cerr << cell_name << " " << related << " to " << output << " " << type << ": screening " << pair.states.size()
-                << " side states, " << transients_ - transients_before << " transients so far" << std::endl;
+                << (pair.states.size() == 1 ? " side state, " : " side states, ") << transients_ - transients_before
+                << " transients so far" << std::endl;
 
       // SCREENING
       // The four grid corners are grid points of every later pass, so their
