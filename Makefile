@@ -3,6 +3,10 @@ JOBS     ?= $(shell nproc)
 BUILD    ?= build
 CMAKE_DIR = $(BUILD)/cmake
 PROBEARC  = $(CMAKE_DIR)/probearc
+# The deck templates of this tree, for every call that simulates: the binary
+# would read those of the tree it was built in, and a planted fault's copy of
+# the project patches its own.
+DECKS_OPTION = --decks decks
 
 # Release cells of this corner, the fixed sample that `make test` and CI
 # characterise and check, and every cell that discovery is proved on. The
@@ -49,7 +53,7 @@ $(PROBEARC): $(BUILD)/.deps $(SOURCES) $(wildcard tests/*.cpp)
 NETLIST_OPTION = $(if $(NETLIST),--netlist $(NETLIST))
 
 $(CELL_DIR)/%.json: $(PROBEARC) $(DECKS)
-	$(PROBEARC) characterise --corner $(CORNER) -j $(JOBS) --out $(BUILD) $*
+	$(PROBEARC) characterise $(DECKS_OPTION) --corner $(CORNER) -j $(JOBS) --out $(BUILD) $*
 
 cells: $(CELLS:%=$(CELL_DIR)/%.json)
 
@@ -69,7 +73,7 @@ lib: $(LIBRARY)
 # Re-characterise only the cells in REDO with the binary of CMAKE_DIR and merge
 # again; a planted fault builds its own binary in a fresh CMAKE_DIR this way.
 redo: $(PROBEARC)
-	$(PROBEARC) characterise --corner $(CORNER) -j $(JOBS) --out $(BUILD) $(NETLIST_OPTION) $(REDO)
+	$(PROBEARC) characterise $(DECKS_OPTION) --corner $(CORNER) -j $(JOBS) --out $(BUILD) $(NETLIST_OPTION) $(REDO)
 	$(merge)
 
 # TESTS AND CHECKS
@@ -106,7 +110,7 @@ kit: $(LIBRARY)
 
 replay: $(LIBRARY)
 	$(left_out)
-	$(PROBEARC) replay --corner $(CORNER) -j $(JOBS) --out $(BUILD) --report $(REPORTS)/replay_$(CORNER).md $(LIBRARY) $(call written,$(CELLS))
+	$(PROBEARC) replay $(DECKS_OPTION) --corner $(CORNER) -j $(JOBS) --out $(BUILD) --report $(REPORTS)/replay_$(CORNER).md $(LIBRARY) $(call written,$(CELLS))
 
 paths: $(LIBRARY)
 	$(left_out)
@@ -121,7 +125,7 @@ offset: $(LIBRARY)
 	$(left_out)
 	@cells="$$(for tristate in $(call written,$(CELLS)); do grep -q three_state $(CELL_DIR)/$$tristate.lib && echo $$tristate; done)"; \
 	if [ -z "$$cells" ]; then echo "offset: no written cell of CELLS has a three-state output"; exit 1; fi; \
-	$(PROBEARC) offset --corner $(CORNER) -j $(JOBS) --out $(BUILD) \
+	$(PROBEARC) offset $(DECKS_OPTION) --corner $(CORNER) -j $(JOBS) --out $(BUILD) \
 	  --report $(REPORTS)/tristate_offset_$(CORNER).md $(LIBRARY) $$cells
 
 # Yosys maps sta/map_design.v with the cells of LIBRARY, and the mapped netlist
@@ -149,7 +153,7 @@ DEVICE_CORNERS = tt ff ss fs sf
 DEVICE_DIR     = $(BUILD)/devices
 
 $(DEVICE_DIR)/%.json: $(PROBEARC) $(DECKS)
-	$(PROBEARC) devices --corner $* -j $(JOBS) --out $(BUILD) $(RELEASE)
+	$(PROBEARC) devices $(DECKS_OPTION) --corner $* -j $(JOBS) --out $(BUILD) $(RELEASE)
 
 .PHONY: devices devices-tt
 devices: $(DEVICE_CORNERS:%=$(DEVICE_DIR)/%.json)
@@ -168,13 +172,13 @@ VMIN_SAMPLE = sg13g2_a221oi_1 sg13g2_ebufn_2
 vmin: $(PROBEARC)
 	@mkdir -p $(REPORTS)
 	@for corner in $(DEVICE_CORNERS); do \
-	  $(PROBEARC) vmin --corner $$corner -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_$$corner.md $(RELEASE); \
+	  $(PROBEARC) vmin $(DECKS_OPTION) --corner $$corner -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_$$corner.md $(RELEASE); \
 	  status=$$?; [ $$status -eq 0 -o $$status -eq 3 ] || exit $$status; \
 	done
 
 vmin-tt: $(PROBEARC)
 	@mkdir -p $(REPORTS)
-	$(PROBEARC) vmin --corner tt -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_sample_tt.md $(VMIN_SAMPLE)
+	$(PROBEARC) vmin $(DECKS_OPTION) --corner tt -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_sample_tt.md $(VMIN_SAMPLE)
 
 # MONTE CARLO
 # The full set: 200 samples of every release cell at the five corners. CI runs
@@ -186,12 +190,12 @@ MC_CORNERS = tt sf
 .PHONY: vmin-mc vmin-mc-ci worst-sample-test
 vmin-mc: $(PROBEARC) $(DEVICE_CORNERS:%=$(DEVICE_DIR)/%.json)
 	@mkdir -p $(REPORTS)
-	$(PROBEARC) monte-carlo --samples 200 -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_mc.md $(RELEASE); \
+	$(PROBEARC) monte-carlo $(DECKS_OPTION) --samples 200 -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_mc.md $(RELEASE); \
 	  status=$$?; [ $$status -eq 0 -o $$status -eq 3 ]
 
 vmin-mc-ci: $(PROBEARC) $(MC_CORNERS:%=$(DEVICE_DIR)/%.json)
 	@mkdir -p $(REPORTS)
-	$(PROBEARC) monte-carlo $(MC_CORNERS:%=--corner %) --samples 50 -j $(JOBS) --out $(BUILD) \
+	$(PROBEARC) monte-carlo $(DECKS_OPTION) $(MC_CORNERS:%=--corner %) --samples 50 -j $(JOBS) --out $(BUILD) \
 	  --report $(REPORTS)/vmin_mc_sample.md $(MC_SAMPLE)
 
 # The worst-sample pick and its test alone, so that a planted fault in it

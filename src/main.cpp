@@ -28,6 +28,16 @@ using namespace probearc;
 
 namespace {
 
+// The deck templates and the OpenSTA and Yosys scripts of the source tree that
+// probearc was built from, so that it runs from any working folder. Only this
+// file carries the path, so the module libraries stay the same in every copy.
+#ifndef PROBEARC_DECKS_DIR
+#error "PROBEARC_DECKS_DIR must name the source tree's decks folder (set by CMakeLists.txt)"
+#endif
+#ifndef PROBEARC_STA_DIR
+#error "PROBEARC_STA_DIR must name the source tree's sta folder (set by CMakeLists.txt)"
+#endif
+
 struct Arguments {
   std::string command;
   std::string corner = "tt";
@@ -36,6 +46,7 @@ struct Arguments {
   std::string output_file;
   std::string report;
   std::string sta_log, spice_log;
+  std::string decks;                        // --decks, empty: the source tree's
   int workers = 1;
   int points_per_deck = 0;                  // 0 keeps the characteriser's own
   std::string pair;
@@ -61,7 +72,8 @@ const char* const kUsage =
     "       probearc equation --report FILE [--corner C]... [--samples N] CELL...\n"
     "       probearc vmin --corner C [-j N] [--report FILE] CELL...   (exit 3: a listed miss)\n"
     "       probearc monte-carlo [--corner C]... [-j N] [--samples N] [--seed S] --report FILE CELL...   (exit 3: a miss)\n"
-    "options: --out FOLDER (default build), --netlist F (default: the kit's SPICE under $PDK_ROOT), -j N workers\n";
+    "options: --out FOLDER (default build), --netlist F (default: the kit's SPICE under $PDK_ROOT), -j N workers,\n"
+    "         --decks DIR (deck templates, default " PROBEARC_DECKS_DIR ")\n";
 
 [[noreturn]] void usage(const std::string& message) {
   std::cerr << "probearc: " << message << "\n" << kUsage;
@@ -108,6 +120,7 @@ Arguments parse(int argc, char** argv) {
     }
     else if (word == "--netlist") args.netlist = value();
     else if (word == "--out") args.out = value();
+    else if (word == "--decks") args.decks = value();
     else if (word == "-o") args.output_file = value();
     else if (word == "--report") args.report = value();
     else if (word == "--sta") args.sta_log = value();
@@ -134,8 +147,30 @@ Arguments parse(int argc, char** argv) {
   }
   if (args.command != "characterise" && (args.points_per_deck > 0 || !args.pair.empty()))
     usage("--points-per-deck and --pair serve characterise only");
+  // A --decks folder is checked whichever command it is given to
+  if (!args.decks.empty()) {
+    args.decks = fs::absolute(args.decks).lexically_normal().string();
+    if (!fs::is_directory(args.decks)) throw Error("--decks folder " + args.decks + " does not exist");
+  }
   if (args.netlist.empty()) args.netlist = netlist::default_netlist_path();
   return args;
+}
+
+// The deck templates: --decks, or the source tree's decks folder
+std::string decks_dir(const Arguments& args) {
+  if (!args.decks.empty()) return args.decks;
+  if (!fs::is_directory(PROBEARC_DECKS_DIR))
+    throw Error(std::string("deck folder ") + PROBEARC_DECKS_DIR +
+                " of the source tree that probearc was built from does not exist; give --decks DIR");
+  return PROBEARC_DECKS_DIR;
+}
+
+// An OpenSTA or Yosys script of the source tree's sta folder
+std::string sta_script(const std::string& name) {
+  if (!fs::is_directory(PROBEARC_STA_DIR))
+    throw Error(std::string("script folder ") + PROBEARC_STA_DIR +
+                " of the source tree that probearc was built from does not exist");
+  return (fs::path(PROBEARC_STA_DIR) / name).string();
 }
 
 void write_file(const fs::path& path, const std::string& text) {
@@ -150,7 +185,7 @@ characterise::Options options_from(const Arguments& args) {
   characterise::Options options;
   options.netlist = fs::absolute(args.netlist).string();
   options.out_dir = fs::absolute(args.out).string();
-  options.decks_dir = fs::absolute("decks").string();
+  options.decks_dir = decks_dir(args);
   options.workers = args.workers;
   if (args.points_per_deck > 0) options.points_per_deck = args.points_per_deck;
   options.pair_related = args.pair;
@@ -196,7 +231,7 @@ int prove(const Arguments& args) {
 
 vmin::Options vmin_options(const Arguments& args) {
   vmin::Options options;
-  options.decks_dir = fs::absolute("decks").string();
+  options.decks_dir = decks_dir(args);
   options.out_dir = fs::absolute(args.out).string();
   options.netlist = fs::absolute(args.netlist).string();
   options.workers = args.workers;
@@ -280,7 +315,7 @@ int replay(const Arguments& args) {
   checks::ReplaySetup setup;
   setup.netlist = fs::absolute(args.netlist).string();
   setup.out_dir = fs::absolute(args.out).string();
-  setup.decks_dir = fs::absolute("decks").string();
+  setup.decks_dir = decks_dir(args);
   setup.workers = args.workers;
   checks::ReplayBench bench(characterise::corner_by_name(args.corner), setup);
   return checks::replay(bench, args.names.front(), cells, args.report);
@@ -309,11 +344,11 @@ int offset(const Arguments& args) {
   checks::ReplaySetup setup;
   setup.netlist = fs::absolute(args.netlist).string();
   setup.out_dir = fs::absolute(args.out).string();
-  setup.decks_dir = fs::absolute("decks").string();
+  setup.decks_dir = decks_dir(args);
   setup.workers = args.workers;
   checks::ReplayBench bench(characterise::corner_by_name(args.corner), setup);
   checks::OffsetSetup runs;
-  runs.tcl = fs::absolute("sta/tristate_offset.tcl").string();
+  runs.tcl = sta_script("tristate_offset.tcl");
   runs.run_folder = (fs::absolute(args.out) / "offset" / args.corner).string();
   return checks::tristate_offset(bench, args.names.front(), cells, args.report, runs);
 }
@@ -322,8 +357,8 @@ int map(const Arguments& args) {
   if (args.output_file.empty() || args.report.empty() || args.names.size() != 2)
     usage("map needs -o FOLDER, --report FILE, a library and a design");
   checks::MapSetup setup;
-  setup.map_script = fs::absolute("sta/map.tcl").string();
-  setup.prove_script = fs::absolute("sta/map_prove.tcl").string();
+  setup.map_script = sta_script("map.tcl");
+  setup.prove_script = sta_script("map_prove.tcl");
   setup.run_folder = args.output_file;
   return checks::map_check(args.names[1], args.names[0], args.report, setup);
 }
@@ -332,8 +367,8 @@ int formats(const Arguments& args) {
   if (args.output_file.empty() || args.report.empty() || args.names.size() < 3)
     usage("formats needs -o FOLDER, --report FILE, a chain description, a library and cell files");
   checks::FormatsSetup setup;
-  setup.sdf_tcl = fs::absolute("sta/sdf_path.tcl").string();
-  setup.read_all_tcl = fs::absolute("sta/read_all.tcl").string();
+  setup.sdf_tcl = sta_script("sdf_path.tcl");
+  setup.read_all_tcl = sta_script("read_all.tcl");
   setup.corner = args.corner;
   setup.netlist = args.netlist;
   setup.folder = args.output_file;
@@ -343,7 +378,7 @@ int formats(const Arguments& args) {
 
 device::RunOptions device_options(const Arguments& args) {
   device::RunOptions options;
-  options.decks_dir = fs::absolute("decks").string();
+  options.decks_dir = decks_dir(args);
   options.out_dir = fs::absolute(args.out).string();
   options.workers = args.workers;
   return options;
