@@ -173,6 +173,13 @@ std::string sta_script(const std::string& name) {
   return (fs::path(PROBEARC_STA_DIR) / name).string();
 }
 
+// Every named cell is looked up before anything runs, so one error names all
+// the cells that the netlist lacks
+void check_cells(const Arguments& args, std::size_t first = 0) {
+  std::vector<std::string> cells(args.names.begin() + std::min(first, args.names.size()), args.names.end());
+  netlist::check_cells(args.netlist, cells);
+}
+
 void write_file(const fs::path& path, const std::string& text) {
   fs::create_directories(path.parent_path());
   std::ofstream out(path);
@@ -194,6 +201,7 @@ characterise::Options options_from(const Arguments& args) {
 
 int discover(const Arguments& args) {
   if (args.names.empty()) usage("discover needs at least one cell");
+  check_cells(args);
   for (const auto& name : args.names) {
     auto cell = netlist::read_cell(args.netlist, name);
     auto discovery = arcs::discover(cell);
@@ -205,6 +213,7 @@ int discover(const Arguments& args) {
 
 int prove(const Arguments& args) {
   if (args.names.empty()) usage("prove needs at least one cell");
+  check_cells(args);
   characterise::Characteriser characteriser(characterise::corner_by_name(args.corner), options_from(args));
   int failures = 0;
   for (const auto& name : args.names) {
@@ -264,6 +273,7 @@ void annotate_vmin(liberty::Cell& cell, const Arguments& args) {
 
 int characterise_cells(const Arguments& args) {
   if (args.names.empty()) usage("characterise needs at least one cell");
+  check_cells(args);
   characterise::Characteriser characteriser(characterise::corner_by_name(args.corner), options_from(args));
   fs::path folder = fs::path(args.out) / "cells" / args.corner;
   for (const auto& name : args.names) {
@@ -304,6 +314,7 @@ int merge(const Arguments& args) {
 
 int compare_kit(const Arguments& args) {
   if (args.names.size() < 2 || args.report.empty()) usage("compare-kit needs --report FILE, a library and cells");
+  check_cells(args, 1);
   std::vector<std::string> cells(args.names.begin() + 1, args.names.end());
   auto corner = characterise::corner_by_name(args.corner);
   return checks::compare_kit(corner, args.netlist, args.names.front(), cells, args.report);
@@ -311,6 +322,7 @@ int compare_kit(const Arguments& args) {
 
 int replay(const Arguments& args) {
   if (args.names.size() < 2 || args.report.empty()) usage("replay needs --report FILE, a library and cells");
+  check_cells(args, 1);
   std::vector<std::string> cells(args.names.begin() + 1, args.names.end());
   checks::ReplaySetup setup;
   setup.netlist = fs::absolute(args.netlist).string();
@@ -340,6 +352,7 @@ int chain(const Arguments& args) {
 
 int offset(const Arguments& args) {
   if (args.names.size() < 2 || args.report.empty()) usage("offset needs --report FILE, a library and cells");
+  check_cells(args, 1);
   std::vector<std::string> cells(args.names.begin() + 1, args.names.end());
   checks::ReplaySetup setup;
   setup.netlist = fs::absolute(args.netlist).string();
@@ -396,6 +409,7 @@ nlohmann::json read_json(const fs::path& path) {
 
 int devices(const Arguments& args) {
   if (args.names.empty()) usage("devices needs the cells whose device geometries are swept");
+  check_cells(args);
   auto start = std::chrono::steady_clock::now();
   auto corner = device::process_corner(args.corner);
   auto options = device_options(args);
@@ -430,6 +444,7 @@ int devices(const Arguments& args) {
 
 int equation(const Arguments& args) {
   if (args.report.empty() || args.names.empty()) usage("equation needs --report FILE and the cells");
+  check_cells(args);
   std::vector<std::string> names = args.corners.empty() ? device::process_corner_names() : args.corners;
   fs::path folder = fs::path(args.out) / "devices";
   auto spread = read_json(folder / "spread.json");
@@ -468,6 +483,7 @@ int equation(const Arguments& args) {
 
 int vmin_cells(const Arguments& args) {
   if (args.names.empty()) usage("vmin needs at least one cell");
+  check_cells(args);
   auto corner = device::process_corner(args.corner);
   auto options = vmin_options(args);
   std::vector<netlist::Cell> cells;
@@ -499,7 +515,9 @@ int vmin_cells(const Arguments& args) {
 int monte_carlo(const Arguments& args) {
   if (args.names.empty() || args.report.empty()) usage("monte-carlo needs --report FILE and at least one cell");
   if (args.samples < 50 || args.samples > 200) usage("monte-carlo takes 50 to 200 samples");
+  check_cells(args);
   std::vector<std::string> corners = args.corners.empty() ? device::process_corner_names() : args.corners;
+  for (const auto& name : corners) device::process_corner(name);   // every corner known before any run
   auto options = vmin_options(args);
   auto devices = device_options(args);
   fs::path folder = fs::path(args.out) / "devices";
