@@ -56,43 +56,355 @@ struct Arguments {
   std::vector<std::string> names;
 };
 
-const char* const kUsage =
-    "usage: probearc discover [--netlist F] CELL...\n"
-    "       probearc prove --corner C [-j N] CELL...\n"
-    "       probearc characterise --corner C [-j N] [--points-per-deck N] [--pair RELATED] CELL...\n"
-    "       probearc merge --corner C -o FILE CELL.lib...\n"
-    "       probearc compare-kit --corner C --report FILE LIB CELL...\n"
-    "       probearc replay --corner C [-j N] --report FILE LIB CELL...\n"
-    "       probearc offset --corner C [-j N] --report FILE LIB CELL...\n"
-    "       probearc paths --sta LOG --spice LOG --report FILE\n"
-    "       probearc chain [--netlist F] -o FOLDER DESCRIPTION LIB\n"
-    "       probearc formats --corner C -o FOLDER --report FILE DESCRIPTION LIB CELL.lib...\n"
-    "       probearc map -o FOLDER --report FILE LIB DESIGN\n"
-    "       probearc devices --corner C [-j N] [--samples N] [--seed S] CELL...\n"
-    "       probearc equation --report FILE [--corner C]... [--samples N] CELL...\n"
-    "       probearc vmin --corner C [-j N] [--report FILE] CELL...   (exit 3: a listed miss)\n"
-    "       probearc monte-carlo [--corner C]... [-j N] [--samples N] [--seed S] --report FILE CELL...   (exit 3: a miss)\n"
-    "options: --out FOLDER (default build), --netlist F (default: the kit's SPICE under $PDK_ROOT), -j N workers,\n"
-    "         --decks DIR (deck templates, default " PROBEARC_DECKS_DIR ")\n";
+// HELP
+// Each command's help: its synopsis, what it does, its arguments and options
+// with their defaults, and what it writes. The folders are those of the code
+// below and of the modules' run setups (runs/ and cache/ under --out).
+struct Command {
+  const char* name;
+  const char* synopsis;   // after "probearc NAME"
+  const char* summary;    // its line in `probearc --help`
+  const char* text;       // the rest of `probearc NAME --help`
+  bool decks;             // reads deck templates
+};
+
+const char* const kOutOption = "  --out FOLDER        the folder that it writes under (default build, in the working folder)\n";
+const char* const kNetlistOption =
+    "  --netlist F         the cells' SPICE or CDL netlist (default the kit's SPICE under $PDK_ROOT)\n";
+const char* const kJobsOption = "  -j N                ngspice workers, one thread each (default 1)\n";
+
+const Command kCommands[] = {
+    {"discover", "[--netlist F] [--out FOLDER] CELL...",
+     "find each cell's function and arcs by switch-level analysis",
+     "Reads each CELL from the netlist, finds its logic function, three-state condition and arcs by\n"
+     "switch-level analysis, and prints them. Runs no simulation.\n"
+     "\n"
+     "  CELL...             cells of the netlist\n"
+     "%NETLIST%%OUT%"
+     "\n"
+     "Writes under --out:\n"
+     "  discovery/CELL.json   the discovered function, three-state condition and arcs\n",
+     false},
+    {"prove", "[--corner C] [-j N] [--out FOLDER] [--netlist F] CELL...",
+     "prove each cell's function and sensitise every arc in ngspice",
+     "Simulates every input vector of each CELL and every discovered arc in ngspice, and prints how many\n"
+     "vectors give the discovered output and how many arcs are sensitised. Exits 1 when one is not.\n"
+     "\n"
+     "  CELL...             cells of the netlist\n"
+     "  --corner C          the corner (default tt, the only one that this release characterises)\n"
+     "%JOBS%%OUT%%NETLIST%"
+     "\n"
+     "Writes under --out:\n"
+     "  runs/CORNER/        the ngspice decks and logs, one folder per worker\n"
+     "  cache/              the simulation results by deck hash, which later runs reuse\n",
+     true},
+    {"characterise", "[--corner C] [-j N] [--points-per-deck N] [--pair RELATED] [--out FOLDER] [--netlist F] CELL...",
+     "characterise cells into Liberty, with the Vmin of every arc",
+     "Characterises each CELL from its transistor netlist: discovers its function and arcs, proves them\n"
+     "in ngspice, measures its NLDM tables on a grid refined until bilinear interpolation holds, and\n"
+     "writes a Liberty cell. A cell whose tables miss their bound is left out, with its measured error.\n"
+     "Each written cell also gets the Vmin bisection of every arc at the corner's process, as\n"
+     "`probearc vmin` runs it, and each timing group holds its arc's Vmin as probearc_vmin.\n"
+     "\n"
+     "  CELL...             cells of the netlist, all checked before any simulation\n"
+     "  --corner C          the corner (default tt, the only one that this release characterises)\n"
+     "%JOBS%"
+     "  --points-per-deck N operating points in one ngspice deck (default 16)\n"
+     "  --pair RELATED      measure only the pin pairs of related pin RELATED, without pin capacitance,\n"
+     "                      into a record of their own; writes no Liberty and runs no Vmin\n"
+     "%OUT%%NETLIST%"
+     "\n"
+     "Writes under --out:\n"
+     "  cells/CORNER/CELL.json           the record: discovery, function proof, refinement of each pin pair\n"
+     "  cells/CORNER/CELL.lib            the Liberty cell, when every table holds its bound\n"
+     "  cells/CORNER/CELL.missed         instead of CELL.lib, why the cell is left out of the library\n"
+     "  cells/CORNER/CELL.RELATED.json   with --pair, the record of RELATED's pairs only\n"
+     "  vmin/CORNER/CELL.json            the Vmin bisection of every arc of a written cell\n"
+     "  runs/CORNER/, runs/vmin/CORNER/  the ngspice decks and logs, one folder per worker\n"
+     "  cache/                           the simulation results by deck hash, which later runs reuse\n"
+     "A cell left out of the library still exits 0; `probearc merge` joins the CELL.lib files.\n",
+     true},
+    {"merge", "[--corner C] -o FILE CELL.lib...",
+     "join cell Liberty files into one library",
+     "Joins the Liberty cells of the CELL.lib files that characterise wrote into one library named\n"
+     "probearc_CORNER, under the shipped Liberty header of the corner, and prints how many cells it wrote.\n"
+     "\n"
+     "  CELL.lib...         cell files, e.g. build/cells/tt/*.lib\n"
+     "  -o FILE             the library to write (its folder is made)\n"
+     "  --corner C          the corner whose shipped header it takes (default tt)\n"
+     "\n"
+     "Writes FILE only.\n",
+     false},
+    {"compare-kit", "[--corner C] --report FOLDER [--netlist F] LIB CELL...",
+     "compare discovered arcs and our tables with the shipped Liberty",
+     "Compares each CELL's discovered function, three_state and arcs with the shipped Liberty of the\n"
+     "corner, by truth table, and the tables of LIB with the shipped tables. Exits 1 when a function\n"
+     "or three_state differs, or when no table of LIB matches one of the kit's.\n"
+     "\n"
+     "  LIB                 our library\n"
+     "  CELL...             its cells to compare, all in the netlist\n"
+     "  --report FOLDER     the folder of the two reports\n"
+     "  --corner C          the corner (default tt)\n"
+     "%NETLIST%"
+     "\n"
+     "Writes FOLDER/kit_arcs.md and FOLDER/kit_tables_CORNER.md, and nothing under --out.\n",
+     false},
+    {"replay", "[--corner C] [-j N] --report FILE [--out FOLDER] [--netlist F] LIB CELL...",
+     "replay the tables of a library at fresh points in ngspice",
+     "Replays every delay, transition and disable table of each CELL of LIB at fresh points in ngspice\n"
+     "from deck templates of its own, and checks max_capacitance in every side state. Exits 1 when a\n"
+     "point misses its bound (5% or 2 ps, the larger).\n"
+     "\n"
+     "  LIB                 the library under test\n"
+     "  CELL...             its cells to replay, all in the netlist\n"
+     "  --report FILE       the report to write\n"
+     "  --corner C          the corner (default tt)\n"
+     "%JOBS%%OUT%%NETLIST%"
+     "\n"
+     "Writes FILE, and under --out:\n"
+     "  runs/replay/CORNER/, runs/replay_disable/CORNER/   the ngspice decks and logs\n"
+     "  cache/              the simulation results by deck hash, which later runs reuse\n",
+     true},
+    {"offset", "[--corner C] [-j N] --report FILE [--out FOLDER] [--netlist F] LIB CELL...",
+     "OpenSTA against ngspice on three-state outputs (report only)",
+     "Times the three-state outputs of each CELL of LIB in OpenSTA (sta/tristate_offset.tcl of the\n"
+     "source tree) and in ngspice at equal external load, and reports the offsets.\n"
+     "\n"
+     "  LIB                 the library under test\n"
+     "  CELL...             its cells with a three-state output, all in the netlist\n"
+     "  --report FILE       the report to write\n"
+     "  --corner C          the corner (default tt)\n"
+     "%JOBS%%OUT%%NETLIST%"
+     "\n"
+     "Writes FILE, and under --out:\n"
+     "  offset/CORNER/CELL/  design.v, stimulus.tcl and the OpenSTA log sta.log\n"
+     "  runs/replay/CORNER/ the ngspice decks and logs\n"
+     "  cache/              the simulation results by deck hash, which later runs reuse\n",
+     true},
+    {"paths", "--sta LOG --spice LOG --report FILE",
+     "compare the timed paths of an OpenSTA log and an ngspice log",
+     "Compares every path delay of the chain in the OpenSTA log with the ngspice log (sta/Makefile makes\n"
+     "both) and exits 1 when a path misses its bound of 10%.\n"
+     "\n"
+     "  --sta LOG           the OpenSTA log of sta/timed_path.tcl\n"
+     "  --spice LOG         the ngspice log of the chain deck\n"
+     "  --report FILE       the report to write\n"
+     "\n"
+     "Writes FILE only.\n",
+     false},
+    {"chain", "[--netlist F] -o FOLDER DESCRIPTION LIB",
+     "write the timed-path chain of a description",
+     "Builds the chain of DESCRIPTION (e.g. sta/chain.txt) from the cells that LIB holds, leaving out the\n"
+     "stages whose cell it lacks.\n"
+     "\n"
+     "  DESCRIPTION         the chain's stages\n"
+     "  LIB                 the library under test\n"
+     "  -o FOLDER           the folder to write\n"
+     "%NETLIST%"
+     "\n"
+     "Writes FOLDER/chain.v, chain.tcl, chain.sp and chain.spef.\n",
+     false},
+    {"formats", "[--corner C] -o FOLDER --report FILE [--netlist F] DESCRIPTION LIB CELL.lib...",
+     "check that OpenSTA reads the written Liberty, SPEF and SDF",
+     "Has OpenSTA read LIB, each CELL.lib in a library of its own, and the SPEF and SDF of the chain of\n"
+     "DESCRIPTION (sta/read_all.tcl of the source tree), and compares the paths that the SDF gives with\n"
+     "those from the Liberty and the SPEF (sta/sdf_path.tcl). Fails on an error or unexpected line.\n"
+     "\n"
+     "  DESCRIPTION         the chain's stages (e.g. sta/chain.txt)\n"
+     "  LIB                 the merged library\n"
+     "  CELL.lib...         the cell files\n"
+     "  -o FOLDER           the folder to write\n"
+     "  --report FILE       the report to write\n"
+     "  --corner C          the corner whose shipped header wraps each cell file (default tt)\n"
+     "%NETLIST%"
+     "\n"
+     "Writes FILE, and in FOLDER:\n"
+     "  chain/              chain.v, chain.tcl, chain.sp, chain.spef and chain.sdf\n"
+     "  cells/CELL.lib      each cell file wrapped in a library\n"
+     "  sdf_write.log, sdf_read.log, sdf_write_paths.txt, sdf_read_paths.txt, read_all.log\n",
+     false},
+    {"map", "-o FOLDER --report FILE LIB DESIGN",
+     "map a design with a library in Yosys and prove it equivalent",
+     "Maps the Verilog DESIGN with the cells of LIB in Yosys (sta/map.tcl of the source tree) and proves\n"
+     "the mapped netlist equivalent to it (sta/map_prove.tcl). Exits 1 when it is not.\n"
+     "\n"
+     "  LIB                 the library\n"
+     "  DESIGN              the Verilog design (e.g. sta/map_design.v)\n"
+     "  -o FOLDER           the folder to write, emptied first\n"
+     "  --report FILE       the report to write\n"
+     "\n"
+     "Writes FILE, and in FOLDER: mapped.v, map.log, mapped_cells.json and prove.log.\n",
+     false},
+    {"devices", "[--corner C] [-j N] [--samples N] [--seed S] [--out FOLDER] [--netlist F] CELL...",
+     "extract the device terms of the cells' transistor geometries",
+     "Sweeps every transistor geometry of the CELLs at process corner C in ngspice and extracts Vt,lin,\n"
+     "Vt,sat, SS, n, lambda and beta, checked against a second method. At tt it also draws the global\n"
+     "and mismatch spread of Vt,sat from the kit's statistical sections.\n"
+     "\n"
+     "  CELL...             cells of the netlist, all checked before any simulation\n"
+     "  --corner C          the process corner: tt, ff, ss, fs or sf (default tt)\n"
+     "%JOBS%"
+     "  --samples N         global samples and mismatch pairs of the tt spread (default 200)\n"
+     "  --seed S            the first seed of the spread (default 1)\n"
+     "%OUT%%NETLIST%"
+     "\n"
+     "Writes under --out:\n"
+     "  devices/CORNER.json the device terms of every geometry\n"
+     "  devices/spread.json at tt, the global and mismatch spread\n"
+     "  runs/devices/       the ngspice decks and logs of each run (CORNER, check_CORNER, global, mos_tt_mismatch)\n"
+     "  cache/              the simulation results by deck hash, which later runs reuse\n",
+     true},
+    {"equation", "--report FILE [--corner C]... [--samples N] [--out FOLDER] [--netlist F] CELL...",
+     "evaluate equation (1) of the Vmin estimate for every arc",
+     "Evaluates equation (1) of the Vmin estimation method for every arc of each CELL from what\n"
+     "`probearc devices` wrote under --out. Runs no simulation.\n"
+     "\n"
+     "  CELL...             cells of the netlist, all checked first\n"
+     "  --report FILE       the report to write\n"
+     "  --corner C          a process corner to evaluate, repeatable (default tt, ff, ss, fs and sf)\n"
+     "  --samples N         the sample count of the estimate (default 200)\n"
+     "  --out FOLDER        the folder that holds devices/ (default build, in the working folder)\n"
+     "%NETLIST%"
+     "\n"
+     "Reads devices/spread.json and devices/CORNER.json under --out, and writes FILE only.\n",
+     false},
+    {"vmin", "[--corner C] [-j N] [--report FILE] [--out FOLDER] [--netlist F] CELL...",
+     "find the Vmin of every arc by bisection",
+     "Finds the Vmin of every arc of each CELL at process corner C by bisection to a 2 mV bracket, repeats\n"
+     "it from another bracket, and runs transients at both ends of one arc per cell. Exits 3 when an arc\n"
+     "has no Vmin, its repeat disagrees or the transient check disagrees (a listed miss).\n"
+     "\n"
+     "  CELL...             cells of the netlist, all checked before any simulation\n"
+     "  --corner C          the process corner: tt, ff, ss, fs or sf (default tt)\n"
+     "%JOBS%"
+     "  --report FILE       a report to write (default none)\n"
+     "%OUT%%NETLIST%"
+     "\n"
+     "Writes under --out:\n"
+     "  vmin/CORNER/CELL.json   every arc's bisection, its repeat and the transient check\n"
+     "  runs/vmin/CORNER/   the ngspice decks and logs, one folder per worker\n"
+     "  cache/              the simulation results and Vmin judgements, which later runs reuse\n",
+     true},
+    {"monte-carlo", "[--corner C]... [-j N] [--samples N] [--seed S] --report FILE [--out FOLDER] [--netlist F] CELL...",
+     "Monte Carlo of the Vmin of every arc, with the pair tests",
+     "Runs the Vmin bisection of every arc of each CELL in --samples Monte Carlo samples at each process\n"
+     "corner, with the nominal run, the estimate of equation (1), and the pair test of each deck against\n"
+     "the mismatch and global references. Needs `probearc devices` at every corner (and tt for the\n"
+     "spread) under the same --out. Exits 3 when a sample has no Vmin or a pair test fails.\n"
+     "\n"
+     "  CELL...             cells of the netlist, all checked before any simulation\n"
+     "  --report FILE       the report to write\n"
+     "  --corner C          a process corner, repeatable (default tt, ff, ss, fs and sf)\n"
+     "%JOBS%"
+     "  --samples N         samples per cell and corner, 50 to 200 (default 200)\n"
+     "  --seed S            the first sample's seed (default 1)\n"
+     "%OUT%%NETLIST%"
+     "\n"
+     "Reads devices/spread.json and devices/CORNER.json under --out, and writes under --out:\n"
+     "  vmin_mc/CORNER/CELL.json   every sample's bisection and pair values\n"
+     "  runs/vmin/CORNER/, runs/vmin_mc/CORNER/, runs/devices/   the ngspice decks and logs\n"
+     "  cache/              the simulation results and Vmin judgements, which later runs reuse\n",
+     true},
+};
+
+const Command* find_command(const std::string& name) {
+  for (const auto& command : kCommands) {
+    if (name == command.name) return &command;
+  }
+  return nullptr;
+}
+
+std::string replace_all(std::string text, const std::string& from, const std::string& to) {
+  for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+    text.replace(at, from.size(), to);
+  return text;
+}
+
+std::string command_help(const Command& command) {
+  std::string text = replace_all(command.text, "%OUT%", kOutOption);
+  text = replace_all(text, "%NETLIST%", kNetlistOption);
+  text = replace_all(text, "%JOBS%", kJobsOption);
+  return std::string("usage: probearc ") + command.name + " " + command.synopsis + "\n\n" + text +
+         "\nOptions of every command:\n"
+         "  --decks DIR         the deck templates" + (command.decks ? "" : " (this command reads none)") +
+         "\n                      (default " + PROBEARC_DECKS_DIR + ", of the source tree)\n"
+         "  -h, --help          this help\n"
+         "Exit: 0 done, 1 a failure or a check that fails, 2 a usage error" +
+         (std::string(command.name) == "vmin" || std::string(command.name) == "monte-carlo" ? ", 3 a listed miss" : "") +
+         ".\n";
+}
+
+std::string global_help() {
+  std::string text =
+      "usage: probearc COMMAND [OPTION...] [ARGUMENT...]\n"
+      "\n"
+      "probearc characterises SG13G2 standard cells from their transistor netlists with ngspice.\n"
+      "\n"
+      "Commands:\n";
+  for (const auto& command : kCommands) {
+    std::string name = command.name;
+    text += "  " + name + std::string(name.size() < 14 ? 14 - name.size() : 1, ' ') + command.summary + "\n";
+  }
+  text += std::string(
+              "\n"
+              "`probearc COMMAND --help` gives a command's arguments, defaults and the folders that it writes.\n"
+              "Every command takes --decks DIR, the deck templates (default ") +
+          PROBEARC_DECKS_DIR + ").\n";
+  return text;
+}
+
+std::string current_command;   // the command of the usage errors' pointer
 
 [[noreturn]] void usage(const std::string& message) {
-  std::cerr << "probearc: " << message << "\n" << kUsage;
+  std::cerr << "probearc: " << message << "\n";
+  if (find_command(current_command))
+    std::cerr << "`probearc " << current_command << " --help` gives its arguments and options.\n";
+  else
+    std::cerr << "`probearc --help` lists the commands.\n";
   std::exit(2);
 }
 
-[[noreturn]] void help() {
-  std::cout << kUsage;
+[[noreturn]] void print_and_exit(const std::string& text) {
+  std::cout << text;
   std::exit(0);
+}
+
+// A whole number in [low, high], or a usage error that names the option
+long whole_number(const std::string& option, const std::string& text, long low, long high) {
+  long parsed = 0;
+  try {
+    std::size_t used = 0;
+    parsed = std::stol(text, &used);
+    if (used != text.size()) throw std::invalid_argument(text);
+  } catch (const std::exception&) {
+    usage(option + " needs a whole number, not '" + text + "'");
+  }
+  if (parsed < low || parsed > high)
+    usage(option + " needs a number from " + std::to_string(low) + " to " + std::to_string(high) + ", not " + text);
+  return parsed;
 }
 
 Arguments parse(int argc, char** argv) {
   if (argc < 2) usage("no command");
   Arguments args;
   args.command = argv[1];
-  if (args.command == "--help" || args.command == "-h" || args.command == "help") help();
+  if (args.command == "--help" || args.command == "-h") print_and_exit(global_help());
+  if (args.command == "help") {
+    if (argc < 3) print_and_exit(global_help());
+    const Command* command = find_command(argv[2]);
+    if (!command) usage(std::string("unknown command ") + argv[2]);
+    print_and_exit(command_help(*command));
+  }
+  const Command* command = find_command(args.command);
+  if (!command) usage(args.command[0] == '-' ? "the command comes first, before " + args.command
+                                              : "unknown command " + args.command);
+  current_command = args.command;
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
-    if (word == "--help" || word == "-h") help();
+    if (word == "--help" || word == "-h") print_and_exit(command_help(*command));
+  }
+  for (int i = 2; i < argc; ++i) {
+    std::string word = argv[i];
     auto value = [&]() -> std::string {
       if (i + 1 >= argc) usage(word + " needs a value");
       return argv[++i];
@@ -100,23 +412,10 @@ Arguments parse(int argc, char** argv) {
     if (word == "--corner") {
       args.corner = value();
       args.corners.push_back(args.corner);
-    } else if (word == "--samples" || word == "--seed") {
-      std::string count = value();
-      long parsed = 0;
-      try {
-        size_t used = 0;
-        parsed = std::stol(count, &used);
-        if (used != count.size()) throw std::invalid_argument(count);
-      } catch (const std::exception&) {
-        usage(word + " needs a whole number, not '" + count + "'");
-      }
-      if (word == "--samples") {
-        if (parsed < 3 || parsed > 100000) usage("--samples needs a count from 3 to 100000");
-        args.samples = static_cast<int>(parsed);
-      } else {
-        if (parsed < 1) usage("--seed needs a positive number");
-        args.seed = parsed;
-      }
+    } else if (word == "--samples") {
+      args.samples = static_cast<int>(whole_number(word, value(), 3, 100000));
+    } else if (word == "--seed") {
+      args.seed = whole_number(word, value(), 1, 1000000000);
     }
     else if (word == "--netlist") args.netlist = value();
     else if (word == "--out") args.out = value();
@@ -126,23 +425,9 @@ Arguments parse(int argc, char** argv) {
     else if (word == "--sta") args.sta_log = value();
     else if (word == "--spice") args.spice_log = value();
     else if (word == "--pair") args.pair = value();
-    else if (word == "--points-per-deck") {
-      std::string count = value();
-      try {
-        args.points_per_deck = std::stoi(count);
-      } catch (const std::exception&) {
-        usage("--points-per-deck needs a count, not '" + count + "'");
-      }
-      if (args.points_per_deck < 1) usage("--points-per-deck needs a count of at least 1");
-    } else if (word == "-j") {
-      std::string count = value();
-      try {
-        args.workers = std::stoi(count);
-      } catch (const std::exception&) {
-        usage("-j needs a count, not '" + count + "'");
-      }
-      if (args.workers < 1) usage("-j needs a count of at least 1");
-    } else if (!word.empty() && word[0] == '-') usage("unknown option " + word);
+    else if (word == "--points-per-deck") args.points_per_deck = static_cast<int>(whole_number(word, value(), 1, 100000));
+    else if (word == "-j") args.workers = static_cast<int>(whole_number(word, value(), 1, 4096));
+    else if (!word.empty() && word[0] == '-') usage("unknown option " + word);
     else args.names.push_back(word);
   }
   if (args.command != "characterise" && (args.points_per_deck > 0 || !args.pair.empty()))
@@ -313,7 +598,7 @@ int merge(const Arguments& args) {
 }
 
 int compare_kit(const Arguments& args) {
-  if (args.names.size() < 2 || args.report.empty()) usage("compare-kit needs --report FILE, a library and cells");
+  if (args.names.size() < 2 || args.report.empty()) usage("compare-kit needs --report FOLDER, a library and cells");
   check_cells(args, 1);
   std::vector<std::string> cells(args.names.begin() + 1, args.names.end());
   auto corner = characterise::corner_by_name(args.corner);
