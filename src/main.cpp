@@ -594,6 +594,8 @@ int merge(const Arguments& args) {
   auto corner = characterise::corner_by_name(args.corner);
   auto header = liberty::read_header(characterise::shipped_liberty_path(corner));
   write_file(args.output_file, liberty::merge_cell_files(header, "probearc_" + args.corner, args.names));
+  std::cout << "merge: " << args.names.size() << (args.names.size() == 1 ? " cell" : " cells") << " written to "
+            << args.output_file << " (library probearc_" << args.corner << ")\n";
   return 0;
 }
 
