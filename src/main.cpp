@@ -271,8 +271,9 @@ const Command kCommands[] = {
     {"vmin", "[--corner C] [-j N] [--report FILE] [--out FOLDER] [--netlist F] CELL...",
      "find the Vmin of every arc by bisection",
      "Finds the Vmin of every arc of each CELL at process corner C by bisection to a 2 mV bracket, repeats\n"
-     "it from another bracket, and runs transients at both ends of one arc per cell. Exits 3 when an arc\n"
-     "has no Vmin, its repeat disagrees or the transient check disagrees (a listed miss).\n"
+     "it from another bracket, and runs a transient with 10 ms holds at both ends of one arc per cell.\n"
+     "Exits 3 when an arc has no Vmin, its repeat disagrees or the 10 ms transient disagrees with the DC\n"
+     "verdict (a listed miss).\n"
      "\n"
      "  CELL...             cells of the netlist, all checked before any simulation\n"
      "  --corner C          the process corner: tt, ff, ss, fs or sf (default tt)\n"
@@ -282,8 +283,8 @@ const Command kCommands[] = {
      "\n"
      "Writes under --out:\n"
      "  vmin/CORNER/CELL.json   every arc's bisection, its repeat and the transient check\n"
-     "  runs/vmin/CORNER/   the ngspice decks and logs, one folder per worker\n"
-     "  cache/              the simulation results and Vmin judgements, which later runs reuse\n",
+     "  runs/vmin/CORNER/       the ngspice decks and logs, one folder per worker\n"
+     "  cache/                  the simulation results and Vmin judgements, which later runs reuse\n",
      true},
     {"monte-carlo", "[--corner C]... [-j N] [--samples N] [--seed S] --report FILE [--out FOLDER] [--netlist F] CELL...",
      "Monte Carlo of the Vmin of every arc, with the pair tests",
