@@ -62,8 +62,11 @@ $(BUILD)/.deps: tools/install-deps
 	tools/install-deps
 	@mkdir -p $(@D) && touch $@
 
+# -O2 as in RelWithDebInfo, without the debug information, which took a third
+# of the compile time.
 $(PROBEARC): $(BUILD)/.deps $(SOURCES) $(wildcard tests/*.cpp)
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo -DPROBEARC_COMPILER_CACHE=$(abspath $(BUILD))/ccache >/dev/null
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_FLAGS_RELEASE="-O2 -DNDEBUG" \
+	  -DPROBEARC_COMPILER_CACHE=$(abspath $(BUILD))/ccache >/dev/null
 	cmake --build $(CMAKE_DIR) --target probearc -j $(JOBS)
 
 # LIBRARY

@@ -15,7 +15,7 @@ Both install the Debian packages that they need (`tools/install-deps`, run as ro
 
 The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_inv_1, sg13g2_nand2_1 and the tri-state drivers sg13g2_ebufn_2 and sg13g2_einvn_8. A cell whose tables miss their bound is left out of the library with its measured error (a `.missed` file beside the cell's JSON record, and a row in signoff/pending).
 
-Characterising a cell also finds the Vmin of every arc at tt (the bisection, its repeat and the transient check at both ends of the bracket), and the library carries it as `probearc_vmin` in each timing group. A run writes under build/: cells/CORNER (each cell's Liberty and JSON record), vmin/CORNER, cache (every simulation result, keyed by a hash of all that its session reads) and runs (one folder per ngspice worker). COST_PLACEHOLDER
+Characterising a cell also finds the Vmin of every arc at tt (the bisection, its repeat and the transient check at both ends of the bracket), and the library carries it as `probearc_vmin` in each timing group. A run writes under build/: cells/CORNER (each cell's Liberty and JSON record), vmin/CORNER, cache (every simulation result, keyed by a hash of all that its session reads) and runs (one folder per ngspice worker). A cell's cost from a cold cache, Vmin included, is in reports/benchmark_tt.md, which tools/benchmark wrote at 34f9015 with 4 workers while two CI runs held the machine's other four cores. There inv_1 took 13 s (39 core-seconds), a221oi_1 245 s (749), mux4_1 822 s (2205), and the eight release cells 1574 s (4486).
 
 `make test` characterises and checks a fixed sample of the release cells (SAMPLE in the Makefile: every release cell but sg13g2_mux4_1 and sg13g2_einvn_8), which holds the cells of the planted faults and fits the CI budget, and takes sg13g2_buf_1 through the route for a user's own cells below. `make test TEST_SET=release` runs the same checks on every release cell. CI runs `.ci/run`, which calls `make test` and then the sign-off of the sample and of sg13g2_buf_1.
 

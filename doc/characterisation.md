@@ -212,6 +212,6 @@ Each transient runs one output edge. With the cache empty, `make lib` of the eig
 | sg13g2_ebufn_2 | 2301 | A 9x7, TE_B disable 9x4, TE_B enable 15x16 |
 | sg13g2_einvn_8 | 3942 | A 11x14, TE_B disable 11x4, TE_B enable 19x19 |
 
-A disable table runs its smallest load only, so its 9 by 4 grid costs 34 transients. An enable table costs most, because its delay bends at small loads and crosses zero at slow slews: about 1800 transients for ebufn_2 and 2700 for einvn_8. With load intervals halved, mux4_1 took 6343 transients and inv_1 1067. The corner's model section copied beside the deck cuts the model load from about 0.27 s to 0.054 s a session. reports/benchmark_tt.md, written by tools/benchmark from a cold run of its own, gives 10.2 transients per table entry over the eight cells and 2942 core-seconds in all (mux4_1 1449, inv_1 24). On mux4_1's S1 table, one ngspice process per transient took 1.31 times the core-seconds of sessions of 16 (1.07 and 1.60 in two rounds), because the long slow-slew transients outweigh the 0.10 core-s that each extra process costs.
+A disable table runs its smallest load only, so its 9 by 4 grid costs 34 transients. An enable table costs most, because its delay bends at small loads and crosses zero at slow slews: about 1800 transients for ebufn_2 and 2700 for einvn_8. With load intervals halved, mux4_1 took 6343 transients and inv_1 1067. The corner's model section copied beside the deck cuts the model load from about 0.27 s to 0.054 s a session. reports/benchmark_tt.md, written by tools/benchmark at 34f9015 from a cold run of its own with 4 workers (two CI runs held the other four cores), gives 10.2 transients per table entry over the eight cells and 4486 core-seconds in all, Vmin at tt included (mux4_1 2205, inv_1 39). The run at 7e2f06c, before characterisation found the Vmin and on a machine with more cores free, gave the same transient counts in 2942 core-seconds. On mux4_1's S1 table, one ngspice process per transient took 1.47 times the core-seconds of sessions of 16 (1.40 and 1.54 in two rounds), at 0.188 core-s for each extra process.
 
 CI characterises and checks a fixed sample of the release cells, every one but sg13g2_mux4_1 and sg13g2_einvn_8. The sample holds the cells of the planted faults (a221oi_1, xnor2_1 and ebufn_2) and nor4_2, whose stacked pull-up showed the error of a charged stack. mux4_1 and einvn_8 are checked by `make test TEST_SET=release` and `signoff run signoff/stdcell_release.toml` outside CI. On a clean clone at commit 8c73705, CI took 1637 s on two cores of this machine while other jobs ran on its other cores (unit tests 241 s, sample library 608 s, checks 300 s, sign-off 488 s with its five planted faults), and signed off with SIGNOFF PASS.

@@ -1,4 +1,4 @@
-<!-- Written by tools/benchmark at commit 7e2f06c with uncommitted changes, 2026-12-20. -->
+<!-- Written by tools/benchmark at commit 34f9015, 2026-12-20. -->
 # Characterisation cost at tt
 
 Every figure below comes from one run of `tools/benchmark`, which characterises each release cell from an empty cache in a run folder of its own (build-bench/benchmark) and then runs the pin pairs of one mux4_1 input with the normal sessions and with one ngspice process per transient. Core-seconds are the user and system time of probearc and of every ngspice process that it ran, so they change little with the number of workers that share a run.
@@ -8,11 +8,11 @@ Every figure below comes from one run of `tools/benchmark`, which characterises 
 | item | value |
 |---|---|
 | cores of the machine | 8 |
-| cores the run was allowed | 6 (2-7) |
-| ngspice workers | 6 |
+| cores the run was allowed | 4 (4-7) |
+| ngspice workers | 4 |
 | simulator | ngspice-45 |
-| source | commit 7e2f06c with uncommitted changes |
-| command | `taskset -c 2-7 tools/benchmark -j 6 --build build-bench` |
+| source | commit 34f9015 |
+| command | `taskset -c 4-7 tools/benchmark -j 4 --build build-bench` |
 
 ## Release cells from an empty cache
 
@@ -20,15 +20,15 @@ A table entry is one (slew, load) point of a pin pair's final grid, which holds 
 
 | cell | written | pin pairs | table entries | state edges | transients | transients per entry | wall s | core-s | core-s per transient |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_xnor2_1 | yes | 2 | 224 | 2366 | 2426 | 10.8 | 44 | 171 | 0.070 |
-| sg13g2_nor4_2 | yes | 4 | 418 | 3024 | 3060 | 7.3 | 51 | 206 | 0.067 |
-| sg13g2_a221oi_1 | yes | 5 | 422 | 6533 | 6790 | 16.1 | 105 | 436 | 0.064 |
-| sg13g2_mux4_1 | yes | 6 | 281 | 4734 | 5349 | 19.0 | 416 | 1449 | 0.271 |
-| sg13g2_inv_1 | yes | 1 | 132 | 966 | 975 | 7.4 | 6 | 24 | 0.025 |
-| sg13g2_nand2_1 | yes | 2 | 253 | 1848 | 1866 | 7.4 | 17 | 71 | 0.038 |
-| sg13g2_ebufn_2 | yes | 3 | 339 | 2274 | 2301 | 6.8 | 64 | 259 | 0.113 |
-| sg13g2_einvn_8 | yes | 3 | 559 | 3914 | 3942 | 7.1 | 75 | 326 | 0.083 |
-| all 8 | | 26 | 2628 | 25659 | 26709 | 10.2 | 779 | 2942 | 0.110 |
+| sg13g2_xnor2_1 | yes | 2 | 224 | 2366 | 2426 | 10.8 | 81 | 222 | 0.091 |
+| sg13g2_nor4_2 | yes | 4 | 418 | 3024 | 3060 | 7.3 | 100 | 310 | 0.101 |
+| sg13g2_a221oi_1 | yes | 5 | 422 | 6533 | 6790 | 16.1 | 245 | 749 | 0.110 |
+| sg13g2_mux4_1 | yes | 6 | 281 | 4734 | 5349 | 19.0 | 822 | 2205 | 0.412 |
+| sg13g2_inv_1 | yes | 1 | 132 | 966 | 975 | 7.4 | 13 | 39 | 0.040 |
+| sg13g2_nand2_1 | yes | 2 | 253 | 1848 | 1866 | 7.4 | 35 | 103 | 0.055 |
+| sg13g2_ebufn_2 | yes | 3 | 339 | 2274 | 2301 | 6.8 | 135 | 408 | 0.177 |
+| sg13g2_einvn_8 | yes | 3 | 559 | 3914 | 3942 | 7.1 | 142 | 450 | 0.114 |
+| all 8 | | 26 | 2628 | 25659 | 26709 | 10.2 | 1574 | 4486 | 0.168 |
 
 ## Sessions against one process per transient (sg13g2_mux4_1 S1)
 
@@ -36,11 +36,11 @@ Each of 2 rounds characterises S1 to X combinational of sg13g2_mux4_1 with `--pa
 
 | round | transients a session | ngspice processes | transients | wall s | core-s, whole run | core-s, table |
 |---|---|---|---|---|---|---|
-| 1 | 16 | 158 | 2287 | 188 | 700 | 636 |
-| 1 | 1 | 2345 | 2281 | 143 | 801 | 682 |
-| 2 | 1 | 2345 | 2281 | 165 | 923 | 823 |
-| 2 | 16 | 158 | 2287 | 152 | 577 | 513 |
+| 1 | 16 | 158 | 2287 | 246 | 753 | 682 |
+| 1 | 1 | 2345 | 2281 | 318 | 1201 | 1054 |
+| 2 | 1 | 2345 | 2281 | 303 | 1173 | 1015 |
+| 2 | 16 | 158 | 2287 | 261 | 801 | 726 |
 
-Over all rounds, one process per transient took 1.35 times the core-seconds of the sessions for the whole run and 1.31 times for the table (from 1.07 to 1.60 in single rounds). Each of the 4374 extra processes cost 0.102 core-s on average. Every run reached the same grid and measured the same state edges.
+Over all rounds, one process per transient took 1.53 times the core-seconds of the sessions for the whole run and 1.47 times for the table (from 1.40 to 1.54 in single rounds). Each of the 4374 extra processes cost 0.188 core-s on average. Every run reached the same grid and measured the same state edges.
 
 The transient counts differ by up to 6. The arc proof runs a side state once for each arc that holds it, so an identical transient can come twice. Alone in its session it is served by the cache the second time, while in a session of 16 it runs again.
