@@ -282,7 +282,7 @@ endif
 test: unit
 	$(MAKE) checks SET=$(TEST_SET)
 ifneq ($(TEST_SET),cells)
-	$(MAKE) checks CELLS="$(ROUTE_SAMPLE)"
+	$(MAKE) checks SET=cells CELLS="$(ROUTE_SAMPLE)"
 endif
 
 # The short reports of the last checks of SET, copied into reports/ with the
