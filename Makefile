@@ -3,10 +3,11 @@ JOBS     ?= $(shell nproc)
 BUILD    ?= build
 CMAKE_DIR = $(BUILD)/cmake
 PROBEARC  = $(CMAKE_DIR)/probearc
-# The deck templates of this tree, for every call that simulates: the binary
+# The deck templates and OpenSTA and Yosys scripts of this tree: the binary
 # would read those of the tree it was built in, and a planted fault's copy of
 # the project patches its own.
 DECKS_OPTION = --decks decks
+SCRIPTS_OPTION = --scripts sta
 
 # Release cells of this corner, the fixed sample that `make test` and CI
 # characterise and check, and every cell that discovery is proved on. The
@@ -157,14 +158,14 @@ offset: $(LIBRARY)
 	$(left_out)
 	@cells="$$(for tristate in $(call written,$(CELLS)); do grep -q three_state $(CELL_DIR)/$$tristate.lib && echo $$tristate; done)"; \
 	if [ -z "$$cells" ]; then echo "offset: no written cell of CELLS has a three-state output"; exit 1; fi; \
-	$(PROBEARC) offset $(DECKS_OPTION) --corner $(CORNER) -j $(JOBS) --out $(BUILD) \
+	$(PROBEARC) offset $(DECKS_OPTION) $(SCRIPTS_OPTION) --corner $(CORNER) -j $(JOBS) --out $(BUILD) \
 	  --report $(REPORTS)/tristate_offset_$(CORNER).md $(LIBRARY) $$cells
 
 # Yosys maps sta/map_design.v with the cells of LIBRARY, and the mapped netlist
 # is proved equivalent to the design.
 .PHONY: map
 map: $(LIBRARY)
-	$(PROBEARC) map -o $(BUILD)/map/$(SET)/$(CORNER) --report $(REPORTS)/map_$(CORNER).md $(LIBRARY) sta/map_design.v
+	$(PROBEARC) map $(SCRIPTS_OPTION) -o $(BUILD)/map/$(SET)/$(CORNER) --report $(REPORTS)/map_$(CORNER).md $(LIBRARY) sta/map_design.v
 
 # OpenSTA reads the merged library, each cell file of the written cells of
 # CELLS, and the SPEF and SDF of the timed-path chain, and the report compares
@@ -173,7 +174,7 @@ map: $(LIBRARY)
 .PHONY: formats
 formats: $(LIBRARY)
 	$(left_out)
-	$(PROBEARC) formats --corner $(CORNER) -o $(BUILD)/formats/$(SET)/$(CORNER) \
+	$(PROBEARC) formats $(SCRIPTS_OPTION) --corner $(CORNER) -o $(BUILD)/formats/$(SET)/$(CORNER) \
 	  --report $(REPORTS)/formats_$(CORNER).md sta/chain.txt $(LIBRARY) \
 	  $$(for cell in $(call written,$(CELLS)); do echo $(CELL_DIR)/$$cell.lib; done)
 

@@ -47,6 +47,7 @@ struct Arguments {
   std::string report;
   std::string sta_log, spice_log;
   std::string decks;                        // --decks, empty: the source tree's
+  std::string scripts;                      // --scripts, empty: the source tree's sta folder
   int workers = 1;
   int points_per_deck = 0;                  // 0 keeps the characteriser's own
   std::string pair;
@@ -321,6 +322,11 @@ std::string replace_all(std::string text, const std::string& from, const std::st
   return text;
 }
 
+bool reads_scripts(const Command& command) {
+  const std::string name = command.name;
+  return name == "offset" || name == "formats" || name == "map";
+}
+
 std::string command_help(const Command& command) {
   std::string text = replace_all(command.text, "%OUT%", kOutOption);
   text = replace_all(text, "%NETLIST%", kNetlistOption);
@@ -329,6 +335,8 @@ std::string command_help(const Command& command) {
          "\nOptions of every command:\n"
          "  --decks DIR         the deck templates" + (command.decks ? "" : " (this command reads none)") +
          "\n                      (default " + PROBEARC_DECKS_DIR + ", of the source tree)\n"
+         "  --scripts DIR       the OpenSTA and Yosys scripts" + (reads_scripts(command) ? "" : " (this command reads none)") +
+         "\n                      (default " + PROBEARC_STA_DIR + ", of the source tree)\n"
          "  -h, --help          this help\n"
          "Exit: 0 done, 1 a failure or a check that fails, 2 a usage error" +
          (std::string(command.name) == "vmin" || std::string(command.name) == "monte-carlo" ? ", 3 a listed miss" : "") +
@@ -350,7 +358,7 @@ std::string global_help() {
               "\n"
               "`probearc COMMAND --help` gives a command's arguments, defaults and the folders that it writes.\n"
               "Every command takes --decks DIR, the deck templates (default ") +
-          PROBEARC_DECKS_DIR + ").\n";
+          PROBEARC_DECKS_DIR + "),\nand --scripts DIR, the OpenSTA and Yosys scripts (default " + PROBEARC_STA_DIR + ").\n";
   return text;
 }
 
@@ -421,6 +429,7 @@ Arguments parse(int argc, char** argv) {
     else if (word == "--netlist") args.netlist = value();
     else if (word == "--out") args.out = value();
     else if (word == "--decks") args.decks = value();
+    else if (word == "--scripts") args.scripts = value();
     else if (word == "-o") args.output_file = value();
     else if (word == "--report") args.report = value();
     else if (word == "--sta") args.sta_log = value();
@@ -433,10 +442,11 @@ Arguments parse(int argc, char** argv) {
   }
   if (args.command != "characterise" && (args.points_per_deck > 0 || !args.pair.empty()))
     usage("--points-per-deck and --pair serve characterise only");
-  // A --decks folder is checked whichever command it is given to
-  if (!args.decks.empty()) {
-    args.decks = fs::absolute(args.decks).lexically_normal().string();
-    if (!fs::is_directory(args.decks)) throw Error("--decks folder " + args.decks + " does not exist");
+  // A --decks or --scripts folder is checked whichever command it is given to
+  for (auto [option, folder] : {std::pair{"--decks", &args.decks}, std::pair{"--scripts", &args.scripts}}) {
+    if (folder->empty()) continue;
+    *folder = fs::absolute(*folder).lexically_normal().string();
+    if (!fs::is_directory(*folder)) throw Error(std::string(option) + " folder " + *folder + " does not exist");
   }
   if (args.netlist.empty()) args.netlist = netlist::default_netlist_path();
   return args;
@@ -451,11 +461,12 @@ std::string decks_dir(const Arguments& args) {
   return PROBEARC_DECKS_DIR;
 }
 
-// An OpenSTA or Yosys script of the source tree's sta folder
-std::string sta_script(const std::string& name) {
+// An OpenSTA or Yosys script: --scripts, or the source tree's sta folder
+std::string sta_script(const Arguments& args, const std::string& name) {
+  if (!args.scripts.empty()) return (fs::path(args.scripts) / name).string();
   if (!fs::is_directory(PROBEARC_STA_DIR))
     throw Error(std::string("script folder ") + PROBEARC_STA_DIR +
-                " of the source tree that probearc was built from does not exist");
+                " of the source tree that probearc was built from does not exist; give --scripts DIR");
   return (fs::path(PROBEARC_STA_DIR) / name).string();
 }
 
@@ -648,7 +659,7 @@ int offset(const Arguments& args) {
   setup.workers = args.workers;
   checks::ReplayBench bench(characterise::corner_by_name(args.corner), setup);
   checks::OffsetSetup runs;
-  runs.tcl = sta_script("tristate_offset.tcl");
+  runs.tcl = sta_script(args, "tristate_offset.tcl");
   runs.run_folder = (fs::absolute(args.out) / "offset" / args.corner).string();
   return checks::tristate_offset(bench, args.names.front(), cells, args.report, runs);
 }
@@ -657,8 +668,8 @@ int map(const Arguments& args) {
   if (args.output_file.empty() || args.report.empty() || args.names.size() != 2)
     usage("map needs -o FOLDER, --report FILE, a library and a design");
   checks::MapSetup setup;
-  setup.map_script = sta_script("map.tcl");
-  setup.prove_script = sta_script("map_prove.tcl");
+  setup.map_script = sta_script(args, "map.tcl");
+  setup.prove_script = sta_script(args, "map_prove.tcl");
   setup.run_folder = args.output_file;
   return checks::map_check(args.names[1], args.names[0], args.report, setup);
 }
@@ -667,8 +678,8 @@ int formats(const Arguments& args) {
   if (args.output_file.empty() || args.report.empty() || args.names.size() < 3)
     usage("formats needs -o FOLDER, --report FILE, a chain description, a library and cell files");
   checks::FormatsSetup setup;
-  setup.sdf_tcl = sta_script("sdf_path.tcl");
-  setup.read_all_tcl = sta_script("read_all.tcl");
+  setup.sdf_tcl = sta_script(args, "sdf_path.tcl");
+  setup.read_all_tcl = sta_script(args, "read_all.tcl");
   setup.corner = args.corner;
   setup.netlist = args.netlist;
   setup.folder = args.output_file;

@@ -11,7 +11,7 @@ make lib     # the release cells at tt: build/lib/tt/probearc_tt.lib
 make test    # unit tests, then discovery, kit comparison, replay, timed paths, formats, mapping, device extraction and Vmin on the CI sample
 ```
 
-Both install the Debian packages that they need (`tools/install-deps`, run as root) and build with CMake. `make lib JOBS=N` sets the number of ngspice workers, one thread each. `probearc --help` lists the subcommands, and `probearc COMMAND --help` gives a command's arguments, defaults and the folders that it writes. probearc can be run from any folder, because it reads its deck templates from the decks/ folder of the source tree that it was built from, or from `--decks DIR`.
+Both install the Debian packages that they need (`tools/install-deps`, run as root) and build with CMake. `make lib JOBS=N` sets the number of ngspice workers, one thread each. `probearc --help` lists the subcommands, and `probearc COMMAND --help` gives a command's arguments, defaults and the folders that it writes. probearc can be run from any folder, because it reads its deck templates and its OpenSTA and Yosys scripts from the decks/ and sta/ folders of the source tree that it was built from, or from `--decks DIR` and `--scripts DIR`.
 
 The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_inv_1, sg13g2_nand2_1 and the tri-state drivers sg13g2_ebufn_2 and sg13g2_einvn_8. A cell whose tables miss their bound is left out of the library with its measured error (a `.missed` file beside the cell's JSON record, and a row in signoff/pending).
 
