@@ -214,4 +214,17 @@ Each transient runs one output edge. With the cache empty, `make lib` of the eig
 
 A disable table runs its smallest load only, so its 9 by 4 grid costs 34 transients. An enable table costs most, because its delay bends at small loads and crosses zero at slow slews: about 1800 transients for ebufn_2 and 2700 for einvn_8. With load intervals halved, mux4_1 took 6343 transients and inv_1 1067. The corner's model section copied beside the deck cuts the model load from about 0.27 s to 0.054 s a session. reports/benchmark_tt.md, written by tools/benchmark at 34f9015 from a cold run of its own with 4 workers (two CI runs held the other four cores), gives 10.2 transients per table entry over the eight cells and 4486 core-seconds in all, Vmin at tt included (mux4_1 2205, inv_1 39). The run at 7e2f06c, before characterisation found the Vmin and on a machine with more cores free, gave the same transient counts in 2942 core-seconds. On mux4_1's S1 table, one ngspice process per transient took 1.47 times the core-seconds of sessions of 16 (1.40 and 1.54 in two rounds), at 0.188 core-s for each extra process.
 
-CI characterises and checks a fixed sample of the release cells, every one but sg13g2_mux4_1 and sg13g2_einvn_8. The sample holds the cells of the planted faults (a221oi_1, xnor2_1 and ebufn_2) and nor4_2, whose stacked pull-up showed the error of a charged stack. mux4_1 and einvn_8 are checked by `make test TEST_SET=release` and `signoff run signoff/stdcell_release.toml` outside CI. On a clean clone at commit 8c73705, CI took 1637 s on two cores of this machine while other jobs ran on its other cores (unit tests 241 s, sample library 608 s, checks 300 s, sign-off 488 s with its five planted faults), and signed off with SIGNOFF PASS.
+CI characterises and checks a fixed sample of the release cells, every one but sg13g2_mux4_1 and sg13g2_einvn_8. The sample holds the cells of the planted faults (a221oi_1, xnor2_1 and ebufn_2) and nor4_2, whose stacked pull-up showed the error of a charged stack. mux4_1 and einvn_8 are checked by `make test TEST_SET=release` and `signoff run signoff/stdcell_release.toml` outside CI. `make test` also takes sg13g2_buf_1 through the route for a user's own cells, and CI signs off the configuration that the route writes.
+
+Most of the CI time outside simulation went to compiling. The planted faults that patch C++ each built the whole binary in a fresh folder of the signoff command's copy, so the build now goes through ccache with its cache in build/ccache, which the copy carries. The cache hashes paths relative to the source tree and ignores the working folder, and only src/main.cpp carries the tree's own path, so a fault recompiles the file that its patch touches and main.cpp. The test sources are compiled at -O0 against the optimised modules, with GoogleTest and the JSON header precompiled once for every test binary, and the Makefile builds at -O2 without debug information. No test, check or fault was dropped. We timed .ci/run on clean clones, each pinned to two cores of this machine while other runs held its other six cores:
+
+| stage | ffd8e90 | 34f9015 | ffd8e90 again | d776cc7 |
+|---|---|---|---|---|
+| unit tests (compile and ctest) | 611 s | 484 s | 590 s | 361 s |
+| sample library | 987 s | 999 s | 1020 s | 1001 s |
+| checks, with the route's sg13g2_buf_1 from 34f9015 | 571 s | 598 s | 591 s | 626 s |
+| sign-off of the sample (planted faults) | 1110 s (1094 s) | 516 s (501 s) | 1084 s (1068 s) | 523 s (506 s) |
+| sign-off of the route's cell | | 2 s | | 2 s |
+| CI in all | 3279 s | 2599 s | 3285 s | 2513 s |
+
+Each pair of columns ran side by side. The longest fault is now ebufn_2_pfet_length_doubled, which characterises ebufn_2 from its netlist copy with no result in the cache to reuse (about 6.5 minutes of the 506 s, next to the other faults). Every run signed off with SIGNOFF PASS and caught 7 of 7 faults.
