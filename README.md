@@ -21,7 +21,7 @@ Characterising a cell also finds the Vmin of every arc at tt (the bisection, its
 
 ## Your own cells
 
-Any combinational or three-state cell of the kit's netlist can be characterised by name into a library of its own:
+Kit cells outside the release set can be characterised by name into a library of their own:
 
 ```
 make lib CELLS="sg13g2_nand3_1 sg13g2_o21ai_1"      # build/lib/tt/cells/probearc_tt.lib
@@ -29,7 +29,7 @@ make checks CELLS="sg13g2_nand3_1 sg13g2_o21ai_1"   # its checks, and build/lib/
 signoff run build/lib/tt/cells/stdcell_cells.toml
 ```
 
-Every name is checked against the netlist before anything is simulated, and an unknown name fails with the nearest cell names. The library is merged again whenever the list changes, while each cell's own results under build/cells/CORNER serve every set. On such a list `make checks` runs discovery and the kit comparison, the replay at unseen points with max_capacitance and the disable replay, the OpenSTA offset where a cell has a three-state output, and Vmin at tt. It then writes the sign-off configuration, which includes the locked tt limits and lists every cell of CELLS. The timed paths, the formats check and the mapping are built on the release cells, so they run on the release and sample sets only. `make test CELLS="..."` runs the unit tests first.
+Every name is checked against the netlist before anything is simulated, and an unknown name fails with the nearest cell names. A sequential cell stops with that reason, because only combinational and three-state cells are characterised so far. The library is merged again whenever the list changes, while each cell's own results under build/cells/CORNER serve every set. On such a list `make checks` runs discovery and the kit comparison, the replay at unseen points with max_capacitance and the disable replay, the OpenSTA offset where a cell has a three-state output, and Vmin at tt. It then writes the sign-off configuration, which includes the locked tt limits and lists every cell of CELLS. The timed paths, the formats check and the mapping are built on the release cells, so they run on the release and sample sets only. `make test CELLS="..."` runs the unit tests first.
 
 At fff69d7, sg13g2_nand3_1 and sg13g2_o21ai_1 took 169 s to characterise and 48 s of checks on 4 workers. The signoff command gave SIGNOFF PASS with a kit median error of 4.3%, and the worst replayed point used 0.49 of the bound.
 
