@@ -67,6 +67,7 @@ struct Command {
   const char* summary;    // its line in `probearc --help`
   const char* text;       // the rest of `probearc NAME --help`
   bool decks;             // reads deck templates
+  bool scripts;           // reads OpenSTA or Yosys scripts
 };
 
 const char* const kOutOption = "  --out FOLDER        the folder that it writes under (default build, in the working folder)\n";
@@ -85,7 +86,7 @@ const Command kCommands[] = {
      "\n"
      "Writes under --out:\n"
      "  discovery/CELL.json   the discovered function, three-state condition and arcs\n",
-     false},
+     false, false},
     {"prove", "[--corner C] [-j N] [--out FOLDER] [--netlist F] CELL...",
      "prove each cell's function and sensitise every arc in ngspice",
      "Simulates every input vector of each CELL and every discovered arc in ngspice, and prints how many\n"
@@ -98,7 +99,7 @@ const Command kCommands[] = {
      "Writes under --out:\n"
      "  runs/CORNER/        the ngspice decks and logs, one folder per worker\n"
      "  cache/              the simulation results by deck hash, which later runs reuse\n",
-     true},
+     true, false},
     {"characterise", "[--corner C] [-j N] [--points-per-deck N] [--pair RELATED] [--out FOLDER] [--netlist F] CELL...",
      "characterise cells into Liberty, with the Vmin of every arc",
      "Characterises each CELL from its transistor netlist: discovers its function and arcs, proves them\n"
@@ -124,7 +125,7 @@ const Command kCommands[] = {
      "  runs/CORNER/, runs/vmin/CORNER/  the ngspice decks and logs, one folder per worker\n"
      "  cache/                           the simulation results by deck hash, which later runs reuse\n"
      "A cell left out of the library still exits 0; `probearc merge` joins the CELL.lib files.\n",
-     true},
+     true, false},
     {"merge", "[--corner C] -o FILE CELL.lib...",
      "join cell Liberty files into one library",
      "Joins the Liberty cells of the CELL.lib files that characterise wrote into one library named\n"
@@ -135,7 +136,7 @@ const Command kCommands[] = {
      "  --corner C          the corner whose shipped header it takes (default tt)\n"
      "\n"
      "Writes FILE only.\n",
-     false},
+     false, false},
     {"compare-kit", "[--corner C] --report FOLDER [--netlist F] LIB CELL...",
      "compare discovered arcs and our tables with the shipped Liberty",
      "Compares each CELL's discovered function, three_state and arcs with the shipped Liberty of the\n"
@@ -149,7 +150,7 @@ const Command kCommands[] = {
      "%NETLIST%"
      "\n"
      "Writes FOLDER/kit_arcs.md and FOLDER/kit_tables_CORNER.md, and nothing under --out.\n",
-     false},
+     false, false},
     {"replay", "[--corner C] [-j N] --report FILE [--out FOLDER] [--netlist F] LIB CELL...",
      "replay the tables of a library at fresh points in ngspice",
      "Replays every delay, transition and disable table of each CELL of LIB at fresh points in ngspice\n"
@@ -165,7 +166,7 @@ const Command kCommands[] = {
      "Writes FILE, and under --out:\n"
      "  runs/replay/CORNER/, runs/replay_disable/CORNER/   the ngspice decks and logs\n"
      "  cache/              the simulation results by deck hash, which later runs reuse\n",
-     true},
+     true, false},
     {"offset", "[--corner C] [-j N] --report FILE [--out FOLDER] [--netlist F] LIB CELL...",
      "OpenSTA against ngspice on three-state outputs (report only)",
      "Times the three-state outputs of each CELL of LIB in OpenSTA (sta/tristate_offset.tcl of the\n"
@@ -181,7 +182,7 @@ const Command kCommands[] = {
      "  offset/CORNER/CELL/  design.v, stimulus.tcl and the OpenSTA log sta.log\n"
      "  runs/replay/CORNER/ the ngspice decks and logs\n"
      "  cache/              the simulation results by deck hash, which later runs reuse\n",
-     true},
+     true, true},
     {"paths", "--sta LOG --spice LOG --report FILE",
      "compare the timed paths of an OpenSTA log and an ngspice log",
      "Compares every path delay of the chain in the OpenSTA log with the ngspice log (sta/Makefile makes\n"
@@ -192,7 +193,7 @@ const Command kCommands[] = {
      "  --report FILE       the report to write\n"
      "\n"
      "Writes FILE only.\n",
-     false},
+     false, false},
     {"chain", "[--netlist F] -o FOLDER DESCRIPTION LIB",
      "write the timed-path chain of a description",
      "Builds the chain of DESCRIPTION (e.g. sta/chain.txt) from the cells that LIB holds, leaving out the\n"
@@ -204,7 +205,7 @@ const Command kCommands[] = {
      "%NETLIST%"
      "\n"
      "Writes FOLDER/chain.v, chain.tcl, chain.sp and chain.spef.\n",
-     false},
+     false, false},
     {"formats", "[--corner C] -o FOLDER --report FILE [--netlist F] DESCRIPTION LIB CELL.lib...",
      "check that OpenSTA reads the written Liberty, SPEF and SDF",
      "Has OpenSTA read LIB, each CELL.lib in a library of its own, and the SPEF and SDF of the chain of\n"
@@ -223,7 +224,7 @@ const Command kCommands[] = {
      "  chain/              chain.v, chain.tcl, chain.sp, chain.spef and chain.sdf\n"
      "  cells/CELL.lib      each cell file wrapped in a library\n"
      "  sdf_write.log, sdf_read.log, sdf_write_paths.txt, sdf_read_paths.txt, read_all.log\n",
-     false},
+     false, true},
     {"map", "-o FOLDER --report FILE LIB DESIGN",
      "map a design with a library in Yosys and prove it equivalent",
      "Maps the Verilog DESIGN with the cells of LIB in Yosys (sta/map.tcl of the source tree) and proves\n"
@@ -235,7 +236,7 @@ const Command kCommands[] = {
      "  --report FILE       the report to write\n"
      "\n"
      "Writes FILE, and in FOLDER: mapped.v, map.log, mapped_cells.json and prove.log.\n",
-     false},
+     false, true},
     {"devices", "[--corner C] [-j N] [--samples N] [--seed S] [--out FOLDER] [--netlist F] CELL...",
      "extract the device terms of the cells' transistor geometries",
      "Sweeps every transistor geometry of the CELLs at process corner C in ngspice and extracts Vt,lin,\n"
@@ -254,7 +255,7 @@ const Command kCommands[] = {
      "  devices/spread.json at tt, the global and mismatch spread\n"
      "  runs/devices/       the ngspice decks and logs of each run (CORNER, check_CORNER, global, mos_tt_mismatch)\n"
      "  cache/              the simulation results by deck hash, which later runs reuse\n",
-     true},
+     true, false},
     {"equation", "--report FILE [--corner C]... [--samples N] [--out FOLDER] [--netlist F] CELL...",
      "evaluate equation (1) of the Vmin estimate for every arc",
      "Evaluates equation (1) of the Vmin estimation method for every arc of each CELL from what\n"
@@ -268,7 +269,7 @@ const Command kCommands[] = {
      "%NETLIST%"
      "\n"
      "Reads devices/spread.json and devices/CORNER.json under --out, and writes FILE only.\n",
-     false},
+     false, false},
     {"vmin", "[--corner C] [-j N] [--report FILE] [--out FOLDER] [--netlist F] CELL...",
      "find the Vmin of every arc by bisection",
      "Finds the Vmin of every arc of each CELL at process corner C by bisection to a 2 mV bracket, repeats\n"
@@ -286,7 +287,7 @@ const Command kCommands[] = {
      "  vmin/CORNER/CELL.json   every arc's bisection, its repeat and the transient check\n"
      "  runs/vmin/CORNER/       the ngspice decks and logs, one folder per worker\n"
      "  cache/                  the simulation results and Vmin judgements, which later runs reuse\n",
-     true},
+     true, false},
     {"monte-carlo", "[--corner C]... [-j N] [--samples N] [--seed S] --report FILE [--out FOLDER] [--netlist F] CELL...",
      "Monte Carlo of the Vmin of every arc, with the pair tests",
      "Runs the Vmin bisection of every arc of each CELL in --samples Monte Carlo samples at each process\n"
@@ -306,7 +307,7 @@ const Command kCommands[] = {
      "  vmin_mc/CORNER/CELL.json   every sample's bisection and pair values\n"
      "  runs/vmin/CORNER/, runs/vmin_mc/CORNER/, runs/devices/   the ngspice decks and logs\n"
      "  cache/              the simulation results and Vmin judgements, which later runs reuse\n",
-     true},
+     true, false},
 };
 
 const Command* find_command(const std::string& name) {
@@ -322,11 +323,6 @@ std::string replace_all(std::string text, const std::string& from, const std::st
   return text;
 }
 
-bool reads_scripts(const Command& command) {
-  const std::string name = command.name;
-  return name == "offset" || name == "formats" || name == "map";
-}
-
 std::string command_help(const Command& command) {
   std::string text = replace_all(command.text, "%OUT%", kOutOption);
   text = replace_all(text, "%NETLIST%", kNetlistOption);
@@ -335,7 +331,7 @@ std::string command_help(const Command& command) {
          "\nOptions of every command:\n"
          "  --decks DIR         the deck templates" + (command.decks ? "" : " (this command reads none)") +
          "\n                      (default " + PROBEARC_DECKS_DIR + ", of the source tree)\n"
-         "  --scripts DIR       the OpenSTA and Yosys scripts" + (reads_scripts(command) ? "" : " (this command reads none)") +
+         "  --scripts DIR       the OpenSTA and Yosys scripts" + (command.scripts ? "" : " (this command reads none)") +
          "\n                      (default " + PROBEARC_STA_DIR + ", of the source tree)\n"
          "  -h, --help          this help\n"
          "Exit: 0 done, 1 a failure or a check that fails, 2 a usage error" +
@@ -452,22 +448,19 @@ Arguments parse(int argc, char** argv) {
   return args;
 }
 
-// The deck templates: --decks, or the source tree's decks folder
-std::string decks_dir(const Arguments& args) {
-  if (!args.decks.empty()) return args.decks;
-  if (!fs::is_directory(PROBEARC_DECKS_DIR))
-    throw Error(std::string("deck folder ") + PROBEARC_DECKS_DIR +
-                " of the source tree that probearc was built from does not exist; give --decks DIR");
-  return PROBEARC_DECKS_DIR;
+// The folder that the option names, or else the source tree's own
+std::string source_folder(const std::string& given, const char* built_in, const std::string& option) {
+  if (!given.empty()) return given;
+  if (!fs::is_directory(built_in))
+    throw Error(std::string("folder ") + built_in + " of the source tree that probearc was built from does not exist; give " +
+                option + " DIR");
+  return built_in;
 }
 
-// An OpenSTA or Yosys script: --scripts, or the source tree's sta folder
+std::string decks_dir(const Arguments& args) { return source_folder(args.decks, PROBEARC_DECKS_DIR, "--decks"); }
+
 std::string sta_script(const Arguments& args, const std::string& name) {
-  if (!args.scripts.empty()) return (fs::path(args.scripts) / name).string();
-  if (!fs::is_directory(PROBEARC_STA_DIR))
-    throw Error(std::string("script folder ") + PROBEARC_STA_DIR +
-                " of the source tree that probearc was built from does not exist; give --scripts DIR");
-  return (fs::path(PROBEARC_STA_DIR) / name).string();
+  return (fs::path(source_folder(args.scripts, PROBEARC_STA_DIR, "--scripts")) / name).string();
 }
 
 // Every named cell is looked up before anything runs, so one error names all
