@@ -505,6 +505,8 @@ TEST(Structure, ContinuationWithNothingAbove) {
 // A cell that the file lacks is no line's fault: the message names the file
 // and the nearest cells, and no line
 TEST(Structure, CellNotInFile) {
+  expect_error([&] { read_cell(case_path("garbled.sp"), "nand9"); }, case_path("garbled.sp"), 0,
+               "cell nand9 is not in the file; nearest: ");
   std::string path = case_path("two_level.sp");
   expect_error([&] { read_cell(path, "inw"); }, path, 0, "cell inw is not in the file; nearest: inv, top, buf2");
   try {
