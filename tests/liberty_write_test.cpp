@@ -228,6 +228,7 @@ TEST(LibertyWrite, InputAttributeOrder) {
 TEST(LibertyWrite, OutputAttributeOrder) {
   Cell cell = sample_cell();
   cell.pins[0].three_state = "B1";
+  cell.pins[0].rise_capacitance = cell.pins[0].fall_capacitance = 0.001;
   const std::string text = write_cell(cell);
   const std::size_t pin = position(text, "pin (Y)");
   const std::size_t function = position(text, "function : \"!((A1&A2)|B1)\";", position(text, "direction : output;", pin));
@@ -237,6 +238,48 @@ TEST(LibertyWrite, OutputAttributeOrder) {
   const std::size_t when = position(text, "when : \"A2&!B1\";", position(text, "timing_type : combinational;",
                                                                       position(text, "timing_sense : negative_unate;", related)));
   position(text, "cell_rise (delay_template_2x3)", position(text, "sdf_cond :", when));
+}
+
+// THREE-STATE LOAD
+// The sample's tables start at 0.001 pF, so a three-state Y whose own
+// capacitance of one edge lies above that is refused, and one at it is written.
+Cell tristate_cell(double rise, double fall) {
+  Cell cell = sample_cell();
+  cell.pins[0].three_state = "B1";
+  cell.pins[0].rise_capacitance = rise;
+  cell.pins[0].fall_capacitance = fall;
+  return cell;
+}
+
+TEST(LibertyWrite, TristateTablesFromThePinCapacitanceAreWritten) {
+  EXPECT_NO_THROW(write_cell(tristate_cell(0.001, 0.0009)));
+  EXPECT_NO_THROW(write_cell(tristate_cell(0.0009, 0.001)));
+}
+
+TEST(LibertyWrite, TristateRiseTableBelowThePinCapacitanceThrows) {
+  try {
+    write_cell(tristate_cell(0.0011, 0.001));
+    FAIL() << "a rise table below the rise_capacitance was written";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("cell_rise: the load index 0.001 is below"), std::string::npos)
+        << error.what();
+  }
+}
+
+TEST(LibertyWrite, TristateFallTableBelowThePinCapacitanceThrows) {
+  try {
+    write_cell(tristate_cell(0.001, 0.0011));
+    FAIL() << "a fall table below the fall_capacitance was written";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("cell_fall: the load index 0.001 is below"), std::string::npos)
+        << error.what();
+  }
+}
+
+TEST(LibertyWrite, TristateOutputWithoutItsCapacitanceThrows) {
+  Cell cell = tristate_cell(0.001, 0.001);
+  cell.pins[0].fall_capacitance.reset();
+  EXPECT_THROW(write_cell(cell), Error);
 }
 
 TEST(LibertyWrite, SdfConditionOfSingleLiteral) {

@@ -102,6 +102,28 @@ std::string write_library(const Header& header, const std::string& library_name,
 std::string merge_cell_files(const Header& header, const std::string& library_name,
                              const std::vector<std::string>& cell_file_paths);
 
+// THREE-STATE LOAD
+// index_2 of every table of a three-state output is the total load on its
+// net, the pin's own capacitance of the table's output edge included, as
+// OpenSTA and the kit take it. A transient applies index_2 less that
+// capacitance as its external capacitor.
+
+// The value that a Liberty file holds for a number that we write (seven
+// significant digits), so that a run applies what a reader sees.
+double written_value(double value);
+
+// The pin's own capacitance that the tables of one output edge hold, in library
+// units: rise_capacitance for cell_rise and rise_transition, fall_capacitance
+// for cell_fall and fall_transition, and 0 for an output that is not
+// three-state. Throws, naming where, when a three-state output lacks it.
+double held_capacitance(const Pin& pin, bool rise, const std::string& where);
+
+// The external capacitor of a table's load index: index_2 less the held
+// capacitance, both in library units. An index below the held capacitance is
+// refused with a message naming where; within a part in a million of it (the
+// rounding of a written number) it gives 0.
+double external_load(double index_2, double held, const std::string& where);
+
 // Bilinear inside the table and linear extrapolation from the outer interval
 // outside it, as OpenSTA looks up NLDM tables. An axis of one point is flat.
 double interpolate(const Table& table, double index_1_value, double index_2_value);

@@ -266,6 +266,18 @@ void check_cell(const Cell& cell) {
       for (const auto* table : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition}) {
         if (*table) check_table(**table, from);
       }
+      // A three-state output's tables are indexed by the total load, which
+      // holds the pin's own capacitance of the table's edge.
+      if (!pin.three_state.empty()) {
+        const std::pair<const std::optional<Table>*, const char*> tables[] = {
+            {&arc.cell_rise, "cell_rise"}, {&arc.rise_transition, "rise_transition"},
+            {&arc.cell_fall, "cell_fall"}, {&arc.fall_transition, "fall_transition"}};
+        for (std::size_t k = 0; k < 4; ++k) {
+          if (!*tables[k].first) continue;
+          const std::string named = from + " " + tables[k].second;
+          external_load((*tables[k].first)->index_2.front(), held_capacitance(pin, k < 2, named), named);
+        }
+      }
     }
   }
 }
