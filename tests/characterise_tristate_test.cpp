@@ -1,6 +1,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <sstream>
 
 #include <gtest/gtest.h>
@@ -102,6 +103,72 @@ TEST(DisableArc, Ebufn2AgreesWithAHandDeck) {
   EXPECT_TRUE(std::isnan(ours[1]->cell_rise));
   EXPECT_GT(ours[0]->rise_transition, 0);
   fs::remove_all(folder);
+}
+
+// TOTAL LOAD
+// A three-state output's tables are indexed by the total load. Characterised
+// at a total of 10 fF on the falling edge, the enable delay must agree within
+// 1% with ebufn_2_enable_total_load.sp, which applies 10 fF less Z's measured
+// fall capacitance as its own capacitor. Z's 4.9 fF is half the load, so an
+// index taken as the external load gives about 99 ps against 88 ps. The rise
+// and fall capacitances differ by 0.2 fF, which this bound cannot tell apart;
+// OutputLoad's own test holds each edge to its own.
+TEST(EnableArc, Ebufn2AtATotalLoadAgreesWithAHandDeck) {
+  auto folder = scratch("total");
+  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  const std::vector<std::map<std::string, bool>> disabled{{{"A", false}, {"TE_B", true}}, {{"A", true}, {"TE_B", true}}};
+  auto [rise, fall] = characteriser.input_capacitance("sg13g2_ebufn_2", tristate_ports, "Z", {}, disabled);
+  OutputLoad load{rise, fall};
+  const double total = 10e-15;
+  const double grid = total - fall + load.least();
+  ASSERT_NEAR(load.index(grid, false), total, 1e-21);
+
+  Stimulus s = enable_edge(false, 96.6e-12, load.external(grid));
+  std::vector<std::string> errors;
+  auto ours = characteriser.measure("sg13g2_ebufn_2", tristate_ports, "TE_B", "Z", {s}, &errors);
+  ASSERT_TRUE(ours.front()) << (errors.empty() ? "" : errors.front());
+
+  spice::Setup setup;
+  setup.run_root = (folder / "hand").string();
+  spice::Runner runner(setup);
+  spice::Deck deck;
+  deck.name = "ebufn_2_enable_total_load";
+  std::ostringstream external;
+  external.precision(9);
+  external << total - fall;
+  deck.text = spice::render(read(source + "/tests/cases/characterise/ebufn_2_enable_total_load.sp"),
+                            {{"external", external.str()}}, "ebufn_2_enable_total_load.sp");
+  deck.points = {{"hand", {}, 1e-3, {"delay", "z_start"}}};
+  auto hand = runner.run(deck).points.front();
+  ASSERT_TRUE(hand.ok) << hand.error;
+  std::cout << "ebufn_2 Z fall capacitance " << fall * 1e15 << " fF, rise " << rise * 1e15 << " fF; enable fall at "
+            << total * 1e15 << " fF total: ours " << ours.front()->cell_fall * 1e12 << " ps, hand deck "
+            << hand.values.at("delay") * 1e12 << " ps\n";
+
+  EXPECT_GT(hand.values.at("z_start"), 1.1);
+  EXPECT_NEAR(ours.front()->cell_fall, hand.values.at("delay"), 0.01 * hand.values.at("delay"));
+  fs::remove_all(folder);
+}
+
+// Unequal capacitances in both orders: the grid starts at the smaller, where
+// no external capacitor is applied, and each edge's index holds its own.
+TEST(OutputLoad, EachEdgeIndexHoldsItsOwnCapacitance) {
+  for (bool rise_larger : {true, false}) {
+    OutputLoad load{rise_larger ? 5.1e-15 : 4.9e-15, rise_larger ? 4.9e-15 : 5.1e-15};
+    EXPECT_DOUBLE_EQ(load.least(), 4.9e-15);
+    EXPECT_EQ(load.external(4.9e-15), 0);
+    EXPECT_NEAR(load.external(14.9e-15), 10e-15, 1e-24);
+    EXPECT_NEAR(load.index(4.9e-15, true), load.rise, 1e-24);
+    EXPECT_NEAR(load.index(4.9e-15, false), load.fall, 1e-24);
+    EXPECT_NEAR(load.index(14.9e-15, true), 10e-15 + load.rise, 1e-24);
+    EXPECT_NEAR(load.index(14.9e-15, false), 10e-15 + load.fall, 1e-24);
+    EXPECT_THROW(load.external(4.8e-15), Error);
+  }
+  OutputLoad two_state;
+  EXPECT_EQ(two_state.external(1e-15), 1e-15);
+  EXPECT_EQ(two_state.index(1e-15, true), 1e-15);
+  EXPECT_THROW(two_state.external(-1e-18), Error);
+  EXPECT_THROW(two_state.external(std::nan("")), Error);
 }
 
 // THE 10% CRITERION

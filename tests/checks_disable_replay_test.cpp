@@ -337,17 +337,18 @@ TEST(DisableBench, GarbledTemplateFails) {
 
 // TRI-STATE LIBRARY
 // ebufn_2_tristate.lib holds flat tables at the values that the two benches
-// measured at 0.0966 ns and 0.01 pF for the A to Z, enable and disable arcs.
-// Replayed at that point every class must pass. Its max_capacitance (0.02 pF)
-// was not searched, so its row must be measured and is expected to miss.
-// With the disable arc's rise and fall tables swapped, the disable delays
-// (67.4 ps and 26.3 ps) must miss.
+// measured at 0.0966 ns and an external 0.01 pF for the A to Z, enable and
+// disable arcs. Z holds 0.005 pF of its own on either edge, so its tables are
+// read at a total of 0.015 pF. Replayed at that point every class must pass.
+// Its max_capacitance (0.02 pF) was not searched, so its row must be measured
+// and is expected to miss. With the disable arc's rise and fall tables
+// swapped, the disable delays (67.4 ps and 26.3 ps) must miss.
 TEST(Replay, TriStateTablesOfEbufn2) {
   auto folder = scratch("library");
   ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
   const std::string library = cases + "ebufn_2_tristate.lib";
   std::string report = (folder / "replay.md").string();
-  EXPECT_EQ(replay(bench, library, {"sg13g2_ebufn_2"}, report, {{0.0966, 0.01}}), 1);
+  EXPECT_EQ(replay(bench, library, {"sg13g2_ebufn_2"}, report, {{0.0966, 0.015}}), 1);
   std::string text = read(report);
   for (const char* klass : {"| combinational delay |", "| combinational transition |", "| three_state_enable delay |",
                             "| three_state_enable transition |", "| three_state_disable delay |",
@@ -368,14 +369,44 @@ TEST(Replay, TriStateTablesOfEbufn2) {
   std::string swapped_library = (folder / "swapped.lib").string();
   std::ofstream(swapped_library) << swapped;
   std::string swapped_report = (folder / "swapped.md").string();
-  EXPECT_EQ(replay(bench, swapped_library, {"sg13g2_ebufn_2"}, swapped_report, {{0.0966, 0.01}}), 1);
+  EXPECT_EQ(replay(bench, swapped_library, {"sg13g2_ebufn_2"}, swapped_report, {{0.0966, 0.015}}), 1);
   text = read(swapped_report);
-  EXPECT_NE(text.find("- sg13g2_ebufn_2 TE_B to Z three_state_disable cell_rise at 0.0966 ns, 0.01 pF: table 26.2581 ps"),
+  EXPECT_NE(text.find("- sg13g2_ebufn_2 TE_B to Z three_state_disable cell_rise at 0.0966 ns, 0.015 pF: table 26.2581 ps"),
             std::string::npos)
       << text;
-  EXPECT_NE(text.find("- sg13g2_ebufn_2 TE_B to Z three_state_disable cell_fall at 0.0966 ns, 0.01 pF: table 67.4073 ps"),
+  EXPECT_NE(text.find("- sg13g2_ebufn_2 TE_B to Z three_state_disable cell_fall at 0.0966 ns, 0.015 pF: table 67.4073 ps"),
             std::string::npos)
       << text;
   EXPECT_EQ(text.find("could not be simulated"), std::string::npos) << text;
+  fs::remove_all(folder);
+}
+
+// A total load below Z's own 0.005 pF is refused before any run, whether it
+// is a given point or the smallest index of a table.
+TEST(Replay, TriStateLoadBelowThePinCapacitanceIsRefused) {
+  auto folder = scratch("below");
+  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  const std::string library = cases + "ebufn_2_tristate.lib";
+  auto refusal = [&](const std::string& path, const std::vector<std::pair<double, double>>& points) {
+    try {
+      replay(bench, path, {"sg13g2_ebufn_2"}, (folder / "replay.md").string(), points);
+    } catch (const Error& error) {
+      return std::string(error.what());
+    }
+    return std::string();
+  };
+  std::string text = refusal(library, {{0.0966, 0.0049}});
+  EXPECT_NE(text.find("the load index 0.0049 is below the three-state output's own capacitance 0.005"),
+            std::string::npos)
+      << text;
+
+  std::string low = read(library);
+  const std::string first = "index_2 (\"0.005, 0.0234\");";
+  low.replace(low.find(first), first.size(), "index_2 (\"0.004, 0.0234\");");
+  const std::string low_library = (folder / "low.lib").string();
+  std::ofstream(low_library) << low;
+  text = refusal(low_library, {});
+  EXPECT_NE(text.find("A to Z cell_rise: the load index 0.004 is below"), std::string::npos) << text;
+  EXPECT_EQ(bench.transients(), 0);
   fs::remove_all(folder);
 }

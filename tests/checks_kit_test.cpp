@@ -38,10 +38,10 @@ double median_of(const std::string& report, const std::string& klass) {
   return std::stod(match[1]);
 }
 
-// The kit's own ebufn_2 tables, read back at the external load: each table's
-// index_2 less the kit's pin capacitance of that edge. Written to a scratch
+// The kit's own ebufn_2 tables, with each table's index_2 moved up by the
+// given share of the kit's pin capacitance of that edge. Written to a scratch
 // folder only.
-std::string external_load_copy(double shift_scale) {
+std::string shifted_copy(double shift_scale) {
   const auto corner = characterise::corner_by_name("tt");
   const auto kit = liberty::read_library(characterise::shipped_liberty_path(corner));
   liberty::Cell cell = liberty::find_cell(kit, "sg13g2_ebufn_2");
@@ -52,7 +52,7 @@ std::string external_load_copy(double shift_scale) {
                                                  &timing.fall_transition};
       for (int t = 0; t < 4; ++t) {
         double own = t % 2 == 0 ? *pin.rise_capacitance : *pin.fall_capacitance;
-        for (double& load : (*tables[t])->index_2) load -= shift_scale * own;
+        for (double& load : (*tables[t])->index_2) load += shift_scale * own;
       }
     }
   }
@@ -61,19 +61,19 @@ std::string external_load_copy(double shift_scale) {
 
 }  // namespace
 
-// A three-state output's kit tables hold the total load. Read at the external
-// load, a copy of them agrees with the kit to the last digit, and a copy left
-// at the total load (no shift) misses by the slope of the pin capacitance.
-TEST(KitComparison, ThreeStateTablesAreReadAtTheExternalLoad) {
+// Both libraries index a three-state output's tables by the total load. A
+// copy of the kit's tables as they stand agrees with the kit to the last
+// digit, and a copy moved up by the pin capacitance misses by its slope.
+TEST(KitComparison, ThreeStateTablesAreReadAtTheKitsOwnIndex) {
   auto folder = scratch("tristate");
   const auto corner = characterise::corner_by_name("tt");
-  for (double shift : {1.0, 0.0}) {
+  for (double shift : {0.0, 1.0}) {
     fs::path library = folder / ("copy_" + std::to_string(static_cast<int>(shift)) + ".lib");
-    std::ofstream(library) << external_load_copy(shift);
+    std::ofstream(library) << shifted_copy(shift);
     fs::path reports = folder / ("reports_" + std::to_string(static_cast<int>(shift)));
     checks::compare_kit(corner, netlist::default_netlist_path(), library.string(), {"sg13g2_ebufn_2"}, reports.string());
     const std::string report = read(reports / "kit_tables_tt.md");
-    if (shift == 1.0) {
+    if (shift == 0.0) {
       EXPECT_LT(median_of(report, "three_state_enable delay"), 0.05) << report;
       EXPECT_LT(median_of(report, "combinational delay"), 0.05) << report;
     } else {

@@ -131,6 +131,16 @@ double search_load(double load, double transition, double slope, const std::func
   }
 }
 
+double OutputLoad::external(double grid) const {
+  const double external = grid - least();
+  if (!std::isfinite(grid) || external < -1e-6 * least())
+    throw Error("a grid load of " + number(grid) + " F lies below the three-state output's own capacitance of " +
+                number(least()) + " F");
+  return std::max(external, 0.0);
+}
+
+double OutputLoad::index(double grid, bool rising) const { return grid - least() + (rising ? rise : fall); }
+
 std::vector<std::string> Characteriser::prove(const arcs::Discovery& discovery, const netlist::Cell& cell) {
   std::vector<std::string> failed;
   double slew = header_.slew_index.at(1) * header_.time_unit_seconds;
@@ -190,14 +200,40 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
     return record;
   }
 
+  // TRI-STATE OUTPUT CAPACITANCE
+  // Charge over swing of the output pin with the driver disabled, over every
+  // input vector that leaves the output at Z. It comes before any table,
+  // because a three-state output's tables are indexed by the total load.
+  const double cap_unit = header_.capacitance_unit_farads;
+  std::vector<std::string> outputs;
+  for (const auto& output : record.discovery.outputs) outputs.push_back(output.name);
+  for (const auto& proof : record.function_proofs) {
+    std::vector<std::map<std::string, bool>> disabled;
+    for (const auto& vector : proof.vectors)
+      if (vector.expected == 'Z') disabled.push_back(vector.inputs);
+    if (disabled.empty()) continue;
+    std::vector<std::string> others;
+    for (const auto& output : outputs)
+      if (output != proof.output) others.push_back(output);
+    const auto capacitance = input_capacitance(cell_name, cell.ports, proof.output, others, disabled);
+    record.output_capacitance[proof.output] = capacitance;
+    OutputLoad& load = record.output_load[proof.output];
+    load.rise = liberty::written_value(capacitance.first / cap_unit) * cap_unit;
+    load.fall = liberty::written_value(capacitance.second / cap_unit) * cap_unit;
+  }
+  for (const auto& output : outputs) record.output_load[output];
+
   // SENSITISATION PROOF
   for (const auto& failure : prove(record.discovery, cell)) {
     record.left_out.push_back(cell_name + ": " + failure);
   }
 
   const double time_unit = header_.time_unit_seconds;
-  const double cap_unit = header_.capacitance_unit_farads;
-  const double min_load = header_.load_index.front() * cap_unit;
+  // A three-state output's grid starts at its own capacitance, with no external load
+  auto min_load = [&](const std::string& output) {
+    const OutputLoad& load = record.output_load.at(output);
+    return load.rise > 0 || load.fall > 0 ? load.least() : header_.load_index.front() * cap_unit;
+  };
   const double max_transition = header_.default_max_transition * time_unit;
   const double fastest = header_.slew_index.front() * time_unit;
 
@@ -237,7 +273,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         double small = edge_value(*results[k], table), large = edge_value(*results[k + 1], table);
         double slope = (large - small) / (kProbeLargeLoad - kProbeSmallLoad);
         if (!(slope > 0)) throw Error("output transition of " + cell_name + "/" + output + " does not grow with load");
-        double limit = kProbeSmallLoad + (max_transition - small) / slope;
+        double limit = record.output_load.at(output).least() + kProbeSmallLoad + (max_transition - small) / slope;
         slope_of[output] = std::max(slope_of[output], slope);
         if (!guess_of.count(output) || limit < guess_of[output]) guess_of[output] = limit;
       }
@@ -253,6 +289,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
   // then moved on the slowest edge by the secant rule until that edge is
   // within 0.5% of default_max_transition.
   for (const auto& [output, guess] : guess_of) {
+    const OutputLoad& output_load = record.output_load.at(output);
     // Enabled drivers count too, because an enable edge drives the same load
     struct Candidate {
       std::string related;
@@ -273,7 +310,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
     auto run = [&](const Candidate& candidate, double load, bool rise, bool fall) {
       Stimulus s = candidate.stimulus;
       s.slew = fastest;
-      s.load = load;
+      s.load = output_load.external(load);
       s.rise = rise;
       s.fall = fall;
       plan_generic(s, drive_.at(output));
@@ -302,7 +339,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         if (candidates[c].related != related || candidates[c].stimulus.timing_type != type) continue;
         Stimulus s = candidates[c].stimulus;
         s.slew = fastest;
-        s.load = load;
+        s.load = output_load.external(load);
         plan_generic(s, drive_.at(output));
         stimuli.push_back(s);
         members.push_back(c);
@@ -325,7 +362,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
     }
     LoadSearch search;
     search.target = max_transition;
-    search.floor = min_load;
+    search.floor = min_load(output);
     try {
       load = search_load(load, transition, drive_.at(output), [&](double next) {
         Edges e = run(candidates[slowest], next, slowest_rises, !slowest_rises);
@@ -335,8 +372,9 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       throw Error("max_capacitance of " + cell_name + "/" + output + ": " + error.what());
     }
 
-    // Four significant figures, rounded down, so the limit never exceeds the measured load
-    double in_units = load / cap_unit;
+    // Four significant figures, rounded down, so the limit never exceeds the
+    // measured load. It is a total load, as the output's tables are.
+    double in_units = output_load.index(load, slowest_rises) / cap_unit;
     double scale = std::pow(10.0, std::floor(std::log10(in_units)) - 3);
     record.max_capacitance[output] = std::floor(in_units / scale) * scale * cap_unit;
   }
@@ -367,13 +405,14 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
     // A disable arc's output is held at mid-rail, so every load of its grid
     // shares the run at the smallest.
     const bool load_free = type == "three_state_disable";
-    auto key_load = [&](double load) { return load_free ? min_load : load; };
+    const OutputLoad& output_load = record.output_load.at(output);
+    auto key_load = [&](double load) { return load_free ? min_load(output) : load; };
     auto stimulus_at = [&](std::size_t state, double slew, double load) {
       Stimulus s;
       s.timing_type = type;
       s.side = pair.states[state];
       s.slew = slew;
-      s.load = key_load(load);
+      s.load = output_load.external(key_load(load));
       s.rises_with_input = drives[state].rises_with_input;
       s.rise = drives[state].edges & 1;
       s.fall = drives[state].edges & 2;
@@ -381,7 +420,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
     };
 
     double max_load = record.max_capacitance.at(output);
-    Grid start = starting_grid(header_.slew_index, min_load / cap_unit, max_load / cap_unit);
+    Grid start = starting_grid(header_.slew_index, min_load(output) / cap_unit, max_load / cap_unit);
     for (double& s : start.slew) s *= time_unit;
     for (double& c : start.load) c *= cap_unit;
 
@@ -630,7 +669,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         for (int table = 0; table < 4; ++table) {
           liberty::Table t;
           for (double slew : grid.slew) t.index_1.push_back(slew / time_unit);
-          for (double load : grid.load) t.index_2.push_back(load / cap_unit);
+          for (double load : grid.load) t.index_2.push_back(output_load.index(load, table % 2 == 0) / cap_unit);
           for (std::size_t i = 0; i < grid.slew.size(); ++i) {
             std::vector<double> row;
             for (std::size_t j = 0; j < grid.load.size(); ++j) row.push_back(values[i][j].at(a * 4 + table) / time_unit);
@@ -656,8 +695,6 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
   }
 
   // INPUT CAPACITANCE
-  std::vector<std::string> outputs;
-  for (const auto& output : record.discovery.outputs) outputs.push_back(output.name);
   for (const auto& pin : record.discovery.inputs) {
     std::vector<std::map<std::string, bool>> states;
     for (const auto& arc : record.discovery.arcs)
@@ -665,20 +702,6 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
         for (const auto& side : arc.states)
           if (std::find(states.begin(), states.end(), side.values) == states.end()) states.push_back(side.values);
     record.pin_capacitance[pin] = input_capacitance(cell_name, cell.ports, pin, outputs, states);
-  }
-
-  // TRI-STATE OUTPUT CAPACITANCE
-  // Charge over swing of the output pin with the driver disabled, over every
-  // input vector that leaves the output at Z
-  for (const auto& proof : record.function_proofs) {
-    std::vector<std::map<std::string, bool>> disabled;
-    for (const auto& vector : proof.vectors)
-      if (vector.expected == 'Z') disabled.push_back(vector.inputs);
-    if (disabled.empty()) continue;
-    std::vector<std::string> others;
-    for (const auto& output : outputs)
-      if (output != proof.output) others.push_back(output);
-    record.output_capacitance[proof.output] = input_capacitance(cell_name, cell.ports, proof.output, others, disabled);
   }
 
   bool any_pair_failed = std::any_of(record.pairs.begin(), record.pairs.end(), [](const PairRecord& p) { return !p.ok; });

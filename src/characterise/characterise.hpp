@@ -1,5 +1,6 @@
 #pragma once
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <map>
@@ -155,6 +156,20 @@ struct LoadSearch {
 double search_load(double load, double transition, double slope, const std::function<double(double)>& transition_at,
                    const LoadSearch& search);
 
+// LOAD OF AN OUTPUT
+// A three-state output's tables are indexed by the total load on its net, the
+// pin's own capacitance of the table's edge included, as OpenSTA and the kit
+// take it. One grid serves both edges, so its load axis is the external load
+// plus the smaller of the two capacitances, and the tables of the other edge
+// lie above it by their difference. A two-state output holds nothing, so its
+// grid load is the external load and the index.
+struct OutputLoad {
+  double rise = 0, fall = 0;                       // F, the pin's written capacitance with the driver off
+  double least() const { return std::min(rise, fall); }
+  double external(double grid) const;              // F, the transient's capacitor; throws below least()
+  double index(double grid, bool rising) const;    // F, the total load of that edge's tables
+};
+
 // CELL FLOW
 struct Options {
   std::string netlist;                     // kit SPICE by default
@@ -189,6 +204,7 @@ struct CellRecord {
   std::map<std::string, double> max_capacitance;      // per output, F
   std::map<std::string, std::pair<double, double>> pin_capacitance;   // rise, fall, F
   std::map<std::string, std::pair<double, double>> output_capacitance;   // three-state outputs, driver off
+  std::map<std::string, OutputLoad> output_load;      // every output, from its written capacitance
   double area = 0;
   long transients = 0;
   std::vector<std::string> left_out;                   // arcs or the cell, with the reason and measured error

@@ -153,41 +153,76 @@ int replay(ReplayBench& bench, const std::string& our_library, const std::vector
                             ") disagree on the edges of side state " + describe(arc->states[k].values));
             }
 
-          // Fresh points from the first table; every table of the group shares its index
+          // LOADS
+          // A three-state output's tables are indexed by the total load, its
+          // own capacitance of the table's edge included, so every table of
+          // the group shares one external load axis. Fresh points lie on that
+          // axis, and given points are total loads.
+          const std::string pair_name = cell_name + " " + related + " to " + pin.name + named_type;
+          const double held[2] = {liberty::held_capacitance(pin, true, pair_name),
+                                  liberty::held_capacitance(pin, false, pair_name)};
+          auto external_axis = [&](const liberty::Table& table, bool rising, const std::string& name) {
+            std::vector<double> axis;
+            for (double index : table.index_2)
+              axis.push_back(liberty::external_load(index, held[rising ? 0 : 1], pair_name + " " + name));
+            return axis;
+          };
           const liberty::Table& reference = *group.front()->cell_rise;
-          for (const auto* timing : group)
-            for (const auto* table : {&timing->cell_rise, &timing->cell_fall, &timing->rise_transition, &timing->fall_transition})
-              if (!*table || (*table)->index_1 != reference.index_1 || (*table)->index_2 != reference.index_2)
-                throw Error(cell_name + ": " + type + " tables of " + related + " to " + pin.name + " do not share one index");
-          auto points = given_points.empty() ? fresh_points(reference.index_1, reference.index_2) : given_points;
+          const std::vector<double> reference_axis = external_axis(reference, true, "cell_rise");
+          for (const auto* timing : group) {
+            const std::pair<const std::optional<liberty::Table>*, const char*> tables[] = {
+                {&timing->cell_rise, "cell_rise"}, {&timing->rise_transition, "rise_transition"},
+                {&timing->cell_fall, "cell_fall"}, {&timing->fall_transition, "fall_transition"}};
+            for (std::size_t k = 0; k < 4; ++k) {
+              const auto& table = *tables[k].first;
+              bool shared = table && table->index_1 == reference.index_1;
+              if (shared) {
+                const auto axis = external_axis(*table, k < 2, tables[k].second);
+                shared = axis.size() == reference_axis.size();
+                for (std::size_t j = 0; shared && j < axis.size(); ++j)
+                  shared = std::fabs(axis[j] - reference_axis[j]) <= 1e-6 * std::max(reference.index_2.back(), 1e-9);
+              }
+              if (!shared)
+                throw Error(cell_name + ": " + type + " tables of " + related + " to " + pin.name +
+                            " do not share one index" + (pin.three_state.empty() ? "" : " of external load"));
+            }
+          }
+          auto points = given_points.empty() ? fresh_points(reference.index_1, reference_axis) : given_points;
+          // Total load of an edge's tables and the external capacitor of its transient, library units
+          auto edge_load = [&](double load, bool rising, bool given) {
+            const double own = held[rising ? 0 : 1];
+            if (!given) return std::make_pair(load + own, load);
+            return std::make_pair(load, liberty::external_load(load, own, pair_name + " at " + std::to_string(load) + " pF"));
+          };
 
           // EDGES
           // Every edge of every state at every point, then, for combinational
           // and enable groups, the max_capacitance edges of every state.
           std::vector<ReplayEdge> edges;
           std::vector<std::vector<std::size_t>> first_edge(points.size(), std::vector<std::size_t>(states.size()));
-          auto add_edges = [&](std::size_t state, double slew, double load) {
+          auto add_edges = [&](std::size_t state, double slew, double load, bool given) {
             for (const auto& found : edges_of[state]) {
+              const auto [total, external] = edge_load(load, found.output_rises, given);
               ReplayEdge edge;
               edge.timing_type = type;
               edge.side = states[state];
               edge.slew = slew * time_unit;
-              edge.load = load * cap_unit;
+              edge.load = external * cap_unit;
               edge.input_rises = found.input_rises;
               edge.output_rises = found.output_rises;
-              edge.expected_delay = table_guess(group, edge.output_rises, false, slew, load) * time_unit;
-              edge.expected_transition = table_guess(group, edge.output_rises, true, slew, load) * time_unit;
+              edge.expected_delay = table_guess(group, edge.output_rises, false, slew, total) * time_unit;
+              edge.expected_transition = table_guess(group, edge.output_rises, true, slew, total) * time_unit;
               edges.push_back(edge);
             }
           };
           for (std::size_t p = 0; p < points.size(); ++p)
             for (std::size_t k = 0; k < states.size(); ++k) {
               first_edge[p][k] = edges.size();
-              add_edges(k, points[p].first, points[p].second);
+              add_edges(k, points[p].first, points[p].second, !given_points.empty());
             }
           const std::size_t table_edges = edges.size();
           if (limit_failure.empty() && !disable)
-            for (std::size_t k = 0; k < states.size(); ++k) add_edges(k, limit_slew, *pin.max_capacitance);
+            for (std::size_t k = 0; k < states.size(); ++k) add_edges(k, limit_slew, *pin.max_capacitance, true);
 
           std::vector<std::string> errors;
           std::vector<std::optional<ReplayMeasurement>> results;
@@ -239,19 +274,20 @@ int replay(ReplayBench& bench, const std::string& our_library, const std::vector
                   worst[2 + edge] = std::max(worst[2 + edge], measured.transition);
                 }
               for (int edge = 0; edge < 2; ++edge) {
+                const double total = edge_load(load, edge == 0, !given_points.empty()).first;
                 for (int kind = 0; kind < 2; ++kind) {
                   const auto& table = kind == 0 ? (edge == 0 ? timing->cell_rise : timing->cell_fall)
                                                 : (edge == 0 ? timing->rise_transition : timing->fall_transition);
                   std::ostringstream where;
                   where << cell_name << " " << related << " to " << pin.name
                         << (timing->when.empty() ? "" : " when " + timing->when) << named_type << " "
-                        << characterise::table_name(kind * 2 + edge) << " at " << slew << " ns, " << load << " pF";
+                        << characterise::table_name(kind * 2 + edge) << " at " << slew << " ns, " << total << " pF";
                   if (!seen[edge]) {
                     misses.push_back(where.str() + ": no side state of the arc makes this edge");
                     continue;
                   }
                   double simulated = worst[kind * 2 + edge];
-                  double tabled = liberty::interpolate(*table, slew, load) * time_unit;
+                  double tabled = liberty::interpolate(*table, slew, total) * time_unit;
                   double ratio = bound_ratio(tabled, simulated, kRelative, kAbsolute);
                   std::string klass = type + (kind == 0 ? " delay" : " transition");
                   worst_points[klass].offer(ratio, 100 * (tabled - simulated) / simulated, (tabled - simulated) * 1e12,
@@ -308,7 +344,9 @@ int replay(ReplayBench& bench, const std::string& our_library, const std::vector
       << " An enable edge starts with its output held at the other rail by .ic during the operating point."
       << " A disable edge holds its output at VDD/2 through a 0 V ammeter, and its delay runs from the input's 50%"
       << " crossing to the first fall of the pin current through 10% of its value averaged before the edge, in a deck"
-      << " of its own. The bound is 5% or 2 ps, whichever is larger.\n\n"
+      << " of its own. A three-state output's tables are indexed by the total load, the pin's own capacitance of the"
+      << " edge included, so its transients apply the index less that capacitance as their external capacitor, and"
+      << " every load below is a table index. The bound is 5% or 2 ps, whichever is larger.\n\n"
       << "| arc class | points | worst error (%) | worst error (ps) | worst share of bound | where |\n|---|---|---|---|---|---|\n";
   for (const auto& [klass, w] : worst_points)
     out << "| " << klass << " | " << w.points << " | " << std::fixed << std::setprecision(2) << w.error_pct << " | "
@@ -317,7 +355,7 @@ int replay(ReplayBench& bench, const std::string& our_library, const std::vector
   out << std::setprecision(6);
 
   out << "\n## max_capacitance\n\n"
-      << "Each output drives its written max_capacitance at the fastest slew of the shipped template (" << limit_slew
+      << "Each output drives its written max_capacitance (a total load for a three-state output) at the fastest slew of the shipped template (" << limit_slew
       << " ns), in every side state of its combinational and enable arcs and for every output edge of that state,"
       << " each from DC. The slowest"
       << " transition must lie within 2% of default_max_transition (" << header.default_max_transition << " ns).\n\n"

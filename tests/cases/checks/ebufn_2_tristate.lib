@@ -103,6 +103,9 @@ library (probearc_tt) {
       direction : output;
       function : "A";
       three_state : "TE_B";
+      capacitance : 0.005;
+      rise_capacitance : 0.005;
+      fall_capacitance : 0.005;
       max_capacitance : 0.02;
       timing () {
         related_pin : "A";
@@ -110,7 +113,7 @@ library (probearc_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.0186, 0.174");
-          index_2 ("0.001, 0.0234");
+          index_2 ("0.005, 0.0234");
           values ( \
             "0.1176, 0.1176", \
             "0.1176, 0.1176" \
@@ -118,7 +121,7 @@ library (probearc_tt) {
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.174");
-          index_2 ("0.001, 0.0234");
+          index_2 ("0.005, 0.0234");
           values ( \
             "0.0545791, 0.0545791", \
             "0.0545791, 0.0545791" \
@@ -126,7 +129,7 @@ library (probearc_tt) {
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.174");
-          index_2 ("0.001, 0.0234");
+          index_2 ("0.005, 0.0234");
           values ( \
             "0.114355, 0.114355", \
             "0.114355, 0.114355" \
@@ -134,7 +137,7 @@ library (probearc_tt) {
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.174");
-          index_2 ("0.001, 0.0234");
+          index_2 ("0.005, 0.0234");
           values ( \
             "0.0399417, 0.0399417", \
             "0.0399417, 0.0399417" \
@@ -147,7 +150,7 @@ library (probearc_tt) {
         timing_type : three_state_disable;
         cell_rise (delay_template) {
           index_1 ("0.0186, 0.174");
-          index_2 ("0.001, 0.0234");
+          index_2 ("0.005, 0.0234");
           values ( \
             "0.0674073, 0.0674073", \
             "0.0674073, 0.0674073" \
@@ -155,7 +158,7 @@ library (probearc_tt) {
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.174");
-          index_2 ("0.001, 0.0234");
+          index_2 ("0.005, 0.0234");
           values ( \
             "0.0214291, 0.0214291", \
             "0.0214291, 0.0214291" \
@@ -163,7 +166,7 @@ library (probearc_tt) {
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.174");
-          index_2 ("0.001, 0.0234");
+          index_2 ("0.005, 0.0234");
           values ( \
             "0.0262581, 0.0262581", \
             "0.0262581, 0.0262581" \
@@ -171,7 +174,7 @@ library (probearc_tt) {
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.174");
-          index_2 ("0.001, 0.0234");
+          index_2 ("0.005, 0.0234");
           values ( \
             "0.0517847, 0.0517847", \
             "0.0517847, 0.0517847" \
@@ -184,7 +187,7 @@ library (probearc_tt) {
         timing_type : three_state_enable;
         cell_rise (delay_template) {
           index_1 ("0.0186, 0.174");
-          index_2 ("0.001, 0.0234");
+          index_2 ("0.005, 0.0234");
           values ( \
             "0.0836775, 0.0836775", \
             "0.0836775, 0.0836775" \
@@ -192,7 +195,7 @@ library (probearc_tt) {
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.174");
-          index_2 ("0.001, 0.0234");
+          index_2 ("0.005, 0.0234");
           values ( \
             "0.0575036, 0.0575036", \
             "0.0575036, 0.0575036" \
@@ -200,7 +203,7 @@ library (probearc_tt) {
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.174");
-          index_2 ("0.001, 0.0234");
+          index_2 ("0.005, 0.0234");
           values ( \
             "0.0993541, 0.0993541", \
             "0.0993541, 0.0993541" \
@@ -208,7 +211,7 @@ library (probearc_tt) {
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.174");
-          index_2 ("0.001, 0.0234");
+          index_2 ("0.005, 0.0234");
           values ( \
             "0.0398619, 0.0398619", \
             "0.0398619, 0.0398619" \
