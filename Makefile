@@ -151,8 +151,8 @@ paths: $(LIBRARY)
 	  RUN=$(abspath $(BUILD))/paths/$(SET)/$(CORNER) REPORT=$(abspath $(REPORTS))/timed_paths_$(CORNER).md JOBS=$(JOBS)
 
 # OpenSTA against ngspice on the three-state outputs of the written cells of
-# CELLS. The target stops when CELLS has no such cell, because there would be
-# nothing to report.
+# CELLS, at equal external load, held to the unseen-point bound. The target
+# stops when CELLS has no such cell, because there would be nothing to check.
 .PHONY: offset
 offset: $(LIBRARY)
 	$(left_out)

@@ -9,8 +9,8 @@ building the tri-state cells, and DR23 to DR26 from a review of that change by
 a reviewer who had no part in it and got only the specification, the plan and
 the change. DR27 to DR34 come from such a review of the device, Vmin and Monte
 Carlo change. DR35 to DR42 come from measurements on the second release and a
-review of the changed plan after it. Of those, only DR36 is added here, with
-its repair. Each row gives the failing case, its severity,
+review of the changed plan after it. Of those, DR36 and DR42 are added here,
+with their repairs. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. A row
 marked *not built* names a test that does not exist yet, and the part that it
 covers stands in signoff/pending.
@@ -428,3 +428,23 @@ covers stands in signoff/pending.
        no miss, a 10 ms run that disagrees at either end is one, a missing or
        short 10 ms run is one, and a record keeps both runs and refuses one
        without the verdict).
+   * - DR42
+     - Following the signoff command's load convention on three-state outputs
+       (index_2 as the external capacitor) made the library wrong for its
+       real reader. OpenSTA adds the pin's own capacitance to the net load, so
+       it was pessimistic by 10.5 to 19.3 ps at 0.0966 ns and 10 fF and by
+       169.4 ps at the slow enable rise of einvn_8, and the timed path through
+       ebufn_2 and einvn_8 reached +9.37% of the 10% bound at tt. The design
+       had been weakened to suit the command.
+     - high
+     - index_2 of every table of a three-state output is the total load, as
+       OpenSTA and the kit take it. The transient applies index_2 less the
+       pin's written capacitance of the table's edge, so each table starts at
+       that capacitance and max_capacitance is a total load too. The replay,
+       the disable replay and the kit comparison read the tables so, and the
+       Liberty writer and the replay refuse an index below the capacitance.
+       The signoff command applies index_2 as an external capacitor, so its
+       arcs items on those outputs stand in signoff/pending with a reason
+       that starts with 'tool:'.
+     - AFTER
+

@@ -57,7 +57,7 @@ Every table, capacitance and max_capacitance in the written Liberty comes from o
 | units (time, voltage, current, resistance, leakage power, capacitive load) | the shipped Liberty header of the same corner |
 | input and output thresholds, slew thresholds, slew_derate_from_library | the shipped header, so that our tables are measured as the kit defines them |
 | nom_process, nom_voltage, nom_temperature and the operating conditions | the shipped header |
-| lu_table_template declarations and their index axes | the shipped header; our tables carry their own index_1 and index_2 from refinement, and the template's slew axis and smallest load seed the starting grid |
+| lu_table_template declarations and their index axes | the shipped header; our tables carry their own index_1 and index_2 from refinement, and the template's slew axis and smallest load seed the starting grid. A three-state output's tables are indexed by the total load, its own capacitance of each edge included, as OpenSTA and the kit take it, so they start at that capacitance |
 | default_max_transition and every input pin's max_transition | the shipped header's default_max_transition |
 | area | the cell's footprint from the kit's LEF (SIZE), because the netlist holds no geometry |
 
@@ -77,7 +77,7 @@ No table or cell of the shipped Liberty is read for characterisation. They are r
 | the same chain with a lumped wire capacitance per net, from a SPEF that we write and the same capacitors in ngspice | 10% a path | build/reports/SET/timed_paths_tt.md |
 | OpenSTA reads every Liberty file written, the SPEF and the SDF | no error, no warning, no line that the check does not expect | build/reports/SET/formats_tt.md |
 | Yosys maps sta/map_design.v with the library | only our cells, proved equivalent to the design | build/reports/SET/map_tt.md |
-| OpenSTA against ngspice on the tri-state outputs at equal external load | report only | build/reports/SET/tristate_offset_tt.md |
+| OpenSTA against ngspice on the tri-state outputs at equal external load, at 0.0966 and 2.5074 ns and 1, 10 and 50 fF, on every combinational and enable edge | 5% or 2 ps, the larger | build/reports/SET/tristate_offset_tt.md |
 | the paths that OpenSTA's own SDF gives against its timing from the Liberty | report only (misses listed in signoff/pending) | build/reports/SET/formats_tt.md |
 | Vmin of every arc of a fixed sample (sg13g2_a221oi_1, sg13g2_ebufn_2) at tt: bisection to a 2 mV bracket, its repeat from another bracket, and transients with 10 ms holds at both ends of one arc per cell | repeat within 5 mV; the 10 ms transient gives the DC verdict | build/reports/SET/vmin_sample_tt.md |
 | Vmin Monte Carlo of a fixed sample (sg13g2_inv_1, sg13g2_nand2_1) at tt and sf, 50 seeds: every sample's bisection, and the reference pairs of each deck against the mismatch and global references | every sample has a Vmin; 99% chi-square bounds | build/reports/SET/vmin_mc_sample.md |
