@@ -67,34 +67,34 @@ library (probearc_tt) {
         timing_type : combinational;
         cell_rise (delay_template_2x3) {
           index_1 ("0.05, 3.0");
-          index_2 ("0.001, 0.02, 0.08");
+          index_2 ("0.004, 0.02, 0.08");
           values ( \
-            "0.085, 0.142, 0.322", \
-            "0.203, 0.26, 0.44" \
+            "0.094, 0.142, 0.322", \
+            "0.212, 0.26, 0.44" \
           );
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.05, 3.0");
-          index_2 ("0.001, 0.02, 0.08");
+          index_2 ("0.007, 0.02, 0.08");
           values ( \
-            "0.095, 0.1425, 0.2925", \
-            "0.2425, 0.29, 0.44" \
+            "0.11, 0.1425, 0.2925", \
+            "0.2575, 0.29, 0.44" \
           );
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.05, 3.0");
-          index_2 ("0.001, 0.02, 0.08");
+          index_2 ("0.004, 0.02, 0.08");
           values ( \
-            "0.024, 0.1, 0.34", \
-            "0.124, 0.2, 0.44" \
+            "0.036, 0.1, 0.34", \
+            "0.136, 0.2, 0.44" \
           );
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.05, 3.0");
-          index_2 ("0.001, 0.02, 0.08");
+          index_2 ("0.007, 0.02, 0.08");
           values ( \
-            "0.0175, 0.065, 0.215", \
-            "0.1175, 0.165, 0.315" \
+            "0.0325, 0.065, 0.215", \
+            "0.1325, 0.165, 0.315" \
           );
         }
       }
@@ -104,34 +104,34 @@ library (probearc_tt) {
         timing_type : three_state_enable;
         cell_rise (delay_template_2x3) {
           index_1 ("0.05, 3.0");
-          index_2 ("0.001, 0.02, 0.08");
+          index_2 ("0.004, 0.02, 0.08");
           values ( \
-            "0.048, 0.105, 0.285", \
-            "-0.247, -0.19, -0.01" \
+            "0.057, 0.105, 0.285", \
+            "-0.238, -0.19, -0.01" \
           );
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.05, 3.0");
-          index_2 ("0.001, 0.02, 0.08");
+          index_2 ("0.007, 0.02, 0.08");
           values ( \
-            "0.0845, 0.151, 0.361", \
-            "0.1435, 0.21, 0.42" \
+            "0.1055, 0.151, 0.361", \
+            "0.1645, 0.21, 0.42" \
           );
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.05, 3.0");
-          index_2 ("0.001, 0.02, 0.08");
+          index_2 ("0.004, 0.02, 0.08");
           values ( \
-            "0.024, 0.1, 0.34", \
-            "0.124, 0.2, 0.44" \
+            "0.036, 0.1, 0.34", \
+            "0.136, 0.2, 0.44" \
           );
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.05, 3.0");
-          index_2 ("0.001, 0.02, 0.08");
+          index_2 ("0.007, 0.02, 0.08");
           values ( \
-            "0.0175, 0.065, 0.215", \
-            "0.1175, 0.165, 0.315" \
+            "0.0325, 0.065, 0.215", \
+            "0.1325, 0.165, 0.315" \
           );
         }
       }
@@ -141,7 +141,7 @@ library (probearc_tt) {
         timing_type : three_state_disable;
         cell_rise (delay_template_2x3) {
           index_1 ("0.05, 3.0");
-          index_2 ("0.001, 0.02, 0.08");
+          index_2 ("0.004, 0.02, 0.08");
           values ( \
             "0.07, 0.07, 0.07", \
             "0.07, 0.07, 0.07" \
@@ -149,7 +149,7 @@ library (probearc_tt) {
         }
         cell_fall (delay_template_2x3) {
           index_1 ("0.05, 3.0");
-          index_2 ("0.001, 0.02, 0.08");
+          index_2 ("0.007, 0.02, 0.08");
           values ( \
             "0.03, 0.03, 0.03", \
             "0.03, 0.03, 0.03" \
@@ -157,7 +157,7 @@ library (probearc_tt) {
         }
         rise_transition (delay_template_2x3) {
           index_1 ("0.05, 3.0");
-          index_2 ("0.001, 0.02, 0.08");
+          index_2 ("0.004, 0.02, 0.08");
           values ( \
             "0.07, 0.07, 0.07", \
             "0.07, 0.07, 0.07" \
@@ -165,7 +165,7 @@ library (probearc_tt) {
         }
         fall_transition (delay_template_2x3) {
           index_1 ("0.05, 3.0");
-          index_2 ("0.001, 0.02, 0.08");
+          index_2 ("0.007, 0.02, 0.08");
           values ( \
             "0.03, 0.03, 0.03", \
             "0.03, 0.03, 0.03" \
