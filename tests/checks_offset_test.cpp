@@ -1,6 +1,9 @@
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <functional>
+#include <iomanip>
 #include <sstream>
 
 #include <gtest/gtest.h>
@@ -23,7 +26,9 @@ const std::string cases = source + "/tests/cases/offset/";
 // offset_ebufn_2.lib holds tables that are linear in slew and load, so
 // OpenSTA's lookup is exact: delay = intercept + load_slope * (load + pin
 // capacitance) + slew_slope * slew, in ns and pF. Z adds 4 fF to a rising edge
-// and 7 fF to a falling one. The enable rise is negative at the slow slew.
+// and 7 fF to a falling one, and the load index of each table starts at the
+// capacitance of its edge, as a total load does. The enable rise is negative
+// at the slow slew.
 struct Line {
   double intercept, load_slope, slew_slope;
   double at(double slew, double capacitance) const { return intercept + load_slope * capacitance + slew_slope * slew; }
@@ -114,6 +119,16 @@ void expect_slew_error(const std::string& text, const std::string& reason) {
   }
 }
 
+template <typename Run>
+void expect_error(Run run, const std::string& reason) {
+  try {
+    run();
+    ADD_FAILURE() << "passed, but must fail with '" << reason << "'";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find(reason), std::string::npos) << error.what();
+  }
+}
+
 OffsetRow row_of(double slew, double load, double offset, double spice_delay) {
   return offset_row(slew, load, load + 4e-15, spice_delay + offset, spice_delay);
 }
@@ -127,7 +142,7 @@ OffsetTable table_of(const std::string& cell, bool output_rises, std::vector<Off
 // REPORT_DCALC PARSER
 // offset_ebufn_2_dcalc.txt is what OpenSTA 3.1.0 printed for
 // sta/tristate_offset.tcl on offset_ebufn_2.lib.
-TEST(DcalcParser, ReadsEveryArcEdgeOfTheCapturedOutput) {
+TEST(OffsetDcalcParser, ReadsEveryArcEdgeOfTheCapturedOutput) {
   const auto edges = parse_dcalc(read(cases + "offset_ebufn_2_dcalc.txt"), "capture");
   ASSERT_EQ(edges.size(), 36u);   // 2 slews and 3 loads, each with 2 combinational, 2 enable and 2 disable edges
 
@@ -157,7 +172,7 @@ TEST(DcalcParser, ReadsEveryArcEdgeOfTheCapturedOutput) {
 
 // OpenSTA must look every table up at the slew set and at the external load
 // plus the pin capacitance of the edge's direction.
-TEST(DcalcParser, CapturedLookupsMatchTheHandValuesAtBothSlews) {
+TEST(OffsetDcalcParser, CapturedLookupsMatchTheHandValuesAtBothSlews) {
   const auto edges = parse_dcalc(read(cases + "offset_ebufn_2_dcalc.txt"), "capture");
   int checked = 0;
   for (double slew : {0.0966, 2.5074})
@@ -176,7 +191,7 @@ TEST(DcalcParser, CapturedLookupsMatchTheHandValuesAtBothSlews) {
   EXPECT_NEAR(edge_of(edges, 2.5074, 0.001, "TE_B", "Z1").delay, -0.18574, 0.1e-3);
 }
 
-TEST(DcalcParser, GarbledOrMissingLinesFail) {
+TEST(OffsetDcalcParser, GarbledOrMissingLinesFail) {
   const std::string text = read(cases + "offset_ebufn_2_dcalc.txt");
   const std::string first_delay = "Delay = 0.098864\n";
 
@@ -209,7 +224,7 @@ TEST(DcalcParser, GarbledOrMissingLinesFail) {
 }
 
 // OpenSTA prints six digits, so one in the last digit is just past the limit.
-TEST(DcalcSlews, EachSlewMustBeTheOneSet) {
+TEST(OffsetDcalcSlews, EachSlewMustBeTheOneSet) {
   const std::string text = read(cases + "offset_ebufn_2_dcalc.txt");
   EXPECT_NO_THROW(check_dcalc_slews(parse_dcalc(text, "sta.log"), "sta.log"));
 
@@ -224,37 +239,25 @@ TEST(DcalcSlews, EachSlewMustBeTheOneSet) {
                     "input slew of 0.0966 ns, not 2.5074 ns");
 }
 
+
 // OFFSET ARITHMETIC
 TEST(OffsetRow, SignedOffsetInBothDirections) {
   const auto slow = offset_row(0.0966e-9, 1e-15, 5e-15, 110e-12, 100e-12);
   EXPECT_NEAR(slow.pin_capacitance, 4e-15, 1e-21);
   EXPECT_NEAR(slow.offset, 10e-12, 1e-18);
-  ASSERT_TRUE(slow.relative.has_value());
-  EXPECT_NEAR(*slow.relative, 0.10, 1e-12);
+  EXPECT_NEAR(slow.verdict.share, 2.0, 1e-9);
+  EXPECT_FALSE(slow.verdict.passed);
   EXPECT_DOUBLE_EQ(slow.slew, 0.0966e-9);
 
-  const auto fast = offset_row(0.0966e-9, 1e-15, 5e-15, 90e-12, 100e-12);
-  EXPECT_NEAR(fast.offset, -10e-12, 1e-18);
-  EXPECT_NEAR(*fast.relative, -0.10, 1e-12);
+  const auto fast = offset_row(0.0966e-9, 1e-15, 5e-15, 97e-12, 100e-12);
+  EXPECT_NEAR(fast.offset, -3e-12, 1e-18);
+  EXPECT_NEAR(fast.verdict.share, 0.6, 1e-9);
+  EXPECT_TRUE(fast.verdict.passed);
 
   const auto mixed = offset_row(2.5074e-9, 50e-15, 57e-15, 200e-12, 250e-12);
   EXPECT_NEAR(mixed.pin_capacitance, 7e-15, 1e-21);
   EXPECT_NEAR(mixed.offset, -50e-12, 1e-18);
-  EXPECT_NEAR(*mixed.relative, -0.20, 1e-12);
-}
-
-// Negative delays are kept, and the ratio needs an ngspice delay of 10 ps.
-TEST(OffsetRow, RelativeOnlyFromTenPicoseconds) {
-  const auto negative = offset_row(2.5074e-9, 1e-15, 5.5e-15, -32e-12, -188.5e-12);
-  EXPECT_NEAR(negative.offset, 156.5e-12, 1e-18);
-  EXPECT_FALSE(negative.relative.has_value());
-
-  EXPECT_FALSE(offset_row(2.5074e-9, 1e-15, 5e-15, 20e-12, 9.999e-12).relative.has_value());
-  EXPECT_FALSE(offset_row(2.5074e-9, 1e-15, 5e-15, 20e-12, 0).relative.has_value());
-  const auto floor = offset_row(2.5074e-9, 1e-15, 5e-15, 20e-12, kRelativeFloor);
-  ASSERT_TRUE(floor.relative.has_value());
-  EXPECT_NEAR(*floor.relative, 1.0, 1e-12);
-  EXPECT_NEAR(*offset_row(2.5074e-9, 1e-15, 5e-15, -20e-12, 40e-12).relative, -1.5, 1e-12);
+  EXPECT_NEAR(mixed.verdict.bound, 12.5e-12, 1e-21);
 }
 
 TEST(OffsetRow, TotalJustBelowTheLoadAndBadNumbersFail) {
@@ -268,91 +271,242 @@ TEST(OffsetRow, TotalJustBelowTheLoadAndBadNumbersFail) {
   EXPECT_THROW(offset_row(NAN, 10e-15, 14e-15, 100e-12, 100e-12), Error);
 }
 
+// UNSEEN-POINT BOUND
+namespace {
+
+// Both delays in ps, OpenSTA first
+void expect_judged(double sta_ps, double spice_ps, double bound_ps, bool passed) {
+  const auto verdict = judge_offset(sta_ps * 1e-12, spice_ps * 1e-12);
+  EXPECT_NEAR(verdict.bound, bound_ps * 1e-12, 1e-21) << sta_ps << " against " << spice_ps;
+  EXPECT_NEAR(verdict.share, std::fabs(sta_ps - spice_ps) / bound_ps, 1e-9) << sta_ps << " against " << spice_ps;
+  EXPECT_EQ(verdict.passed, passed) << sta_ps << " against " << spice_ps;
+}
+
+}  // namespace
+
+TEST(OffsetBound, FivePercentJustInsideAndJustPast) {
+  expect_judged(104.99, 100, 5, true);
+  expect_judged(105.01, 100, 5, false);
+  expect_judged(95.01, 100, 5, true);
+  expect_judged(94.99, 100, 5, false);
+}
+
+// 5% of 30 ps is 1.5 ps, so the floor rules.
+TEST(OffsetBound, TwoPicosecondFloorJustInsideAndJustPast) {
+  expect_judged(31.99, 30, 2, true);
+  expect_judged(32.01, 30, 2, false);
+  expect_judged(28.01, 30, 2, true);
+  expect_judged(27.99, 30, 2, false);
+  expect_judged(1.99, 0, 2, true);
+  expect_judged(-2.01, 0, 2, false);
+}
+
+// A slow enable edge: 5% of the magnitude at -188.5 ps, the floor at -20 ps
+TEST(OffsetBound, NegativeDelaysByTheSameRule) {
+  expect_judged(-179.1, -188.5, 9.425, true);
+  expect_judged(-179.05, -188.5, 9.425, false);
+  expect_judged(-197.9, -188.5, 9.425, true);
+  expect_judged(-197.95, -188.5, 9.425, false);
+  expect_judged(-18.01, -20, 2, true);
+  expect_judged(-17.99, -20, 2, false);
+  expect_judged(-21.99, -20, 2, true);
+  expect_judged(-22.01, -20, 2, false);
+}
+
+TEST(OffsetBound, DelayThatIsNotANumberFails) {
+  EXPECT_THROW(judge_offset(NAN, 100e-12), Error);
+  EXPECT_THROW(judge_offset(100e-12, INFINITY), Error);
+}
+
+// PIN CAPACITANCE
+// OpenSTA prints 0.001 fF, and 0.0015 fF is allowed either way.
+TEST(OffsetPinCapacitance, RisingEdgeJustInsideAndJustPast) {
+  EXPECT_NO_THROW(check_added_capacitance(1e-15, 5e-15 + 1.4e-18, 4e-15, true, "here"));
+  EXPECT_NO_THROW(check_added_capacitance(1e-15, 5e-15 - 1.4e-18, 4e-15, true, "here"));
+  expect_error([] { check_added_capacitance(1e-15, 5e-15 + 1.6e-18, 4e-15, true, "sta.log:6: here"); },
+               "sta.log:6: here: OpenSTA added 4.0016 fF to the external load, but our Liberty's rise_capacitance of "
+               "the output is 4 fF");
+  expect_error([] { check_added_capacitance(1e-15, 5e-15 - 1.6e-18, 4e-15, true, "here"); },
+               "OpenSTA added 3.9984 fF to the external load, but our Liberty's rise_capacitance of the output is 4 fF");
+}
+
+TEST(OffsetPinCapacitance, FallingEdgeJustInsideAndJustPast) {
+  EXPECT_NO_THROW(check_added_capacitance(10e-15, 17e-15 + 1.4e-18, 7e-15, false, "here"));
+  EXPECT_NO_THROW(check_added_capacitance(10e-15, 17e-15 - 1.4e-18, 7e-15, false, "here"));
+  expect_error([] { check_added_capacitance(10e-15, 17e-15 + 1.6e-18, 7e-15, false, "here"); },
+               "OpenSTA added 7.0016 fF to the external load, but our Liberty's fall_capacitance of the output is 7 fF");
+  expect_error([] { check_added_capacitance(10e-15, 17e-15 - 1.6e-18, 7e-15, false, "here"); },
+               "OpenSTA added 6.9984 fF to the external load, but our Liberty's fall_capacitance of the output is 7 fF");
+}
+
+// A library that OpenSTA reads without the pin's capacitance, and bad numbers
+TEST(OffsetPinCapacitance, NothingAddedOrNotANumberFails) {
+  expect_error([] { check_added_capacitance(10e-15, 10e-15, 4e-15, true, "here"); },
+               "OpenSTA added 0 fF to the external load, but our Liberty's rise_capacitance of the output is 4 fF");
+  EXPECT_NO_THROW(check_added_capacitance(10e-15, 10e-15, 0, true, "here"));
+  EXPECT_THROW(check_added_capacitance(10e-15, NAN, 4e-15, true, "here"), Error);
+  EXPECT_THROW(check_added_capacitance(NAN, 14e-15, 4e-15, false, "here"), Error);
+  EXPECT_THROW(check_added_capacitance(10e-15, 14e-15, INFINITY, false, "here"), Error);
+}
+
 // SUMMARY
-TEST(OffsetSummary, LargestByMagnitudeInBothOrders) {
-  // Offsets of +20 and -30 ps, and ratios of +50% and -40%
-  const OffsetRow plus = row_of(0.0966e-9, 1e-15, 20e-12, 40e-12);
-  const OffsetRow minus = row_of(2.5074e-9, 10e-15, -30e-12, 75e-12);
+// The large offset is well inside its bound, and the small one is past it.
+TEST(OffsetSummary, WorstShareAndLargestOffsetInBothOrders) {
+  const OffsetRow large = row_of(0.0966e-9, 50e-15, 15e-12, 400e-12);   // 0.75 of 20 ps
+  const OffsetRow small = row_of(2.5074e-9, 1e-15, -3e-12, 20e-12);     // 1.5 of 2 ps
   for (bool swapped : {false, true}) {
-    const std::vector<OffsetTable> tables{table_of("sg13g2_ebufn_2", true, swapped ? std::vector{minus, plus}
-                                                                                  : std::vector{plus, minus})};
+    const std::vector<OffsetTable> tables{
+        table_of("sg13g2_ebufn_2", true, swapped ? std::vector{small, large} : std::vector{large, small})};
     const auto summaries = summarise_offsets(tables, {"sg13g2_ebufn_2"});
     ASSERT_EQ(summaries.size(), 1u);
-    EXPECT_EQ(summaries[0].largest.row, swapped ? 0u : 1u);
-    ASSERT_TRUE(summaries[0].largest_relative.has_value());
-    EXPECT_EQ(summaries[0].largest_relative->row, swapped ? 1u : 0u);
+    EXPECT_EQ(summaries[0].worst.row, swapped ? 0u : 1u);
+    EXPECT_EQ(summaries[0].largest.row, swapped ? 1u : 0u);
+    EXPECT_EQ(summaries[0].rows, 2u);
+    EXPECT_EQ(summaries[0].misses, 1u);
   }
 
-  // Across tables, in both orders, with the largest offset in a row that has no ratio
-  const OffsetRow negative = row_of(2.5074e-9, 1e-15, 156e-12, -188e-12);
+  // Across tables, in both orders
+  const OffsetRow inside = row_of(0.0966e-9, 1e-15, 4e-12, 100e-12);    // 0.8 of 5 ps
   for (bool swapped : {false, true}) {
-    const auto first = table_of("sg13g2_ebufn_2", true, {plus});
-    const auto second = table_of("sg13g2_ebufn_2", false, {negative, minus});
+    const auto first = table_of("sg13g2_ebufn_2", true, {inside, large});
+    const auto second = table_of("sg13g2_ebufn_2", false, {small});
     const std::vector<OffsetTable> tables = swapped ? std::vector{second, first} : std::vector{first, second};
     const auto summary = summarise_offsets(tables, {"sg13g2_ebufn_2"}).at(0);
     const std::size_t first_at = swapped ? 1 : 0, second_at = swapped ? 0 : 1;
-    EXPECT_EQ(summary.largest.table, second_at);
-    EXPECT_EQ(summary.largest.row, 0u);
-    EXPECT_EQ(summary.largest_relative->table, first_at);
+    EXPECT_EQ(summary.worst.table, second_at);
+    EXPECT_EQ(summary.worst.row, 0u);
+    EXPECT_EQ(summary.largest.table, first_at);
+    EXPECT_EQ(summary.largest.row, 1u);
+    EXPECT_EQ(summary.rows, 3u);
+    EXPECT_EQ(summary.misses, 1u);
   }
 
-  // Equal magnitudes keep the first
-  OffsetRow equal = plus;
-  equal.offset = -plus.offset;
-  EXPECT_EQ(summarise_offsets({table_of("sg13g2_ebufn_2", true, {plus, equal})}, {"sg13g2_ebufn_2"})[0].largest.row, 0u);
-  EXPECT_EQ(summarise_offsets({table_of("sg13g2_ebufn_2", true, {equal, plus})}, {"sg13g2_ebufn_2"})[0].largest.row, 0u);
+  // Equal values keep the first
+  OffsetRow equal = inside;
+  equal.offset = -inside.offset;
+  for (const auto& rows : {std::vector{inside, equal}, std::vector{equal, inside}}) {
+    const auto summary = summarise_offsets({table_of("sg13g2_ebufn_2", true, rows)}, {"sg13g2_ebufn_2"})[0];
+    EXPECT_EQ(summary.worst.row, 0u);
+    EXPECT_EQ(summary.largest.row, 0u);
+    EXPECT_EQ(summary.misses, 0u);
+  }
 }
 
-TEST(OffsetSummary, CellsApartAndNoRatioOrRowAtAll) {
-  const OffsetRow small = row_of(0.0966e-9, 1e-15, 5e-12, 50e-12);
-  const OffsetRow negative = row_of(2.5074e-9, 1e-15, 156e-12, -188e-12);
-  const std::vector<OffsetTable> tables{table_of("sg13g2_ebufn_2", true, {small}),
-                                        table_of("sg13g2_einvn_2", true, {negative})};
+TEST(OffsetSummary, CellsApartAndNoRowAtAll) {
+  const OffsetRow inside = row_of(0.0966e-9, 1e-15, 1e-12, 50e-12);
+  const OffsetRow past = row_of(2.5074e-9, 1e-15, 156e-12, -188e-12);
+  const std::vector<OffsetTable> tables{table_of("sg13g2_ebufn_2", true, {inside}),
+                                        table_of("sg13g2_einvn_2", true, {past})};
   const auto summaries = summarise_offsets(tables, {"sg13g2_einvn_2", "sg13g2_ebufn_2"});
   ASSERT_EQ(summaries.size(), 2u);
   EXPECT_EQ(summaries[0].cell, "sg13g2_einvn_2");
-  EXPECT_EQ(summaries[0].largest.table, 1u);
-  EXPECT_FALSE(summaries[0].largest_relative.has_value());
-  EXPECT_EQ(summaries[1].largest.table, 0u);
-  EXPECT_EQ(summaries[1].largest_relative->table, 0u);
+  EXPECT_EQ(summaries[0].worst.table, 1u);
+  EXPECT_EQ(summaries[0].misses, 1u);
+  EXPECT_EQ(summaries[1].worst.table, 0u);
+  EXPECT_EQ(summaries[1].misses, 0u);
 
   EXPECT_THROW(summarise_offsets(tables, {"sg13g2_ebufn_4"}), Error);
   EXPECT_THROW(summarise_offsets({table_of("sg13g2_ebufn_2", true, {})}, {"sg13g2_ebufn_2"}), Error);
 }
 
-// REPORT
-TEST(OffsetReport, SlewColumnSummaryAndNotApplicable) {
+TEST(OffsetSummary, MissesListedInTableOrder) {
   const std::vector<OffsetTable> tables{
       table_of("sg13g2_ebufn_2", true,
-               {row_of(0.0966e-9, 1e-15, 3e-12, 52e-12), row_of(2.5074e-9, 1e-15, 156.5e-12, -188.5e-12)}),
-      table_of("sg13g2_einvn_2", false, {row_of(2.5074e-9, 50e-15, -2e-12, 9.5e-12)})};
+               {row_of(0.0966e-9, 1e-15, 2e-12, 52e-12), row_of(2.5074e-9, 1e-15, 156.5e-12, -188.5e-12)}),
+      table_of("sg13g2_einvn_2", false, {row_of(0.0966e-9, 10e-15, -2.2e-12, 20e-12)})};
+  const auto misses = offset_misses(tables);
+  ASSERT_EQ(misses.size(), 2u);
+  EXPECT_EQ(misses[0], "sg13g2_ebufn_2 TE_B to Z three_state_enable, Z rising (A=1), 2.5074 ns, 1 fF: OpenSTA "
+                       "-32.000 ps, ngspice -188.500 ps, offset +156.500 ps against a bound of 9.425 ps (16.605 of it)");
+  EXPECT_EQ(misses[1], "sg13g2_einvn_2 TE_B to Z three_state_enable, Z falling (A=0), 0.0966 ns, 10 fF: OpenSTA "
+                       "17.800 ps, ngspice 20.000 ps, offset -2.200 ps against a bound of 2.000 ps (1.100 of it)");
+  EXPECT_TRUE(offset_misses({table_of("sg13g2_ebufn_2", true, {row_of(0.0966e-9, 1e-15, 2e-12, 52e-12)})}).empty());
+}
+
+// REPORT
+TEST(OffsetReport, VerdictColumnsSummaryAndMisses) {
+  const std::vector<OffsetTable> tables{
+      table_of("sg13g2_ebufn_2", true,
+               {row_of(0.0966e-9, 1e-15, 2e-12, 52e-12), row_of(2.5074e-9, 1e-15, 156.5e-12, -188.5e-12)}),
+      table_of("sg13g2_einvn_2", false, {row_of(2.5074e-9, 50e-15, -1.5e-12, 9.5e-12)})};
   const std::string text = offset_report(tables, "ours.lib", {"sg13g2_ebufn_2", "sg13g2_einvn_2"}, 3);
 
   EXPECT_NE(text.find("input slews of 0.0966 and 2.5074 ns"), std::string::npos) << text;
-  EXPECT_NE(text.find("| 0.0966 | 1.000 | 4.000 | 55.000 | 52.000 | +3.000 | +5.77 |"), std::string::npos) << text;
-  EXPECT_NE(text.find("| 2.5074 | 1.000 | 4.000 | -32.000 | -188.500 | +156.500 | n/a |"), std::string::npos) << text;
-  EXPECT_NE(text.find("| 2.5074 | 50.000 | 4.000 | 7.500 | 9.500 | -2.000 | n/a |"), std::string::npos) << text;
-  EXPECT_NE(text.find("| sg13g2_ebufn_2 | +156.500 | TE_B to Z three_state_enable, Z rising (A=1), 2.5074 ns, 1 fF | "
-                      "+5.77 | TE_B to Z three_state_enable, Z rising (A=1), 0.0966 ns, 1 fF |"),
+  EXPECT_NE(text.find("indexed by the total load"), std::string::npos) << text;
+  EXPECT_EQ(text.find("No bound is applied"), std::string::npos) << text;
+  EXPECT_NE(text.find("| 0.0966 | 1.000 | 4.000 | 54.000 | 52.000 | +2.000 | 2.600 | 0.769 | pass |"),
             std::string::npos)
       << text;
-  EXPECT_NE(text.find("| sg13g2_einvn_2 | -2.000 | TE_B to Z three_state_enable, Z falling (A=0), 2.5074 ns, 50 fF | "
-                      "n/a | n/a |"),
+  EXPECT_NE(text.find("| 2.5074 | 1.000 | 4.000 | -32.000 | -188.500 | +156.500 | 9.425 | 16.605 | miss |"),
             std::string::npos)
       << text;
+  EXPECT_NE(text.find("| 2.5074 | 50.000 | 4.000 | 8.000 | 9.500 | -1.500 | 2.000 | 0.750 | pass |"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("| sg13g2_ebufn_2 | miss | 2 | 1 | 16.605 | TE_B to Z three_state_enable, Z rising (A=1), "
+                      "2.5074 ns, 1 fF | +156.500 | TE_B to Z three_state_enable, Z rising (A=1), 2.5074 ns, 1 fF |"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("| sg13g2_einvn_2 | pass | 1 | 0 | 0.750 | TE_B to Z three_state_enable, Z falling (A=0), "
+                      "2.5074 ns, 50 fF | -1.500 | TE_B to Z three_state_enable, Z falling (A=0), 2.5074 ns, 50 fF |"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("\n- sg13g2_ebufn_2 TE_B to Z three_state_enable, Z rising (A=1), 2.5074 ns, 1 fF: OpenSTA"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("ngspice ran 3 transients"), std::string::npos) << text;
 
-  // The rule is stated once.
-  const std::string rule = "only where the ngspice delay is at least 10 ps";
-  ASSERT_NE(text.find(rule), std::string::npos);
+  // The bound is stated once.
+  const std::string rule = "5% of the magnitude of the ngspice delay or 2 ps, whichever is larger";
+  ASSERT_NE(text.find(rule), std::string::npos) << text;
   EXPECT_EQ(text.find(rule, text.find(rule) + 1), std::string::npos);
+
+  const std::string inside = offset_report({tables[1]}, "ours.lib", {"sg13g2_einvn_2"}, 0);
+  EXPECT_NE(inside.find("## Misses\n\nEvery row is within its bound.\n"), std::string::npos) << inside;
 }
 
 // END TO END
+namespace {
+
+// The capture with the Delay line of each compared edge replaced, in ns
+std::string with_delays(const std::string& capture, const std::function<double(const DcalcEdge&)>& delay) {
+  std::vector<std::string> lines;
+  std::istringstream in(capture);
+  for (std::string line; std::getline(in, line);) lines.push_back(line);
+  for (const auto& edge : parse_dcalc(capture, "capture")) {
+    if (edge.arc_type == "tristate disable") continue;
+    std::size_t at = edge.line;
+    while (lines.at(at).rfind("Delay = ", 0) != 0) ++at;
+    std::ostringstream value;
+    value << std::fixed << std::setprecision(6) << delay(edge);
+    lines[at] = "Delay = " + value.str();
+  }
+  std::string text;
+  for (const auto& line : lines) text += line + "\n";
+  return text;
+}
+
+const OffsetRow& row_for(const std::vector<OffsetTable>& tables, const DcalcEdge& edge) {
+  const bool enable = edge.arc_type == "tristate enable";
+  const bool rises = edge.to_edge == "^" || edge.to_edge == "Z1";
+  for (const auto& table : tables) {
+    if (table.related != edge.from || (table.timing_type == "three_state_enable") != enable ||
+        table.output_rises != rises)
+      continue;
+    for (const auto& row : table.rows)
+      if (std::fabs(row.slew * 1e9 - edge.set_slew) < 1e-9 && std::fabs(row.load * 1e12 - edge.load) < 1e-9) return row;
+  }
+  throw std::runtime_error("no row for " + edge.from + " " + edge.to_edge);
+}
+
+}  // namespace
+
 // OpenSTA and ngspice on offset_ebufn_2.lib at both slews
 TEST(TristateOffset, OpenStaLooksUpAtLoadPlusPinCapacitance) {
   const auto folder = run_folder("end_to_end");
   ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
-  const auto tables = measure_offsets(bench, cases + "offset_ebufn_2.lib", {"sg13g2_ebufn_2"}, runs_in(folder));
+  const std::string library = cases + "offset_ebufn_2.lib";
+  const auto tables = measure_offsets(bench, library, {"sg13g2_ebufn_2"}, runs_in(folder));
   ASSERT_EQ(tables.size(), 4u);
   const auto& stimulus = offset_stimulus();
   ASSERT_EQ(stimulus.slews.size(), 2u);
@@ -380,26 +534,62 @@ TEST(TristateOffset, OpenStaLooksUpAtLoadPlusPinCapacitance) {
         EXPECT_GT(row.spice_delay, 10e-12);
       }
       EXPECT_LT(std::fabs(row.spice_delay), 1e-9);
-      EXPECT_EQ(row.relative.has_value(), row.spice_delay >= kRelativeFloor);
       EXPECT_NEAR(row.offset, row.sta_delay - row.spice_delay, 1e-18);
+      EXPECT_EQ(row.verdict.passed, judge_offset(row.sta_delay, row.spice_delay).passed);
       ++checked;
     }
   }
   EXPECT_EQ(checked, 24);
   EXPECT_EQ(bench.transients(), 24);
 
-  // The command itself, from the result cache
+  // The command itself, from the result cache. The fixture's tables are not
+  // ngspice's, so its verdict is whatever the rows give.
   const std::string report = (folder / "report.md").string();
-  EXPECT_EQ(tristate_offset(bench, cases + "offset_ebufn_2.lib", {"sg13g2_ebufn_2"}, report, runs_in(folder)), 0);
+  const int expected = offset_misses(tables).empty() ? 0 : 1;
+  EXPECT_EQ(tristate_offset(bench, library, {"sg13g2_ebufn_2"}, report, runs_in(folder)), expected);
   EXPECT_EQ(bench.transients(), 24);
-  const std::string text = read(report);
+  std::string text = read(report);
   EXPECT_NE(text.find("Generated by `probearc offset`"), std::string::npos);
-  EXPECT_NE(text.find("signoff command"), std::string::npos);
-  EXPECT_NE(text.find("## Largest offsets"), std::string::npos);
-  EXPECT_NE(text.find("| sg13g2_ebufn_2 | "), std::string::npos);
+  EXPECT_NE(text.find("unseen-point bound"), std::string::npos);
+  EXPECT_NE(text.find("## Verdict"), std::string::npos);
+  EXPECT_NE(text.find("| sg13g2_ebufn_2 | " + std::string(expected == 0 ? "pass" : "miss") + " | 24 | "),
+            std::string::npos)
+      << text;
   EXPECT_NE(text.find("## sg13g2_ebufn_2 TE_B to Z, three_state_enable, Z rising (A=1)"), std::string::npos);
   EXPECT_NE(text.find("| 0.0966 | 1.000 | 4.000 | 98.864 |"), std::string::npos) << text;
   EXPECT_NE(text.find("| 2.5074 | 1.000 | 4.000 | -185.740 |"), std::string::npos) << text;
+
+  // OpenSTA giving ngspice's delays passes, with the first pin capacitance
+  // 0.001 fF off, and the negative enable rise just past its bound misses.
+  const std::string capture = read(cases + "offset_ebufn_2_dcalc.txt");
+  const auto spice_ns = [&](const DcalcEdge& edge) { return row_for(tables, edge).spice_delay * 1e9; };
+  OffsetSetup agreed = runs_in(folder);
+  agreed.sta = fake_sta(folder, replace(with_delays(capture, spice_ns), "total_output_net_capacitance = 0.005000",
+                                        "total_output_net_capacitance = 0.005001"));
+  EXPECT_EQ(tristate_offset(bench, library, {"sg13g2_ebufn_2"}, report, agreed), 0);
+  text = read(report);
+  EXPECT_NE(text.find("| sg13g2_ebufn_2 | pass | 24 | 0 | "), std::string::npos) << text;
+  EXPECT_NE(text.find("Every row is within its bound."), std::string::npos) << text;
+
+  const auto edges = parse_dcalc(capture, "capture");
+  const auto slow_enable = std::find_if(edges.begin(), edges.end(), [](const DcalcEdge& edge) {
+    return edge.to_edge == "Z1" && std::fabs(edge.set_slew - 2.5074) < 1e-9 && std::fabs(edge.load - 0.001) < 1e-9;
+  });
+  ASSERT_NE(slow_enable, edges.end());
+  const double spice = row_for(tables, *slow_enable).spice_delay;
+  ASSERT_LT(spice, 0);
+  const double bound = std::max(0.05 * std::fabs(spice), 2e-12);
+  for (double share : {0.98, 1.02}) {
+    OffsetSetup moved = runs_in(folder);
+    moved.sta = fake_sta(folder, with_delays(capture, [&](const DcalcEdge& edge) {
+                           return edge.line == slow_enable->line ? (spice + share * bound) * 1e9 : spice_ns(edge);
+                         }));
+    EXPECT_EQ(tristate_offset(bench, library, {"sg13g2_ebufn_2"}, report, moved), share < 1 ? 0 : 1);
+    text = read(report);
+    const std::string miss = "\n- sg13g2_ebufn_2 TE_B to Z three_state_enable, Z rising (A=1), 2.5074 ns, 1 fF: ";
+    EXPECT_EQ(text.find(miss) != std::string::npos, share > 1) << text;
+  }
+  EXPECT_EQ(bench.transients(), 24);
   fs::remove_all(folder);
 }
 
@@ -420,6 +610,11 @@ TEST(TristateOffset, FailedOpenStaRunFailsTheCommand) {
       EXPECT_NE(read(report).find("The run failed"), std::string::npos);
     }
   };
+  auto faked = [&](const std::string& text) {
+    OffsetSetup setup = runs_in(folder);
+    setup.sta = fake_sta(folder, text);
+    return setup;
+  };
 
   OffsetSetup missing_tool = runs_in(folder);
   missing_tool.sta = (folder / "nosta").string();
@@ -430,23 +625,27 @@ TEST(TristateOffset, FailedOpenStaRunFailsTheCommand) {
   fails(missing_script, "OpenSTA exited with");
 
   // A missing arc, a missing slew, and an input slew other than the one set at each slew
-  OffsetSetup no_enable_fall = runs_in(folder);
-  no_enable_fall.sta = fake_sta(folder, replace(capture, "TE_B v -> Z Z0", "TE_B v -> Z Z1"));
-  fails(no_enable_fall, "tristate enable arc TE_B v -> Z falling at 0.0966 ns and 0.001 pF");
+  fails(faked(replace(capture, "TE_B v -> Z Z0", "TE_B v -> Z Z1")),
+        "tristate enable arc TE_B v -> Z falling at 0.0966 ns and 0.001 pF");
+  fails(faked(capture.substr(0, capture.find("probearc slew = 2.5074")) + "probearc done\n"),
+        "combinational arc A ^ -> Z rising at 2.5074 ns and 0.001 pF");
+  fails(faked(replace(capture, "input_net_transition = 0.096600", "input_net_transition = 0.096700")),
+        "input slew of 0.0967 ns, not 0.0966 ns");
+  fails(faked(replace(capture, "input_net_transition = 2.507400", "input_net_transition = 2.507500")),
+        "input slew of 2.5075 ns, not 2.5074 ns");
 
-  OffsetSetup fast_only = runs_in(folder);
-  fast_only.sta = fake_sta(folder, capture.substr(0, capture.find("probearc slew = 2.5074")) + "probearc done\n");
-  fails(fast_only, "combinational arc A ^ -> Z rising at 2.5074 ns and 0.001 pF");
+  // A garbled line and output cut short in an arc
+  fails(faked(replace(capture, "Delay = 0.098864\n", "Delay = 0.09s864\n")), "garbled value");
+  fails(faked(capture.substr(0, capture.find("Delay = -0.185740"))), "stops before `probearc done`");
 
-  OffsetSetup other_fast_slew = runs_in(folder);
-  other_fast_slew.sta =
-      fake_sta(folder, replace(capture, "input_net_transition = 0.096600", "input_net_transition = 0.096700"));
-  fails(other_fast_slew, "input slew of 0.0967 ns, not 0.0966 ns");
-
-  OffsetSetup other_slow_slew = runs_in(folder);
-  other_slow_slew.sta =
-      fake_sta(folder, replace(capture, "input_net_transition = 2.507400", "input_net_transition = 2.507500"));
-  fails(other_slow_slew, "input slew of 2.5075 ns, not 2.5074 ns");
+  // A pin capacitance 0.002 fF off, the least that OpenSTA prints past the
+  // allowance, on the first rising and the first falling edge
+  fails(faked(replace(capture, "total_output_net_capacitance = 0.005000", "total_output_net_capacitance = 0.005002")),
+        "sg13g2_ebufn_2 A to Z combinational, Z rising (TE_B=0), 0.0966 ns, 1 fF: OpenSTA added 4.002 fF to the "
+        "external load, but our Liberty's rise_capacitance of the output is 4 fF");
+  fails(faked(replace(capture, "total_output_net_capacitance = 0.008000", "total_output_net_capacitance = 0.007998")),
+        "sg13g2_ebufn_2 A to Z combinational, Z falling (TE_B=0), 0.0966 ns, 1 fF: OpenSTA added 6.998 fF to the "
+        "external load, but our Liberty's fall_capacitance of the output is 7 fF");
 
   EXPECT_THROW(measure_offsets(bench, library, {"sg13g2_nocell_1"}, runs_in(folder)), Error);
   EXPECT_THROW(measure_offsets(bench, library, {}, runs_in(folder)), Error);

@@ -14,6 +14,7 @@
 
 #include <sys/wait.h>
 
+#include "checks/checks.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/liberty.hpp"
@@ -97,6 +98,7 @@ struct EdgeSpec {
   bool input_rises = false;
   bool output_rises = false;
   const liberty::TimingArc* timing = nullptr;
+  const liberty::Pin* pin = nullptr;         // the output
 };
 
 const char* sta_arc_type(const std::string& timing_type) {
@@ -130,7 +132,7 @@ std::vector<EdgeSpec> edge_specs(const liberty::Cell& cell, const liberty::Pin& 
       high_impedance[related] = three_state.evaluate(values);
     }
 
-    EdgeSpec spec{timing.related_pin, output.name, timing.timing_type, side, false, false, &timing};
+    EdgeSpec spec{timing.related_pin, output.name, timing.timing_type, side, false, false, &timing, &output};
     if (timing.timing_type == "combinational") {
       if (high_impedance[0] || high_impedance[1] || level[0] == level[1]) continue;
       for (bool input_rises : {true, false}) {
@@ -243,6 +245,12 @@ const DcalcEdge& find_edge(const std::vector<DcalcEdge>& edges, const EdgeSpec& 
   return *found;
 }
 
+std::string edge_name(const std::string& related, const std::string& output, const std::string& timing_type,
+                      bool output_rises, const std::map<std::string, bool>& side) {
+  return related + " to " + output + " " + timing_type + ", " + output + (output_rises ? " rising" : " falling") + " (" +
+         describe(side) + ")";
+}
+
 std::string heading(const OffsetTable& table) {
   return table.cell + " " + table.related + " to " + table.output + ", " + table.timing_type + ", " + table.output +
          (table.output_rises ? " rising" : " falling") + " (" + describe(table.side) + ")";
@@ -250,13 +258,16 @@ std::string heading(const OffsetTable& table) {
 
 std::string signed_fixed(double value, int digits) { return (value >= 0 ? "+" : "") + fixed(value, digits); }
 
-std::string percent(const OffsetRow& row) { return row.relative ? signed_fixed(100 * *row.relative, 2) : "n/a"; }
+std::string at_point(double slew, double load) {
+  return short_number(slew * 1e9) + " ns, " + short_number(load * 1e15) + " fF";
+}
 
 std::string place(const OffsetTable& table, const OffsetRow& row) {
-  return table.related + " to " + table.output + " " + table.timing_type + ", " + table.output +
-         (table.output_rises ? " rising" : " falling") + " (" + describe(table.side) + "), " +
-         short_number(row.slew * 1e9) + " ns, " + short_number(row.load * 1e15) + " fF";
+  return edge_name(table.related, table.output, table.timing_type, table.output_rises, table.side) + ", " +
+         at_point(row.slew, row.load);
 }
+
+std::string verdict_word(const OffsetVerdict& verdict) { return verdict.passed ? "pass" : "miss"; }
 
 }  // namespace
 
@@ -395,33 +406,64 @@ OffsetRow offset_row(double slew, double load, double total_capacitance, double 
   row.sta_delay = sta_delay;
   row.spice_delay = spice_delay;
   row.offset = sta_delay - spice_delay;
-  if (spice_delay >= kRelativeFloor) row.relative = row.offset / spice_delay;
+  row.verdict = judge_offset(sta_delay, spice_delay);
   return row;
+}
+
+OffsetVerdict judge_offset(double sta_delay, double spice_delay) {
+  if (!std::isfinite(sta_delay) || !std::isfinite(spice_delay)) throw Error("offset: a delay is not a number");
+  OffsetVerdict verdict;
+  verdict.bound = std::max(kBoundRelative * std::fabs(spice_delay), kBoundAbsolute);
+  verdict.share = bound_ratio(sta_delay, spice_delay, kBoundRelative, kBoundAbsolute);
+  verdict.passed = verdict.share <= 1;
+  return verdict;
+}
+
+void check_added_capacitance(double load, double total_capacitance, double held, bool output_rises,
+                             const std::string& where) {
+  for (double value : {load, total_capacitance, held})
+    if (!std::isfinite(value)) throw Error(where + ": a load or pin capacitance is not a number");
+  const double added = total_capacitance - load;
+  if (std::fabs(added - held) <= kPinTolerance) return;
+  throw Error(where + ": OpenSTA added " + short_number(added * 1e15) + " fF to the external load, but our Liberty's " +
+              (output_rises ? "rise_capacitance" : "fall_capacitance") + " of the output is " +
+              short_number(held * 1e15) + " fF, so OpenSTA would time a load other than the one that the tables hold");
 }
 
 std::vector<OffsetSummary> summarise_offsets(const std::vector<OffsetTable>& tables,
                                              const std::vector<std::string>& cells) {
   std::vector<OffsetSummary> summaries;
   for (const auto& cell : cells) {
-    OffsetSummary summary{cell, {}, std::nullopt};
-    std::optional<OffsetPlace> largest;
+    OffsetSummary summary{cell, {}, {}, 0, 0};
+    auto row_at = [&](const OffsetPlace& at) -> const OffsetRow& { return tables[at.table].rows[at.row]; };
     for (std::size_t t = 0; t < tables.size(); ++t) {
       if (tables[t].cell != cell) continue;
       for (std::size_t r = 0; r < tables[t].rows.size(); ++r) {
         const OffsetRow& row = tables[t].rows[r];
-        if (!largest || std::fabs(row.offset) > std::fabs(tables[largest->table].rows[largest->row].offset))
-          largest = OffsetPlace{t, r};
-        if (!row.relative) continue;
-        const auto& best = summary.largest_relative;
-        if (!best || std::fabs(*row.relative) > std::fabs(*tables[best->table].rows[best->row].relative))
-          summary.largest_relative = OffsetPlace{t, r};
+        const bool first = summary.rows == 0;
+        if (first || row.verdict.share > row_at(summary.worst).verdict.share) summary.worst = OffsetPlace{t, r};
+        if (first || std::fabs(row.offset) > std::fabs(row_at(summary.largest).offset)) summary.largest = OffsetPlace{t, r};
+        ++summary.rows;
+        if (!row.verdict.passed) ++summary.misses;
       }
     }
-    if (!largest) throw Error("offset: no row for " + cell);
-    summary.largest = *largest;
+    if (summary.rows == 0) throw Error("offset: no row for " + cell);
     summaries.push_back(summary);
   }
   return summaries;
+}
+
+std::vector<std::string> offset_misses(const std::vector<OffsetTable>& tables) {
+  std::vector<std::string> misses;
+  for (const auto& table : tables)
+    for (const auto& row : table.rows) {
+      if (row.verdict.passed) continue;
+      misses.push_back(table.cell + " " + place(table, row) + ": OpenSTA " + fixed(row.sta_delay * 1e12, 3) +
+                       " ps, ngspice " + fixed(row.spice_delay * 1e12, 3) + " ps, offset " +
+                       signed_fixed(row.offset * 1e12, 3) + " ps against a bound of " +
+                       fixed(row.verdict.bound * 1e12, 3) + " ps (" + fixed(row.verdict.share, 3) + " of it)");
+    }
+  return misses;
 }
 
 // MEASUREMENT
@@ -472,12 +514,25 @@ std::vector<OffsetTable> measure_offsets(ReplayBench& bench, const std::string& 
     check_dcalc_slews(dcalc, log);
     const std::size_t points = stimulus.slews.size() * stimulus.loads.size();
     std::vector<std::vector<const DcalcEdge*>> sta_edges(specs.size());
-    for (std::size_t s = 0; s < specs.size(); ++s)
+    std::vector<double> held(specs.size());                  // library units
+    for (std::size_t s = 0; s < specs.size(); ++s) {
+      const EdgeSpec& spec = specs[s];
+      const std::string name = cell_name + " " + edge_name(spec.related, spec.output, spec.timing_type,
+                                                           spec.output_rises, spec.side);
+      held[s] = liberty::held_capacitance(*spec.pin, spec.output_rises, our_library + ": " + name);
       for (double slew : stimulus.slews)
-        for (double load : stimulus.loads) sta_edges[s].push_back(&find_edge(dcalc, specs[s], slew * 1e9, load * 1e12, log));
+        for (double load : stimulus.loads) {
+          const DcalcEdge& edge = find_edge(dcalc, spec, slew * 1e9, load * 1e12, log);
+          check_added_capacitance(load, edge.total_capacitance * 1e-12, held[s] * cap_unit, spec.output_rises,
+                                  log + ":" + std::to_string(edge.line) + ": " + name + ", " + at_point(slew, load));
+          sta_edges[s].push_back(&edge);
+        }
+    }
 
     // NGSPICE
-    // One bench run per arc, every spec at every slew and load
+    // One bench run per arc, every spec at every slew and load. The capacitor is
+    // the external load, and the tables that plan each edge are read at the
+    // total load, as OpenSTA reads them.
     std::map<std::tuple<std::string, std::string, std::string>, std::vector<std::size_t>> groups;
     for (std::size_t s = 0; s < specs.size(); ++s)
       groups[{specs[s].related, specs[s].output, specs[s].timing_type}].push_back(s);
@@ -496,7 +551,7 @@ std::vector<OffsetTable> measure_offsets(ReplayBench& bench, const std::string& 
             edge.input_rises = spec.input_rises;
             edge.output_rises = spec.output_rises;
             edge.timing_type = spec.timing_type;
-            const double table_slew = slew / time_unit, table_load = load / cap_unit;
+            const double table_slew = slew / time_unit, table_load = load / cap_unit + held[s];
             const auto& timing = *spec.timing;
             edge.expected_delay =
                 table_value(spec.output_rises ? timing.cell_rise : timing.cell_fall, where, table_slew, table_load) *
@@ -548,57 +603,65 @@ std::string offset_report(const std::vector<OffsetTable>& tables, const std::str
     return text;
   };
   const auto summaries = summarise_offsets(tables, cells);
+  const auto misses = offset_misses(tables);
 
   std::ostringstream out;
   out << "# OpenSTA load offset of three-state outputs\n\n"
       << "Generated by `probearc offset` on " << our_library << " for " << joined(cells, ", ") << ".\n\n"
-      << "Our tables are indexed by the external load capacitor alone, because that is the load that the signoff "
-      << "command re-simulates, and the library keeps that convention. OpenSTA adds the output pin's own capacitance "
-      << "(measured with the driver disabled) to the net load, so it looks our tables up at the external load plus "
-      << "that capacitance. The tables below show the resulting offset.\n\n"
-      << "Each arc edge is timed by both tools at input slews of " << listed(stimulus.slews, 1e9) << " ns, each with external "
-      << "loads of " << listed(stimulus.loads, 1e15) << " fF:\n\n"
-      << "- OpenSTA runs report_dcalc on a one-cell design with our Liberty, set_load of the external load on the "
+      << "The tables of a three-state output are indexed by the total load on its net, which includes the output's "
+      << "own capacitance of the table's edge (rise_capacitance for a rising output, fall_capacitance for a falling "
+      << "one), as OpenSTA and the kit take it. OpenSTA adds that capacitance to the external load before it looks a "
+      << "table up, and the transistor netlist holds it in ngspice. Both tools are therefore given the same external "
+      << "load, and their delays must agree.\n\n"
+      << "Each arc edge was timed by both tools at input slews of " << listed(stimulus.slews, 1e9)
+      << " ns, each with external loads of " << listed(stimulus.loads, 1e15) << " fF:\n\n"
+      << "- OpenSTA ran report_dcalc on a one-cell design with our Liberty, set_load of the external load on the "
       << "output port and set_input_transition of the slew.\n"
-      << "- ngspice runs the replay bench at the same slew and external load, each edge in its own transient from "
+      << "- ngspice ran the replay bench at the same slew and external load, each edge in its own transient from "
       << "the DC operating point of its starting input vector.\n\n"
-      << "The slow input matters because an enable edge can have a small or negative delay there while its delay "
-      << "still rises steeply with load, so the added capacitance moves OpenSTA's delay most at that slew.\n\n"
-      << "The offset is OpenSTA less ngspice, in ps and as a percentage of the ngspice delay. The percentage is given "
-      << "only where the ngspice delay is at least " << short_number(kRelativeFloor * 1e12) << " ps and is n/a "
-      << "elsewhere, because a ratio to a delay near zero or below it means nothing. The offset holds the effect of "
-      << "the added capacitance together with any error of the table itself at that point. No bound is applied "
-      << "here, because the timed-path check judges the effect on whole paths.\n";
+      << "Before ngspice ran, OpenSTA's total_output_net_capacitance less the external load was checked against "
+      << "the capacitance that our Liberty writes for the edge, to within " << short_number(kPinTolerance * 1e15)
+      << " fF, because OpenSTA prints capacitance to 0.001 fF. A larger difference fails the run, since OpenSTA "
+      << "would then time a load other than the one that the tables hold.\n\n"
+      << "The offset is OpenSTA less ngspice. It is held to the specification's unseen-point bound, "
+      << short_number(kBoundRelative * 100) << "% of the magnitude of the ngspice delay or "
+      << short_number(kBoundAbsolute * 1e12) << " ps, whichever is larger. The same rule applies to a negative "
+      << "ngspice delay, which an enable edge can have at the slow slew. The share of bound is the offset's magnitude "
+      << "over the bound, and a row above 1 is a miss, which makes the command exit 1. The slow slew is included "
+      << "because an enable delay there can be small or negative while it still rises steeply with load, so an "
+      << "error in the load shows most there.\n";
 
   // SUMMARY
-  out << "\n## Largest offsets\n\n"
-      << "The largest offset of each cell is taken by magnitude over every arc edge, slew and load.\n\n"
-      << "| cell | offset (ps) | at | offset (%) | at |\n"
-      << "|---|---|---|---|---|\n";
+  out << "\n## Verdict\n\n"
+      << "The worst share of bound and the largest offset of each cell are taken over every arc edge, slew and load.\n\n"
+      << "| cell | verdict | rows | misses | worst share of bound | at | largest offset (ps) | at |\n"
+      << "|---|---|---|---|---|---|---|---|\n";
   for (const auto& summary : summaries) {
-    const OffsetTable& table = tables[summary.largest.table];
-    const OffsetRow& row = table.rows[summary.largest.row];
-    out << "| " << summary.cell << " | " << signed_fixed(row.offset * 1e12, 3) << " | " << place(table, row) << " | ";
-    if (summary.largest_relative) {
-      const OffsetTable& relative_table = tables[summary.largest_relative->table];
-      const OffsetRow& relative_row = relative_table.rows[summary.largest_relative->row];
-      out << percent(relative_row) << " | " << place(relative_table, relative_row) << " |\n";
-    } else {
-      out << "n/a | n/a |\n";
-    }
+    const OffsetTable& worst_table = tables[summary.worst.table];
+    const OffsetRow& worst_row = worst_table.rows[summary.worst.row];
+    const OffsetTable& largest_table = tables[summary.largest.table];
+    const OffsetRow& largest_row = largest_table.rows[summary.largest.row];
+    out << "| " << summary.cell << " | " << (summary.misses == 0 ? "pass" : "miss") << " | " << summary.rows << " | "
+        << summary.misses << " | " << fixed(worst_row.verdict.share, 3) << " | " << place(worst_table, worst_row)
+        << " | " << signed_fixed(largest_row.offset * 1e12, 3) << " | " << place(largest_table, largest_row) << " |\n";
   }
+
+  out << "\n## Misses\n\n";
+  if (misses.empty()) out << "Every row is within its bound.\n";
+  for (const auto& miss : misses) out << "- " << miss << "\n";
 
   // ARC EDGES
   for (const auto& table : tables) {
     out << "\n## " << heading(table) << "\n\n"
         << "| input slew (ns) | external load (fF) | " << table.output << " capacitance added by OpenSTA (fF) | "
-        << "OpenSTA delay (ps) | ngspice delay (ps) | offset (ps) | offset (%) |\n"
-        << "|---|---|---|---|---|---|---|\n";
+        << "OpenSTA delay (ps) | ngspice delay (ps) | offset (ps) | bound (ps) | share of bound | verdict |\n"
+        << "|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& row : table.rows) {
       out << "| " << short_number(row.slew * 1e9) << " | " << fixed(row.load * 1e15, 3) << " | "
           << fixed(row.pin_capacitance * 1e15, 3) << " | " << fixed(row.sta_delay * 1e12, 3) << " | "
-          << fixed(row.spice_delay * 1e12, 3) << " | " << signed_fixed(row.offset * 1e12, 3) << " | " << percent(row)
-          << " |\n";
+          << fixed(row.spice_delay * 1e12, 3) << " | " << signed_fixed(row.offset * 1e12, 3) << " | "
+          << fixed(row.verdict.bound * 1e12, 3) << " | " << fixed(row.verdict.share, 3) << " | "
+          << verdict_word(row.verdict) << " |\n";
     }
   }
 
@@ -609,8 +672,9 @@ std::string offset_report(const std::vector<OffsetTable>& tables, const std::str
       << "The capacitance added by OpenSTA is its total_output_net_capacitance less the external load. Its output was "
       << "read from:\n\n";
   for (const auto& log : logs) out << "- " << log << "\n";
-  out << "\nngspice ran " << transients << " transients for this report, and any other edge was read from the "
-      << "result cache.\n";
+  out << "\nThe tristate disable arcs in that output were parsed but not compared, because `probearc replay` "
+      << "replays the disable tables in a bench of their own. ngspice ran " << transients
+      << " transients for this report, and any other edge was read from the result cache.\n";
   return out.str();
 }
 
@@ -624,13 +688,17 @@ int tristate_offset(ReplayBench& bench, const std::string& our_library, const st
       for (const auto& row : table.rows)
         std::cout << "offset " << heading(table) << " at " << short_number(row.slew * 1e9) << " ns and "
                   << fixed(row.load * 1e15, 1) << " fF: OpenSTA " << fixed(row.sta_delay * 1e12, 2) << " ps, ngspice "
-                  << fixed(row.spice_delay * 1e12, 2) << " ps, " << signed_fixed(row.offset * 1e12, 2) << " ps\n";
-    std::cout << "offset report written to " << report << "\n";
-    return 0;
+                  << fixed(row.spice_delay * 1e12, 2) << " ps, " << signed_fixed(row.offset * 1e12, 2) << " ps, "
+                  << fixed(row.verdict.share, 3) << " of the bound, " << verdict_word(row.verdict) << "\n";
+    const auto misses = offset_misses(tables);
+    for (const auto& miss : misses) std::cout << "offset miss: " << miss << "\n";
+    std::cout << "offset report written to " << report << ", " << misses.size()
+              << (misses.size() == 1 ? " row" : " rows") << " past the bound\n";
+    return misses.empty() ? 0 : 1;
   } catch (const Error& error) {
     write_text(report, "# OpenSTA load offset of three-state outputs\n\nGenerated by `probearc offset` on " +
                            our_library + " for " + joined(cells, ", ") +
-                           ". The run failed, so there is no offset to report:\n\n    " + error.what() + "\n");
+                           ". The run failed, so no row was judged:\n\n    " + error.what() + "\n");
     throw;
   }
 }

@@ -2,7 +2,6 @@
 
 #include <cstddef>
 #include <map>
-#include <optional>
 #include <string>
 #include <vector>
 
@@ -39,9 +38,27 @@ std::vector<DcalcEdge> parse_dcalc(const std::string& text, const std::string& s
 // it, to the six digits that OpenSTA prints.
 void check_dcalc_slews(const std::vector<DcalcEdge>& edges, const std::string& source);
 
-// A ratio to an ngspice delay near zero or below it means nothing, so a row
-// gets a relative offset only from this delay up.
-constexpr double kRelativeFloor = 10e-12;    // s
+// UNSEEN-POINT BOUND
+constexpr double kBoundRelative = 0.05;      // of the ngspice delay's magnitude
+constexpr double kBoundAbsolute = 2e-12;     // s
+
+struct OffsetVerdict {
+  double bound = 0;                  // s, the larger of both parts
+  double share = 0;                  // offset magnitude over the bound
+  bool passed = false;               // share at most 1
+};
+// Throws on a delay that is not a number.
+OffsetVerdict judge_offset(double sta_delay, double spice_delay);
+
+// OpenSTA prints capacitance to 1e-6 pF under -digits 6.
+constexpr double kPinTolerance = 1.5e-18;    // F
+
+// Throws, naming where and both values, unless OpenSTA's total net load less
+// the external load equals held, the pin capacitance that our Liberty writes
+// for the output edge (rise_capacitance or fall_capacitance), within
+// kPinTolerance. All in F.
+void check_added_capacitance(double load, double total_capacitance, double held, bool output_rises,
+                             const std::string& where);
 
 struct OffsetRow {
   double slew = 0;                   // s, input
@@ -50,7 +67,7 @@ struct OffsetRow {
   double sta_delay = 0;              // s
   double spice_delay = 0;            // s
   double offset = 0;                 // s, OpenSTA less ngspice
-  std::optional<double> relative;    // offset over the ngspice delay
+  OffsetVerdict verdict;
 };
 // From the input slew (s), the external load and OpenSTA's total net load (F)
 // and both delays (s), which may be negative. Throws on a value that is not a
@@ -66,19 +83,22 @@ struct OffsetTable {
   std::string sta_log;
 };
 
-// Largest offset of one cell by magnitude, as indices into the tables. The
-// first of equal magnitudes is kept.
+// Places are indices into the tables, and of equal values the first is kept.
 struct OffsetPlace {
   std::size_t table = 0, row = 0;
 };
 struct OffsetSummary {
   std::string cell;
-  OffsetPlace largest;                       // in s
-  std::optional<OffsetPlace> largest_relative;   // among rows that have a relative offset
+  OffsetPlace worst;                         // largest share of the bound
+  OffsetPlace largest;                       // largest offset by magnitude
+  std::size_t rows = 0, misses = 0;
 };
 // One per cell, in the order given. Throws when a cell has no row.
 std::vector<OffsetSummary> summarise_offsets(const std::vector<OffsetTable>& tables,
                                              const std::vector<std::string>& cells);
+
+// One line per row past its bound, in table order.
+std::vector<std::string> offset_misses(const std::vector<OffsetTable>& tables);
 
 struct OffsetSetup {
   std::string tcl = "sta/tristate_offset.tcl";
@@ -88,15 +108,16 @@ struct OffsetSetup {
 
 // Runs OpenSTA and ngspice on the combinational and three_state_enable arcs of
 // every three-state output of the cells. Throws when a cell has no such output
-// or arc, or when either tool fails.
+// or arc, when OpenSTA adds a pin capacitance other than our Liberty's, or when
+// either tool fails.
 std::vector<OffsetTable> measure_offsets(ReplayBench& bench, const std::string& our_library,
                                          const std::vector<std::string>& cells, const OffsetSetup& setup);
 
 std::string offset_report(const std::vector<OffsetTable>& tables, const std::string& our_library,
                           const std::vector<std::string>& cells, long transients);
 
-// Writes the report and returns 0. A run that fails writes a report saying so
-// and throws.
+// Writes the report and returns 1 when a row misses its bound, else 0. A run
+// that cannot be done writes a report saying so and throws.
 int tristate_offset(ReplayBench& bench, const std::string& our_library, const std::vector<std::string>& cells,
                     const std::string& report, const OffsetSetup& setup);
 
