@@ -168,9 +168,11 @@ const Command kCommands[] = {
      "  cache/              the simulation results by deck hash, which later runs reuse\n",
      true, false},
     {"offset", "[--corner C] [-j N] --report FILE [--out FOLDER] [--netlist F] LIB CELL...",
-     "OpenSTA against ngspice on three-state outputs (report only)",
-     "Times the three-state outputs of each CELL of LIB in OpenSTA (sta/tristate_offset.tcl of the\n"
-     "source tree) and in ngspice at equal external load, and reports the offsets.\n"
+     "check OpenSTA against ngspice on three-state outputs",
+     "Times the combinational and enable edges of the three-state outputs of each CELL of LIB in OpenSTA\n"
+     "(sta/tristate_offset.tcl of the source tree) and in ngspice at equal external load, after checking\n"
+     "that the pin capacitance that OpenSTA adds is the one that LIB writes. Exits 1 when a row misses\n"
+     "its bound (5% or 2 ps, the larger).\n"
      "\n"
      "  LIB                 the library under test\n"
      "  CELL...             its cells with a three-state output, all in the netlist\n"
