@@ -24,13 +24,13 @@ The header of the shipped Liberty of the same corner gives the thresholds, the s
 | input waveform | straight ramp from rail to rail, lasting slew times derate over (upper less lower slew threshold) |
 | delay | input at its 50% threshold to output at its 50% threshold |
 | transition | output between the 20% and 80% thresholds, divided by the derate (the derate is 1 at tt) |
-| load | ideal capacitor to VSS of the index_2 value, the load that the signoff command applies |
+| load | ideal capacitor to VSS of the index_2 value; for a three-state output, index_2 is the total load and the capacitor is index_2 less the pin's written capacitance of the table's edge (below) |
 | side inputs | DC sources at VSS or VDD as the state says |
 | pin capacitance | charge over swing of the pin's source for a rail-to-rail ramp at the second template slew, rise and fall apart, averaged over every side state in which the pin controls an output, with the outputs at the smallest template load |
 | enable arc | the output starts at the rail opposite to its new level, held there by `.ic` during the operating point while the driver is off and released at the start of the transient; delay and transition as above |
 | disable arc | the output is held at VDD/2 by an ideal source; delay from the input's 50% to the first fall of the pin current through 10% of its value at the operating point; transition from its first fall through 80% to its first fall through 20%, over the derate; cell_rise holds 0 to Z (the driver was pulling low) and cell_fall 1 to Z |
 | three-state output capacitance | as pin capacitance, on the output pin with the driver disabled, averaged over every input vector that gives Z, written as the output's capacitance, rise_capacitance and fall_capacitance |
-| max_capacitance | the load at which the slower output edge, driven by the fastest template slew, reaches the header's default_max_transition, over every side state of every combinational and enable arc to the output, within 0.5% and rounded down to four figures |
+| max_capacitance | the load at which the slower output edge, driven by the fastest template slew, reaches the header's default_max_transition, over every side state of every combinational and enable arc to the output, within 0.5% and rounded down to four figures; a total load for a three-state output |
 | area | the cell's footprint from the kit's LEF (SIZE), the one value not from our runs or the header |
 
 Every output edge is its own transient, which starts from the DC operating point of its starting input vector. Internal nodes of a series stack keep the charge of an earlier edge for hundreds of nanoseconds, so an edge that follows the opposite one in the same transient is faster than an edge from the steady state (nor4_2 A to Y cell_rise at 285 ps and 3.65 fF: 179.4 ps from DC, 162.3 ps 2 ns after the opposite edge). NLDM tables assume an input that has been stable since long before the edge, and the kit's tables agree with the DC start. Both edges of a side state share an ngspice session as two transients.
@@ -38,6 +38,8 @@ Every output edge is its own transient, which starts from the DC operating point
 The maximum time step is a twentieth of the shorter of the expected delay's size (at least 10 ps, plus 1 ps) and output transition, and never below 0.05 ps. A negative delay counts by its size, because the enable rise of ebufn_2 at 2.5 ns slew and 1 fF is -189 ps, and taking it as zero ran 4 ns transients at 0.05 ps. A delay under 10 ps counts as 10 ps, because the 2 ps floor of the bound rules there. The expected values come from the screening runs of the state. The plan's fiftieth was not kept, because on mux4_1 at 2.04 ns slew and 9 to 16 fF a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, at a quarter of the run time. `stop when` ends each run once the input ramp is over and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The step test (tests/characterise_step_test.cpp, in CI) runs the costliest pin pair of mux4_1 (S1 to X, both representative states) at 18.6 ps with 0.6241 pF and at 2.5074 ns with 1 fF, at the planned step and at a tenth of it. Delay and transition agree within 0.2% (or 0.08 ps, the step's share of the 2 ps floor) at every corner and edge, at 0.32 of that allowance at worst, and ten times the step misses it by 2 to 15 times. The grid's four corner points themselves come from the screening runs, whose step is planned before any point is known, and the test does not cover them.
 
 ## Three-state arcs
+
+A three-state output holds its own capacitance, measured with the driver off (5.12 fF rising and 4.90 fF falling for ebufn_2, 18.45 fF and 17.72 fF for einvn_8 at tt). OpenSTA adds it to the net load before it looks up the output's tables, and the kit indexes its tables by that total. Ours are indexed the same way. index_2 is the total load, and each transient applies index_2 less the pin's written capacitance of the table's edge as its external capacitor (rise_capacitance for cell_rise and rise_transition, fall_capacitance for cell_fall and fall_transition). The output capacitance is therefore measured before any table, and the value subtracted is the one written, to seven digits. One grid serves both edges of a pin pair, so its load axis is the external load plus the smaller of the two capacitances. The rise tables start at the rise capacitance and the fall tables at the fall capacitance, where no external capacitor is applied, and their index_2 lists differ by the difference of the two. max_capacitance is the total load of the slower edge. The Liberty writer and the replay refuse a table whose smallest index lies below its edge's capacitance. The signoff command applies index_2 as an external capacitor, so it cannot judge these tables, and its arcs items on three-state outputs stand in signoff/pending.
 
 An enable edge starts with the output at the other rail. A disabled output floats at a level that leakage sets (ebufn_2 at 0.63 V with A low and 1.08 V with A high), so the output node is held by `.ic` while the operating point is solved and is free from the first time step. An output that does not start within 2% of its rail fails the point, so a floating output is never read as a start level.
 
@@ -53,7 +55,7 @@ A pair with one cube writes only its unconditional arc, because the when arc wou
 
 ## Grid
 
-Each pair starts on every other slew of the shipped template and four loads from 1 fF to max_capacitance. The grid is refined first on the two representative states (the slowest summed delay of each output edge over the whole pair), each on its own edge's delay and transition. After each pass the centre of every grid cell and the midpoints of its edges are simulated, and those tables are checked there against bilinear interpolation. A slew interval is halved, and a load interval is split at its geometric mean, which is also where refinement checks it (with the weights of linear interpolation at that load). An interval is split where a midpoint misses by more than 2.5% or 1 ps, whichever is larger. A cell whose centre misses and that no such split crosses then takes one split of its own. It may use only an axis whose own edge midpoints miss by at least half as much as those of the other axis, and the interval that the most such cells share is split first, so one split serves a whole row or column of missed centres. An axis already at 24 points is used last. Refinement stops when nothing splits. Splits fall only on points that were simulated, so refinement never reaches the points a third of the way across a cell.
+Each pair starts on every other slew of the shipped template and four loads from 1 fF (a three-state output's own capacitance) to max_capacitance. The grid is refined first on the two representative states (the slowest summed delay of each output edge over the whole pair), each on its own edge's delay and transition. After each pass the centre of every grid cell and the midpoints of its edges are simulated, and those tables are checked there against bilinear interpolation. A slew interval is halved, and a load interval is split at its geometric mean, which is also where refinement checks it (with the weights of linear interpolation at that load). An interval is split where a midpoint misses by more than 2.5% or 1 ps, whichever is larger. A cell whose centre misses and that no such split crosses then takes one split of its own. It may use only an axis whose own edge midpoints miss by at least half as much as those of the other axis, and the interval that the most such cells share is split first, so one split serves a whole row or column of missed centres. An axis already at 24 points is used last. Refinement stops when nothing splits. Splits fall only on points that were simulated, so refinement never reaches the points a third of the way across a cell.
 
 Delay bends most at the smallest loads, which the geometric split serves. The enable rise of ebufn_2 at 2.5 ns slew runs -189 ps at 1 fF, -150 ps at 2 fF, -85 ps at 4 fF, 17 ps at 8 fF and 164 ps at 16 fF, because a slow TE_B turns the series pFET on before its 50% point. With halved load intervals and 12 points an axis, that arc missed the bound by 27 times, and with 16 points by 1.03 times. Split at the geometric mean, it converges at 15 slews by 16 loads. The enable delay of einvn_8 crosses zero along a diagonal from 1 ns and 1 fF to 2.3 ns and 26 fF, where the bound is 1 ps, and it needs 19 by 19 points. An axis may therefore take 24 points. A pair stops as soon as nothing splits, so the limit costs only the arcs that need it. The combinational pairs of the other six cells converge at 6 to 12 points an axis, and mux4_1 and inv_1 take fewer transients than with halved load intervals.
 
