@@ -4,7 +4,7 @@
 # sg13g2_ebufn_2 from the copy and merges the sample library again. XP1 is the
 # pull-up of the TE_B inverter, whose output net3 turns on the series nFET XN3
 # of the output pull-down, so the enable edge that drives Z low is slower in
-# the copy. The signoff command simulates the kit's netlist, so it must fail
+# the copy. The offset check simulates the kit's netlist, so it must fail
 # that three_state_enable arc.
 import os
 import re
