@@ -91,7 +91,7 @@ OpenSTA and Yosys read the function, the pin capacitances and the tables, but so
 |---|---|---|
 | three_state_disable tables | the convention: the output held at VDD/2, delay to the first fall of the pin current through 10% | the disable replay, at one fresh point per grid cell of every disable table, from decks of its own (CI and release) |
 | max_capacitance | that the slower edge reaches default_max_transition there | the replay bench at the written load and the fastest template slew, every side state of the combinational and enable arcs |
-| three-state output capacitance | that it was measured with the driver off | a test against a small-signal AC run at mid-rail with the driver off (einvn_8 and ebufn_2, within 25%) |
+| three-state output capacitance | that it was measured with the driver off, and that the tables hold it in their load index | a test against a small-signal AC run at mid-rail with the driver off (einvn_8 and ebufn_2, within 25%); the offset check, which fails unless OpenSTA adds exactly the written capacitance of each edge, and times the tables at equal external load |
 
 | device terms (beta, n, lambda) | that equation (2) with them gives the subthreshold current | Id 100 mV below Vt of every swept device and corner, at VDD and at 50 mV, against its own sweep (reports/devices.md, no pass mark) |
 
