@@ -446,5 +446,16 @@ covers stands in signoff/pending.
        The signoff command applies index_2 as an external capacitor, so its
        arcs items on those outputs stand in signoff/pending with a reason
        that starts with 'tool:'.
-     - AFTER
+     - tests/characterise_tristate_test.cpp (one enable delay of ebufn_2 at
+       a total of 10 fF against a deck written apart with 10 fF less Z's fall
+       capacitance, within 1%; each edge's index holds its own capacitance);
+       tests/liberty_load_test.cpp and tests/liberty_write_test.cpp (an index
+       just below the capacitance is refused with a message);
+       tests/checks_disable_replay_test.cpp and tests/checks_kit_test.cpp;
+       the offset check, now a gate at 5% or 2 ps in ``make test`` and CI
+       (tests/checks_offset_test.cpp). In the release run with the sources
+       of 3ddef4d, the offset is within 3.5 ps and 0.20 of its bound, against
+       +169.4 ps before, and the timed paths are +1.67% and +1.76% (eight
+       cells) against +9.37% and +7.55%. The pFET-length fault on ebufn_2 is
+       caught by the offset check.
 

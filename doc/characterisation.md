@@ -175,25 +175,28 @@ The first cold run of the 8000 samples took 50 minutes with six workers. A sampl
 
 ## Measured accuracy
 
-The figures below come from `make lib` and `make checks SET=release` on the eight release cells at tt at commit 8c73705, whose reports are committed in reports/ (the first line of each names the commit and run), and from `signoff run signoff/stdcell_release.toml` on the same library.
+The figures below come from `make lib SET=release` and `make kit replay paths offset formats map SET=release` on the eight release cells at tt, with the sources of commit 3ddef4d, whose reports are committed in reports/ (the first line of each names the commit and run), and from `signoff run signoff/stdcell_release.toml` on the same library. The Vmin, device and Monte Carlo figures further up come from their own runs, which the three-state load convention does not touch.
 
 | check | bound | worst or median |
 |---|---|---|
-| unseen points, combinational delay (6240 points) | 5% or 2 ps | -2.51% (-3.45 ps), 0.50 of the bound |
-| unseen points, combinational transition (6240 points) | 5% or 2 ps | +2.46% (+26.7 ps), 0.49 of the bound |
-| unseen points, three_state_enable delay (1068 points) | 5% or 2 ps | -3.49% (-0.89 ps), 0.44 of the bound |
-| unseen points, three_state_enable transition (1068 points) | 5% or 2 ps | +2.15% (+34.0 ps), 0.43 of the bound |
-| unseen points, three_state_disable delay (108 points) | 5% or 2 ps | -2.32% (-3.59 ps), 0.46 of the bound |
-| unseen points, three_state_disable transition (108 points) | 5% or 2 ps | -7.40% (-1.78 ps), 0.89 of the bound |
+| unseen points, combinational delay (6220 points) | 5% or 2 ps | -2.51% (-3.45 ps), 0.50 of the bound |
+| unseen points, combinational transition (6220 points) | 5% or 2 ps | +2.46% (+26.7 ps), 0.49 of the bound |
+| unseen points, three_state_enable delay (1190 points) | 5% or 2 ps | +2.90% (-0.88 ps), 0.44 of the bound |
+| unseen points, three_state_enable transition (1190 points) | 5% or 2 ps | +2.15% (+33.9 ps), 0.43 of the bound |
+| unseen points, three_state_disable delay (108 points) | 5% or 2 ps | -2.31% (-3.59 ps), 0.46 of the bound |
+| unseen points, three_state_disable transition (108 points) | 5% or 2 ps | -7.53% (-1.81 ps), 0.91 of the bound |
+| OpenSTA against ngspice on the three-state outputs at equal external load (48 rows) | 5% or 2 ps | -3.43 ps (ebufn_2 enable rise, 2.5074 ns, 50 fF); worst share 0.20 of the bound |
 | max_capacitance, slower edge at the fastest slew | 2% of default_max_transition | -0.28% (inv_1) |
-| kit median, signoff's reference check | 25% | 3.42% (signoff figure kit_median_error_tt_plain_pct, `signoff run signoff/stdcell_release.toml`, SIGNOFF PASS) |
+| kit median, signoff's reference check | 25% | 3.57% (signoff figure kit_median_error_tt_plain_pct, `signoff run signoff/stdcell_release.toml`, SIGNOFF OPEN with only the arcs items of the three-state outputs open, for the tool reason below) |
 | kit median, our comparison, combinational (4578 points each) | none (report only) | delay 2.8% absolute (-1.5% signed), transition 1.9% (-1.0%) |
-| kit median, our comparison, tri-state (147 points each) | none (report only) | enable delay 5.8%, enable transition 2.3%, disable delay 10.5%, disable transition 69.9% |
-| timed paths, eight cells (rise, fall) | 10% | +9.37%, +7.55% |
-| timed paths, sixteen cells (rise, fall) | 10% | +8.35%, +8.30% |
-| timed paths with 2 fF wires, eight and sixteen cells (rise, fall) | 10% | +8.13%, +6.35%; +7.06%, +7.03% (at 096670f) |
+| kit median, our comparison, tri-state (147 points each) | none (report only) | enable delay 6.1%, enable transition 1.9%, disable delay 10.5%, disable transition 69.9% |
+| timed paths, eight cells (rise, fall) | 10% | +1.67%, +1.76% |
+| timed paths, sixteen cells (rise, fall) | 10% | +1.59%, +1.57% |
+| timed paths with 2 fF wires, eight and sixteen cells (rise, fall) | 10% | +1.28%, +1.28%; +1.13%, +1.12% |
 
-The disable transition differs from the kit's by design, because the kit's disable transition tables repeat its disable delays. The tri-state stages make the timed paths pessimistic, because OpenSTA adds each driver's own output capacitance (5.1 fF for ebufn_2, 18.4 fF for einvn_8) to a load that the transistor run already holds. `probearc offset` measures that offset alone, at 0.0966 and 2.5074 ns and 1, 10 and 50 fF external load. At 0.0966 ns and 10 fF it is +10.5 to +15.2 ps for ebufn_2 (9% to 18%) and +11.9 to +19.3 ps for einvn_8 (11% to 40%). The worst are the enable rises at 2.5074 ns and 1 fF, +160.7 ps (ebufn_2, -188.6 ps in ngspice against -27.9 ps in OpenSTA) and +169.4 ps (einvn_8), where the delay is negative and falls steeply with load.
+The disable transition differs from the kit's by design, because the kit's disable transition tables repeat its disable delays.
+
+The second release indexed the three-state tables by the external load, the convention of the signoff command. OpenSTA adds each driver's own output capacitance (5.1 fF for ebufn_2, 18.4 fF for einvn_8) to the net load, so it read those tables at a load that the transistor run already held. At commit 8c73705 the offset was +10.5 to +19.3 ps at 0.0966 ns and 10 fF and +169.4 ps at the einvn_8 enable rise at 2.5074 ns and 1 fF, and the timed paths came to +9.37% and +7.55% (eight cells) and +8.35% and +8.30% (sixteen cells). With the tables indexed by the total load, the same offset points lie within 0.5 ps at 0.0966 ns and 10 fF and within 3.5 ps everywhere, and the timed paths within 1.8%. The signoff command applies index_2 as an external capacitor, so its arcs items on the two three-state outputs fail by 5% to 45% (ebufn_2 TE_B to Z enable fall at 4.902 fF, the smallest index: 122.6 ps in the table, 136.4 ps with the command's extra 4.902 fF). They stand in signoff/pending with that reason, and our replay, the offset check and the timed paths stand in for them.
 
 Before every edge started from DC, the same replay (its own deck, from DC) found 229 points past the bound in the library of the first release, all on stacked pull-up arcs of nor4_2 and a221oi_1. The worst were -12.31% in delay (a221oi_1 A1 to Y when A2&!B1&!C1 cell_rise at 31.6 ps and 2.09 fF) and +12.69% in transition. The timed-path fall error of that library was -4.39% against a reference whose edges start from DC, and -2.04% against the old reference, whose falling edge followed the rising one.
 

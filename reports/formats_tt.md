@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/formats_tt.md after make test at commit 096670f, 2026-12-20. -->
+<!-- Copied by make reports from build/reports/release/formats_tt.md, written by the last run of its make target at commit 3ddef4d, 2026-12-21. -->
 # Formats
 
 OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library.
@@ -23,10 +23,10 @@ OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 d
 
 | path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|
-| rise | 8 | 0.750340 | 0.751900 | +1.5599 | 0.4010 | miss |
-| fall | 8 | 1.060751 | 1.060700 | -0.0508 | 0.4010 | pass |
-| long_rise | 16 | 1.771356 | 1.777300 | +5.9444 | 0.8010 | miss |
-| long_fall | 16 | 1.776677 | 1.774100 | -2.5773 | 0.8010 | miss |
+| rise | 8 | 0.702825 | 0.704500 | +1.6753 | 0.4010 | miss |
+| fall | 8 | 1.010231 | 1.010200 | -0.0308 | 0.4010 | pass |
+| long_rise | 16 | 1.673319 | 1.679400 | +6.0808 | 0.8010 | miss |
+| long_fall | 16 | 1.678638 | 1.676200 | -2.4378 | 0.8010 | miss |
 
 3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
 
