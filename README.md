@@ -46,7 +46,7 @@ At fff69d7, sg13g2_nand3_1 and sg13g2_o21ai_1 took 169 s to characterise and 48 
 | the ihp-sg13g2 PDK under `$PDK_ROOT` | netlists, models, the shipped Liberty header and LEF |
 | python3 | the planted-fault scripts in tests/faults |
 
-`signoff run signoff/stdcell.toml` re-simulates the written library and judges it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
+`signoff run signoff/stdcell.toml` re-simulates the written library and judges it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. The sample and the release give `SIGNOFF OPEN` for now, because the command applies index_2 of a three-state output's tables as an external capacitor while our tables, like OpenSTA and the kit, take it as the total load. Its arcs items on ebufn_2 and einvn_8 stand in signoff/pending with a reason that starts with "tool:", and our replay, the offset check and the timed paths judge those tables.
 
 ## What the library holds
 
