@@ -1,5 +1,4 @@
 #include <cmath>
-#include <sstream>
 
 #include "common/error.hpp"
 #include "liberty/liberty.hpp"
@@ -13,13 +12,6 @@ namespace {
 // digits, so an index that equals the capacitance may read a part in ten
 // million below it.
 constexpr double kRounding = 1e-6;
-
-std::string text(double value) {
-  std::ostringstream out;
-  out.precision(7);
-  out << value;
-  return out.str();
-}
 
 }  // namespace
 
@@ -45,8 +37,9 @@ double external_load(double index_2, double held, const std::string& where) {
   const double external = index_2 - held;
   if (external >= 0) return external;
   if (-external <= kRounding * held) return 0;
-  throw Error(where + ": the load index " + text(index_2) + " is below the three-state output's own capacitance " +
-              text(held) + ", which the total load always holds");
+  throw Error(where + ": the load index " + detail::format_value(index_2) +
+              " is below the three-state output's own capacitance " + detail::format_value(held) +
+              ", which the total load always holds");
 }
 
 }  // namespace probearc::liberty
