@@ -122,7 +122,8 @@ covers stands in signoff/pending.
        transistor simulation already holds.
      - medium
      - Keep the signoff command's load convention and report the OpenSTA
-       offset per tri-state cell and edge.
+       offset per tri-state cell and edge. DR42 replaced this fix: the tables
+       are indexed by the total load, and the offset is a gate.
      - ``probearc offset`` writes reports/tristate_offset_tt.md (OpenSTA
        against ngspice at 1, 10 and 50 fF); ebufn_2 and einvn_8 are stages of
        sta/chain.txt, so the 10% path bound judges the effect where the cells
