@@ -51,6 +51,7 @@ struct Arguments {
   int workers = 1;
   int points_per_deck = 0;                  // 0 keeps the characteriser's own
   std::string pair;
+  std::string compare_with;                 // map --compare-with
   std::vector<std::string> corners;         // every --corner, in order
   int samples = 200;
   long seed = 1;
@@ -227,17 +228,24 @@ const Command kCommands[] = {
      "  cells/CELL.lib      each cell file wrapped in a library\n"
      "  sdf_write.log, sdf_read.log, sdf_write_paths.txt, sdf_read_paths.txt, read_all.log\n",
      false, true},
-    {"map", "-o FOLDER --report FILE LIB DESIGN",
+    {"map", "-o FOLDER --report FILE [--compare-with KITLIB] LIB DESIGN",
      "map a design with a library in Yosys and prove it equivalent",
      "Maps the Verilog DESIGN with the cells of LIB in Yosys (sta/map.tcl of the source tree) and proves\n"
-     "the mapped netlist equivalent to it (sta/map_prove.tcl). Exits 1 when it is not.\n"
+     "the mapped netlist equivalent to it (sta/map_prove.tcl). ABC runs its default script when LIB has\n"
+     "a buffer cell and the classic map command when it has none, and the report says which ran. With\n"
+     "--compare-with, the design is also mapped and proved with KITLIB by the same scripts, and the report\n"
+     "compares the cell counts and areas of the two mappings. Exits 1 when a mapping holds a cell that\n"
+     "its library lacks or is not proved equivalent.\n"
      "\n"
      "  LIB                 the library\n"
-     "  DESIGN              the Verilog design (e.g. sta/map_design.v)\n"
+     "  DESIGN              the Verilog design (e.g. sta/map_design.v, sta/alu16.v)\n"
      "  -o FOLDER           the folder to write, emptied first\n"
      "  --report FILE       the report to write\n"
+     "  --compare-with KITLIB\n"
+     "                      a second library to map with, e.g. the kit's Liberty of the same corner\n"
      "\n"
-     "Writes FILE, and in FOLDER: mapped.v, map.log, mapped_cells.json and prove.log.\n",
+     "Writes FILE, and in FOLDER: mapped.v, map.log, mapped_cells.json and prove.log, and the same four\n"
+     "files of KITLIB's mapping in FOLDER/kit.\n",
      false, true},
     {"devices", "[--corner C] [-j N] [--samples N] [--seed S] [--out FOLDER] [--netlist F] CELL...",
      "extract the device terms of the cells' transistor geometries",
@@ -433,6 +441,7 @@ Arguments parse(int argc, char** argv) {
     else if (word == "--sta") args.sta_log = value();
     else if (word == "--spice") args.spice_log = value();
     else if (word == "--pair") args.pair = value();
+    else if (word == "--compare-with") args.compare_with = value();
     else if (word == "--points-per-deck") args.points_per_deck = static_cast<int>(whole_number(word, value(), 1, 100000));
     else if (word == "-j") args.workers = static_cast<int>(whole_number(word, value(), 1, 4096));
     else if (!word.empty() && word[0] == '-') usage("unknown option " + word);
@@ -440,6 +449,7 @@ Arguments parse(int argc, char** argv) {
   }
   if (args.command != "characterise" && (args.points_per_deck > 0 || !args.pair.empty()))
     usage("--points-per-deck and --pair serve characterise only");
+  if (args.command != "map" && !args.compare_with.empty()) usage("--compare-with serves map only");
   // A --decks or --scripts folder is checked whichever command it is given to
   for (auto [option, folder] : {std::pair{"--decks", &args.decks}, std::pair{"--scripts", &args.scripts}}) {
     if (folder->empty()) continue;
@@ -666,7 +676,7 @@ int map(const Arguments& args) {
   setup.map_script = sta_script(args, "map.tcl");
   setup.prove_script = sta_script(args, "map_prove.tcl");
   setup.run_folder = args.output_file;
-  return checks::map_check(args.names[1], args.names[0], args.report, setup);
+  return checks::map_check(args.names[1], args.names[0], args.report, setup, args.compare_with);
 }
 
 int formats(const Arguments& args) {

@@ -1,5 +1,5 @@
 # INPUTS
-# LIBRARY names our Liberty, DESIGN the source Verilog, MAPPED the netlist to
+# LIBRARY names the Liberty, DESIGN the source Verilog, MAPPED the netlist to
 # prove and CELLS the JSON file into which the netlist's cells are written.
 foreach name {LIBRARY DESIGN MAPPED CELLS} {
   if {![info exists ::env($name)]} {
@@ -26,8 +26,11 @@ yosys read_verilog -icells $::env(MAPPED)
 yosys proc
 yosys write_json $::env(CELLS)
 
-# The models come from each output's function and three_state in our Liberty.
-yosys read_liberty $::env(LIBRARY)
+# The models come from each output's function and three_state in the Liberty.
+# A cell without a function on an output, such as the kit's clock gates with
+# their internal pin, is left without a model, so that the other cells can be
+# read. A netlist that uses such a cell stops at hierarchy -check.
+yosys read_liberty -ignore_miss_func $::env(LIBRARY)
 yosys hierarchy -check -top $top
 yosys flatten
 yosys tribuf

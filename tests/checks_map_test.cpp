@@ -8,6 +8,7 @@
 
 #include "checks/map.hpp"
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace fs = std::filesystem;
 using namespace probearc;
@@ -20,6 +21,10 @@ const std::string cases = source + "/tests/cases/map/";
 const std::string design = source + "/sta/map_design.v";
 const std::string release_cells = cases + "release_cells.lib";
 const std::string sample_cells = cases + "sample_cells.lib";
+const std::string buffer_design = cases + "buffer_design.v";
+const std::string buffer_library = cases + "buffer_cells.lib";
+const std::string near_buffer_library = cases + "near_buffer_cells.lib";
+const std::string kit_like_library = cases + "kit_like_cells.lib";
 
 std::string read(const std::string& path) {
   std::ifstream in(path);
@@ -80,6 +85,22 @@ std::string netlist_json(const std::vector<std::string>& types) {
   return "{\"creator\": \"Yosys\", \"modules\": {\"map_design\": {\"cells\": {" + cells + "}}}}";
 }
 
+const std::string kClassicLog =
+    "ABC: + read_lib -w release_cells.lib \n"
+    "ABC: Library \"release_cells\" from \"release_cells.lib\" has 6 cells (2 skipped: 0 seq; 2 tri-state; 0 no func; "
+    "0 dont_use; 0 with 2 outputs; 0 with 3+ outputs).  Time =     0.00 sec\n"
+    "ABC: + strash \n"
+    "ABC: + dch -f \n"
+    "ABC: + map \n"
+    "ABC: + topo \n";
+
+const std::string kDefaultLog =
+    "ABC: Library \"kit\" from \"kit.lib\" has 54 cells (30 skipped: 14 seq; 6 tri-state; 1 no func; 9 dont_use; "
+    "0 with 2 outputs; 0 with 3+ outputs).  Time =     0.06 sec\n"
+    "ABC: + &dch -f \n"
+    "ABC: + &nf \n"
+    "ABC: + &put \n";
+
 const std::string kProof =
     "19. Executing SAT pass (solving SAT problems in the circuit).\n"
     "probearc proof of map_design\n"
@@ -92,6 +113,7 @@ TEST(MapLog, KnownWarningsAndTheWarningCountPass) {
   const std::string text =
       "sta/map_design.v:30: Warning: Yosys has only limited support for tri-state logic at the moment.\n"
       "ABC: Warnings: genlib library reader cannot detect the buffer gate.\n"
+      "ABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").\n"
       "6.3. Executing CHECK pass (checking for obvious problems).\n"
       "Found and reported 0 problems.\n"
       "Warnings: 1 unique messages, 2 total\n";
@@ -118,6 +140,7 @@ TEST(MapLog, WarningsJustPastTheKnownOnesFail) {
            "map_design.v:30: Warning: Yosys has only limited support for tri-state logic at the moment. Ignored.",
            "xWarning: Yosys has only limited support for tri-state logic at the moment.",
            "Warnings: 1 unique messages, 2 total, 1 new",
+           "ABC: Warning: The network is combinational.",
        })
     EXPECT_EQ(yosys_problems(line + "\n", "map.log").size(), 1u) << line;
 }
@@ -158,6 +181,36 @@ TEST(MapLog, CounterexampleListsInputsAndTheOutputsThatDiffer) {
   ASSERT_EQ(example.outputs.size(), 1u);
   EXPECT_EQ(example.outputs[0], (std::vector<std::string>{"bus", "0", "x"}));
   EXPECT_TRUE(counterexample("SAT proof finished - model found: FAIL!\n").outputs.empty());
+}
+
+TEST(MapLog, AbcRunNamesTheScriptAndTheSkippedCells) {
+  const auto classic = abc_run(kClassicLog, "map.log");
+  EXPECT_TRUE(classic.called);
+  EXPECT_EQ(classic.script, kClassicScript);
+  EXPECT_EQ(classic.kept, 6);
+  EXPECT_EQ(classic.three_state, 2);
+
+  const auto standard = abc_run(kDefaultLog, "map.log");
+  EXPECT_EQ(standard.script, kDefaultScript);
+  EXPECT_EQ(standard.kept, 54);
+  EXPECT_EQ(standard.skipped, 30);
+  EXPECT_EQ(standard.sequential, 14);
+  EXPECT_EQ(standard.three_state, 6);
+  EXPECT_EQ(standard.no_function, 1);
+  EXPECT_EQ(standard.dont_use, 9);
+
+  EXPECT_FALSE(abc_run("Don't call ABC as there is nothing to map.\n", "map.log").called);
+}
+
+TEST(MapLog, GarbledAbcLogFails) {
+  const std::string library_line = split_lines(kClassicLog)[1] + "\n";
+  expect_error([] { abc_run("ABC: + strash \n", "map.log"); }, "map.log: ABC ran neither &nf nor map");
+  expect_error([] { abc_run(kClassicLog + "ABC: + &nf \n", "map.log"); }, "map.log:7: ABC ran both &nf and map");
+  expect_error([] { abc_run(kClassicLog + "ABC: + map \n", "map.log"); }, "map.log:7: ABC mapped 2 times");
+  expect_error([] { abc_run("ABC: + map \n", "map.log"); }, "ABC mapped without a line that counts the library's cells");
+  expect_error([&] { abc_run(kClassicLog + library_line, "map.log"); }, "map.log:7: a second ABC library line; the first is on line 2");
+  expect_error([] { abc_run("ABC: Library \"x\" from \"x.lib\" has 6 cells.\nABC: + map \n", "map.log"); },
+               "map.log:1: an ABC library line that is not understood");
 }
 
 // NETLIST CELLS
@@ -254,6 +307,128 @@ TEST(MapDesign, KitCellInTheDesignStopsTheMapping) {
   fs::remove_all(folder);
 }
 
+TEST(MapDesign, AluIsMappedAndProved) {
+  const auto folder = run_folder("alu");
+  const auto result = map_design(source + "/sta/alu16.v", release_cells, setup_in(folder));
+  EXPECT_TRUE(result.passed());
+  EXPECT_EQ(result.abc.script, kClassicScript);
+  EXPECT_EQ(result.cells.at("sg13g2_ebufn_2") + result.cells.at("sg13g2_einvn_8"), 16);
+  fs::remove_all(folder);
+}
+
+// ABC SCRIPT
+// A library of one cell, whose body is given
+std::string one_cell_library(const fs::path& folder, const std::string& body) {
+  const fs::path path = folder / "one_cell.lib";
+  std::ofstream(path) << "library (one_cell) {\n  cell (probe_cell) {\n    area : 1.0;\n" << body << "  }\n}\n";
+  return path.string();
+}
+
+const std::string kInput = "    pin (A) { direction : input; }\n";
+const std::string kOutput = "    pin (X) { direction : output; function : \"A\"; }\n";
+
+// Each case is a buffer but for one property.
+TEST(MapScript, BufferIsOneInputCopiedToOneOutput) {
+  const auto folder = run_folder("buffer");
+  const std::vector<std::string> buffer{"probe_cell"}, none;
+  const std::vector<std::pair<std::string, std::vector<std::string>>> cells{
+      {kInput + kOutput, buffer},
+      {kInput + "    pin (X) { direction : output; function : \" ( A ) \"; }\n", buffer},
+      {"    dont_use : false;\n" + kInput + kOutput, buffer},
+      {kInput + "    pin (X) { direction : output; function : \"!A\"; }\n", none},
+      {"    dont_use : true;\n" + kInput + kOutput, none},
+      {kInput + "    pin (B) { direction : input; }\n" + kOutput, none},
+      {kInput + "    pin (X) { direction : output; function : \"A\"; three_state : \"!A\"; }\n", none},
+      {kInput + kOutput + "    pin (Y) { direction : output; function : \"A\"; }\n", none},
+      {kInput + "    latch (IQ,IQN) { enable : \"A\"; data_in : \"A\"; }\n" + kOutput, none},
+  };
+  for (const auto& [body, expected] : cells) EXPECT_EQ(buffer_cells(one_cell_library(folder, body)), expected) << body;
+
+  EXPECT_EQ(buffer_cells(buffer_library), (std::vector<std::string>{"sg13g2_buf_1"}));
+  EXPECT_TRUE(buffer_cells(near_buffer_library).empty());
+  EXPECT_TRUE(buffer_cells(release_cells).empty());
+  EXPECT_EQ(abc_script_for(buffer_cells(buffer_library)), kDefaultScript);
+  EXPECT_EQ(abc_script_for({}), kClassicScript);
+  EXPECT_THROW(buffer_cells((folder / "none.lib").string()), Error);
+  fs::remove_all(folder);
+}
+
+// One call maps with the library that lacks a buffer by the classic script
+// and with the other by the default one.
+TEST(MapScript, EachLibraryGetsItsScript) {
+  const auto folder = run_folder("scripts");
+  const std::string report = (folder / "map_tt.md").string();
+  EXPECT_EQ(map_check(buffer_design, near_buffer_library, report, setup_in(folder), buffer_library), 0);
+  const std::string text = read(report);
+  EXPECT_NE(text.find("Result: passed."), std::string::npos) << text;
+  EXPECT_NE(text.find("| ours | near_buffer_cells.lib | classic | 3 | 4.000 | yes | yes |"), std::string::npos) << text;
+  EXPECT_NE(text.find("| kit | buffer_cells.lib | default | 3 | 5.500 | yes | yes |"), std::string::npos) << text;
+  EXPECT_NE(text.find("ABC ran the classic map command, because the library has no buffer cell"), std::string::npos);
+  EXPECT_NE(text.find("skipped 3: 1 sequential, 1 three-state, 0 without a function, 1 marked dont_use"),
+            std::string::npos) << text;
+  EXPECT_NE(text.find("because the kit's library has the buffer sg13g2_buf_1."), std::string::npos) << text;
+  EXPECT_TRUE(fs::is_regular_file(folder / "yosys" / "kit" / "mapped.v"));
+  fs::remove_all(folder);
+}
+
+// COMPARISON
+TEST(MapCompare, HandMadeNetlistWithTwoLibraries) {
+  const auto folder = run_folder("compare");
+  const std::string netlist = cases + "compare_mapped.v";
+  const auto ours = prove_mapped(buffer_design, netlist, buffer_library, setup_in(folder / "ours"));
+  const auto kit = prove_mapped(buffer_design, netlist, kit_like_library, setup_in(folder / "kit"));
+  ASSERT_TRUE(ours.passed());
+  ASSERT_TRUE(kit.passed());
+  EXPECT_EQ(totals(ours).cells, 4);
+  EXPECT_DOUBLE_EQ(totals(ours).area, 8.0);
+  EXPECT_EQ(totals(kit).cells, 4);
+  EXPECT_DOUBLE_EQ(totals(kit).area, 26.0);
+
+  const std::string text = map_report(ours, &kit);
+  EXPECT_NE(text.find("| ours | buffer_cells.lib | netlist given | 4 | 8.000 | yes | yes |"), std::string::npos) << text;
+  EXPECT_NE(text.find("| kit | kit_like_cells.lib | netlist given | 4 | 26.000 | yes | yes |"), std::string::npos) << text;
+  EXPECT_NE(text.find("as many cells as the kit's, and its area is 18.000 um2 (69.2%) smaller."), std::string::npos) << text;
+  EXPECT_NE(text.find("| sg13g2_nand2_1 | 2 | 2 |"), std::string::npos) << text;
+  EXPECT_NE(text.find("| total | 4 | 4 |"), std::string::npos) << text;
+
+  const std::string swapped = map_report(kit, &ours);
+  EXPECT_NE(swapped.find("its area is 18.000 um2 (225.0%) larger."), std::string::npos) << swapped;
+  fs::remove_all(folder);
+}
+
+TEST(MapCompare, CellTypesOfEitherAndMissingAreas) {
+  MapResult ours, kit;
+  ours.cells = {{"cell_a", 2}, {"cell_b", 1}};
+  ours.areas = {{"cell_a", 1.0}, {"cell_b", 3.0}};
+  ours.proved = true;
+  kit.cells = {{"cell_b", 1}, {"cell_c", 4}};
+  kit.areas = {{"cell_b", 2.0}, {"cell_c", 0.5}};
+  kit.proved = true;
+  EXPECT_EQ(totals(ours).cells, 3);
+  EXPECT_DOUBLE_EQ(totals(ours).area, 5.0);
+  EXPECT_EQ(totals(kit).cells, 5);
+  EXPECT_DOUBLE_EQ(totals(kit).area, 4.0);
+
+  std::string text = map_report(ours, &kit);
+  EXPECT_NE(text.find("Our mapping has 2 cells fewer than the kit's, and its area is 1.000 um2 (25.0%) larger."),
+            std::string::npos) << text;
+  EXPECT_NE(text.find("| cell_a | 2 | 0 |\n| cell_b | 1 | 1 |\n| cell_c | 0 | 4 |\n| total | 3 | 5 |"),
+            std::string::npos) << text;
+  text = map_report(kit, &ours);
+  EXPECT_NE(text.find("Our mapping has 2 cells more than the kit's, and its area is 1.000 um2 (20.0%) smaller."),
+            std::string::npos) << text;
+
+  // A cell that its library lacks is counted without an area, and fails the run
+  kit.cells["cell_d"] = 1;
+  kit.outside = {"cell_d"};
+  EXPECT_EQ(totals(kit).cells, 6);
+  EXPECT_DOUBLE_EQ(totals(kit).area, 4.0);
+  text = map_report(ours, &kit);
+  EXPECT_NE(text.find("Result: failed."), std::string::npos) << text;
+  EXPECT_NE(text.find("| 6 | n/a | no | yes |"), std::string::npos) << text;
+  EXPECT_NE(text.find("The areas are not compared"), std::string::npos) << text;
+}
+
 // PROOF OF GIVEN NETLISTS
 TEST(MapProof, StoredNetlistIsEquivalent) {
   const auto folder = run_folder("stored");
@@ -347,6 +522,11 @@ TEST(MapMissing, MissingFileOrToolFailsAndIsReported) {
   no_yosys.yosys = (folder / "noyosys").string();
   fails(design, release_cells, no_yosys, "was not found");
 
+  fs::remove(report);
+  expect_error([&] { map_check(design, release_cells, report, setup_in(folder), (folder / "none.lib").string()); },
+               "library " + (folder / "none.lib").string() + " does not exist");
+  EXPECT_NE(read(report).find("and the kit's library " + (folder / "none.lib").string()), std::string::npos);
+
   MapSetup no_folder = setup_in(folder);
   no_folder.run_folder.clear();
   fails(design, release_cells, no_folder, "no run folder");
@@ -371,6 +551,20 @@ TEST(MapYosys, UnknownWarningOfASuccessfulRunFails) {
   MapSetup setup = setup_in(folder);
   setup.yosys = fake_yosys(folder, "echo 'Warning: Replacing memory \\mem with list of registers.'");
   expect_error([&] { map_design(design, release_cells, setup); }, "map.log:1: Warning: Replacing memory");
+  fs::remove_all(folder);
+}
+
+// The stand-in writes the netlist and shows the classic script on a library
+// with a buffer, or no ABC run at all.
+TEST(MapYosys, OtherScriptOrNoAbcRunFails) {
+  const auto folder = run_folder("script");
+  MapSetup setup = setup_in(folder);
+  setup.yosys = fake_yosys(folder, "cp " + cases + "compare_mapped.v \"$MAPPED\"\nprintf '" + kClassicLog + "'");
+  expect_error([&] { map_design(buffer_design, buffer_library, setup); },
+               "ABC ran the classic script, where the default script was chosen");
+
+  setup.yosys = fake_yosys(folder, "cp " + cases + "compare_mapped.v \"$MAPPED\"");
+  expect_error([&] { map_design(buffer_design, buffer_library, setup); }, "ABC ran neither &nf nor map");
   fs::remove_all(folder);
 }
 

@@ -3,6 +3,8 @@
 #include <sys/wait.h>
 
 #include <algorithm>
+#include <cctype>
+#include <chrono>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -82,6 +84,7 @@ std::string log_tail(const std::string& path) {
 struct YosysRun {
   int code = 0;
   std::string log, text;
+  double seconds = 0;
 };
 
 YosysRun run_yosys(const MapSetup& setup, const std::string& script,
@@ -90,12 +93,15 @@ YosysRun run_yosys(const MapSetup& setup, const std::string& script,
   for (const auto& [name, value] : environment) command += name + "=" + quoted(value) + " ";
   command += "timeout " + std::to_string(setup.timeout) + " " + quoted(setup.yosys) + " -c " +
              quoted(fs::absolute(script).string()) + " > " + quoted(log) + " 2>&1";
+  const auto start = std::chrono::steady_clock::now();
   const int status = std::system(command.c_str());
+  const std::chrono::duration<double> elapsed = std::chrono::steady_clock::now() - start;
   if (status == -1) throw Error("Yosys could not be started: " + command);
   if (!WIFEXITED(status)) throw Error("Yosys was stopped by a signal, log " + log + log_tail(log));
   YosysRun run;
   run.code = WEXITSTATUS(status);
   run.log = log;
+  run.seconds = elapsed.count();
   if (run.code == 124) throw Error("Yosys timed out after " + std::to_string(setup.timeout) + " s, log " + log);
   if (run.code == 127) throw Error("Yosys (" + setup.yosys + ") was not found: " + command);
   run.text = read_text(log);
@@ -129,6 +135,7 @@ const std::vector<std::string>& known_yosys_warnings() {
   static const std::vector<std::string> messages = {
       "Warning: Yosys has only limited support for tri-state logic at the moment.",
       "Warnings: genlib library reader cannot detect the buffer gate.",
+      "Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").",
   };
   return messages;
 }
@@ -209,6 +216,114 @@ Counterexample counterexample(const std::string& text) {
   return example;
 }
 
+// ABC SCRIPT
+const std::string kDefaultScript = "default";
+const std::string kClassicScript = "classic";
+
+namespace {
+
+// A function without blanks and outer parentheses, so that "(A)" reads as A
+std::string bare_function(const std::string& text) {
+  std::string bare;
+  for (char c : text)
+    if (!std::isspace(static_cast<unsigned char>(c))) bare += c;
+  while (bare.size() >= 2 && bare.front() == '(' && bare.back() == ')') bare = bare.substr(1, bare.size() - 2);
+  return bare;
+}
+
+const liberty::Attribute* attribute_of(const liberty::Group& group, const std::string& name) {
+  for (const auto& attribute : group.attributes)
+    if (attribute.name == name) return &attribute;
+  return nullptr;
+}
+
+std::string value_of(const liberty::Group& group, const std::string& name) {
+  const auto* attribute = attribute_of(group, name);
+  return attribute && attribute->values.size() == 1 ? attribute->values[0] : "";
+}
+
+bool is_buffer(const liberty::Group& cell) {
+  if (value_of(cell, "dont_use") == "true") return false;
+  std::vector<std::string> inputs;
+  std::vector<const liberty::Group*> outputs;
+  for (const auto& group : cell.groups) {
+    if (group.type == "ff" || group.type == "latch" || group.type == "ff_bank" || group.type == "latch_bank" ||
+        group.type == "statetable" || group.type == "bus" || group.type == "bundle")
+      return false;
+    if (group.type != "pin") continue;
+    const std::string direction = value_of(group, "direction");
+    for (const auto& name : group.names) {
+      if (direction == "input") inputs.push_back(name);
+      else if (direction == "output" || direction == "inout") outputs.push_back(&group);
+      else if (direction != "internal") return false;
+    }
+  }
+  if (inputs.size() != 1 || outputs.size() != 1) return false;
+  if (attribute_of(*outputs[0], "three_state")) return false;
+  return bare_function(value_of(*outputs[0], "function")) == inputs[0];
+}
+
+}  // namespace
+
+std::vector<std::string> buffer_cells(const std::string& liberty_path) {
+  const auto library = liberty::parse_file(liberty_path);
+  std::vector<std::string> buffers;
+  for (const auto& group : library.groups)
+    if (group.type == "cell" && group.names.size() == 1 && is_buffer(group)) buffers.push_back(group.names[0]);
+  return buffers;
+}
+
+const std::string& abc_script_for(const std::vector<std::string>& buffers) {
+  return buffers.empty() ? kClassicScript : kDefaultScript;
+}
+
+AbcRun abc_run(const std::string& text, const std::string& source) {
+  static const std::regex command(R"(ABC: \+ (\S+).*)");
+  static const std::regex library(
+      R"(ABC: Library ".*" from ".*" has (\d+) cells \((\d+) skipped: (\d+) seq; (\d+) tri-state; (\d+) no func; )"
+      R"((\d+) dont_use; (\d+) with 2 outputs; (\d+) with 3\+ outputs\)\..*)");
+  AbcRun run;
+  int nothing = 0, mapping = 0, library_line = 0;
+  std::vector<std::string> mappers;
+  const auto lines = split_lines(text);
+  for (std::size_t index = 0; index < lines.size(); ++index) {
+    const int number = static_cast<int>(index + 1);
+    const std::string line = trimmed(lines[index]);
+    std::smatch match;
+    if (line == "Don't call ABC as there is nothing to map.") {
+      nothing = number;
+    } else if (std::regex_match(line, match, command)) {
+      const std::string name = match[1];
+      if (name != "&nf" && name != "map") continue;
+      if (!mappers.empty() && mappers.back() != name)
+        throw Error(source, number, "ABC ran both &nf and map, so the script cannot be told");
+      mappers.push_back(name);
+      mapping = number;
+    } else if (std::regex_match(line, match, library)) {
+      if (library_line) throw Error(source, number, "a second ABC library line; the first is on line " + std::to_string(library_line));
+      library_line = number;
+      run.kept = std::stoi(match[1]);
+      run.skipped = std::stoi(match[2]);
+      run.sequential = std::stoi(match[3]);
+      run.three_state = std::stoi(match[4]);
+      run.no_function = std::stoi(match[5]);
+      run.dont_use = std::stoi(match[6]);
+      run.multiple_outputs = std::stoi(match[7]) + std::stoi(match[8]);
+    } else if (line.rfind("ABC: Library ", 0) == 0) {
+      throw Error(source, number, "an ABC library line that is not understood: " + line);
+    }
+  }
+  if (!mapping) {
+    if (nothing) return run;
+    throw Error(source + ": ABC ran neither &nf nor map, and Yosys did not say that there was nothing to map");
+  }
+  if (mappers.size() > 1) throw Error(source, mapping, "ABC mapped " + std::to_string(mappers.size()) + " times, where the flow runs it once");
+  if (!library_line) throw Error(source + ": ABC mapped without a line that counts the library's cells");
+  run.called = true;
+  run.script = mappers.front() == "&nf" ? kDefaultScript : kClassicScript;
+  return run;
+}
+
 // NETLIST CELLS
 std::map<std::string, int> netlist_cells(const std::string& json_text, const std::string& source) {
   nlohmann::json netlist;
@@ -287,6 +402,7 @@ MapResult prove_mapped(const std::string& design, const std::string& mapped, con
                               {"CELLS", cells_json}},
                              (folder / "prove.log").string());
   result.prove_log = run.log;
+  result.prove_seconds = run.seconds;
   result.yosys_version = version_of(run.text);
   const auto problems = yosys_problems(run.text, run.log);
 
@@ -325,6 +441,9 @@ MapResult map_design(const std::string& design, const std::string& library, cons
   require_file(setup.map_script, "map script");
   if (setup.run_folder.empty()) throw Error("no run folder was given");
 
+  const auto buffers = buffer_cells(library);
+  const std::string& script = abc_script_for(buffers);
+
   const fs::path folder = fs::absolute(setup.run_folder);
   fs::remove_all(folder);
   fs::create_directories(folder);
@@ -332,7 +451,8 @@ MapResult map_design(const std::string& design, const std::string& library, cons
   const auto run = run_yosys(setup, setup.map_script,
                              {{"LIBRARY", fs::absolute(library).string()},
                               {"DESIGN", fs::absolute(design).string()},
-                              {"MAPPED", mapped}},
+                              {"MAPPED", mapped},
+                              {"ABC_SCRIPT", script}},
                              (folder / "map.log").string());
   const auto problems = yosys_problems(run.text, run.log);
   if (run.code != 0)
@@ -340,23 +460,134 @@ MapResult map_design(const std::string& design, const std::string& library, cons
                 (problems.empty() ? "log " + run.log + log_tail(run.log) : problems.front()));
   if (!problems.empty()) throw Error(problems.front());
   if (!fs::is_regular_file(mapped)) throw Error("Yosys wrote no " + mapped + ", log " + run.log);
+  const auto abc = abc_run(run.text, run.log);
+  if (abc.called && abc.script != script)
+    throw Error(run.log + ": ABC ran the " + abc.script + " script, where the " + script + " script was chosen");
 
   auto result = prove_mapped(design, mapped, library, setup);
   result.map_log = run.log;
+  result.map_seconds = run.seconds;
+  result.buffers = buffers;
+  result.abc = abc;
   return result;
 }
 
+// COMPARISON
+MapTotals totals(const MapResult& result) {
+  MapTotals sum;
+  for (const auto& [type, count] : result.cells) {
+    sum.cells += count;
+    auto area = result.areas.find(type);
+    if (area != result.areas.end()) sum.area += area->second * count;
+  }
+  return sum;
+}
+
 // REPORT
-std::string map_report(const MapResult& result) {
+namespace {
+
+std::string abc_text(const MapResult& result, const std::string& library) {
+  if (result.map_log.empty()) return "";
+  if (!result.abc.called) return "Yosys found no logic for ABC to map.\n";
+  std::ostringstream out;
+  if (result.abc.script == kDefaultScript)
+    out << "ABC ran its default script, which maps with &nf, because " << library << " has the buffer"
+        << (result.buffers.size() > 1 ? "s " : " ") << joined(result.buffers, ", ") << ". ";
+  else
+    out << "ABC ran the classic map command, because " << library << " has no buffer cell and the default script's &nf "
+        << "crashes without one. ";
+  const auto& abc = result.abc;
+  out << "It read " << abc.kept << " cells of " << library << " to map with and skipped " << abc.skipped << ": "
+      << abc.sequential << " sequential, " << abc.three_state << " three-state, " << abc.no_function
+      << " without a function, " << abc.dont_use << " marked dont_use and " << abc.multiple_outputs
+      << " with more than one output.\n";
+  return out.str();
+}
+
+std::string proof_text(const MapResult& result) {
+  std::ostringstream out;
+  if (result.proved) {
+    out << "Proved: SAT found no input vector on which an output differs.\n";
+  } else if (!result.problem.empty()) {
+    out << "Not proved, because Yosys stopped first:\n\n    " << result.problem << "\n";
+  } else {
+    out << "Not equivalent: SAT found an input vector on which an output differs.\n";
+    if (!result.example.outputs.empty()) {
+      out << "\n| input | value |\n|---|---|\n";
+      for (const auto& [name, value] : result.example.inputs) out << "| " << name << " | " << value << " |\n";
+      out << "\n| output | design | mapped netlist |\n|---|---|---|\n";
+      for (const auto& row : result.example.outputs)
+        out << "| " << row[0] << " | " << row[1] << " | " << row[2] << " |\n";
+      out << "\nAn x marks an output that is not driven.\n";
+    }
+  }
+  return out.str();
+}
+
+std::string yes_no(bool value) { return value ? "yes" : "no"; }
+
+std::string comparison_text(const MapResult& ours, const MapResult& kit) {
+  const auto our_sum = totals(ours);
+  const auto kit_sum = totals(kit);
+  std::ostringstream out;
+  out << "The design was mapped again by the same scripts with " << kit.library << " into " << kit.mapped
+      << ". Each area is the sum of the area attribute of the mapping's own library over its cells.\n\n"
+      << "| mapping | library | ABC script | cells | area (um2) | only the library's cells | proved |\n"
+      << "|---|---|---|---|---|---|---|\n";
+  for (const auto* result : {&ours, &kit}) {
+    const auto sum = result == &ours ? our_sum : kit_sum;
+    out << "| " << (result == &ours ? "ours" : "kit") << " | " << fs::path(result->library).filename().string() << " | "
+        << (result->map_log.empty() ? "netlist given" : result->abc.called ? result->abc.script : "nothing to map") << " | " << sum.cells << " | "
+        << (result->outside.empty() ? fixed(sum.area, 3) : "n/a") << " | " << yes_no(result->outside.empty()) << " | "
+        << yes_no(result->proved) << " |\n";
+  }
+
+  out << "\n";
+  const int more = our_sum.cells - kit_sum.cells;
+  out << "Our mapping has ";
+  if (more == 0) out << "as many cells as the kit's";
+  else out << std::abs(more) << (more > 0 ? " cells more" : " cells fewer") << " than the kit's";
+  if (ours.outside.empty() && kit.outside.empty() && kit_sum.area > 0) {
+    const double larger = our_sum.area - kit_sum.area;
+    out << ", and its area is ";
+    if (larger == 0) out << "the same";
+    else
+      out << fixed(std::abs(larger), 3) << " um2 (" << fixed(100 * std::abs(larger) / kit_sum.area, 1) << "%) "
+          << (larger > 0 ? "larger" : "smaller");
+    out << ".\n";
+  } else {
+    out << ". The areas are not compared, because a mapping holds a cell that its library lacks.\n";
+  }
+
+  // CELLS OF EACH
+  std::map<std::string, std::pair<int, int>> counts;
+  for (const auto& [type, count] : ours.cells) counts[type].first = count;
+  for (const auto& [type, count] : kit.cells) counts[type].second = count;
+  out << "\n| cell | ours | kit |\n|---|---|---|\n";
+  for (const auto& [type, count] : counts)
+    out << "| " << type << " | " << count.first << " | " << count.second << " |\n";
+  out << "| total | " << our_sum.cells << " | " << kit_sum.cells << " |\n";
+
+  const std::string abc = abc_text(kit, "the kit's library");
+  if (!abc.empty()) out << "\n" << abc;
+  if (!kit.outside.empty()) out << "\nThe kit's library has no " << joined(kit.outside, ", ") << ".\n";
+  return out.str();
+}
+
+}  // namespace
+
+std::string map_report(const MapResult& result, const MapResult* kit) {
+  const bool passed = result.passed() && (!kit || kit->passed());
   std::ostringstream out;
   out << "# Mapping with our library\n\n"
       << "Generated by `probearc map` on " << result.library << " for " << result.design << ". ";
   if (!result.map_log.empty())
     out << "Yosys mapped the design with the library's cells into " << result.mapped
-        << ", and the mapped netlist was then checked against the design.\n\n";
+        << ", and the mapped netlist was then checked against the design.";
   else
-    out << "The netlist " << result.mapped << " was given and checked against the design.\n\n";
-  out << "Result: " << (result.passed() ? "passed" : "failed") << ".\n";
+    out << "The netlist " << result.mapped << " was given and checked against the design.";
+  if (kit) out << " The same design was mapped with the kit's library " << kit->library << " for comparison.";
+  out << "\n\nResult: " << (passed ? "passed" : "failed") << ".\n";
 
   // CELLS
   double total_area = 0;
@@ -384,49 +615,62 @@ std::string map_report(const MapResult& result) {
     if (!result.cells.count(name)) unused.push_back(name);
   out << "\nCells of the library that the netlist does not use: " << (unused.empty() ? "none" : joined(unused, ", "))
       << ".\n";
+  const std::string abc = abc_text(result, "the library");
+  if (!abc.empty()) out << "\n" << abc;
 
   // PROOF
   out << "\n## Equivalence\n\n"
       << "Yosys built a miter of the design and the mapped netlist, with each library cell modelled from its function "
       << "and three_state in the Liberty, and SAT searched every input vector for an output that differs. A "
       << "three-state output that is not driven is the value x in both, so its enable is proved together with its "
-      << "data.\n\n";
-  if (result.proved) {
-    out << "Proved: SAT found no input vector on which an output differs.\n";
-  } else if (!result.problem.empty()) {
-    out << "Not proved, because Yosys stopped first:\n\n    " << result.problem << "\n";
-  } else {
-    out << "Not equivalent: SAT found an input vector on which an output differs.\n";
-    if (!result.example.outputs.empty()) {
-      out << "\n| input | value |\n|---|---|\n";
-      for (const auto& [name, value] : result.example.inputs) out << "| " << name << " | " << value << " |\n";
-      out << "\n| output | design | mapped netlist |\n|---|---|---|\n";
-      for (const auto& row : result.example.outputs)
-        out << "| " << row[0] << " | " << row[1] << " | " << row[2] << " |\n";
-      out << "\nAn x marks an output that is not driven.\n";
-    }
-  }
+      << "data.\n\n"
+      << proof_text(result);
+  if (kit) out << "\n### The kit's mapping\n\n" << proof_text(*kit);
+
+  if (kit) out << "\n## Comparison with the kit's library\n\n" << comparison_text(result, *kit);
 
   // RUNS
   out << "\n## Runs\n\n";
   if (!result.yosys_version.empty()) out << "Yosys version: " << result.yosys_version << "\n\n";
-  if (!result.map_log.empty()) out << "- mapping log: " << result.map_log << "\n";
-  out << "- proof log: " << result.prove_log << "\n";
+  for (const auto* run : {&result, kit}) {
+    if (!run) continue;
+    const std::string whose = run == kit ? "kit's " : "";
+    if (!run->map_log.empty())
+      out << "- " << whose << "mapping log: " << run->map_log << " (" << fixed(run->map_seconds, 1) << " s)\n";
+    out << "- " << whose << "proof log: " << run->prove_log << " (" << fixed(run->prove_seconds, 1) << " s)\n";
+  }
   return out.str();
 }
 
 int map_check(const std::string& design, const std::string& library, const std::string& report,
-              const MapSetup& setup) {
+              const MapSetup& setup, const std::string& kit_library) {
   try {
     const auto result = map_design(design, library, setup);
-    write_text(report, map_report(result));
-    for (const auto& [type, count] : result.cells) std::cout << "map: " << count << " " << type << "\n";
-    if (!result.outside.empty()) std::cout << "map: not in the library: " << joined(result.outside, ", ") << "\n";
-    std::cout << "map: " << (result.proved ? "proved equivalent" : "not proved equivalent") << ", "
-              << (result.passed() ? "passed" : "failed") << "; report written to " << report << "\n";
-    return result.passed() ? 0 : 1;
+    MapResult kit;
+    if (!kit_library.empty()) {
+      MapSetup kit_setup = setup;
+      kit_setup.run_folder = (fs::path(setup.run_folder) / "kit").string();
+      kit = map_design(design, kit_library, kit_setup);
+    }
+    const MapResult* compared = kit_library.empty() ? nullptr : &kit;
+    write_text(report, map_report(result, compared));
+
+    const bool passed = result.passed() && (!compared || kit.passed());
+    for (const auto* run : {&result, compared}) {
+      if (!run) continue;
+      const std::string whose = run == compared ? "map (kit): " : "map: ";
+      const auto sum = totals(*run);
+      std::cout << whose << sum.cells << " cells, " << (run->outside.empty() ? fixed(sum.area, 3) + " um2" : "area n/a")
+                << ", ABC "
+                << (run->abc.called ? run->abc.script + " script" : "not called") << "\n";
+      if (!run->outside.empty()) std::cout << whose << "not in the library: " << joined(run->outside, ", ") << "\n";
+      std::cout << whose << (run->proved ? "proved equivalent" : "not proved equivalent") << "\n";
+    }
+    std::cout << "map: " << (passed ? "passed" : "failed") << "; report written to " << report << "\n";
+    return passed ? 0 : 1;
   } catch (const std::exception& error) {
-    write_text(report, "# Mapping with our library\n\nGenerated by `probearc map` on " + library + " for " + design +
+    write_text(report, "# Mapping with our library\n\nGenerated by `probearc map` on " + library +
+                           (kit_library.empty() ? "" : " and the kit's library " + kit_library) + " for " + design +
                            ". The run failed, so nothing was mapped or proved:\n\n    " + error.what() + "\n");
     throw;
   }

@@ -2,6 +2,12 @@ library (sample_cells) {
   delay_model : table_lookup;
   time_unit : "1ns";
   capacitive_load_unit (1,pf);
+  lu_table_template (delay_template_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 1.0");
+    index_2 ("0.001, 0.1");
+  }
   cell (sg13g2_xnor2_1) {
     area : 3.0;
     pin (A) {
