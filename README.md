@@ -83,6 +83,8 @@ No table or cell of the shipped Liberty is read for characterisation. They are r
 | Vmin Monte Carlo of a fixed sample (sg13g2_inv_1, sg13g2_nand2_1) at tt and sf, 50 seeds: every sample's bisection, and the reference pairs of each deck against the mismatch and global references | every sample has a Vmin; 99% chi-square bounds | build/reports/SET/vmin_mc_sample.md |
 | device terms at tt: Vt,lin and Vt,sat of the reference nFET and pFET against ngspice's own `meas` on another deck, and SS against a line fit | 1 mV, 10% | build/reports/SET/devices_tt.md |
 
+The mapping runs ABC's default script on a library that has a buffer cell and the classic map command on one that has none, because the default script crashes without a buffer. `probearc map --compare-with KITLIB LIB DESIGN` also maps the design with a second library, such as the kit's Liberty of the same corner, proves that mapping too, and compares the cell counts and areas of the two. sta/alu16.v, a 16-bit ALU with an adder and subtractor, an unsigned comparator, barrel shifters and a three-state bus, is the design for that comparison.
+
 The error histogram against the shipped tables (build/reports/SET/kit_tables_tt.md) is a report; the median bound of 25% is the signoff command's reference check. `make reports SET=release` copies the reports of the last checks of that set into reports/, with the commit that made them. `make devices` extracts the device terms at tt, ff, ss, fs and sf, draws the spread of Vt,sat and evaluates equation (1) of the Vmin estimation method for every release arc (build/reports/release/devices.md, copied to reports/devices.md). `make vmin-mc` runs the Monte Carlo of every release cell at the five corners with 200 seeds (build/reports/release/vmin_mc.md, copied to reports/vmin_mc.md). `make vmin` finds the Vmin of every release arc at the five corners (build/reports/release/vmin_CORNER.md), and `make lib` writes the tt value into each timing group as `probearc_vmin`. `tools/benchmark` (not part of the tests) characterises the release cells cold, times one table with one ngspice process per point against the normal sessions, and writes reports/benchmark_tt.md.
 
 The method, conventions and measured accuracy are in doc/characterisation.md, and the review of the plan is in doc/design_review.rst.
