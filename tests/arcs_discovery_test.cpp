@@ -277,7 +277,20 @@ TEST(ArcsHandmade, FightIsListed) {
 }
 
 TEST(ArcsHandmade, LatchIsRefused) {
-  EXPECT_THROW(discover(netlist::read_cell(handmade, "srlatch")), Error);
+  EXPECT_THROW(discover(netlist::read_cell(handmade, "srlatch")), Refusal);
+}
+
+TEST(ArcsKit, FillAndDecapAreRefusedForWantOfAnOutput) {
+  for (const char* name : {"sg13g2_fill_1", "sg13g2_decap_4"}) {
+    const auto cell = netlist::read_cell(netlist::default_netlist_path(), name);
+    try {
+      discover(cell);
+      ADD_FAILURE() << name << " was accepted";
+    } catch (const Refusal& refusal) {
+      EXPECT_EQ(refusal.reason(), std::string("cell ") + name + " has no output, so there is no logic to characterise");
+      EXPECT_EQ(refusal.line(), cell.line);
+    }
+  }
 }
 
 // OPEN DEVICE

@@ -154,6 +154,11 @@ std::vector<StateEdge> state_edges(const Arc& arc, std::size_t state) {
 Discovery discover(const netlist::Cell& cell) { return discover(switchlevel::Model(cell)); }
 
 Discovery discover(const switchlevel::Model& model) {
+  if (model.outputs().empty()) {
+    throw Refusal(model.cell().file, model.cell().line,
+                  "cell " + model.cell_name() + " has no output, so there is no logic to characterise");
+  }
+
   Discovery result;
   result.cell = model.cell_name();
   result.inputs = model.inputs();

@@ -26,4 +26,18 @@ class Error : public std::runtime_error {
   int line_ = 0;
 };
 
+// A cell that reads correctly but is outside what probearc characterises: a
+// sequential cell, a cell without an output, or one that holds a device other
+// than a transistor. Listing a netlist passes over such a cell with its reason
+// and stops at any other error.
+class Refusal : public Error {
+ public:
+  Refusal(const std::string& file, int line, const std::string& reason) : Error(file, line, reason), reason_(reason) {}
+
+  const std::string& reason() const { return reason_; }  // the message without file and line
+
+ private:
+  std::string reason_;
+};
+
 }  // namespace probearc

@@ -395,13 +395,13 @@ class Flattener {
       else if (child)
         add_instance(card, *child, prefix, nets, multiplier);
       else if (kind == 'x')
-        throw Error(file_, card.line,
-                    name + ": model " + card.model.text + " is neither " + kNmos + ", " + kPmos +
-                        " nor a subcircuit of this file");
+        throw Refusal(file_, card.line,
+                      name + ": model " + card.model.text + " is neither " + kNmos + ", " + kPmos +
+                          " nor a subcircuit of this file");
       else
-        throw Error(file_, card.line,
-                    "device " + name + " (model " + card.model.text + ") is not an " + kNmos +
-                        " or " + kPmos + " transistor");
+        throw Refusal(file_, card.line,
+                      "device " + name + " (model " + card.model.text + ") is not an " + kNmos +
+                          " or " + kPmos + " transistor");
     }
     stack_.pop_back();
   }

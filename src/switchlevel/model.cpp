@@ -172,9 +172,9 @@ void Model::build() {
     }
     std::sort(loop.begin(), loop.end());
     loop.erase(std::unique(loop.begin(), loop.end()), loop.end());
-    throw Error(cell_.file, cell_.line,
-                "cell " + cell_.name + " is sequential (feedback through " + join_names(loop) +
-                    "); only combinational cells can be characterised");
+    throw Refusal(cell_.file, cell_.line,
+                  "cell " + cell_.name + " is sequential (feedback through " + join_names(loop) +
+                      "); only combinational cells can be characterised");
   }
 
   components_.clear();

@@ -26,6 +26,7 @@ class Model {
   explicit Model(const netlist::Cell& cell);
 
   const std::string& cell_name() const { return cell_.name; }
+  const netlist::Cell& cell() const { return cell_; }
   const std::vector<std::string>& inputs() const { return inputs_; }
   const std::vector<std::string>& outputs() const { return outputs_; }
   const std::string& supply() const { return supply_; }
