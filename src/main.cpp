@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "arcs/discovery.hpp"
+#include "arcs/listing.hpp"
 #include "characterise/characterise.hpp"
 #include "checks/checks.hpp"
 #include "checks/map.hpp"
@@ -44,6 +45,7 @@ struct Arguments {
   std::string netlist;
   std::string out = "build";
   std::string output_file;
+  std::string list;                         // discover --list FILE
   std::string report;
   std::string sta_log, spice_log;
   std::string decks;                        // --decks, empty: the source tree's
@@ -76,16 +78,23 @@ const char* const kNetlistOption =
 const char* const kJobsOption = "  -j N                ngspice workers, one thread each (default 1)\n";
 
 const Command kCommands[] = {
-    {"discover", "[--netlist F] [--out FOLDER] CELL...",
+    {"discover", "[--netlist F] [--out FOLDER] CELL... | --list FILE [--netlist F]",
      "find each cell's function and arcs by switch-level analysis",
      "Reads each CELL from the netlist, finds its logic function, three-state condition and arcs by\n"
-     "switch-level analysis, and prints them. Runs no simulation.\n"
+     "switch-level analysis, and prints them. Runs no simulation. A cell that is sequential, has no\n"
+     "output or holds a device other than a transistor is refused with its reason (exit 1).\n"
+     "With --list, it runs discovery on every cell of the netlist instead, writes the names of the\n"
+     "accepted cells to FILE, and prints one line for each refused cell with its reason. Any other\n"
+     "error, such as a garbled card, fails the listing.\n"
      "\n"
      "  CELL...             cells of the netlist\n"
+     "  --list FILE         list the accepted cells of the netlist, sorted and one a line, in FILE;\n"
+     "                      takes no CELL\n"
      "%NETLIST%%OUT%"
      "\n"
      "Writes under --out:\n"
-     "  discovery/CELL.json   the discovered function, three-state condition and arcs\n",
+     "  discovery/CELL.json   the discovered function, three-state condition and arcs\n"
+     "With --list it writes FILE only, and only when its text changes, so that its time stays.\n",
      false, false},
     {"prove", "[--corner C] [-j N] [--out FOLDER] [--netlist F] CELL...",
      "prove each cell's function and sensitise every arc in ngspice",
@@ -429,6 +438,7 @@ Arguments parse(int argc, char** argv) {
     else if (word == "--decks") args.decks = value();
     else if (word == "--scripts") args.scripts = value();
     else if (word == "-o") args.output_file = value();
+    else if (word == "--list") args.list = value();
     else if (word == "--report") args.report = value();
     else if (word == "--sta") args.sta_log = value();
     else if (word == "--spice") args.spice_log = value();
@@ -440,6 +450,7 @@ Arguments parse(int argc, char** argv) {
   }
   if (args.command != "characterise" && (args.points_per_deck > 0 || !args.pair.empty()))
     usage("--points-per-deck and --pair serve characterise only");
+  if (args.command != "discover" && !args.list.empty()) usage("--list serves discover only");
   // A --decks or --scripts folder is checked whichever command it is given to
   for (auto [option, folder] : {std::pair{"--decks", &args.decks}, std::pair{"--scripts", &args.scripts}}) {
     if (folder->empty()) continue;
@@ -491,7 +502,19 @@ characterise::Options options_from(const Arguments& args) {
   return options;
 }
 
+// Every cell of the netlist, for a set that takes its cells from discovery
+int list_cells(const Arguments& args) {
+  if (!args.names.empty()) usage("--list takes every cell of the netlist, so it takes no CELL");
+  const auto listing = arcs::list_netlist(args.netlist);
+  for (const auto& refused : listing.refused) std::cout << "refused " << refused.cell << ": " << refused.reason << "\n";
+  const bool written = arcs::write_accepted(listing, args.list);
+  std::cout << listing.accepted.size() << " cells accepted and " << listing.refused.size() << " refused; " << args.list
+            << (written ? " written" : " unchanged") << "\n";
+  return 0;
+}
+
 int discover(const Arguments& args) {
+  if (!args.list.empty()) return list_cells(args);
   if (args.names.empty()) usage("discover needs at least one cell");
   check_cells(args);
   for (const auto& name : args.names) {
