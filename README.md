@@ -29,9 +29,24 @@ make checks CELLS="sg13g2_nand3_1 sg13g2_o21ai_1"   # its checks, and build/lib/
 signoff run build/lib/tt/cells/stdcell_cells.toml
 ```
 
-Every name is checked against the netlist before anything is simulated, and an unknown name fails with the nearest cell names. A sequential cell stops with that reason, because only combinational and three-state cells are characterised so far. The library is merged again whenever the list changes, while each cell's own results under build/cells/CORNER serve every set. On such a list `make checks` runs discovery and the kit comparison, the replay at unseen points with max_capacitance and the disable replay, the OpenSTA offset where a cell has a three-state output, and Vmin at tt. It then writes the sign-off configuration, which includes the locked tt limits and lists every cell of CELLS. The timed paths, the formats check and the mapping are built on the release cells, so they run on the release and sample sets only. `make test CELLS="..."` runs the unit tests first.
+Every name is checked against the netlist before anything is simulated, and an unknown name fails with the nearest cell names. A sequential cell, or a fill or decap cell without an output, stops with its reason, because only combinational and three-state cells are characterised so far. The library is merged again whenever the list changes, while each cell's own results under build/cells/CORNER serve every set. On such a list `make checks` runs discovery and the kit comparison, the replay at unseen points with max_capacitance and the disable replay, the OpenSTA offset where a cell has a three-state output, and Vmin at tt. It then writes the sign-off configuration, which includes the locked tt limits and lists every cell of CELLS. The timed paths, the formats check and the mapping are built on the release cells, so they do not run on a CELLS list. `make test CELLS="..."` runs the unit tests first.
 
 At fff69d7, sg13g2_nand3_1 and sg13g2_o21ai_1 took 169 s to characterise and 48 s of checks on 4 workers. The signoff command gave SIGNOFF PASS with a kit median error of 4.3%, and the worst replayed point used 0.49 of the bound.
+
+## The kit set
+
+The kit set holds every cell of the kit's netlist that discovery accepts, which are its combinational and three-state cells. It is run by hand and not in CI.
+
+```
+make lib SET=kit                       # build/lib/tt/kit/probearc_tt.lib
+make checks SET=kit                    # reports in build/reports/kit
+make test TEST_SET=kit                 # unit tests, the kit set's checks and the CELLS route
+signoff run signoff/stdcell_kit.toml
+```
+
+`probearc discover --list FILE` runs discovery on every cell of the netlist, writes the accepted names to FILE and prints each refused cell with its reason. Discovery refuses a sequential cell, a cell that holds a device other than a transistor (the antenna diode) and a cell without an output (the fill and decap cells). make keeps the list in build/lib/tt/kit/discovered.txt and takes the set's cells from it, so the Makefile names none of them. On this set `make checks` runs discovery and the kit comparison, the replay, the timed paths, the offset, the formats check and the Vmin of every written cell at tt (build/reports/kit/vmin_tt.md). The mapping, device terms and Monte Carlo stay with the release and sample sets. As for a CELLS list, each cell's own results under build/cells/tt serve every set.
+
+The sign-off configuration signoff/stdcell_kit.toml is written from the list by `make kit-config` and committed. `make checks SET=kit` fails when it differs from what discovery gives, and so does the unit test Cli.MakeKitSetTakesItsCellsFromDiscovery, so a change of discovery that adds or drops a cell must write the file again.
 
 ## Tools it needs
 
@@ -42,7 +57,7 @@ At fff69d7, sg13g2_nand3_1 and sg13g2_o21ai_1 took 169 s to characterise and 48 
 | ngspice 45 with the kit's PSP 103.6 OSDI models | every simulation |
 | OpenSTA (`sta`) | reading and timing the written Liberty, SPEF and SDF |
 | Yosys with ABC | mapping a small design with the written Liberty and proving the result equivalent |
-| `signoff` | the project's sign-off, configured in signoff/stdcell.toml (the sample) and signoff/stdcell_release.toml (every release cell) |
+| `signoff` | the project's sign-off, configured in signoff/stdcell.toml (the sample), signoff/stdcell_release.toml (every release cell) and signoff/stdcell_kit.toml (the kit set) |
 | the ihp-sg13g2 PDK under `$PDK_ROOT` | netlists, models, the shipped Liberty header and LEF |
 | python3 | the planted-fault scripts in tests/faults |
 
