@@ -11,6 +11,7 @@
 #include "arcs/discovery.hpp"
 #include "characterise/characterise.hpp"
 #include "checks/checks.hpp"
+#include "checks/design_path.hpp"
 #include "checks/map.hpp"
 #include "checks/offset.hpp"
 #include "checks/paths.hpp"
@@ -48,6 +49,7 @@ struct Arguments {
   std::string sta_log, spice_log;
   std::string decks;                        // --decks, empty: the source tree's
   std::string scripts;                      // --scripts, empty: the source tree's sta folder
+  std::string records;                      // --records, empty: build/cells/CORNER
   int workers = 1;
   int points_per_deck = 0;                  // 0 keeps the characteriser's own
   std::string pair;
@@ -239,6 +241,29 @@ const Command kCommands[] = {
      "\n"
      "Writes FILE, and in FOLDER: mapped.v, map.log, mapped_cells.json and prove.log.\n",
      false, true},
+    {"design-path", "[--corner C] [--records DIR] [--netlist F] -o FOLDER --report FILE LIB NETLIST.v",
+     "time a mapped design's worst paths in OpenSTA and ngspice",
+     "Times the mapped gate-level NETLIST.v (one module of LIB's cells) in OpenSTA with LIB\n"
+     "(sta/design_path.tcl of the source tree), at an input transition of 0.0966 ns on every input and\n"
+     "10 fF on every output, and simulates its worst path to a rising endpoint and its worst path to a\n"
+     "falling endpoint in ngspice from the kit's SPICE netlist (decks/design_path.sp). Each side input of a\n"
+     "path cell is held at the slowest state of the cell's characterisation record that sensitises the\n"
+     "arc, or else at a state that the Liberty function shows to sensitise it, and every other cell on a\n"
+     "path net is in the deck as a load. Exits 1 when either OpenSTA path delay differs from ngspice by\n"
+     "more than 10%.\n"
+     "\n"
+     "  LIB                 the library under test\n"
+     "  NETLIST.v           the mapped netlist (e.g. mapped.v of `probearc map`)\n"
+     "  -o FOLDER           the run folder\n"
+     "  --report FILE       the report to write\n"
+     "  --corner C          the corner (default tt, the only one with an ngspice reference)\n"
+     "  --records DIR       the characterisation records CELL.json (default build/cells/CORNER in the\n"
+     "                      working folder; without a record a cell's side states come from its function)\n"
+     "%NETLIST%"
+     "\n"
+     "Writes FILE, and in FOLDER: sta.log, and under spice/ the decks and logs of both paths with the\n"
+     "corner's model section.\n",
+     true, true},
     {"devices", "[--corner C] [-j N] [--samples N] [--seed S] [--out FOLDER] [--netlist F] CELL...",
      "extract the device terms of the cells' transistor geometries",
      "Sweeps every transistor geometry of the CELLs at process corner C in ngspice and extracts Vt,lin,\n"
@@ -428,6 +453,7 @@ Arguments parse(int argc, char** argv) {
     else if (word == "--out") args.out = value();
     else if (word == "--decks") args.decks = value();
     else if (word == "--scripts") args.scripts = value();
+    else if (word == "--records") args.records = value();
     else if (word == "-o") args.output_file = value();
     else if (word == "--report") args.report = value();
     else if (word == "--sta") args.sta_log = value();
@@ -682,6 +708,20 @@ int formats(const Arguments& args) {
   return checks::formats(setup, args.names[0], args.names[1], cells, args.report);
 }
 
+int design_path(const Arguments& args) {
+  if (args.output_file.empty() || args.report.empty() || args.names.size() != 2)
+    usage("design-path needs -o FOLDER, --report FILE, a library and a mapped netlist");
+  checks::DesignPathSetup setup;
+  setup.tcl = sta_script(args, "design_path.tcl");
+  setup.deck_template = (fs::path(decks_dir(args)) / "design_path.sp").string();
+  setup.folder = args.output_file;
+  setup.records = args.records.empty() ? (fs::absolute("build") / "cells" / args.corner).string() : args.records;
+  if (!args.records.empty() && !fs::is_directory(args.records)) throw Error("--records folder " + args.records + " does not exist");
+  setup.netlist = fs::absolute(args.netlist).string();
+  setup.corner = args.corner;
+  return checks::design_path(setup, args.names[0], args.names[1], args.report);
+}
+
 device::RunOptions device_options(const Arguments& args) {
   device::RunOptions options;
   options.decks_dir = decks_dir(args);
@@ -896,6 +936,7 @@ int main(int argc, char** argv) {
     if (args.command == "offset") return offset(args);
     if (args.command == "formats") return formats(args);
     if (args.command == "map") return map(args);
+    if (args.command == "design-path") return design_path(args);
     if (args.command == "devices") return devices(args);
     if (args.command == "equation") return equation(args);
     if (args.command == "vmin") return vmin_cells(args);

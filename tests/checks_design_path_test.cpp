@@ -445,3 +445,42 @@ TEST(DesignPathVerdict, ErrorsJustInsideAndJustPastTenPercent) {
   expect_error([] { judge_design_path(0.2, 0.0); }, "ngspice path delay");
   expect_error([] { judge_design_path(-0.2, 0.1); }, "OpenSTA path delay");
 }
+
+// WHOLE COMMAND
+// OpenSTA and ngspice on three cells, a few seconds
+TEST(DesignPathCommand, InverterAndNandPathsAgree) {
+  TempFolder folder;
+  DesignPathSetup setup;
+  setup.tcl = source + "/sta/design_path.tcl";
+  setup.deck_template = source + "/decks/design_path.sp";
+  setup.folder = (folder.path / "run").string();
+  setup.netlist = probearc::netlist::default_netlist_path();
+  const std::string report = (folder.path / "design_path.md").string();
+  EXPECT_EQ(design_path(setup, cases + "inv_nand2.lib", cases + "inv_nand2.v", report), 0);
+  const std::string text = read_case(report);
+  EXPECT_NE(text.find("| rise | a v to y ^ | 3 |"), std::string::npos) << text;
+  EXPECT_NE(text.find("| fall | a ^ to y v | 3 |"), std::string::npos) << text;
+  EXPECT_NE(text.find("Both paths pass."), std::string::npos);
+  EXPECT_NE(text.find("| u4 | sg13g2_nand2_1 | load | B (n1) | A=1 |"), std::string::npos);
+  EXPECT_TRUE(fs::exists(folder.path / "run" / "spice" / "worker0" / "mos_tt.lib"));
+}
+
+TEST(DesignPathCommand, MissingToolOrGarbledNetlistFailsAndSaysSo) {
+  TempFolder folder;
+  DesignPathSetup setup;
+  setup.tcl = source + "/sta/design_path.tcl";
+  setup.deck_template = source + "/decks/design_path.sp";
+  setup.folder = (folder.path / "run").string();
+  setup.netlist = probearc::netlist::default_netlist_path();
+  const std::string report = (folder.path / "design_path.md").string();
+
+  setup.sta = "/nonexistent/sta";
+  expect_error([&] { design_path(setup, cases + "inv_nand2.lib", cases + "inv_nand2.v", report); }, "could not be run");
+  EXPECT_NE(read_case(report).find("The check could not run, so it fails"), std::string::npos);
+
+  setup.sta = "sta";
+  const std::string garbled = (folder.path / "garbled.v").string();
+  std::ofstream(garbled) << replace(read_case(cases + "inv_nand2.v"), ".A(a),", "a,");
+  expect_error([&] { design_path(setup, cases + "inv_nand2.lib", garbled, report); }, "garbled.v:7: connections must be named");
+  EXPECT_NE(read_case(report).find("The check could not run, so it fails"), std::string::npos);
+}
