@@ -113,6 +113,7 @@ struct EdgeRun {
   std::vector<Simulated> paths;              // every path of the worst arrival
   std::size_t judged = 0;
   std::vector<std::string> skipped;
+  bool listing_full = false;                 // the last path listed shares the worst arrival
   const Simulated& worst() const { return paths[judged]; }
 };
 
@@ -200,12 +201,12 @@ std::string report_text(const DesignPathSetup& setup, const std::string& library
         << " | " << (worst.verdict.pass ? "pass" : "miss") << " |\n";
   }
   const bool all_pass = std::all_of(runs.begin(), runs.end(), [](const EdgeRun& run) { return run.worst().verdict.pass; });
-  out << "\n" << (all_pass ? "Both paths pass.\n" : "A path misses the bound, so the check fails.\n");
+  out << "\n" << (all_pass ? "Both paths pass.\n\n" : "A path misses the bound, so the check fails.\n\n");
 
   // PATHS
   for (const auto& run : runs) {
     const std::string edge_text = run.edge == "rise" ? "rising" : "falling";
-    out << "\n## Path to a " << edge_text << " endpoint\n\n";
+    out << "## Path to a " << edge_text << " endpoint\n\n";
     if (run.paths.size() > 1) {
       out << "OpenSTA gives " << run.paths.size() << " paths to a " << edge_text << " endpoint the same arrival of "
           << fixed(run.worst().path.arrival * 1e3, 2) << " ps. ngspice simulated each, and the slowest in ngspice is "
@@ -217,6 +218,9 @@ std::string report_text(const DesignPathSetup& setup, const std::string& library
             << (k == run.judged ? "yes" : "no") << " |\n";
       out << "\n";
     }
+    if (run.listing_full)
+      out << "Every one of the " << setup.paths << " paths that OpenSTA listed has this arrival, so paths beyond the "
+          << "listing may share it and were not simulated.\n\n";
     for (std::size_t k = 0; k < run.paths.size(); ++k) {
       const Simulated& simulated = run.paths[k];
       if (run.paths.size() > 1) out << "### " << path_title(simulated.path) << (k == run.judged ? " (judged)" : "") << "\n\n";
@@ -358,6 +362,8 @@ int design_path(const DesignPathSetup& setup, const std::string& library, const 
         run.paths.push_back(simulated);
       }
       run.judged = slowest_simulated(spice_delays);
+      run.listing_full = static_cast<int>(list->size()) >= setup.paths &&
+                         run.worst().path.arrival - list->back().arrival <= kTieTolerance;
       edge_runs.push_back(run);
     }
 
