@@ -182,6 +182,24 @@ offset: $(LIBRARY)
 map: $(LIBRARY)
 	$(PROBEARC) map $(SCRIPTS_OPTION) -o $(BUILD)/map/$(SET)/$(CORNER) --report $(REPORTS)/map_$(CORNER).md $(LIBRARY) sta/map_design.v
 
+# A design of some size: Yosys maps sta/alu16.v with the cells of LIBRARY and
+# with the kit's own Liberty of the corner, proves both mappings equivalent to
+# the design, and the report compares their cell counts and areas. OpenSTA then
+# times the worst rise and fall paths of our mapping, and ngspice runs them
+# from the kit's netlist with their side inputs held and every other fan-out
+# of a path net present, within the specification's 10%. The path runs take
+# minutes, so the CI sample maps the design without them.
+KIT_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_$(CORNER_LIBERTY).lib
+CORNER_LIBERTY = $(if $(filter tt,$(CORNER)),typ_1p20V_25C,$(CORNER))
+DESIGN_DIR = $(BUILD)/map/$(SET)/$(CORNER)/alu16
+
+.PHONY: design-map design-path
+design-map: $(LIBRARY)
+	$(PROBEARC) map $(SCRIPTS_OPTION) -o $(DESIGN_DIR) --report $(REPORTS)/design_map_$(CORNER).md 	  --compare-with $(KIT_LIBERTY) $(LIBRARY) sta/alu16.v
+
+design-path: design-map
+	$(PROBEARC) design-path $(DECKS_OPTION) $(SCRIPTS_OPTION) --corner $(CORNER) --records $(CELL_DIR) 	  -o $(BUILD)/design_path/$(SET)/$(CORNER) --report $(REPORTS)/design_path_$(CORNER).md $(LIBRARY) $(DESIGN_DIR)/mapped.v
+
 # OpenSTA reads the merged library, each cell file of the written cells of
 # CELLS, and the SPEF and SDF of the timed-path chain, and the report compares
 # the paths that the SDF gives with those that OpenSTA timed from the Liberty
@@ -327,17 +345,14 @@ kit-vmin: $(LIBRARY)
 	$(left_out)
 	$(PROBEARC) vmin $(DECKS_OPTION) --corner tt -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_tt.md $(call written,$(CELLS))
 
-# The design checks on the kit library, design-map (`probearc map`) and
-# design-path (`probearc design-path`), are written elsewhere and join the
-# kit set's checks here as make targets. Neither exists in this tree yet.
-KIT_DESIGN_CHECKS ?=
-
 ifeq ($(SET),cells)
 checks: discover kit replay cells-offset cells-vmin signoff-config
 else ifeq ($(SET),kit)
-checks: kit-config-check discover kit replay paths offset formats kit-vmin $(KIT_DESIGN_CHECKS)
+checks: kit-config-check discover kit replay paths offset formats kit-vmin design-map design-path
+else ifeq ($(SET),sample)
+checks: discover kit replay paths offset formats map design-map devices-tt vmin-tt vmin-mc-ci
 else
-checks: discover kit replay paths offset formats map devices-tt vmin-tt vmin-mc-ci
+checks: discover kit replay paths offset formats map design-map design-path devices-tt vmin-tt vmin-mc-ci
 endif
 
 # The README's test command: unit tests, then every check on the cells of
@@ -351,13 +366,15 @@ endif
 
 # The short reports of the last checks of SET, copied into reports/ with the
 # run that made them and with the project root taken out of their paths.
+REPORT_COPIES = reports$(if $(filter kit,$(SET)),/kit)
+
 reports:
-	@mkdir -p reports
+	@mkdir -p $(REPORT_COPIES)
 	@state="commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)reports' || echo ' with uncommitted changes')"; \
 	for report in $(REPORTS)/*.md; do \
 	  { echo "<!-- Copied by make reports from $$report, written by the last run of its make target at $$state, $$(date -u +%Y-%m-%d). -->"; \
-	    sed -e 's|$(CURDIR)/||g' $$report; } > reports/.copy && mv reports/.copy reports/$$(basename $$report); done
-	@ls reports
+	    sed -e 's|$(CURDIR)/||g' $$report; } > $(REPORT_COPIES)/.copy && mv $(REPORT_COPIES)/.copy $(REPORT_COPIES)/$$(basename $$report); done
+	@ls $(REPORT_COPIES)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,8 +1,8 @@
 # INPUTS
 # LIBRARY and NETLIST name the Liberty and the mapped netlist, TOP its module,
-# SLEW (ns) and LOAD (pF) the stimulus, and PATHS how many paths to list per
-# endpoint edge.
-foreach name {LIBRARY NETLIST TOP SLEW LOAD PATHS} {
+# SLEW (ns) and LOAD (pF) the stimulus, PATHS how many paths to list per
+# endpoint edge and ENDPOINT_PATHS how many of them may end at one port.
+foreach name {LIBRARY NETLIST TOP SLEW LOAD PATHS ENDPOINT_PATHS} {
   if {![info exists ::env($name)]} {
     error "$name is not set"
   }
@@ -28,6 +28,6 @@ puts "probearc slew = $::env(SLEW) load = $::env(LOAD)"
 foreach edge {rise fall} {
   puts "probearc paths to $edge"
   report_checks -unconstrained -${edge}_to [all_outputs] -group_path_count $::env(PATHS) \
-    -endpoint_path_count $::env(PATHS) -fields {slew cap input_pins} -digits 6
+    -endpoint_path_count $::env(ENDPOINT_PATHS) -fields {slew cap input_pins} -digits 6
 }
 puts "probearc done"

@@ -410,10 +410,15 @@ TEST(DesignPathWriter, NetsThatCannotBeHeldOrDrivenFail) {
   const std::string head = "module top (a, b, c, d, e, y, w);\n  input a, b, c, d, e;\n  output y, w;\n  wire n1;\n"
                            "  sg13g2_nand2_1 g1 (.A(a), .B(b), .Y(n1));\n";
 
-  // A side input on a path net
+  // A side input on a path net, which the pick passes over as a reconvergent path
   auto netlist = parse_mapped_netlist(head + "  sg13g2_nor4_2 g2 (.A(n1), .B(n1), .C(d), .D(e), .Y(y));\nendmodule\n", "top.v");
   expect_error([&] { build_path_circuit(path, netlist, cells, StateRecords()); },
                "side input B of g2 (sg13g2_nor4_2) is on the path net n1");
+  EXPECT_NE(unsimulated_reason(path, netlist, cells).find("(g2 sg13g2_nor4_2 A to Y) has its side input B on the path net n1"),
+            std::string::npos)
+      << unsimulated_reason(path, netlist, cells);
+  netlist = parse_mapped_netlist(head + "  sg13g2_nor4_2 g2 (.A(n1), .B(a), .C(d), .D(e), .Y(y));\nendmodule\n", "top.v");
+  EXPECT_NE(unsimulated_reason(path, netlist, cells).find("has its side input B on the path net a"), std::string::npos);
 
   // A constant that blocks the arc
   netlist = parse_mapped_netlist(head + "  sg13g2_nor4_2 g2 (.A(n1), .B(1'b1), .C(d), .D(e), .Y(y));\nendmodule\n", "top.v");

@@ -603,11 +603,27 @@ std::optional<std::vector<std::map<std::string, bool>>> StateRecords::states(con
 std::string unsimulated_reason(const TimedPath& path, const MappedNetlist& netlist,
                                const std::map<std::string, CellLogic>& cells) {
   if (path.stages.empty()) return "no cell on the path";
+  std::set<std::string> path_nets;
+  for (const auto& stage : path.stages)
+    if (const NetlistInstance* instance = netlist.instance(stage.instance))
+      for (const auto& pin : {stage.input_pin, stage.output_pin})
+        if (const auto net = instance->nets.find(pin); net != instance->nets.end()) path_nets.insert(net->second);
+
   for (std::size_t k = 0; k < path.stages.size(); ++k) {
     const PathStage& stage = path.stages[k];
     const NetlistInstance* instance = netlist.instance(stage.instance);
     const auto cell = cells.find(stage.cell);
     if (!instance || cell == cells.end()) continue;
+
+    // A path that reconverges moves a side input with it
+    for (const auto& input : cell->second.inputs) {
+      if (input == stage.input_pin) continue;
+      const auto net = instance->nets.find(input);
+      if (net != instance->nets.end() && path_nets.count(net->second))
+        return stage_name(k, stage) + " has its side input " + input + " on the path net " + net->second +
+               ", so the path reconverges and the input cannot be held at a DC level";
+    }
+
     const auto output = std::find_if(cell->second.outputs.begin(), cell->second.outputs.end(),
                                      [&](const CellOutput& item) { return item.name == stage.output_pin; });
     if (output == cell->second.outputs.end()) continue;

@@ -111,8 +111,9 @@ class StateRecords {
 };
 
 // Why ngspice cannot time a path, or "" when it can: a path without a cell,
-// or a stage that only a three-state disable arc gives, whose output goes to
-// high impedance rather than to a rail.
+// a stage with a side input on a path net (the path reconverges), or a stage
+// that only a three-state disable arc gives, whose output goes to high
+// impedance rather than to a rail.
 std::string unsimulated_reason(const TimedPath& path, const MappedNetlist& netlist,
                                const std::map<std::string, CellLogic>& cells);
 
@@ -204,7 +205,11 @@ struct DesignPathSetup {
   int timeout = 600;                         // s for OpenSTA
   double slew = 0.0966e-9;                   // s at every input
   double load = 10e-15;                      // F on every output
-  int paths = 20;                            // per endpoint edge, as report_checks lists them
+  // A path that reconverges cannot be held, and the worst paths of a design
+  // often share one endpoint and one reconvergence, so the listing reaches
+  // across endpoints.
+  int paths = 400;                           // per endpoint edge, as report_checks lists them
+  int endpoint_paths = 10;                   // at most, to each endpoint
 };
 
 // Times the design in OpenSTA, simulates its worst rise and fall paths in

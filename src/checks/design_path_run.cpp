@@ -285,7 +285,7 @@ int design_path(const DesignPathSetup& setup, const std::string& library, const 
         run_sta(setup,
                 {{"LIBRARY", fs::absolute(library).string()}, {"NETLIST", fs::absolute(design).string()},
                  {"TOP", netlist.module}, {"SLEW", six_digits(setup.slew * 1e9)}, {"LOAD", six_digits(setup.load * 1e12)},
-                 {"PATHS", std::to_string(setup.paths)}},
+                 {"PATHS", std::to_string(setup.paths)}, {"ENDPOINT_PATHS", std::to_string(setup.endpoint_paths)}},
                 sta_log, &sta_command);
     const PathReport paths = parse_path_report(sta_text, sta_log);
     if (std::fabs(paths.slew - setup.slew * 1e9) > 1e-9 || std::fabs(paths.load - setup.load * 1e12) > 1e-9)
