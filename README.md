@@ -44,7 +44,7 @@ make test TEST_SET=kit                 # unit tests, the kit set's checks and th
 signoff run signoff/stdcell_kit.toml
 ```
 
-`probearc discover --list FILE` runs discovery on every cell of the netlist, writes the accepted names to FILE and prints each refused cell with its reason. Discovery refuses a sequential cell, a cell that holds a device other than a transistor (the antenna diode) and a cell without an output (the fill and decap cells). make keeps the list in build/lib/tt/kit/discovered.txt and takes the set's cells from it, so the Makefile names none of them. On this set `make checks` runs discovery and the kit comparison, the replay, the timed paths, the offset, the formats check and the Vmin of every written cell at tt (build/reports/kit/vmin_tt.md). The mapping, device terms and Monte Carlo stay with the release and sample sets. As for a CELLS list, each cell's own results under build/cells/tt serve every set.
+`probearc discover --list FILE` runs discovery on every cell of the netlist, writes the accepted names to FILE and prints each refused cell with its reason. Discovery refuses a sequential cell, a cell that holds a device other than a transistor (the antenna diode) and a cell without an output (the fill and decap cells). make keeps the list in build/lib/tt/kit/discovered.txt and takes the set's cells from it, so the Makefile names none of them. On this set `make checks` runs discovery and the kit comparison, the replay, the timed paths, the offset, the formats check, the Vmin of every written cell at tt (build/reports/kit/vmin_tt.md) and the design checks below. The device terms and Monte Carlo stay with the release and sample sets. As for a CELLS list, each cell's own results under build/cells/tt serve every set.
 
 The sign-off configuration signoff/stdcell_kit.toml is written from the list by `make kit-config` and committed. `make checks SET=kit` fails when it differs from what discovery gives, and so does the unit test Cli.MakeKitSetTakesItsCellsFromDiscovery, so a change of discovery that adds or drops a cell must write the file again.
 
@@ -92,6 +92,8 @@ No table or cell of the shipped Liberty is read for characterisation. They are r
 | the same chain with a lumped wire capacitance per net, from a SPEF that we write and the same capacitors in ngspice | 10% a path | build/reports/SET/timed_paths_tt.md |
 | OpenSTA reads every Liberty file written, the SPEF and the SDF | no error, no warning, no line that the check does not expect | build/reports/SET/formats_tt.md |
 | Yosys maps sta/map_design.v with the library | only our cells, proved equivalent to the design | build/reports/SET/map_tt.md |
+| Yosys maps the 16-bit ALU sta/alu16.v with the library and with the kit's own Liberty, and compares cell count and area | both mappings proved equivalent to the design | build/reports/SET/design_map_tt.md |
+| the ALU's worst rise and fall paths in OpenSTA against ngspice, side inputs held and every fan-out present (release and kit sets) | 10% a path | build/reports/SET/design_path_tt.md |
 | OpenSTA against ngspice on the tri-state outputs at equal external load, at 0.0966 and 2.5074 ns and 1, 10 and 50 fF, on every combinational and enable edge | 5% or 2 ps, the larger | build/reports/SET/tristate_offset_tt.md |
 | the paths that OpenSTA's own SDF gives against its timing from the Liberty | report only (misses listed in signoff/pending) | build/reports/SET/formats_tt.md |
 | Vmin of every arc of a fixed sample (sg13g2_a221oi_1, sg13g2_ebufn_2) at tt: bisection to a 2 mV bracket, its repeat from another bracket, and transients with 10 ms holds at both ends of one arc per cell | repeat within 5 mV; the 10 ms transient gives the DC verdict | build/reports/SET/vmin_sample_tt.md |

@@ -81,7 +81,13 @@ The timed paths are generated from sta/chain.txt by `probearc chain`, which keep
 
 The timed-path design carries a lumped wire capacitance on every stage output, stated once in sta/chain.txt (2 fF). `probearc chain` writes it into a SPEF (one *D_NET per net, its loads joined to the driver by 0 ohm, because OpenSTA drops the capacitance of a net that it finds partly annotated) and puts the same capacitors into the ngspice deck, and `make paths` judges every path with and without the wires. OpenSTA writes the SDF of the same design from our Liberty and reads it back on a fresh link, and `probearc formats` then has OpenSTA read the merged library, each cell file as a one-cell library, the SPEF and the SDF, and fails on any line of its output that it does not expect. The paths that the SDF gives are compared with OpenSTA's own timing to the rounding of the SDF's four decimals. They miss by up to 8.2 ps wherever a pin pair has when arcs, because OpenSTA 3.1.0 writes the unconditional IOPATH after the COND IOPATHs and read_sdf applies it over them (with the unconditional entries moved first, the four release paths agree within 0.26 ps). The misses are reported and listed in signoff/pending, and do not fail the check. OpenSTA also reads a Liberty attribute name that it does not know without a message, so a planted unknown attribute cannot fail the read check; the planted warning of its test is a timing_sense value that OpenSTA rejects.
 
-`probearc map` has Yosys map sta/map_design.v (an XNOR, a four-input NOR, an AOI221, a NAND, an inverter, a 4-to-1 mux and two bus outputs behind active-low enables) with the written library, checks that the mapped netlist holds only our cells, and proves it equivalent to the design with Yosys's SAT solver on a miter. The cells' models for the proof come from Yosys's read_liberty of our own file. A tri-state output is modelled as x while disabled, so the proof covers enable and data together. ABC's default script crashes on a library without a buffer cell, so the flow uses its classic `map` command. With the release library the design maps to one of each of the eight cells, and with the sample library to 19 cells (the mux from NAND2 gates and inverters).
+`probearc map` has Yosys map sta/map_design.v (an XNOR, a four-input NOR, an AOI221, a NAND, an inverter, a 4-to-1 mux and two bus outputs behind active-low enables) with the written library, checks that the mapped netlist holds only our cells, and proves it equivalent to the design with Yosys's SAT solver on a miter. The cells' models for the proof come from Yosys's read_liberty of our own file. A tri-state output is modelled as x while disabled, so the proof covers enable and data together. ABC's default script crashes on a library without a buffer cell, so the flow runs it only where the library holds a buffer (the kit set) and uses the classic `map` command otherwise, and the report says which ran. With the release library the design maps to one of each of the eight cells, and with the sample library to 19 cells (the mux from NAND2 gates and inverters).
+
+### A design of some size
+
+sta/alu16.v is a 16-bit ALU (add and subtract, unsigned compare, barrel shifts left and right, bitwise operations, a select, and a bus behind two active-low byte enables). `make design-map` maps it with our library and with the kit's own Liberty of the corner by the same script, proves both mappings equivalent to the design, and compares their cell counts and areas. `make design-path` then has OpenSTA time our mapping with 0.0966 ns at every input and 10 fF on every output, and takes the worst path to a rising and to a falling endpoint. Each is written as an ngspice deck of the kit's cells. A side input of a path cell is held at the slowest state of its characterisation record that gives the path's edges, and every other cell input on a path net is present as a load, with its own other inputs tied. Each path runs from the DC operating point, and OpenSTA must agree within the specification's 10%.
+
+A path that ngspice cannot hold is passed over and listed, and the next one is judged. That applies to a path through a three-state disable arc and to a path that reconverges, where a side input lies on a path net and so cannot be held at a DC level. The worst paths of the ALU end at its zero flag and reconverge there, so the listing reaches 400 paths per edge, at most 10 to one endpoint. A non_unate arc (mux4_1 S0 to X) has one table for both input edges, so OpenSTA gives both edges the same arrival. ngspice simulates every path of that arrival and judges the slowest, which is the state that the table holds. On the mapped sta/map_design.v, the other edge of S0 was 28% faster in ngspice than in OpenSTA, which is the pessimism of a non_unate table and not an error of it.
 
 ### Models that no tool reads
 
