@@ -340,6 +340,21 @@ kit-config-check: $(KIT_DISCOVERED)
 	@$(kit_config) | diff -u $(KIT_CONFIG) - || \
 	  { echo "$(KIT_CONFIG) is not what make kit-config writes from discovery; write it again and commit it"; exit 1; }
 
+# Each cell of the set, written or left out with its reason
+.PHONY: cells-report
+cells-report: $(LIBRARY)
+	@mkdir -p $(REPORTS)
+	@{ echo "# Cells of the $(SET) set at $(CORNER)"; echo; \
+	   echo "Written by make cells-report from the results under $(CELL_DIR)."; echo; \
+	   echo "| cell | written | left out because |"; echo "|---|---|---|"; \
+	   for cell in $(CELLS); do \
+	     if [ -f $(CELL_DIR)/$$cell.missed ]; then \
+	       echo "| $$cell | no | $$(tr '\n|' '  ' < $(CELL_DIR)/$$cell.missed) |"; \
+	     elif [ -f $(CELL_DIR)/$$cell.lib ]; then echo "| $$cell | yes | |"; \
+	     else echo "$$cell has neither $(CELL_DIR)/$$cell.lib nor $$cell.missed" >&2; exit 1; fi; \
+	   done; } > $(REPORTS)/cells_$(CORNER).md
+	@echo "cells report written to $(REPORTS)/cells_$(CORNER).md"
+
 # Vmin of the written cells at tt, whose runs characterisation has cached
 kit-vmin: $(LIBRARY)
 	$(left_out)
@@ -348,7 +363,7 @@ kit-vmin: $(LIBRARY)
 ifeq ($(SET),cells)
 checks: discover kit replay cells-offset cells-vmin signoff-config
 else ifeq ($(SET),kit)
-checks: kit-config-check discover kit replay paths offset formats kit-vmin design-map design-path
+checks: kit-config-check discover cells-report kit replay paths offset formats kit-vmin design-map design-path
 else ifeq ($(SET),sample)
 checks: discover kit replay paths offset formats map design-map devices-tt vmin-tt vmin-mc-ci
 else
