@@ -14,6 +14,7 @@
 #include "characterise/characterise.hpp"
 #include "checks/design_path.hpp"
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "common/pdk.hpp"
 #include "common/text.hpp"
 #include "liberty/liberty.hpp"
@@ -28,30 +29,8 @@ namespace fs = std::filesystem;
 
 constexpr double kRailShare = 0.1;           // of VDD, the endpoint's start and end against its rails
 
-std::string read_text(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw Error("cannot read " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-void write_text(const fs::path& path, const std::string& text) {
-  if (path.has_parent_path()) fs::create_directories(path.parent_path());
-  std::ofstream out(path);
-  if (!out) throw Error("cannot write " + path.string());
-  out << text;
-  if (!out) throw Error("write to " + path.string() + " failed");
-}
-
 void require_file(const std::string& path, const std::string& what) {
   if (path.empty() || !fs::is_regular_file(path)) throw Error(what + " " + path + " is missing");
-}
-
-std::string quoted(const std::string& text) {
-  std::string out = "'";
-  for (char c : text) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return out + "'";
 }
 
 std::string fixed(double value, int digits) {
@@ -79,11 +58,11 @@ std::string run_sta(const DesignPathSetup& setup, const std::vector<std::pair<st
                     const std::string& log, std::string* command_text) {
   require_file(setup.tcl, "OpenSTA script");
   std::string command = "env";
-  for (const auto& [name, value] : variables) command += " " + name + "=" + quoted(value);
-  command += " timeout " + std::to_string(setup.timeout) + " " + quoted(setup.sta) + " -no_init -no_splash -exit " +
-             quoted(setup.tcl);
+  for (const auto& [name, value] : variables) command += " " + name + "=" + shell_quoted(value);
+  command += " timeout " + std::to_string(setup.timeout) + " " + shell_quoted(setup.sta) + " -no_init -no_splash -exit " +
+             shell_quoted(setup.tcl);
   *command_text = command;
-  command += " > " + quoted(log) + " 2>&1";
+  command += " > " + shell_quoted(log) + " 2>&1";
   const int status = std::system(command.c_str());
   if (status == -1) throw Error("OpenSTA could not be started: " + command);
   if (!WIFEXITED(status)) throw Error("OpenSTA was stopped by a signal, log " + log);

@@ -16,6 +16,7 @@
 #include <nlohmann/json.hpp>
 
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "common/text.hpp"
 #include "liberty/liberty.hpp"
 
@@ -43,28 +44,6 @@ std::string trimmed(const std::string& text) {
   return text.substr(first, text.find_last_not_of(" \t") - first + 1);
 }
 
-std::string read_text(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw Error("cannot read " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-void write_text(const fs::path& path, const std::string& text) {
-  if (path.has_parent_path()) fs::create_directories(path.parent_path());
-  std::ofstream out(path);
-  if (!out) throw Error("cannot write " + path.string());
-  out << text;
-  if (!out) throw Error("write to " + path.string() + " failed");
-}
-
-std::string quoted(const std::string& text) {
-  std::string out = "'";
-  for (char c : text) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return out + "'";
-}
-
 void require_file(const std::string& path, const std::string& what) {
   if (path.empty()) throw Error("no " + what + " was given");
   if (!fs::is_regular_file(path)) throw Error(what + " " + path + " does not exist");
@@ -90,9 +69,9 @@ struct YosysRun {
 YosysRun run_yosys(const MapSetup& setup, const std::string& script,
                    const std::vector<std::pair<std::string, std::string>>& environment, const std::string& log) {
   std::string command;
-  for (const auto& [name, value] : environment) command += name + "=" + quoted(value) + " ";
-  command += "timeout " + std::to_string(setup.timeout) + " " + quoted(setup.yosys) + " -c " +
-             quoted(fs::absolute(script).string()) + " > " + quoted(log) + " 2>&1";
+  for (const auto& [name, value] : environment) command += name + "=" + shell_quoted(value) + " ";
+  command += "timeout " + std::to_string(setup.timeout) + " " + shell_quoted(setup.yosys) + " -c " +
+             shell_quoted(fs::absolute(script).string()) + " > " + shell_quoted(log) + " 2>&1";
   const auto start = std::chrono::steady_clock::now();
   const int status = std::system(command.c_str());
   const std::chrono::duration<double> elapsed = std::chrono::steady_clock::now() - start;

@@ -16,6 +16,7 @@
 
 #include "checks/checks.hpp"
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "common/text.hpp"
 #include "liberty/liberty.hpp"
 #include "logic/expression.hpp"
@@ -42,28 +43,6 @@ std::optional<double> to_number(const std::string& word) {
 
 bool all_numbers(const std::vector<std::string>& words) {
   return !words.empty() && std::all_of(words.begin(), words.end(), [](const std::string& word) { return to_number(word).has_value(); });
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw Error("cannot read " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-void write_text(const std::filesystem::path& path, const std::string& text) {
-  if (path.has_parent_path()) std::filesystem::create_directories(path.parent_path());
-  std::ofstream out(path);
-  if (!out) throw Error("cannot write " + path.string());
-  out << text;
-  if (!out) throw Error("write to " + path.string() + " failed");
-}
-
-std::string quoted(const std::string& text) {
-  std::string out = "'";
-  for (char c : text) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return out + "'";
 }
 
 std::string fixed(double value, int digits) {
@@ -211,9 +190,9 @@ std::string log_tail(const std::string& path) {
 
 std::string run_sta(const OffsetSetup& setup, const std::string& library, const std::filesystem::path& folder) {
   const std::string log = (folder / "sta.log").string();
-  const std::string command = "LIBRARY=" + quoted(library) + " DESIGN=" + quoted(folder.string()) + " timeout " +
-                              std::to_string(kStaTimeout) + " " + quoted(setup.sta) + " -no_init -no_splash -exit " +
-                              quoted(std::filesystem::absolute(setup.tcl).string()) + " > " + quoted(log) + " 2>&1";
+  const std::string command = "LIBRARY=" + shell_quoted(library) + " DESIGN=" + shell_quoted(folder.string()) + " timeout " +
+                              std::to_string(kStaTimeout) + " " + shell_quoted(setup.sta) + " -no_init -no_splash -exit " +
+                              shell_quoted(std::filesystem::absolute(setup.tcl).string()) + " > " + shell_quoted(log) + " 2>&1";
   const int status = std::system(command.c_str());
   if (status == -1) throw Error("OpenSTA could not be started: " + command);
   if (!WIFEXITED(status)) throw Error("OpenSTA was stopped by a signal, log " + log + log_tail(log));
