@@ -204,6 +204,27 @@ The disable transition differs from the kit's by design, because the kit's disab
 
 The second release indexed the three-state tables by the external load, the convention of the signoff command. OpenSTA adds each driver's own output capacitance (5.1 fF for ebufn_2, 18.4 fF for einvn_8) to the net load, so it read those tables at a load that the transistor run already held. At commit 8c73705 the offset was +10.5 to +19.3 ps at 0.0966 ns and 10 fF and +169.4 ps at the einvn_8 enable rise at 2.5074 ns and 1 fF, and the timed paths came to +9.37% and +7.55% (eight cells) and +8.35% and +8.30% (sixteen cells). With the tables indexed by the total load, the same offset points lie within 0.5 ps at 0.0966 ns and 10 fF and within 3.5 ps everywhere, and the timed paths within 1.8%. The signoff command applies index_2 as an external capacitor, so its arcs items on the two three-state outputs fail by 5% to 45% (ebufn_2 TE_B to Z enable fall at 4.902 fF, the smallest index: 122.6 ps in the table, 136.4 ps with the command's extra 4.902 fF). They stand in signoff/pending with that reason, and our replay, the offset check and the timed paths stand in for them.
 
+### The kit set
+
+Discovery accepts 58 of the kit's 84 cells and refuses 26 (20 sequential cells, the antenna diode, four fill cells and two decap cells), and all 58 are written. The figures below come from `make lib SET=kit` and `make checks SET=kit` at tt, whose reports are copied into reports/kit/ with the commit that made them, and from `signoff run signoff/stdcell_kit.toml`.
+
+| check | bound | worst or median |
+|---|---|---|
+| unseen points, combinational delay (26406 points) | 5% or 2 ps | -2.51% (-3.45 ps), 0.50 of the bound |
+| unseen points, combinational transition (26406 points) | 5% or 2 ps | +2.74% (+3.54 ps), 0.55 of the bound (xor2_1 B to X) |
+| unseen points, three_state_enable delay (3570 points) | 5% or 2 ps | 0.44 of the bound |
+| unseen points, three_state_enable transition (3570 points) | 5% or 2 ps | +2.15% (+33.9 ps), 0.43 of the bound |
+| unseen points, three_state_disable delay (312 points) | 5% or 2 ps | -2.50% (-4.49 ps), 0.50 of the bound (einvn_4) |
+| unseen points, three_state_disable transition (312 points) | 5% or 2 ps | -7.53% (-1.81 ps), 0.91 of the bound (ebufn_2) |
+| max_capacitance, slower edge at the fastest slew | 2% of default_max_transition | -0.52% (a21oi_2) |
+| OpenSTA against ngspice on the six three-state cells (144 rows) | 5% or 2 ps | worst share 0.28 of the bound (einvn_2) |
+| kit median, signoff's reference check | 25% | 3.70% (SIGNOFF OPEN, with only the arcs items of the six three-state cells open for the tool reason above) |
+| kit median, our comparison (17402 combinational points, 441 per tri-state class) | none (report only) | combinational delay 2.8% (-2.1% signed), transition 1.8%; enable delay 6.2%, enable transition 2.2%, disable delay 12.4%, disable transition 69.9% |
+| the ALU mapped with our library and with the kit's | both proved equivalent | 483 cells and 4795.5 um2 with ours, 483 cells and 4807.7 um2 with the kit's, by ABC's default script |
+| the ALU's worst path to a rising and to a falling endpoint | 10% | +1.89% (19 cells, 2.8279 ns against 2.7755 ns), +2.15% (20 cells, 2.7672 ns against 2.7089 ns) |
+
+Functions and three_state equal the kit's in every cell. Of 197 arcs that we write and 207 that the kit holds, 176 match by pin, type and when. The rest differ only in how a pin pair's side states are split into when arcs.
+
 Before every edge started from DC, the same replay (its own deck, from DC) found 229 points past the bound in the library of the first release, all on stacked pull-up arcs of nor4_2 and a221oi_1. The worst were -12.31% in delay (a221oi_1 A1 to Y when A2&!B1&!C1 cell_rise at 31.6 ps and 2.09 fF) and +12.69% in transition. The timed-path fall error of that library was -4.39% against a reference whose edges start from DC, and -2.04% against the old reference, whose falling edge followed the rising one.
 
 The 5% bound is spent as 2.5% for interpolation, 0.2% for the time step (measured by the step test), 0.5% for side-state screening and the rest for differences between our simulation and the signoff command's.
@@ -223,7 +244,11 @@ Each transient runs one output edge. With the cache empty, `make lib` of the eig
 | sg13g2_ebufn_2 | 2301 | A 9x7, TE_B disable 9x4, TE_B enable 15x16 |
 | sg13g2_einvn_8 | 3942 | A 11x14, TE_B disable 11x4, TE_B enable 19x19 |
 
+Indexed by the total load (sources of 6c79866), ebufn_2 took 2953 transients on grids of A 9x7, TE_B disable 9x4 and TE_B enable 18x18, and einvn_8 3710 on A 11x13, TE_B disable 11x4 and TE_B enable 19x18.
+
 A disable table runs its smallest load only, so its 9 by 4 grid costs 34 transients. An enable table costs most, because its delay bends at small loads and crosses zero at slow slews: about 1800 transients for ebufn_2 and 2700 for einvn_8. With load intervals halved, mux4_1 took 6343 transients and inv_1 1067. The corner's model section copied beside the deck cuts the model load from about 0.27 s to 0.054 s a session. reports/benchmark_tt.md, written by tools/benchmark at 34f9015 from a cold run of its own with 4 workers (two CI runs held the other four cores), gives 10.2 transients per table entry over the eight cells and 4486 core-seconds in all, Vmin at tt included (mux4_1 2205, inv_1 39). The run at 7e2f06c, before characterisation found the Vmin and on a machine with more cores free, gave the same transient counts in 2942 core-seconds. On mux4_1's S1 table, one ngspice process per transient took 1.47 times the core-seconds of sessions of 16 (1.40 and 1.54 in two rounds), at 0.188 core-s for each extra process.
+
+The kit set was characterised in one `probearc characterise` run of its 58 cells with five workers, while CI and other runs held the machine's other cores. The cache already held the eight release cells and buf_1, nand3_1 and o21ai_1, and the other 47 cells took 8340 core-seconds (46 min 25 s). With the release cells' 4486 core-seconds from the benchmark, the set costs about 13000 core-seconds cold, against the plan's estimate of 24000. Its checks (`make checks SET=kit`, replay of every table included) then took 12 min 42 s on seven workers and 2906 core-seconds.
 
 CI characterises and checks a fixed sample of the release cells, every one but sg13g2_mux4_1 and sg13g2_einvn_8. The sample holds the cells of the planted faults (a221oi_1, xnor2_1 and ebufn_2) and nor4_2, whose stacked pull-up showed the error of a charged stack. mux4_1 and einvn_8 are checked by `make test TEST_SET=release` and `signoff run signoff/stdcell_release.toml` outside CI. `make test` also takes sg13g2_buf_1 through the route for a user's own cells, and CI signs off the configuration that the route writes.
 
