@@ -248,7 +248,7 @@ Indexed by the total load (sources of 6c79866), ebufn_2 took 2953 transients on 
 
 A disable table runs its smallest load only, so its 9 by 4 grid costs 34 transients. An enable table costs most, because its delay bends at small loads and crosses zero at slow slews: about 1800 transients for ebufn_2 and 2700 for einvn_8. With load intervals halved, mux4_1 took 6343 transients and inv_1 1067. The corner's model section copied beside the deck cuts the model load from about 0.27 s to 0.054 s a session. reports/benchmark_tt.md, written by tools/benchmark at 34f9015 from a cold run of its own with 4 workers (two CI runs held the other four cores), gives 10.2 transients per table entry over the eight cells and 4486 core-seconds in all, Vmin at tt included (mux4_1 2205, inv_1 39). The run at 7e2f06c, before characterisation found the Vmin and on a machine with more cores free, gave the same transient counts in 2942 core-seconds. On mux4_1's S1 table, one ngspice process per transient took 1.47 times the core-seconds of sessions of 16 (1.40 and 1.54 in two rounds), at 0.188 core-s for each extra process.
 
-The kit set was characterised in one `probearc characterise` run of its 58 cells with five workers, while CI and other runs held the machine's other cores. The cache already held the eight release cells and buf_1, nand3_1 and o21ai_1, and the other 47 cells took 8340 core-seconds (46 min 25 s). With the release cells' 4486 core-seconds from the benchmark, the set costs about 13000 core-seconds cold, against the plan's estimate of 24000. `make lib SET=kit` on a clean clone of 892da43 with four workers, the build of the binary included, took 1 h 24 min and 14546 core-seconds. Its checks (`make checks SET=kit`, replay of every table included) then took 12 min 42 s on seven workers and 2906 core-seconds.
+The kit set was characterised in one `probearc characterise` run of its 58 cells with five workers, while CI and other runs held the machine's other cores. The cache already held the eight release cells and buf_1, nand3_1 and o21ai_1, and the other 47 cells took 8340 core-seconds (46 min 25 s). With the release cells' 4486 core-seconds from the benchmark, the set costs about 13000 core-seconds cold, against the plan's estimate of 24000. `make lib SET=kit` on a clean clone of 892da43 with four workers, the build of the binary included, took 1 h 24 min and 14546 core-seconds, and `make test TEST_SET=kit` on the same clone then took 34 min 42 s and 7008 core-seconds, with the same figures. Its checks (`make checks SET=kit`, replay of every table included) then took 12 min 42 s on seven workers and 2906 core-seconds.
 
 CI characterises and checks a fixed sample of the release cells, every one but sg13g2_mux4_1 and sg13g2_einvn_8. The sample holds the cells of the planted faults (a221oi_1, xnor2_1 and ebufn_2) and nor4_2, whose stacked pull-up showed the error of a charged stack. mux4_1 and einvn_8 are checked by `make test TEST_SET=release` and `signoff run signoff/stdcell_release.toml` outside CI. `make test` also takes sg13g2_buf_1 through the route for a user's own cells, and CI signs off the configuration that the route writes.
 
