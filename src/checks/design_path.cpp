@@ -23,14 +23,6 @@ constexpr double kRowTolerance = 2e-6;       // ns, two rounded values of -digit
 constexpr double kZeroTolerance = 0.5e-6;    // ns, half the last digit
 constexpr std::size_t kMaxSideInputs = 16;
 
-std::optional<double> to_number(const std::string& word) {
-  if (word.empty()) return std::nullopt;
-  char* end = nullptr;
-  const double value = std::strtod(word.c_str(), &end);
-  if (end != word.c_str() + word.size() || !std::isfinite(value)) return std::nullopt;
-  return value;
-}
-
 bool contains(const std::string& text, const std::string& needle) { return text.find(needle) != std::string::npos; }
 
 bool blank(const std::string& line) { return line.find_first_not_of(" \t") == std::string::npos; }

@@ -13,6 +13,7 @@
 
 #include "characterise/characterise.hpp"
 #include "checks/design_path.hpp"
+#include "checks/opensta.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/pdk.hpp"
@@ -56,26 +57,7 @@ std::string levels_text(const std::map<std::string, bool>& levels) {
 // OPENSTA
 std::string run_sta(const DesignPathSetup& setup, const std::vector<std::pair<std::string, std::string>>& variables,
                     const std::string& log, std::string* command_text) {
-  require_file(setup.tcl, "OpenSTA script");
-  std::string command = "env";
-  for (const auto& [name, value] : variables) command += " " + name + "=" + shell_quoted(value);
-  command += " timeout " + std::to_string(setup.timeout) + " " + shell_quoted(setup.sta) + " -no_init -no_splash -exit " +
-             shell_quoted(setup.tcl);
-  *command_text = command;
-  command += " > " + shell_quoted(log) + " 2>&1";
-  const int status = std::system(command.c_str());
-  if (status == -1) throw Error("OpenSTA could not be started: " + command);
-  if (!WIFEXITED(status)) throw Error("OpenSTA was stopped by a signal, log " + log);
-  const int code = WEXITSTATUS(status);
-  if (code == 124) throw Error("OpenSTA timed out after " + std::to_string(setup.timeout) + " s, log " + log);
-  if (code == 126 || code == 127) throw Error("OpenSTA (" + setup.sta + ") could not be run: " + command);
-  const std::string text = read_text(log);
-  if (code != 0) {
-    const auto lines = split_lines(text);
-    throw Error("OpenSTA exited with " + std::to_string(code) + ", log " + log +
-                (lines.empty() ? std::string(", which is empty") : ", last line: " + lines.back()));
-  }
-  return text;
+  return run_opensta(setup.sta, setup.tcl, variables, setup.timeout, log, command_text);
 }
 
 // ONE ENDPOINT EDGE

@@ -33,14 +33,6 @@ const std::string kInstance = "dut";
 
 bool contains(const std::string& text, const std::string& needle) { return text.find(needle) != std::string::npos; }
 
-std::optional<double> to_number(const std::string& word) {
-  if (word.empty()) return std::nullopt;
-  char* end = nullptr;
-  const double value = std::strtod(word.c_str(), &end);
-  if (end != word.c_str() + word.size() || !std::isfinite(value)) return std::nullopt;
-  return value;
-}
-
 bool all_numbers(const std::vector<std::string>& words) {
   return !words.empty() && std::all_of(words.begin(), words.end(), [](const std::string& word) { return to_number(word).has_value(); });
 }

@@ -16,6 +16,7 @@
 #include <sys/wait.h>
 
 #include "characterise/characterise.hpp"
+#include "checks/opensta.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/liberty.hpp"
@@ -98,14 +99,6 @@ std::map<std::string, double> read_paths(const std::string& text, const std::str
     if (!values.count(name)) throw Error(source + ": no result for path " + name);
   }
   return values;
-}
-
-std::optional<double> to_number(const std::string& word) {
-  if (word.empty()) return std::nullopt;
-  char* end = nullptr;
-  const double value = std::strtod(word.c_str(), &end);
-  if (end != word.c_str() + word.size() || !std::isfinite(value)) return std::nullopt;
-  return value;
 }
 
 // The wire lines of one log, off and on, in the log's own unit.
@@ -763,12 +756,6 @@ SdfPath compare_sdf_path(const std::string& name, int cell_arcs, double sta_ns, 
 
 namespace {
 
-std::string shell_quoted(const std::string& text) {
-  std::string out = "'";
-  for (char c : text) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return out + "'";
-}
-
 // A Tcl list of file names, each in braces.
 std::string tcl_list(const std::vector<std::string>& paths) {
   std::vector<std::string> items;
@@ -786,27 +773,7 @@ void require_file(const std::string& path, const std::string& what) {
 // Runs one script with the variables given and returns its output.
 std::string run_sta(const FormatsSetup& setup, const std::string& tcl,
                     const std::vector<std::pair<std::string, std::string>>& variables, const std::string& log) {
-  require_file(tcl, "OpenSTA script");
-  std::string command = "env";
-  for (const auto& [name, value] : variables) command += " " + name + "=" + shell_quoted(value);
-  command += " timeout " + std::to_string(setup.timeout) + " " + shell_quoted(setup.sta) + " -no_init -no_splash -exit " +
-             shell_quoted(tcl) + " > " + shell_quoted(log) + " 2>&1";
-  const std::filesystem::path target(log);
-  if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path());
-
-  const int status = std::system(command.c_str());
-  if (status == -1) throw Error("OpenSTA could not be started: " + command);
-  if (!WIFEXITED(status)) throw Error("OpenSTA was stopped by a signal, log " + log);
-  const int code = WEXITSTATUS(status);
-  if (code == 124) throw Error("OpenSTA timed out after " + std::to_string(setup.timeout) + " s, log " + log);
-  if (code == 126 || code == 127) throw Error("OpenSTA (" + setup.sta + ") could not be run: " + command);
-  const std::string text = read_text(log);
-  if (code != 0) {
-    const auto lines = split_lines(text);
-    throw Error("OpenSTA exited with " + std::to_string(code) + ", log " + log +
-                (lines.empty() ? std::string(", which is empty") : ", last line: " + lines.back()));
-  }
-  return text;
+  return run_opensta(setup.sta, tcl, variables, setup.timeout, log);
 }
 
 std::string formats_report(const std::vector<std::string>& cell_files, const std::string& library,

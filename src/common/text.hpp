@@ -1,5 +1,8 @@
 #pragma once
 
+#include <cmath>
+#include <cstdlib>
+#include <optional>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -16,6 +19,15 @@ inline std::vector<std::string> split_lines(const std::string& text) {
     lines.push_back(line);
   }
   return lines;
+}
+
+// A whole word as a finite number, or nothing
+inline std::optional<double> to_number(const std::string& word) {
+  if (word.empty()) return std::nullopt;
+  char* end = nullptr;
+  const double value = std::strtod(word.c_str(), &end);
+  if (end != word.c_str() + word.size() || !std::isfinite(value)) return std::nullopt;
+  return value;
 }
 
 inline std::vector<std::string> split_words(const std::string& text) {
