@@ -565,7 +565,7 @@ int discover(const Arguments& args) {
 int prove(const Arguments& args) {
   if (args.names.empty()) usage("prove needs at least one cell");
   check_cells(args);
-  characterise::Characteriser characteriser(characterise::corner_by_name(args.corner), options_from(args));
+  characterise::Characteriser characteriser(corner_named(args.corner), options_from(args));
   int failures = 0;
   for (const auto& name : args.names) {
     auto cell = netlist::read_cell(args.netlist, name);
@@ -602,7 +602,7 @@ vmin::Options vmin_options(const Arguments& args) {
 // bisection of the same netlist. An arc without a Vmin, or whose repeat
 // disagrees, gets none and is printed.
 void annotate_vmin(liberty::Cell& cell, const Arguments& args) {
-  auto corner = device::process_corner(args.corner);
+  auto corner = vmin_condition(corner_named(args.corner));
   auto result = vmin::run_cell(corner, netlist::read_cell(args.netlist, cell.name), vmin_options(args), 0);
   write_file(fs::path(args.out) / "vmin" / corner.name / (cell.name + ".json"), vmin::to_json(result).dump(1) + "\n");
   // The transient check's arc keeps its Vmin only if the 10 ms run agrees
@@ -624,7 +624,7 @@ void annotate_vmin(liberty::Cell& cell, const Arguments& args) {
 int characterise_cells(const Arguments& args) {
   if (args.names.empty()) usage("characterise needs at least one cell");
   check_cells(args);
-  characterise::Characteriser characteriser(characterise::corner_by_name(args.corner), options_from(args));
+  characterise::Characteriser characteriser(corner_named(args.corner), options_from(args));
   fs::path folder = fs::path(args.out) / "cells" / args.corner;
   for (const auto& name : args.names) {
     auto record = characteriser.characterise(name);
@@ -656,7 +656,7 @@ int characterise_cells(const Arguments& args) {
 
 int merge(const Arguments& args) {
   if (args.output_file.empty()) usage("merge needs -o FILE");
-  auto corner = characterise::corner_by_name(args.corner);
+  auto corner = corner_named(args.corner);
   auto header = liberty::read_header(characterise::shipped_liberty_path(corner));
   write_file(args.output_file, liberty::merge_cell_files(header, "probearc_" + args.corner, args.names));
   std::cout << "merge: " << args.names.size() << (args.names.size() == 1 ? " cell" : " cells") << " written to "
@@ -668,7 +668,7 @@ int compare_kit(const Arguments& args) {
   if (args.names.size() < 2 || args.report.empty()) usage("compare-kit needs --report FOLDER, a library and cells");
   check_cells(args, 1);
   std::vector<std::string> cells(args.names.begin() + 1, args.names.end());
-  auto corner = characterise::corner_by_name(args.corner);
+  auto corner = corner_named(args.corner);
   return checks::compare_kit(corner, args.netlist, args.names.front(), cells, args.report);
 }
 
@@ -681,7 +681,7 @@ int replay(const Arguments& args) {
   setup.out_dir = fs::absolute(args.out).string();
   setup.decks_dir = decks_dir(args);
   setup.workers = args.workers;
-  checks::ReplayBench bench(characterise::corner_by_name(args.corner), setup);
+  checks::ReplayBench bench(corner_named(args.corner), setup);
   return checks::replay(bench, args.names.front(), cells, args.report);
 }
 
@@ -711,7 +711,7 @@ int offset(const Arguments& args) {
   setup.out_dir = fs::absolute(args.out).string();
   setup.decks_dir = decks_dir(args);
   setup.workers = args.workers;
-  checks::ReplayBench bench(characterise::corner_by_name(args.corner), setup);
+  checks::ReplayBench bench(corner_named(args.corner), setup);
   checks::OffsetSetup runs;
   runs.tcl = sta_script(args, "tristate_offset.tcl");
   runs.run_folder = (fs::absolute(args.out) / "offset" / args.corner).string();
@@ -811,7 +811,7 @@ int devices(const Arguments& args) {
 int equation(const Arguments& args) {
   if (args.report.empty() || args.names.empty()) usage("equation needs --report FILE and the cells");
   check_cells(args);
-  std::vector<std::string> names = args.corners.empty() ? device::process_corner_names() : args.corners;
+  std::vector<std::string> names = args.corners.empty() ? process_names() : args.corners;
   fs::path folder = fs::path(args.out) / "devices";
   auto spread = read_json(folder / "spread.json");
   auto global = device::spread_from_json(spread.at("global"));
@@ -850,7 +850,7 @@ int equation(const Arguments& args) {
 int vmin_cells(const Arguments& args) {
   if (args.names.empty()) usage("vmin needs at least one cell");
   check_cells(args);
-  auto corner = device::process_corner(args.corner);
+  auto corner = vmin_condition(corner_named(args.corner));
   auto options = vmin_options(args);
   std::vector<netlist::Cell> cells;
   for (const auto& name : args.names) cells.push_back(netlist::read_cell(args.netlist, name));
@@ -882,8 +882,8 @@ int monte_carlo(const Arguments& args) {
   if (args.names.empty() || args.report.empty()) usage("monte-carlo needs --report FILE and at least one cell");
   if (args.samples < 50 || args.samples > 200) usage("monte-carlo takes 50 to 200 samples");
   check_cells(args);
-  std::vector<std::string> corners = args.corners.empty() ? device::process_corner_names() : args.corners;
-  for (const auto& name : corners) device::process_corner(name);   // every corner known before any run
+  std::vector<std::string> corners = args.corners.empty() ? process_names() : args.corners;
+  for (const auto& name : corners) vmin_condition(corner_named(name));   // every corner known before any run
   auto options = vmin_options(args);
   auto devices = device_options(args);
   fs::path folder = fs::path(args.out) / "devices";
@@ -897,16 +897,18 @@ int monte_carlo(const Arguments& args) {
   std::vector<vmin::CornerMonteCarlo> results;
   for (const auto& name : corners) {
     vmin::CornerMonteCarlo corner;
-    corner.corner = device::process_corner(name);
-    auto terms = device::term_table(device::corner_devices_from_json(read_json(folder / (name + ".json"))));
+    corner.corner = vmin_condition(corner_named(name));
+    const std::string process = corner.corner.process;
+    // The terms of equation (1) come from the process corner's extraction at 25 C
+    auto terms = device::term_table(device::corner_devices_from_json(read_json(folder / (process + ".json"))));
     // Only tt carries global variation in its samples, so only there does equation (1) take it
-    corner.sigma_glob = name == "tt" ? global.rss : 0.0;
+    corner.sigma_glob = process == "tt" ? global.rss : 0.0;
     corner.mismatch_reference = device::mismatch_spread(reference_count, kReferenceSeed, devices, corner.corner.mismatch_section);
     double mismatch_n = std::pow(corner.mismatch_reference.sigma3_n / 3, 2);
     double mismatch_p = std::pow(corner.mismatch_reference.sigma3_p / 3, 2);
     double global_n = 0, global_p = 0;
     int global_count = 0;
-    if (name == "tt") {
+    if (process == "tt") {
       // Equal seeds would draw the same global values as the samples
       corner.global_reference = device::global_spread(global.samples, kReferenceSeed, devices);
       global_n = std::pow(corner.global_reference->sigma3_n / 3, 2);
@@ -920,7 +922,8 @@ int monte_carlo(const Arguments& args) {
       corner.estimates.push_back(device::arc_estimates(model, discovery, terms, corner.sigma_glob, mismatch.rss, args.samples));
       corner.nominal.push_back(vmin::run_cell(corner.corner, cell, options, 0));
       auto samples = vmin::run_samples(corner.corner, cell, args.samples, args.seed, options);
-      write_file(fs::path(args.out) / "vmin_mc" / name / (cell_name + ".json"), vmin::to_json(samples).dump(1) + "\n");
+      write_file(fs::path(args.out) / "vmin_mc" / corner.corner.name / (cell_name + ".json"),
+                 vmin::to_json(samples).dump(1) + "\n");
 
       std::vector<double> n1, n2, p1, p2;
       for (const auto& sample : samples.samples) {
@@ -931,7 +934,7 @@ int monte_carlo(const Arguments& args) {
       }
       corner.pairs.push_back({vmin::pair_test(n1, n2, mismatch_n, reference_count, global_n, global_count),
                               vmin::pair_test(p1, p2, mismatch_p, reference_count, global_p, global_count)});
-      std::printf("%s %s: %d samples, %.1f s\n", name.c_str(), cell_name.c_str(), args.samples, samples.seconds);
+      std::printf("%s %s: %d samples, %.1f s\n", corner.corner.name.c_str(), cell_name.c_str(), args.samples, samples.seconds);
       std::fflush(stdout);
       corner.cells.push_back(std::move(samples));
     }

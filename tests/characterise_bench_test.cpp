@@ -91,7 +91,7 @@ void expect_rise_agrees(const Edges& ours, const spice::PointResult& hand) {
 // templates: one edge, a fixed 0.5 ps step, crossing times measured with `when`.
 TEST(ArcBench, Xnor2DelayAndSlewAgreeWithAnIndependentDeck) {
   auto folder = scratch("independent");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   std::vector<std::string> errors;
   auto ours = characteriser.measure("sg13g2_xnor2_1", xnor2_ports, "A", "Y", {xnor2_rising(200e-12, 50e-15)}, &errors);
   ASSERT_TRUE(ours.front()) << (errors.empty() ? "" : errors.front());
@@ -106,7 +106,7 @@ TEST(ArcBench, Xnor2DelayAndSlewAgreeWithAnIndependentDeck) {
 // stack still charged by it and was 10% faster here (162.3 ps against 179.4 ps).
 TEST(ArcBench, Nor4RiseFromDcAgreesWithAnIndependentDeck) {
   auto folder = scratch("dc_start");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   Stimulus s;
   s.side = {{"B", false}, {"C", false}, {"D", false}};
   s.slew = 285e-12;
@@ -127,7 +127,7 @@ TEST(ArcBench, Nor4RiseFromDcAgreesWithAnIndependentDeck) {
 // The other edge is not run and stays NaN, so no table can take it by mistake.
 TEST(ArcBench, OneEdgeLeavesTheOtherNaN) {
   auto folder = scratch("one_edge");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   Stimulus s = xnor2_rising(100e-12, 10e-15);
   s.fall = false;
   long before = characteriser.transients();
@@ -150,7 +150,7 @@ TEST(ArcBench, OneEdgeLeavesTheOtherNaN) {
 // does not, and the point fails with its reason.
 TEST(ArcBench, WindowRetriesStopAfterTwoRetries) {
   auto folder = scratch("retry");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   Stimulus third_try = xnor2_rising(18.6e-12, 300e-15);
   third_try.window = 0.7e-9;
   third_try.max_step = 10e-12;
@@ -171,7 +171,7 @@ TEST(ArcBench, WindowRetriesStopAfterTwoRetries) {
 // The output does not start where the requested edge needs it, so the point fails.
 TEST(ArcBench, SwappedSenseFails) {
   auto folder = scratch("sense");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   Stimulus wrong = xnor2_rising(100e-12, 10e-15);
   wrong.rises_with_input = false;
   std::vector<std::string> errors;
@@ -197,7 +197,7 @@ TEST(ArcBench, GarbledMeasureFails) {
   point.replace(at, original.size(), "meas tran transition trig v(nowhere)");
   std::ofstream((decks / "arc_point.ctl").string()) << point;
 
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder, decks.string()));
+  Characteriser characteriser(corner_named("tt"), options_in(folder, decks.string()));
   std::vector<std::string> errors;
   auto results = characteriser.measure("sg13g2_xnor2_1", xnor2_ports, "A", "Y", {xnor2_rising(100e-12, 10e-15)}, &errors);
   EXPECT_FALSE(results.front());
@@ -207,8 +207,8 @@ TEST(ArcBench, GarbledMeasureFails) {
 
 TEST(ArcBench, MissingTemplateOrCornerFails) {
   auto folder = scratch("missing");
-  EXPECT_THROW(Characteriser(corner_by_name("tt"), options_in(folder, (folder / "nodecks").string())), Error);
-  EXPECT_THROW(corner_by_name("nokit"), Error);
+  EXPECT_THROW(Characteriser(corner_named("tt"), options_in(folder, (folder / "nodecks").string())), Error);
+  EXPECT_THROW(corner_named("nokit"), Error);
   fs::remove_all(folder);
 }
 
@@ -224,7 +224,7 @@ TEST(LefArea, ReadsTheFootprintAndRefusesAnUnknownCell) {
 // linear, so the two agree to about 10%, which still catches a factor of 2.
 TEST(PinCapacitance, Xnor2AAgreesWithAnRcChargeTime) {
   auto folder = scratch("capacitance");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   auto [rise, fall] = characteriser.input_capacitance("sg13g2_xnor2_1", xnor2_ports, "A", {"Y"}, {{{"B", true}}});
 
   auto result = run_case(folder, "xnor2_pin_rc", "rc", {"capacitance"});
@@ -239,7 +239,7 @@ TEST(PinCapacitance, Xnor2AAgreesWithAnRcChargeTime) {
 
 TEST(PinCapacitance, NoSideStateFails) {
   auto folder = scratch("capacitance_none");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   EXPECT_THROW(characteriser.input_capacitance("sg13g2_xnor2_1", xnor2_ports, "A", {"Y"}, {}), Error);
   fs::remove_all(folder);
 }

@@ -63,7 +63,7 @@ Characteriser characteriser_in(const fs::path& folder) {
   options.out_dir = folder.string();
   options.workers = 2;
   options.points_per_deck = 1;
-  return Characteriser(corner_by_name("tt"), options);
+  return Characteriser(corner_named("tt"), options);
 }
 
 Stimulus stimulus_for(const Representative& state, const GridCorner& corner) {
@@ -234,9 +234,9 @@ TEST(StepAccuracy, SessionOfNoPointsIsRefused) {
   options.decks_dir = source + "/decks";
   options.out_dir = folder.string();
   options.points_per_deck = 0;
-  EXPECT_THROW(Characteriser(corner_by_name("tt"), options), Error);
+  EXPECT_THROW(Characteriser(corner_named("tt"), options), Error);
   options.points_per_deck = 1;
-  EXPECT_NO_THROW(Characteriser(corner_by_name("tt"), options));
+  EXPECT_NO_THROW(Characteriser(corner_named("tt"), options));
   fs::remove_all(folder);
 }
 
@@ -248,7 +248,7 @@ TEST(StepAccuracy, PairOfAPinWithoutAnArcIsRefused) {
   options.decks_dir = source + "/decks";
   options.out_dir = folder.string();
   options.pair_related = "Y";
-  Characteriser characteriser(corner_by_name("tt"), options);
+  Characteriser characteriser(corner_named("tt"), options);
   EXPECT_THROW(characteriser.characterise("sg13g2_inv_1"), Error);
   EXPECT_EQ(characteriser.transients(), 0);
   fs::remove_all(folder);

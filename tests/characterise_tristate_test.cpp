@@ -81,7 +81,7 @@ Stimulus enable_edge(bool a, double slew, double load) {
 // of 1.4, so 3% catches a swapped sense as well as a factor of 2.
 TEST(DisableArc, Ebufn2AgreesWithAHandDeck) {
   auto folder = scratch("hand");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   std::vector<std::string> errors;
   auto ours = characteriser.measure("sg13g2_ebufn_2", tristate_ports, "TE_B", "Z",
                                     {disable_edge(true, 96.6e-12), disable_edge(false, 96.6e-12)}, &errors);
@@ -115,7 +115,7 @@ TEST(DisableArc, Ebufn2AgreesWithAHandDeck) {
 // OutputLoad's own test holds each edge to its own.
 TEST(EnableArc, Ebufn2AtATotalLoadAgreesWithAHandDeck) {
   auto folder = scratch("total");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   const std::vector<std::map<std::string, bool>> disabled{{{"A", false}, {"TE_B", true}}, {{"A", true}, {"TE_B", true}}};
   auto [rise, fall] = characteriser.input_capacitance("sg13g2_ebufn_2", tristate_ports, "Z", {}, disabled);
   OutputLoad load{rise, fall};
@@ -176,7 +176,7 @@ TEST(OutputLoad, EachEdgeIndexHoldsItsOwnCapacitance) {
 // enabled value: the first never stops and fails after its window retries.
 TEST(DisableArc, CurrentFloorJustPastTenPercentFails) {
   auto folder = scratch("floor");
-  Characteriser characteriser(corner_by_name("tt"),
+  Characteriser characteriser(corner_named("tt"),
                               options_in(folder, source + "/tests/cases/checks/disable_floor.sp"));
   std::vector<std::string> errors;
   auto stuck = characteriser.measure("disable_floor_11", tristate_ports, "TE_B", "Z", {disable_edge(true, 96.6e-12)}, &errors);
@@ -193,7 +193,7 @@ TEST(DisableArc, CurrentFloorJustPastTenPercentFails) {
 // A driver that pushes current out of the pin asked for as a 0 to Z edge
 TEST(DisableArc, SwappedSenseFails) {
   auto folder = scratch("disable_sense");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   Stimulus wrong = disable_edge(true, 96.6e-12);
   wrong.side = {{"A", true}};
   std::vector<std::string> errors;
@@ -218,14 +218,14 @@ TEST(DisableArc, GarbledMeasureFails) {
   point.replace(at, original.size(), "targ nowhere_share val=");
   std::ofstream((decks / "disable_point.ctl").string()) << point;
 
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder, netlist::default_netlist_path(), decks.string()));
+  Characteriser characteriser(corner_named("tt"), options_in(folder, netlist::default_netlist_path(), decks.string()));
   std::vector<std::string> errors;
   auto result = characteriser.measure("sg13g2_ebufn_2", tristate_ports, "TE_B", "Z", {disable_edge(true, 96.6e-12)}, &errors);
   EXPECT_FALSE(result.front());
   EXPECT_EQ(errors.size(), 1u);
 
   fs::remove(decks / "disable_point.ctl");
-  EXPECT_THROW(Characteriser(corner_by_name("tt"), options_in(folder, netlist::default_netlist_path(), decks.string())), Error);
+  EXPECT_THROW(Characteriser(corner_named("tt"), options_in(folder, netlist::default_netlist_path(), decks.string())), Error);
   fs::remove_all(folder);
 }
 
@@ -235,7 +235,7 @@ TEST(DisableArc, GarbledMeasureFails) {
 // and the point fails on its start level.
 TEST(EnableArc, BothCellsDriveFromTheOtherRail) {
   auto folder = scratch("enable");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   for (const std::string cell : {"sg13g2_ebufn_2", "sg13g2_einvn_8"}) {
     const bool inverting = cell == "sg13g2_einvn_8";
     std::vector<Stimulus> stimuli;
@@ -266,7 +266,7 @@ TEST(EnableArc, BothCellsDriveFromTheOtherRail) {
 // high), so an A edge with TE_B high must fail rather than give a delay
 TEST(EnableArc, FloatingOutputIsNeverRead) {
   auto folder = scratch("floating");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   Stimulus s;
   s.side = {{"TE_B", true}};
   s.slew = 96.6e-12;
@@ -282,7 +282,7 @@ TEST(EnableArc, FloatingOutputIsNeverRead) {
 // One measurement never mixes arc types, because they need different decks
 TEST(EnableArc, MixedTypesThrow) {
   auto folder = scratch("mixed");
-  Characteriser characteriser(corner_by_name("tt"), options_in(folder));
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
   std::vector<std::string> errors;
   EXPECT_THROW(characteriser.measure("sg13g2_ebufn_2", tristate_ports, "TE_B", "Z",
                                      {enable_edge(true, 96.6e-12, 10e-15), disable_edge(true, 96.6e-12)}, &errors),

@@ -125,7 +125,7 @@ TEST(DisableJudge, MissingOrWrongOrderFails) {
 // every variant only point e1 (A=1, 1 to Z) is changed.
 class DisableLog : public ::testing::Test {
  protected:
-  DisableLog() : folder_(scratch("log")), bench_(characterise::corner_by_name("tt"), setup_in(folder_)) {}
+  DisableLog() : folder_(scratch("log")), bench_(corner_named("tt"), setup_in(folder_)) {}
   ~DisableLog() override { fs::remove_all(folder_); }
 
   std::vector<spice::PointResult> parse(const std::string& name) {
@@ -185,7 +185,7 @@ TEST_F(DisableLog, MissingEnabledCurrentLineFailsItsPoint) {
 // 50% point (81.50 ps) and the transition 65.93% (109.89 ps).
 TEST(DisableBench, FloorAtElevenPercentNeverCrosses) {
   auto folder = scratch("floor_11");
-  DisableBench bench(characterise::corner_by_name("tt"), setup_in(folder, cases + "disable_floor.sp"));
+  DisableBench bench(corner_named("tt"), setup_in(folder, cases + "disable_floor.sp"));
   ReplayEdge edge = disable_edge(true, 100e-12);
   edge.expected_delay = 80e-12;
   edge.expected_transition = 110e-12;
@@ -200,7 +200,7 @@ TEST(DisableBench, FloorAtElevenPercentNeverCrosses) {
 
 TEST(DisableBench, FloorAtNinePercentCrossesWhereTheRampSays) {
   auto folder = scratch("floor_09");
-  DisableBench bench(characterise::corner_by_name("tt"), setup_in(folder, cases + "disable_floor.sp"));
+  DisableBench bench(corner_named("tt"), setup_in(folder, cases + "disable_floor.sp"));
   ReplayEdge edge = disable_edge(true, 100e-12);
   edge.expected_delay = 80e-12;
   edge.expected_transition = 110e-12;
@@ -220,7 +220,7 @@ TEST(DisableBench, FloorAtNinePercentCrossesWhereTheRampSays) {
 // and its 0 to Z request must fail, in both orders of the two requests.
 TEST(DisableBench, SwappedSenseFails) {
   auto folder = scratch("sense");
-  DisableBench bench(characterise::corner_by_name("tt"), setup_in(folder, cases + "disable_floor.sp"));
+  DisableBench bench(corner_named("tt"), setup_in(folder, cases + "disable_floor.sp"));
   ReplayEdge right = disable_edge(false, 100e-12), wrong = disable_edge(true, 100e-12);
   for (const auto& edges : {std::vector<ReplayEdge>{right, wrong}, std::vector<ReplayEdge>{wrong, right}}) {
     std::vector<std::string> errors;
@@ -243,7 +243,7 @@ TEST(DisableBench, SwappedSenseFails) {
 // stop, and its sign must match the edge that the state makes.
 TEST(DisableBench, Ebufn2AndEinvn8CurrentsStop) {
   auto folder = scratch("cells");
-  DisableBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  DisableBench bench(corner_named("tt"), setup_in(folder));
   for (const char* cell : {"sg13g2_ebufn_2", "sg13g2_einvn_8"}) {
     bool inverting = std::string(cell) == "sg13g2_einvn_8";
     std::vector<ReplayEdge> edges{cell_edge(false, inverting, 18.6e-12), cell_edge(true, inverting, 18.6e-12)};
@@ -273,7 +273,7 @@ TEST(DisableBench, Ebufn2AndEinvn8CurrentsStop) {
 // catches a factor of 2 and a swapped sense.
 TEST(DisableBench, AgreesWithTheHandDeck) {
   auto folder = scratch("hand");
-  DisableBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  DisableBench bench(corner_named("tt"), setup_in(folder));
   std::vector<std::string> errors;
   auto ours = bench.run("sg13g2_ebufn_2", tristate_ports, "TE_B", "Z", {cell_edge(false, false), cell_edge(true, false)},
                         &errors);
@@ -306,7 +306,7 @@ TEST(DisableBench, MissingTemplateFails) {
   fs::path decks = folder / "decks";
   fs::create_directories(decks);
   fs::copy(source + "/decks/replay_disable.sp", decks / "replay_disable.sp");
-  EXPECT_THROW(DisableBench(characterise::corner_by_name("tt"), setup_in(folder, netlist::default_netlist_path(), decks.string())),
+  EXPECT_THROW(DisableBench(corner_named("tt"), setup_in(folder, netlist::default_netlist_path(), decks.string())),
                Error);
   fs::remove_all(folder);
 }
@@ -325,7 +325,7 @@ TEST(DisableBench, GarbledTemplateFails) {
   point.replace(at, aimed.size(), "when nowhere={{tenth_fraction}}");
   std::ofstream((decks / "replay_disable_point.ctl").string()) << point;
 
-  DisableBench bench(characterise::corner_by_name("tt"),
+  DisableBench bench(corner_named("tt"),
                      setup_in(folder, cases + "disable_floor.sp", decks.string()));
   ReplayEdge edge = disable_edge(true, 100e-12);
   std::vector<std::string> errors;
@@ -345,7 +345,7 @@ TEST(DisableBench, GarbledTemplateFails) {
 // swapped, the disable delays (67.4 ps and 26.3 ps) must miss.
 TEST(Replay, TriStateTablesOfEbufn2) {
   auto folder = scratch("library");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   const std::string library = cases + "ebufn_2_tristate.lib";
   std::string report = (folder / "replay.md").string();
   EXPECT_EQ(replay(bench, library, {"sg13g2_ebufn_2"}, report, {{0.0966, 0.015}}), 1);
@@ -385,7 +385,7 @@ TEST(Replay, TriStateTablesOfEbufn2) {
 // is a given point or the smallest index of a table.
 TEST(Replay, TriStateLoadBelowThePinCapacitanceIsRefused) {
   auto folder = scratch("below");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   const std::string library = cases + "ebufn_2_tristate.lib";
   auto refusal = [&](const std::string& path, const std::vector<std::pair<double, double>>& points) {
     try {

@@ -78,7 +78,7 @@ class FormatsCase : public ::testing::Test {
     setup_.folder = (folder_ / "run").string();
     setup_.timeout = 60;
 
-    const auto corner = probearc::characterise::corner_by_name("tt");
+    const auto corner = probearc::corner_named("tt");
     const auto header = probearc::liberty::read_header(probearc::characterise::shipped_liberty_path(corner));
     library_ = write("probearc_tt.lib", probearc::liberty::merge_cell_files(header, "probearc_tt", {cell_case}));
   }

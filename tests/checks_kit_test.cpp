@@ -42,7 +42,7 @@ double median_of(const std::string& report, const std::string& klass) {
 // given share of the kit's pin capacitance of that edge. Written to a scratch
 // folder only.
 std::string shifted_copy(double shift_scale) {
-  const auto corner = characterise::corner_by_name("tt");
+  const auto corner = corner_named("tt");
   const auto kit = liberty::read_library(characterise::shipped_liberty_path(corner));
   liberty::Cell cell = liberty::find_cell(kit, "sg13g2_ebufn_2");
   for (auto& pin : cell.pins) {
@@ -66,7 +66,7 @@ std::string shifted_copy(double shift_scale) {
 // digit, and a copy moved up by the pin capacitance misses by its slope.
 TEST(KitComparison, ThreeStateTablesAreReadAtTheKitsOwnIndex) {
   auto folder = scratch("tristate");
-  const auto corner = characterise::corner_by_name("tt");
+  const auto corner = corner_named("tt");
   for (double shift : {0.0, 1.0}) {
     fs::path library = folder / ("copy_" + std::to_string(static_cast<int>(shift)) + ".lib");
     std::ofstream(library) << shifted_copy(shift);
@@ -86,7 +86,7 @@ TEST(KitComparison, ThreeStateTablesAreReadAtTheKitsOwnIndex) {
 
 TEST(KitComparison, MissingLibraryFails) {
   auto folder = scratch("missing");
-  EXPECT_THROW(checks::compare_kit(characterise::corner_by_name("tt"), netlist::default_netlist_path(),
+  EXPECT_THROW(checks::compare_kit(corner_named("tt"), netlist::default_netlist_path(),
                                    (folder / "none.lib").string(), {"sg13g2_ebufn_2"}, folder.string()),
                Error);
   fs::remove_all(folder);

@@ -504,7 +504,7 @@ const OffsetRow& row_for(const std::vector<OffsetTable>& tables, const DcalcEdge
 // OpenSTA and ngspice on offset_ebufn_2.lib at both slews
 TEST(TristateOffset, OpenStaLooksUpAtLoadPlusPinCapacitance) {
   const auto folder = run_folder("end_to_end");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   const std::string library = cases + "offset_ebufn_2.lib";
   const auto tables = measure_offsets(bench, library, {"sg13g2_ebufn_2"}, runs_in(folder));
   ASSERT_EQ(tables.size(), 4u);
@@ -597,7 +597,7 @@ TEST(TristateOffset, OpenStaLooksUpAtLoadPlusPinCapacitance) {
 // Each fails before any ngspice run, and the report says that the run failed.
 TEST(TristateOffset, FailedOpenStaRunFailsTheCommand) {
   const auto folder = run_folder("failed");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   const std::string library = cases + "offset_ebufn_2.lib";
   const std::string report = (folder / "report.md").string();
   const std::string capture = read(cases + "offset_ebufn_2_dcalc.txt");

@@ -127,7 +127,7 @@ TEST(EdgePlan, StepIsAFiftiethOfTheShorterWithAFloor) {
 // input edge differs by far more than 5%, so 1% catches a swapped edge.
 TEST(ReplayBench, Nor4DelayAgreesWithAHandWrittenDeck) {
   auto folder = scratch("hand");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   std::vector<std::string> errors;
   auto ours = bench.run("sg13g2_nor4_2", nor4_ports, "A", "Y", {nor4_edge(false), nor4_edge(true)}, &errors);
   ASSERT_TRUE(ours[0]) << errors[0];
@@ -155,7 +155,7 @@ TEST(ReplayBench, Nor4DelayAgreesWithAHandWrittenDeck) {
 // for a rising Y there must fail.
 TEST(ReplayBench, SwappedEdgeDirectionFails) {
   auto folder = scratch("swapped");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   ReplayEdge wrong = nor4_edge(true);
   wrong.output_rises = true;
   std::vector<std::string> errors;
@@ -181,7 +181,7 @@ TEST(ReplayBench, GarbledTemplateFails) {
   point.replace(at, aimed.size(), "when v(nowhere)={{out_mid}}");
   std::ofstream((decks / "replay_point.ctl").string()) << point;
 
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder, decks.string()));
+  ReplayBench bench(corner_named("tt"), setup_in(folder, decks.string()));
   std::vector<std::string> errors;
   auto results = bench.run("sg13g2_nor4_2", nor4_ports, "A", "Y", {nor4_edge(false)}, &errors);
   EXPECT_FALSE(results.front());
@@ -192,12 +192,12 @@ TEST(ReplayBench, GarbledTemplateFails) {
 
 TEST(ReplayBench, MissingTemplateFails) {
   auto folder = scratch("missing");
-  EXPECT_THROW(ReplayBench(characterise::corner_by_name("tt"), setup_in(folder, (folder / "nodecks").string())), Error);
+  EXPECT_THROW(ReplayBench(corner_named("tt"), setup_in(folder, (folder / "nodecks").string())), Error);
   fs::path decks = folder / "decks";
   fs::create_directories(decks);
   fs::copy(source + "/decks/replay.sp", decks / "replay.sp");
-  EXPECT_THROW(ReplayBench(characterise::corner_by_name("tt"), setup_in(folder, decks.string())), Error);
-  EXPECT_THROW(characterise::corner_by_name("nokit"), Error);
+  EXPECT_THROW(ReplayBench(corner_named("tt"), setup_in(folder, decks.string())), Error);
+  EXPECT_THROW(corner_named("nokit"), Error);
   fs::remove_all(folder);
 }
 
@@ -207,7 +207,7 @@ TEST(ReplayBench, MissingTemplateFails) {
 // 12% at 285 ps and 3.65 fF, which the replay must report as a cell_rise miss.
 TEST(Replay, TwoEdgeNor4TablesMissOnCellRise) {
   auto folder = scratch("two_edge");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   std::string report = (folder / "replay.md").string();
   int status = replay(bench, source + "/tests/cases/checks/nor4_2_two_edge.lib", {"sg13g2_nor4_2"}, report,
                       {{0.285, 0.00365}});
@@ -227,7 +227,7 @@ TEST(Replay, TwoEdgeNor4TablesMissOnCellRise) {
 
 TEST(Replay, MissingLibraryOrPointFails) {
   auto folder = scratch("no_library");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   std::string report = (folder / "replay.md").string();
   EXPECT_THROW(replay(bench, (folder / "none.lib").string(), {"sg13g2_nor4_2"}, report), Error);
   EXPECT_THROW(replay(bench, source + "/tests/cases/checks/nor4_2_two_edge.lib", {"sg13g2_nor4_2"}, report, {{0.285, NAN}}),
@@ -242,7 +242,7 @@ TEST(Replay, MissingLibraryOrPointFails) {
 // two retries, so each edge runs exactly three times.
 TEST(ReplayBench, WindowRetriesStopAfterTwo) {
   auto folder = scratch("retry");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   ReplayEdge later = nor4_edge(false);
   later.slew = 18.6e-12;
   later.load = 30e-15;
@@ -267,7 +267,7 @@ TEST(ReplayBench, WindowRetriesStopAfterTwo) {
 // (196.051 ps in a probe).
 TEST(ReplayBench, MisreportedStopIsThePlannedStop) {
   auto folder = scratch("stop");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   ReplayEdge edge;
   edge.side = {{"A0", false}, {"A2", false}, {"A3", true}, {"S0", true}, {"S1", false}};
   edge.slew = 70.4e-12;
@@ -337,7 +337,7 @@ TEST(EdgeJudge, FloatingLevelIsNeverAStart) {
 // every variant only point e1 (A=1, Z rising from a 0 V hold) is changed.
 class EnableLog : public ::testing::Test {
  protected:
-  EnableLog() : folder_(scratch("enable_log")), bench_(characterise::corner_by_name("tt"), setup_in(folder_)) {}
+  EnableLog() : folder_(scratch("enable_log")), bench_(corner_named("tt"), setup_in(folder_)) {}
   ~EnableLog() override { fs::remove_all(folder_); }
 
   std::vector<spice::PointResult> parse(const std::string& name) {
@@ -391,7 +391,7 @@ TEST_F(EnableLog, MisspeltHoldFailsItsPoint) {
 // disable edge.
 TEST(ReplayBench, EnableEdgesStartAtTheHeldRail) {
   auto folder = scratch("enable");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   for (const char* cell : {"sg13g2_ebufn_2", "sg13g2_einvn_8"}) {
     bool inverting = std::string(cell) == "sg13g2_einvn_8";
     std::vector<ReplayEdge> edges{enable_edge(false, inverting), enable_edge(true, inverting)};
@@ -418,7 +418,7 @@ TEST(ReplayBench, EnableEdgesStartAtTheHeldRail) {
 // driver then holds, so no threshold is ever crossed: three runs, no value.
 TEST(ReplayBench, SwappedEnableEdgeFails) {
   auto folder = scratch("enable_swapped");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   ReplayEdge wrong = enable_edge(true, true);
   wrong.output_rises = !wrong.output_rises;
   std::vector<std::string> errors;
@@ -433,7 +433,7 @@ TEST(ReplayBench, SwappedEnableEdgeFails) {
 // A to Z with TE_B high leaves Z floating. Neither A edge may give a value.
 TEST(ReplayBench, FloatingOutputIsNeverMeasured) {
   auto folder = scratch("floating");
-  ReplayBench bench(characterise::corner_by_name("tt"), setup_in(folder));
+  ReplayBench bench(corner_named("tt"), setup_in(folder));
   std::vector<ReplayEdge> edges;
   for (bool rises : {true, false}) {
     ReplayEdge edge;

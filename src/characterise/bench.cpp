@@ -73,13 +73,24 @@ std::string kit_root() {
   return pdk_root() + "/ihp-sg13g2";
 }
 
-Corner corner_by_name(const std::string& name) {
-  if (name == "tt") return {"tt", "mos_tt", 1.2, 25, "sg13g2_stdcell_typ_1p20V_25C.lib"};
-  throw Error("unknown corner '" + name + "' (this release characterises tt)");
+std::string shipped_liberty_path(const Corner& corner) {
+  if (corner.liberty.empty())
+    throw Error("corner " + corner.name + " has no Liberty of the kit to take a header from; the Liberty corners are " +
+                [] {
+                  std::string names;
+                  for (const auto& name : liberty_corner_names()) names += (names.empty() ? "" : ", ") + name;
+                  return names;
+                }());
+  return kit_root() + "/libs.ref/sg13g2_stdcell/lib/" + corner.liberty;
 }
 
-std::string shipped_liberty_path(const Corner& corner) {
-  return kit_root() + "/libs.ref/sg13g2_stdcell/lib/" + corner.liberty;
+void check_corner_header(const liberty::Header& header, const Corner& corner, const std::string& label) {
+  if (std::fabs(header.nom_voltage - corner.vdd) > 1e-9 || std::fabs(header.nom_temperature - corner.temperature) > 1e-9) {
+    std::ostringstream text;
+    text << label << " is at " << header.nom_voltage << " V and " << header.nom_temperature << " C, not at " << corner.name
+         << "'s " << corner.vdd << " V and " << corner.temperature << " C";
+    throw Error(text.str());
+  }
 }
 
 std::string kit_lef_path() { return kit_root() + "/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"; }
@@ -159,8 +170,7 @@ Characteriser::Characteriser(const Corner& corner, const Options& options)
       }()) {
   if (options_.points_per_deck < 1)
     throw Error("a session needs at least one point, not " + std::to_string(options_.points_per_deck));
-  if (std::fabs(header_.nom_voltage - corner.vdd) > 1e-9 || std::fabs(header_.nom_temperature - corner.temperature) > 1e-9)
-    throw Error("the shipped header of " + corner.liberty + " is not at " + corner.name + "'s voltage and temperature");
+  check_corner_header(header_, corner, "the shipped header of " + corner.liberty);
   arc_template_ = read_text(options_.decks_dir + "/arc.sp");
   arc_point_template_ = read_text(options_.decks_dir + "/arc_point.ctl");
   cap_template_ = read_text(options_.decks_dir + "/capacitance.sp");

@@ -12,22 +12,20 @@
 #include <nlohmann/json.hpp>
 
 #include "arcs/discovery.hpp"
+#include "common/corner.hpp"
 #include "liberty/liberty.hpp"
 #include "spice/spice.hpp"
 
 namespace probearc::characterise {
 
 // CORNERS
-struct Corner {
-  std::string name;
-  std::string section;        // cornerMOSlv.lib section
-  double vdd = 0;
-  double temperature = 0;
-  std::string liberty;        // shipped Liberty whose header we match
-};
-Corner corner_by_name(const std::string& name);   // throws for an unknown corner
+// The corner comes from the one table in common/corner.hpp. A corner without
+// a Liberty of the kit (the process corners ff, ss, fs, sf) has no header to
+// characterise under, so its path throws.
 std::string kit_root();                           // $PDK_ROOT/ihp-sg13g2
 std::string shipped_liberty_path(const Corner& corner);
+// Throws unless the header's nom_voltage and nom_temperature are the corner's
+void check_corner_header(const liberty::Header& header, const Corner& corner, const std::string& label);
 std::string kit_lef_path();
 double lef_area(const std::string& lef_path, const std::string& cell);   // SIZE w BY h, in um2
 

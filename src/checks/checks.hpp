@@ -33,7 +33,7 @@ struct WorstPoint {
 // KIT COMPARISON
 // Writes kit_arcs.md and kit_tables_CORNER.md into report_dir. Returns 1 when
 // a function or three_state differs from the shipped Liberty.
-int compare_kit(const characterise::Corner& corner, const std::string& netlist, const std::string& our_library,
+int compare_kit(const Corner& corner, const std::string& netlist, const std::string& our_library,
                 const std::vector<std::string>& cells, const std::string& report_dir);
 
 // MAX_CAPACITANCE

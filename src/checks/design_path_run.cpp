@@ -232,10 +232,9 @@ int design_path(const DesignPathSetup& setup, const std::string& library, const 
     // DESIGN AND LIBRARY
     const MappedNetlist netlist = parse_mapped_netlist(read_text(design), design);
     const auto cells = library_logic(library);
-    const auto corner = characterise::corner_by_name(setup.corner);
+    const auto corner = corner_named(setup.corner);
     const auto header = liberty::read_header(library);
-    if (std::fabs(header.nom_voltage - corner.vdd) > 1e-9 || std::fabs(header.nom_temperature - corner.temperature) > 1e-9)
-      throw Error(library + " is not at " + corner.name + "'s voltage and temperature");
+    characterise::check_corner_header(header, corner, library);
     const auto thresholds = characterise::thresholds_from(header);
     const StateRecords records(setup.records.empty() || !fs::is_directory(setup.records) ? "" : setup.records);
 

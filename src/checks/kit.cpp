@@ -55,7 +55,7 @@ std::string write_report(const std::string& path, const std::string& text) {
 
 }  // namespace
 
-int compare_kit(const characterise::Corner& corner, const std::string& netlist_path, const std::string& our_library,
+int compare_kit(const Corner& corner, const std::string& netlist_path, const std::string& our_library,
                 const std::vector<std::string>& cells, const std::string& report_dir) {
   const std::string kit_path = characterise::shipped_liberty_path(corner);
   const auto kit = liberty::read_library(kit_path);

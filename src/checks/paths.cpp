@@ -892,7 +892,7 @@ int formats(const FormatsSetup& setup, const std::string& description, const std
 
     // EVERY FILE
     files.liberty.push_back(std::filesystem::absolute(library).string());
-    const auto header = liberty::read_header(characterise::shipped_liberty_path(characterise::corner_by_name(setup.corner)));
+    const auto header = liberty::read_header(characterise::shipped_liberty_path(corner_named(setup.corner)));
     for (const auto& cell : cell_files) {
       const std::string stem = std::filesystem::path(cell).stem().string();
       const std::string wrapped = (folder / "cells" / (stem + ".lib")).string();

@@ -197,7 +197,7 @@ std::vector<std::optional<ReplayMeasurement>> run_session(Session& session, std:
   return results;
 }
 
-spice::Setup runner_setup(const characterise::Corner& corner, const ReplaySetup& setup, const std::string& folder) {
+spice::Setup runner_setup(const Corner& corner, const ReplaySetup& setup, const std::string& folder) {
   spice::Setup runs;
   runs.run_root = setup.out_dir + "/runs/" + folder + "/" + corner.name;
   runs.cache_dir = setup.out_dir + "/cache";
@@ -207,11 +207,10 @@ spice::Setup runner_setup(const characterise::Corner& corner, const ReplaySetup&
   return runs;
 }
 
-void check_setup(const characterise::Corner& corner, const ReplaySetup& setup, const liberty::Header& header) {
+void check_setup(const Corner& corner, const ReplaySetup& setup, const liberty::Header& header) {
   if (setup.netlist.empty()) throw Error("replay: no netlist given");
   if (setup.edges_per_deck < 1) throw Error("replay: edges_per_deck must be at least 1");
-  if (std::fabs(header.nom_voltage - corner.vdd) > 1e-9 || std::fabs(header.nom_temperature - corner.temperature) > 1e-9)
-    throw Error("the shipped header of " + corner.liberty + " is not at " + corner.name + "'s voltage and temperature");
+  characterise::check_corner_header(header, corner, "the shipped header of " + corner.liberty);
 }
 
 }  // namespace
@@ -300,7 +299,7 @@ PointVerdict judge_disable_point(const std::map<std::string, double>& values, co
 }
 
 // COMBINATIONAL AND ENABLE BENCH
-ReplayBench::ReplayBench(const characterise::Corner& corner, const ReplaySetup& setup)
+ReplayBench::ReplayBench(const Corner& corner, const ReplaySetup& setup)
     : corner_(corner), setup_(setup), header_(liberty::read_header(characterise::shipped_liberty_path(corner))),
       thresholds_(characterise::thresholds_from(header_)), runner_(runner_setup(corner, setup, "replay")) {
   check_setup(corner_, setup_, header_);
@@ -414,7 +413,7 @@ std::vector<std::optional<ReplayMeasurement>> ReplayBench::run(const std::string
 }
 
 // DISABLE BENCH
-DisableBench::DisableBench(const characterise::Corner& corner, const ReplaySetup& setup)
+DisableBench::DisableBench(const Corner& corner, const ReplaySetup& setup)
     : corner_(corner), setup_(setup), header_(liberty::read_header(characterise::shipped_liberty_path(corner))),
       thresholds_(characterise::thresholds_from(header_)), runner_(runner_setup(corner, setup, "replay_disable")) {
   check_setup(corner_, setup_, header_);

@@ -62,7 +62,7 @@ PointVerdict judge_disable_point(const std::map<std::string, double>& values, co
 
 class ReplayBench {
  public:
-  ReplayBench(const characterise::Corner& corner, const ReplaySetup& setup);
+  ReplayBench(const Corner& corner, const ReplaySetup& setup);
 
   // One transient per edge, for combinational and three_state_enable edges.
   // A failed edge stays empty, and errors gets one entry per edge: empty
@@ -75,7 +75,7 @@ class ReplayBench {
   // What the log check expects of one edge's point in a deck of this bench
   spice::Point log_point(const std::string& tag, const ReplayEdge& edge) const;
 
-  const characterise::Corner& corner() const { return corner_; }
+  const Corner& corner() const { return corner_; }
   const ReplaySetup& setup() const { return setup_; }
   const liberty::Header& header() const { return header_; }
   const characterise::Thresholds& thresholds() const { return thresholds_; }
@@ -83,7 +83,7 @@ class ReplayBench {
   long transients() const { return transients_; }
 
  private:
-  characterise::Corner corner_;
+  Corner corner_;
   ReplaySetup setup_;
   liberty::Header header_;
   characterise::Thresholds thresholds_;
@@ -100,7 +100,7 @@ class ReplayBench {
 // slew thresholds (transition).
 class DisableBench {
  public:
-  DisableBench(const characterise::Corner& corner, const ReplaySetup& setup);
+  DisableBench(const Corner& corner, const ReplaySetup& setup);
 
   // three_state_disable edges only, one transient each; errors as ReplayBench::run.
   std::vector<std::optional<ReplayMeasurement>> run(const std::string& cell, const std::vector<std::string>& ports,
@@ -115,7 +115,7 @@ class DisableBench {
   long transients() const { return transients_; }
 
  private:
-  characterise::Corner corner_;
+  Corner corner_;
   ReplaySetup setup_;
   liberty::Header header_;
   characterise::Thresholds thresholds_;

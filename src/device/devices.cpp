@@ -44,7 +44,7 @@ spice::Setup setup_for(const RunOptions& options, const std::string& run, const 
 }
 
 // SPREAD DECKS
-spice::Deck spread_deck(const std::string& template_text, const std::string& template_label, const ProcessCorner& corner,
+spice::Deck spread_deck(const std::string& template_text, const std::string& template_label, const Corner& corner,
                         const std::string& section, long seed, int pairs, double vds, double step, const std::string& name) {
   spice::Deck deck;
   deck.name = name;
@@ -94,14 +94,9 @@ void summarise(Spread& spread, const std::vector<double>& n, const std::vector<d
 }  // namespace
 
 // PROCESS CORNERS
-const std::vector<std::string>& process_corner_names() {
-  static const std::vector<std::string> names{"tt", "ff", "ss", "fs", "sf"};
-  return names;
-}
-
-ProcessCorner process_corner(const std::string& name) {
-  for (const auto& known : process_corner_names()) {
-    if (name == known) return {name, "mos_" + name, "mos_" + name + "_mismatch", 1.2, 25};
+Corner process_corner(const std::string& name) {
+  for (const auto& known : process_names()) {
+    if (name == known) return corner_named(name);
   }
   throw Error("unknown process corner '" + name + "' (tt, ff, ss, fs or sf)");
 }
@@ -126,7 +121,7 @@ Sweep sweep_from_values(const std::map<std::string, double>& values, std::size_t
   return sweep;
 }
 
-CornerDevices sweep_corner(const ProcessCorner& corner, const std::vector<netlist::Cell>& cells, const RunOptions& options) {
+CornerDevices sweep_corner(const Corner& corner, const std::vector<netlist::Cell>& cells, const RunOptions& options) {
   auto start = Clock::now();
   CornerDevices result;
   result.corner = corner;
@@ -278,7 +273,7 @@ ThresholdLines threshold_lines(int pairs, double vds, const std::string& tag) {
 Spread global_spread(int samples, long first_seed, const RunOptions& options) {
   if (samples < 2) throw Error("a spread needs at least two samples, not " + std::to_string(samples));
   auto start = Clock::now();
-  ProcessCorner corner = process_corner("tt");
+  Corner corner = process_corner("tt");
   std::string label = options.decks_dir + "/device_spread.sp";
   std::string text = spice::read_template(label);
   std::vector<spice::Deck> decks;
@@ -313,7 +308,7 @@ Spread mismatch_spread(int samples, long seed, const RunOptions& options, const 
   std::size_t end = section.find('_', 4);
   if (section.compare(0, 4, "mos_") != 0 || end == std::string::npos)
     throw Error("mismatch section '" + section + "' is not mos_CORNER_mismatch");
-  ProcessCorner corner = process_corner(section.substr(4, end - 4));
+  Corner corner = process_corner(section.substr(4, end - 4));
   std::string label = options.decks_dir + "/device_spread.sp";
   spice::Deck deck = spread_deck(spice::read_template(label), label, corner, section, seed, samples, corner.vdd, kGateStep,
                                  section + "_seed" + std::to_string(seed) + "_" + std::to_string(samples));
@@ -336,7 +331,7 @@ Spread mismatch_spread(int samples, long seed, const RunOptions& options, const 
   return spread;
 }
 
-std::pair<double, double> measured_thresholds(const ProcessCorner& corner, double vds, const RunOptions& options) {
+std::pair<double, double> measured_thresholds(const Corner& corner, double vds, const RunOptions& options) {
   std::string label = options.decks_dir + "/device_spread.sp";
   // A finer step than the sweep's, so the two methods do not share a grid
   spice::Deck deck = spread_deck(spice::read_template(label), label, corner, corner.section, 1, 1, vds, kGateStep / 10,

@@ -5,6 +5,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "common/corner.hpp"
 #include "device/equation.hpp"
 #include "device/extraction.hpp"
 #include "netlist/netlist.hpp"
@@ -13,15 +14,9 @@
 namespace probearc::device {
 
 // PROCESS CORNERS
-struct ProcessCorner {
-  std::string name;
-  std::string section;                        // cornerMOSlv.lib section
-  std::string mismatch_section;
-  double vdd = 1.2;
-  double temperature = 25;
-};
-ProcessCorner process_corner(const std::string& name);   // tt, ff, ss, fs or sf
-const std::vector<std::string>& process_corner_names();
+// Device extraction runs at the five process corners of the corner table
+// (1.2 V, 25 C); any other name throws, naming them.
+Corner process_corner(const std::string& name);
 
 constexpr double kLinearVds = 0.05;
 constexpr double kGateStep = 0.001;
@@ -64,7 +59,7 @@ struct Comparison {
 };
 
 struct CornerDevices {
-  ProcessCorner corner;
+  Corner corner;
   std::vector<Extracted> devices;
   std::vector<Comparison> second_method;      // reference devices only
   int sessions = 0, sessions_run = 0;         // sessions_run excludes the cache
@@ -73,7 +68,7 @@ struct CornerDevices {
 
 // Every geometry of sg13_lv_nmos and sg13_lv_pmos in the cells, and the
 // reference device, swept at |Vds| = 50 mV and VDD in one session per model.
-CornerDevices sweep_corner(const ProcessCorner& corner, const std::vector<netlist::Cell>& cells, const RunOptions& options);
+CornerDevices sweep_corner(const Corner& corner, const std::vector<netlist::Cell>& cells, const RunOptions& options);
 
 // A sweep as the deck printed it; throws for a missing or garbled value
 Sweep sweep_from_values(const std::map<std::string, double>& values, std::size_t points, double step,
@@ -114,7 +109,7 @@ Spread mismatch_spread(int samples, long seed, const RunOptions& options, const 
 // Vt of the reference nFET and pFET at |Vds| = vds with the plain section of
 // a corner, measured by ngspice's own `meas` in the spread deck: the second
 // method for the extracted thresholds.
-std::pair<double, double> measured_thresholds(const ProcessCorner& corner, double vds, const RunOptions& options);
+std::pair<double, double> measured_thresholds(const Corner& corner, double vds, const RunOptions& options);
 
 // Vt,lin and Vt,sat of both reference devices against measured_thresholds
 // (within 1 mV), and their swing against the line fit (within 10%). Fills

@@ -67,9 +67,9 @@ std::string derive_global_and_mismatch(const std::string& stat_section, const st
   return text;
 }
 
-Variation corner_variation(const device::ProcessCorner& corner) {
+Variation corner_variation(const Corner& corner) {
   Variation variation;
-  if (corner.name == "tt") {
+  if (corner.process == "tt") {
     variation.section = "mos_tt_stat";
     variation.file = "mos_tt_stat_mismatch.lib";
     variation.text = derive_global_and_mismatch(spice::library_section(kit_mos_library(), "mos_tt_stat"), "mos_tt_stat");
@@ -79,13 +79,13 @@ Variation corner_variation(const device::ProcessCorner& corner) {
     variation.section = corner.mismatch_section;
     variation.file = corner.mismatch_section + ".lib";
     variation.text = spice::library_section(kit_mos_library(), corner.mismatch_section);
-    variation.carries = "mismatch (" + corner.mismatch_section + ") on the " + corner.name + " corner, which is the global shift";
+    variation.carries = "mismatch (" + corner.mismatch_section + ") on the " + corner.process + " corner, which is the global shift";
   }
   return variation;
 }
 
 // SAMPLES
-CellSamples run_samples(const device::ProcessCorner& corner, const netlist::Cell& cell, int count, long first_seed,
+CellSamples run_samples(const Corner& corner, const netlist::Cell& cell, int count, long first_seed,
                         const Options& options) {
   if (count < 1) throw Error("Monte Carlo needs at least one sample");
   auto start = std::chrono::steady_clock::now();

@@ -25,7 +25,7 @@ struct Variation {
   std::string carries;                        // for the report
   bool global = false;
 };
-Variation corner_variation(const device::ProcessCorner& corner);
+Variation corner_variation(const Corner& corner);
 
 // Throws unless the text includes sg13g2_moslv_stat.lib once and
 // sg13g2_moslv_mod.lib exactly once
@@ -55,7 +55,7 @@ struct CellSamples {
 
 // Sample k is seed first_seed + k. Every arc is bisected from [50 mV, VDD]
 // with the nominal judge, VDD changed with `alter` in the sample's session.
-CellSamples run_samples(const device::ProcessCorner& corner, const netlist::Cell& cell, int count, long first_seed,
+CellSamples run_samples(const Corner& corner, const netlist::Cell& cell, int count, long first_seed,
                         const Options& options);
 
 // STATISTICS OF ONE ARC

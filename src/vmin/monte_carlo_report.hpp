@@ -13,7 +13,7 @@
 namespace probearc::vmin {
 
 struct CornerMonteCarlo {
-  device::ProcessCorner corner;
+  Corner corner;
   double sigma_glob = 0;                                    // V, what equation (1) takes here
   std::vector<CellSamples> cells;
   std::vector<CellResult> nominal;                          // by cell

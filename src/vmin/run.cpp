@@ -45,7 +45,7 @@ Search guarded(const std::function<Search()>& search) {
 }
 
 // TRANSIENT CHECK
-TransientCheck transient_check(const device::ProcessCorner& corner, const netlist::Cell& cell, const CellPlan& plan,
+TransientCheck transient_check(const Corner& corner, const netlist::Cell& cell, const CellPlan& plan,
                                const ArcResult& result, Judgements& judgements, spice::Runner& runner,
                                const Options& options, int worker) {
   const ArcPlan* arc = &plan_of(plan, result);
@@ -166,7 +166,7 @@ TransientCheck transient_check(const device::ProcessCorner& corner, const netlis
   return check;
 }
 
-DisableCheck disable_check(const device::ProcessCorner& corner, const netlist::Cell& cell, const CellPlan& plan,
+DisableCheck disable_check(const Corner& corner, const netlist::Cell& cell, const CellPlan& plan,
                            const ArcResult& result, Judgements& judgements, spice::Runner& runner, const Options& options,
                            int worker) {
   const ArcPlan* arc = &plan_of(plan, result);
@@ -257,7 +257,7 @@ DisableCheck disable_check(const device::ProcessCorner& corner, const netlist::C
 
 }  // namespace
 
-CellResult run_cell(const device::ProcessCorner& corner, const netlist::Cell& cell, const Options& options, int worker) {
+CellResult run_cell(const Corner& corner, const netlist::Cell& cell, const Options& options, int worker) {
   auto start = std::chrono::steady_clock::now();
   switchlevel::Model model(cell);
   arcs::Discovery discovery = arcs::discover(model);
@@ -347,7 +347,7 @@ CellResult run_cell(const device::ProcessCorner& corner, const netlist::Cell& ce
   return result;
 }
 
-std::vector<CellResult> run_cells(const device::ProcessCorner& corner, const std::vector<netlist::Cell>& cells,
+std::vector<CellResult> run_cells(const Corner& corner, const std::vector<netlist::Cell>& cells,
                                   const Options& options) {
   std::vector<CellResult> results(cells.size());
   std::atomic<std::size_t> next{0};

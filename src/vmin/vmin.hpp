@@ -96,8 +96,8 @@ struct CellResult {
   double seconds = 0;
 };
 
-CellResult run_cell(const device::ProcessCorner& corner, const netlist::Cell& cell, const Options& options, int worker);
-std::vector<CellResult> run_cells(const device::ProcessCorner& corner, const std::vector<netlist::Cell>& cells,
+CellResult run_cell(const Corner& corner, const netlist::Cell& cell, const Options& options, int worker);
+std::vector<CellResult> run_cells(const Corner& corner, const std::vector<netlist::Cell>& cells,
                                   const Options& options);
 
 nlohmann::json to_json(const CellResult& result);
