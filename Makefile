@@ -21,6 +21,11 @@ DISCOVER  = $(RELEASE)
 # CELLS route
 ROUTE_SAMPLE = sg13g2_buf_1
 
+# The cell that CI builds and signs off at tt and at the slow corner of the
+# 1.2 V family (SET=corners, signoff/stdcell_corners.toml)
+CORNER_SAMPLE = sg13g2_inv_1
+CI_CORNERS    = tt slow_1p08V_125C
+
 # The kit set is every cell of the kit's netlist that discovery accepts.
 # `probearc discover --list` writes their names, and make turns the list into a
 # fragment that it includes, so that make reads itself again when the list
@@ -49,6 +54,10 @@ $(error CELLS makes a set of its own, so SET must be cells or left out, not $(SE
 else ifeq ($(SET),sample)
 CELLS     = $(SAMPLE)
 LIBRARY   = $(BUILD)/lib/$(CORNER)/sample/probearc_$(CORNER).lib
+else ifeq ($(SET),corners)
+CELLS     = $(CORNER_SAMPLE)
+LIBRARY   = $(BUILD)/lib/$(CORNER)/corners/probearc_$(CORNER).lib
+DISCOVER  = $(CELLS)
 else ifeq ($(SET),release)
 CELLS     = $(RELEASE)
 LIBRARY   = $(BUILD)/lib/$(CORNER)/probearc_$(CORNER).lib
@@ -60,7 +69,7 @@ ifeq ($(filter clean,$(MAKECMDGOALS)),)
 include $(KIT_FRAGMENT)
 endif
 else
-$(error SET must be release, sample, kit or cells, not $(SET))
+$(error SET must be release, sample, kit, corners or cells, not $(SET))
 endif
 
 CELL_DIR  = $(BUILD)/cells/$(CORNER)
@@ -229,6 +238,9 @@ devices-tt: $(DEVICE_DIR)/tt.json
 	$(PROBEARC) equation --out $(BUILD) --corner tt --report $(REPORTS)/devices_tt.md $(RELEASE)
 
 # VMIN
+# Vmin runs at a process and a temperature, which the corner table gives for
+# CORNER (ss_125C for slow_1p08V_125C); its reports carry that name.
+VMIN_CONDITION = $$($(PROBEARC) corners --corner $(CORNER) | sed -n 's/.* vmin=\([^ ]*\).*/\1/p')
 # `probearc vmin` exits 3 when an arc has no Vmin, its repeat disagrees or the
 # transient check disagrees: a listed miss for the full run, which writes
 # every corner's report, and a failure of the fixed sample that make test runs.
@@ -238,13 +250,13 @@ VMIN_SAMPLE = sg13g2_a221oi_1 sg13g2_ebufn_2
 vmin: $(PROBEARC)
 	@mkdir -p $(REPORTS)
 	@for corner in $(DEVICE_CORNERS); do \
-	  $(PROBEARC) vmin $(DECKS_OPTION) --corner $$corner -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_$$corner.md $(RELEASE); \
+	  $(PROBEARC) vmin $(DECKS_OPTION) --corner $$corner -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_$${corner}_25C.md $(RELEASE); \
 	  status=$$?; [ $$status -eq 0 -o $$status -eq 3 ] || exit $$status; \
 	done
 
 vmin-tt: $(PROBEARC)
 	@mkdir -p $(REPORTS)
-	$(PROBEARC) vmin $(DECKS_OPTION) --corner tt -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_sample_tt.md $(VMIN_SAMPLE)
+	$(PROBEARC) vmin $(DECKS_OPTION) --corner tt -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_sample_tt_25C.md $(VMIN_SAMPLE)
 
 # MONTE CARLO
 # The full set: 200 samples of every release cell at the five corners. CI runs
@@ -285,7 +297,8 @@ cells-offset: $(LIBRARY)
 
 cells-vmin: $(LIBRARY)
 	$(left_out)
-	$(PROBEARC) vmin $(DECKS_OPTION) --corner $(CORNER) -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_$(CORNER).md $(call written,$(CELLS))
+	$(PROBEARC) vmin $(DECKS_OPTION) --corner $(CORNER) -j $(JOBS) --out $(BUILD) \
+	  --report $(REPORTS)/vmin_$(VMIN_CONDITION).md $(call written,$(CELLS))
 
 # The sign-off configuration of the set, beside its library. Release and
 # sample have theirs in signoff/, and so does the kit set.
@@ -358,16 +371,20 @@ cells-report: $(LIBRARY)
 # Vmin of the written cells at tt, whose runs characterisation has cached
 kit-vmin: $(LIBRARY)
 	$(left_out)
-	$(PROBEARC) vmin $(DECKS_OPTION) --corner tt -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_tt.md $(call written,$(CELLS))
+	$(PROBEARC) vmin $(DECKS_OPTION) --corner tt -j $(JOBS) --out $(BUILD) --report $(REPORTS)/vmin_tt_25C.md $(call written,$(CELLS))
 
 ifeq ($(SET),cells)
 checks: discover kit replay cells-offset cells-vmin signoff-config
+else ifeq ($(SET),corners)
+checks: discover kit replay
 else ifeq ($(SET),kit)
 checks: kit-config-check discover cells-report kit replay paths offset formats kit-vmin design-map design-path
 else ifeq ($(SET),sample)
 checks: discover kit replay paths offset formats map design-map devices-tt vmin-tt vmin-mc-ci
-else
+else ifeq ($(CORNER),tt)
 checks: discover kit replay paths offset formats map design-map design-path devices-tt vmin-tt vmin-mc-ci
+else
+checks: discover kit replay paths offset formats map design-map design-path cells-vmin
 endif
 
 # The README's test command: unit tests, then every check on the cells of
@@ -378,6 +395,13 @@ test: unit
 ifneq ($(TEST_SET),cells)
 	$(MAKE) checks SET=cells CELLS="$(ROUTE_SAMPLE)"
 endif
+	$(MAKE) corners-ci
+
+# CORNER_SAMPLE at each corner that CI signs off, with its kit comparison and
+# replay there
+.PHONY: corners-ci
+corners-ci:
+	for corner in $(CI_CORNERS); do $(MAKE) checks SET=corners CORNER=$$corner || exit 1; done
 
 # The short reports of the last checks of SET, copied into reports/ with the
 # run that made them and with the project root taken out of their paths.

@@ -81,6 +81,13 @@ const char* const kNetlistOption =
 const char* const kJobsOption = "  -j N                ngspice workers, one thread each (default 1)\n";
 
 const Command kCommands[] = {
+    {"corners", "[--corner C]",
+     "print the corner table",
+     "Prints every corner of the table, or corner C alone, one a line: its name, process section, supply,\n"
+     "temperature, the kit's Liberty whose header it takes, whether the kit has tables there, and the\n"
+     "process and temperature that its Vmin runs at. Runs no simulation. An unknown corner fails and\n"
+     "lists the known ones.\n",
+     false, false},
     {"discover", "[--netlist F] [--out FOLDER] CELL... | --list FILE [--netlist F]",
      "find each cell's function and arcs by switch-level analysis",
      "Reads each CELL from the netlist, finds its logic function, three-state condition and arcs by\n"
@@ -105,7 +112,7 @@ const Command kCommands[] = {
      "vectors give the discovered output and how many arcs are sensitised. Exits 1 when one is not.\n"
      "\n"
      "  CELL...             cells of the netlist\n"
-     "  --corner C          the corner (default tt, the only one that this release characterises)\n"
+     "  --corner C          a Liberty corner of the table (`probearc corners`; default tt)\n"
      "%JOBS%%OUT%%NETLIST%"
      "\n"
      "Writes under --out:\n"
@@ -121,7 +128,7 @@ const Command kCommands[] = {
      "`probearc vmin` runs it, and each timing group holds its arc's Vmin as probearc_vmin.\n"
      "\n"
      "  CELL...             cells of the netlist, all checked before any simulation\n"
-     "  --corner C          the corner (default tt, the only one that this release characterises)\n"
+     "  --corner C          a Liberty corner of the table (`probearc corners`; default tt)\n"
      "%JOBS%"
      "  --points-per-deck N operating points in one ngspice deck (default 16)\n"
      "  --pair RELATED      measure only the pin pairs of related pin RELATED, without pin capacitance,\n"
@@ -133,8 +140,9 @@ const Command kCommands[] = {
      "  cells/CORNER/CELL.lib            the Liberty cell, when every table holds its bound\n"
      "  cells/CORNER/CELL.missed         instead of CELL.lib, why the cell is left out of the library\n"
      "  cells/CORNER/CELL.RELATED.json   with --pair, the record of RELATED's pairs only\n"
-     "  vmin/CORNER/CELL.json            the Vmin bisection of every arc of a written cell\n"
-     "  runs/CORNER/, runs/vmin/CORNER/  the ngspice decks and logs, one folder per worker\n"
+     "  vmin/P_T/CELL.json               the Vmin bisection of every arc of a written cell, at the\n"
+     "                                   corner's process and temperature (ss_125C)\n"
+     "  runs/CORNER/, runs/vmin/P_T/     the ngspice decks and logs, one folder per worker\n"
      "  cache/                           the simulation results by deck hash, which later runs reuse\n"
      "A cell left out of the library still exits 0; `probearc merge` joins the CELL.lib files.\n",
      true, false},
@@ -161,7 +169,7 @@ const Command kCommands[] = {
      "  --corner C          the corner (default tt)\n"
      "%NETLIST%"
      "\n"
-     "Writes FOLDER/kit_arcs.md and FOLDER/kit_tables_CORNER.md, and nothing under --out.\n",
+     "Writes FOLDER/kit_arcs_CORNER.md and FOLDER/kit_tables_CORNER.md, and nothing under --out.\n",
      false, false},
     {"replay", "[--corner C] [-j N] --report FILE [--out FOLDER] [--netlist F] LIB CELL...",
      "replay the tables of a library at fresh points in ngspice",
@@ -273,7 +281,7 @@ const Command kCommands[] = {
      "  NETLIST.v           the mapped netlist (e.g. mapped.v of `probearc map`)\n"
      "  -o FOLDER           the run folder\n"
      "  --report FILE       the report to write\n"
-     "  --corner C          the corner (default tt, the only one with an ngspice reference)\n"
+     "  --corner C          a Liberty corner of the table (default tt)\n"
      "  --records DIR       the characterisation records CELL.json (default build/cells/CORNER in the\n"
      "                      working folder; without a record a cell's side states come from its function)\n"
      "%NETLIST%"
@@ -316,20 +324,23 @@ const Command kCommands[] = {
      false, false},
     {"vmin", "[--corner C] [-j N] [--report FILE] [--out FOLDER] [--netlist F] CELL...",
      "find the Vmin of every arc by bisection",
-     "Finds the Vmin of every arc of each CELL at process corner C by bisection to a 2 mV bracket, repeats\n"
-     "it from another bracket, and runs a transient with 10 ms holds at both ends of one arc per cell.\n"
+     "Finds the Vmin of every arc of each CELL at the process and temperature of corner C by bisection\n"
+     "from [50 mV, 1.2 V] to a 2 mV bracket, repeats it from another bracket, and runs a transient with\n"
+     "10 ms holds at both ends of one arc per cell.\n"
      "Exits 3 when an arc has no Vmin, its repeat disagrees or the 10 ms transient disagrees with the DC\n"
      "verdict (a listed miss).\n"
      "\n"
      "  CELL...             cells of the netlist, all checked before any simulation\n"
-     "  --corner C          the process corner: tt, ff, ss, fs or sf (default tt)\n"
+     "  --corner C          a corner of the table; Vmin takes its process and temperature, so that\n"
+     "                      slow_1p08V_125C and slow_1p35V_125C both run at ss_125C (default tt)\n"
      "%JOBS%"
      "  --report FILE       a report to write (default none)\n"
      "%OUT%%NETLIST%"
      "\n"
      "Writes under --out:\n"
-     "  vmin/CORNER/CELL.json   every arc's bisection, its repeat and the transient check\n"
-     "  runs/vmin/CORNER/       the ngspice decks and logs, one folder per worker\n"
+     "  vmin/P_T/CELL.json      every arc's bisection, its repeat and the transient check, at process P\n"
+     "                          and temperature T (ss_125C, ff_m40C, tt_25C)\n"
+     "  runs/vmin/P_T/          the ngspice decks and logs, one folder per worker\n"
      "  cache/                  the simulation results and Vmin judgements, which later runs reuse\n",
      true, false},
     {"monte-carlo", "[--corner C]... [-j N] [--samples N] [--seed S] --report FILE [--out FOLDER] [--netlist F] CELL...",
@@ -341,15 +352,17 @@ const Command kCommands[] = {
      "\n"
      "  CELL...             cells of the netlist, all checked before any simulation\n"
      "  --report FILE       the report to write\n"
-     "  --corner C          a process corner, repeatable (default tt, ff, ss, fs and sf)\n"
+     "  --corner C          a corner of the table, repeatable; the samples take its process and\n"
+     "                      temperature (default tt, ff, ss, fs and sf at 25 C)\n"
      "%JOBS%"
      "  --samples N         samples per cell and corner, 50 to 200 (default 200)\n"
      "  --seed S            the first sample's seed (default 1)\n"
      "%OUT%%NETLIST%"
      "\n"
-     "Reads devices/spread.json and devices/CORNER.json under --out, and writes under --out:\n"
-     "  vmin_mc/CORNER/CELL.json   every sample's bisection and pair values\n"
-     "  runs/vmin/CORNER/, runs/vmin_mc/CORNER/, runs/devices/   the ngspice decks and logs\n"
+     "Reads devices/spread.json and devices/PROCESS.json under --out (equation (1) takes the terms\n"
+     "extracted at 25 C whatever the temperature), and writes under --out:\n"
+     "  vmin_mc/P_T/CELL.json   every sample's bisection and pair values, at process P and temperature T\n"
+     "  runs/vmin/P_T/, runs/vmin_mc/P_T/, runs/devices/   the ngspice decks and logs\n"
      "  cache/              the simulation results and Vmin judgements, which later runs reuse\n",
      true, false},
 };
@@ -847,6 +860,20 @@ int equation(const Arguments& args) {
   return 0;
 }
 
+int corners(const Arguments& args) {
+  if (!args.names.empty()) usage("corners takes no cells");
+  std::vector<Corner> listed;
+  if (args.corners.empty()) listed = corner_table();
+  else for (const auto& name : args.corners) listed.push_back(corner_named(name));
+  for (const auto& corner : listed) {
+    std::printf("name=%s process=%s section=%s vdd=%g temperature=%g liberty=%s kit_tables=%s vmin=%s\n", corner.name.c_str(),
+                corner.process.c_str(), corner.section.c_str(), corner.vdd, corner.temperature,
+                corner.liberty.empty() ? "none" : corner.liberty.c_str(), corner.kit_tables ? "yes" : "no",
+                vmin_condition(corner).name.c_str());
+  }
+  return 0;
+}
+
 int vmin_cells(const Arguments& args) {
   if (args.names.empty()) usage("vmin needs at least one cell");
   check_cells(args);
@@ -961,6 +988,7 @@ int monte_carlo(const Arguments& args) {
 int main(int argc, char** argv) {
   try {
     Arguments args = parse(argc, argv);
+    if (args.command == "corners") return corners(args);
     if (args.command == "discover") return discover(args);
     if (args.command == "prove") return prove(args);
     if (args.command == "characterise") return characterise_cells(args);

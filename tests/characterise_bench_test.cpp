@@ -212,6 +212,26 @@ TEST(ArcBench, MissingTemplateOrCornerFails) {
   fs::remove_all(folder);
 }
 
+// The shipped header of each Liberty corner is at its supply and temperature,
+// and one moved by a volt or by a degree is refused.
+TEST(CornerHeader, DisagreeingVoltageOrTemperatureFails) {
+  for (const auto& name : liberty_corner_names()) {
+    const Corner corner = corner_named(name);
+    const liberty::Header header = liberty::read_header(shipped_liberty_path(corner));
+    EXPECT_NO_THROW(check_corner_header(header, corner, name));
+
+    liberty::Header moved = header;
+    moved.nom_voltage += 0.01;
+    EXPECT_THROW(check_corner_header(moved, corner, name), Error) << name;
+    moved = header;
+    moved.nom_temperature += 1;
+    EXPECT_THROW(check_corner_header(moved, corner, name), Error) << name;
+  }
+  const liberty::Header typical = liberty::read_header(shipped_liberty_path(corner_named("tt")));
+  EXPECT_THROW(check_corner_header(typical, corner_named("slow_1p08V_125C"), "tt header"), Error);
+  EXPECT_THROW(shipped_liberty_path(corner_named("ss")), Error);
+}
+
 TEST(LefArea, ReadsTheFootprintAndRefusesAnUnknownCell) {
   EXPECT_NEAR(lef_area(kit_lef_path(), "sg13g2_xnor2_1"), 3.84 * 3.78, 1e-9);
   EXPECT_THROW(lef_area(kit_lef_path(), "sg13g2_nocell_1"), Error);

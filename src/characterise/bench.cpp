@@ -61,6 +61,11 @@ SideText side_text(const std::map<std::string, bool>& side, double vdd, const st
   return text;
 }
 
+bool settled(double level, double rail, double vdd) {
+  constexpr double kPrintedVolts = 1e-6;
+  return std::fabs(level - rail) <= 0.1 * vdd + kPrintedVolts;
+}
+
 }  // namespace detail
 
 using detail::port_list;
@@ -352,7 +357,7 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
                                      edge + " edge needs, in " + outcomes[d].log_path;
             continue;
           }
-          if (std::fabs(end - end_rail) > 0.1 * vdd) {
+          if (!detail::settled(end, end_rail, vdd)) {
             failures[job.stimulus] = "output of " + cell_name + " not settled within 10% of its rail (" + number(end) +
                                      " V) at the end of its " + edge + " edge in " + outcomes[d].log_path;
             retry.push_back(j);

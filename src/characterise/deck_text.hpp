@@ -17,4 +17,9 @@ SideText side_text(const std::map<std::string, bool>& side, double vdd, const st
                    Analysis analysis = Analysis::transient);
 std::string port_list(const std::vector<std::string>& ports);   // rails as vdd and vss
 
+// An edge has settled when its last level lies within 10% of VDD of its rail.
+// With 20% and 80% slew thresholds the run stops exactly at that level, and the
+// echo prints six significant digits, so the level is allowed 1 uV of print.
+bool settled(double level, double rail, double vdd);
+
 }  // namespace probearc::characterise::detail

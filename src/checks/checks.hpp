@@ -31,7 +31,7 @@ struct WorstPoint {
 };
 
 // KIT COMPARISON
-// Writes kit_arcs.md and kit_tables_CORNER.md into report_dir. Returns 1 when
+// Writes kit_arcs_CORNER.md and kit_tables_CORNER.md into report_dir. Returns 1 when
 // a function or three_state differs from the shipped Liberty.
 int compare_kit(const Corner& corner, const std::string& netlist, const std::string& our_library,
                 const std::vector<std::string>& cells, const std::string& report_dir);

@@ -149,7 +149,7 @@ int compare_kit(const Corner& corner, const std::string& netlist_path, const std
     if (ours_only.empty() && kit_only.empty() && senses.empty()) details << "\nThe arc sets are equal.\n";
   }
   arcs_report << details.str();
-  write_report(report_dir + "/kit_arcs.md", arcs_report.str());
+  write_report(report_dir + "/kit_arcs_" + corner.name + ".md", arcs_report.str());
 
   // TABLES
   // Our table is interpolated at the kit's own grid points inside our load
