@@ -123,6 +123,112 @@ TEST(ArcBench, Nor4RiseFromDcAgreesWithAnIndependentDeck) {
   fs::remove_all(folder);
 }
 
+// SLOW CORNER
+// inv_1 at slow_1p08V_125C against a deck written apart from the templates,
+// at the second slew and the first load of the kit's delay template. The
+// first load is taken because at 1.08 V the ss devices lie close to their
+// temperature inversion, and at the second load (23.4 fF) the falling delay
+// moves by only 0.6% between 25 C and 125 C, which a 1% bound cannot see.
+namespace {
+
+struct SlowEdges {
+  double cell_rise, cell_fall, rise_transition, fall_transition;
+};
+
+SlowEdges run_slow_case(const fs::path& folder, const std::string& name, double temperature, double supply) {
+  std::string text = spice::render(read(source + "/tests/cases/characterise/inv_1_slow_independent.sp"),
+                                   {{"netlist", netlist::default_netlist_path()},
+                                    {"temperature", spice::deck_number(temperature)},
+                                    {"supply", spice::deck_number(supply)}},
+                                   "inv_1_slow_independent.sp");
+  spice::Setup setup;
+  setup.run_root = (folder / name).string();
+  spice::Runner runner(setup);
+  spice::Deck deck;
+  deck.name = name;
+  deck.text = text;
+  deck.points = {{"single", {{"vdd", supply}}, 1e-3, {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}}};
+  auto result = runner.run(deck).points.front();
+  if (!result.ok) throw Error(name + ": " + result.error);
+  const auto& values = result.values;
+  return {values.at("cell_rise"), values.at("cell_fall"), values.at("rise_transition"), values.at("fall_transition")};
+}
+
+void record_ps(const std::string& key, double seconds) {
+  ::testing::Test::RecordProperty(key, std::to_string(seconds * 1e12));
+}
+
+}  // namespace
+
+TEST(ArcBench, Inv1AtSlowCornerAgreesWithAnIndependentDeck) {
+  const Corner corner = corner_named("slow_1p08V_125C");
+  const double tolerance = 0.01;
+
+  // Thresholds, derate and point of the hand deck
+  auto header = liberty::read_header(shipped_liberty_path(corner));
+  EXPECT_EQ(header.input_threshold_pct_rise, 50);
+  EXPECT_EQ(header.input_threshold_pct_fall, 50);
+  EXPECT_EQ(header.output_threshold_pct_rise, 50);
+  EXPECT_EQ(header.output_threshold_pct_fall, 50);
+  EXPECT_EQ(header.slew_lower_threshold_pct_rise, 20);
+  EXPECT_EQ(header.slew_lower_threshold_pct_fall, 20);
+  EXPECT_EQ(header.slew_upper_threshold_pct_rise, 80);
+  EXPECT_EQ(header.slew_upper_threshold_pct_fall, 80);
+  EXPECT_EQ(header.slew_derate_from_library, 1);
+  ASSERT_GE(header.slew_index.size(), 2u);
+  ASSERT_FALSE(header.load_index.empty());
+  const double slew = header.slew_index[1] * header.time_unit_seconds;
+  const double load = header.load_index[0] * header.capacitance_unit_farads;
+  ASSERT_NEAR(slew, 96.6e-12, 1e-16);
+  ASSERT_NEAR(load, 1e-15, 1e-20);
+
+  // Our edges
+  auto folder = scratch("slow_corner");
+  Characteriser characteriser(corner, options_in(folder));
+  Stimulus s;
+  s.slew = slew;
+  s.load = load;
+  s.rises_with_input = false;
+  plan_stimulus(s, 55e-12, 30e-12);
+  std::vector<std::string> errors;
+  auto ours = characteriser.measure("sg13g2_inv_1", {"Y", "A", "VDD", "VSS"}, "A", "Y", {s}, &errors);
+  ASSERT_TRUE(ours.front()) << (errors.empty() ? "" : errors.front());
+  const Edges& edges = *ours.front();
+
+  // The hand deck at the corner, at 25 C and at 1.2 V
+  const SlowEdges hand = run_slow_case(folder, "inv_1_slow", corner.temperature, corner.vdd);
+  const SlowEdges cool = run_slow_case(folder, "inv_1_slow_25C", 25, corner.vdd);
+  const SlowEdges high = run_slow_case(folder, "inv_1_slow_1p2V", corner.temperature, 1.2);
+
+  EXPECT_NEAR(edges.cell_rise, hand.cell_rise, tolerance * hand.cell_rise);
+  EXPECT_NEAR(edges.cell_fall, hand.cell_fall, tolerance * hand.cell_fall);
+  EXPECT_NEAR(edges.rise_transition, hand.rise_transition, tolerance * hand.rise_transition);
+  EXPECT_NEAR(edges.fall_transition, hand.fall_transition, tolerance * hand.fall_transition);
+
+  // The hand deck's delays are 9.5% (fall) and 10.9% (rise) longer at 25 C
+  // and 17.6% and 17.1% shorter at 1.2 V. The shift must be twice the bound,
+  // so that a temperature or supply not applied misses it despite our own
+  // error at that condition.
+  for (const SlowEdges& other : {cool, high}) {
+    EXPECT_GT(std::fabs(other.cell_rise - hand.cell_rise), 2 * tolerance * hand.cell_rise);
+    EXPECT_GT(std::fabs(other.cell_fall - hand.cell_fall), 2 * tolerance * hand.cell_fall);
+  }
+
+  record_ps("ours_cell_rise_ps", edges.cell_rise);
+  record_ps("ours_cell_fall_ps", edges.cell_fall);
+  record_ps("ours_rise_transition_ps", edges.rise_transition);
+  record_ps("ours_fall_transition_ps", edges.fall_transition);
+  record_ps("hand_cell_rise_ps", hand.cell_rise);
+  record_ps("hand_cell_fall_ps", hand.cell_fall);
+  record_ps("hand_rise_transition_ps", hand.rise_transition);
+  record_ps("hand_fall_transition_ps", hand.fall_transition);
+  record_ps("hand_25C_cell_rise_ps", cool.cell_rise);
+  record_ps("hand_25C_cell_fall_ps", cool.cell_fall);
+  record_ps("hand_1p2V_cell_rise_ps", high.cell_rise);
+  record_ps("hand_1p2V_cell_fall_ps", high.cell_fall);
+  fs::remove_all(folder);
+}
+
 // ONE EDGE ASKED FOR
 // The other edge is not run and stays NaN, so no table can take it by mistake.
 TEST(ArcBench, OneEdgeLeavesTheOtherNaN) {
