@@ -86,7 +86,7 @@ No table or cell of the shipped Liberty is read for characterisation. They are r
 
 | check | bound | report |
 |---|---|---|
-| discovered function and three_state against the shipped Liberty | equal truth tables | build/reports/SET/kit_arcs.md |
+| discovered function and three_state against the shipped Liberty | equal truth tables | build/reports/SET/kit_arcs_CORNER.md |
 | every table replayed at fresh points in ngspice, from deck templates of its own | 5% or 2 ps, the larger | build/reports/SET/replay_tt.md |
 | max_capacitance: the slower output edge at the fastest slew, in every side state | within 2% of default_max_transition | build/reports/SET/replay_tt.md |
 | every disable table replayed at fresh points, the output held at VDD/2, from deck templates of its own | 5% or 2 ps, the larger | build/reports/SET/replay_tt.md |
