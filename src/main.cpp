@@ -208,14 +208,17 @@ const Command kCommands[] = {
      "\n"
      "Writes FILE only.\n",
      false, false},
-    {"chain", "[--netlist F] -o FOLDER DESCRIPTION LIB",
+    {"chain", "[--corner C] [--netlist F] -o FOLDER DESCRIPTION LIB",
      "write the timed-path chain of a description",
      "Builds the chain of DESCRIPTION (e.g. sta/chain.txt) from the cells that LIB holds, leaving out the\n"
-     "stages whose cell it lacks.\n"
+     "stages whose cell it lacks. The deck takes the corner's model section, supply and temperature, and\n"
+     "its measure levels and input ramp from the thresholds and slew_derate_from_library of LIB, whose\n"
+     "header must be at the corner.\n"
      "\n"
      "  DESCRIPTION         the chain's stages\n"
      "  LIB                 the library under test\n"
      "  -o FOLDER           the folder to write\n"
+     "  --corner C          a corner with a Liberty (default tt)\n"
      "%NETLIST%"
      "\n"
      "Writes FOLDER/chain.v, chain.tcl, chain.sp and chain.spef.\n",
@@ -231,7 +234,8 @@ const Command kCommands[] = {
      "  CELL.lib...         the cell files\n"
      "  -o FOLDER           the folder to write\n"
      "  --report FILE       the report to write\n"
-     "  --corner C          the corner whose shipped header wraps each cell file (default tt)\n"
+     "  --corner C          the corner of the chain and of the shipped header that wraps each cell file\n"
+     "                      (default tt); LIB's header must be at it\n"
      "%NETLIST%"
      "\n"
      "Writes FILE, and in FOLDER:\n"
@@ -693,12 +697,13 @@ int paths(const Arguments& args) {
 
 int chain(const Arguments& args) {
   if (args.output_file.empty() || args.names.size() != 2) usage("chain needs -o FOLDER, a description and a library");
-  const auto chain = checks::write_chain(args.names[0], args.names[1], args.netlist, args.output_file);
+  const auto chain = checks::write_chain(args.names[0], args.names[1], args.netlist, args.output_file, corner_named(args.corner));
   for (const auto& stage : chain.left_out)
     std::cout << "chain: stage " << stage.name << " left out, " << stage.cell << " is not in " << args.names[1] << "\n";
   std::cout << "chain:";
   for (const auto& stage : chain.stages) std::cout << " " << stage.name;
-  std::cout << (chain.short_inverting ? ", inverting" : ", not inverting") << ", written to " << args.output_file << "\n";
+  std::cout << (chain.short_inverting ? ", inverting" : ", not inverting") << ", at " << args.corner << ", written to "
+            << args.output_file << "\n";
   return 0;
 }
 

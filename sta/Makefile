@@ -21,14 +21,9 @@ SPICE_DIR = $(RUN)/spice
 SPICE_LOG = $(SPICE_DIR)/chain.log
 REPORT    = $(BUILD)/reports/timed_paths_$(CORNER).md
 
-CHAIN_COMMAND = $(PROBEARC) chain -o $(CHAIN_DIR) $(CURDIR)/chain.txt $(LIBRARY)
+CHAIN_COMMAND = $(PROBEARC) chain --corner $(CORNER) -o $(CHAIN_DIR) $(CURDIR)/chain.txt $(LIBRARY)
 STA_COMMAND   = LIBRARY=$(LIBRARY) CHAIN=$(CHAIN_DIR) SPEF=$(CHAIN_DIR)/chain.spef sta -no_init -exit $(CURDIR)/timed_path.tcl
 SPICE_COMMAND = cd $(SPICE_DIR) && PDK=ihp-sg13g2 ngspice -b -o chain.log chain.sp
-
-# The generated deck loads mos_tt at 25 C, so it is the reference for tt only.
-ifneq ($(CORNER),tt)
-$(error timed paths have an ngspice reference for CORNER=tt only, not $(CORNER))
-endif
 
 .PHONY: all chain logs
 .DELETE_ON_ERROR:
@@ -42,7 +37,9 @@ logs: $(STA_LOG) $(SPICE_LOG)
 
 # CHAIN
 # The Verilog, its path pins, the deck and the SPEF come from chain.txt,
-# without the stages whose cell the library lacks.
+# without the stages whose cell the library lacks. The deck takes the
+# section, supply and temperature of CORNER, and probearc refuses a library
+# whose header is at another corner.
 $(CHAIN) &: chain.txt $(LIBRARY) $(PROBEARC)
 	$(CHAIN_COMMAND)
 

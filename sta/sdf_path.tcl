@@ -22,7 +22,8 @@ link_design chain
 set_cmd_units -time ns -capacitance pF
 
 # STIMULUS
-set_input_transition 0.1 [get_ports in]
+# chain.tcl gives the transition that the deck's input ramp has at this corner.
+set_input_transition $input_transition [get_ports in]
 set_load 0.01 [get_ports {out out_long}]
 
 # ANNOTATION

@@ -8,6 +8,7 @@ foreach name {LIBRARY CHAIN} {
   }
 }
 source [file join $::env(CHAIN) chain.tcl]
+puts "chain corner: $chain_corner, input transition $input_transition ns"
 puts "chain stages: $chain_stages"
 if {[llength $left_out_stages] > 0} {
   puts "left out of the chain, their cells are not in the library: $left_out_stages"
@@ -21,7 +22,8 @@ link_design chain
 set_cmd_units -time ns -capacitance pF
 
 # STIMULUS
-set_input_transition 0.1 [get_ports in]
+# chain.tcl gives the transition that the deck's input ramp has at this corner.
+set_input_transition $input_transition [get_ports in]
 set_load 0.01 [get_ports {out out_long}]
 
 # CONSTANTS

@@ -4,20 +4,27 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <regex>
 #include <sstream>
 
 #include <gtest/gtest.h>
 #include <unistd.h>
 
+#include "characterise/characterise.hpp"
 #include "checks/paths.hpp"
+#include "common/corner.hpp"
 #include "common/error.hpp"
 #include "common/pdk.hpp"
+#include "liberty/liberty.hpp"
 #include "netlist/netlist.hpp"
 
 using probearc::Error;
 using probearc::checks::build_chain;
 using probearc::checks::Chain;
+using probearc::checks::ChainCorner;
+using probearc::corner_named;
 using probearc::checks::chain_cells;
+using probearc::checks::chain_corner;
 using probearc::checks::chain_deck;
 using probearc::checks::chain_spef;
 using probearc::checks::chain_tcl;
@@ -57,6 +64,24 @@ std::string without_cells(const std::vector<std::string>& names) {
   return text;
 }
 
+// The shipped header of a corner
+probearc::liberty::Header shipped_header(const std::string& corner) {
+  return probearc::liberty::read_header(probearc::characterise::shipped_liberty_path(corner_named(corner)));
+}
+
+ChainCorner at(const std::string& corner) { return chain_corner(corner_named(corner), shipped_header(corner), "shipped header"); }
+
+// The cells of a case library under the shipped header of a corner
+std::string with_header(const std::string& text, const std::string& corner) {
+  std::vector<std::string> cells;
+  for (size_t start = text.find("  cell ("); start != std::string::npos; start = text.find("  cell (", start + 1)) {
+    const size_t end = text.find("\n  }\n", start);
+    if (end == std::string::npos) throw std::runtime_error("unclosed cell group in the case library");
+    cells.push_back(text.substr(start, end + 4 - start));
+  }
+  return probearc::liberty::write_library(shipped_header(corner), "chain_cells", cells);
+}
+
 std::vector<std::string> names_of(const std::vector<probearc::checks::ChainStage>& stages) {
   std::vector<std::string> names;
   for (const auto& stage : stages) names.push_back(stage.name);
@@ -88,6 +113,11 @@ class ChainFiles : public ::testing::Test {
 
   Chain chain_from(const std::string& library_text) {
     return build_chain(parse_chain(read(four_stages), four_stages), chain_cells(write("library.lib", library_text)));
+  }
+
+  // The case library under the header of a corner
+  std::string headed(const std::string& corner = "tt", const std::vector<std::string>& left_out = {}) {
+    return write("library_" + corner + ".lib", with_header(left_out.empty() ? read(cells_case) : without_cells(left_out), corner));
   }
 
   // The four stages with a wire line of this value
@@ -199,7 +229,7 @@ TEST_F(ChainFiles, FullLibraryKeepsEveryStage) {
   const std::string verilog = chain_verilog(chain);
   EXPECT_TRUE(holds(verilog, "sg13g2_a221oi_1 s_a221oi (.A1(s2), .A2(1'b1), .B1(1'b1), .B2(1'b0), .C1(1'b0), .Y(s3));"));
   EXPECT_TRUE(holds(verilog, "sg13g2_mux4_1 l_mux4_2 (.A0(l7), .A1(1'b0), .A2(1'b0), .A3(1'b0), .S0(1'b0), .S1(1'b0), .X(out_long));"));
-  EXPECT_TRUE(holds(chain_tcl(chain), "  rise rise rise out\n"));
+  EXPECT_TRUE(holds(chain_tcl(chain, at("tt")), "  rise rise rise out\n"));
 }
 
 TEST_F(ChainFiles, ProductChainKeepsEveryStage) {
@@ -229,7 +259,7 @@ TEST_F(ChainFiles, LeftOutCellDropsItsStage) {
   EXPECT_TRUE(holds(verilog, "sg13g2_mux4_1 l_mux4_2 (.A0(l5), .A1(1'b0), .A2(1'b0), .A3(1'b0), .S0(1'b0), .S1(1'b0), .X(out_long));"));
 
   // One inverting stage is gone, so the short chain ends on the opposite edge.
-  const std::string tcl = chain_tcl(chain);
+  const std::string tcl = chain_tcl(chain, at("tt"));
   EXPECT_TRUE(holds(tcl, "set path_pins {s_xnor2 A s_nor4 A s_mux4 A0 l_xnor2_1 A"));
   EXPECT_TRUE(holds(tcl, "  rise rise fall out\n  fall fall rise out\n"));
   EXPECT_TRUE(holds(tcl, "  long_rise rise rise out_long\n  long_fall fall fall out_long\n"));
@@ -286,14 +316,15 @@ TEST_F(ChainFiles, SpefHoldsTheWireOfEveryStageNet) {
   EXPECT_EQ(nets, 9u);
   EXPECT_EQ(probearc::checks::wire_nets(chain),
             (std::vector<std::string>{"s1", "s2", "out", "l1", "l2", "l3", "l4", "l5", "out_long"}));
-  EXPECT_TRUE(holds(chain_tcl(chain), "set wire_nets {s1 s2 out l1 l2 l3 l4 l5 out_long}\nset wire_capacitance 0.0015 "));
+  EXPECT_TRUE(holds(chain_tcl(chain, at("tt")), "set wire_nets {s1 s2 out l1 l2 l3 l4 l5 out_long}\nset wire_capacitance 0.0015 "));
 }
 
 TEST_F(ChainFiles, ChainWithoutWireFails) {
   Chain chain = chain_from(read(cells_case));
   expect_error([&] { chain_spef(chain); }, "no wire capacitance");
-  expect_error([&] { chain_deck(chain, {}); }, "no wire capacitance");
-  expect_error([&] { write_chain(four_stages, cells_case, probearc::netlist::default_netlist_path(), (folder_ / "chain").string()); },
+  expect_error([&] { chain_deck(chain, {}, at("tt")); }, "no wire capacitance");
+  expect_error([&] { write_chain(four_stages, headed(), probearc::netlist::default_netlist_path(), (folder_ / "chain").string(),
+                                 corner_named("tt")); },
                "no 'wire VALUE fF' line");
   EXPECT_FALSE(fs::exists(folder_ / "chain" / "chain.v"));
 }
@@ -314,8 +345,8 @@ TEST_F(ChainFiles, ShortChainSenseIsTheParity) {
 TEST_F(ChainFiles, DeckFollowsTheNetlistPortsAndEdges) {
   Chain chain = chain_from(without_cells({"sg13g2_a221oi_1"}));
   chain.wire = 2e-15;
-  auto files = write_chain(four_with_wire(), write("library.lib", without_cells({"sg13g2_a221oi_1"})),
-                           probearc::netlist::default_netlist_path(), (folder_ / "chain").string());
+  auto files = write_chain(four_with_wire(), headed("tt", {"sg13g2_a221oi_1"}), probearc::netlist::default_netlist_path(),
+                           (folder_ / "chain").string(), corner_named("tt"));
   EXPECT_EQ(names_of(files.stages), names_of(chain.stages));
   EXPECT_DOUBLE_EQ(files.wire, 2e-15);
 
@@ -340,19 +371,152 @@ TEST_F(ChainFiles, DeckFollowsTheNetlistPortsAndEdges) {
   EXPECT_TRUE(holds(deck, "echo probearc wire on = $&wire_on\n"));
   EXPECT_LT(deck.find("echo probearc path long_fall"), deck.find("alterparam wire="));
 
-  expect_error([&] { chain_deck(chain, {{"sg13g2_xnor2_1", {"Y", "A", "B", "VDD", "VSS"}}}); },
+  expect_error([&] { chain_deck(chain, {{"sg13g2_xnor2_1", {"Y", "A", "B", "VDD", "VSS"}}}, at("tt")); },
                "no .subckt port list for sg13g2_nor4_2");
-  expect_error([&] { chain_deck(chain, {{"sg13g2_xnor2_1", {"Y", "A", "B", "EN", "VDD", "VSS"}}}); },
+  expect_error([&] { chain_deck(chain, {{"sg13g2_xnor2_1", {"Y", "A", "B", "EN", "VDD", "VSS"}}}, at("tt")); },
                "port EN of sg13g2_xnor2_1 is not in stage xnor2");
-  expect_error([&] { chain_deck(chain, {{"sg13g2_xnor2_1", {"Y", "A", "VDD", "VSS"}}}); },
+  expect_error([&] { chain_deck(chain, {{"sg13g2_xnor2_1", {"Y", "A", "VDD", "VSS"}}}, at("tt")); },
                "sg13g2_xnor2_1 has no port B in the netlist");
 }
 
+// CORNERS
+// The numbers of the tt deck before the corner was taken from the table
+TEST_F(ChainFiles, TtDeckKeepsItsNumbers) {
+  write_chain(four_with_wire(), headed(), probearc::netlist::default_netlist_path(), (folder_ / "chain").string(), corner_named("tt"));
+  const std::string deck = read(folder_ / "chain" / "chain.sp");
+  EXPECT_TRUE(holds(deck, "\n.lib cornerMOSlv.lib mos_tt\n.include sg13g2_stdcell.spice\n.temp 25\n"));
+  EXPECT_TRUE(holds(deck, "VDD vdd 0 1.2\nVSS vss 0 0\nVONE one 0 1.2\nVZERO zero 0 0\n"));
+  EXPECT_TRUE(holds(deck, ".param vstart=0 vend=1.2\nVIN in 0 PWL(0 {vstart} 1n {vstart} 1.16667n {vend})\n"));
+  EXPECT_TRUE(holds(deck, "* FALLING INPUT\nalterparam vstart=1.2\nalterparam vend=0\nreset\ntran 2p 6n 0 10p\n"));
+  EXPECT_TRUE(holds(deck, "meas tran path_fall trig v(in) val=0.6 fall=1 targ v(out) val=0.6 fall=1\n"));
+  EXPECT_TRUE(holds(deck, "meas tran path_wire_long_rise trig v(in) val=0.6 rise=1 targ v(out_long) val=0.6 rise=1\n"));
+  EXPECT_TRUE(holds(read(folder_ / "chain" / "chain.tcl"), "set chain_corner tt\nset input_transition 0.1 "));
+}
+
+TEST_F(ChainFiles, SlowCornerDeckTakesItsSectionSupplyAndLevels) {
+  const auto header = shipped_header("slow_1p08V_125C");
+  write_chain(four_with_wire(), headed("slow_1p08V_125C"), probearc::netlist::default_netlist_path(), (folder_ / "chain").string(),
+              corner_named("slow_1p08V_125C"));
+  const std::string deck = read(folder_ / "chain" / "chain.sp");
+  EXPECT_TRUE(holds(deck, "\n.lib cornerMOSlv.lib mos_ss\n.include sg13g2_stdcell.spice\n.temp 125\n"));
+  EXPECT_TRUE(holds(deck, "VDD vdd 0 1.08\nVSS vss 0 0\nVONE one 0 1.08\nVZERO zero 0 0\n"));
+  EXPECT_TRUE(holds(deck, ".param vstart=0 vend=1.08\n"));
+  EXPECT_TRUE(holds(deck, "alterparam vstart=1.08\nalterparam vend=0\n"));
+  EXPECT_TRUE(holds(deck, "alterparam vstart=0\nalterparam vend=1.08\n"));
+  EXPECT_FALSE(holds(deck, "1.2"));
+  EXPECT_FALSE(holds(deck, "mos_tt"));
+
+  // Every level is the header's share of 1.08 V: the input's for the trigger,
+  // the output's for the target
+  std::regex measure(R"(meas tran \w+ trig v\(in\) val=(\S+) (rise|fall)=1 targ v\(\w+\) val=(\S+) (rise|fall)=1)");
+  int measures = 0;
+  for (auto match = std::sregex_iterator(deck.begin(), deck.end(), measure); match != std::sregex_iterator(); ++match, ++measures) {
+    const bool input_rises = (*match)[2] == "rise", output_rises = (*match)[4] == "rise";
+    const double trigger = (input_rises ? header.input_threshold_pct_rise : header.input_threshold_pct_fall) / 100 * 1.08;
+    const double target = (output_rises ? header.output_threshold_pct_rise : header.output_threshold_pct_fall) / 100 * 1.08;
+    EXPECT_NEAR(std::stod((*match)[1]), trigger, 1e-9) << match->str();
+    EXPECT_NEAR(std::stod((*match)[3]), target, 1e-9) << match->str();
+  }
+  EXPECT_EQ(measures, 8);
+  EXPECT_TRUE(holds(deck, "trig v(in) val=0.54 rise=1"));
+
+  // The same 0.1 ns in OpenSTA and, through the header's slew thresholds, in the ramp
+  EXPECT_TRUE(holds(read(folder_ / "chain" / "chain.tcl"), "set chain_corner slow_1p08V_125C\nset input_transition 0.1 "));
+  EXPECT_TRUE(holds(deck, "VIN in 0 PWL(0 {vstart} 1n {vstart} 1.16667n {vend})\n"));
+}
+
+TEST_F(ChainFiles, UnknownOrProcessCornerFails) {
+  expect_error([&] { corner_named("slow_1p08V_25C"); }, "unknown corner 'slow_1p08V_25C'");
+  // ss is at 1.2 V and 25 C like the tt header, but has no Liberty of its own
+  expect_error([&] { write_chain(four_with_wire(), headed(), probearc::netlist::default_netlist_path(), (folder_ / "chain").string(),
+                                 corner_named("ss")); },
+               "corner ss has no Liberty");
+  EXPECT_FALSE(fs::exists(folder_ / "chain" / "chain.sp"));
+}
+
+TEST_F(ChainFiles, HeaderAtAnotherCornerFails) {
+  const std::string slow = headed("slow_1p08V_125C"), tt = headed("tt");
+  expect_error([&] { write_chain(four_with_wire(), slow, probearc::netlist::default_netlist_path(), (folder_ / "chain").string(),
+                                 corner_named("tt")); },
+               "is at 1.08 V and 125 C, not at tt's 1.2 V and 25 C");
+  expect_error([&] { write_chain(four_with_wire(), tt, probearc::netlist::default_netlist_path(), (folder_ / "chain").string(),
+                                 corner_named("slow_1p08V_125C")); },
+               "is at 1.2 V and 25 C, not at slow_1p08V_125C's 1.08 V and 125 C");
+  expect_error([&] { write_chain(four_with_wire(), headed("fast_1p32V_m40C"), probearc::netlist::default_netlist_path(),
+                                 (folder_ / "chain").string(), corner_named("slow_1p08V_125C")); },
+               "is at 1.32 V and -40 C");
+  EXPECT_FALSE(fs::exists(folder_ / "chain" / "chain.sp"));
+}
+
+TEST_F(ChainFiles, LibraryWithoutHeaderFails) {
+  EXPECT_THROW(write_chain(four_with_wire(), cells_case, probearc::netlist::default_netlist_path(), (folder_ / "chain").string(),
+                           corner_named("tt")),
+               Error);
+  EXPECT_FALSE(fs::exists(folder_ / "chain" / "chain.sp"));
+}
+
+// Unequal thresholds in both orders: each edge takes its own level
+TEST_F(ChainFiles, EachEdgeTakesItsOwnThreshold) {
+  auto header = shipped_header("tt");
+  header.input_threshold_pct_rise = 40;
+  header.input_threshold_pct_fall = 60;
+  header.output_threshold_pct_rise = 55;
+  header.output_threshold_pct_fall = 45;
+  Chain chain = chain_from(read(cells_case));
+  chain.wire = 2e-15;
+  std::map<std::string, std::vector<std::string>> ports;
+  for (const auto& stage : chain.stages)
+    ports[stage.cell] = probearc::netlist::read_cell(probearc::netlist::default_netlist_path(), stage.cell).ports;
+  const std::string deck = chain_deck(chain, ports, chain_corner(corner_named("tt"), header, "header"));
+  EXPECT_TRUE(holds(deck, "meas tran path_rise trig v(in) val=0.48 rise=1 targ v(out) val=0.66 rise=1\n"));
+  EXPECT_TRUE(holds(deck, "meas tran path_fall trig v(in) val=0.72 fall=1 targ v(out) val=0.54 fall=1\n"));
+
+  std::swap(header.input_threshold_pct_rise, header.input_threshold_pct_fall);
+  std::swap(header.output_threshold_pct_rise, header.output_threshold_pct_fall);
+  const std::string swapped = chain_deck(chain, ports, chain_corner(corner_named("tt"), header, "header"));
+  EXPECT_TRUE(holds(swapped, "meas tran path_rise trig v(in) val=0.72 rise=1 targ v(out) val=0.54 rise=1\n"));
+  EXPECT_TRUE(holds(swapped, "meas tran path_fall trig v(in) val=0.48 fall=1 targ v(out) val=0.66 fall=1\n"));
+}
+
+// The ramp is the transition times slew_derate_from_library over the span of the slew thresholds.
+TEST(ChainCorner, RampFollowsTheHeader) {
+  auto header = shipped_header("tt");
+  EXPECT_NEAR(chain_corner(corner_named("tt"), header, "header").ramp, 0.1e-9 / 0.6, 1e-18);
+  header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 30;
+  header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 70;
+  header.slew_derate_from_library = 0.5;
+  const auto corner = chain_corner(corner_named("tt"), header, "header");
+  EXPECT_NEAR(corner.ramp, 125e-12, 1e-18);
+  EXPECT_DOUBLE_EQ(corner.transition, 0.1e-9);
+}
+
+TEST(ChainCorner, ThresholdJustInsideAndPastItsLimits) {
+  const auto tt = corner_named("tt");
+  auto with = [&](double percent) {
+    auto header = shipped_header("tt");
+    header.output_threshold_pct_fall = percent;
+    return header;
+  };
+  EXPECT_NEAR(chain_corner(tt, with(0.5), "header").output_fall, 0.006, 1e-12);
+  EXPECT_NEAR(chain_corner(tt, with(99.5), "header").output_fall, 1.194, 1e-12);
+  expect_error([&] { chain_corner(tt, with(0), "header"); }, "header: output_threshold_pct_fall is 0, not between 0 and 100");
+  expect_error([&] { chain_corner(tt, with(100), "header"); }, "output_threshold_pct_fall is 100");
+
+  auto header = shipped_header("tt");
+  header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 20;
+  header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 80;
+  expect_error([&] { chain_corner(tt, header, "header"); }, "slew_upper_threshold_pct_rise is not above");
+  header = shipped_header("tt");
+  header.slew_derate_from_library = 0;
+  expect_error([&] { chain_corner(tt, header, "header"); }, "header: slew_derate_from_library must be positive");
+}
+
 TEST_F(ChainFiles, MissingDescriptionFails) {
-  expect_error([&] { write_chain(four_with_wire("0"), cells_case, probearc::netlist::default_netlist_path(), (folder_ / "chain").string()); },
+  expect_error([&] { write_chain(four_with_wire("0"), headed(), probearc::netlist::default_netlist_path(), (folder_ / "chain").string(),
+                                 corner_named("tt")); },
                "not a positive number");
-  EXPECT_THROW(write_chain((folder_ / "none.txt").string(), cells_case, probearc::netlist::default_netlist_path(),
-                           (folder_ / "chain").string()),
+  EXPECT_THROW(write_chain((folder_ / "none.txt").string(), headed(), probearc::netlist::default_netlist_path(),
+                           (folder_ / "chain").string(), corner_named("tt")),
                Error);
 }
 
@@ -361,7 +525,7 @@ TEST_F(ChainFiles, MissingDescriptionFails) {
 // deck with the falling ramp written out, and one with the rising ramp, must
 // give the same delays, or an edge or its DC start was swapped.
 TEST_F(ChainFiles, EachEdgeMatchesItsOwnDeck) {
-  write_chain(description, cells_case, probearc::netlist::default_netlist_path(), (folder_ / "chain").string());
+  write_chain(description, headed(), probearc::netlist::default_netlist_path(), (folder_ / "chain").string(), corner_named("tt"));
   const std::string deck = read(folder_ / "chain" / "chain.sp");
   const auto generated = run_deck(folder_ / "generated", deck);
   ASSERT_TRUE(holds(deck.substr(0, deck.find(".param vstart")), ".param wire=0\n"));

@@ -78,9 +78,13 @@ class FormatsCase : public ::testing::Test {
     setup_.folder = (folder_ / "run").string();
     setup_.timeout = 60;
 
-    const auto corner = probearc::corner_named("tt");
-    const auto header = probearc::liberty::read_header(probearc::characterise::shipped_liberty_path(corner));
-    library_ = write("probearc_tt.lib", probearc::liberty::merge_cell_files(header, "probearc_tt", {cell_case}));
+    library_ = merged("tt");
+  }
+
+  // The case cell under the shipped header of a corner
+  std::string merged(const std::string& corner) {
+    const auto header = probearc::liberty::read_header(probearc::characterise::shipped_liberty_path(probearc::corner_named(corner)));
+    return write("probearc_" + corner + ".lib", probearc::liberty::merge_cell_files(header, "probearc_" + corner, {cell_case}));
   }
   void TearDown() override { fs::remove_all(folder_); }
 
@@ -172,6 +176,34 @@ TEST_F(FormatsCase, CleanCasePasses) {
   EXPECT_FALSE(holds(report, "| miss |")) << report;
   EXPECT_TRUE(holds(read(setup_.folder + "/read_all.log"), "probearc done\n"));
   EXPECT_TRUE(fs::exists(setup_.folder + "/cells/sg13g2_inv_1.lib"));
+}
+
+// The chain and the one-cell library take the corner, and the merged library must be at it.
+TEST_F(FormatsCase, SlowCornerPasses) {
+  library_ = merged("slow_1p08V_125C");
+  setup_.corner = "slow_1p08V_125C";
+  EXPECT_EQ(run(), 0);
+  const std::string deck = read(setup_.folder + "/chain/chain.sp");
+  EXPECT_TRUE(holds(deck, ".lib cornerMOSlv.lib mos_ss\n"));
+  EXPECT_TRUE(holds(deck, "VDD vdd 0 1.08\n"));
+  const auto wrapped = probearc::liberty::read_header(setup_.folder + "/cells/sg13g2_inv_1.lib");
+  EXPECT_DOUBLE_EQ(wrapped.nom_voltage, 1.08);
+  EXPECT_DOUBLE_EQ(wrapped.nom_temperature, 125);
+  EXPECT_TRUE(holds(read(path("formats.md")), "The corner is slow_1p08V_125C"));
+}
+
+TEST_F(FormatsCase, LibraryAtAnotherCornerFails) {
+  setup_.corner = "slow_1p08V_125C";
+  expect_error([&] { run(); }, "is at 1.2 V and 25 C, not at slow_1p08V_125C's 1.08 V and 125 C");
+  EXPECT_TRUE(holds(read(path("formats.md")), "could not run"));
+
+  library_ = merged("slow_1p08V_125C");
+  setup_.corner = "tt";
+  expect_error([&] { run(); }, "is at 1.08 V and 125 C, not at tt's 1.2 V and 25 C");
+  setup_.corner = "sf";
+  expect_error([&] { run(); }, "corner sf has no Liberty");
+  setup_.corner = "nocorner";
+  expect_error([&] { run(); }, "unknown corner 'nocorner'");
 }
 
 // The SPEF holds 2 fF in its FF unit, and OpenSTA's arc of front in the SDF

@@ -225,6 +225,13 @@ std::string exact(double value) {
   return text.str();
 }
 
+// A time in ns to six significant digits, as SPICE reads it
+std::string nanoseconds(double seconds) {
+  std::ostringstream text;
+  text << std::setprecision(6) << seconds * 1e9 << "n";
+  return text.str();
+}
+
 void check_wire(const Chain& chain) {
   if (!(chain.wire > 0) || !std::isfinite(chain.wire))
     throw Error("the chain has no wire capacitance (a 'wire VALUE fF' line of the description)");
@@ -508,6 +515,41 @@ Chain build_chain(const std::vector<ChainStage>& stages, const std::map<std::str
   return chain;
 }
 
+// CHAIN CORNER
+ChainCorner chain_corner(const Corner& corner, const liberty::Header& header, const std::string& label) {
+  if (corner.liberty.empty()) throw Error("corner " + corner.name + " has no Liberty, so the chain cannot be timed at it");
+  characterise::check_corner_header(header, corner, label);
+  characterise::Thresholds thresholds;
+  try {
+    thresholds = characterise::thresholds_from(header);
+  } catch (const Error& error) {
+    throw Error(label + ": " + error.what());
+  }
+
+  const std::pair<const char*, double> shares[] = {
+      {"input_threshold_pct_rise", thresholds.input_rise},     {"input_threshold_pct_fall", thresholds.input_fall},
+      {"output_threshold_pct_rise", thresholds.output_rise},   {"output_threshold_pct_fall", thresholds.output_fall},
+      {"slew_lower_threshold_pct_rise", thresholds.slew_lower_rise},
+      {"slew_upper_threshold_pct_rise", thresholds.slew_upper_rise}};
+  for (const auto& [name, share] : shares) {
+    if (!(share > 0 && share < 1)) throw Error(label + ": " + name + " is " + exact(100 * share) + ", not between 0 and 100");
+  }
+  if (!(thresholds.slew_upper_rise > thresholds.slew_lower_rise))
+    throw Error(label + ": slew_upper_threshold_pct_rise is not above slew_lower_threshold_pct_rise");
+
+  ChainCorner result;
+  result.corner = corner;
+  result.input_rise = thresholds.input_rise * corner.vdd;
+  result.input_fall = thresholds.input_fall * corner.vdd;
+  result.output_rise = thresholds.output_rise * corner.vdd;
+  result.output_fall = thresholds.output_fall * corner.vdd;
+  result.slew_lower = thresholds.slew_lower_rise;
+  result.slew_upper = thresholds.slew_upper_rise;
+  result.derate = thresholds.derate;
+  result.ramp = result.transition * result.derate / (result.slew_upper - result.slew_lower);
+  return result;
+}
+
 // GENERATED FILES
 std::string chain_verilog(const Chain& chain) {
   std::ostringstream out;
@@ -535,9 +577,12 @@ std::string chain_verilog(const Chain& chain) {
   return out.str();
 }
 
-std::string chain_tcl(const Chain& chain) {
+std::string chain_tcl(const Chain& chain, const ChainCorner& corner) {
   std::ostringstream out;
-  out << "set chain_stages {" << joined(stage_names(chain.stages), " ") << "}\n"
+  out << "set chain_corner " << corner.corner.name << "\n"
+      << "set input_transition " << exact(corner.transition * 1e9) << "   ;# ns at port in, the deck's ramp of "
+      << fixed(corner.ramp * 1e12, 2) << " ps\n"
+      << "set chain_stages {" << joined(stage_names(chain.stages), " ") << "}\n"
       << "set left_out_stages {" << joined(stage_names(chain.left_out), " ") << "}\n";
 
   std::vector<std::string> pins;
@@ -560,26 +605,32 @@ std::string chain_tcl(const Chain& chain) {
   return out.str();
 }
 
-std::string chain_deck(const Chain& chain, const std::map<std::string, std::vector<std::string>>& ports) {
+std::string chain_deck(const Chain& chain, const std::map<std::string, std::vector<std::string>>& ports,
+                       const ChainCorner& corner) {
   check_wire(chain);
+  const std::string vdd = exact(corner.corner.vdd);
   std::ostringstream out;
-  out << "* Timed-path chain of " << joined(stage_names(chain.stages), ", ") << " at transistor level\n"
-      << ".lib cornerMOSlv.lib mos_tt\n"
+  out << "* Timed-path chain of " << joined(stage_names(chain.stages), ", ") << " at transistor level, corner "
+      << corner.corner.name << "\n"
+      << ".lib cornerMOSlv.lib " << corner.corner.section << "\n"
       << ".include sg13g2_stdcell.spice\n"
-      << ".temp 25\n"
+      << ".temp " << exact(corner.corner.temperature) << "\n"
       << ".option num_threads=1\n\n"
       << "* SUPPLIES AND CONSTANTS\n"
-      << "VDD vdd 0 1.2\nVSS vss 0 0\nVONE one 0 1.2\nVZERO zero 0 0\n\n"
+      << "VDD vdd 0 " << vdd << "\nVSS vss 0 0\nVONE one 0 " << vdd << "\nVZERO zero 0 0\n\n"
       << "* WIRES\n"
       << "* Every stage output net has a Cwire capacitor of the SPEF's value, and\n"
       << "* the control block sets it after the edges without wires.\n"
       << ".param wire=0\n\n"
       << "* INPUT\n"
-      << "* A rail-to-rail ramp of 0.1 ns / 0.6 = 166.67 ps takes 0.1 ns from 20% to 80%.\n"
+      << "* A rail-to-rail ramp of " << exact(corner.transition * 1e9) << " ns x " << exact(corner.derate) << " / "
+      << exact(corner.slew_upper - corner.slew_lower) << " = " << fixed(corner.ramp * 1e12, 2) << " ps takes "
+      << exact(corner.transition * corner.derate * 1e9) << " ns from " << exact(100 * corner.slew_lower) << "% to "
+      << exact(100 * corner.slew_upper) << "%.\n"
       << "* The control block swaps vstart and vend for the falling edge, so each edge\n"
       << "* starts from its own DC operating point.\n"
-      << ".param vstart=0 vend=1.2\n"
-      << "VIN in 0 PWL(0 {vstart} 1n {vstart} 1.16667n {vend})\n";
+      << ".param vstart=0 vend=" << vdd << "\n"
+      << "VIN in 0 PWL(0 {vstart} 1n {vstart} " << nanoseconds(1e-9 + corner.ramp) << " {vend})\n";
 
   for (bool long_chain : {false, true}) {
     out << "\n* " << (long_chain ? "LONG CHAIN" : "SHORT CHAIN") << "\n";
@@ -616,15 +667,17 @@ std::string chain_deck(const Chain& chain, const std::map<std::string, std::vect
     const std::string prefix = wired ? "wire_" : "";
     for (const std::string edge : {"rise", "fall"}) {
       out << "\n* " << (edge == "rise" ? "RISING" : "FALLING") << " INPUT" << (wired ? " WITH WIRES" : "") << "\n";
-      if (wired && edge == "rise") out << "alterparam wire=" << exact(chain.wire) << "\nalterparam vstart=0\nalterparam vend=1.2\n";
-      if (edge == "fall") out << "alterparam vstart=1.2\nalterparam vend=0\n";
+      if (wired && edge == "rise") out << "alterparam wire=" << exact(chain.wire) << "\nalterparam vstart=0\nalterparam vend=" << vdd << "\n";
+      if (edge == "fall") out << "alterparam vstart=" << vdd << "\nalterparam vend=0\n";
       if (wired || edge == "fall") out << "reset\n";
       out << "tran 2p 6n 0 10p\n";
       const std::pair<std::string, std::string> paths[] = {{prefix + edge, "out"}, {prefix + "long_" + edge, "out_long"}};
       for (const auto& [name, port] : paths) {
         const std::string end_edge = port == "out" ? edge_after(edge, chain.short_inverting) : edge;
-        out << "meas tran path_" << name << " trig v(in) val=0.6 " << edge << "=1 targ v(" << port << ") val=0.6 "
-            << end_edge << "=1\n";
+        const double trigger = edge == "rise" ? corner.input_rise : corner.input_fall;
+        const double target = end_edge == "rise" ? corner.output_rise : corner.output_fall;
+        out << "meas tran path_" << name << " trig v(in) val=" << exact(trigger) << " " << edge << "=1 targ v(" << port
+            << ") val=" << exact(target) << " " << end_edge << "=1\n";
       }
       for (const auto& [name, port] : paths) out << "echo probearc path " << name << " = $&path_" << name << "\n";
       if (edge == "rise") {
@@ -690,10 +743,11 @@ std::string chain_spef(const Chain& chain) {
 }
 
 Chain write_chain(const std::string& description_path, const std::string& liberty_path,
-                  const std::string& netlist_path, const std::string& folder) {
+                  const std::string& netlist_path, const std::string& folder, const Corner& corner) {
   const auto description = parse_description(read_text(description_path), description_path);
   if (!description.wire_line)
     throw Error(description_path + ": no 'wire VALUE fF' line, so the chain has no SPEF");
+  const ChainCorner levels = chain_corner(corner, liberty::read_header(liberty_path), liberty_path);
   Chain chain = build_chain(description.stages, chain_cells(liberty_path));
   chain.wire = description.wire;
 
@@ -704,8 +758,8 @@ Chain write_chain(const std::string& description_path, const std::string& libert
 
   const std::filesystem::path target(folder);
   write_text((target / "chain.v").string(), chain_verilog(chain));
-  write_text((target / "chain.tcl").string(), chain_tcl(chain));
-  write_text((target / "chain.sp").string(), chain_deck(chain, ports));
+  write_text((target / "chain.tcl").string(), chain_tcl(chain, levels));
+  write_text((target / "chain.sp").string(), chain_deck(chain, ports, levels));
   write_text((target / "chain.spef").string(), chain_spef(chain));
   return chain;
 }
@@ -776,14 +830,15 @@ std::string run_sta(const FormatsSetup& setup, const std::string& tcl,
   return run_opensta(setup.sta, tcl, variables, setup.timeout, log);
 }
 
-std::string formats_report(const std::vector<std::string>& cell_files, const std::string& library,
+std::string formats_report(const std::string& corner, const std::vector<std::string>& cell_files, const std::string& library,
                            const FormatsFiles& files, const std::vector<SdfPath>& paths, const std::string& folder) {
   const auto misses = std::count_if(paths.begin(), paths.end(), [](const SdfPath& path) { return !path.pass; });
   std::ostringstream out;
   out << "# Formats\n\n"
       << "OpenSTA read every file below in one session with no error and no warning. Each cell file of the "
       << "characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path "
-      << "design is linked to the merged library.\n\n"
+      << "design is linked to the merged library. The corner is " << corner << ", whose header wraps each cell file "
+      << "and is the header of the merged library.\n\n"
       << "| file | kind |\n|---|---|\n"
       << "| " << library << " | merged Liberty |\n";
   for (const auto& cell : cell_files) out << "| " << cell << " | cell Liberty |\n";
@@ -845,7 +900,7 @@ int formats(const FormatsSetup& setup, const std::string& description, const std
 
     // DESIGN
     const std::string chain_folder = (folder / "chain").string();
-    const Chain chain = write_chain(description, library, setup.netlist, chain_folder);
+    const Chain chain = write_chain(description, library, setup.netlist, chain_folder, corner_named(setup.corner));
     FormatsFiles files;
     files.verilog = (folder / "chain" / "chain.v").string();
     files.spef = (folder / "chain" / "chain.spef").string();
@@ -901,7 +956,7 @@ int formats(const FormatsSetup& setup, const std::string& description, const std
     }
     read_all(setup, files, (folder / "read_all.log").string());
 
-    write_text(report, formats_report(cell_files, library, files, paths, folder.string()));
+    write_text(report, formats_report(setup.corner, cell_files, library, files, paths, folder.string()));
     // An SDF path that misses is reported but does not fail the check.
     // OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND
     // IOPATHs, and read_sdf then applies it over them, so every path through

@@ -5,6 +5,9 @@
 #include <utility>
 #include <vector>
 
+#include "common/corner.hpp"
+#include "liberty/liberty.hpp"
+
 namespace probearc::checks {
 
 // TIMED PATHS
@@ -96,21 +99,43 @@ std::map<std::string, ChainCell> chain_cells(const std::string& liberty_path);
 // output enabled. Throws when a stage fails or no stage is left.
 Chain build_chain(const std::vector<ChainStage>& stages, const std::map<std::string, ChainCell>& cells);
 
+// CHAIN CORNER
+constexpr double kChainTransition = 0.1e-9;   // s, Liberty transition at port in, every corner
+
+// The corner's section, supply and temperature with the delay thresholds and
+// the input ramp of the header of the library under test.
+struct ChainCorner {
+  Corner corner;
+  double input_rise = 0, input_fall = 0;     // V, trigger level of the input edge
+  double output_rise = 0, output_fall = 0;   // V, target level of the output edge
+  double slew_lower = 0, slew_upper = 0;     // fractions of VDD
+  double derate = 0;                         // slew_derate_from_library
+  double transition = kChainTransition;      // s, as OpenSTA sets it on port in
+  double ramp = 0;                           // s, rail to rail
+};
+
+// The ramp is transition x derate / (slew_upper - slew_lower), the rule of
+// characterisation. Throws for a corner without a Liberty, a header at another
+// supply or temperature (label names it), or thresholds outside (0, 100)%.
+ChainCorner chain_corner(const Corner& corner, const liberty::Header& header, const std::string& label);
+
 // Verilog for OpenSTA, the Tcl that timed_path.tcl sources, the ngspice deck
 // and the SPEF. ports holds the .subckt port order of every cell of the chain.
 // The deck and the SPEF throw for a chain without wire capacitance.
 std::string chain_verilog(const Chain& chain);
-std::string chain_tcl(const Chain& chain);
-std::string chain_deck(const Chain& chain, const std::map<std::string, std::vector<std::string>>& ports);
+std::string chain_tcl(const Chain& chain, const ChainCorner& corner);
+std::string chain_deck(const Chain& chain, const std::map<std::string, std::vector<std::string>>& ports,
+                       const ChainCorner& corner);
 std::string chain_spef(const Chain& chain);
 
 // The nets that carry the wire, each stage output in the order placed.
 std::vector<std::string> wire_nets(const Chain& chain);
 
 // Writes chain.v, chain.tcl, chain.sp and chain.spef into folder and returns
-// the chain. Throws when the description has no wire line.
+// the chain. Throws when the description has no wire line or the library's
+// header is not at the corner.
 Chain write_chain(const std::string& description_path, const std::string& liberty_path,
-                  const std::string& netlist_path, const std::string& folder);
+                  const std::string& netlist_path, const std::string& folder, const Corner& corner);
 
 // OPENSTA OUTPUT
 // Each line of the output must be the next line of expected, and every
@@ -144,7 +169,7 @@ struct FormatsSetup {
   std::string sta = "sta";
   std::string sdf_tcl;                  // sta/sdf_path.tcl
   std::string read_all_tcl;             // sta/read_all.tcl
-  std::string corner = "tt";            // header of the one-cell libraries
+  std::string corner = "tt";            // of the chain and the header of the one-cell libraries
   std::string netlist;                  // for the ports of chain.sp
   std::string folder;                   // run folder
   int timeout = 600;                    // s for one OpenSTA run
