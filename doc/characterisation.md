@@ -75,7 +75,7 @@ The unseen-point replay (`probearc replay`) re-runs every table at one fresh poi
 
 An enable edge of the replay starts with its output held at the other rail by `.ic`, as in characterisation. Disable tables are replayed by a bench of their own (decks/replay_disable.sp and decks/replay_disable_point.ctl), because the signoff command does not simulate them. It holds the pin at VDD/2 with an ideal source behind a 0 V ammeter, takes the enabled current as the mean over a stretch before a PULSE edge, and finds the 10%, 80% and 20% crossings of the normalised current with `when`. A test compares the disable delay of ebufn_2 at 96.6 ps with a deck written by hand that holds the pin with a precharged 1 nF capacitor (within 3%, both edges).
 
-The timed paths are generated from sta/chain.txt by `probearc chain`, which keeps the stages whose cell the library holds and writes the Verilog for OpenSTA and the ngspice deck of the same chain. Each input edge runs in its own transient from DC.
+The timed paths are generated from sta/chain.txt by `probearc chain`, which keeps the stages whose cell the library holds and writes the Verilog for OpenSTA and the ngspice deck of the same chain. Each input edge runs in its own transient from DC. The deck takes its model section, supply and temperature from the corner table, and its measure levels and input ramp from the thresholds and slew_derate_from_library of the library's header, which must be at that corner. OpenSTA sets the same 0.1 ns transition on the input port, and the ramp is that transition times the derate over the span of the slew thresholds (166.67 ps rail to rail at every Liberty corner of the kit).
 
 ### Formats and mapping
 
