@@ -8,16 +8,38 @@ On a fresh machine, from the project root:
 
 ```
 make lib     # the release cells at tt: build/lib/tt/probearc_tt.lib
-make test    # unit tests, then discovery, kit comparison, replay, timed paths, formats, mapping, device extraction and Vmin on the CI sample
+make test    # unit tests, then discovery, kit comparison, replay, timed paths, formats, mapping, device extraction and Vmin on the CI sample, and inv_1 at the slow corner
 ```
 
 Both install the Debian packages that they need (`tools/install-deps`, run as root) and build with CMake. `make lib JOBS=N` sets the number of ngspice workers, one thread each. `probearc --help` lists the subcommands, and `probearc COMMAND --help` gives a command's arguments, defaults and the folders that it writes. probearc can be run from any folder, because it reads its deck templates and its OpenSTA and Yosys scripts from the decks/ and sta/ folders of the source tree that it was built from, or from `--decks DIR` and `--scripts DIR`.
 
 The release cells at tt are sg13g2_xnor2_1, sg13g2_nor4_2, sg13g2_a221oi_1, sg13g2_mux4_1, sg13g2_inv_1, sg13g2_nand2_1 and the tri-state drivers sg13g2_ebufn_2 and sg13g2_einvn_8. A cell whose tables miss their bound is left out of the library with its measured error (a `.missed` file beside the cell's JSON record, and a row in signoff/pending).
 
-Characterising a cell also finds the Vmin of every arc at tt (the bisection, its repeat and the transient check at both ends of the bracket), and the library carries it as `probearc_vmin` in each timing group. A run writes under build/: cells/CORNER (each cell's Liberty and JSON record), vmin/CORNER, cache (every simulation result, keyed by a hash of all that its session reads) and runs (one folder per ngspice worker). A cell's cost from a cold cache, Vmin included, is in reports/benchmark_tt.md, which tools/benchmark wrote at 34f9015 with 4 workers while two CI runs held the machine's other four cores. There inv_1 took 13 s (39 core-seconds), a221oi_1 245 s (749), mux4_1 822 s (2205), and the eight release cells 1574 s (4486).
+Characterising a cell also finds the Vmin of every arc at the corner's process and temperature (the bisection, its repeat and the transient check at both ends of the bracket), and the library carries it as `probearc_vmin` in each timing group. A run writes under build/: cells/CORNER (each cell's Liberty and JSON record), vmin/PROCESS_TEMPERATURE (vmin/tt_25C at tt), cache (every simulation result, keyed by a hash of all that its session reads) and runs (one folder per ngspice worker). A cell's cost from a cold cache, Vmin included, is in reports/benchmark_tt.md, which tools/benchmark wrote at 34f9015 with 4 workers while two CI runs held the machine's other four cores. There inv_1 took 13 s (39 core-seconds), a221oi_1 245 s (749), mux4_1 822 s (2205), and the eight release cells 1574 s (4486).
 
-`make test` characterises and checks a fixed sample of the release cells (SAMPLE in the Makefile: every release cell but sg13g2_mux4_1 and sg13g2_einvn_8), which holds the cells of the planted faults and fits the CI budget, and takes sg13g2_buf_1 through the route for a user's own cells below. `make test TEST_SET=release` runs the same checks on every release cell. CI runs `.ci/run`, which calls `make test` and then the sign-off of the sample and of sg13g2_buf_1.
+`make test` characterises and checks a fixed sample of the release cells (SAMPLE in the Makefile: every release cell but sg13g2_mux4_1 and sg13g2_einvn_8), which holds the cells of the planted faults and fits the CI budget, and takes sg13g2_buf_1 through the route for a user's own cells below. `make test TEST_SET=release` runs the same checks on every release cell. CI runs `.ci/run`, which calls `make test` and then the sign-off of the sample, of sg13g2_inv_1 at tt and slow_1p08V_125C, and of sg13g2_buf_1.
+
+## Corners
+
+Every step takes its corner from one table in the code, which `probearc corners` prints. Besides tt, the library is built at the kit's five other Liberty corners, each under the header of the kit's Liberty of that corner:
+
+| corner | process | VDD | temperature | Vmin at |
+|---|---|---|---|---|
+| tt | mos_tt | 1.20 V | 25 C | tt_25C |
+| slow_1p08V_125C | mos_ss | 1.08 V | 125 C | ss_125C |
+| fast_1p32V_m40C | mos_ff | 1.32 V | -40 C | ff_m40C |
+| typ_1p50V_25C | mos_tt | 1.50 V | 25 C | tt_25C |
+| slow_1p35V_125C | mos_ss | 1.35 V | 125 C | ss_125C |
+| fast_1p65V_m40C | mos_ff | 1.65 V | -40 C | ff_m40C |
+
+```
+make lib CORNER=slow_1p08V_125C        # build/lib/slow_1p08V_125C/probearc_slow_1p08V_125C.lib
+make checks CORNER=slow_1p08V_125C     # reports in build/reports/release, named by corner
+signoff run signoff/stdcell_1p2V_release.toml    # tt, slow_1p08V_125C and fast_1p32V_m40C
+signoff run signoff/stdcell_1p5V_release.toml    # typ_1p50V_25C, slow_1p35V_125C and fast_1p65V_m40C
+```
+
+SET and CELLS work at every corner as at tt. At a corner other than tt, `make checks` runs discovery, the kit comparison against that corner's shipped tables, the replay and the disable replay, the timed paths, the offset, the formats check, both mappings, the ALU's worst paths and the Vmin of every written cell at the corner's process and temperature (build/reports/SET/vmin_ss_125C.md). Vmin does not depend on the library's supply, so each library's `probearc_vmin` comes from Vmin at its process and temperature, and slow_1p08V_125C and slow_1p35V_125C share one Vmin run. The process corners ff, ss, fs and sf at 1.2 V and 25 C serve device extraction, equation (1), Vmin and Monte Carlo, and have no Liberty. The limits of each further corner are the project's copies of the shared limits files (signoff/stdcell_CORNER.limits.toml). CI builds sg13g2_inv_1 at tt and at slow_1p08V_125C (`make corners-ci`, SET=corners), replays it there and signs it off with signoff/stdcell_corners.toml.
 
 ## Your own cells
 
@@ -44,7 +66,7 @@ make test TEST_SET=kit                 # unit tests, the kit set's checks and th
 signoff run signoff/stdcell_kit.toml
 ```
 
-`probearc discover --list FILE` runs discovery on every cell of the netlist, writes the accepted names to FILE and prints each refused cell with its reason. Discovery refuses a sequential cell, a cell that holds a device other than a transistor (the antenna diode) and a cell without an output (the fill and decap cells). make keeps the list in build/lib/tt/kit/discovered.txt and takes the set's cells from it, so the Makefile names none of them. On this set `make checks` runs discovery and the kit comparison, the replay, the timed paths, the offset, the formats check, the Vmin of every written cell at tt (build/reports/kit/vmin_tt.md) and the design checks below. The device terms and Monte Carlo stay with the release and sample sets. As for a CELLS list, each cell's own results under build/cells/tt serve every set.
+`probearc discover --list FILE` runs discovery on every cell of the netlist, writes the accepted names to FILE and prints each refused cell with its reason. Discovery refuses a sequential cell, a cell that holds a device other than a transistor (the antenna diode) and a cell without an output (the fill and decap cells). make keeps the list in build/lib/tt/kit/discovered.txt and takes the set's cells from it, so the Makefile names none of them. On this set `make checks` runs discovery and the kit comparison, the replay, the timed paths, the offset, the formats check, the Vmin of every written cell at tt (build/reports/kit/vmin_tt_25C.md) and the design checks below. The device terms and Monte Carlo stay with the release and sample sets. As for a CELLS list, each cell's own results under build/cells/tt serve every set.
 
 In the run whose reports are in reports/kit, all 58 cells were written, every replayed point met its bound, the ALU's worst paths came within 2.2% of ngspice, and `signoff run signoff/stdcell_kit.toml` gave SIGNOFF OPEN with only the tool rows of the three-state cells open (doc/characterisation.md, "The kit set").
 
@@ -59,7 +81,7 @@ The sign-off configuration signoff/stdcell_kit.toml is written from the list by 
 | ngspice 45 with the kit's PSP 103.6 OSDI models | every simulation |
 | OpenSTA (`sta`) | reading and timing the written Liberty, SPEF and SDF |
 | Yosys with ABC | mapping a small design with the written Liberty and proving the result equivalent |
-| `signoff` | the project's sign-off, configured in signoff/stdcell.toml (the sample), signoff/stdcell_release.toml (every release cell) and signoff/stdcell_kit.toml (the kit set) |
+| `signoff` | the project's sign-off, configured in signoff/stdcell.toml (the sample), signoff/stdcell_corners.toml (inv_1 at tt and slow_1p08V_125C), signoff/stdcell_release.toml (every release cell at tt), signoff/stdcell_1p2V_release.toml and signoff/stdcell_1p5V_release.toml (every release cell at the corners of each family) and signoff/stdcell_kit.toml (the kit set) |
 | the ihp-sg13g2 PDK under `$PDK_ROOT` | netlists, models, the shipped Liberty header and LEF |
 | python3 | the planted-fault scripts in tests/faults |
 
@@ -98,12 +120,12 @@ No table or cell of the shipped Liberty is read for characterisation. They are r
 | the ALU's worst rise and fall paths in OpenSTA against ngspice, side inputs held and every fan-out present (release and kit sets) | 10% a path | build/reports/SET/design_path_tt.md |
 | OpenSTA against ngspice on the tri-state outputs at equal external load, at 0.0966 and 2.5074 ns and 1, 10 and 50 fF, on every combinational and enable edge | 5% or 2 ps, the larger | build/reports/SET/tristate_offset_tt.md |
 | the paths that OpenSTA's own SDF gives against its timing from the Liberty | report only (misses listed in signoff/pending) | build/reports/SET/formats_tt.md |
-| Vmin of every arc of a fixed sample (sg13g2_a221oi_1, sg13g2_ebufn_2) at tt: bisection to a 2 mV bracket, its repeat from another bracket, and transients with 10 ms holds at both ends of one arc per cell | repeat within 5 mV; the 10 ms transient gives the DC verdict | build/reports/SET/vmin_sample_tt.md |
+| Vmin of every arc of a fixed sample (sg13g2_a221oi_1, sg13g2_ebufn_2) at tt: bisection to a 2 mV bracket, its repeat from another bracket, and transients with 10 ms holds at both ends of one arc per cell | repeat within 5 mV; the 10 ms transient gives the DC verdict | build/reports/SET/vmin_sample_tt_25C.md |
 | Vmin Monte Carlo of a fixed sample (sg13g2_inv_1, sg13g2_nand2_1) at tt and sf, 50 seeds: every sample's bisection, and the reference pairs of each deck against the mismatch and global references | every sample has a Vmin; 99% chi-square bounds | build/reports/SET/vmin_mc_sample.md |
 | device terms at tt: Vt,lin and Vt,sat of the reference nFET and pFET against ngspice's own `meas` on another deck, and SS against a line fit | 1 mV, 10% | build/reports/SET/devices_tt.md |
 
 The mapping runs ABC's default script on a library that has a buffer cell and the classic map command on one that has none, because the default script crashes without a buffer. `probearc map --compare-with KITLIB LIB DESIGN` also maps the design with a second library, such as the kit's Liberty of the same corner, proves that mapping too, and compares the cell counts and areas of the two. sta/alu16.v, a 16-bit ALU with an adder and subtractor, an unsigned comparator, barrel shifters and a three-state bus, is the design for that comparison.
 
-The error histogram against the shipped tables (build/reports/SET/kit_tables_tt.md) is a report; the median bound of 25% is the signoff command's reference check. `make reports SET=release` copies the reports of the last checks of that set into reports/, with the commit that made them. `make devices` extracts the device terms at tt, ff, ss, fs and sf, draws the spread of Vt,sat and evaluates equation (1) of the Vmin estimation method for every release arc (build/reports/release/devices.md, copied to reports/devices.md). `make vmin-mc` runs the Monte Carlo of every release cell at the five corners with 200 seeds (build/reports/release/vmin_mc.md, copied to reports/vmin_mc.md). `make vmin` finds the Vmin of every release arc at the five corners (build/reports/release/vmin_CORNER.md), and `make lib` writes the tt value into each timing group as `probearc_vmin`. `tools/benchmark` (not part of the tests) characterises the release cells cold, times one table with one ngspice process per point against the normal sessions, and writes reports/benchmark_tt.md.
+The error histogram against the shipped tables (build/reports/SET/kit_tables_tt.md) is a report; the median bound of 25% is the signoff command's reference check. `make reports SET=release` copies the reports of the last checks of that set into reports/, with the commit that made them. `make devices` extracts the device terms at tt, ff, ss, fs and sf, draws the spread of Vt,sat and evaluates equation (1) of the Vmin estimation method for every release arc (build/reports/release/devices.md, copied to reports/devices.md). `make vmin-mc` runs the Monte Carlo of every release cell at the five corners with 200 seeds (build/reports/release/vmin_mc.md, copied to reports/vmin_mc.md). `make vmin` finds the Vmin of every release arc at the five process corners at 25 C (build/reports/release/vmin_PROCESS_25C.md), and `make lib` writes the value of its corner's process and temperature into each timing group as `probearc_vmin`. `tools/benchmark` (not part of the tests) characterises the release cells cold, times one table with one ngspice process per point against the normal sessions, and writes reports/benchmark_tt.md.
 
 The method, conventions and measured accuracy are in doc/characterisation.md, and the review of the plan is in doc/design_review.rst.
