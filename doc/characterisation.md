@@ -179,6 +179,14 @@ Every sample of every arc has a Vmin, and every pair test passes (ratios 0.86 to
 
 The first cold run of the 8000 samples took 50 minutes with six workers. A sample costs 0.25 to 0.36 s of one worker for inv_1, 2.0 to 2.8 s for a221oi_1 and 8.3 to 12.7 s for mux4_1, whose arcs need about 700 operating points a sample. CI runs 50 samples of inv_1 and nand2_1 at tt and sf.
 
+## Corners
+
+Every step takes its corner from one table (src/common/corner.cpp), which `probearc corners` prints. A Liberty corner is a process section of cornerMOSlv.lib, a supply and a temperature, and takes its header from the kit's Liberty of the same name (tt from typ_1p20V_25C). A header whose nom_voltage or nom_temperature differs from the corner's is refused, so a library is never written under the header of another corner. The process corners ff, ss, fs and sf at 1.2 V and 25 C have no Liberty and serve device extraction, equation (1), Vmin and Monte Carlo.
+
+Vmin and its Monte Carlo run at a process section and a temperature. The bracket starts at [50 mV, 1.2 V] whatever the library's supply, because Vmin does not depend on it, so slow_1p08V_125C and slow_1p35V_125C share one run at ss and 125 C, and the reports are named by both (vmin_ss_125C.md). The terms of equation (1) stay those extracted at 25 C. Two tests stand beside the tt ones. A delay of inv_1 at slow_1p08V_125C agrees with a deck written by hand (tests/cases/characterise/inv_1_slow_independent.sp) within 0.03% in delay and 0.1% in transition, at the second template slew and 1 fF. At that point the same deck at 25 C is 10.9% slower in rise and 9.5% in fall, and at 1.2 V 17% faster, so a temperature or supply that was not applied fails the test. At the second template load the temperature moves the fall delay by only 0.6%, because the ss devices at 1.08 V are near their temperature inversion. The bisection of inv_1 at ss and 125 C agrees with a VDD sweep in 1 mV steps from a deck of its own (tests/cases/vmin/inv_1_sweep_ss_125C.sp), 123.0 mV against 123 mV.
+
+At slow_1p08V_125C a rising edge stops at 0.972 V, which is exactly 10% of VDD below the rail, and the double 1.08 - 0.972 lies a hair above 0.108. The settle test therefore left nor4_2 out in the first run. The test now allows the 1 uV of the echo's six printed digits (tests/characterise_settle_test.cpp).
+
 ## Measured accuracy
 
 The figures below come from `make lib SET=release` and `make kit replay paths offset formats map SET=release` on the eight release cells at tt, with the sources of commit 3ddef4d, whose reports are committed in reports/ (the first line of each names the commit and run), and from `signoff run signoff/stdcell_release.toml` on the same library. The Vmin, device and Monte Carlo figures further up come from their own runs, which the three-state load convention does not touch.
