@@ -9,7 +9,7 @@ building the tri-state cells, and DR23 to DR26 from a review of that change by
 a reviewer who had no part in it and got only the specification, the plan and
 the change. DR27 to DR34 come from such a review of the device, Vmin and Monte
 Carlo change. DR35 to DR42 come from measurements on the second release and a
-review of the changed plan after it. Of those, DR36 and DR42 are added here,
+review of the changed plan after it. Of those, DR36, DR38 and DR42 are added here,
 with their repairs. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. A row
 marked *not built* names a test that does not exist yet, and the part that it
@@ -429,6 +429,28 @@ covers stands in signoff/pending.
        no miss, a 10 ms run that disagrees at either end is one, a missing or
        short 10 ms run is one, and a record keeps both runs and refuses one
        without the verdict).
+   * - DR38
+     - .ci/run signs off one configuration, and the signoff command judges
+       every listed cell at every corner of it, so adding the slow corners to
+       signoff/stdcell.toml would build the whole sample there, 2060 to
+       3090 s more and 66 to 83 minutes in all. A configuration that includes
+       only a family's limits file gets no lock, because those limits are its
+       own.
+     - high
+     - signoff/stdcell_corners.toml lists sg13g2_inv_1 only and includes the
+       locked tt limits and the limits file of slow_1p08V_125C, the slow
+       corner of the 1.2 V family (the reduced-supply family adds its own).
+       ``make corners-ci`` builds inv_1 at tt and at that corner and runs its
+       kit comparison and replay there, and .ci/run runs both configurations
+       and fails when either fails. The limits files of the further corners
+       are copies of the shared ones, the project's own until they enter the
+       shared lock. The release cells at every corner are signed off by
+       signoff/stdcell_1p2V_release.toml and signoff/stdcell_1p5V_release.toml
+       outside CI.
+     - CI stage times per configuration. A clean clone of ec87de5 on two
+       pinned cores took 28 s for ``make corners-ci`` and 2 s for the sign-off
+       of signoff/stdcell_corners.toml (SIGNOFF PASS), against 576 s for
+       signoff/stdcell.toml with its planted faults, and 2541 s in all.
    * - DR42
      - Following the signoff command's load convention on three-state outputs
        (index_2 as the external capacitor) made the library wrong for its

@@ -1,6 +1,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 
 #include <gtest/gtest.h>
@@ -54,14 +55,15 @@ Stimulus xnor2_rising(double slew, double load) {
 
 // A whole deck with one point, run apart from the templates
 spice::PointResult run_deck(const fs::path& folder, const std::string& name, const std::string& text,
-                            const std::string& tag, const std::vector<std::string>& results) {
+                            const std::string& tag, const std::vector<std::string>& results,
+                            const std::map<std::string, double>& expected = {}) {
   spice::Setup setup;
   setup.run_root = (folder / name).string();
   spice::Runner runner(setup);
   spice::Deck deck;
   deck.name = name;
   deck.text = text;
-  deck.points = {{tag, {}, 1e-3, results}};
+  deck.points = {{tag, expected, 1e-3, results}};
   return runner.run(deck).points.front();
 }
 
@@ -141,14 +143,8 @@ SlowEdges run_slow_case(const fs::path& folder, const std::string& name, double 
                                     {"temperature", spice::deck_number(temperature)},
                                     {"supply", spice::deck_number(supply)}},
                                    "inv_1_slow_independent.sp");
-  spice::Setup setup;
-  setup.run_root = (folder / name).string();
-  spice::Runner runner(setup);
-  spice::Deck deck;
-  deck.name = name;
-  deck.text = text;
-  deck.points = {{"single", {{"vdd", supply}}, 1e-3, {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}}};
-  auto result = runner.run(deck).points.front();
+  auto result = run_deck(folder, name, text, "single", {"cell_rise", "cell_fall", "rise_transition", "fall_transition"},
+                         {{"vdd", supply}});
   if (!result.ok) throw Error(name + ": " + result.error);
   const auto& values = result.values;
   return {values.at("cell_rise"), values.at("cell_fall"), values.at("rise_transition"), values.at("fall_transition")};

@@ -212,6 +212,28 @@ The disable transition differs from the kit's by design, because the kit's disab
 
 The second release indexed the three-state tables by the external load, the convention of the signoff command. OpenSTA adds each driver's own output capacitance (5.1 fF for ebufn_2, 18.4 fF for einvn_8) to the net load, so it read those tables at a load that the transistor run already held. At commit 8c73705 the offset was +10.5 to +19.3 ps at 0.0966 ns and 10 fF and +169.4 ps at the einvn_8 enable rise at 2.5074 ns and 1 fF, and the timed paths came to +9.37% and +7.55% (eight cells) and +8.35% and +8.30% (sixteen cells). With the tables indexed by the total load, the same offset points lie within 0.5 ps at 0.0966 ns and 10 fF and within 3.5 ps everywhere, and the timed paths within 1.8%. The signoff command applies index_2 as an external capacitor, so its arcs items on the two three-state outputs fail by 5% to 45% (ebufn_2 TE_B to Z enable fall at 4.902 fF, the smallest index: 122.6 ps in the table, 136.4 ps with the command's extra 4.902 fF). They stand in signoff/pending with that reason, and our replay, the offset check and the timed paths stand in for them.
 
+### The further corners
+
+The release cells were characterised at the kit's five further Liberty corners by `make lib CORNER=C` in one worktree of 8aa75cb, one corner after another with six workers and the cache empty at the start, and checked there by `make checks` less the timed paths and the formats check. Those two ran with the binary of 9b1865d on the same results, and the sources of 8aa75cb differ from those only in the timed-path chain, its OpenSTA scripts and the help text. The reports are copied into reports/ with their corner in the name and their run in the first line. The kit medians come from `signoff run signoff/stdcell_1p2V_release.toml` and `signoff/stdcell_1p5V_release.toml`, which gave SIGNOFF OPEN, with only the arcs items of the three-state outputs open for the tool reason above and, at fast_1p65V_m40C, the two cells left out.
+
+| corner | kit median, signoff | replay worst share of the bound: combinational delay / transition, enable delay / transition, disable delay / transition | timed paths, eight cells (rise, fall) | with 2 fF wires | the ALU's worst paths (rise, fall) | offset worst share |
+|---|---|---|---|---|---|---|
+CORNER_ACCURACY
+
+Every written cell's max_capacitance lies within 0.5% of default_max_transition at every corner, and functions and three_state equal the kit's Liberty of each corner. At fast_1p65V_m40C the TE_B to Z enable tables of ebufn_2 and einvn_8 did not converge within 24 points an axis after five passes, with interpolation misses of 189% and 193% of the bound at the slowest template slew (2.39 ns), where the enable delay crosses zero. Both cells are left out of that library and stand in signoff/pending with those figures. The offset check has no three-state cell to run on there, and the timed-path chain lacks its two three-state stages.
+
+The highest Vmin of each cell in mV, from `make checks` at each corner (reports/vmin_ss_125C.md, vmin_ff_m40C.md), with tt at 25 C from the same run of typ_1p50V_25C:
+
+| Vmin at | xnor2_1 | nor4_2 | a221oi_1 | mux4_1 | inv_1 | nand2_1 | ebufn_2 | einvn_8 |
+|---|---|---|---|---|---|---|---|---|
+CORNER_VMIN
+
+The characterisation cost per corner, from `make lib CORNER=C` with six workers (core-seconds are user and system time of make and everything that it ran, Vmin included):
+
+| corner | cells written | transients | core-seconds | wall time (s) |
+|---|---|---|---|---|
+CORNER_COST
+
 ### The kit set
 
 Discovery accepts 58 of the kit's 84 cells and refuses 26 (20 sequential cells, the antenna diode, four fill cells and two decap cells), and all 58 are written. The figures below come from `make lib SET=kit` and `make checks SET=kit` at tt, whose reports are copied into reports/kit/ with the commit that made them, and from `signoff run signoff/stdcell_kit.toml`.
@@ -262,13 +284,15 @@ CI characterises and checks a fixed sample of the release cells, every one but s
 
 Most of the CI time outside simulation went to compiling. The planted faults that patch C++ each built the whole binary in a fresh folder of the signoff command's copy, so the build now goes through ccache with its cache in build/ccache, which the copy carries. The cache hashes paths relative to the source tree and ignores the working folder, and only src/main.cpp carries the tree's own path, so a fault recompiles the file that its patch touches and main.cpp. The test sources are compiled at -O0 against the optimised modules, with GoogleTest and the JSON header precompiled once for every test binary, and the Makefile builds at -O2 without debug information. No test, check or fault was dropped. We timed .ci/run on clean clones, each pinned to two cores of this machine while other runs held its other six cores:
 
-| stage | ffd8e90 | 34f9015 | ffd8e90 again | d776cc7 |
-|---|---|---|---|---|
-| unit tests (compile and ctest) | 611 s | 484 s | 590 s | 361 s |
-| sample library | 987 s | 999 s | 1020 s | 1001 s |
-| checks, with the route's sg13g2_buf_1 from 34f9015 | 571 s | 598 s | 591 s | 626 s |
-| sign-off of the sample (planted faults) | 1110 s (1094 s) | 516 s (501 s) | 1084 s (1068 s) | 523 s (506 s) |
-| sign-off of the route's cell | | 2 s | | 2 s |
-| CI in all | 3279 s | 2599 s | 3285 s | 2513 s |
+| stage | ffd8e90 | 34f9015 | ffd8e90 again | d776cc7 | ec87de5 |
+|---|---|---|---|---|---|
+| unit tests (compile and ctest) | 611 s | 484 s | 590 s | 361 s | 384 s |
+| sample library | 987 s | 999 s | 1020 s | 1001 s | 930 s |
+| inv_1 at tt and slow_1p08V_125C (`make corners-ci`) | | | | | 28 s |
+| checks, with the route's sg13g2_buf_1 from 34f9015 | 571 s | 598 s | 591 s | 626 s | 619 s |
+| sign-off of the sample (planted faults) | 1110 s (1094 s) | 516 s (501 s) | 1084 s (1068 s) | 523 s (506 s) | 576 s |
+| sign-off of inv_1 at tt and slow_1p08V_125C | | | | | 2 s |
+| sign-off of the route's cell | | 2 s | | 2 s | 2 s |
+| CI in all | 3279 s | 2599 s | 3285 s | 2513 s | 2541 s |
 
-Each pair of columns ran side by side. The longest fault is now ebufn_2_pfet_length_doubled, which characterises ebufn_2 from its netlist copy with no result in the cache to reuse (about 6.5 minutes of the 506 s, next to the other faults). Every run signed off with SIGNOFF PASS and caught 7 of 7 faults.
+Each pair of columns ran side by side. The run of ec87de5 had the two cores to itself while the corner runs of the release cells held the other six. The longest fault is now ebufn_2_pfet_length_doubled, which characterises ebufn_2 from its netlist copy with no result in the cache to reuse (about 6.5 minutes of the 506 s, next to the other faults). Every run caught 7 of 7 faults. The four earlier runs signed off with SIGNOFF PASS, and the run of ec87de5 with SIGNOFF OPEN, because since DR42 the command's arcs items on ebufn_2 stand in signoff/pending for the tool reason.
