@@ -240,7 +240,10 @@ devices-tt: $(DEVICE_DIR)/tt.json
 # VMIN
 # Vmin runs at a process and a temperature, which the corner table gives for
 # CORNER (ss_125C for slow_1p08V_125C); its reports carry that name.
-VMIN_CONDITION = $$($(PROBEARC) corners --corner $(CORNER) | sed -n 's/.* vmin=\([^ ]*\).*/\1/p')
+define vmin_condition
+condition=$$($(PROBEARC) corners --corner $(CORNER) | sed -n 's/.* vmin=\([^ ]*\).*/\1/p'); \
+	  [ -n "$$condition" ] || { echo "probearc corners gives no Vmin condition for $(CORNER)"; exit 1; }
+endef
 # `probearc vmin` exits 3 when an arc has no Vmin, its repeat disagrees or the
 # transient check disagrees: a listed miss for the full run, which writes
 # every corner's report, and a failure of the fixed sample that make test runs.
@@ -297,8 +300,10 @@ cells-offset: $(LIBRARY)
 
 cells-vmin: $(LIBRARY)
 	$(left_out)
+	@$(vmin_condition); \
+	echo $(PROBEARC) vmin --corner $(CORNER) --report $(REPORTS)/vmin_$$condition.md; \
 	$(PROBEARC) vmin $(DECKS_OPTION) --corner $(CORNER) -j $(JOBS) --out $(BUILD) \
-	  --report $(REPORTS)/vmin_$(VMIN_CONDITION).md $(call written,$(CELLS))
+	  --report $(REPORTS)/vmin_$$condition.md $(call written,$(CELLS))
 
 # The sign-off configuration of the set, beside its library. Release and
 # sample have theirs in signoff/, and so does the kit set.

@@ -101,7 +101,7 @@ OpenSTA and Yosys read the function, the pin capacitances and the tables, but so
 
 | device terms (beta, n, lambda) | that equation (2) with them gives the subthreshold current | Id 100 mV below Vt of every swept device and corner, at VDD and at 50 mV, against its own sweep (reports/devices.md, no pass mark) |
 
-| probearc_vmin | that the output holds its levels at that VDD and fails 2 mV below | the repeat from another bracket, and transients of one arc per cell at both ends of the bracket (reports/vmin_CORNER.md) |
+| probearc_vmin | that the output holds its levels at that VDD and fails 2 mV below | the repeat from another bracket, and transients of one arc per cell at both ends of the bracket (reports/vmin_PROCESS_25C.md) |
 
 ngspice 45 sometimes reports a transient that our `stop when` ended as "Too many iterations without convergence" in place of "pause requested" (mux4_1 A1 to X at 70.4 ps and 2.71 fF, and 143 sessions of mux4_1 in the release run). Three such sessions, two of characterisation and one of the replay, run again without their stop lines gave the same 96 delays and transitions to six digits, so the log check takes a met stop condition followed by either message as the planned end of the run.
 
@@ -141,7 +141,7 @@ The Vmin of an arc is the lowest VDD at which its output settles at DC within 10
 
 The search halves [50 mV, VDD] until the bracket is 2 mV wide or less, and the Vmin is its upper end. The upper end must pass and the lower end must fail, and the halving stops after 16 judged voltages. Eight evenly spaced voltages from the Vmin up to VDD must pass too, so that a result that is not monotonic shows up. The repeat starts from [50 mV, VDD less a third of the range], raises its upper end by a third of the range while it fails (twice at most, and never above VDD), and must agree within 5 mV. Equation (1) never sets a bracket.
 
-One combinational arc per cell, the one with the highest Vmin, is run again as a transient in the side state that decided its lower end. The related pin ramps in 1 us, and the output is read at the end of each of three holds. The run with 10 ms holds is the verdict and must give the DC judge's pass or fail at both ends of the final bracket. A cell whose 10 ms run is missing or lacks a level is a miss. The same transient with 100 us holds, the length first planned, is reported beside the verdict as the settling figure and is not judged, because near Vmin the output is still moving after 100 us (mux4_1 A0 to X at tt reads 107.5 mV after 100 us and 108.9 mV after 10 ms, against 107.6 mV needed at 119.6 mV). Judged at 100 us, the upper end failed for mux4_1 at tt and fs and for every cell at ss (`make vmin` at 22db1dc). With 10 ms holds every cell agrees at every corner (`make vmin`, whose reports/vmin_CORNER.md name the commit). The worst disable arc of each three-state cell is judged again at both ends of its bracket by a batch deck of its own (decks/vmin_disable.sp), with an enabled copy held at the rail that it does not drive and two disabled copies held at ground and VDD by ideal sources. Its shares must agree with the session's within 1%. The verdicts are not compared, because at the bracket ends the share lies within a few parts in 1e4 of 10% (ebufn_2 at fs: 10.010% in the session and 9.997% in the check at 128.6 mV), closer than the simulator's relative tolerance of 1e-3.
+One combinational arc per cell, the one with the highest Vmin, is run again as a transient in the side state that decided its lower end. The related pin ramps in 1 us, and the output is read at the end of each of three holds. The run with 10 ms holds is the verdict and must give the DC judge's pass or fail at both ends of the final bracket. A cell whose 10 ms run is missing or lacks a level is a miss. The same transient with 100 us holds, the length first planned, is reported beside the verdict as the settling figure and is not judged, because near Vmin the output is still moving after 100 us (mux4_1 A0 to X at tt reads 107.5 mV after 100 us and 108.9 mV after 10 ms, against 107.6 mV needed at 119.6 mV). Judged at 100 us, the upper end failed for mux4_1 at tt and fs and for every cell at ss (`make vmin` at 22db1dc). With 10 ms holds every cell agrees at every corner (`make vmin`, whose reports/vmin_PROCESS_25C.md name the commit). The worst disable arc of each three-state cell is judged again at both ends of its bracket by a batch deck of its own (decks/vmin_disable.sp), with an enabled copy held at the rail that it does not drive and two disabled copies held at ground and VDD by ideal sources. Its shares must agree with the session's within 1%. The verdicts are not compared, because at the bracket ends the share lies within a few parts in 1e4 of 10% (ebufn_2 at fs: 10.010% in the session and 9.997% in the check at 128.6 mV), closer than the simulator's relative tolerance of 1e-3.
 
 | cell | tt | ff | ss | fs | sf |
 |---|---|---|---|---|---|
@@ -154,7 +154,7 @@ One combinational arc per cell, the one with the highest Vmin, is run again as a
 | sg13g2_ebufn_2 | 136.5 | 153.3 | 133.1 | 129.7 | 222.9 |
 | sg13g2_einvn_8 | 136.5 | 153.3 | 133.1 | 128.6 | 222.9 |
 
-The table gives the highest Vmin in mV over each cell's arcs, from `make vmin` (reports/vmin_CORNER.md). Every arc has a Vmin at every corner, and every repeat agrees within 1.2 mV. The tri-state cells are limited by their disable arcs, whose leakage held at a rail reaches 10% of the enabled current first. The low output decides 28 of the 50 arcs at tt and 32 at sf, where the nFET is weak, and the high output decides 34 at fs, where the pFET is weak. A test compares the bisection of inv_1 at tt with a VDD sweep in 1 mV steps from a deck written by hand (tests/cases/vmin/inv_1_sweep.sp), within 2 mV and with the same failing level. A cold run at 829ec4c cost 0.6 s (inv_1) to 30 s (mux4_1, whose 14 arcs need about 1600 operating points) a cell and corner, transients included. The characterisation at tt writes each arc's Vmin into its timing group as the user attribute `probearc_vmin` in volts, declared with `define (probearc_vmin, timing, float)`. An arc gets none if it has no Vmin, if its repeat disagrees, or if it is the transient check's arc and the 10 ms run disagrees. OpenSTA and Yosys read it without a message and do not use it.
+The table gives the highest Vmin in mV over each cell's arcs, from `make vmin` (reports/vmin_PROCESS_25C.md). Every arc has a Vmin at every corner, and every repeat agrees within 1.2 mV. The tri-state cells are limited by their disable arcs, whose leakage held at a rail reaches 10% of the enabled current first. The low output decides 28 of the 50 arcs at tt and 32 at sf, where the nFET is weak, and the high output decides 34 at fs, where the pFET is weak. A test compares the bisection of inv_1 at tt with a VDD sweep in 1 mV steps from a deck written by hand (tests/cases/vmin/inv_1_sweep.sp), within 2 mV and with the same failing level. A cold run at 829ec4c cost 0.6 s (inv_1) to 30 s (mux4_1, whose 14 arcs need about 1600 operating points) a cell and corner, transients included. The characterisation at tt writes each arc's Vmin into its timing group as the user attribute `probearc_vmin` in volts, declared with `define (probearc_vmin, timing, float)`. An arc gets none if it has no Vmin, if its repeat disagrees, or if it is the transient check's arc and the 10 ms run disagrees. OpenSTA and Yosys read it without a message and do not use it.
 
 ### Monte Carlo
 
