@@ -218,21 +218,31 @@ The release cells were characterised at the kit's five further Liberty corners b
 
 | corner | kit median, signoff | replay worst share of the bound: combinational delay / transition, enable delay / transition, disable delay / transition | timed paths, eight cells (rise, fall) | with 2 fF wires | the ALU's worst paths (rise, fall) | offset worst share |
 |---|---|---|---|---|---|---|
-CORNER_ACCURACY
+| slow_1p08V_125C | 3.74% | 0.49 / 0.84 / 0.44 / 0.46 / 0.55 / 0.61 | +1.43%, +1.64% | +1.35%, +1.29% | +2.61%, +2.90% | 0.246 |
+| fast_1p32V_m40C | 3.83% | 0.49 / 0.43 / 0.49 / 0.41 / 0.49 / 0.51 | +1.97%, +2.17% | +1.32%, +1.49% | +3.09%, +3.21% | 0.174 |
+| typ_1p50V_25C | 3.78% | 0.48 / 0.55 / 0.49 / 0.35 / 0.47 / 0.50 | +2.56%, +2.07% | +1.86%, +1.45% | +3.64%, +3.95% | 0.178 |
+| slow_1p35V_125C | 3.38% | 0.54 / 0.49 / 0.45 / 0.40 / 0.50 / 0.38 | +2.20%, +1.95% | +1.75%, +1.46% | +3.59%, +3.86% | 0.176 |
+| fast_1p65V_m40C | 3.31% | 0.53 / 0.43 / no cell / no cell / no cell / no cell | +3.72%, -0.01% | +2.93%, -0.65% | not run | not run |
 
-Every written cell's max_capacitance lies within 0.5% of default_max_transition at every corner, and functions and three_state equal the kit's Liberty of each corner. At fast_1p65V_m40C the TE_B to Z enable tables of ebufn_2 and einvn_8 did not converge within 24 points an axis after five passes, with interpolation misses of 189% and 193% of the bound at the slowest template slew (2.39 ns), where the enable delay crosses zero. Both cells are left out of that library and stand in signoff/pending with those figures. The offset check has no three-state cell to run on there, and the timed-path chain lacks its two three-state stages.
+Every written cell's max_capacitance lies within 0.5% of default_max_transition at every corner (nand2_1 at -0.45% at worst), and functions and three_state equal the kit's Liberty of each corner. At fast_1p65V_m40C the TE_B to Z enable tables of ebufn_2 and einvn_8 still missed after five passes, at 17 slews by 22 loads and 16 by 22, and the next split would have taken the load axis past 24 points. The misses were 189% and 193% of the bound at the slowest template slew (2.39 ns), where the enable delay crosses zero. Both cells are left out of that library and stand in signoff/pending with those figures. The offset check has no three-state cell to run on there, Yosys cannot map the three-state buses of sta/map_design.v and sta/alu16.v, so the mappings and the ALU's worst paths fail, and the timed-path chain runs without its two three-state stages. signoff/pending names these with the two cells.
 
-The highest Vmin of each cell in mV, from `make checks` at each corner (reports/vmin_ss_125C.md, vmin_ff_m40C.md), with tt at 25 C from the same run of typ_1p50V_25C:
+The highest Vmin of each cell in mV, from `make checks` at each corner (reports/vmin_ss_125C.md and vmin_ff_m40C.md), beside tt at 25 C (reports/vmin_tt_25C.md, which the run of typ_1p50V_25C gave again). Each report is the last corner's run of its condition, and ff at -40 C was run again for fast_1p32V_m40C after fast_1p65V_m40C had judged only its six written cells, with the same values:
 
 | Vmin at | xnor2_1 | nor4_2 | a221oi_1 | mux4_1 | inv_1 | nand2_1 | ebufn_2 | einvn_8 |
 |---|---|---|---|---|---|---|---|---|
-CORNER_VMIN
+| ss_125C | 178.0 | 127.5 | 176.9 | 153.3 | 123.0 | 175.8 | 178.0 | 178.0 |
+| ff_m40C | 135.4 | 88.2 | 132.0 | 116.3 | 98.3 | 135.4 | 135.4 | 134.2 |
+| tt_25C | 141.0 | 106.2 | 135.4 | 119.6 | 98.3 | 142.1 | 136.5 | 136.5 |
 
-The characterisation cost per corner, from `make lib CORNER=C` with six workers (core-seconds are user and system time of make and everything that it ran, Vmin included):
+The characterisation cost per corner, from `make lib CORNER=C` with six workers while the checks of the corners before it and CI runs held the machine's other cores (core-seconds are the user and system time of make and everything that it ran, Vmin included). The plan's estimate was 3000 to 4500 core-seconds a corner. The two slow corners came within it, and the two fast corners and typ_1p50V_25C took 6400 to 6900, with 42% to 51% more transients than slow_1p08V_125C:
 
 | corner | cells written | transients | core-seconds | wall time (s) |
 |---|---|---|---|---|
-CORNER_COST
+| slow_1p08V_125C | 8 of 8 | 22982 | 4158 | 1330 |
+| fast_1p32V_m40C | 8 of 8 | 32709 | 6362 | 1976 |
+| typ_1p50V_25C | 8 of 8 | 33809 | 6813 | 1991 |
+| slow_1p35V_125C | 8 of 8 | 29578 | 4499 | 1302 |
+| fast_1p65V_m40C | 6 of 8 | 34754 | 6900 | 2157 |
 
 ### The kit set
 

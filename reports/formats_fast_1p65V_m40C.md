@@ -1,0 +1,31 @@
+<!-- Copied from build/reports/release/formats_fast_1p65V_m40C.md of the corner run as make reports copies it, written by the last run of its make target with the binary of 9b1865d (make paths formats), 2026-12-21. -->
+# Formats
+
+OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is fast_1p65V_m40C, whose header wraps each cell file and is the header of the merged library.
+
+| file | kind |
+|---|---|
+| build/lib/fast_1p65V_m40C/probearc_fast_1p65V_m40C.lib | merged Liberty |
+| build/cells/fast_1p65V_m40C/sg13g2_xnor2_1.lib | cell Liberty |
+| build/cells/fast_1p65V_m40C/sg13g2_nor4_2.lib | cell Liberty |
+| build/cells/fast_1p65V_m40C/sg13g2_a221oi_1.lib | cell Liberty |
+| build/cells/fast_1p65V_m40C/sg13g2_mux4_1.lib | cell Liberty |
+| build/cells/fast_1p65V_m40C/sg13g2_inv_1.lib | cell Liberty |
+| build/cells/fast_1p65V_m40C/sg13g2_nand2_1.lib | cell Liberty |
+| build/formats/release/fast_1p65V_m40C/chain/chain.spef | SPEF |
+| build/formats/release/fast_1p65V_m40C/chain/chain.sdf | SDF |
+
+## SDF round trip
+
+OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 decimals of a ns. On a fresh link it read the SDF alone and timed the same paths again. The bound is half a unit of the last decimal per cell arc, plus 1e-6 ns.
+
+| path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
+|---|---|---|---|---|---|---|
+| rise | 6 | 0.305263 | 0.307600 | +2.3367 | 0.3010 | miss |
+| fall | 6 | 0.321197 | 0.321400 | +0.2028 | 0.3010 | pass |
+| long_rise | 12 | 0.589258 | 0.591600 | +2.3417 | 0.6010 | miss |
+| long_fall | 12 | 0.615587 | 0.617600 | +2.0127 | 0.6010 | miss |
+
+3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
+
+The logs and the path reports of both sessions are in build/formats/release/fast_1p65V_m40C.

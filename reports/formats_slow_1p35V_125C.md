@@ -1,0 +1,33 @@
+<!-- Copied from build/reports/release/formats_slow_1p35V_125C.md of the corner run as make reports copies it, written by the last run of its make target with the binary of 9b1865d (make paths formats), 2026-12-21. -->
+# Formats
+
+OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is slow_1p35V_125C, whose header wraps each cell file and is the header of the merged library.
+
+| file | kind |
+|---|---|
+| build/lib/slow_1p35V_125C/probearc_slow_1p35V_125C.lib | merged Liberty |
+| build/cells/slow_1p35V_125C/sg13g2_xnor2_1.lib | cell Liberty |
+| build/cells/slow_1p35V_125C/sg13g2_nor4_2.lib | cell Liberty |
+| build/cells/slow_1p35V_125C/sg13g2_a221oi_1.lib | cell Liberty |
+| build/cells/slow_1p35V_125C/sg13g2_mux4_1.lib | cell Liberty |
+| build/cells/slow_1p35V_125C/sg13g2_inv_1.lib | cell Liberty |
+| build/cells/slow_1p35V_125C/sg13g2_nand2_1.lib | cell Liberty |
+| build/cells/slow_1p35V_125C/sg13g2_ebufn_2.lib | cell Liberty |
+| build/cells/slow_1p35V_125C/sg13g2_einvn_8.lib | cell Liberty |
+| build/formats/release/slow_1p35V_125C/chain/chain.spef | SPEF |
+| build/formats/release/slow_1p35V_125C/chain/chain.sdf | SDF |
+
+## SDF round trip
+
+OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 decimals of a ns. On a fresh link it read the SDF alone and timed the same paths again. The bound is half a unit of the last decimal per cell arc, plus 1e-6 ns.
+
+| path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
+|---|---|---|---|---|---|---|
+| rise | 8 | 0.715145 | 0.716600 | +1.4549 | 0.4010 | miss |
+| fall | 8 | 1.005473 | 1.005400 | -0.0732 | 0.4010 | pass |
+| long_rise | 16 | 1.682866 | 1.688100 | +5.2341 | 0.8010 | miss |
+| long_fall | 16 | 1.689521 | 1.687700 | -1.8212 | 0.8010 | miss |
+
+3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
+
+The logs and the path reports of both sessions are in build/formats/release/slow_1p35V_125C.
