@@ -41,6 +41,8 @@ signoff run signoff/stdcell_1p5V_release.toml    # typ_1p50V_25C, slow_1p35V_125
 
 SET and CELLS work at every corner as at tt. At a corner other than tt, `make checks` runs discovery, the kit comparison against that corner's shipped tables, the replay and the disable replay, the timed paths, the offset, the formats check, both mappings, the ALU's worst paths and the Vmin of every written cell at the corner's process and temperature (build/reports/SET/vmin_ss_125C.md). Vmin does not depend on the library's supply, so each library's `probearc_vmin` comes from Vmin at its process and temperature, and slow_1p08V_125C and slow_1p35V_125C share one Vmin run. The process corners ff, ss, fs and sf at 1.2 V and 25 C serve device extraction, equation (1), Vmin and Monte Carlo, and have no Liberty. The limits of each further corner are the project's copies of the shared limits files (signoff/stdcell_CORNER.limits.toml). CI builds sg13g2_inv_1 at tt and at slow_1p08V_125C (`make corners-ci`, SET=corners), replays it there and signs it off with signoff/stdcell_corners.toml.
 
+In the corner runs whose reports are in reports/ (at 8aa75cb, doc/characterisation.md, "The further corners"), every release cell was written at four corners, and at fast_1p65V_m40C ebufn_2 and einvn_8 were left out because their enable tables did not converge. Every replayed point met its bound, the timed paths and the ALU's worst paths came within 4% of ngspice, and both family configurations gave SIGNOFF OPEN, with kit medians of 3.3% to 3.8% and only the tool rows of the three-state cells and the two left-out cells open.
+
 ## Your own cells
 
 Kit cells outside the release set can be characterised by name into a library of their own:
