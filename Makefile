@@ -306,18 +306,18 @@ cells-vmin: $(LIBRARY)
 	  --report $(REPORTS)/vmin_$$condition.md $(call written,$(CELLS))
 
 # The sign-off configuration of the set, beside its library. Release and
-# sample have theirs in signoff/, and so does the kit set.
+# sample have theirs in signoff/, and so does the kit set. tt includes the
+# locked limits, and another corner the project's copy of its own.
 SIGNOFF_CONFIG = $(dir $(LIBRARY))stdcell_cells.toml
+CORNER_LIMITS  = signoff/stdcell$(if $(filter tt,$(CORNER)),,_$(CORNER)).limits.toml
 
 signoff-config: $(LIBRARY)
 ifneq ($(SET),cells)
 	$(error signoff-config writes the configuration of a CELLS list; the $(SET) set has its own in signoff/)
 endif
-ifneq ($(CORNER),tt)
-	$(error the locked sign-off limits cover tt only, not $(CORNER))
-endif
+	@test -f $(CORNER_LIMITS) || { echo "no sign-off limits for $(CORNER): $(CORNER_LIMITS) is missing"; exit 1; }
 	@{ echo "# Written by make signoff-config for CELLS; run it from the project root with signoff run $(SIGNOFF_CONFIG)"; \
-	   echo 'include = "signoff/stdcell.limits.toml"'; echo; \
+	   echo 'include = "$(CORNER_LIMITS)"'; echo; \
 	   echo '[[corner]]'; echo 'name = "$(CORNER)"'; echo 'lib = ["$(LIBRARY)"]'; echo; \
 	   echo '[library]'; printf 'cells = ['; sep=; for cell in $(CELLS); do printf '%s"%s"' "$$sep" $$cell; sep=', '; done; echo ']'; \
 	 } > $(SIGNOFF_CONFIG)
