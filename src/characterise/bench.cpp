@@ -81,11 +81,7 @@ std::string kit_root() {
 std::string shipped_liberty_path(const Corner& corner) {
   if (corner.liberty.empty())
     throw Error("corner " + corner.name + " has no Liberty of the kit to take a header from; the Liberty corners are " +
-                [] {
-                  std::string names;
-                  for (const auto& name : liberty_corner_names()) names += (names.empty() ? "" : ", ") + name;
-                  return names;
-                }());
+                name_list(liberty_corner_names()));
   return kit_root() + "/libs.ref/sg13g2_stdcell/lib/" + corner.liberty;
 }
 

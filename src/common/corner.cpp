@@ -13,12 +13,6 @@ Corner make(const std::string& name, const std::string& process, double vdd, dou
   return {name, process, "mos_" + process, "mos_" + process + "_mismatch", vdd, temperature, liberty, kit_tables};
 }
 
-std::string known_names() {
-  std::string text;
-  for (const auto& corner : corner_table()) text += (text.empty() ? "" : ", ") + corner.name;
-  return text;
-}
-
 }  // namespace
 
 const std::vector<Corner>& corner_table() {
@@ -42,7 +36,9 @@ Corner corner_named(const std::string& name, const std::string& kit) {
   for (const auto& corner : corner_table()) {
     if (corner.name == name) return corner;
   }
-  throw Error("unknown corner '" + name + "'; the known corners are " + known_names());
+  std::vector<std::string> known;
+  for (const auto& corner : corner_table()) known.push_back(corner.name);
+  throw Error("unknown corner '" + name + "'; the known corners are " + name_list(known));
 }
 
 std::vector<std::string> liberty_corner_names() {
@@ -51,6 +47,12 @@ std::vector<std::string> liberty_corner_names() {
     if (!corner.liberty.empty()) names.push_back(corner.name);
   }
   return names;
+}
+
+std::string name_list(const std::vector<std::string>& names) {
+  std::string text;
+  for (const auto& name : names) text += (text.empty() ? "" : ", ") + name;
+  return text;
 }
 
 const std::vector<std::string>& process_names() {

@@ -34,6 +34,7 @@ Corner corner_named(const std::string& name, const std::string& kit = kKit);
 // The names of the corners that have a Liberty, and the five process corners
 std::vector<std::string> liberty_corner_names();
 const std::vector<std::string>& process_names();
+std::string name_list(const std::vector<std::string>& names);   // "tt, ss, ff" for messages
 
 // Vmin and Monte Carlo run at a process section and a temperature, whatever
 // the library's supply, so slow_1p08V_125C and slow_1p35V_125C share ss at
