@@ -209,6 +209,21 @@ design-map: $(LIBRARY)
 design-path: design-map
 	$(PROBEARC) design-path $(DECKS_OPTION) $(SCRIPTS_OPTION) --corner $(CORNER) --records $(CELL_DIR) 	  -o $(BUILD)/design_path/$(SET)/$(CORNER) --report $(REPORTS)/design_path_$(CORNER).md $(LIBRARY) $(DESIGN_DIR)/mapped.v
 
+# Paths into nets of gate inputs: each design of sta/gate_loads ends on an
+# output port with no load of its own, so its end net carries cell inputs
+# alone, and the two chains there load every path net with four copies of its
+# next stage. OpenSTA and ngspice time each design at both input transitions
+# of GATE_LOAD_SLEWS and both edges, within the specification's 10%. A design
+# with a cell that the library lacks is named in the report as left out.
+GATE_LOAD_SLEWS = 0.05 0.5
+
+.PHONY: gate-loads
+gate-loads: $(LIBRARY)
+	$(left_out)
+	$(PROBEARC) gate-loads $(DECKS_OPTION) $(SCRIPTS_OPTION) --corner $(CORNER) --records $(CELL_DIR) \
+	  $(GATE_LOAD_SLEWS:%=--slew %) -o $(BUILD)/gate_loads/$(SET)/$(CORNER) --report $(REPORTS)/gate_loads_$(CORNER).md \
+	  $(LIBRARY) $(sort $(wildcard sta/gate_loads/*.v))
+
 # OpenSTA reads the merged library, each cell file of the written cells of
 # CELLS, and the SPEF and SDF of the timed-path chain, and the report compares
 # the paths that the SDF gives with those that OpenSTA timed from the Liberty
@@ -383,13 +398,13 @@ checks: discover kit replay cells-offset cells-vmin signoff-config
 else ifeq ($(SET),corners)
 checks: discover kit replay
 else ifeq ($(SET),kit)
-checks: kit-config-check discover cells-report kit replay paths offset formats kit-vmin design-map design-path
+checks: kit-config-check discover cells-report kit replay paths gate-loads offset formats kit-vmin design-map design-path
 else ifeq ($(SET),sample)
-checks: discover kit replay paths offset formats map design-map devices-tt vmin-tt vmin-mc-ci
+checks: discover kit replay paths gate-loads offset formats map design-map devices-tt vmin-tt vmin-mc-ci
 else ifeq ($(CORNER),tt)
-checks: discover kit replay paths offset formats map design-map design-path devices-tt vmin-tt vmin-mc-ci
+checks: discover kit replay paths gate-loads offset formats map design-map design-path devices-tt vmin-tt vmin-mc-ci
 else
-checks: discover kit replay paths offset formats map design-map design-path cells-vmin
+checks: discover kit replay paths gate-loads offset formats map design-map design-path cells-vmin
 endif
 
 # The README's test command: unit tests, then every check on the cells of

@@ -5,6 +5,8 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -13,6 +15,7 @@
 #include "characterise/characterise.hpp"
 #include "checks/checks.hpp"
 #include "checks/design_path.hpp"
+#include "checks/gate_loads.hpp"
 #include "checks/map.hpp"
 #include "checks/offset.hpp"
 #include "checks/paths.hpp"
@@ -59,6 +62,8 @@ struct Arguments {
   std::vector<std::string> corners;         // every --corner, in order
   int samples = 200;
   long seed = 1;
+  std::vector<double> slews_ns;            // design-path and gate-loads --slew
+  std::optional<double> load_ff;           // design-path --load
   std::vector<std::string> names;
 };
 
@@ -270,11 +275,11 @@ const Command kCommands[] = {
      "Writes FILE, and in FOLDER: mapped.v, map.log, mapped_cells.json and prove.log, and the same four\n"
      "files of KITLIB's mapping in FOLDER/kit.\n",
      false, true},
-    {"design-path", "[--corner C] [--records DIR] [--netlist F] -o FOLDER --report FILE LIB NETLIST.v",
+    {"design-path", "[--corner C] [--records DIR] [--slew NS] [--load FF] [--netlist F] -o FOLDER --report FILE LIB NETLIST.v",
      "time a mapped design's worst paths in OpenSTA and ngspice",
      "Times the mapped gate-level NETLIST.v (one module of LIB's cells) in OpenSTA with LIB\n"
-     "(sta/design_path.tcl of the source tree), at an input transition of 0.0966 ns on every input and\n"
-     "10 fF on every output, and simulates its worst path to a rising endpoint and its worst path to a\n"
+     "(sta/design_path.tcl of the source tree), at one input transition on every input and one load on\n"
+     "every output, and simulates its worst path to a rising endpoint and its worst path to a\n"
      "falling endpoint in ngspice from the kit's SPICE netlist (decks/design_path.sp). Each side input of a\n"
      "path cell is held at the slowest state of the cell's characterisation record that sensitises the\n"
      "arc, or else at a state that the Liberty function shows to sensitise it, and every other cell on a\n"
@@ -288,10 +293,30 @@ const Command kCommands[] = {
      "  --corner C          a Liberty corner of the table (default tt)\n"
      "  --records DIR       the characterisation records CELL.json (default build/cells/CORNER in the\n"
      "                      working folder; without a record a cell's side states come from its function)\n"
+     "  --slew NS           the input transition between the library's slew thresholds (default 0.0966)\n"
+     "  --load FF           the capacitance on every output port, 0 for the cell inputs alone (default 10)\n"
      "%NETLIST%"
      "\n"
      "Writes FILE, and in FOLDER: sta.log, and under spice/ the decks and logs of both paths with the\n"
      "corner's model section.\n",
+     true, true},
+    {"gate-loads", "[--corner C] [--records DIR] [--slew NS]... [--netlist F] -o FOLDER --report FILE LIB DESIGN.v...",
+     "time paths into nets of gate inputs in OpenSTA and ngspice",
+     "Runs design-path on each mapped DESIGN.v at each input transition, with no load of its own on any\n"
+     "output port, so that each end net carries only the cell inputs on it (the designs of sta/gate_loads).\n"
+     "A design with a cell that LIB lacks is left out and named. Exits 1 when an OpenSTA path delay differs\n"
+     "from ngspice by more than 10%.\n"
+     "\n"
+     "  LIB                 the library under test\n"
+     "  DESIGN.v            mapped netlists of LIB's cells, each named by its file's stem\n"
+     "  -o FOLDER           the run folder, one folder DESIGN_TRANSITION in it per run\n"
+     "  --report FILE       the summary report to write\n"
+     "  --corner C          a Liberty corner of the table (default tt)\n"
+     "  --records DIR       the characterisation records CELL.json (default build/cells/CORNER)\n"
+     "  --slew NS           an input transition, repeatable (default 0.05 and 0.5)\n"
+     "%NETLIST%"
+     "\n"
+     "Writes FILE, and in each run folder the design-path report design_path.md, sta.log and spice/.\n",
      true, true},
     {"devices", "[--corner C] [-j N] [--samples N] [--seed S] [--out FOLDER] [--netlist F] CELL...",
      "extract the device terms of the cells' transistor geometries",
@@ -450,6 +475,26 @@ long whole_number(const std::string& option, const std::string& text, long low, 
   return parsed;
 }
 
+// A decimal number from low to high (low itself allowed only when
+// low_allowed), or usage() naming the option
+double decimal_number(const std::string& option, const std::string& text, double low, bool low_allowed, double high) {
+  double parsed = 0;
+  try {
+    std::size_t used = 0;
+    parsed = std::stod(text, &used);
+    if (used != text.size()) throw std::invalid_argument(text);
+  } catch (const std::exception&) {
+    usage(option + " needs a number, not '" + text + "'");
+  }
+  if (!std::isfinite(parsed) || parsed < low || (parsed == low && !low_allowed) || parsed > high)
+  {
+    std::ostringstream range;
+    range << (low_allowed ? "from " : "above ") << low << " to " << high;
+    usage(option + " needs a number " + range.str() + ", not " + text);
+  }
+  return parsed;
+}
+
 Arguments parse(int argc, char** argv) {
   if (argc < 2) usage("no command");
   Arguments args;
@@ -483,6 +528,8 @@ Arguments parse(int argc, char** argv) {
     } else if (word == "--seed") {
       args.seed = whole_number(word, value(), 1, 1000000000);
     }
+    else if (word == "--slew") args.slews_ns.push_back(decimal_number(word, value(), 0, false, 100));
+    else if (word == "--load") args.load_ff = decimal_number(word, value(), 0, true, 100000);
     else if (word == "--netlist") args.netlist = value();
     else if (word == "--out") args.out = value();
     else if (word == "--decks") args.decks = value();
@@ -504,6 +551,10 @@ Arguments parse(int argc, char** argv) {
     usage("--points-per-deck and --pair serve characterise only");
   if (args.command != "map" && !args.compare_with.empty()) usage("--compare-with serves map only");
   if (args.command != "discover" && !args.list.empty()) usage("--list serves discover only");
+  if (args.command != "design-path" && args.load_ff) usage("--load serves design-path only");
+  if (args.command != "design-path" && args.command != "gate-loads" && !args.slews_ns.empty())
+    usage("--slew serves design-path and gate-loads only");
+  if (args.command == "design-path" && args.slews_ns.size() > 1) usage("design-path takes one --slew");
   // A --decks or --scripts folder is checked whichever command it is given to
   for (auto [option, folder] : {std::pair{"--decks", &args.decks}, std::pair{"--scripts", &args.scripts}}) {
     if (folder->empty()) continue;
@@ -770,7 +821,26 @@ int design_path(const Arguments& args) {
   if (!args.records.empty() && !fs::is_directory(args.records)) throw Error("--records folder " + args.records + " does not exist");
   setup.netlist = fs::absolute(args.netlist).string();
   setup.corner = args.corner;
+  if (!args.slews_ns.empty()) setup.slew = args.slews_ns.front() * 1e-9;
+  if (args.load_ff) setup.load = *args.load_ff * 1e-15;
   return checks::design_path(setup, args.names[0], args.names[1], args.report);
+}
+
+int gate_loads(const Arguments& args) {
+  if (args.output_file.empty() || args.report.empty() || args.names.size() < 2)
+    usage("gate-loads needs -o FOLDER, --report FILE, a library and at least one design");
+  checks::DesignPathSetup setup;
+  setup.tcl = sta_script(args, "design_path.tcl");
+  setup.deck_template = (fs::path(decks_dir(args)) / "design_path.sp").string();
+  setup.folder = fs::absolute(args.output_file).string();
+  setup.records = args.records.empty() ? (fs::absolute("build") / "cells" / args.corner).string() : args.records;
+  if (!args.records.empty() && !fs::is_directory(args.records)) throw Error("--records folder " + args.records + " does not exist");
+  setup.netlist = fs::absolute(args.netlist).string();
+  setup.corner = args.corner;
+  std::vector<double> slews;
+  for (double slew : args.slews_ns.empty() ? std::vector<double>{0.05, 0.5} : args.slews_ns) slews.push_back(slew * 1e-9);
+  std::vector<std::string> designs(args.names.begin() + 1, args.names.end());
+  return checks::gate_loads(setup, args.names[0], designs, slews, args.report);
 }
 
 device::RunOptions device_options(const Arguments& args) {
@@ -1006,6 +1076,7 @@ int main(int argc, char** argv) {
     if (args.command == "formats") return formats(args);
     if (args.command == "map") return map(args);
     if (args.command == "design-path") return design_path(args);
+    if (args.command == "gate-loads") return gate_loads(args);
     if (args.command == "devices") return devices(args);
     if (args.command == "equation") return equation(args);
     if (args.command == "vmin") return vmin_cells(args);

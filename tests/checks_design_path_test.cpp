@@ -358,6 +358,24 @@ TEST(DesignPathWriter, ThreeGatesHoldTheirSideLevelsAndTheSecondFanOut) {
   EXPECT_DOUBLE_EQ(deck.expected.at("slew"), 0.0966e-9);
 }
 
+TEST(DesignPathWriter, ZeroLoadLeavesTheOutputPortToItsCellInputs) {
+  const auto netlist = parse_mapped_netlist(read_case(cases + "three_gates.v"), "three_gates.v");
+  const auto circuit = build_path_circuit(three_gate_path(), netlist, release_logic(), StateRecords());
+  const std::string deck_template = read_case(source + "/decks/design_path.sp");
+  auto settings = deck_settings();
+  settings.load = 0;
+  const auto deck = path_deck(circuit, "path_rise_1", deck_template, kit_ports(circuit), settings);
+  EXPECT_EQ(deck.text.find("Cport"), std::string::npos) << deck.text;
+  EXPECT_NE(deck.text.find("* y, 1 output port without a load of its own\n"), std::string::npos) << deck.text;
+  // The smallest load past zero is written, and a negative one is refused
+  settings.load = 1e-18;
+  EXPECT_NE(path_deck(circuit, "path_rise_1", deck_template, kit_ports(circuit), settings).text.find("Cport2 p2 0 1e-18\n"),
+            std::string::npos);
+  settings.load = -1e-18;
+  expect_error([&] { path_deck(circuit, "path_rise_1", deck_template, kit_ports(circuit), settings); },
+               "needs a load of zero or more");
+}
+
 TEST(DesignPathWriter, EnableStageStartsItsNetAtTheOtherRail) {
   const auto netlist = parse_mapped_netlist(read_case(cases + "enable_path.v"), "enable_path.v");
   const auto paths = parse_path_report(read_case(cases + "enable_path_sta.txt"), "sta.log");

@@ -842,6 +842,8 @@ PathDeck path_deck(const PathCircuit& circuit, const std::string& name, const st
     throw Error("design path deck " + name + " needs a positive slew, window and step");
   if (!(settings.slew_upper > settings.slew_lower) || !(settings.derate > 0))
     throw Error("design path deck " + name + " needs slew thresholds in order and a positive derate");
+  if (!(settings.load >= 0) || !std::isfinite(settings.load))
+    throw Error("design path deck " + name + " needs a load of zero or more on its output ports");
   const double vdd = settings.vdd;
   const double ramp = settings.slew * settings.derate / (settings.slew_upper - settings.slew_lower);
   const std::size_t last = circuit.nets.size() - 1;
@@ -880,8 +882,11 @@ PathDeck path_deck(const PathCircuit& circuit, const std::string& name, const st
 
   for (std::size_t k = 0; k < circuit.nets.size(); ++k) {
     if (circuit.output_ports[k] == 0) continue;
-    loads << "* " << circuit.nets[k] << ", " << circuit.output_ports[k] << " output port" << (circuit.output_ports[k] == 1 ? "" : "s")
-          << "\nCport" << k << " p" << k << " 0 " << spice::deck_number(settings.load * circuit.output_ports[k]) << "\n";
+    loads << "* " << circuit.nets[k] << ", " << circuit.output_ports[k] << " output port" << (circuit.output_ports[k] == 1 ? "" : "s");
+    if (settings.load > 0)
+      loads << "\nCport" << k << " p" << k << " 0 " << spice::deck_number(settings.load * circuit.output_ports[k]) << "\n";
+    else
+      loads << " without a load of its own\n";
   }
   if (loads.tellp() == 0) loads << "* none\n";
   for (const auto& [net, level] : circuit.held)

@@ -212,10 +212,19 @@ struct DesignPathSetup {
   int endpoint_paths = 10;                   // at most, to each endpoint
 };
 
+// The judged path of one endpoint edge
+struct EdgeVerdict {
+  std::string edge;                          // rise or fall
+  std::string path;                          // START ^ to END v
+  std::size_t cells = 0;
+  PathVerdict verdict;
+};
+
 // Times the design in OpenSTA, simulates its worst rise and fall paths in
-// ngspice and writes the report. Returns 1 when a path misses the bound. A run
-// that cannot be done writes a report saying so and throws.
+// ngspice and writes the report, and the judged path of each edge to verdicts
+// when given. Returns 1 when a path misses the bound. A run that cannot be
+// done writes a report saying so and throws.
 int design_path(const DesignPathSetup& setup, const std::string& library, const std::string& design,
-                const std::string& report);
+                const std::string& report, std::vector<EdgeVerdict>* verdicts = nullptr);
 
 }  // namespace probearc::checks

@@ -135,8 +135,9 @@ std::string report_text(const DesignPathSetup& setup, const std::string& library
       << "path to a rising endpoint and its worst path to a falling endpoint at transistor level, and each OpenSTA "
       << "path delay must lie within the specification's " << fixed(100 * kDesignPathBound, 0)
       << "% of the ngspice value.\n\n"
-      << "- Every input has a transition of " << six_digits(setup.slew * 1e9) << " ns, a point of the kit's delay "
-      << "template, and every output a load of " << six_digits(setup.load * 1e15) << " fF.\n"
+      << "- Every input has a transition of " << six_digits(setup.slew * 1e9) << " ns, and "
+      << (setup.load > 0 ? "every output a load of " + six_digits(setup.load * 1e15) + " fF.\n"
+                         : std::string("no output has a load of its own, so an output net carries only the cell inputs on it.\n"))
       << "- OpenSTA listed up to " << setup.paths << " paths to each endpoint edge (report_checks -unconstrained "
       << "-rise_to or -fall_to [all_outputs]). The worst is the one of the largest arrival that ngspice can "
       << "simulate. A path through a three-state disable arc is passed over, because its endpoint goes to high "
@@ -149,7 +150,8 @@ std::string report_text(const DesignPathSetup& setup, const std::string& library
       << "the arc and output edge (the slowest, which the unconditional tables hold) and that gives the edges that "
       << "OpenSTA reports, or else in the first state that the Liberty function shows to sensitise the arc. Every "
       << "other cell input on a path net is its cell with its other inputs tied and its outputs open, every other "
-      << "three-state driver of a path net is disabled, and each output port on a path net carries its load.\n"
+      << "three-state driver of a path net is disabled, and each output port on a path net carries its load"
+      << (setup.load > 0 ? "" : " (none here)") << ".\n"
       << "- The path input is a rail-to-rail ramp of " << fixed(ramp * 1e12, 2) << " ps from the DC operating "
       << "point, and the delay runs from its 50% crossing to the endpoint's 50% crossing of the reported edge.\n\n";
 
@@ -219,7 +221,7 @@ std::string report_text(const DesignPathSetup& setup, const std::string& library
 }  // namespace
 
 int design_path(const DesignPathSetup& setup, const std::string& library, const std::string& design,
-                const std::string& report) {
+                const std::string& report, std::vector<EdgeVerdict>* verdicts) {
   const fs::path folder = fs::absolute(setup.folder);
   try {
     if (setup.folder.empty()) throw Error("design-path needs a run folder");
@@ -342,6 +344,7 @@ int design_path(const DesignPathSetup& setup, const std::string& library, const 
                   << "\n";
       }
       if (!run.worst().verdict.pass) status = 1;
+      if (verdicts) verdicts->push_back({run.edge, path_title(run.worst().path), run.worst().path.stages.size(), run.worst().verdict});
     }
     std::cout << "design path report written to " << report << "\n";
     return status;
