@@ -1,6 +1,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <map>
 #include <sstream>
 
@@ -347,7 +348,7 @@ TEST(LefArea, ReadsTheFootprintAndRefusesAnUnknownCell) {
 TEST(PinCapacitance, Xnor2AAgreesWithAnRcChargeTime) {
   auto folder = scratch("capacitance");
   Characteriser characteriser(corner_named("tt"), options_in(folder));
-  auto [rise, fall] = characteriser.input_capacitance("sg13g2_xnor2_1", xnor2_ports, "A", {"Y"}, {{{"B", true}}});
+  auto [rise, fall] = characteriser.input_capacitance("sg13g2_xnor2_1", xnor2_ports, "A", {"Y"}, {{{"B", true}}}, ChargeWindow::swing);
 
   auto result = run_case(folder, "xnor2_pin_rc", "rc", {"capacitance"});
   ASSERT_TRUE(result.ok) << result.error;
@@ -359,9 +360,65 @@ TEST(PinCapacitance, Xnor2AAgreesWithAnRcChargeTime) {
   fs::remove_all(folder);
 }
 
+// PIN CAPACITANCE OF AN INPUT, SECOND DECK
+// nor4_2 A (B=C=D=0, the one state in which it controls Y) against
+// tests/cases/characterise/nor4_2_pin_charge.sp, written apart: one edge per
+// source, the threshold crossing found with `when` on the pin, a fixed 0.2 ps
+// step. Each edge's mean of the charge over swing to 50% and over the whole
+// edge agrees within 0.5%, and the same deck shows what the figure is for:
+// inv_1 into a capacitor of four times it is within 10% of inv_1 into four of
+// the pins themselves (about 8% slow, as the pin draws a Miller charge that no
+// capacitor does), where four times the charge over swing of the whole edge
+// is more than 13% slow.
+TEST(PinCapacitance, Nor4AInputAgreesWithAnIndependentDeckAndStandsForItsDelay) {
+  auto folder = scratch("capacitance_nor4");
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
+  const std::vector<std::string> nor4_ports{"Y", "A", "B", "C", "D", "VDD", "VSS"};
+  const std::map<std::string, bool> state{{"B", false}, {"C", false}, {"D", false}};
+  const auto [rise, fall] = characteriser.input_capacitance("sg13g2_nor4_2", nor4_ports, "A", {"Y"}, {state}, ChargeWindow::delay_mean);
+  const auto [rise_swing, fall_swing] =
+      characteriser.input_capacitance("sg13g2_nor4_2", nor4_ports, "A", {"Y"}, {state}, ChargeWindow::swing);
+
+  auto deck_with = [&](double load_rise, double load_fall, const std::string& name) {
+    std::string text = spice::render(read(source + "/tests/cases/characterise/nor4_2_pin_charge.sp"),
+                                     {{"netlist", netlist::default_netlist_path()},
+                                      {"load_rise", spice::deck_number(4 * load_rise)},
+                                      {"load_fall", spice::deck_number(4 * load_fall)}},
+                                     "nor4_2_pin_charge.sp");
+    auto result = run_deck(folder, name, text, "charge",
+                           {"rise_to_threshold", "rise_swing", "fall_to_threshold", "fall_swing", "pins_fall_delay",
+                            "cap_fall_delay", "pins_rise_delay", "cap_rise_delay"});
+    EXPECT_TRUE(result.ok) << result.error;
+    return result.values;
+  };
+  const auto ours = deck_with(rise, fall, "ours");
+  const double hand_rise = 0.5 * (ours.at("rise_to_threshold") + ours.at("rise_swing"));
+  const double hand_fall = 0.5 * (ours.at("fall_to_threshold") + ours.at("fall_swing"));
+  std::cout << "nor4_2 A: ours " << rise * 1e15 << " / " << fall * 1e15 << " fF, deck " << hand_rise * 1e15 << " / "
+            << hand_fall * 1e15 << " fF; swing " << rise_swing * 1e15 << " / " << fall_swing * 1e15 << " fF\n";
+  EXPECT_NEAR(rise, hand_rise, 0.005 * hand_rise);
+  EXPECT_NEAR(fall, hand_fall, 0.005 * hand_fall);
+  EXPECT_NEAR(rise_swing, ours.at("rise_swing"), 0.005 * rise_swing);
+  EXPECT_NEAR(fall_swing, ours.at("fall_swing"), 0.005 * fall_swing);
+  // Up to the threshold the pin draws less than over the whole edge
+  EXPECT_LT(ours.at("rise_to_threshold"), 0.85 * ours.at("rise_swing"));
+  EXPECT_LT(ours.at("fall_to_threshold"), 0.85 * ours.at("fall_swing"));
+
+  for (const auto& edge : {std::string("fall"), std::string("rise")}) {
+    const double pins = ours.at("pins_" + edge + "_delay");
+    std::cout << "inv_1 into four pins " << edge << ": " << pins * 1e12 << " ps, into four times ours "
+              << ours.at("cap_" + edge + "_delay") * 1e12 << " ps\n";
+    EXPECT_NEAR(ours.at("cap_" + edge + "_delay"), pins, 0.10 * pins) << edge;
+  }
+  const auto swing = deck_with(rise_swing, fall_swing, "swing");
+  for (const auto& edge : {std::string("fall"), std::string("rise")})
+    EXPECT_GT(swing.at("cap_" + edge + "_delay"), 1.13 * swing.at("pins_" + edge + "_delay")) << edge;
+  fs::remove_all(folder);
+}
+
 TEST(PinCapacitance, NoSideStateFails) {
   auto folder = scratch("capacitance_none");
   Characteriser characteriser(corner_named("tt"), options_in(folder));
-  EXPECT_THROW(characteriser.input_capacitance("sg13g2_xnor2_1", xnor2_ports, "A", {"Y"}, {}), Error);
+  EXPECT_THROW(characteriser.input_capacitance("sg13g2_xnor2_1", xnor2_ports, "A", {"Y"}, {}, ChargeWindow::delay_mean), Error);
   fs::remove_all(folder);
 }

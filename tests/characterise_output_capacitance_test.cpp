@@ -62,7 +62,7 @@ std::pair<double, double> ac_capacitance(const fs::path& folder, const std::stri
 void compare(const std::string& cell, const std::string& deck_name, double bound) {
   auto folder = run_folder(cell);
   Characteriser characteriser(corner_named("tt"), options_in(folder));
-  auto [rise, fall] = characteriser.input_capacitance(cell, tristate_ports, "Z", {}, disabled);
+  auto [rise, fall] = characteriser.input_capacitance(cell, tristate_ports, "Z", {}, disabled, ChargeWindow::swing);
   auto [a_low, a_high] = ac_capacitance(folder, deck_name);
   double small_signal = (a_low + a_high) / 2;
   std::cout << cell << " Z disabled: charge rise " << rise * 1e15 << " fF, fall " << fall * 1e15 << " fF; ac at VDD/2 "

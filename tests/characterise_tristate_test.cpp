@@ -117,7 +117,7 @@ TEST(EnableArc, Ebufn2AtATotalLoadAgreesWithAHandDeck) {
   auto folder = scratch("total");
   Characteriser characteriser(corner_named("tt"), options_in(folder));
   const std::vector<std::map<std::string, bool>> disabled{{{"A", false}, {"TE_B", true}}, {{"A", true}, {"TE_B", true}}};
-  auto [rise, fall] = characteriser.input_capacitance("sg13g2_ebufn_2", tristate_ports, "Z", {}, disabled);
+  auto [rise, fall] = characteriser.input_capacitance("sg13g2_ebufn_2", tristate_ports, "Z", {}, disabled, ChargeWindow::swing);
   OutputLoad load{rise, fall};
   const double total = 10e-15;
   const double grid = total - fall + load.least();

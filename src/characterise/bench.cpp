@@ -392,7 +392,8 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
 
 std::pair<double, double> Characteriser::input_capacitance(const std::string& cell_name, const std::vector<std::string>& ports,
                                                            const std::string& pin, const std::vector<std::string>& outputs,
-                                                           const std::vector<std::map<std::string, bool>>& states) {
+                                                           const std::vector<std::map<std::string, bool>>& states,
+                                                           ChargeWindow window) {
   if (states.empty()) throw Error("no side state to measure the capacitance of " + cell_name + "/" + pin);
   const Thresholds& t = thresholds_;
   const double vdd = corner_.vdd;
@@ -425,6 +426,8 @@ std::pair<double, double> Characteriser::input_capacitance(const std::string& ce
         {"t_rise_to", number(t1)},
         {"t_fall_from", number(t1)},
         {"t_fall_to", number(tstop)},
+        {"t_rise_threshold", number(t0 + t.output_rise * ramp)},
+        {"t_fall_threshold", number(t1 + (1 - t.output_fall) * ramp)},
         {"pin", pin},
         {"input_slew_from", number(t.slew_lower_rise * vdd)},
         {"input_slew_to", number(t.slew_upper_rise * vdd)},
@@ -434,7 +437,7 @@ std::pair<double, double> Characteriser::input_capacitance(const std::string& ce
     points += spice::render(cap_point_template_, fields, options_.decks_dir + "/capacitance_point.ctl");
     spice::Point point;
     point.tag = tag;
-    point.results = {"charge_rise", "charge_fall"};
+    point.results = {"charge_rise", "charge_fall", "charge_rise_threshold", "charge_fall_threshold"};
     point.expected["slew"] = slew * t.derate;
     point.expected["vdd"] = vdd;
     for (const auto& [side_pin, level] : states[k]) point.expected["v_" + side_pin] = level ? vdd : 0.0;
@@ -457,8 +460,17 @@ std::pair<double, double> Characteriser::input_capacitance(const std::string& ce
     if (!outcome.from_cache) ++transients_;
     if (!point.ok) throw Error("capacitance of " + cell_name + "/" + pin + " failed: " + point.error);
     // The source delivers charge into the pin while it rises, which ngspice reports as negative current.
-    rise += -point.values.at("charge_rise") / vdd;
-    fall += point.values.at("charge_fall") / vdd;
+    const double rise_swing = -point.values.at("charge_rise") / vdd;
+    const double fall_swing = point.values.at("charge_fall") / vdd;
+    if (window == ChargeWindow::swing) {
+      rise += rise_swing;
+      fall += fall_swing;
+    } else {
+      // The rising edge reaches its threshold after output_rise of the swing,
+      // and the falling edge after 1 - output_fall of it
+      rise += 0.5 * (rise_swing - point.values.at("charge_rise_threshold") / (t.output_rise * vdd));
+      fall += 0.5 * (fall_swing + point.values.at("charge_fall_threshold") / ((1 - t.output_fall) * vdd));
+    }
   }
   rise /= outcome.points.size();
   fall /= outcome.points.size();

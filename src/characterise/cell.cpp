@@ -215,7 +215,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
     std::vector<std::string> others;
     for (const auto& output : outputs)
       if (output != proof.output) others.push_back(output);
-    const auto capacitance = input_capacitance(cell_name, cell.ports, proof.output, others, disabled);
+    const auto capacitance = input_capacitance(cell_name, cell.ports, proof.output, others, disabled, ChargeWindow::swing);
     record.output_capacitance[proof.output] = capacitance;
     OutputLoad& load = record.output_load[proof.output];
     load.rise = liberty::written_value(capacitance.first / cap_unit) * cap_unit;
@@ -701,7 +701,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       if (arc.related_pin == pin)
         for (const auto& side : arc.states)
           if (std::find(states.begin(), states.end(), side.values) == states.end()) states.push_back(side.values);
-    record.pin_capacitance[pin] = input_capacitance(cell_name, cell.ports, pin, outputs, states);
+    record.pin_capacitance[pin] = input_capacitance(cell_name, cell.ports, pin, outputs, states, ChargeWindow::delay_mean);
   }
 
   bool any_pair_failed = std::any_of(record.pairs.begin(), record.pairs.end(), [](const PairRecord& p) { return !p.ok; });

@@ -154,6 +154,22 @@ struct LoadSearch {
 double search_load(double load, double transition, double slope, const std::function<double(double)>& transition_at,
                    const LoadSearch& search);
 
+// PIN CAPACITANCE
+// How the charge that a pin draws over a rail-to-rail ramp at the second
+// template slew becomes its capacitance, for each edge.
+enum class ChargeWindow {
+  // Charge over swing of the whole edge, settled: a three-state output with
+  // its driver off, whose capacitance the specification asks for so.
+  swing,
+  // The mean of the charge over swing up to the delay threshold of the edge
+  // (output_threshold_pct, where the driving cell's delay ends) and of the
+  // whole edge: an input. Up to the threshold the charge sets the driver's
+  // delay. The rest (the Miller charge while the pin's own cell switches, and
+  // the channel charge near the rail) comes after the net has crossed it, and
+  // shapes only the tail of the net's transition.
+  delay_mean,
+};
+
 // LOAD OF AN OUTPUT
 // A three-state output's tables are indexed by the total load on its net, the
 // pin's own capacitance of the table's edge included, as OpenSTA and the kit
@@ -225,7 +241,8 @@ class Characteriser {
                                            const std::vector<Stimulus>& stimuli, std::vector<std::string>* errors);
   std::pair<double, double> input_capacitance(const std::string& cell_name, const std::vector<std::string>& ports,
                                               const std::string& pin, const std::vector<std::string>& outputs,
-                                              const std::vector<std::map<std::string, bool>>& states);
+                                              const std::vector<std::map<std::string, bool>>& states,
+                                              ChargeWindow window);
   const Thresholds& thresholds() const { return thresholds_; }
   const liberty::Header& header() const { return header_; }
   long transients() const { return transients_; }

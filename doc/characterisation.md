@@ -26,10 +26,10 @@ The header of the shipped Liberty of the same corner gives the thresholds, the s
 | transition | output between the 20% and 80% thresholds, divided by the derate (the derate is 1 at tt) |
 | load | ideal capacitor to VSS of the index_2 value; for a three-state output, index_2 is the total load and the capacitor is index_2 less the pin's written capacitance of the table's edge (below) |
 | side inputs | DC sources at VSS or VDD as the state says |
-| pin capacitance | charge over swing of the pin's source for a rail-to-rail ramp at the second template slew, rise and fall apart, averaged over every side state in which the pin controls an output, with the outputs at the smallest template load |
+| pin capacitance | for a rail-to-rail ramp at the second template slew, rise and fall apart, the mean of two charges over swing drawn from the pin's source: up to the edge's delay threshold (output_threshold_pct, where the driving cell's delay ends), and over the whole edge until it has settled; averaged over every side state in which the pin controls an output, with the outputs at the smallest template load (below) |
 | enable arc | the output starts at the rail opposite to its new level, held there by `.ic` during the operating point while the driver is off and released at the start of the transient; delay and transition as above |
 | disable arc | the output is held at VDD/2 by an ideal source; delay from the input's 50% to the first fall of the pin current through 10% of its value at the operating point; transition from its first fall through 80% to its first fall through 20%, over the derate; cell_rise holds 0 to Z (the driver was pulling low) and cell_fall 1 to Z |
-| three-state output capacitance | as pin capacitance, on the output pin with the driver disabled, averaged over every input vector that gives Z, written as the output's capacitance, rise_capacitance and fall_capacitance |
+| three-state output capacitance | charge over swing of the whole settled edge for the same ramp, on the output pin with the driver disabled, averaged over every input vector that gives Z, written as the output's capacitance, rise_capacitance and fall_capacitance |
 | max_capacitance | the load at which the slower output edge, driven by the fastest template slew, reaches the header's default_max_transition, over every side state of every combinational and enable arc to the output, within 0.5% and rounded down to four figures; a total load for a three-state output |
 | area | the cell's footprint from the kit's LEF (SIZE), the one value not from our runs or the header |
 
