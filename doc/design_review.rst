@@ -482,3 +482,10 @@ covers stands in signoff/pending.
        cells) against +9.37% and +7.55%. The pFET-length fault on ebufn_2 is
        caught by the offset check.
 
+   * - DR43
+     - Inputs written as whole-edge charge over swing made OpenSTA 21% slow
+       on nets of gate inputs.
+     - high
+     - Input capacitance: mean of charge over swing to the delay threshold
+       and over the edge.
+     - ``make gate-loads`` (28 paths at tt: -9.09% to +8.84%).

@@ -8,7 +8,7 @@ On a fresh machine, from the project root:
 
 ```
 make lib     # the release cells at tt: build/lib/tt/probearc_tt.lib
-make test    # unit tests, then discovery, kit comparison, replay, timed paths, formats, mapping, device extraction and Vmin on the CI sample, and inv_1 at the slow corner
+make test    # unit tests, then discovery, kit comparison, replay, timed paths, paths into nets of gate inputs, formats, mapping, device extraction and Vmin on the CI sample, and inv_1 at the slow corner
 ```
 
 Both install the Debian packages that they need (`tools/install-deps`, run as root) and build with CMake. `make lib JOBS=N` sets the number of ngspice workers, one thread each. `probearc --help` lists the subcommands, and `probearc COMMAND --help` gives a command's arguments, defaults and the folders that it writes. probearc can be run from any folder, because it reads its deck templates and its OpenSTA and Yosys scripts from the decks/ and sta/ folders of the source tree that it was built from, or from `--decks DIR` and `--scripts DIR`.
@@ -39,7 +39,7 @@ signoff run signoff/stdcell_1p2V_release.toml    # tt, slow_1p08V_125C and fast_
 signoff run signoff/stdcell_1p5V_release.toml    # typ_1p50V_25C, slow_1p35V_125C and fast_1p65V_m40C
 ```
 
-SET and CELLS work at every corner as at tt. At a corner other than tt, `make checks` runs discovery, the kit comparison against that corner's shipped tables, the replay and the disable replay, the timed paths, the offset, the formats check, both mappings, the ALU's worst paths and the Vmin of every written cell at the corner's process and temperature (build/reports/SET/vmin_ss_125C.md). Vmin does not depend on the library's supply, so each library's `probearc_vmin` comes from Vmin at its process and temperature, and slow_1p08V_125C and slow_1p35V_125C share one Vmin run. The process corners ff, ss, fs and sf at 1.2 V and 25 C serve device extraction, equation (1), Vmin and Monte Carlo, and have no Liberty. The limits of each further corner are the project's copies of the shared limits files (signoff/stdcell_CORNER.limits.toml). CI builds sg13g2_inv_1 at tt and at slow_1p08V_125C (`make corners-ci`, SET=corners), replays it there and signs it off with signoff/stdcell_corners.toml.
+SET and CELLS work at every corner as at tt. At a corner other than tt, `make checks` runs discovery, the kit comparison against that corner's shipped tables, the replay and the disable replay, the timed paths, the paths into nets of gate inputs (`make gate-loads`), the offset, the formats check, both mappings, the ALU's worst paths and the Vmin of every written cell at the corner's process and temperature (build/reports/SET/vmin_ss_125C.md). Vmin does not depend on the library's supply, so each library's `probearc_vmin` comes from Vmin at its process and temperature, and slow_1p08V_125C and slow_1p35V_125C share one Vmin run. The process corners ff, ss, fs and sf at 1.2 V and 25 C serve device extraction, equation (1), Vmin and Monte Carlo, and have no Liberty. The limits of each further corner are the project's copies of the shared limits files (signoff/stdcell_CORNER.limits.toml). CI builds sg13g2_inv_1 at tt and at slow_1p08V_125C (`make corners-ci`, SET=corners), replays it there and signs it off with signoff/stdcell_corners.toml.
 
 In the corner runs whose reports are in reports/ (at 8aa75cb, doc/characterisation.md, "The further corners"), every release cell was written at four corners, and at fast_1p65V_m40C ebufn_2 and einvn_8 were left out because their enable tables did not converge. Every replayed point met its bound, the timed paths and the ALU's worst paths came within 4% of ngspice, and both family configurations gave SIGNOFF OPEN, with kit medians of 3.3% to 3.8% and only the tool rows of the three-state cells and the two left-out cells open.
 
@@ -53,7 +53,7 @@ make checks CELLS="sg13g2_nand3_1 sg13g2_o21ai_1"   # its checks, and build/lib/
 signoff run build/lib/tt/cells/stdcell_cells.toml
 ```
 
-Every name is checked against the netlist before anything is simulated, and an unknown name fails with the nearest cell names. A sequential cell, or a fill or decap cell without an output, stops with its reason, because only combinational and three-state cells are characterised so far. The library is merged again whenever the list changes, while each cell's own results under build/cells/CORNER serve every set. On such a list `make checks` runs discovery and the kit comparison, the replay at unseen points with max_capacitance and the disable replay, the OpenSTA offset where a cell has a three-state output, and Vmin at tt. It then writes the sign-off configuration, which includes the locked tt limits and lists every cell of CELLS. The timed paths, the formats check and the mapping are built on the release cells, so they do not run on a CELLS list. `make test CELLS="..."` runs the unit tests first.
+Every name is checked against the netlist before anything is simulated, and an unknown name fails with the nearest cell names. A sequential cell, or a fill or decap cell without an output, stops with its reason, because only combinational and three-state cells are characterised so far. The library is merged again whenever the list changes, while each cell's own results under build/cells/CORNER serve every set. On such a list `make checks` runs discovery and the kit comparison, the replay at unseen points with max_capacitance and the disable replay, the OpenSTA offset where a cell has a three-state output, and Vmin at tt. It then writes the sign-off configuration, which includes the locked tt limits and lists every cell of CELLS. The timed paths, the paths into nets of gate inputs, the formats check and the mapping are built on the release cells, so they do not run on a CELLS list. `make test CELLS="..."` runs the unit tests first.
 
 At fff69d7, sg13g2_nand3_1 and sg13g2_o21ai_1 took 169 s to characterise and 48 s of checks on 4 workers. The signoff command gave SIGNOFF PASS with a kit median error of 4.3%, and the worst replayed point used 0.49 of the bound.
 
@@ -68,7 +68,7 @@ make test TEST_SET=kit                 # unit tests, the kit set's checks and th
 signoff run signoff/stdcell_kit.toml
 ```
 
-`probearc discover --list FILE` runs discovery on every cell of the netlist, writes the accepted names to FILE and prints each refused cell with its reason. Discovery refuses a sequential cell, a cell that holds a device other than a transistor (the antenna diode) and a cell without an output (the fill and decap cells). make keeps the list in build/lib/tt/kit/discovered.txt and takes the set's cells from it, so the Makefile names none of them. On this set `make checks` runs discovery and the kit comparison, the replay, the timed paths, the offset, the formats check, the Vmin of every written cell at tt (build/reports/kit/vmin_tt_25C.md) and the design checks below. The device terms and Monte Carlo stay with the release and sample sets. As for a CELLS list, each cell's own results under build/cells/tt serve every set.
+`probearc discover --list FILE` runs discovery on every cell of the netlist, writes the accepted names to FILE and prints each refused cell with its reason. Discovery refuses a sequential cell, a cell that holds a device other than a transistor (the antenna diode) and a cell without an output (the fill and decap cells). make keeps the list in build/lib/tt/kit/discovered.txt and takes the set's cells from it, so the Makefile names none of them. On this set `make checks` runs discovery and the kit comparison, the replay, the timed paths, the paths into nets of gate inputs, the offset, the formats check, the Vmin of every written cell at tt (build/reports/kit/vmin_tt_25C.md) and the design checks below. The device terms and Monte Carlo stay with the release and sample sets. As for a CELLS list, each cell's own results under build/cells/tt serve every set.
 
 In the run whose reports are in reports/kit, all 58 cells were written, every replayed point met its bound, the ALU's worst paths came within 2.2% of ngspice, and `signoff run signoff/stdcell_kit.toml` gave SIGNOFF OPEN with only the tool rows of the three-state cells open (doc/characterisation.md, "The kit set").
 

@@ -33,6 +33,16 @@ The header of the shipped Liberty of the same corner gives the thresholds, the s
 | max_capacitance | the load at which the slower output edge, driven by the fastest template slew, reaches the header's default_max_transition, over every side state of every combinational and enable arc to the output, within 0.5% and rounded down to four figures; a total load for a three-state output |
 | area | the cell's footprint from the kit's LEF (SIZE), the one value not from our runs or the header |
 
+An input's capacitance is a load to the timing tool, which adds it to the net and reads the driver's tables at that total, so what it must stand for is the charge that the pin draws before the driving net crosses its delay threshold, together with the slower tail that the rest of its charge gives the net's transition. Much of a pin's charge over a whole edge flows after that crossing: the Miller charge while the pin's own cell switches, and the channel charge near the rail. The deck integrates the pin's charge both up to the threshold and over the whole settled edge, and the written rise and fall capacitance is the mean of the two charges over their swings. At tt it is 0.85 to 0.97 of the whole edge's charge over swing on every input of the release cells (einvn_8 TE_B rise 1.03), and 0.85 to 0.87 on inv_1 A, nand2_1 A and einvn_8 A. `make gate-loads` (below) judges the choice on nets of gate inputs, with the library of 45648d6's sources, which wrote the whole edge's charge over swing, the present one, and a copy of the present one in which each input capacitance is its charge up to the threshold alone:
+
+| input capacitance written | short paths into gate inputs (20 paths) | chains with a fanout of four (8 paths) |
+|---|---|---|
+| charge over swing of the whole edge | 16 miss, +1.18% to +21.23% (inv_1 into two einvn_8) | -0.41% to +5.09% |
+| the mean of the two (written) | -2.55% to +8.84% | -9.09% to -2.45% |
+| charge over swing up to the threshold | -8.96% to -0.25% | 8 miss, -10.06% to -17.74% |
+
+The written choice is the one of the three that holds both kinds of net. A single capacitance cannot do better on both: the short paths need less of the late charge, and the chains need it for the slower tail of each net, which a lumped capacitor does not give, and their worst errors lie on either side of zero. The test PinCapacitance.Nor4AInputAgreesWithAnIndependentDeckAndStandsForItsDelay compares nor4_2 A with a deck written apart (tests/cases/characterise/nor4_2_pin_charge.sp): 5.706 and 5.582 fF against 5.708 and 5.592 fF for rise and fall, within 0.5%. In the same deck inv_1 drives four nor4_2 A pins, and then a capacitor of four times the written value, and the two delays agree within 10% (+8.6% falling, +7.6% rising), where four times the whole edge's charge over swing is more than 13% slow. The signoff command compares a pin capacitance with the whole edge's charge over swing within a factor of 1.35.
+
 Every output edge is its own transient, which starts from the DC operating point of its starting input vector. Internal nodes of a series stack keep the charge of an earlier edge for hundreds of nanoseconds, so an edge that follows the opposite one in the same transient is faster than an edge from the steady state (nor4_2 A to Y cell_rise at 285 ps and 3.65 fF: 179.4 ps from DC, 162.3 ps 2 ns after the opposite edge). NLDM tables assume an input that has been stable since long before the edge, and the kit's tables agree with the DC start. Both edges of a side state share an ngspice session as two transients.
 
 The maximum time step is a twentieth of the shorter of the expected delay's size (at least 10 ps, plus 1 ps) and output transition, and never below 0.05 ps. A negative delay counts by its size, because the enable rise of ebufn_2 at 2.5 ns slew and 1 fF is -189 ps, and taking it as zero ran 4 ns transients at 0.05 ps. A delay under 10 ps counts as 10 ps, because the 2 ps floor of the bound rules there. The expected values come from the screening runs of the state. The plan's fiftieth was not kept, because on mux4_1 at 2.04 ns slew and 9 to 16 fF a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, at a quarter of the run time. `stop when` ends each run once the input ramp is over and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The step test (tests/characterise_step_test.cpp, in CI) runs the costliest pin pair of mux4_1 (S1 to X, both representative states) at 18.6 ps with 0.6241 pF and at 2.5074 ns with 1 fF, at the planned step and at a tenth of it. Delay and transition agree within 0.2% (or 0.08 ps, the step's share of the 2 ps floor) at every corner and edge, at 0.32 of that allowance at worst, and ten times the step misses it by 2 to 15 times. The grid's four corner points themselves come from the screening runs, whose step is planned before any point is known, and the test does not cover them.
@@ -76,6 +86,8 @@ The unseen-point replay (`probearc replay`) re-runs every table at one fresh poi
 An enable edge of the replay starts with its output held at the other rail by `.ic`, as in characterisation. Disable tables are replayed by a bench of their own (decks/replay_disable.sp and decks/replay_disable_point.ctl), because the signoff command does not simulate them. It holds the pin at VDD/2 with an ideal source behind a 0 V ammeter, takes the enabled current as the mean over a stretch before a PULSE edge, and finds the 10%, 80% and 20% crossings of the normalised current with `when`. A test compares the disable delay of ebufn_2 at 96.6 ps with a deck written by hand that holds the pin with a precharged 1 nF capacitor (within 3%, both edges).
 
 The timed paths are generated from sta/chain.txt by `probearc chain`, which keeps the stages whose cell the library holds and writes the Verilog for OpenSTA and the ngspice deck of the same chain. Each input edge runs in its own transient from DC. The deck takes its model section, supply and temperature from the corner table, and its measure levels and input ramp from the thresholds and slew_derate_from_library of the library's header, which must be at that corner. OpenSTA sets the same 0.1 ns transition on the input port, and the ramp is that transition times the derate over the span of the slew thresholds (166.67 ps rail to rail at every Liberty corner of the kit).
+
+In the chain every net carries one gate input beside its driver's own output capacitance, so a wrong input capacitance hides there. `make gate-loads` (`probearc gate-loads`) times the designs of sta/gate_loads, whose end net is an output port without a load of its own and so carries cell inputs alone: inv_1 and nand2_1 into eight inv_1, two inv_1 into two einvn_8 A pins and into four nor4_2 A pins, inv_1 and ebufn_2 into four einvn_8 A pins and into four mux4_1 S0 pins, and two chains (the eight release cells in the order of sta/chain.txt, and the six of the CI sample) whose every path net also drives three more copies of its next stage. Each runs through `probearc design-path` (below) at input transitions of 0.05 and 0.5 ns, with both edges judged at the specification's 10%. The side inputs are tied by the designs' constants, and every load cell is in the deck with its other inputs tied and its outputs open, so a load cell's own fan-out is not simulated. A design with a cell that the library lacks is named as left out, as the sample leaves out the four that hold einvn_8 or mux4_1. On the library of 45648d6's sources the check gives the figures of a separate run of the same six short paths, written apart from design-path, within 0.0001 ns (nand2_1 into eight inv_1, falling end at 0.05 ns: 0.1921 ns in OpenSTA against 0.1586 ns in ngspice).
 
 ### Formats and mapping
 
