@@ -2,7 +2,11 @@
 .include {{models}}
 .include {{netlist}}
 .temp {{temperature}}
-.option num_threads=1
+* noopiter: the operating point starts with gmin stepping. A path deck holds
+* many cells whose outputs are open, and on the release chain with a fanout
+* of four at slow_1p08V_125C the first plain Newton iteration found a singular
+* matrix before gmin stepping reached the same solution as it does here.
+.option num_threads=1 noopiter
 
 * SUPPLIES AND TIES
 VDD vdd 0 {{vdd}}
