@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/design_path_tt.md, written by the last run of its make target at commit dd80221, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/design_path_tt.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
 # Worst design paths
 
 OpenSTA timed the mapped netlist build/map/release/tt/alu16/mapped.v (module alu16, 779 cells) with the library build/lib/tt/probearc_tt.lib. ngspice then simulated its worst path to a rising endpoint and its worst path to a falling endpoint at transistor level, and each OpenSTA path delay must lie within the specification's 10% of the ngspice value.
@@ -143,14 +143,14 @@ operation[2] v to bus[15] v, 2897.63 ps in OpenSTA and 3061.41 ps in ngspice. Th
 | 14 | _0847_ | sg13g2_nand2_1 | A to Y | v to ^ | _0060_ | 47.15 | 52.65 | B=1 | record, combinational state 1 of 1 for the rising output |
 | 15 | _0850_ | sg13g2_nand2_1 | A to Y | ^ to v | _0063_ | 58.79 | 56.77 | B=1 | record, combinational state 1 of 1 for the falling output |
 | 16 | _0857_ | sg13g2_a221oi_1 | B1 to Y | v to ^ | _0070_ | 147.44 | 148.68 | A1=1 A2=0 B2=1 C1=0 | record, combinational state 1 of 2 for the rising output |
-| 17 | _0858_ | sg13g2_nor4_2 | D to Y | ^ to v | _0071_ | 65.86 | 67.63 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
+| 17 | _0858_ | sg13g2_nor4_2 | D to Y | ^ to v | _0071_ | 65.86 | 67.62 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
 | 18 | _0859_ | sg13g2_a221oi_1 | C1 to Y | v to ^ | _0072_ | 132.10 | 129.76 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 4 for the rising output |
-| 19 | _0860_ | sg13g2_nor4_2 | D to Y | ^ to v | _0073_ | 77.87 | 80.57 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
+| 19 | _0860_ | sg13g2_nor4_2 | D to Y | ^ to v | _0073_ | 77.87 | 80.58 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
 | 20 | _0861_ | sg13g2_a221oi_1 | C1 to Y | v to ^ | _0074_ | 133.95 | 134.37 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 4 for the rising output |
 | 21 | _0862_ | sg13g2_nor4_2 | D to Y | ^ to v | _0075_ | 77.87 | 80.70 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
 | 22 | _0863_ | sg13g2_a221oi_1 | C1 to Y | v to ^ | _0076_ | 163.34 | 161.64 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 4 for the rising output |
-| 23 | _0864_ | sg13g2_nor4_2 | D to Y | ^ to v | _0077_ | 81.38 | 94.37 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
-| 24 | _0865_ | sg13g2_inv_1 | A to Y | v to ^ | _0078_ | 39.30 | 40.83 | none | record, combinational state 1 of 1 for the rising output |
+| 23 | _0864_ | sg13g2_nor4_2 | D to Y | ^ to v | _0077_ | 81.38 | 94.36 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
+| 24 | _0865_ | sg13g2_inv_1 | A to Y | v to ^ | _0078_ | 39.30 | 40.84 | none | record, combinational state 1 of 1 for the rising output |
 | 25 | _0866_ | sg13g2_nand2_1 | A to Y | ^ to v | _0079_ | 54.59 | 52.80 | B=1 | record, combinational state 1 of 1 for the falling output |
 | 26 | _1469_ | sg13g2_nand2_1 | A to Y | v to ^ | _0688_ | 50.50 | 56.35 | B=1 | record, combinational state 1 of 1 for the rising output |
 | 27 | _1474_ | sg13g2_nand2_1 | A to Y | ^ to v | _0694_ | 46.50 | 47.43 | B=1 | record, combinational state 1 of 1 for the falling output |

@@ -1,4 +1,4 @@
-<!-- Copied from build/reports/release/formats_fast_1p32V_m40C.md of the corner run as make reports copies it, written by the last run of its make target with the binary of 9b1865d (make paths formats), 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/formats_fast_1p32V_m40C.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
 # Formats
 
 OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is fast_1p32V_m40C, whose header wraps each cell file and is the header of the merged library.
@@ -23,10 +23,10 @@ OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 d
 
 | path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|
-| rise | 8 | 0.469716 | 0.470800 | +1.0836 | 0.4010 | miss |
-| fall | 8 | 0.669710 | 0.669700 | -0.0098 | 0.4010 | pass |
-| long_rise | 16 | 1.104097 | 1.107500 | +3.4031 | 0.8010 | miss |
-| long_fall | 16 | 1.109269 | 1.108300 | -0.9689 | 0.8010 | miss |
+| rise | 8 | 0.457153 | 0.458300 | +1.1474 | 0.4010 | miss |
+| fall | 8 | 0.645762 | 0.645800 | +0.0377 | 0.4010 | pass |
+| long_rise | 16 | 1.066488 | 1.070100 | +3.6120 | 0.8010 | miss |
+| long_fall | 16 | 1.071564 | 1.070700 | -0.8635 | 0.8010 | miss |
 
 3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
 

@@ -1,4 +1,4 @@
-<!-- Copied from build/reports/release/formats_fast_1p65V_m40C.md of the corner run as make reports copies it, written by the last run of its make target with the binary of 9b1865d (make paths formats), 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/formats_fast_1p65V_m40C.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
 # Formats
 
 OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is fast_1p65V_m40C, whose header wraps each cell file and is the header of the merged library.
@@ -21,10 +21,10 @@ OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 d
 
 | path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|
-| rise | 6 | 0.305263 | 0.307600 | +2.3367 | 0.3010 | miss |
-| fall | 6 | 0.321197 | 0.321400 | +0.2028 | 0.3010 | pass |
-| long_rise | 12 | 0.589258 | 0.591600 | +2.3417 | 0.6010 | miss |
-| long_fall | 12 | 0.615587 | 0.617600 | +2.0127 | 0.6010 | miss |
+| rise | 6 | 0.299243 | 0.301000 | +1.7574 | 0.3010 | miss |
+| fall | 6 | 0.315069 | 0.315300 | +0.2308 | 0.3010 | pass |
+| long_rise | 12 | 0.576468 | 0.577800 | +1.3320 | 0.6010 | miss |
+| long_fall | 12 | 0.602680 | 0.604700 | +2.0196 | 0.6010 | miss |
 
 3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
 

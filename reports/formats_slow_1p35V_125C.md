@@ -1,4 +1,4 @@
-<!-- Copied from build/reports/release/formats_slow_1p35V_125C.md of the corner run as make reports copies it, written by the last run of its make target with the binary of 9b1865d (make paths formats), 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/formats_slow_1p35V_125C.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
 # Formats
 
 OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is slow_1p35V_125C, whose header wraps each cell file and is the header of the merged library.
@@ -23,10 +23,10 @@ OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 d
 
 | path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|
-| rise | 8 | 0.715145 | 0.716600 | +1.4549 | 0.4010 | miss |
-| fall | 8 | 1.005473 | 1.005400 | -0.0732 | 0.4010 | pass |
-| long_rise | 16 | 1.682866 | 1.688100 | +5.2341 | 0.8010 | miss |
-| long_fall | 16 | 1.689521 | 1.687700 | -1.8212 | 0.8010 | miss |
+| rise | 8 | 0.694872 | 0.696200 | +1.3275 | 0.4010 | miss |
+| fall | 8 | 0.968345 | 0.968400 | +0.0555 | 0.4010 | pass |
+| long_rise | 16 | 1.623768 | 1.628900 | +5.1317 | 0.8010 | miss |
+| long_fall | 16 | 1.630202 | 1.628500 | -1.7023 | 0.8010 | miss |
 
 3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
 

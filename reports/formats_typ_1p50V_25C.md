@@ -1,4 +1,4 @@
-<!-- Copied from build/reports/release/formats_typ_1p50V_25C.md of the corner run as make reports copies it, written by the last run of its make target with the binary of 9b1865d (make paths formats), 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/formats_typ_1p50V_25C.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
 # Formats
 
 OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is typ_1p50V_25C, whose header wraps each cell file and is the header of the merged library.
@@ -23,10 +23,10 @@ OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 d
 
 | path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|
-| rise | 8 | 0.472290 | 0.473800 | +1.5099 | 0.4010 | miss |
-| fall | 8 | 0.675736 | 0.675600 | -0.1361 | 0.4010 | pass |
-| long_rise | 16 | 1.113952 | 1.118300 | +4.3481 | 0.8010 | miss |
-| long_fall | 16 | 1.121469 | 1.120600 | -0.8694 | 0.8010 | miss |
+| rise | 8 | 0.459927 | 0.461000 | +1.0730 | 0.4010 | miss |
+| fall | 8 | 0.653672 | 0.653700 | +0.0283 | 0.4010 | pass |
+| long_rise | 16 | 1.078463 | 1.082500 | +4.0368 | 0.8010 | miss |
+| long_fall | 16 | 1.085781 | 1.084600 | -1.1807 | 0.8010 | miss |
 
 3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
 

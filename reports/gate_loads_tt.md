@@ -1,10 +1,14 @@
-<!-- Copied by make reports from build/reports/release/gate_loads_tt.md, written by the last run of its make target at commit dd80221, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/gate_loads_tt.md, written by the last run of its make target at commit 09e3015, 2026-12-21. -->
 # Timed paths into nets of gate inputs
 
 Each design of sta/gate_loads ends on an output port that has no load of its own, so its end net carries only the cell inputs on it: short paths into many gate inputs, and chains whose every net also drives three more copies of its next stage. `probearc design-path` timed each with the library build/lib/tt/probearc_tt.lib at tt in OpenSTA and at transistor level in ngspice, at each input transition, and each OpenSTA path delay must lie within the specification's 10% of the ngspice value over whole timed paths. The path's side inputs are tied by the design's constants, and every load cell is in the deck with its other inputs tied and its outputs open. Each run's own report, with its stages, is design_path.md in the run folder DESIGN_TRANSITION.
 
 | design | input transition (ns) | endpoint edge | cells | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|---|---|---|
+| combinational_chain_fanout4 | 0.05 | rise | 6 | 0.9101 | 0.9178 | -0.83% | pass |
+| combinational_chain_fanout4 | 0.05 | fall | 6 | 0.9185 | 0.9742 | -5.72% | pass |
+| combinational_chain_fanout4 | 0.5 | rise | 6 | 1.0315 | 1.0278 | +0.36% | pass |
+| combinational_chain_fanout4 | 0.5 | fall | 6 | 1.0434 | 1.0902 | -4.29% | pass |
 | ebufn_four_einvn8 | 0.05 | rise | 2 | 0.3441 | 0.3357 | +2.50% | pass |
 | ebufn_four_einvn8 | 0.05 | fall | 2 | 0.2704 | 0.2511 | +7.67% | pass |
 | ebufn_four_einvn8 | 0.5 | rise | 2 | 0.4340 | 0.4203 | +3.25% | pass |
@@ -34,4 +38,4 @@ Each design of sta/gate_loads ends on an output port that has no load of its own
 | sample_chain_fanout4 | 0.5 | rise | 6 | 0.9537 | 0.9776 | -2.45% | pass |
 | sample_chain_fanout4 | 0.5 | fall | 6 | 0.9133 | 0.9555 | -4.41% | pass |
 
-All 28 paths pass. The largest error is -9.09%, release_chain_fanout4 at 0.05 ns, rise.
+All 32 paths pass. The largest error is -9.09%, release_chain_fanout4 at 0.05 ns, rise.

@@ -1,4 +1,4 @@
-<!-- Copied from build/reports/release/timed_paths_slow_1p08V_125C.md of the corner run as make reports copies it, written by the last run of its make target with the binary of 9b1865d (make paths formats), 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/timed_paths_slow_1p08V_125C.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
 # Timed paths
 
 OpenSTA times the chain that `probearc chain` builds from sta/chain.txt with the library under test, and ngspice simulates the same chain at transistor level, each input edge in its own transient from its DC operating point. A stage whose cell the library lacks is left out of both. Every path is timed twice, without wires and with 2 fF on every stage output net (chain.spef in OpenSTA and the same capacitors in the deck). Each path delay must lie within 10% of the ngspice value.
@@ -7,19 +7,19 @@ OpenSTA times the chain that `probearc chain` builds from sta/chain.txt with the
 
 | path | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|
-| rise | 0.9958 | 0.9818 | +1.43% | pass |
-| fall | 1.4167 | 1.3938 | +1.64% | pass |
-| long_rise | 2.3664 | 2.3323 | +1.46% | pass |
-| long_fall | 2.3699 | 2.3367 | +1.42% | pass |
+| rise | 0.9607 | 0.9818 | -2.15% | pass |
+| fall | 1.3503 | 1.3938 | -3.12% | pass |
+| long_rise | 2.2621 | 2.3323 | -3.01% | pass |
+| long_fall | 2.2652 | 2.3367 | -3.06% | pass |
 
 ## With 2 fF wires
 
 | path | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|
-| wire_rise | 1.1092 | 1.0944 | +1.35% | pass |
-| wire_fall | 1.5755 | 1.5554 | +1.29% | pass |
-| wire_long_rise | 2.6432 | 2.6122 | +1.19% | pass |
-| wire_long_fall | 2.6478 | 2.6175 | +1.16% | pass |
+| wire_rise | 1.0742 | 1.0944 | -1.85% | pass |
+| wire_fall | 1.5088 | 1.5554 | -3.00% | pass |
+| wire_long_rise | 2.5387 | 2.6122 | -2.81% | pass |
+| wire_long_fall | 2.5428 | 2.6175 | -2.85% | pass |
 
 All 8 paths pass.
 

@@ -1,4 +1,4 @@
-<!-- Copied from build/reports/release/timed_paths_slow_1p35V_125C.md of the corner run as make reports copies it, written by the last run of its make target with the binary of 9b1865d (make paths formats), 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/timed_paths_slow_1p35V_125C.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
 # Timed paths
 
 OpenSTA times the chain that `probearc chain` builds from sta/chain.txt with the library under test, and ngspice simulates the same chain at transistor level, each input edge in its own transient from its DC operating point. A stage whose cell the library lacks is left out of both. Every path is timed twice, without wires and with 2 fF on every stage output net (chain.spef in OpenSTA and the same capacitors in the deck). Each path delay must lie within 10% of the ngspice value.
@@ -7,19 +7,19 @@ OpenSTA times the chain that `probearc chain` builds from sta/chain.txt with the
 
 | path | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|
-| rise | 0.6453 | 0.6314 | +2.20% | pass |
-| fall | 0.9093 | 0.8919 | +1.95% | pass |
-| long_rise | 1.5138 | 1.4843 | +1.99% | pass |
-| long_fall | 1.5200 | 1.4908 | +1.96% | pass |
+| rise | 0.6248 | 0.6314 | -1.04% | pass |
+| fall | 0.8722 | 0.8919 | -2.21% | pass |
+| long_rise | 1.4545 | 1.4843 | -2.01% | pass |
+| long_fall | 1.4606 | 1.4908 | -2.03% | pass |
 
 ## With 2 fF wires
 
 | path | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|
-| wire_rise | 0.7151 | 0.7029 | +1.75% | pass |
-| wire_fall | 1.0055 | 0.9910 | +1.46% | pass |
-| wire_long_rise | 1.6829 | 1.6581 | +1.49% | pass |
-| wire_long_fall | 1.6895 | 1.6648 | +1.49% | pass |
+| wire_rise | 0.6949 | 0.7029 | -1.14% | pass |
+| wire_fall | 0.9683 | 0.9910 | -2.29% | pass |
+| wire_long_rise | 1.6238 | 1.6581 | -2.07% | pass |
+| wire_long_fall | 1.6302 | 1.6648 | -2.08% | pass |
 
 All 8 paths pass.
 

@@ -1,9 +1,9 @@
-<!-- Copied by make reports from build/reports/kit/design_path_tt.md, written by the last run of its make target at commit c62e558, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/kit/design_path_tt.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
 # Worst design paths
 
 OpenSTA timed the mapped netlist build/map/kit/tt/alu16/mapped.v (module alu16, 483 cells) with the library build/lib/tt/kit/probearc_tt.lib. ngspice then simulated its worst path to a rising endpoint and its worst path to a falling endpoint at transistor level, and each OpenSTA path delay must lie within the specification's 10% of the ngspice value.
 
-- Every input has a transition of 0.0966 ns, a point of the kit's delay template, and every output a load of 10 fF.
+- Every input has a transition of 0.0966 ns, and every output a load of 10 fF.
 - OpenSTA listed up to 400 paths to each endpoint edge (report_checks -unconstrained -rise_to or -fall_to [all_outputs]). The worst is the one of the largest arrival that ngspice can simulate. A path through a three-state disable arc is passed over, because its endpoint goes to high impedance and not to a rail, and so is a path that reconverges, because a side input on a path net cannot be held at DC. Each path passed over at or above the judged arrival is listed with its path. When several paths share that arrival, as both input edges of a non_unate arc do, ngspice simulates each and the slowest of them is judged.
 - The deck holds the path's cells from the kit's SPICE netlist, with the corner's model section. A side input of a path cell is held at DC in the first state that the cell's characterisation record lists for the arc and output edge (the slowest, which the unconditional tables hold) and that gives the edges that OpenSTA reports, or else in the first state that the Liberty function shows to sensitise the arc. Every other cell input on a path net is its cell with its other inputs tied and its outputs open, every other three-state driver of a path net is disabled, and each output port on a path net carries its load.
 - The path input is a rail-to-rail ramp of 161.00 ps from the DC operating point, and the delay runs from its 50% crossing to the endpoint's 50% crossing of the reported edge.
@@ -12,36 +12,36 @@ OpenSTA timed the mapped netlist build/map/kit/tt/alu16/mapped.v (module alu16, 
 
 | endpoint edge | path | cells | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|---|---|
-| rise | operation[0] ^ to zero ^ | 19 | 2.8279 | 2.7755 | +1.89% | pass |
-| fall | operation[0] ^ to bus[15] v | 20 | 2.7672 | 2.7089 | +2.15% | pass |
+| rise | operation[0] ^ to zero ^ | 19 | 2.6471 | 2.7755 | -4.63% | pass |
+| fall | operation[0] ^ to bus[15] v | 20 | 2.5823 | 2.7089 | -4.67% | pass |
 
 Both paths pass.
 
 ## Path to a rising endpoint
 
-operation[0] ^ to zero ^, 2827.93 ps in OpenSTA and 2775.50 ps in ngspice. The ngspice stage delay runs between the 50% crossings of the stage's input and output nets in the same transient.
+operation[0] ^ to zero ^, 2647.09 ps in OpenSTA and 2775.48 ps in ngspice. The ngspice stage delay runs between the 50% crossings of the stage's input and output nets in the same transient.
 
 | stage | instance | cell | pins | edges | output net | OpenSTA arc delay (ps) | ngspice (ps) | side inputs | held from |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | _464_ | sg13g2_nor2b_1 | B_N to Y | ^ to ^ | _424_ | 175.34 | 155.25 | A=0 | record, combinational state 1 of 1 for the rising output |
-| 2 | _465_ | sg13g2_and2_1 | B to X | ^ to ^ | _425_ | 319.85 | 326.09 | A=1 | record, combinational state 1 of 1 for the rising output |
-| 3 | _504_ | sg13g2_xnor2_1 | B to Y | ^ to ^ | _017_ | 182.72 | 205.92 | A=1 | record, combinational state 2 of 2 for the rising output |
-| 4 | _516_ | sg13g2_nand2b_1 | B to Y | ^ to v | _029_ | 103.75 | 75.53 | A_N=0 | record, combinational state 1 of 1 for the falling output |
-| 5 | _518_ | sg13g2_a21oi_1 | A2 to Y | v to ^ | _031_ | 121.37 | 117.49 | A1=1 B1=0 | record, combinational state 1 of 1 for the rising output |
-| 6 | _519_ | sg13g2_o21ai_1 | A2 to Y | ^ to v | _032_ | 104.41 | 106.08 | A1=0 B1=1 | record, combinational state 1 of 1 for the falling output |
-| 7 | _522_ | sg13g2_a21oi_1 | A1 to Y | v to ^ | _035_ | 116.37 | 115.02 | A2=1 B1=0 | record, combinational state 1 of 1 for the rising output |
-| 8 | _523_ | sg13g2_o21ai_1 | A2 to Y | ^ to v | _036_ | 125.76 | 120.99 | A1=0 B1=1 | record, combinational state 1 of 1 for the falling output |
-| 9 | _525_ | sg13g2_a221oi_1 | B2 to Y | v to ^ | _038_ | 192.37 | 184.91 | A1=1 A2=0 B1=1 C1=0 | record, combinational state 1 of 2 for the rising output |
-| 10 | _526_ | sg13g2_or3_1 | C to X | ^ to ^ | _039_ | 137.05 | 140.71 | A=0 B=0 | record, combinational state 1 of 1 for the rising output |
-| 11 | _527_ | sg13g2_a21oi_1 | A2 to Y | ^ to v | _040_ | 99.32 | 93.50 | A1=1 B1=0 | record, combinational state 1 of 1 for the falling output |
-| 12 | _528_ | sg13g2_o21ai_1 | A2 to Y | v to ^ | _041_ | 152.88 | 142.02 | A1=0 B1=1 | record, combinational state 1 of 1 for the rising output |
-| 13 | _530_ | sg13g2_a21oi_1 | A2 to Y | ^ to v | _043_ | 116.65 | 123.01 | A1=1 B1=0 | record, combinational state 1 of 1 for the falling output |
-| 14 | _531_ | sg13g2_o21ai_1 | A2 to Y | v to ^ | _044_ | 148.40 | 134.46 | A1=0 B1=1 | record, combinational state 1 of 1 for the rising output |
-| 15 | _533_ | sg13g2_a21oi_1 | A2 to Y | ^ to v | _046_ | 119.76 | 126.19 | A1=1 B1=0 | record, combinational state 1 of 1 for the falling output |
-| 16 | _534_ | sg13g2_o21ai_1 | A2 to Y | v to ^ | _047_ | 170.78 | 154.49 | A1=0 B1=1 | record, combinational state 1 of 1 for the rising output |
-| 17 | _888_ | sg13g2_and3_1 | B to X | ^ to ^ | _384_ | 162.62 | 177.68 | A=1 C=1 | record, combinational state 1 of 1 for the rising output |
-| 18 | _889_ | sg13g2_nor3_1 | C to Y | ^ to v | _385_ | 41.42 | 41.03 | A=0 B=0 | record, combinational state 1 of 1 for the falling output |
-| 19 | _909_ | sg13g2_nor4_1 | B to Y | v to ^ | zero | 237.11 | 235.13 | A=0 C=0 D=0 | record, combinational state 1 of 1 for the rising output |
+| 1 | _464_ | sg13g2_nor2b_1 | B_N to Y | ^ to ^ | _424_ | 165.11 | 155.25 | A=0 | record, combinational state 1 of 1 for the rising output |
+| 2 | _465_ | sg13g2_and2_1 | B to X | ^ to ^ | _425_ | 301.41 | 326.09 | A=1 | record, combinational state 1 of 1 for the rising output |
+| 3 | _504_ | sg13g2_xnor2_1 | B to Y | ^ to ^ | _017_ | 169.84 | 205.92 | A=1 | record, combinational state 2 of 2 for the rising output |
+| 4 | _516_ | sg13g2_nand2b_1 | B to Y | ^ to v | _029_ | 95.97 | 75.53 | A_N=0 | record, combinational state 1 of 1 for the falling output |
+| 5 | _518_ | sg13g2_a21oi_1 | A2 to Y | v to ^ | _031_ | 114.46 | 117.49 | A1=1 B1=0 | record, combinational state 1 of 1 for the rising output |
+| 6 | _519_ | sg13g2_o21ai_1 | A2 to Y | ^ to v | _032_ | 98.12 | 106.08 | A1=0 B1=1 | record, combinational state 1 of 1 for the falling output |
+| 7 | _522_ | sg13g2_a21oi_1 | A1 to Y | v to ^ | _035_ | 109.59 | 115.02 | A2=1 B1=0 | record, combinational state 1 of 1 for the rising output |
+| 8 | _523_ | sg13g2_o21ai_1 | A2 to Y | ^ to v | _036_ | 115.67 | 120.98 | A1=0 B1=1 | record, combinational state 1 of 1 for the falling output |
+| 9 | _525_ | sg13g2_a221oi_1 | B2 to Y | v to ^ | _038_ | 180.59 | 184.90 | A1=1 A2=0 B1=1 C1=0 | record, combinational state 1 of 2 for the rising output |
+| 10 | _526_ | sg13g2_or3_1 | C to X | ^ to ^ | _039_ | 128.91 | 140.71 | A=0 B=0 | record, combinational state 1 of 1 for the rising output |
+| 11 | _527_ | sg13g2_a21oi_1 | A2 to Y | ^ to v | _040_ | 90.62 | 93.51 | A1=1 B1=0 | record, combinational state 1 of 1 for the falling output |
+| 12 | _528_ | sg13g2_o21ai_1 | A2 to Y | v to ^ | _041_ | 139.85 | 142.01 | A1=0 B1=1 | record, combinational state 1 of 1 for the rising output |
+| 13 | _530_ | sg13g2_a21oi_1 | A2 to Y | ^ to v | _043_ | 107.11 | 123.01 | A1=1 B1=0 | record, combinational state 1 of 1 for the falling output |
+| 14 | _531_ | sg13g2_o21ai_1 | A2 to Y | v to ^ | _044_ | 135.94 | 134.47 | A1=0 B1=1 | record, combinational state 1 of 1 for the rising output |
+| 15 | _533_ | sg13g2_a21oi_1 | A2 to Y | ^ to v | _046_ | 110.12 | 126.18 | A1=1 B1=0 | record, combinational state 1 of 1 for the falling output |
+| 16 | _534_ | sg13g2_o21ai_1 | A2 to Y | v to ^ | _047_ | 154.95 | 154.49 | A1=0 B1=1 | record, combinational state 1 of 1 for the rising output |
+| 17 | _888_ | sg13g2_and3_1 | B to X | ^ to ^ | _384_ | 154.78 | 177.69 | A=1 C=1 | record, combinational state 1 of 1 for the rising output |
+| 18 | _889_ | sg13g2_nor3_1 | C to Y | ^ to v | _385_ | 38.33 | 41.02 | A=0 B=0 | record, combinational state 1 of 1 for the falling output |
+| 19 | _909_ | sg13g2_nor4_1 | B to Y | v to ^ | zero | 235.70 | 235.13 | A=0 C=0 D=0 | record, combinational state 1 of 1 for the rising output |
 
 Other cells on the path's nets, simulated with their outputs open:
 
@@ -96,30 +96,30 @@ Output ports on the path's nets, 10 fF each: zero (1 output port).
 
 ## Path to a falling endpoint
 
-operation[0] ^ to bus[15] v, 2767.21 ps in OpenSTA and 2708.92 ps in ngspice. The ngspice stage delay runs between the 50% crossings of the stage's input and output nets in the same transient.
+operation[0] ^ to bus[15] v, 2582.26 ps in OpenSTA and 2708.90 ps in ngspice. The ngspice stage delay runs between the 50% crossings of the stage's input and output nets in the same transient.
 
 | stage | instance | cell | pins | edges | output net | OpenSTA arc delay (ps) | ngspice (ps) | side inputs | held from |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | _464_ | sg13g2_nor2b_1 | B_N to Y | ^ to ^ | _424_ | 175.34 | 155.25 | A=0 | record, combinational state 1 of 1 for the rising output |
-| 2 | _465_ | sg13g2_and2_1 | B to X | ^ to ^ | _425_ | 319.85 | 326.09 | A=1 | record, combinational state 1 of 1 for the rising output |
-| 3 | _504_ | sg13g2_xnor2_1 | B to Y | ^ to ^ | _017_ | 182.72 | 205.92 | A=1 | record, combinational state 2 of 2 for the rising output |
-| 4 | _516_ | sg13g2_nand2b_1 | B to Y | ^ to v | _029_ | 103.75 | 75.53 | A_N=0 | record, combinational state 1 of 1 for the falling output |
-| 5 | _518_ | sg13g2_a21oi_1 | A2 to Y | v to ^ | _031_ | 121.37 | 117.49 | A1=1 B1=0 | record, combinational state 1 of 1 for the rising output |
-| 6 | _519_ | sg13g2_o21ai_1 | A2 to Y | ^ to v | _032_ | 104.41 | 106.08 | A1=0 B1=1 | record, combinational state 1 of 1 for the falling output |
-| 7 | _522_ | sg13g2_a21oi_1 | A1 to Y | v to ^ | _035_ | 116.37 | 115.02 | A2=1 B1=0 | record, combinational state 1 of 1 for the rising output |
-| 8 | _523_ | sg13g2_o21ai_1 | A2 to Y | ^ to v | _036_ | 125.76 | 120.99 | A1=0 B1=1 | record, combinational state 1 of 1 for the falling output |
-| 9 | _525_ | sg13g2_a221oi_1 | B2 to Y | v to ^ | _038_ | 192.37 | 184.91 | A1=1 A2=0 B1=1 C1=0 | record, combinational state 1 of 2 for the rising output |
-| 10 | _526_ | sg13g2_or3_1 | C to X | ^ to ^ | _039_ | 137.05 | 140.71 | A=0 B=0 | record, combinational state 1 of 1 for the rising output |
-| 11 | _527_ | sg13g2_a21oi_1 | A2 to Y | ^ to v | _040_ | 99.32 | 93.50 | A1=1 B1=0 | record, combinational state 1 of 1 for the falling output |
-| 12 | _528_ | sg13g2_o21ai_1 | A2 to Y | v to ^ | _041_ | 152.88 | 142.02 | A1=0 B1=1 | record, combinational state 1 of 1 for the rising output |
-| 13 | _530_ | sg13g2_a21oi_1 | A2 to Y | ^ to v | _043_ | 116.65 | 123.01 | A1=1 B1=0 | record, combinational state 1 of 1 for the falling output |
-| 14 | _531_ | sg13g2_o21ai_1 | A2 to Y | v to ^ | _044_ | 148.40 | 134.47 | A1=0 B1=1 | record, combinational state 1 of 1 for the rising output |
-| 15 | _533_ | sg13g2_a21oi_1 | A2 to Y | ^ to v | _046_ | 119.76 | 126.18 | A1=1 B1=0 | record, combinational state 1 of 1 for the falling output |
-| 16 | _534_ | sg13g2_o21ai_1 | A2 to Y | v to ^ | _047_ | 170.78 | 154.49 | A1=0 B1=1 | record, combinational state 1 of 1 for the rising output |
-| 17 | _888_ | sg13g2_and3_1 | B to X | ^ to ^ | _384_ | 162.62 | 177.68 | A=1 C=1 | record, combinational state 1 of 1 for the rising output |
-| 18 | _889_ | sg13g2_nor3_1 | C to Y | ^ to v | _385_ | 41.42 | 40.98 | A=0 B=0 | record, combinational state 1 of 1 for the falling output |
-| 19 | _902_ | sg13g2_nand2b_1 | A_N to Y | v to v | result[15] | 82.35 | 74.59 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 20 | _929_ | sg13g2_ebufn_2 | A to Z | v to v | bus[15] | 94.05 | 94.01 | TE_B=0 | record, combinational state 1 of 1 for the falling output |
+| 1 | _464_ | sg13g2_nor2b_1 | B_N to Y | ^ to ^ | _424_ | 165.11 | 155.25 | A=0 | record, combinational state 1 of 1 for the rising output |
+| 2 | _465_ | sg13g2_and2_1 | B to X | ^ to ^ | _425_ | 301.41 | 326.09 | A=1 | record, combinational state 1 of 1 for the rising output |
+| 3 | _504_ | sg13g2_xnor2_1 | B to Y | ^ to ^ | _017_ | 169.84 | 205.92 | A=1 | record, combinational state 2 of 2 for the rising output |
+| 4 | _516_ | sg13g2_nand2b_1 | B to Y | ^ to v | _029_ | 95.97 | 75.53 | A_N=0 | record, combinational state 1 of 1 for the falling output |
+| 5 | _518_ | sg13g2_a21oi_1 | A2 to Y | v to ^ | _031_ | 114.46 | 117.49 | A1=1 B1=0 | record, combinational state 1 of 1 for the rising output |
+| 6 | _519_ | sg13g2_o21ai_1 | A2 to Y | ^ to v | _032_ | 98.12 | 106.08 | A1=0 B1=1 | record, combinational state 1 of 1 for the falling output |
+| 7 | _522_ | sg13g2_a21oi_1 | A1 to Y | v to ^ | _035_ | 109.59 | 115.02 | A2=1 B1=0 | record, combinational state 1 of 1 for the rising output |
+| 8 | _523_ | sg13g2_o21ai_1 | A2 to Y | ^ to v | _036_ | 115.67 | 120.98 | A1=0 B1=1 | record, combinational state 1 of 1 for the falling output |
+| 9 | _525_ | sg13g2_a221oi_1 | B2 to Y | v to ^ | _038_ | 180.59 | 184.90 | A1=1 A2=0 B1=1 C1=0 | record, combinational state 1 of 2 for the rising output |
+| 10 | _526_ | sg13g2_or3_1 | C to X | ^ to ^ | _039_ | 128.91 | 140.71 | A=0 B=0 | record, combinational state 1 of 1 for the rising output |
+| 11 | _527_ | sg13g2_a21oi_1 | A2 to Y | ^ to v | _040_ | 90.62 | 93.51 | A1=1 B1=0 | record, combinational state 1 of 1 for the falling output |
+| 12 | _528_ | sg13g2_o21ai_1 | A2 to Y | v to ^ | _041_ | 139.85 | 142.01 | A1=0 B1=1 | record, combinational state 1 of 1 for the rising output |
+| 13 | _530_ | sg13g2_a21oi_1 | A2 to Y | ^ to v | _043_ | 107.11 | 123.01 | A1=1 B1=0 | record, combinational state 1 of 1 for the falling output |
+| 14 | _531_ | sg13g2_o21ai_1 | A2 to Y | v to ^ | _044_ | 135.94 | 134.47 | A1=0 B1=1 | record, combinational state 1 of 1 for the rising output |
+| 15 | _533_ | sg13g2_a21oi_1 | A2 to Y | ^ to v | _046_ | 110.12 | 126.18 | A1=1 B1=0 | record, combinational state 1 of 1 for the falling output |
+| 16 | _534_ | sg13g2_o21ai_1 | A2 to Y | v to ^ | _047_ | 154.95 | 154.49 | A1=0 B1=1 | record, combinational state 1 of 1 for the rising output |
+| 17 | _888_ | sg13g2_and3_1 | B to X | ^ to ^ | _384_ | 154.78 | 177.69 | A=1 C=1 | record, combinational state 1 of 1 for the rising output |
+| 18 | _889_ | sg13g2_nor3_1 | C to Y | ^ to v | _385_ | 38.33 | 40.97 | A=0 B=0 | record, combinational state 1 of 1 for the falling output |
+| 19 | _902_ | sg13g2_nand2b_1 | A_N to Y | v to v | result[15] | 78.43 | 74.58 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 20 | _929_ | sg13g2_ebufn_2 | A to Z | v to v | bus[15] | 92.44 | 94.02 | TE_B=0 | record, combinational state 1 of 1 for the falling output |
 
 Other cells on the path's nets, simulated with their outputs open:
 

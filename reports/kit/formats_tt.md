@@ -1,7 +1,7 @@
-<!-- Copied by make reports from build/reports/kit/formats_tt.md, written by the last run of its make target at commit c62e558, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/kit/formats_tt.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
 # Formats
 
-OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library.
+OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is tt, whose header wraps each cell file and is the header of the merged library.
 
 | file | kind |
 |---|---|
@@ -73,10 +73,10 @@ OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 d
 
 | path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|
-| rise | 8 | 0.702825 | 0.704500 | +1.6753 | 0.4010 | miss |
-| fall | 8 | 1.010231 | 1.010200 | -0.0308 | 0.4010 | pass |
-| long_rise | 16 | 1.673319 | 1.679400 | +6.0808 | 0.8010 | miss |
-| long_fall | 16 | 1.678638 | 1.676200 | -2.4378 | 0.8010 | miss |
+| rise | 8 | 0.681849 | 0.683500 | +1.6511 | 0.4010 | miss |
+| fall | 8 | 0.969910 | 0.970000 | +0.0898 | 0.4010 | pass |
+| long_rise | 16 | 1.610403 | 1.616300 | +5.8970 | 0.8010 | miss |
+| long_fall | 16 | 1.615283 | 1.613100 | -2.1829 | 0.8010 | miss |
 
 3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
 
