@@ -488,4 +488,4 @@ covers stands in signoff/pending.
      - high
      - Input capacitance: mean of charge over swing to the delay threshold
        and over the edge.
-     - ``make gate-loads`` (28 paths at tt: -9.09% to +8.84%).
+     - ``make gate-loads`` (32 paths at tt: -9.09% to +8.84%).

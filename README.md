@@ -41,7 +41,7 @@ signoff run signoff/stdcell_1p5V_release.toml    # typ_1p50V_25C, slow_1p35V_125
 
 SET and CELLS work at every corner as at tt. At a corner other than tt, `make checks` runs discovery, the kit comparison against that corner's shipped tables, the replay and the disable replay, the timed paths, the paths into nets of gate inputs (`make gate-loads`), the offset, the formats check, both mappings, the ALU's worst paths and the Vmin of every written cell at the corner's process and temperature (build/reports/SET/vmin_ss_125C.md). Vmin does not depend on the library's supply, so each library's `probearc_vmin` comes from Vmin at its process and temperature, and slow_1p08V_125C and slow_1p35V_125C share one Vmin run. The process corners ff, ss, fs and sf at 1.2 V and 25 C serve device extraction, equation (1), Vmin and Monte Carlo, and have no Liberty. The limits of each further corner are the project's copies of the shared limits files (signoff/stdcell_CORNER.limits.toml). CI builds sg13g2_inv_1 at tt and at slow_1p08V_125C (`make corners-ci`, SET=corners), replays it there and signs it off with signoff/stdcell_corners.toml.
 
-In the corner runs whose reports are in reports/ (at 8aa75cb, doc/characterisation.md, "The further corners"), every release cell was written at four corners, and at fast_1p65V_m40C ebufn_2 and einvn_8 were left out because their enable tables did not converge. Every replayed point met its bound, the timed paths and the ALU's worst paths came within 4% of ngspice, and both family configurations gave SIGNOFF OPEN, with kit medians of 3.3% to 3.8% and only the tool rows of the three-state cells and the two left-out cells open.
+In the corner runs whose reports are in reports/ (the replay at 8aa75cb, the rest at b8ba1e4 and 09e3015, doc/characterisation.md, "The further corners"), every release cell was written at four corners, and at fast_1p65V_m40C ebufn_2 and einvn_8 were left out because their enable tables did not converge. Every replayed point met its bound, the timed paths came within 3.2% of ngspice, the ALU's worst paths within 6.7% and the paths into nets of gate inputs within 9.4%, and both family configurations gave SIGNOFF OPEN, with kit medians of 3.3% to 3.8% and only the tool rows of the three-state cells and the two left-out cells open.
 
 ## Your own cells
 
@@ -70,7 +70,7 @@ signoff run signoff/stdcell_kit.toml
 
 `probearc discover --list FILE` runs discovery on every cell of the netlist, writes the accepted names to FILE and prints each refused cell with its reason. Discovery refuses a sequential cell, a cell that holds a device other than a transistor (the antenna diode) and a cell without an output (the fill and decap cells). make keeps the list in build/lib/tt/kit/discovered.txt and takes the set's cells from it, so the Makefile names none of them. On this set `make checks` runs discovery and the kit comparison, the replay, the timed paths, the paths into nets of gate inputs, the offset, the formats check, the Vmin of every written cell at tt (build/reports/kit/vmin_tt_25C.md) and the design checks below. The device terms and Monte Carlo stay with the release and sample sets. As for a CELLS list, each cell's own results under build/cells/tt serve every set.
 
-In the run whose reports are in reports/kit, all 58 cells were written, every replayed point met its bound, the ALU's worst paths came within 2.2% of ngspice, and `signoff run signoff/stdcell_kit.toml` gave SIGNOFF OPEN with only the tool rows of the three-state cells open (doc/characterisation.md, "The kit set").
+In the runs whose reports are in reports/kit (doc/characterisation.md, "The kit set"), all 58 cells were written, every replayed point met its bound, the ALU's worst paths came within 4.7% of ngspice, and `signoff run signoff/stdcell_kit.toml` gave SIGNOFF OPEN with only the tool rows of the three-state cells open (doc/characterisation.md, "The kit set").
 
 The sign-off configuration signoff/stdcell_kit.toml is written from the list by `make kit-config` and committed. `make checks SET=kit` fails when it differs from what discovery gives, and so does the unit test Cli.MakeKitSetTakesItsCellsFromDiscovery, so a change of discovery that adds or drops a cell must write the file again.
 

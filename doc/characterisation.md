@@ -35,11 +35,11 @@ The header of the shipped Liberty of the same corner gives the thresholds, the s
 
 An input's capacitance is a load to the timing tool, which adds it to the net and reads the driver's tables at that total, so what it must stand for is the charge that the pin draws before the driving net crosses its delay threshold, together with the slower tail that the rest of its charge gives the net's transition. Much of a pin's charge over a whole edge flows after that crossing: the Miller charge while the pin's own cell switches, and the channel charge near the rail. The deck integrates the pin's charge both up to the threshold and over the whole settled edge, and the written rise and fall capacitance is the mean of the two charges over their swings. At tt it is 0.85 to 0.97 of the whole edge's charge over swing on every input of the release cells (einvn_8 TE_B rise 1.03), and 0.85 to 0.87 on inv_1 A, nand2_1 A and einvn_8 A. `make gate-loads` (below) judges the choice on nets of gate inputs, with the library of 45648d6's sources, which wrote the whole edge's charge over swing, the present one, and a copy of the present one in which each input capacitance is its charge up to the threshold alone:
 
-| input capacitance written | short paths into gate inputs (20 paths) | chains with a fanout of four (8 paths) |
+| input capacitance written | short paths into gate inputs (20 paths) | chains with a fanout of four (12 paths) |
 |---|---|---|
-| charge over swing of the whole edge | 16 miss, +1.18% to +21.23% (inv_1 into two einvn_8) | -0.41% to +5.09% |
-| the mean of the two (written) | -2.55% to +8.84% | -9.09% to -2.45% |
-| charge over swing up to the threshold | -8.96% to -0.25% | 8 miss, -10.06% to -17.74% |
+| charge over swing of the whole edge | 16 miss, +1.18% to +21.23% (inv_1 into two einvn_8) | -0.41% to +6.97% |
+| the mean of the two (written) | -2.55% to +8.84% | -9.09% to +0.36% |
+| charge over swing up to the threshold | -8.96% to -0.25% | 10 miss, -6.21% to -17.74% |
 
 The written choice is the one of the three that holds both kinds of net. A single capacitance cannot do better on both: the short paths need less of the late charge, and the chains need it for the slower tail of each net, which a lumped capacitor does not give, and their worst errors lie on either side of zero. The test PinCapacitance.Nor4AInputAgreesWithAnIndependentDeckAndStandsForItsDelay compares nor4_2 A with a deck written apart (tests/cases/characterise/nor4_2_pin_charge.sp): 5.706 and 5.582 fF against 5.708 and 5.592 fF for rise and fall, within 0.5%. In the same deck inv_1 drives four nor4_2 A pins, and then a capacitor of four times the written value, and the two delays agree within 10% (+8.6% falling, +7.6% rising), where four times the whole edge's charge over swing is more than 13% slow. The signoff command compares a pin capacitance with the whole edge's charge over swing within a factor of 1.35.
 
@@ -87,11 +87,11 @@ An enable edge of the replay starts with its output held at the other rail by `.
 
 The timed paths are generated from sta/chain.txt by `probearc chain`, which keeps the stages whose cell the library holds and writes the Verilog for OpenSTA and the ngspice deck of the same chain. Each input edge runs in its own transient from DC. The deck takes its model section, supply and temperature from the corner table, and its measure levels and input ramp from the thresholds and slew_derate_from_library of the library's header, which must be at that corner. OpenSTA sets the same 0.1 ns transition on the input port, and the ramp is that transition times the derate over the span of the slew thresholds (166.67 ps rail to rail at every Liberty corner of the kit).
 
-In the chain every net carries one gate input beside its driver's own output capacitance, so a wrong input capacitance hides there. `make gate-loads` (`probearc gate-loads`) times the designs of sta/gate_loads, whose end net is an output port without a load of its own and so carries cell inputs alone: inv_1 and nand2_1 into eight inv_1, two inv_1 into two einvn_8 A pins and into four nor4_2 A pins, inv_1 and ebufn_2 into four einvn_8 A pins and into four mux4_1 S0 pins, and two chains (the eight release cells in the order of sta/chain.txt, and the six of the CI sample) whose every path net also drives three more copies of its next stage. Each runs through `probearc design-path` (below) at input transitions of 0.05 and 0.5 ns, with both edges judged at the specification's 10%. The side inputs are tied by the designs' constants, and every load cell is in the deck with its other inputs tied and its outputs open, so a load cell's own fan-out is not simulated. A design with a cell that the library lacks is named as left out, as the sample leaves out the four that hold einvn_8 or mux4_1. On the library of 45648d6's sources the check gives the figures of a separate run of the same six short paths, written apart from design-path, within 0.0001 ns (nand2_1 into eight inv_1, falling end at 0.05 ns: 0.1921 ns in OpenSTA against 0.1586 ns in ngspice).
+In the chain every net carries one gate input beside its driver's own output capacitance, so a wrong input capacitance hides there. `make gate-loads` (`probearc gate-loads`) times the designs of sta/gate_loads, whose end net is an output port without a load of its own and so carries cell inputs alone: inv_1 and nand2_1 into eight inv_1, two inv_1 into two einvn_8 A pins and into four nor4_2 A pins, inv_1 and ebufn_2 into four einvn_8 A pins and into four mux4_1 S0 pins, and three chains (the eight release cells in the order of sta/chain.txt, the six of the CI sample, and the six without a three-state output) whose every path net also drives three more copies of its next stage. Each runs through `probearc design-path` (below) at input transitions of 0.05 and 0.5 ns, with both edges judged at the specification's 10%. The side inputs are tied by the designs' constants, and every load cell is in the deck with its other inputs tied and its outputs open, so a load cell's own fan-out is not simulated. A design with a cell that the library lacks is named as left out, as the sample leaves out the five that hold einvn_8 or mux4_1, and fast_1p65V_m40C the five that hold ebufn_2 or einvn_8. On the library of 45648d6's sources the check gives the figures of a separate run of the same six short paths, written apart from design-path, within 0.0001 ns (nand2_1 into eight inv_1, falling end at 0.05 ns: 0.1921 ns in OpenSTA against 0.1586 ns in ngspice).
 
 ### Formats and mapping
 
-The timed-path design carries a lumped wire capacitance on every stage output, stated once in sta/chain.txt (2 fF). `probearc chain` writes it into a SPEF (one *D_NET per net, its loads joined to the driver by 0 ohm, because OpenSTA drops the capacitance of a net that it finds partly annotated) and puts the same capacitors into the ngspice deck, and `make paths` judges every path with and without the wires. OpenSTA writes the SDF of the same design from our Liberty and reads it back on a fresh link, and `probearc formats` then has OpenSTA read the merged library, each cell file as a one-cell library, the SPEF and the SDF, and fails on any line of its output that it does not expect. The paths that the SDF gives are compared with OpenSTA's own timing to the rounding of the SDF's four decimals. They miss by up to 8.2 ps wherever a pin pair has when arcs, because OpenSTA 3.1.0 writes the unconditional IOPATH after the COND IOPATHs and read_sdf applies it over them (with the unconditional entries moved first, the four release paths agree within 0.26 ps). The misses are reported and listed in signoff/pending, and do not fail the check. OpenSTA also reads a Liberty attribute name that it does not know without a message, so a planted unknown attribute cannot fail the read check; the planted warning of its test is a timing_sense value that OpenSTA rejects.
+The timed-path design carries a lumped wire capacitance on every stage output, stated once in sta/chain.txt (2 fF). `probearc chain` writes it into a SPEF (one *D_NET per net, its loads joined to the driver by 0 ohm, because OpenSTA drops the capacitance of a net that it finds partly annotated) and puts the same capacitors into the ngspice deck, and `make paths` judges every path with and without the wires. OpenSTA writes the SDF of the same design from our Liberty and reads it back on a fresh link, and `probearc formats` then has OpenSTA read the merged library, each cell file as a one-cell library, the SPEF and the SDF, and fails on any line of its output that it does not expect. The paths that the SDF gives are compared with OpenSTA's own timing to the rounding of the SDF's four decimals. They miss by up to 8.6 ps (release long_rise at slow_1p08V_125C) wherever a pin pair has when arcs, because OpenSTA 3.1.0 writes the unconditional IOPATH after the COND IOPATHs and read_sdf applies it over them (with the unconditional entries moved first, the four release paths agree within 0.26 ps). The misses are reported and listed in signoff/pending, and do not fail the check. OpenSTA also reads a Liberty attribute name that it does not know without a message, so a planted unknown attribute cannot fail the read check; the planted warning of its test is a timing_sense value that OpenSTA rejects.
 
 `probearc map` has Yosys map sta/map_design.v (an XNOR, a four-input NOR, an AOI221, a NAND, an inverter, a 4-to-1 mux and two bus outputs behind active-low enables) with the written library, checks that the mapped netlist holds only our cells, and proves it equivalent to the design with Yosys's SAT solver on a miter. The cells' models for the proof come from Yosys's read_liberty of our own file. A tri-state output is modelled as x while disabled, so the proof covers enable and data together. ABC's default script crashes on a library without a buffer cell, so the flow runs it only where the library holds a buffer (the kit set) and uses the classic `map` command otherwise, and the report says which ran. With the release library the design maps to one of each of the eight cells, and with the sample library to 19 cells (the mux from NAND2 gates and inverters).
 
@@ -201,7 +201,7 @@ At slow_1p08V_125C a rising edge stops at 0.972 V, which is exactly 10% of VDD b
 
 ## Measured accuracy
 
-The figures below come from `make lib SET=release` and `make kit replay paths offset formats map SET=release` on the eight release cells at tt, with the sources of commit 3ddef4d, whose reports are committed in reports/ (the first line of each names the commit and run), and from `signoff run signoff/stdcell_release.toml` on the same library. The Vmin, device and Monte Carlo figures further up come from their own runs, which the three-state load convention does not touch.
+The figures below come from `make lib` and `make checks` on the eight release cells at tt, with the sources of commit dd80221, whose reports are committed in reports/ (the first line of each names the commit and run), and from `signoff run signoff/stdcell_release.toml` on the same library. The replay, the kit comparison and max_capacitance read only the tables, and these are the same as in the run with the sources of 3ddef4d, whose figures the same rows gave.
 
 | check | bound | worst or median |
 |---|---|---|
@@ -216,29 +216,34 @@ The figures below come from `make lib SET=release` and `make kit replay paths of
 | kit median, signoff's reference check | 25% | 3.57% (signoff figure kit_median_error_tt_plain_pct, `signoff run signoff/stdcell_release.toml`, SIGNOFF OPEN with only the arcs items of the three-state outputs open, for the tool reason below) |
 | kit median, our comparison, combinational (4578 points each) | none (report only) | delay 2.8% absolute (-1.5% signed), transition 1.9% (-1.0%) |
 | kit median, our comparison, tri-state (147 points each) | none (report only) | enable delay 6.1%, enable transition 1.9%, disable delay 10.5%, disable transition 69.9% |
-| timed paths, eight cells (rise, fall) | 10% | +1.67%, +1.76% |
-| timed paths, sixteen cells (rise, fall) | 10% | +1.59%, +1.57% |
-| timed paths with 2 fF wires, eight and sixteen cells (rise, fall) | 10% | +1.28%, +1.28%; +1.13%, +1.12% |
+| timed paths, eight cells (rise, fall) | 10% | -1.68%, -2.69% |
+| timed paths, sixteen cells (rise, fall) | 10% | -2.62%, -2.66% |
+| timed paths with 2 fF wires, eight and sixteen cells (rise, fall) | 10% | -1.74%, -2.76%; -2.67%, -2.69% |
+| paths into nets of gate inputs (`make gate-loads`, 32 paths) | 10% | -9.09% (release cells' chain with a fanout of four, 0.05 ns, rising end) to +8.84% (nand2_1 into eight inv_1, 0.5 ns, falling end) |
+| the ALU's worst path to a rising and to a falling endpoint | 10% | -6.38% (27 cells), -5.35% (30 cells) |
 
 The disable transition differs from the kit's by design, because the kit's disable transition tables repeat its disable delays.
 
-The second release indexed the three-state tables by the external load, the convention of the signoff command. OpenSTA adds each driver's own output capacitance (5.1 fF for ebufn_2, 18.4 fF for einvn_8) to the net load, so it read those tables at a load that the transistor run already held. At commit 8c73705 the offset was +10.5 to +19.3 ps at 0.0966 ns and 10 fF and +169.4 ps at the einvn_8 enable rise at 2.5074 ns and 1 fF, and the timed paths came to +9.37% and +7.55% (eight cells) and +8.35% and +8.30% (sixteen cells). With the tables indexed by the total load, the same offset points lie within 0.5 ps at 0.0966 ns and 10 fF and within 3.5 ps everywhere, and the timed paths within 1.8%. The signoff command applies index_2 as an external capacitor, so its arcs items on the two three-state outputs fail by 5% to 45% (ebufn_2 TE_B to Z enable fall at 4.902 fF, the smallest index: 122.6 ps in the table, 136.4 ps with the command's extra 4.902 fF). They stand in signoff/pending with that reason, and our replay, the offset check and the timed paths stand in for them.
+The second release indexed the three-state tables by the external load, the convention of the signoff command. OpenSTA adds each driver's own output capacitance (5.1 fF for ebufn_2, 18.4 fF for einvn_8) to the net load, so it read those tables at a load that the transistor run already held. At commit 8c73705 the offset was +10.5 to +19.3 ps at 0.0966 ns and 10 fF and +169.4 ps at the einvn_8 enable rise at 2.5074 ns and 1 fF, and the timed paths came to +9.37% and +7.55% (eight cells) and +8.35% and +8.30% (sixteen cells). With the tables indexed by the total load, the same offset points lie within 0.5 ps at 0.0966 ns and 10 fF and within 3.5 ps everywhere, and the timed paths of that run (sources of 3ddef4d) came within 1.8%. The signoff command applies index_2 as an external capacitor, so its arcs items on the two three-state outputs fail by 5% to 45% (ebufn_2 TE_B to Z enable fall at 4.902 fF, the smallest index: 122.6 ps in the table, 136.4 ps with the command's extra 4.902 fF). They stand in signoff/pending with that reason, and our replay, the offset check and the timed paths stand in for them.
 
 ### The further corners
 
-The release cells were characterised at the kit's five further Liberty corners by `make lib CORNER=C` in one worktree of 8aa75cb, one corner after another with six workers and the cache empty at the start, and checked there by `make checks` less the timed paths and the formats check. Those two ran with the binary of 9b1865d on the same results, and the sources of 8aa75cb differ from those only in the timed-path chain, its OpenSTA scripts and the help text. The reports are copied into reports/ with their corner in the name and their run in the first line. The kit medians come from `signoff run signoff/stdcell_1p2V_release.toml` and `signoff/stdcell_1p5V_release.toml`, which gave SIGNOFF OPEN, with only the arcs items of the three-state outputs open for the tool reason above and, at fast_1p65V_m40C, the two cells left out.
+The release cells were first characterised at the kit's five further Liberty corners by `make lib CORNER=C` in one worktree of 8aa75cb, one corner after another with six workers and the cache empty at the start, and checked there by `make checks`. The replay reports in reports/ come from that run, and so do the Vmin reports and the cost table below. The libraries were then built again with the sources of dd80221, which changed only the input capacitance, and checked by `make discover kit paths gate-loads offset formats map design-map design-path cells-vmin CORNER=C` with the sources of b8ba1e4 (the path deck's operating point starts with gmin stepping) and `make gate-loads` with those of 09e3015 (the third chain). The replay, the disable replay and max_capacitance read only the tables, which the change leaves as they were: without their capacitance lines the libraries of 45648d6's and dd80221's sources are the same at tt and slow_1p08V_125C, and the kit comparison reports of the two runs are the same line for line at every corner. The reports of the second run are copied into reports/ with their corner in the name and their run in the first line. The kit medians come from `signoff run signoff/stdcell_1p2V_release.toml` and `signoff/stdcell_1p5V_release.toml` on the new libraries, which gave SIGNOFF OPEN, with only the arcs items of the three-state outputs open for the tool reason above and, at fast_1p65V_m40C, the two cells left out. Both also pass every pin capacitance item, which the command holds within a factor of 1.35 of the whole edge's charge over swing.
 
-| corner | kit median, signoff | replay worst share of the bound: combinational delay / transition, enable delay / transition, disable delay / transition | timed paths, eight cells (rise, fall) | with 2 fF wires | the ALU's worst paths (rise, fall) | offset worst share |
-|---|---|---|---|---|---|---|
-| slow_1p08V_125C | 3.74% | 0.49 / 0.84 / 0.44 / 0.46 / 0.55 / 0.61 | +1.43%, +1.64% | +1.35%, +1.29% | +2.61%, +2.90% | 0.246 |
-| fast_1p32V_m40C | 3.83% | 0.49 / 0.43 / 0.49 / 0.41 / 0.49 / 0.51 | +1.97%, +2.17% | +1.32%, +1.49% | +3.09%, +3.21% | 0.174 |
-| typ_1p50V_25C | 3.78% | 0.48 / 0.55 / 0.49 / 0.35 / 0.47 / 0.50 | +2.56%, +2.07% | +1.86%, +1.45% | +3.64%, +3.95% | 0.178 |
-| slow_1p35V_125C | 3.38% | 0.54 / 0.49 / 0.45 / 0.40 / 0.50 / 0.38 | +2.20%, +1.95% | +1.75%, +1.46% | +3.59%, +3.86% | 0.176 |
-| fast_1p65V_m40C | 3.31% | 0.53 / 0.43 / no cell / no cell / no cell / no cell | +3.72%, -0.01% | +2.93%, -0.65% | not run | not run |
+| corner | kit median, signoff | replay worst share of the bound (8aa75cb): combinational delay / transition, enable delay / transition, disable delay / transition | timed paths, eight cells (rise, fall) | with 2 fF wires | paths into nets of gate inputs | the ALU's worst paths (rise, fall) | offset worst share |
+|---|---|---|---|---|---|---|---|
+| tt | 3.57% | 0.50 / 0.49 / 0.44 / 0.43 / 0.46 / 0.91 | -1.68%, -2.69% | -1.74%, -2.76% | 32 paths, -9.09% to +8.84% | -6.38%, -5.35% | 0.204 |
+| slow_1p08V_125C | 3.74% | 0.49 / 0.84 / 0.44 / 0.46 / 0.55 / 0.61 | -2.15%, -3.12% | -1.85%, -3.00% | 32 paths, -9.29% to +8.77% | -6.65%, -5.72% | 0.246 |
+| fast_1p32V_m40C | 3.83% | 0.49 / 0.43 / 0.49 / 0.41 / 0.49 / 0.51 | -1.09%, -1.89% | -1.39%, -2.14% | 32 paths, -8.03% to +8.70% | -5.00%, -4.65% | 0.174 |
+| typ_1p50V_25C | 3.78% | 0.48 / 0.55 / 0.49 / 0.35 / 0.47 / 0.50 | -0.49%, -1.64% | -0.81%, -1.86% | 32 paths, -7.53% to +9.09% | -4.29%, -3.70% | 0.178 |
+| slow_1p35V_125C | 3.38% | 0.54 / 0.49 / 0.45 / 0.40 / 0.50 / 0.38 | -1.04%, -2.21% | -1.14%, -2.29% | 32 paths, -8.17% to +8.47% | -4.53%, -4.55% | 0.176 |
+| fast_1p65V_m40C | 3.31% | 0.53 / 0.43 / no cell / no cell / no cell / no cell | +1.40%, -2.11% | +0.90%, -2.54% | 12 paths (five designs left out), -3.46% to +9.31% | not run | not run |
+
+With the whole edge's charge over swing as the input capacitance (8aa75cb), the timed paths were -0.01% to +3.72% and the ALU's worst paths +2.61% to +3.95% at the further corners. The gate-load paths come closest to the bound of all checks. At tt and slow_1p08V_125C the worst is the release cells' chain with a fanout of four, on the fast side (-9.29% at slow_1p08V_125C), and at the other four corners a short path into gate inputs, on the slow side (up to +9.31%, inv_1 into four nor4_2 at fast_1p65V_m40C).
 
 Every written cell's max_capacitance lies within 0.5% of default_max_transition at every corner (nand2_1 at -0.45% at worst), and functions and three_state equal the kit's Liberty of each corner. At fast_1p65V_m40C the TE_B to Z enable tables of ebufn_2 and einvn_8 still missed after five passes, at 17 slews by 22 loads and 16 by 22, and the next split would have taken the load axis past 24 points. The misses were 189% and 193% of the bound at the slowest template slew (2.39 ns), where the enable delay crosses zero. Both cells are left out of that library and stand in signoff/pending with those figures. The offset check has no three-state cell to run on there, Yosys cannot map the three-state buses of sta/map_design.v and sta/alu16.v, so the mappings and the ALU's worst paths fail, and the timed-path chain runs without its two three-state stages. signoff/pending names these with the two cells.
 
-The highest Vmin of each cell in mV, from `make checks` at each corner (reports/vmin_ss_125C.md and vmin_ff_m40C.md), beside tt at 25 C (reports/vmin_tt_25C.md, which the run of typ_1p50V_25C gave again). Each report is the last corner's run of its condition, and ff at -40 C was run again for fast_1p32V_m40C after fast_1p65V_m40C had judged only its six written cells, with the same values:
+The highest Vmin of each cell in mV, from `make checks` at each corner in the first run (reports/vmin_ss_125C.md and vmin_ff_m40C.md), beside tt at 25 C (reports/vmin_tt_25C.md, which the run of typ_1p50V_25C gave again). Each report is the last corner's run of its condition, and ff at -40 C was run again for fast_1p32V_m40C after fast_1p65V_m40C had judged only its six written cells, with the same values:
 
 | Vmin at | xnor2_1 | nor4_2 | a221oi_1 | mux4_1 | inv_1 | nand2_1 | ebufn_2 | einvn_8 |
 |---|---|---|---|---|---|---|---|---|
@@ -246,7 +251,7 @@ The highest Vmin of each cell in mV, from `make checks` at each corner (reports/
 | ff_m40C | 135.4 | 88.2 | 132.0 | 116.3 | 98.3 | 135.4 | 135.4 | 134.2 |
 | tt_25C | 141.0 | 106.2 | 135.4 | 119.6 | 98.3 | 142.1 | 136.5 | 136.5 |
 
-The characterisation cost per corner, from `make lib CORNER=C` with six workers while the checks of the corners before it and CI runs held the machine's other cores (core-seconds are the user and system time of make and everything that it ran, Vmin included). The plan's estimate was 3000 to 4500 core-seconds a corner. The two slow corners came within it, and the two fast corners and typ_1p50V_25C took 6400 to 6900, with 42% to 51% more transients than slow_1p08V_125C:
+The characterisation cost per corner, from `make lib CORNER=C` in the first run with six workers while the checks of the corners before it and CI runs held the machine's other cores (core-seconds are the user and system time of make and everything that it ran, Vmin included). The plan's estimate was 3000 to 4500 core-seconds a corner. The two slow corners came within it, and the two fast corners and typ_1p50V_25C took 6400 to 6900, with 42% to 51% more transients than slow_1p08V_125C:
 
 | corner | cells written | transients | core-seconds | wall time (s) |
 |---|---|---|---|---|
@@ -258,7 +263,7 @@ The characterisation cost per corner, from `make lib CORNER=C` with six workers 
 
 ### The kit set
 
-Discovery accepts 58 of the kit's 84 cells and refuses 26 (20 sequential cells, the antenna diode, four fill cells and two decap cells), and all 58 are written. The figures below come from `make lib SET=kit` and `make checks SET=kit` at tt, whose reports are copied into reports/kit/ with the commit that made them, and from `signoff run signoff/stdcell_kit.toml`.
+Discovery accepts 58 of the kit's 84 cells and refuses 26 (20 sequential cells, the antenna diode, four fill cells and two decap cells), and all 58 are written. The figures below come from `make lib SET=kit` at tt with the sources of dd80221, from every check of `make checks SET=kit` but the replay with those of b8ba1e4, whose reports are copied into reports/kit/ with the commit that made them, and from `signoff run signoff/stdcell_kit.toml` on that library. The replay rows come from the run of c62e558 (reports/kit/replay_tt.md). Its tables are those of the present library: the replay reads only the tables and max_capacitance, the input capacitance does not enter them, and the kit comparison of the two runs is the same line for line.
 
 | check | bound | worst or median |
 |---|---|---|
@@ -273,7 +278,8 @@ Discovery accepts 58 of the kit's 84 cells and refuses 26 (20 sequential cells, 
 | kit median, signoff's reference check | 25% | 3.70% (SIGNOFF OPEN, with only the arcs items of the six three-state cells open for the tool reason above) |
 | kit median, our comparison (17402 combinational points, 441 per tri-state class) | none (report only) | combinational delay 2.8% (-2.1% signed), transition 1.8%; enable delay 6.2%, enable transition 2.2%, disable delay 12.4%, disable transition 69.9% |
 | the ALU mapped with our library and with the kit's | both proved equivalent | 483 cells and 4795.5 um2 with ours, 483 cells and 4807.7 um2 with the kit's, by ABC's default script |
-| the ALU's worst path to a rising and to a falling endpoint | 10% | +1.89% (19 cells, 2.8279 ns against 2.7755 ns), +2.15% (20 cells, 2.7672 ns against 2.7089 ns) |
+| the ALU's worst path to a rising and to a falling endpoint | 10% | -4.63% (19 cells, 2.6471 ns against 2.7755 ns), -4.67% (20 cells, 2.5823 ns against 2.7089 ns) |
+| paths into nets of gate inputs (`make gate-loads`, 32 paths) | 10% | -9.09% to +8.84%, the same cells and figures as the release |
 
 Functions and three_state equal the kit's in every cell. Of 197 arcs that we write and 207 that the kit holds, 176 match by pin, type and when. The rest differ only in how a pin pair's side states are split into when arcs.
 
