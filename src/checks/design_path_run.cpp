@@ -34,18 +34,6 @@ void require_file(const std::string& path, const std::string& what) {
   if (path.empty() || !fs::is_regular_file(path)) throw Error(what + " " + path + " is missing");
 }
 
-std::string fixed(double value, int digits) {
-  std::ostringstream text;
-  text << std::fixed << std::setprecision(digits) << value;
-  return text.str();
-}
-
-std::string percent(double fraction) {
-  std::ostringstream text;
-  text << std::showpos << std::fixed << std::setprecision(2) << 100 * fraction << "%";
-  return text.str();
-}
-
 std::string edge_mark(bool rises) { return rises ? "^" : "v"; }
 
 std::string levels_text(const std::map<std::string, bool>& levels) {

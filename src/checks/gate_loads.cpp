@@ -9,24 +9,13 @@
 
 #include "common/error.hpp"
 #include "common/files.hpp"
+#include "common/text.hpp"
 
 namespace probearc::checks {
 
 namespace {
 
 namespace fs = std::filesystem;
-
-std::string fixed(double value, int digits) {
-  std::ostringstream text;
-  text << std::fixed << std::setprecision(digits) << value;
-  return text.str();
-}
-
-std::string percent(double fraction) {
-  std::ostringstream text;
-  text << std::showpos << std::fixed << std::setprecision(2) << 100 * fraction << "%";
-  return text.str();
-}
 
 // A transition in ns as the run folder and the report name it: 0.05, 0.5
 std::string slew_text(double slew) {

@@ -37,12 +37,6 @@ bool all_numbers(const std::vector<std::string>& words) {
   return !words.empty() && std::all_of(words.begin(), words.end(), [](const std::string& word) { return to_number(word).has_value(); });
 }
 
-std::string fixed(double value, int digits) {
-  std::ostringstream text;
-  text << std::fixed << std::setprecision(digits) << value;
-  return text.str();
-}
-
 std::string short_number(double value) {
   std::ostringstream text;
   text << std::setprecision(9) << value;

@@ -144,18 +144,6 @@ void write_text(const std::string& path, const std::string& text) {
   if (!out) throw Error("write to " + path + " failed");
 }
 
-std::string fixed(double value, int digits) {
-  std::ostringstream text;
-  text << std::fixed << std::setprecision(digits) << value;
-  return text.str();
-}
-
-std::string percent(double fraction) {
-  std::ostringstream text;
-  text << std::showpos << std::fixed << std::setprecision(2) << 100 * fraction << "%";
-  return text.str();
-}
-
 std::string bound_text(double bound) {
   std::ostringstream text;
   text << 100 * bound << "%";

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <iomanip>
 #include <optional>
 #include <sstream>
 #include <string>
@@ -44,6 +45,20 @@ inline std::string six_digits(double value) {
   out.precision(6);
   out << value;
   return out.str();
+}
+
+// A value in reports with a fixed number of decimals
+inline std::string fixed(double value, int digits) {
+  std::ostringstream text;
+  text << std::fixed << std::setprecision(digits) << value;
+  return text.str();
+}
+
+// A fraction as a signed percentage with two decimals: +1.25%
+inline std::string percent(double fraction) {
+  std::ostringstream text;
+  text << std::showpos << std::fixed << std::setprecision(2) << 100 * fraction << "%";
+  return text.str();
 }
 
 }  // namespace probearc

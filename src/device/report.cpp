@@ -5,16 +5,11 @@
 
 #include "common/error.hpp"
 #include "device/devices.hpp"
+#include "common/text.hpp"
 
 namespace probearc::device {
 
 namespace {
-
-std::string fixed(double value, int digits) {
-  char text[64];
-  std::snprintf(text, sizeof text, "%.*f", digits, value);
-  return text;
-}
 
 std::string scientific(double value) {
   char text[64];

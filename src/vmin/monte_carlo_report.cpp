@@ -5,6 +5,7 @@
 #include "common/error.hpp"
 #include "common/statistics.hpp"
 #include "vmin/monte_carlo_report.hpp"
+#include "common/text.hpp"
 
 namespace probearc::vmin {
 
@@ -13,12 +14,6 @@ namespace {
 std::string millivolts(double volts) {
   char text[32];
   std::snprintf(text, sizeof text, "%.1f", 1000 * volts);
-  return text;
-}
-
-std::string fixed(double value, int digits) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.*f", digits, value);
   return text;
 }
 
