@@ -312,15 +312,15 @@ CI characterises and checks a fixed sample of the release cells, every one but s
 
 Most of the CI time outside simulation went to compiling. The planted faults that patch C++ each built the whole binary in a fresh folder of the signoff command's copy, so the build now goes through ccache with its cache in build/ccache, which the copy carries. The cache hashes paths relative to the source tree and ignores the working folder, and only src/main.cpp carries the tree's own path, so a fault recompiles the file that its patch touches and main.cpp. The test sources are compiled at -O0 against the optimised modules, with GoogleTest and the JSON header precompiled once for every test binary, and the Makefile builds at -O2 without debug information. No test, check or fault was dropped. We timed .ci/run on clean clones, each pinned to two cores of this machine while other runs held its other six cores:
 
-| stage | ffd8e90 | 34f9015 | ffd8e90 again | d776cc7 | ec87de5 |
-|---|---|---|---|---|---|
-| unit tests (compile and ctest) | 611 s | 484 s | 590 s | 361 s | 384 s |
-| sample library | 987 s | 999 s | 1020 s | 1001 s | 930 s |
-| inv_1 at tt and slow_1p08V_125C (`make corners-ci`) | | | | | 28 s |
-| checks, with the route's sg13g2_buf_1 from 34f9015 | 571 s | 598 s | 591 s | 626 s | 619 s |
-| sign-off of the sample (planted faults) | 1110 s (1094 s) | 516 s (501 s) | 1084 s (1068 s) | 523 s (506 s) | 576 s |
-| sign-off of inv_1 at tt and slow_1p08V_125C | | | | | 2 s |
-| sign-off of the route's cell | | 2 s | | 2 s | 2 s |
-| CI in all | 3279 s | 2599 s | 3285 s | 2513 s | 2541 s |
+| stage | ffd8e90 | 34f9015 | ffd8e90 again | d776cc7 | ec87de5 | b8ba1e4 |
+|---|---|---|---|---|---|---|
+| unit tests (compile and ctest) | 611 s | 484 s | 590 s | 361 s | 384 s | 374 s |
+| sample library | 987 s | 999 s | 1020 s | 1001 s | 930 s | 815 s |
+| inv_1 at tt and slow_1p08V_125C (`make corners-ci`) | | | | | 28 s | 21 s |
+| checks, with the route's sg13g2_buf_1 from 34f9015 | 571 s | 598 s | 591 s | 626 s | 619 s | 511 s |
+| sign-off of the sample (planted faults) | 1110 s (1094 s) | 516 s (501 s) | 1084 s (1068 s) | 523 s (506 s) | 576 s | 499 s (486 s) |
+| sign-off of inv_1 at tt and slow_1p08V_125C | | | | | 2 s | 2 s |
+| sign-off of the route's cell | | 2 s | | 2 s | 2 s | 2 s |
+| CI in all | 3279 s | 2599 s | 3285 s | 2513 s | 2541 s | 2224 s |
 
-Each pair of columns ran side by side. The run of ec87de5 had the two cores to itself while the corner runs of the release cells held the other six. The longest fault is now ebufn_2_pfet_length_doubled, which characterises ebufn_2 from its netlist copy with no result in the cache to reuse (about 6.5 minutes of the 506 s, next to the other faults). Every run caught 7 of 7 faults. The four earlier runs signed off with SIGNOFF PASS, and the run of ec87de5 with SIGNOFF OPEN, because since DR42 the command's arcs items on ebufn_2 stand in signoff/pending for the tool reason.
+Each pair of columns ran side by side. The run of ec87de5 had the two cores to itself while the corner runs of the release cells held the other six, and so had the run of b8ba1e4, whose checks include `make gate-loads` (three designs of the sample, 12 paths), while the corner checks, the kit set and the signoff runs held the other six. The longest fault is now ebufn_2_pfet_length_doubled, which characterises ebufn_2 from its netlist copy with no result in the cache to reuse (about 6.5 minutes of the 506 s, next to the other faults). Every run caught 7 of 7 faults. The four earlier runs signed off with SIGNOFF PASS, and the run of ec87de5 with SIGNOFF OPEN, because since DR42 the command's arcs items on ebufn_2 stand in signoff/pending for the tool reason.
