@@ -230,7 +230,7 @@ The second release indexed the three-state tables by the external load, the conv
 
 The release cells were first characterised at the kit's five further Liberty corners by `make lib CORNER=C` in one worktree of 8aa75cb, one corner after another with six workers and the cache empty at the start, and checked there by `make checks`. The replay reports in reports/ come from that run, and so do the Vmin reports and the cost table below. The libraries were then built again with the sources of dd80221, which changed only the input capacitance, and checked by `make discover kit paths gate-loads offset formats map design-map design-path cells-vmin CORNER=C` with the sources of b8ba1e4 (the path deck's operating point starts with gmin stepping) and `make gate-loads` with those of 09e3015 (the third chain). The replay, the disable replay and max_capacitance read only the tables, which the change leaves as they were: without their capacitance lines the libraries of 45648d6's and dd80221's sources are the same at tt and slow_1p08V_125C, and the kit comparison reports of the two runs are the same line for line at every corner. The reports of the second run are copied into reports/ with their corner in the name and their run in the first line. The kit medians come from `signoff run signoff/stdcell_1p2V_release.toml` and `signoff/stdcell_1p5V_release.toml` on the new libraries, which gave SIGNOFF OPEN, with only the arcs items of the three-state outputs open for the tool reason above and, at fast_1p65V_m40C, the two cells left out. Both also pass every pin capacitance item, which the command holds within a factor of 1.35 of the whole edge's charge over swing.
 
-| corner | kit median, signoff | replay worst share of the bound (8aa75cb): combinational delay / transition, enable delay / transition, disable delay / transition | timed paths, eight cells (rise, fall) | with 2 fF wires | paths into nets of gate inputs | the ALU's worst paths (rise, fall) | offset worst share |
+| corner | kit median, signoff | replay worst share of the bound (8aa75cb, and dd80221 at tt): combinational delay / transition, enable delay / transition, disable delay / transition | timed paths, eight cells (rise, fall) | with 2 fF wires | paths into nets of gate inputs | the ALU's worst paths (rise, fall) | offset worst share |
 |---|---|---|---|---|---|---|---|
 | tt | 3.57% | 0.50 / 0.49 / 0.44 / 0.43 / 0.46 / 0.91 | -1.68%, -2.69% | -1.74%, -2.76% | 32 paths, -9.09% to +8.84% | -6.38%, -5.35% | 0.204 |
 | slow_1p08V_125C | 3.74% | 0.49 / 0.84 / 0.44 / 0.46 / 0.55 / 0.61 | -2.15%, -3.12% | -1.85%, -3.00% | 32 paths, -9.29% to +8.77% | -6.65%, -5.72% | 0.246 |
