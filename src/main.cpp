@@ -300,7 +300,7 @@ const Command kCommands[] = {
      "Writes FILE, and in FOLDER: sta.log, and under spice/ the decks and logs of both paths with the\n"
      "corner's model section.\n",
      true, true},
-    {"gate-loads", "[--corner C] [--records DIR] [--slew NS]... [--netlist F] -o FOLDER --report FILE LIB DESIGN.v...",
+    {"gate-loads", "[--corner C] [--records DIR] --slew NS... [--netlist F] -o FOLDER --report FILE LIB DESIGN.v...",
      "time paths into nets of gate inputs in OpenSTA and ngspice",
      "Runs design-path on each mapped DESIGN.v at each input transition, with no load of its own on any\n"
      "output port, so that each end net carries only the cell inputs on it (the designs of sta/gate_loads).\n"
@@ -313,7 +313,7 @@ const Command kCommands[] = {
      "  --report FILE       the summary report to write\n"
      "  --corner C          a Liberty corner of the table (default tt)\n"
      "  --records DIR       the characterisation records CELL.json (default build/cells/CORNER)\n"
-     "  --slew NS           an input transition, repeatable (default 0.05 and 0.5)\n"
+     "  --slew NS           an input transition, at least one (make gate-loads gives 0.05 and 0.5)\n"
      "%NETLIST%"
      "\n"
      "Writes FILE, and in each run folder the design-path report design_path.md, sta.log and spice/.\n",
@@ -486,8 +486,7 @@ double decimal_number(const std::string& option, const std::string& text, double
   } catch (const std::exception&) {
     usage(option + " needs a number, not '" + text + "'");
   }
-  if (!std::isfinite(parsed) || parsed < low || (parsed == low && !low_allowed) || parsed > high)
-  {
+  if (!std::isfinite(parsed) || parsed < low || (parsed == low && !low_allowed) || parsed > high) {
     std::ostringstream range;
     range << (low_allowed ? "from " : "above ") << low << " to " << high;
     usage(option + " needs a number " + range.str() + ", not " + text);
@@ -810,9 +809,9 @@ int formats(const Arguments& args) {
   return checks::formats(setup, args.names[0], args.names[1], cells, args.report);
 }
 
-int design_path(const Arguments& args) {
-  if (args.output_file.empty() || args.report.empty() || args.names.size() != 2)
-    usage("design-path needs -o FOLDER, --report FILE, a library and a mapped netlist");
+// The scripts, deck, records, netlist and corner that design-path and
+// gate-loads share
+checks::DesignPathSetup design_path_setup(const Arguments& args) {
   checks::DesignPathSetup setup;
   setup.tcl = sta_script(args, "design_path.tcl");
   setup.deck_template = (fs::path(decks_dir(args)) / "design_path.sp").string();
@@ -821,26 +820,25 @@ int design_path(const Arguments& args) {
   if (!args.records.empty() && !fs::is_directory(args.records)) throw Error("--records folder " + args.records + " does not exist");
   setup.netlist = fs::absolute(args.netlist).string();
   setup.corner = args.corner;
+  return setup;
+}
+
+int design_path(const Arguments& args) {
+  if (args.output_file.empty() || args.report.empty() || args.names.size() != 2)
+    usage("design-path needs -o FOLDER, --report FILE, a library and a mapped netlist");
+  checks::DesignPathSetup setup = design_path_setup(args);
   if (!args.slews_ns.empty()) setup.slew = args.slews_ns.front() * 1e-9;
   if (args.load_ff) setup.load = *args.load_ff * 1e-15;
   return checks::design_path(setup, args.names[0], args.names[1], args.report);
 }
 
 int gate_loads(const Arguments& args) {
-  if (args.output_file.empty() || args.report.empty() || args.names.size() < 2)
-    usage("gate-loads needs -o FOLDER, --report FILE, a library and at least one design");
-  checks::DesignPathSetup setup;
-  setup.tcl = sta_script(args, "design_path.tcl");
-  setup.deck_template = (fs::path(decks_dir(args)) / "design_path.sp").string();
-  setup.folder = fs::absolute(args.output_file).string();
-  setup.records = args.records.empty() ? (fs::absolute("build") / "cells" / args.corner).string() : args.records;
-  if (!args.records.empty() && !fs::is_directory(args.records)) throw Error("--records folder " + args.records + " does not exist");
-  setup.netlist = fs::absolute(args.netlist).string();
-  setup.corner = args.corner;
+  if (args.output_file.empty() || args.report.empty() || args.names.size() < 2 || args.slews_ns.empty())
+    usage("gate-loads needs -o FOLDER, --report FILE, at least one --slew, a library and at least one design");
   std::vector<double> slews;
-  for (double slew : args.slews_ns.empty() ? std::vector<double>{0.05, 0.5} : args.slews_ns) slews.push_back(slew * 1e-9);
+  for (double slew : args.slews_ns) slews.push_back(slew * 1e-9);
   std::vector<std::string> designs(args.names.begin() + 1, args.names.end());
-  return checks::gate_loads(setup, args.names[0], designs, slews, args.report);
+  return checks::gate_loads(design_path_setup(args), args.names[0], designs, slews, args.report);
 }
 
 device::RunOptions device_options(const Arguments& args) {
