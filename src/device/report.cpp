@@ -4,8 +4,8 @@
 #include <sstream>
 
 #include "common/error.hpp"
-#include "device/devices.hpp"
 #include "common/text.hpp"
+#include "device/devices.hpp"
 
 namespace probearc::device {
 

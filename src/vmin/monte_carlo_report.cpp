@@ -4,8 +4,8 @@
 
 #include "common/error.hpp"
 #include "common/statistics.hpp"
-#include "vmin/monte_carlo_report.hpp"
 #include "common/text.hpp"
+#include "vmin/monte_carlo_report.hpp"
 
 namespace probearc::vmin {
 
