@@ -211,10 +211,11 @@ design-path: design-map
 
 # Paths into nets of gate inputs: each design of sta/gate_loads ends on an
 # output port with no load of its own, so its end net carries cell inputs
-# alone, and the chains there load every path net with four copies of its
-# next stage. OpenSTA and ngspice time each design at both input transitions
-# of GATE_LOAD_SLEWS and both edges, within the specification's 10%. A design
-# with a cell that the library lacks is named in the report as left out.
+# alone, and the chains there load every path net with copies of its next
+# stage, some of which drive loads of their own. OpenSTA and ngspice time
+# each design at both input transitions of GATE_LOAD_SLEWS and both edges,
+# within the specification's 10%. A design with a cell that the library lacks
+# is named in the report as left out.
 GATE_LOAD_SLEWS = 0.05 0.5
 
 .PHONY: gate-loads

@@ -21,7 +21,7 @@ VIN p0 0 PWL(0 {{from_level}} {{edge_start}} {{from_level}} {{edge_end}} {{to_le
 
 * PATH CELLS
 {{stages}}
-* OTHER CELLS ON PATH NETS
+* OTHER CELLS ON PATH NETS AND THEIR FAN-OUT
 {{others}}
 * OUTPUT PORTS
 {{output_loads}}

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -129,6 +130,28 @@ TimedPath three_gate_path() {
   path.stages = {{"g1", "sg13g2_nand2_1", "A", "Y", true, false, 0.05, 0.04, 1},
                  {"g2", "sg13g2_nor4_2", "A", "Y", false, true, 0.15, 0.1, 2}};
   return path;
+}
+
+// a rising at u1 and n1 falling at u2 to y rising, two inv_1
+TimedPath inverter_path() {
+  TimedPath path;
+  path.startpoint = "a";
+  path.endpoint = "y";
+  path.start_rises = true;
+  path.end_rises = true;
+  path.arrival = 0.06;
+  path.stages = {{"u1", "sg13g2_inv_1", "A", "Y", true, false, 0.03, 0.03, 1},
+                 {"u2", "sg13g2_inv_1", "A", "Y", false, true, 0.03, 0.03, 2}};
+  return path;
+}
+
+const std::string inverter_head = "module top (a, c, y);\n  input a, c;\n  output y;\n  wire n1, m1, m2;\n"
+                                  "  sg13g2_inv_1 u1 (.A(a), .Y(n1));\n  sg13g2_inv_1 u2 (.A(n1), .Y(y));\n";
+
+const DeckCell& deck_cell(const PathCircuit& circuit, const std::string& instance) {
+  for (const auto& cell : circuit.cells)
+    if (cell.instance == instance) return cell;
+  throw std::runtime_error("no deck cell " + instance);
 }
 
 PathDeckSettings deck_settings() {
@@ -456,6 +479,102 @@ TEST(DesignPathWriter, NetsThatCannotBeHeldOrDrivenFail) {
   expect_error([&] { build_path_circuit(path, netlist, cells, StateRecords()); }, "pin A is not on net n1");
   path.stages[1].cell = "sg13g2_nor2_1";
   expect_error([&] { build_path_circuit(path, netlist, cells, StateRecords()); }, "the netlist's g2 is a sg13g2_nor4_2");
+}
+
+TEST(DesignPathWriter, LoadOfACopyHangsOnTheCopyOutput) {
+  const auto netlist = parse_mapped_netlist(inverter_head +
+                                                "  sg13g2_inv_1 copy (.A(n1), .Y(m1));\n"
+                                                "  sg13g2_inv_1 tap (.A(m1), .Y());\nendmodule\n",
+                                            "top.v");
+  const auto circuit = build_path_circuit(inverter_path(), netlist, release_logic(), StateRecords());
+  ASSERT_EQ(circuit.cells.size(), 4u);
+  const DeckCell& copy = circuit.cells[2];
+  EXPECT_EQ(copy.instance, "copy");
+  EXPECT_EQ(copy.nets.at("A"), "p1");
+  EXPECT_EQ(copy.nets.at("Y"), "o1_y");
+
+  const DeckCell& tap = circuit.cells[3];
+  EXPECT_EQ(tap.instance, "tap");
+  EXPECT_EQ(tap.role, DeckRole::load);
+  EXPECT_EQ(tap.nets.at("A"), "o1_y");
+  EXPECT_EQ(tap.nets.at("Y"), "o2_y");
+  EXPECT_TRUE(tap.ties.empty());
+  EXPECT_EQ(tap.on_path, (std::vector<std::string>{"A (m1)"}));
+  EXPECT_EQ(tap.tie_source, "every input switching");
+
+  const auto deck = path_deck(circuit, "path_rise_1", read_case(source + "/decks/design_path.sp"), kit_ports(circuit), deck_settings());
+  EXPECT_NE(deck.text.find("* copy (sg13g2_inv_1) A (n1)\nXload1 o1_y p1 vdd vss sg13g2_inv_1\n"), std::string::npos) << deck.text;
+  EXPECT_NE(deck.text.find("* tap (sg13g2_inv_1) A (m1)\nXload2 o2_y o1_y vdd vss sg13g2_inv_1\n"), std::string::npos) << deck.text;
+}
+
+TEST(DesignPathWriter, LoadsOfLoadsArePlacedWhateverTheirOrder) {
+  // The second level comes first in the netlist, so it is found on a later pass
+  const auto netlist = parse_mapped_netlist(inverter_head +
+                                                "  sg13g2_nor4_2 second (.A(c), .B(1'b0), .C(m2), .D(1'b0), .Y());\n"
+                                                "  sg13g2_nand2_1 first (.A(m1), .B(1'b1), .Y(m2));\n"
+                                                "  sg13g2_inv_1 copy (.A(n1), .Y(m1));\nendmodule\n",
+                                            "top.v");
+  const auto circuit = build_path_circuit(inverter_path(), netlist, release_logic(), StateRecords());
+  ASSERT_EQ(circuit.cells.size(), 5u);
+  const DeckCell& copy = deck_cell(circuit, "copy");
+  const DeckCell& first = deck_cell(circuit, "first");
+  const DeckCell& second = deck_cell(circuit, "second");
+  EXPECT_EQ(first.role, DeckRole::load);
+  EXPECT_EQ(first.nets.at("A"), copy.nets.at("Y"));
+  EXPECT_EQ(first.ties, (std::map<std::string, bool>{{"B", true}}));
+  EXPECT_EQ(first.tie_source, "netlist constants");
+
+  // The free input A is tied low, which passes C
+  EXPECT_EQ(second.role, DeckRole::load);
+  EXPECT_EQ(second.nets.at("C"), first.nets.at("Y"));
+  EXPECT_EQ(second.ties, (std::map<std::string, bool>{{"A", false}, {"B", false}, {"D", false}}));
+  EXPECT_EQ(second.on_path, (std::vector<std::string>{"C (m2)"}));
+  EXPECT_NE(second.tie_source.find("sensitises a switching pin"), std::string::npos) << second.tie_source;
+  std::set<std::string> deck_nets;
+  for (const auto& cell : circuit.cells) deck_nets.insert(cell.nets.at("Y"));
+  EXPECT_EQ(deck_nets.size(), circuit.cells.size());
+}
+
+TEST(DesignPathWriter, TwoOffPathOutputsOnOneNetFail) {
+  const auto& cells = release_logic();
+  auto netlist = parse_mapped_netlist(inverter_head +
+                                          "  sg13g2_inv_1 copy1 (.A(n1), .Y(m1));\n"
+                                          "  sg13g2_inv_1 copy2 (.A(n1), .Y(m1));\n"
+                                          "  sg13g2_inv_1 tap (.A(m1), .Y());\nendmodule\n",
+                                      "top.v");
+  expect_error([&] { build_path_circuit(inverter_path(), netlist, cells, StateRecords()); },
+               "net m1 has two drivers off the path, copy1 (sg13g2_inv_1) pin Y and copy2 (sg13g2_inv_1) pin Y");
+
+  // One level further down
+  netlist = parse_mapped_netlist(inverter_head +
+                                     "  sg13g2_inv_1 copy (.A(n1), .Y(m1));\n"
+                                     "  sg13g2_inv_1 tap1 (.A(m1), .Y(m2));\n"
+                                     "  sg13g2_nand2_1 tap2 (.A(m1), .B(1'b1), .Y(m2));\nendmodule\n",
+                                 "top.v");
+  expect_error([&] { build_path_circuit(inverter_path(), netlist, cells, StateRecords()); },
+               "net m2 has two drivers off the path, tap1 (sg13g2_inv_1) pin Y and tap2 (sg13g2_nand2_1) pin Y");
+
+  // A load of a copy that drives a path net is a second driver of it
+  netlist = parse_mapped_netlist(inverter_head +
+                                     "  sg13g2_inv_1 copy (.A(n1), .Y(m1));\n"
+                                     "  sg13g2_inv_1 tap (.A(m1), .Y(n1));\nendmodule\n",
+                                 "top.v");
+  expect_error([&] { build_path_circuit(inverter_path(), netlist, cells, StateRecords()); },
+               "net n1 of the path has a second driver, tap (sg13g2_inv_1) pin Y");
+}
+
+TEST(DesignPathWriter, CellsThatNothingPlacedDrivesStayOut) {
+  // spare hangs on an input port and its load on spare, and buf_1 is not in the library
+  const auto netlist = parse_mapped_netlist(inverter_head +
+                                                "  sg13g2_inv_1 copy (.A(n1), .Y());\n"
+                                                "  sg13g2_inv_1 spare (.A(c), .Y(m1));\n"
+                                                "  sg13g2_inv_1 spare_load (.A(m1), .Y(m2));\n"
+                                                "  sg13g2_buf_1 other (.A(m2), .X());\nendmodule\n",
+                                            "top.v");
+  const auto circuit = build_path_circuit(inverter_path(), netlist, release_logic(), StateRecords());
+  std::vector<std::string> placed;
+  for (const auto& cell : circuit.cells) placed.push_back(cell.instance);
+  EXPECT_EQ(placed, (std::vector<std::string>{"u1", "u2", "copy"}));
 }
 
 // VERDICT

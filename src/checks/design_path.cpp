@@ -377,9 +377,10 @@ std::string record_path(const StateRecords& records, const std::string& cell) {
 }
 
 // TIE CHOICE FOR A CELL OFF THE PATH
-// The inputs on path nets follow the path, every other input is tied, and
-// every output on a path net must be in high impedance whatever the path
-// inputs do, while every other output must be driven.
+// The switching inputs, on path nets or driven by another off-path cell,
+// follow the path and every other input is tied. Every output on a path net
+// must be in high impedance whatever the switching inputs do, while every
+// other output must be driven.
 struct OffPathChoice {
   std::map<std::string, bool> ties;
   std::string source;
@@ -418,8 +419,8 @@ OffPathChoice off_path_ties(const NetlistInstance& instance, const CellLogic& ce
   };
 
   if (free.empty()) {
-    if (!valid(fixed)) throw Error(instance.name + " (" + cell.name + ") on the path: its netlist constants leave an output undefined");
-    return {fixed, fixed.empty() ? "every input on the path" : "netlist constants"};
+    if (!valid(fixed)) throw Error(instance.name + " (" + cell.name + ") off the path: its netlist constants leave an output undefined");
+    return {fixed, fixed.empty() ? "every input switching" : "netlist constants"};
   }
 
   // The record's states sensitise its pin, as the pin capacitance was measured
@@ -446,13 +447,13 @@ OffPathChoice off_path_ties(const NetlistInstance& instance, const CellLogic& ce
   std::optional<std::map<std::string, bool>> first_valid;
   for (const auto& ties : assignments(free, fixed, instance.name)) {
     if (!valid(ties)) continue;
-    if (path_outputs.empty() && sensitised(ties)) return {ties, "Liberty function, first state that sensitises a path pin"};
+    if (path_outputs.empty() && sensitised(ties)) return {ties, "Liberty function, first state that sensitises a switching pin"};
     if (!first_valid) first_valid = ties;
   }
   if (first_valid)
     return {*first_valid, path_outputs.empty() ? "Liberty function, first state with every output driven"
                                                : "Liberty function, first state that disables the outputs on the path"};
-  throw Error(instance.name + " (" + cell.name + ") on the path: no tie of its other inputs " +
+  throw Error(instance.name + " (" + cell.name + ") off the path: no tie of its other inputs " +
               (path_outputs.empty() ? std::string("keeps every output driven") : std::string("disables its outputs on the path nets")));
 }
 
@@ -761,27 +762,16 @@ PathCircuit build_path_circuit(const TimedPath& path, const MappedNetlist& netli
   }
 
   // OTHER CELLS ON PATH NETS
-  std::set<std::string> stage_instances;
-  for (const auto& stage : path.stages) stage_instances.insert(stage.instance);
+  struct Driver {
+    std::string deck_net, pin;               // pin as INSTANCE (CELL) pin PIN
+  };
+  std::map<std::string, Driver> drivers;     // design net -> the off-path output on it
+  std::set<std::string> placed;
+  for (const auto& stage : path.stages) placed.insert(stage.instance);
   std::size_t others = 0;
-  for (const auto& instance : netlist.instances) {
-    if (stage_instances.count(instance.name)) continue;
-    std::vector<std::string> connected, path_outputs;
-    for (const auto& [pin, net] : instance.nets) {
-      if (!path_nets.count(net)) continue;
-      const CellLogic& cell = logic_of(cells, instance.cell, instance.name);
-      if (is_input(cell, pin)) connected.push_back(pin);
-      else path_outputs.push_back(pin);
-    }
-    if (connected.empty() && path_outputs.empty()) continue;
-    const CellLogic& cell = logic_of(cells, instance.cell, instance.name);
-    for (const auto& pin : path_outputs) {
-      const CellOutput& output = output_of(cell, pin, instance.name);
-      if (!output.three_state)
-        throw Error("net " + instance.nets.at(pin) + " of the path has a second driver, " + instance.name + " (" + cell.name +
-                    ") pin " + pin + ", which has no high-impedance state");
-    }
 
+  auto place = [&](const NetlistInstance& instance, const CellLogic& cell, const std::vector<std::string>& connected,
+                   const std::vector<std::string>& path_outputs) {
     std::map<std::string, bool> fixed;
     std::vector<std::string> free;
     for (const auto& input : cell.inputs) {
@@ -800,18 +790,76 @@ PathCircuit build_path_circuit(const TimedPath& path, const MappedNetlist& netli
     deck.cell = instance.cell;
     deck.ties = choice.ties;
     deck.tie_source = choice.source;
+    auto deck_net = [&](const std::string& net) {
+      const auto on_path = path_nets.find(net);
+      return on_path != path_nets.end() ? "p" + std::to_string(on_path->second) : drivers.at(net).deck_net;
+    };
     for (const auto& pin : connected) {
-      deck.nets[pin] = "p" + std::to_string(path_nets.at(instance.nets.at(pin)));
+      deck.nets[pin] = deck_net(instance.nets.at(pin));
       deck.on_path.push_back(pin + " (" + instance.nets.at(pin) + ")");
     }
     for (const auto& pin : path_outputs) {
-      deck.nets[pin] = "p" + std::to_string(path_nets.at(instance.nets.at(pin)));
+      deck.nets[pin] = deck_net(instance.nets.at(pin));
       deck.on_path.push_back(pin + " (" + instance.nets.at(pin) + ")");
     }
     for (const auto& [pin, level] : deck.ties) deck.nets[pin] = level ? "tie_high" : "tie_low";
-    for (const auto& output : cell.outputs)
-      if (!deck.nets.count(output.name)) deck.nets[output.name] = "o" + std::to_string(others) + "_" + spice_name(output.name);
+
+    // OUTPUTS OFF THE PATH
+    for (const auto& output : cell.outputs) {
+      if (deck.nets.count(output.name)) continue;
+      const std::string name = "o" + std::to_string(others) + "_" + spice_name(output.name);
+      deck.nets[output.name] = name;
+      const auto connection = instance.nets.find(output.name);
+      if (connection == instance.nets.end() || connection->second.empty() || is_constant(connection->second)) continue;
+      const Driver driver{name, instance.name + " (" + cell.name + ") pin " + output.name};
+      const auto [known, added] = drivers.emplace(connection->second, driver);
+      if (!added)
+        throw Error("net " + connection->second + " has two drivers off the path, " + known->second.pin + " and " +
+                    driver.pin);
+    }
+    placed.insert(instance.name);
     circuit.cells.push_back(deck);
+  };
+
+  for (const auto& instance : netlist.instances) {
+    if (placed.count(instance.name)) continue;
+    std::vector<std::string> connected, path_outputs;
+    for (const auto& [pin, net] : instance.nets) {
+      if (!path_nets.count(net)) continue;
+      const CellLogic& cell = logic_of(cells, instance.cell, instance.name);
+      if (is_input(cell, pin)) connected.push_back(pin);
+      else path_outputs.push_back(pin);
+    }
+    if (connected.empty() && path_outputs.empty()) continue;
+    const CellLogic& cell = logic_of(cells, instance.cell, instance.name);
+    for (const auto& pin : path_outputs) {
+      const CellOutput& output = output_of(cell, pin, instance.name);
+      if (!output.three_state)
+        throw Error("net " + instance.nets.at(pin) + " of the path has a second driver, " + instance.name + " (" + cell.name +
+                    ") pin " + pin + ", which has no high-impedance state");
+    }
+    place(instance, cell, connected, path_outputs);
+  }
+
+  // LOADS OF OFF-PATH CELLS
+  // A cell whose input an off-path output drives is placed as a load, and so
+  // on down its fan-out. Every cell with a pin on a path net is placed above,
+  // so none of these can drive a path net.
+  for (bool grown = true; grown;) {
+    grown = false;
+    for (const auto& instance : netlist.instances) {
+      if (placed.count(instance.name)) continue;
+      if (std::none_of(instance.nets.begin(), instance.nets.end(),
+                       [&](const auto& connection) { return drivers.count(connection.second) > 0; }))
+        continue;
+      const CellLogic& cell = logic_of(cells, instance.cell, instance.name);
+      std::vector<std::string> connected;
+      for (const auto& [pin, net] : instance.nets)
+        if (drivers.count(net) && is_input(cell, pin)) connected.push_back(pin);
+      if (connected.empty()) continue;
+      place(instance, cell, connected, {});
+      grown = true;
+    }
   }
 
   // OUTPUT PORTS

@@ -119,7 +119,8 @@ std::string unsimulated_reason(const TimedPath& path, const MappedNetlist& netli
 
 // PATH CIRCUIT
 // Every cell that the deck holds: the path's cells, every other cell input on
-// a path net and every other driver of one, with the nets of the deck.
+// a path net and every other driver of one, and every cell that the outputs
+// of those others drive, down their fan-out, with the nets of the deck.
 enum class DeckRole { stage, load, disabled_driver };
 
 struct DeckCell {
@@ -128,7 +129,7 @@ struct DeckCell {
   std::map<std::string, std::string> nets;   // pin -> deck net
   std::map<std::string, bool> ties;          // pins held at DC
   std::string tie_source;                    // where the levels come from
-  std::vector<std::string> on_path;          // its pins on path nets, as PIN (net)
+  std::vector<std::string> on_path;          // its switching pins, as PIN (net)
   bool enable = false;                       // a stage through an enable arc
 };
 
@@ -143,8 +144,8 @@ struct PathCircuit {
 
 // Throws when the path and the netlist disagree, a cell is missing from the
 // library, a side input lies on a path net, a record's state is not one of the
-// cell's, no state sensitises a stage, or a net has a second driver that
-// cannot be disabled.
+// cell's, no state sensitises a stage, a net has a second driver that
+// cannot be disabled, or two off-path outputs drive one net.
 PathCircuit build_path_circuit(const TimedPath& path, const MappedNetlist& netlist,
                                const std::map<std::string, CellLogic>& cells, const StateRecords& records);
 

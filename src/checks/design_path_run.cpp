@@ -95,8 +95,8 @@ void stage_table(std::ostringstream& out, const Simulated& simulated, double loa
   if (others.tellp() == 0)
     out << "No other cell is connected to a net of this path.\n";
   else
-    out << "Other cells on the path's nets, simulated with their outputs open:\n\n"
-        << "| instance | cell | role | pins on the path | tied inputs | held from |\n|---|---|---|---|---|---|\n"
+    out << "Other cells on the path's nets and the cells that their outputs drive, down their fan-out:\n\n"
+        << "| instance | cell | role | switching pins | tied inputs | held from |\n|---|---|---|---|---|---|\n"
         << others.str();
 
   std::string ports;
@@ -136,8 +136,9 @@ std::string report_text(const DesignPathSetup& setup, const std::string& library
       << "input of a path cell is held at DC in the first state that the cell's characterisation record lists for "
       << "the arc and output edge (the slowest, which the unconditional tables hold) and that gives the edges that "
       << "OpenSTA reports, or else in the first state that the Liberty function shows to sensitise the arc. Every "
-      << "other cell input on a path net is its cell with its other inputs tied and its outputs open, every other "
-      << "three-state driver of a path net is disabled, and each output port on a path net carries its load"
+      << "other cell input on a path net is its cell with its other inputs tied, and so is every cell that such a "
+      << "cell's outputs drive, down to outputs that drive nothing, which are left open. Every other three-state "
+      << "driver of a path net is disabled, and each output port on a path net carries its load"
       << (setup.load > 0 ? "" : " (none here)") << ".\n"
       << "- The path input is a rail-to-rail ramp of " << fixed(ramp * 1e12, 2) << " ps from the DC operating "
       << "point, and the delay runs from its 50% crossing to the endpoint's 50% crossing of the reported edge.\n\n";

@@ -60,12 +60,13 @@ std::string gate_loads_report(const std::vector<GateLoadRun>& runs, const std::v
   std::ostringstream out;
   out << "# Timed paths into nets of gate inputs\n\n"
       << "Each design of sta/gate_loads ends on an output port that has no load of its own, so its end net carries "
-      << "only the cell inputs on it: short paths into many gate inputs, and chains whose every net also drives three "
-      << "more copies of its next stage. `probearc design-path` timed each with the library " << library << " at "
+      << "only the cell inputs on it: short paths into many gate inputs, and chains whose every net also drives "
+      << "copies of its next stage. `probearc design-path` timed each with the library " << library << " at "
       << corner << " in OpenSTA and at transistor level in ngspice, at each input transition, and each OpenSTA path "
       << "delay must lie within the specification's " << fixed(100 * kDesignPathBound, 0)
       << "% of the ngspice value over whole timed paths. The path's side inputs are tied by the design's constants, and "
-      << "every load cell is in the deck with its other inputs tied and its outputs open. Each run's own report, with "
+      << "every cell of the design is in the deck, the loads of the copies too, with the free inputs of off-path cells "
+      << "tied. Each run's own report, with "
       << "its stages, is design_path.md in the run folder DESIGN_TRANSITION.\n\n"
       << "| design | input transition (ns) | endpoint edge | cells | OpenSTA (ns) | ngspice (ns) | error | result |\n"
       << "|---|---|---|---|---|---|---|---|\n"

@@ -1,0 +1,85 @@
+// Nine inv_1 in a chain from in to out, each path net with a fanout of four.
+// Every path net after the first stage also drives three more copies of its
+// next stage, and each copy drives the A pin of one more inv_1, whose output
+// is open. The end net out drives the A pins of four inv_1, each of which
+// drives one more inv_1 in the same way.
+module inv_chain_fanout4_loaded (in, out);
+  input in;
+  output out;
+  wire n1, n2, n3, n4, n5, n6, n7, n8;
+  wire inv2_copy1_y, inv2_copy2_y, inv2_copy3_y;
+  wire inv3_copy1_y, inv3_copy2_y, inv3_copy3_y;
+  wire inv4_copy1_y, inv4_copy2_y, inv4_copy3_y;
+  wire inv5_copy1_y, inv5_copy2_y, inv5_copy3_y;
+  wire inv6_copy1_y, inv6_copy2_y, inv6_copy3_y;
+  wire inv7_copy1_y, inv7_copy2_y, inv7_copy3_y;
+  wire inv8_copy1_y, inv8_copy2_y, inv8_copy3_y;
+  wire inv9_copy1_y, inv9_copy2_y, inv9_copy3_y;
+  wire end_load1_y, end_load2_y, end_load3_y, end_load4_y;
+
+  sg13g2_inv_1 inv1 (.A(in), .Y(n1));
+  sg13g2_inv_1 inv2 (.A(n1), .Y(n2));
+  sg13g2_inv_1 inv2_copy1 (.A(n1), .Y(inv2_copy1_y));
+  sg13g2_inv_1 inv2_copy2 (.A(n1), .Y(inv2_copy2_y));
+  sg13g2_inv_1 inv2_copy3 (.A(n1), .Y(inv2_copy3_y));
+  sg13g2_inv_1 inv2_copy1_load (.A(inv2_copy1_y), .Y());
+  sg13g2_inv_1 inv2_copy2_load (.A(inv2_copy2_y), .Y());
+  sg13g2_inv_1 inv2_copy3_load (.A(inv2_copy3_y), .Y());
+  sg13g2_inv_1 inv3 (.A(n2), .Y(n3));
+  sg13g2_inv_1 inv3_copy1 (.A(n2), .Y(inv3_copy1_y));
+  sg13g2_inv_1 inv3_copy2 (.A(n2), .Y(inv3_copy2_y));
+  sg13g2_inv_1 inv3_copy3 (.A(n2), .Y(inv3_copy3_y));
+  sg13g2_inv_1 inv3_copy1_load (.A(inv3_copy1_y), .Y());
+  sg13g2_inv_1 inv3_copy2_load (.A(inv3_copy2_y), .Y());
+  sg13g2_inv_1 inv3_copy3_load (.A(inv3_copy3_y), .Y());
+  sg13g2_inv_1 inv4 (.A(n3), .Y(n4));
+  sg13g2_inv_1 inv4_copy1 (.A(n3), .Y(inv4_copy1_y));
+  sg13g2_inv_1 inv4_copy2 (.A(n3), .Y(inv4_copy2_y));
+  sg13g2_inv_1 inv4_copy3 (.A(n3), .Y(inv4_copy3_y));
+  sg13g2_inv_1 inv4_copy1_load (.A(inv4_copy1_y), .Y());
+  sg13g2_inv_1 inv4_copy2_load (.A(inv4_copy2_y), .Y());
+  sg13g2_inv_1 inv4_copy3_load (.A(inv4_copy3_y), .Y());
+  sg13g2_inv_1 inv5 (.A(n4), .Y(n5));
+  sg13g2_inv_1 inv5_copy1 (.A(n4), .Y(inv5_copy1_y));
+  sg13g2_inv_1 inv5_copy2 (.A(n4), .Y(inv5_copy2_y));
+  sg13g2_inv_1 inv5_copy3 (.A(n4), .Y(inv5_copy3_y));
+  sg13g2_inv_1 inv5_copy1_load (.A(inv5_copy1_y), .Y());
+  sg13g2_inv_1 inv5_copy2_load (.A(inv5_copy2_y), .Y());
+  sg13g2_inv_1 inv5_copy3_load (.A(inv5_copy3_y), .Y());
+  sg13g2_inv_1 inv6 (.A(n5), .Y(n6));
+  sg13g2_inv_1 inv6_copy1 (.A(n5), .Y(inv6_copy1_y));
+  sg13g2_inv_1 inv6_copy2 (.A(n5), .Y(inv6_copy2_y));
+  sg13g2_inv_1 inv6_copy3 (.A(n5), .Y(inv6_copy3_y));
+  sg13g2_inv_1 inv6_copy1_load (.A(inv6_copy1_y), .Y());
+  sg13g2_inv_1 inv6_copy2_load (.A(inv6_copy2_y), .Y());
+  sg13g2_inv_1 inv6_copy3_load (.A(inv6_copy3_y), .Y());
+  sg13g2_inv_1 inv7 (.A(n6), .Y(n7));
+  sg13g2_inv_1 inv7_copy1 (.A(n6), .Y(inv7_copy1_y));
+  sg13g2_inv_1 inv7_copy2 (.A(n6), .Y(inv7_copy2_y));
+  sg13g2_inv_1 inv7_copy3 (.A(n6), .Y(inv7_copy3_y));
+  sg13g2_inv_1 inv7_copy1_load (.A(inv7_copy1_y), .Y());
+  sg13g2_inv_1 inv7_copy2_load (.A(inv7_copy2_y), .Y());
+  sg13g2_inv_1 inv7_copy3_load (.A(inv7_copy3_y), .Y());
+  sg13g2_inv_1 inv8 (.A(n7), .Y(n8));
+  sg13g2_inv_1 inv8_copy1 (.A(n7), .Y(inv8_copy1_y));
+  sg13g2_inv_1 inv8_copy2 (.A(n7), .Y(inv8_copy2_y));
+  sg13g2_inv_1 inv8_copy3 (.A(n7), .Y(inv8_copy3_y));
+  sg13g2_inv_1 inv8_copy1_load (.A(inv8_copy1_y), .Y());
+  sg13g2_inv_1 inv8_copy2_load (.A(inv8_copy2_y), .Y());
+  sg13g2_inv_1 inv8_copy3_load (.A(inv8_copy3_y), .Y());
+  sg13g2_inv_1 inv9 (.A(n8), .Y(out));
+  sg13g2_inv_1 inv9_copy1 (.A(n8), .Y(inv9_copy1_y));
+  sg13g2_inv_1 inv9_copy2 (.A(n8), .Y(inv9_copy2_y));
+  sg13g2_inv_1 inv9_copy3 (.A(n8), .Y(inv9_copy3_y));
+  sg13g2_inv_1 inv9_copy1_load (.A(inv9_copy1_y), .Y());
+  sg13g2_inv_1 inv9_copy2_load (.A(inv9_copy2_y), .Y());
+  sg13g2_inv_1 inv9_copy3_load (.A(inv9_copy3_y), .Y());
+  sg13g2_inv_1 end_load1 (.A(out), .Y(end_load1_y));
+  sg13g2_inv_1 end_load2 (.A(out), .Y(end_load2_y));
+  sg13g2_inv_1 end_load3 (.A(out), .Y(end_load3_y));
+  sg13g2_inv_1 end_load4 (.A(out), .Y(end_load4_y));
+  sg13g2_inv_1 end_load1_load (.A(end_load1_y), .Y());
+  sg13g2_inv_1 end_load2_load (.A(end_load2_y), .Y());
+  sg13g2_inv_1 end_load3_load (.A(end_load3_y), .Y());
+  sg13g2_inv_1 end_load4_load (.A(end_load4_y), .Y());
+endmodule

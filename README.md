@@ -116,7 +116,7 @@ No table or cell of the shipped Liberty is read for characterisation. They are r
 | every disable table replayed at fresh points, the output held at VDD/2, from deck templates of its own | 5% or 2 ps, the larger | build/reports/SET/replay_tt.md |
 | a chain of the written cells (sta/chain.txt) in OpenSTA against ngspice, each edge from DC | 10% a path | build/reports/SET/timed_paths_tt.md |
 | the same chain with a lumped wire capacitance per net, from a SPEF that we write and the same capacitors in ngspice | 10% a path | build/reports/SET/timed_paths_tt.md |
-| short paths into nets that carry cell inputs alone, and chains whose every net drives four copies of its next stage (sta/gate_loads), in OpenSTA against ngspice at 0.05 and 0.5 ns, both edges | 10% a path | build/reports/SET/gate_loads_tt.md |
+| short paths into nets that carry cell inputs alone, and chains whose every net drives four to eight copies of its next stage (sta/gate_loads), in OpenSTA against ngspice at 0.05 and 0.5 ns, both edges | 10% a path | build/reports/SET/gate_loads_tt.md |
 | OpenSTA reads every Liberty file written, the SPEF and the SDF | no error, no warning, no line that the check does not expect | build/reports/SET/formats_tt.md |
 | Yosys maps sta/map_design.v with the library | only our cells, proved equivalent to the design | build/reports/SET/map_tt.md |
 | Yosys maps the 16-bit ALU sta/alu16.v with the library and with the kit's own Liberty, and compares cell count and area | both mappings proved equivalent to the design | build/reports/SET/design_map_tt.md |

@@ -87,7 +87,7 @@ An enable edge of the replay starts with its output held at the other rail by `.
 
 The timed paths are generated from sta/chain.txt by `probearc chain`, which keeps the stages whose cell the library holds and writes the Verilog for OpenSTA and the ngspice deck of the same chain. Each input edge runs in its own transient from DC. The deck takes its model section, supply and temperature from the corner table, and its measure levels and input ramp from the thresholds and slew_derate_from_library of the library's header, which must be at that corner. OpenSTA sets the same 0.1 ns transition on the input port, and the ramp is that transition times the derate over the span of the slew thresholds (166.67 ps rail to rail at every Liberty corner of the kit).
 
-In the chain every net carries one gate input beside its driver's own output capacitance, so a wrong input capacitance hides there. `make gate-loads` (`probearc gate-loads`) times the designs of sta/gate_loads, whose end net is an output port without a load of its own and so carries cell inputs alone: inv_1 and nand2_1 into eight inv_1, two inv_1 into two einvn_8 A pins and into four nor4_2 A pins, inv_1 and ebufn_2 into four einvn_8 A pins and into four mux4_1 S0 pins, and three chains (the eight release cells in the order of sta/chain.txt, the six of the CI sample, and the six without a three-state output) whose every path net also drives three more copies of its next stage. Each runs through `probearc design-path` (below) at input transitions of 0.05 and 0.5 ns, with both edges judged at the specification's 10%. The side inputs are tied by the designs' constants, and every load cell is in the deck with its other inputs tied and its outputs open, so a load cell's own fan-out is not simulated. A design with a cell that the library lacks is named as left out, as the sample leaves out the five that hold einvn_8 or mux4_1, and fast_1p65V_m40C the five that hold ebufn_2 or einvn_8. On the library of 45648d6's sources the check gives the figures of a separate run of the same six short paths, written apart from design-path, within 0.0001 ns (nand2_1 into eight inv_1, falling end at 0.05 ns: 0.1921 ns in OpenSTA against 0.1586 ns in ngspice).
+In the chain every net carries one gate input beside its driver's own output capacitance, so a wrong input capacitance hides there. `make gate-loads` (`probearc gate-loads`) times the designs of sta/gate_loads, whose end net is an output port without a load of its own and so carries cell inputs alone: inv_1 and nand2_1 into eight inv_1, two inv_1 into two einvn_8 A pins and into four nor4_2 A pins, inv_1 and ebufn_2 into four einvn_8 A pins and into four mux4_1 S0 pins, and three chains (the eight release cells in the order of sta/chain.txt, the six of the CI sample, and the six without a three-state output) whose every path net also drives three more copies of its next stage. Each runs through `probearc design-path` (below) at input transitions of 0.05 and 0.5 ns, with both edges judged at the specification's 10%. The side inputs are tied by the designs' constants, and every cell of the design is in the deck, the loads of the copies too, with the free inputs of off-path cells tied. A design with a cell that the library lacks is named as left out, as the sample leaves out the five that hold einvn_8 or mux4_1, and fast_1p65V_m40C the five that hold ebufn_2 or einvn_8. On the library of 45648d6's sources the check gives the figures of a separate run of the same six short paths, written apart from design-path, within 0.0001 ns (nand2_1 into eight inv_1, falling end at 0.05 ns: 0.1921 ns in OpenSTA against 0.1586 ns in ngspice).
 
 ### Formats and mapping
 
