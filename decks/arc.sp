@@ -8,7 +8,7 @@
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VIN {{related}} 0 PWL(0 {v_from} {t0} {v_from} {t0+ramp} {v_to})
+VIN {{related}} 0 PWL(0 {v_from} {{input_pwl}})
 {{side_sources}}
 CLOAD {{output}} 0 {load}
 {{hold}}XDUT {{ports}} {{cell}}

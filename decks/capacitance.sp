@@ -8,7 +8,7 @@
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VIN {{pin}} 0 PWL(0 0 {t0} 0 {t0+ramp} {vdd} {t1} {vdd} {t1+ramp} 0)
+VIN {{pin}} 0 PWL(0 0 {{rise_edge}} {{fall_edge}})
 {{side_sources}}
 {{loads}}
 XDUT {{ports}} {{cell}}

@@ -15,9 +15,10 @@ VTIE_HIGH tie_high 0 {{vdd}}
 VTIE_LOW tie_low 0 0
 
 * PATH INPUT
-* A rail-to-rail ramp of {{ramp}} s takes the set transition of {{slew}} s
-* between the slew thresholds, and the run starts from the DC operating point.
-VIN p0 0 PWL(0 {{from_level}} {{edge_start}} {{from_level}} {{edge_end}} {{to_level}})
+* The library's driver waveform, scaled by {{ramp}} s per rail-to-rail ramp,
+* spends the set transition of {{slew}} s between the slew thresholds. The run
+* starts from the DC operating point.
+VIN p0 0 PWL(0 {{from_level}} {{edge}})
 
 * PATH CELLS
 {{stages}}

@@ -8,7 +8,7 @@
 {{side_params}}
 
 VSUPPLY vdd 0 {supply}
-VEDGE {{related}} 0 PULSE({edge_from} {edge_to} {edge_delay} {edge_ramp} {edge_ramp} 1 2)
+VEDGE {{related}} 0 PWL(0 {edge_from} {{edge_pwl}})
 {{side_sources}}
 {{hold}}CREPLAY {{output}} 0 {load_cap}
 XCELL {{nets}} {{cell}}

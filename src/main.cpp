@@ -26,6 +26,7 @@
 #include "vmin/vmin.hpp"
 #include "liberty/liberty.hpp"
 #include "netlist/netlist.hpp"
+#include "spice/waveform.hpp"
 #include "switchlevel/model.hpp"
 
 namespace fs = std::filesystem;
@@ -63,6 +64,7 @@ struct Arguments {
   int samples = 200;
   long seed = 1;
   std::vector<double> slews_ns;            // design-path and gate-loads --slew
+  std::string pairs;                       // gate-loads --pairs
   std::optional<double> load_ff;           // design-path --load
   std::vector<std::string> names;
 };
@@ -300,12 +302,13 @@ const Command kCommands[] = {
      "Writes FILE, and in FOLDER: sta.log, and under spice/ the decks and logs of both paths with the\n"
      "corner's model section.\n",
      true, true},
-    {"gate-loads", "[--corner C] [--records DIR] --slew NS... [--netlist F] -o FOLDER --report FILE LIB DESIGN.v...",
+    {"gate-loads", "[--corner C] [--records DIR] --slew NS... [--pairs F] [--netlist F] -o FOLDER --report FILE LIB DESIGN.v...",
      "time paths into nets of gate inputs in OpenSTA and ngspice",
      "Runs design-path on each mapped DESIGN.v at each input transition, with no load of its own on any\n"
      "output port, so that each end net carries only the cell inputs on it (the designs of sta/gate_loads).\n"
      "A design with a cell that LIB lacks is left out and named. Exits 1 when an OpenSTA path delay differs\n"
-     "from ngspice by more than 10%.\n"
+     "from ngspice by more than 10%, or by more than 20% for a design of a pair of --pairs, or when OpenSTA\n"
+     "lies more than 10% beyond the span of a pair's two ngspice figures.\n"
      "\n"
      "  LIB                 the library under test\n"
      "  DESIGN.v            mapped netlists of LIB's cells, each named by its file's stem\n"
@@ -314,6 +317,8 @@ const Command kCommands[] = {
      "  --corner C          a Liberty corner of the table (default tt)\n"
      "  --records DIR       the characterisation records CELL.json (default build/cells/CORNER)\n"
      "  --slew NS           an input transition, at least one (make gate-loads gives 0.05 and 0.5)\n"
+     "  --pairs F           rows of DESIGN PARTNER: a chain with open copies and the same chain with\n"
+     "                      loaded copies (make gate-loads gives sta/gate_loads/unseen_loads.txt)\n"
      "%NETLIST%"
      "\n"
      "Writes FILE, and in each run folder the design-path report design_path.md, sta.log and spice/.\n",
@@ -534,6 +539,7 @@ Arguments parse(int argc, char** argv) {
     else if (word == "--decks") args.decks = value();
     else if (word == "--scripts") args.scripts = value();
     else if (word == "--records") args.records = value();
+    else if (word == "--pairs") args.pairs = value();
     else if (word == "-o") args.output_file = value();
     else if (word == "--list") args.list = value();
     else if (word == "--report") args.report = value();
@@ -554,6 +560,7 @@ Arguments parse(int argc, char** argv) {
   if (args.command != "design-path" && args.command != "gate-loads" && !args.slews_ns.empty())
     usage("--slew serves design-path and gate-loads only");
   if (args.command == "design-path" && args.slews_ns.size() > 1) usage("design-path takes one --slew");
+  if (args.command != "gate-loads" && !args.pairs.empty()) usage("--pairs serves gate-loads only");
   // A --decks or --scripts folder is checked whichever command it is given to
   for (auto [option, folder] : {std::pair{"--decks", &args.decks}, std::pair{"--scripts", &args.scripts}}) {
     if (folder->empty()) continue;
@@ -725,6 +732,11 @@ int merge(const Arguments& args) {
   if (args.output_file.empty()) usage("merge needs -o FILE");
   auto corner = corner_named(args.corner);
   auto header = liberty::read_header(characterise::shipped_liberty_path(corner));
+  const auto waveform = spice::read_driver_waveform((fs::path(decks_dir(args)) / "driver_waveform.txt").string(),
+                                                    header.slew_lower_threshold_pct_rise / 100,
+                                                    header.slew_upper_threshold_pct_rise / 100);
+  header.driver_waveform_time = waveform.time;
+  header.driver_waveform_share = waveform.share;
   write_file(args.output_file, liberty::merge_cell_files(header, "probearc_" + args.corner, args.names));
   std::cout << "merge: " << args.names.size() << (args.names.size() == 1 ? " cell" : " cells") << " written to "
             << args.output_file << " (library probearc_" << args.corner << ")\n";
@@ -748,6 +760,7 @@ int replay(const Arguments& args) {
   setup.out_dir = fs::absolute(args.out).string();
   setup.decks_dir = decks_dir(args);
   setup.workers = args.workers;
+  setup.waveform = checks::driver_waveform_of(liberty::read_header(args.names.front()));
   checks::ReplayBench bench(corner_named(args.corner), setup);
   return checks::replay(bench, args.names.front(), cells, args.report);
 }
@@ -760,7 +773,8 @@ int paths(const Arguments& args) {
 
 int chain(const Arguments& args) {
   if (args.output_file.empty() || args.names.size() != 2) usage("chain needs -o FOLDER, a description and a library");
-  const auto chain = checks::write_chain(args.names[0], args.names[1], args.netlist, args.output_file, corner_named(args.corner));
+  const auto chain = checks::write_chain(args.names[0], args.names[1], args.netlist, args.output_file, corner_named(args.corner),
+                                         checks::driver_waveform_of(liberty::read_header(args.names[1])));
   for (const auto& stage : chain.left_out)
     std::cout << "chain: stage " << stage.name << " left out, " << stage.cell << " is not in " << args.names[1] << "\n";
   std::cout << "chain:";
@@ -779,6 +793,7 @@ int offset(const Arguments& args) {
   setup.out_dir = fs::absolute(args.out).string();
   setup.decks_dir = decks_dir(args);
   setup.workers = args.workers;
+  setup.waveform = checks::driver_waveform_of(liberty::read_header(args.names.front()));
   checks::ReplayBench bench(corner_named(args.corner), setup);
   checks::OffsetSetup runs;
   runs.tcl = sta_script(args, "tristate_offset.tcl");
@@ -838,7 +853,8 @@ int gate_loads(const Arguments& args) {
   std::vector<double> slews;
   for (double slew : args.slews_ns) slews.push_back(slew * 1e-9);
   std::vector<std::string> designs(args.names.begin() + 1, args.names.end());
-  return checks::gate_loads(design_path_setup(args), args.names[0], designs, slews, args.report);
+  const auto pairs = args.pairs.empty() ? std::vector<checks::UnseenLoadPair>{} : checks::read_unseen_load_pairs(args.pairs);
+  return checks::gate_loads(design_path_setup(args), args.names[0], designs, slews, args.report, pairs);
 }
 
 device::RunOptions device_options(const Arguments& args) {

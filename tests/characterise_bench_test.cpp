@@ -120,9 +120,14 @@ TEST(ArcBench, Nor4RiseFromDcAgreesWithAnIndependentDeck) {
   auto ours = characteriser.measure("sg13g2_nor4_2", {"Y", "A", "B", "C", "D", "VDD", "VSS"}, "A", "Y", {s}, &errors);
   ASSERT_TRUE(ours.front()) << (errors.empty() ? "" : errors.front());
 
-  // The deck written by hand for the replay's own test serves here too
-  expect_rise_agrees(*ours.front(), run_deck(folder, "nor4_2_a_fall", read(source + "/tests/cases/checks/nor4_2_a_fall.sp"),
-                                             "hand", {"delay", "transition"}));
+  // The deck written by hand for the replay's own test serves here too, with
+  // the driver waveform at 285 ps from the same file
+  const auto waveform = spice::read_driver_waveform(source + "/decks/driver_waveform.txt", 0.2, 0.8);
+  const std::string hand = spice::render(read(source + "/tests/cases/checks/nor4_2_a_fall.sp"),
+                                         {{"netlist", netlist::default_netlist_path()},
+                                          {"edge", spice::pwl_numbers(waveform, 100e-12, 475e-12, 1.2, 0)}},
+                                         "nor4_2_a_fall.sp");
+  expect_rise_agrees(*ours.front(), run_deck(folder, "nor4_2_a_fall", hand, "hand", {"delay", "transition"}));
   fs::remove_all(folder);
 }
 
@@ -139,10 +144,13 @@ struct SlowEdges {
 };
 
 SlowEdges run_slow_case(const fs::path& folder, const std::string& name, double temperature, double supply) {
+  const auto waveform = spice::read_driver_waveform(source + "/decks/driver_waveform.txt", 0.2, 0.8);
   std::string text = spice::render(read(source + "/tests/cases/characterise/inv_1_slow_independent.sp"),
                                    {{"netlist", netlist::default_netlist_path()},
                                     {"temperature", spice::deck_number(temperature)},
-                                    {"supply", spice::deck_number(supply)}},
+                                    {"supply", spice::deck_number(supply)},
+                                    {"up_edge", spice::pwl_numbers(waveform, 100e-12, 161e-12, 0, supply)},
+                                    {"down_edge", spice::pwl_numbers(waveform, 100e-12, 161e-12, supply, 0)}},
                                    "inv_1_slow_independent.sp");
   auto result = run_deck(folder, name, text, "single", {"cell_rise", "cell_fall", "rise_transition", "fall_transition"},
                          {{"vdd", supply}});
@@ -375,13 +383,16 @@ TEST(PinCapacitance, Nor4AInputAgreesWithAnIndependentDeckAndStandsForItsDelay) 
   Characteriser characteriser(corner_named("tt"), options_in(folder));
   const std::vector<std::string> nor4_ports{"Y", "A", "B", "C", "D", "VDD", "VSS"};
   const std::map<std::string, bool> state{{"B", false}, {"C", false}, {"D", false}};
-  const auto [rise, fall] = characteriser.input_capacitance("sg13g2_nor4_2", nor4_ports, "A", {"Y"}, {state}, ChargeWindow::delay_mean);
+  const auto [rise, fall] = characteriser.input_capacitance("sg13g2_nor4_2", nor4_ports, "A", {"Y"}, {state}, ChargeWindow::delay_weighted);
   const auto [rise_swing, fall_swing] =
       characteriser.input_capacitance("sg13g2_nor4_2", nor4_ports, "A", {"Y"}, {state}, ChargeWindow::swing);
 
+  const auto waveform = spice::read_driver_waveform(source + "/decks/driver_waveform.txt", 0.2, 0.8);
   auto deck_with = [&](double load_rise, double load_fall, const std::string& name) {
     std::string text = spice::render(read(source + "/tests/cases/characterise/nor4_2_pin_charge.sp"),
                                      {{"netlist", netlist::default_netlist_path()},
+                                      {"up_edge", spice::pwl_numbers(waveform, 100e-12, 161e-12, 0, 1.2)},
+                                      {"down_edge", spice::pwl_numbers(waveform, 3.6e-9, 161e-12, 1.2, 0)},
                                       {"load_rise", spice::deck_number(4 * load_rise)},
                                       {"load_fall", spice::deck_number(4 * load_fall)}},
                                      "nor4_2_pin_charge.sp");
@@ -392,8 +403,9 @@ TEST(PinCapacitance, Nor4AInputAgreesWithAnIndependentDeckAndStandsForItsDelay) 
     return result.values;
   };
   const auto ours = deck_with(rise, fall, "ours");
-  const double hand_rise = 0.5 * (ours.at("rise_to_threshold") + ours.at("rise_swing"));
-  const double hand_fall = 0.5 * (ours.at("fall_to_threshold") + ours.at("fall_swing"));
+  // Four parts of the charge up to the threshold to one part of the whole edge
+  const double hand_rise = (4 * ours.at("rise_to_threshold") + ours.at("rise_swing")) / 5;
+  const double hand_fall = (4 * ours.at("fall_to_threshold") + ours.at("fall_swing")) / 5;
   std::cout << "nor4_2 A: ours " << rise * 1e15 << " / " << fall * 1e15 << " fF, deck " << hand_rise * 1e15 << " / "
             << hand_fall * 1e15 << " fF; swing " << rise_swing * 1e15 << " / " << fall_swing * 1e15 << " fF\n";
   EXPECT_NEAR(rise, hand_rise, 0.005 * hand_rise);
@@ -419,6 +431,6 @@ TEST(PinCapacitance, Nor4AInputAgreesWithAnIndependentDeckAndStandsForItsDelay) 
 TEST(PinCapacitance, NoSideStateFails) {
   auto folder = scratch("capacitance_none");
   Characteriser characteriser(corner_named("tt"), options_in(folder));
-  EXPECT_THROW(characteriser.input_capacitance("sg13g2_xnor2_1", xnor2_ports, "A", {"Y"}, {}, ChargeWindow::delay_mean), Error);
+  EXPECT_THROW(characteriser.input_capacitance("sg13g2_xnor2_1", xnor2_ports, "A", {"Y"}, {}, ChargeWindow::delay_weighted), Error);
   fs::remove_all(folder);
 }

@@ -386,7 +386,7 @@ TEST_F(ChainFiles, TtDeckKeepsItsNumbers) {
   const std::string deck = read(folder_ / "chain" / "chain.sp");
   EXPECT_TRUE(holds(deck, "\n.lib cornerMOSlv.lib mos_tt\n.include sg13g2_stdcell.spice\n.temp 25\n"));
   EXPECT_TRUE(holds(deck, "VDD vdd 0 1.2\nVSS vss 0 0\nVONE one 0 1.2\nVZERO zero 0 0\n"));
-  EXPECT_TRUE(holds(deck, ".param vstart=0 vend=1.2\nVIN in 0 PWL(0 {vstart} 1n {vstart} 1.16667n {vend})\n"));
+  EXPECT_TRUE(holds(deck, ".param vstart=0 vend=1.2\nVIN in 0 PWL(0 {vstart} {1e-9+1.66666667e-10*0} {vstart+(vend-vstart)*0} {1e-9+1.66666667e-10*1} {vstart+(vend-vstart)*1})\n"));
   EXPECT_TRUE(holds(deck, "* FALLING INPUT\nalterparam vstart=1.2\nalterparam vend=0\nreset\ntran 2p 6n 0 10p\n"));
   EXPECT_TRUE(holds(deck, "meas tran path_fall trig v(in) val=0.6 fall=1 targ v(out) val=0.6 fall=1\n"));
   EXPECT_TRUE(holds(deck, "meas tran path_wire_long_rise trig v(in) val=0.6 rise=1 targ v(out_long) val=0.6 rise=1\n"));
@@ -422,7 +422,7 @@ TEST_F(ChainFiles, SlowCornerDeckTakesItsSectionSupplyAndLevels) {
 
   // The same 0.1 ns in OpenSTA and, through the header's slew thresholds, in the ramp
   EXPECT_TRUE(holds(read(folder_ / "chain" / "chain.tcl"), "set chain_corner slow_1p08V_125C\nset input_transition 0.1 "));
-  EXPECT_TRUE(holds(deck, "VIN in 0 PWL(0 {vstart} 1n {vstart} 1.16667n {vend})\n"));
+  EXPECT_TRUE(holds(deck, "VIN in 0 PWL(0 {vstart} {1e-9+1.66666667e-10*0} {vstart+(vend-vstart)*0} {1e-9+1.66666667e-10*1} {vstart+(vend-vstart)*1})\n"));
 }
 
 TEST_F(ChainFiles, UnknownOrProcessCornerFails) {

@@ -53,6 +53,20 @@ GateLoadRun run(const std::string& design, double slew, double rise_sta, double 
   return {design, slew, {edge("rise", rise_sta, 1.0), edge("fall", fall_sta, 1.0)}};
 }
 
+// One chain timed alike by OpenSTA, with its own ngspice figure per edge
+GateLoadRun chain(const std::string& design, double sta, double rise_spice, double fall_spice) {
+  return {design,
+          0.05e-9,
+          {{"rise", "in ^ to out v", 3, judge_design_path(sta, rise_spice, kUnseenLoadBound)},
+           {"fall", "in ^ to out v", 3, judge_design_path(sta, fall_spice, kUnseenLoadBound)}},
+          kUnseenLoadBound};
+}
+
+std::string written(const TempFolder& folder, const std::string& name, const std::string& text) {
+  std::ofstream(folder.path / name) << text;
+  return (folder.path / name).string();
+}
+
 }  // namespace
 
 TEST(GateLoads, AbsentCellsAreNamedOnceAndSorted) {
@@ -76,10 +90,10 @@ TEST(GateLoads, ReportJudgesEachPathAtTheBoundAndNamesTheLargestError) {
   const auto second = run("chain", 0.5e-9, 1.1001, 0.8999);
   for (const auto& runs : {std::vector<GateLoadRun>{first, second}, std::vector<GateLoadRun>{second, first}}) {
     const std::string text = gate_loads_report(runs, {{"other", {"sg13g2_mux4_1"}}}, "lib.lib", "tt");
-    EXPECT_NE(text.find("| short | 0.05 | rise | 3 | 1.0999 | 1.0000 | +9.99% | pass |"), std::string::npos) << text;
-    EXPECT_NE(text.find("| short | 0.05 | fall | 3 | 0.9001 | 1.0000 | -9.99% | pass |"), std::string::npos) << text;
-    EXPECT_NE(text.find("| chain | 0.5 | rise | 3 | 1.1001 | 1.0000 | +10.01% | miss |"), std::string::npos) << text;
-    EXPECT_NE(text.find("| chain | 0.5 | fall | 3 | 0.8999 | 1.0000 | -10.01% | miss |"), std::string::npos) << text;
+    EXPECT_NE(text.find("| short | 0.05 | rise | 3 | 1.0999 | 1.0000 | +9.99% | 10% | pass |"), std::string::npos) << text;
+    EXPECT_NE(text.find("| short | 0.05 | fall | 3 | 0.9001 | 1.0000 | -9.99% | 10% | pass |"), std::string::npos) << text;
+    EXPECT_NE(text.find("| chain | 0.5 | rise | 3 | 1.1001 | 1.0000 | +10.01% | 10% | miss |"), std::string::npos) << text;
+    EXPECT_NE(text.find("| chain | 0.5 | fall | 3 | 0.8999 | 1.0000 | -10.01% | 10% | miss |"), std::string::npos) << text;
     EXPECT_NE(text.find("2 of 4 paths miss the bound, so the check fails. The largest error is +10.01%, chain at 0.5 ns, rise."),
               std::string::npos)
         << text;
@@ -121,4 +135,65 @@ TEST(GateLoads, ADesignThatCannotBeReadOrRunFailsWithAReport) {
   EXPECT_NE(read_back(report).find("could not run"), std::string::npos);
   expect_error([&] { gate_loads(setup, library, {einvn}, {}, report); }, "at least one input transition");
   expect_error([&] { gate_loads(setup, library, {einvn, einvn}, {0.05e-9}, report); }, "two designs are named inv_two_einvn8");
+}
+
+// UNSEEN LOADS
+TEST(GateLoads, PairsAreReadWithCommentsAndRefusedWhenGarbled) {
+  TempFolder folder;
+  const auto pairs = read_unseen_load_pairs(written(folder, "pairs.txt", "# open, loaded\nopen loaded   # a pair\n\nwide wide_loaded\n"));
+  ASSERT_EQ(pairs.size(), 2u);
+  EXPECT_EQ(pairs[1].design, "wide");
+  EXPECT_EQ(pairs[1].partner, "wide_loaded");
+  expect_error([&] { read_unseen_load_pairs((folder.path / "none.txt").string()); }, "cannot read");
+  expect_error([&] { read_unseen_load_pairs(written(folder, "one.txt", "open\n")); }, "expected a design and its partner");
+  expect_error([&] { read_unseen_load_pairs(written(folder, "three.txt", "open loaded more\n")); }, "expected a design");
+  expect_error([&] { read_unseen_load_pairs(written(folder, "twice.txt", "open loaded\nopen other\n")); }, "open is named twice");
+}
+
+TEST(GateLoads, OpenStaMustLieWithinTheBoundOfTheSpan) {
+  // Spans of 1.0 to 1.2 ns: just inside and just past 10% below the loaded
+  // end, and above the open end, with the open figure the larger and the smaller
+  const std::vector<UnseenLoadPair> pairs{{"open", "loaded"}};
+  auto judged = [&](double sta, double open_spice, double loaded_spice) {
+    const auto verdicts = judge_unseen_loads({chain("open", sta, open_spice, open_spice), chain("loaded", sta, loaded_spice, loaded_spice)}, pairs);
+    EXPECT_EQ(verdicts.size(), 2u);
+    return verdicts.front();
+  };
+  EXPECT_TRUE(judged(0.9001, 1.2, 1.0).pass);
+  EXPECT_FALSE(judged(0.8999, 1.2, 1.0).pass);
+  EXPECT_NEAR(judged(0.8999, 1.2, 1.0).outside, -0.1001, 1e-9);
+  EXPECT_TRUE(judged(0.9001, 1.0, 1.2).pass);
+  EXPECT_FALSE(judged(0.8999, 1.0, 1.2).pass);
+  EXPECT_TRUE(judged(1.3199, 1.2, 1.0).pass);
+  EXPECT_FALSE(judged(1.3201, 1.0, 1.2).pass);
+  EXPECT_DOUBLE_EQ(judged(1.1, 1.2, 1.0).outside, 0.0);
+  EXPECT_NEAR(judged(1.1, 1.2, 1.0).spread, 0.2 / 1.2, 1e-12);
+  EXPECT_NEAR(judged(1.1, 1.0, 1.2).spread, -0.2, 1e-12);
+}
+
+TEST(GateLoads, APairThatOpenStaTimesApartIsRefused) {
+  const std::vector<UnseenLoadPair> pairs{{"open", "loaded"}};
+  expect_error([&] { judge_unseen_loads({chain("open", 1.0, 1.1, 1.1), chain("loaded", 1.0002, 1.0, 1.0)}, pairs); }, "apart");
+  // A pair whose partner did not run is not judged
+  EXPECT_TRUE(judge_unseen_loads({chain("open", 1.0, 1.1, 1.1)}, pairs).empty());
+}
+
+TEST(GateLoads, ReportShowsTheWiderBoundAndThePairs) {
+  const std::vector<UnseenLoadPair> pairs{{"open", "loaded"}};
+  const std::vector<GateLoadRun> runs{chain("open", 0.85, 1.0, 1.0), chain("loaded", 0.85, 0.9, 0.9)};
+  const std::string text = gate_loads_report(runs, {}, "lib.lib", "tt", judge_unseen_loads(runs, pairs));
+  EXPECT_NE(text.find("| open | 0.05 | rise | 3 | 0.8500 | 1.0000 | -15.00% | 20% | pass |"), std::string::npos) << text;
+  EXPECT_NE(text.find("| open | loaded | 0.05 | rise | 0.8500 | 1.0000 | 0.9000 | +10.00% | -5.56% | pass |"), std::string::npos)
+      << text;
+  EXPECT_NE(text.find("The widest span is +10.00%, and every pair lies within the bound of its span."), std::string::npos) << text;
+}
+
+TEST(GateLoads, APairNamingAnAbsentDesignFails) {
+  TempFolder folder;
+  DesignPathSetup setup;
+  setup.folder = (folder.path / "run").string();
+  const std::string library = source + "/tests/cases/design_path/inv_nand2.lib";
+  const std::string design = source + "/sta/gate_loads/nand2_eight_inv.v";
+  expect_error([&] { gate_loads(setup, library, {design}, {0.05e-9}, (folder.path / "r.md").string(), {{"nand2_eight_inv", "other"}}); },
+               "names other, which is not among the designs");
 }

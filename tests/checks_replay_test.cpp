@@ -122,12 +122,15 @@ TEST(EdgePlan, StepIsAFiftiethOfTheShorterWithAFloor) {
 }
 
 // SECOND DECK
-// The bench's nor4_2 Y rise against a deck written by hand with a PWL input,
+// The bench's nor4_2 Y rise against a deck written by hand with a PWL input of
+// the driver waveform,
 // a fixed 0.2 ps step and edge-qualified crossings. The Y fall of the other
 // input edge differs by far more than 5%, so 1% catches a swapped edge.
 TEST(ReplayBench, Nor4DelayAgreesWithAHandWrittenDeck) {
   auto folder = scratch("hand");
-  ReplayBench bench(corner_named("tt"), setup_in(folder));
+  ReplaySetup replay_setup = setup_in(folder);
+  replay_setup.waveform = spice::read_driver_waveform(source + "/decks/driver_waveform.txt", 0.2, 0.8);
+  ReplayBench bench(corner_named("tt"), replay_setup);
   std::vector<std::string> errors;
   auto ours = bench.run("sg13g2_nor4_2", nor4_ports, "A", "Y", {nor4_edge(false), nor4_edge(true)}, &errors);
   ASSERT_TRUE(ours[0]) << errors[0];
@@ -138,7 +141,10 @@ TEST(ReplayBench, Nor4DelayAgreesWithAHandWrittenDeck) {
   spice::Runner runner(setup);
   spice::Deck deck;
   deck.name = "nor4_2_a_fall";
-  deck.text = read(source + "/tests/cases/checks/nor4_2_a_fall.sp");
+  deck.text = spice::render(read(source + "/tests/cases/checks/nor4_2_a_fall.sp"),
+                            {{"netlist", netlist::default_netlist_path()},
+                             {"edge", spice::pwl_numbers(replay_setup.waveform, 100e-12, 475e-12, 1.2, 0)}},
+                            "nor4_2_a_fall.sp");
   deck.points = {{"hand", {}, 1e-3, {"delay", "transition"}}};
   auto hand = runner.run(deck).points.front();
   ASSERT_TRUE(hand.ok) << hand.error;

@@ -195,6 +195,43 @@ TEST(LibertyWrite, HeaderRoundTrip) {
   EXPECT_EQ(read.load_index, header.load_index);
 }
 
+TEST(LibertyWrite, DriverWaveformAtEveryTemplateSlew) {
+  Header header = typical_header();
+  header.driver_waveform_time = {0, 0.25, 1.5};
+  header.driver_waveform_share = {0, 0.5, 1};
+  const std::string text = write_library(header, "probearc_tt", {write_cell(sample_cell())});
+  EXPECT_NE(text.find("lu_table_template (driver_waveform_template) {\n    variable_1 : input_net_transition;\n"
+                      "    variable_2 : normalized_voltage;"),
+            std::string::npos);
+  // 0.0966 ns between 20% and 80% is a 0.161 ns ramp, so the half share lies at 0.04025 ns
+  EXPECT_NE(text.find("\"0, 0.04025, 0.2415\""), std::string::npos) << text;
+
+  // The delay template is still the one that the header is read back from,
+  // and the shape comes back in ramp units from every row
+  const Scratch scratch("waveform");
+  const Header read = read_header(scratch.write("lib.lib", text));
+  EXPECT_EQ(read.slew_index, header.slew_index);
+  EXPECT_EQ(read.driver_waveform_share, header.driver_waveform_share);
+  ASSERT_EQ(read.driver_waveform_time.size(), 3u);
+  EXPECT_NEAR(read.driver_waveform_time[1], 0.25, 1e-7);
+  EXPECT_NEAR(read.driver_waveform_time[2], 1.5, 1e-7);
+
+  // A row of another shape, or a row missing, is refused
+  std::string bent = text;
+  bent.replace(bent.find("\"0, 0.04025, 0.2415\""), 20, "\"0, 0.05025, 0.2415\"");
+  EXPECT_THROW(read_header(scratch.write("bent.lib", bent)), Error);
+  std::string short_row = text;
+  short_row.replace(short_row.find("\"0, 0.04025, 0.2415\""), 20, "\"0, 0.04025\"");
+  EXPECT_THROW(read_header(scratch.write("short.lib", short_row)), Error);
+  EXPECT_TRUE(read_header(scratch.write("plain.lib", write_library(typical_header(), "probearc_tt", {write_cell(sample_cell())})))
+                  .driver_waveform_time.empty());
+
+  header.driver_waveform_share.pop_back();
+  EXPECT_THROW(write_library(header, "probearc_tt", {write_cell(sample_cell())}), Error);
+  EXPECT_EQ(write_library(typical_header(), "probearc_tt", {write_cell(sample_cell())}).find("normalized_driver_waveform"),
+            std::string::npos);
+}
+
 TEST(LibertyWrite, SevenDigitsRoundTrip) {
   Cell cell = sample_cell();
   cell.pins[1].capacitance = 1.0000049e-3;

@@ -180,6 +180,12 @@ Characteriser::Characteriser(const Corner& corner, const Options& options)
   function_point_template_ = read_text(options_.decks_dir + "/function_point.ctl");
   disable_template_ = read_text(options_.decks_dir + "/disable.sp");
   disable_point_template_ = read_text(options_.decks_dir + "/disable_point.ctl");
+
+  // One edge serves both directions, so the falling thresholds must mirror the rising ones
+  const Thresholds& t = thresholds_;
+  if (std::fabs(t.slew_lower_rise + t.slew_upper_fall - 1) > 1e-9 || std::fabs(t.slew_upper_rise + t.slew_lower_fall - 1) > 1e-9)
+    throw Error("the falling slew thresholds do not mirror the rising ones, which one driver waveform cannot serve");
+  waveform_ = spice::read_driver_waveform(options_.decks_dir + "/driver_waveform.txt", t.slew_lower_rise, t.slew_upper_rise);
 }
 
 std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell_name, const std::vector<std::string>& ports,
@@ -233,7 +239,7 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
         SideText side = side_text(s.side, vdd, tag);
         bool input_rises = job.output_rises == s.rises_with_input;
         double ramp = s.slew * t.derate / (t.slew_upper_rise - t.slew_lower_rise);
-        double tstop = t0 + ramp + s.window * job.window_scale;
+        double tstop = t0 + ramp * waveform_.duration() + s.window * job.window_scale;
         double input_start = input_rises ? 0.0 : vdd;
         double input_lower = (input_rises ? t.slew_lower_rise : t.slew_lower_fall) * vdd;
         double input_upper = (input_rises ? t.slew_upper_rise : t.slew_upper_fall) * vdd;
@@ -276,7 +282,9 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
         } else {
           fields["load"] = number(s.load);
           fields["t_start"] = number(t0);
-          fields["t_ramp_end"] = number(t0 + ramp);
+          // A hundredth of a ramp past the edge's last point, because a stop
+          // time on that breakpoint left ngspice with a time step too small
+          fields["t_ramp_end"] = number(t0 + ramp * (waveform_.duration() + 0.01));
           // Past the last slew threshold by half its distance to the rail
           fields["stop_condition"] = job.output_rises ? "> " + number(vdd - 0.5 * (vdd - output_upper))
                                                       : "< " + number(0.5 * output_lower);
@@ -300,6 +308,7 @@ std::vector<std::optional<Edges>> Characteriser::measure(const std::string& cell
           {"temperature", number(corner_.temperature)}, {"vdd", number(vdd)},
           {"side_params", declared.params}, {"side_sources", declared.sources},
           {"ports", port_list(ports)}, {"points", points},
+          {"input_pwl", spice::pwl_expression(waveform_, "t0", "ramp", "v_from", "v_to")},
       };
       if (disable) {
         deck.text = spice::render(disable_template_, fields, options_.decks_dir + "/disable.sp");
@@ -400,8 +409,8 @@ std::pair<double, double> Characteriser::input_capacitance(const std::string& ce
   const double slew = header_.slew_index.at(1) * header_.time_unit_seconds;
   const double ramp = slew * t.derate / (t.slew_upper_rise - t.slew_lower_rise);
   const double t0 = 20e-12, settle = 3e-9;
-  const double t1 = t0 + ramp + settle;
-  const double tstop = t1 + ramp + settle;
+  const double t1 = t0 + ramp * waveform_.duration() + settle;
+  const double tstop = t1 + ramp * waveform_.duration() + settle;
   const double load = header_.load_index.front() * header_.capacitance_unit_farads;
 
   std::string loads;
@@ -426,8 +435,8 @@ std::pair<double, double> Characteriser::input_capacitance(const std::string& ce
         {"t_rise_to", number(t1)},
         {"t_fall_from", number(t1)},
         {"t_fall_to", number(tstop)},
-        {"t_rise_threshold", number(t0 + t.output_rise * ramp)},
-        {"t_fall_threshold", number(t1 + (1 - t.output_fall) * ramp)},
+        {"t_rise_threshold", number(t0 + waveform_.time_at(t.output_rise) * ramp)},
+        {"t_fall_threshold", number(t1 + waveform_.time_at(1 - t.output_fall) * ramp)},
         {"pin", pin},
         {"input_slew_from", number(t.slew_lower_rise * vdd)},
         {"input_slew_to", number(t.slew_upper_rise * vdd)},
@@ -450,6 +459,8 @@ std::pair<double, double> Characteriser::input_capacitance(const std::string& ce
       {"vdd", number(vdd)},         {"side_params", declared.params},
       {"side_sources", declared.sources}, {"loads", loads},
       {"ports", port_list(ports)},  {"points", points},
+      {"rise_edge", spice::pwl_expression(waveform_, "t0", "ramp", "0", "vdd")},
+      {"fall_edge", spice::pwl_expression(waveform_, "t1", "ramp", "vdd", "0")},
   };
   deck.text = spice::render(cap_template_, fields, options_.decks_dir + "/capacitance.sp");
   deck.reads = {options_.netlist};
@@ -468,8 +479,10 @@ std::pair<double, double> Characteriser::input_capacitance(const std::string& ce
     } else {
       // The rising edge reaches its threshold after output_rise of the swing,
       // and the falling edge after 1 - output_fall of it
-      rise += 0.5 * (rise_swing - point.values.at("charge_rise_threshold") / (t.output_rise * vdd));
-      fall += 0.5 * (fall_swing + point.values.at("charge_fall_threshold") / ((1 - t.output_fall) * vdd));
+      const double rise_threshold = -point.values.at("charge_rise_threshold") / (t.output_rise * vdd);
+      const double fall_threshold = point.values.at("charge_fall_threshold") / ((1 - t.output_fall) * vdd);
+      rise += kThresholdWeight * rise_threshold + (1 - kThresholdWeight) * rise_swing;
+      fall += kThresholdWeight * fall_threshold + (1 - kThresholdWeight) * fall_swing;
     }
   }
   rise /= outcome.points.size();

@@ -701,7 +701,7 @@ CellRecord Characteriser::characterise(const std::string& cell_name) {
       if (arc.related_pin == pin)
         for (const auto& side : arc.states)
           if (std::find(states.begin(), states.end(), side.values) == states.end()) states.push_back(side.values);
-    record.pin_capacitance[pin] = input_capacitance(cell_name, cell.ports, pin, outputs, states, ChargeWindow::delay_mean);
+    record.pin_capacitance[pin] = input_capacitance(cell_name, cell.ports, pin, outputs, states, ChargeWindow::delay_weighted);
   }
 
   bool any_pair_failed = std::any_of(record.pairs.begin(), record.pairs.end(), [](const PairRecord& p) { return !p.ok; });

@@ -15,6 +15,7 @@
 #include "common/corner.hpp"
 #include "liberty/liberty.hpp"
 #include "spice/spice.hpp"
+#include "spice/waveform.hpp"
 
 namespace probearc::characterise {
 
@@ -161,14 +162,16 @@ enum class ChargeWindow {
   // Charge over swing of the whole edge, settled: a three-state output with
   // its driver off, whose capacitance the specification asks for so.
   swing,
-  // The mean of the charge over swing up to the delay threshold of the edge
-  // (output_threshold_pct, where the driving cell's delay ends) and of the
-  // whole edge: an input. Up to the threshold the charge sets the driver's
-  // delay. The rest (the Miller charge while the pin's own cell switches, and
-  // the channel charge near the rail) comes after the net has crossed it, and
-  // shapes only the tail of the net's transition.
-  delay_mean,
+  // An input: the charge over swing up to the delay threshold of the edge
+  // (output_threshold_pct, where the driving cell's delay ends) and that of
+  // the whole edge, weighed kThresholdWeight to 1 - kThresholdWeight. Up to the
+  // threshold the charge sets the driver's delay. The rest (the Miller charge
+  // while the pin's own cell switches, and the channel charge near the rail)
+  // comes after the net has crossed it and slows the net's tail, which the
+  // driver waveform of the next stage's tables stands for.
+  delay_weighted,
 };
+constexpr double kThresholdWeight = 0.8;
 
 // LOAD OF AN OUTPUT
 // A three-state output's tables are indexed by the total load on its net, the
@@ -257,6 +260,7 @@ class Characteriser {
   std::string arc_template_, arc_point_template_, cap_template_, cap_point_template_;
   std::string disable_template_, disable_point_template_;
   std::string function_template_, function_point_template_;
+  spice::DriverWaveform waveform_;            // the input edge of every table
   std::map<std::string, double> drive_;       // s per F of output transition, per output
   long transients_ = 0;
   int deck_serial_ = 0;

@@ -969,16 +969,17 @@ PathDeck path_deck(const PathCircuit& circuit, const std::string& name, const st
   fields["slew"] = spice::deck_number(settings.slew);
   fields["ramp"] = spice::deck_number(ramp);
   fields["from_level"] = spice::deck_number(circuit.start_rises ? 0.0 : vdd);
-  fields["to_level"] = spice::deck_number(circuit.start_rises ? vdd : 0.0);
-  fields["edge_start"] = spice::deck_number(settings.edge_delay);
-  fields["edge_end"] = spice::deck_number(settings.edge_delay + ramp);
+  fields["edge"] = spice::pwl_numbers(settings.waveform, settings.edge_delay, ramp, circuit.start_rises ? 0.0 : vdd,
+                                      circuit.start_rises ? vdd : 0.0);
+  // Past the edge's last breakpoint, on which a stop time stalls ngspice
+  fields["edge_end"] = spice::deck_number(settings.edge_delay + ramp * (settings.waveform.duration() + 0.01));
   fields["stages"] = stages.str();
   fields["others"] = others.str();
   fields["output_loads"] = loads.str();
   fields["held"] = held.str();
   fields["tag"] = deck.tag;
   fields["step"] = spice::deck_number(settings.max_step);
-  fields["stop"] = spice::deck_number(settings.edge_delay + ramp + settings.window);
+  fields["stop"] = spice::deck_number(settings.edge_delay + ramp * settings.waveform.duration() + settings.window);
   fields["input_edge"] = circuit.start_rises ? "rise" : "fall";
   fields["input_low"] = spice::deck_number(settings.slew_lower * vdd);
   fields["input_high"] = spice::deck_number(settings.slew_upper * vdd);

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "logic/expression.hpp"
+#include "spice/waveform.hpp"
 
 namespace probearc::checks {
 
@@ -158,6 +159,7 @@ struct PathDeckSettings {
   double slew_lower = 0.2, slew_upper = 0.8, derate = 1;
   double input_rise = 0.5, input_fall = 0.5;   // delay thresholds, fractions of VDD
   double output_rise = 0.5, output_fall = 0.5;
+  spice::DriverWaveform waveform = spice::straight_ramp();   // the path input's edge
   double edge_delay = 100e-12;               // s of DC before the ramp
   double window = 0;                         // s after the ramp
   double max_step = 0;                       // s
@@ -206,6 +208,8 @@ struct DesignPathSetup {
   int timeout = 600;                         // s for OpenSTA
   double slew = 0.0966e-9;                   // s at every input
   double load = 10e-15;                      // F on every output
+  double bound = 0.10;                       // relative, the specification's per path unless a class widens it
+  std::string bound_reason;                  // why a wider bound holds, for the report
   // A path that reconverges cannot be held, and the worst paths of a design
   // often share one endpoint and one reconvergence, so the listing reaches
   // across endpoints.

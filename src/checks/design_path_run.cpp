@@ -13,6 +13,7 @@
 #include "characterise/characterise.hpp"
 #include "checks/design_path.hpp"
 #include "checks/opensta.hpp"
+#include "checks/replay_bench.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/pdk.hpp"
@@ -114,14 +115,16 @@ void stage_table(std::ostringstream& out, const Simulated& simulated, double loa
 
 std::string report_text(const DesignPathSetup& setup, const std::string& library, const std::string& design,
                         const MappedNetlist& netlist, const std::vector<EdgeRun>& runs, double ramp,
-                        const std::string& sta_command, const std::string& sta_log, bool records_used) {
+                        const std::string& waveform_source, const std::string& sta_command, const std::string& sta_log, bool records_used) {
   std::ostringstream out;
   out << "# Worst design paths\n\n"
       << "OpenSTA timed the mapped netlist " << design << " (module " << netlist.module << ", "
       << netlist.instances.size() << " cells) with the library " << library << ". ngspice then simulated its worst "
       << "path to a rising endpoint and its worst path to a falling endpoint at transistor level, and each OpenSTA "
-      << "path delay must lie within the specification's " << fixed(100 * kDesignPathBound, 0)
-      << "% of the ngspice value.\n\n"
+      << "path delay must lie within "
+      << (setup.bound == kDesignPathBound ? "the specification's " + fixed(100 * setup.bound, 0) + "%"
+                                          : fixed(100 * setup.bound, 0) + "%, the wider bound of its class (" + setup.bound_reason + ")")
+      << " of the ngspice value.\n\n"
       << "- Every input has a transition of " << six_digits(setup.slew * 1e9) << " ns, and "
       << (setup.load > 0 ? "every output a load of " + six_digits(setup.load * 1e15) + " fF.\n"
                          : std::string("no output has a load of its own, so an output net carries only the cell inputs on it.\n"))
@@ -140,8 +143,9 @@ std::string report_text(const DesignPathSetup& setup, const std::string& library
       << "cell's outputs drive, down to outputs that drive nothing, which are left open. Every other three-state "
       << "driver of a path net is disabled, and each output port on a path net carries its load"
       << (setup.load > 0 ? "" : " (none here)") << ".\n"
-      << "- The path input is a rail-to-rail ramp of " << fixed(ramp * 1e12, 2) << " ps from the DC operating "
-      << "point, and the delay runs from its 50% crossing to the endpoint's 50% crossing of the reported edge.\n\n";
+      << "- The path input follows the library's driver waveform (" << waveform_source << ") at "
+      << fixed(ramp * 1e12, 2) << " ps per rail-to-rail ramp, so that the set transition lies between the slew "
+      << "thresholds. It starts from the DC operating point, and the delay runs from its 50% crossing to the endpoint's 50% crossing of the reported edge.\n\n";
 
   // VERDICT
   out << "## Verdict\n\n"
@@ -218,6 +222,9 @@ int design_path(const DesignPathSetup& setup, const std::string& library, const 
     require_file(setup.deck_template, "deck template");
     require_file(setup.netlist, "SPICE netlist");
     if (setup.paths < 1) throw Error("design-path needs at least one path per endpoint edge");
+    if (!(setup.bound > 0 && setup.bound <= 2 * kDesignPathBound + 1e-12))
+      throw Error("a path bound must lie above zero and at most twice the specification's " + fixed(100 * kDesignPathBound, 0) + "%");
+    if (setup.bound != kDesignPathBound && setup.bound_reason.empty()) throw Error("a wider path bound needs its reason");
 
     // DESIGN AND LIBRARY
     const MappedNetlist netlist = parse_mapped_netlist(read_text(design), design);
@@ -262,6 +269,7 @@ int design_path(const DesignPathSetup& setup, const std::string& library, const 
     settings.slew_lower = thresholds.slew_lower_rise;
     settings.slew_upper = thresholds.slew_upper_rise;
     settings.derate = thresholds.derate;
+    settings.waveform = driver_waveform_of(liberty::read_header(library));
     settings.input_rise = thresholds.input_rise;
     settings.input_fall = thresholds.input_fall;
     settings.output_rise = thresholds.output_rise;
@@ -309,7 +317,7 @@ int design_path(const DesignPathSetup& setup, const std::string& library, const 
                       " V, not from rail to rail (deck " + simulated.deck_path + ")");
         for (std::size_t k = 1; k < simulated.circuit.nets.size(); ++k)
           simulated.arrivals.push_back(measured.values.at("arrival_" + std::to_string(k)));
-        simulated.verdict = judge_design_path(simulated.path.arrival, simulated.arrivals.back() * 1e9);
+        simulated.verdict = judge_design_path(simulated.path.arrival, simulated.arrivals.back() * 1e9, setup.bound);
         spice_delays.push_back(simulated.verdict.spice);
         run.paths.push_back(simulated);
       }
@@ -320,7 +328,9 @@ int design_path(const DesignPathSetup& setup, const std::string& library, const 
     }
 
     const double ramp = setup.slew * settings.derate / (settings.slew_upper - settings.slew_lower);
-    write_text(report, report_text(setup, library, design, netlist, edge_runs, ramp, sta_command, sta_log, records_used));
+    const std::string waveform_source = settings.waveform.source;
+    write_text(report,
+               report_text(setup, library, design, netlist, edge_runs, ramp, waveform_source, sta_command, sta_log, records_used));
     int status = 0;
     for (const auto& run : edge_runs) {
       for (std::size_t k = 0; k < run.paths.size(); ++k) {

@@ -611,14 +611,15 @@ std::string chain_deck(const Chain& chain, const std::map<std::string, std::vect
       << "* the control block sets it after the edges without wires.\n"
       << ".param wire=0\n\n"
       << "* INPUT\n"
-      << "* A rail-to-rail ramp of " << exact(corner.transition * 1e9) << " ns x " << exact(corner.derate) << " / "
-      << exact(corner.slew_upper - corner.slew_lower) << " = " << fixed(corner.ramp * 1e12, 2) << " ps takes "
-      << exact(corner.transition * corner.derate * 1e9) << " ns from " << exact(100 * corner.slew_lower) << "% to "
-      << exact(100 * corner.slew_upper) << "%.\n"
+      << "* The driver waveform (" << corner.waveform.source << ") at " << exact(corner.transition * 1e9) << " ns x "
+      << exact(corner.derate) << " / " << exact(corner.slew_upper - corner.slew_lower) << " = " << fixed(corner.ramp * 1e12, 2)
+      << " ps per rail-to-rail ramp takes " << exact(corner.transition * corner.derate * 1e9) << " ns from "
+      << exact(100 * corner.slew_lower) << "% to " << exact(100 * corner.slew_upper) << "%.\n"
       << "* The control block swaps vstart and vend for the falling edge, so each edge\n"
       << "* starts from its own DC operating point.\n"
       << ".param vstart=0 vend=" << vdd << "\n"
-      << "VIN in 0 PWL(0 {vstart} 1n {vstart} " << nanoseconds(1e-9 + corner.ramp) << " {vend})\n";
+      << "VIN in 0 PWL(0 {vstart} " << spice::pwl_expression(corner.waveform, "1e-9", exact(corner.ramp), "vstart", "vend")
+      << ")\n";
 
   for (bool long_chain : {false, true}) {
     out << "\n* " << (long_chain ? "LONG CHAIN" : "SHORT CHAIN") << "\n";
@@ -731,11 +732,13 @@ std::string chain_spef(const Chain& chain) {
 }
 
 Chain write_chain(const std::string& description_path, const std::string& liberty_path,
-                  const std::string& netlist_path, const std::string& folder, const Corner& corner) {
+                  const std::string& netlist_path, const std::string& folder, const Corner& corner,
+                  const spice::DriverWaveform& waveform) {
   const auto description = parse_description(read_text(description_path), description_path);
   if (!description.wire_line)
     throw Error(description_path + ": no 'wire VALUE fF' line, so the chain has no SPEF");
-  const ChainCorner levels = chain_corner(corner, liberty::read_header(liberty_path), liberty_path);
+  ChainCorner levels = chain_corner(corner, liberty::read_header(liberty_path), liberty_path);
+  levels.waveform = waveform;
   Chain chain = build_chain(description.stages, chain_cells(liberty_path));
   chain.wire = description.wire;
 

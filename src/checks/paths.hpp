@@ -7,6 +7,7 @@
 
 #include "common/corner.hpp"
 #include "liberty/liberty.hpp"
+#include "spice/waveform.hpp"
 
 namespace probearc::checks {
 
@@ -112,6 +113,7 @@ struct ChainCorner {
   double derate = 0;                         // slew_derate_from_library
   double transition = kChainTransition;      // s, as OpenSTA sets it on port in
   double ramp = 0;                           // s, rail to rail
+  spice::DriverWaveform waveform = spice::straight_ramp();   // the input edge, in units of ramp
 };
 
 // The ramp is transition x derate / (slew_upper - slew_lower), the rule of
@@ -135,7 +137,8 @@ std::vector<std::string> wire_nets(const Chain& chain);
 // the chain. Throws when the description has no wire line or the library's
 // header is not at the corner.
 Chain write_chain(const std::string& description_path, const std::string& liberty_path,
-                  const std::string& netlist_path, const std::string& folder, const Corner& corner);
+                  const std::string& netlist_path, const std::string& folder, const Corner& corner,
+                  const spice::DriverWaveform& waveform = spice::straight_ramp());
 
 // OPENSTA OUTPUT
 // Each line of the output must be the next line of expected, and every

@@ -298,6 +298,13 @@ PointVerdict judge_disable_point(const std::map<std::string, double>& values, co
   return verdict;
 }
 
+spice::DriverWaveform driver_waveform_of(const liberty::Header& header) {
+  if (header.driver_waveform_time.empty()) return spice::straight_ramp();
+  return spice::driver_waveform_from(header.driver_waveform_time, header.driver_waveform_share,
+                                     header.slew_lower_threshold_pct_rise / 100, header.slew_upper_threshold_pct_rise / 100,
+                                     header.source_file + ", normalized_driver_waveform");
+}
+
 // COMBINATIONAL AND ENABLE BENCH
 ReplayBench::ReplayBench(const Corner& corner, const ReplaySetup& setup)
     : corner_(corner), setup_(setup), header_(liberty::read_header(characterise::shipped_liberty_path(corner))),
@@ -346,13 +353,13 @@ std::vector<std::optional<ReplayMeasurement>> ReplayBench::run(const std::string
     double out_high = edge.output_rises ? t.slew_upper_rise : t.slew_upper_fall;
     double ramp = edge.slew * t.derate / (in_high - in_low);
     double from_level = edge.input_rises ? 0.0 : vdd;
-    double tstop = kEdgeStart + ramp + plan.window * scale;
+    double tstop = kEdgeStart + ramp * setup_.waveform.duration() + plan.window * scale;
 
     // Stop halfway between the last threshold and the rail, and never
     // before the ramp ends, so an output already past that level at DC
     // still shows its start instead of a missed input crossing.
     double stop_level = edge.output_rises ? 0.5 * (out_high + 1) * vdd : 0.5 * out_low * vdd;
-    std::string stop = "stop when time gt " + number(kEdgeStart + ramp) + " when v(" + output + ") " +
+    std::string stop = "stop when time gt " + number(kEdgeStart + ramp * (setup_.waveform.duration() + 0.01)) + " when v(" + output + ") " +
                        (edge.output_rises ? "gt " : "lt ") + number(stop_level);
 
     SideLines side = side_lines(edge, vdd, tag);
@@ -402,6 +409,7 @@ std::vector<std::optional<ReplayMeasurement>> ReplayBench::run(const std::string
         {"hold", held ? ".param hold_level=0\n.ic v(" + output + ")={hold_level}\n" : ""},
         {"nets", declaration.nets},
         {"points", points},
+        {"edge_pwl", spice::pwl_expression(setup_.waveform, "edge_delay", "edge_ramp", "edge_from", "edge_to")},
     };
     return spice::render(deck_template_, fields, setup_.decks_dir + "/replay.sp");
   };
@@ -471,7 +479,7 @@ std::vector<std::optional<ReplayMeasurement>> DisableBench::run(const std::strin
         {"related", related},
         {"output", output},
         {"tmax", number(plan.max_step)},
-        {"tstop", number(kDisableEdgeStart + ramp + plan.window * scale)},
+        {"tstop", number(kDisableEdgeStart + ramp * setup_.waveform.duration() + plan.window * scale)},
         {"steady_from", number(kSteadyFrom)},
         {"steady_to", number(kSteadyTo)},
         {"in_mid", number((edge.input_rises ? t.input_rise : t.input_fall) * vdd)},
@@ -501,6 +509,7 @@ std::vector<std::optional<ReplayMeasurement>> DisableBench::run(const std::strin
         {"side_sources", declaration.sources},
         {"nets", declaration.nets},
         {"points", points},
+        {"edge_pwl", spice::pwl_expression(setup_.waveform, "edge_delay", "edge_ramp", "edge_from", "edge_to")},
     };
     return spice::render(deck_template_, fields, setup_.decks_dir + "/replay_disable.sp");
   };

@@ -8,6 +8,7 @@
 #include "characterise/characterise.hpp"
 #include "liberty/liberty.hpp"
 #include "spice/spice.hpp"
+#include "spice/waveform.hpp"
 
 namespace probearc::checks {
 
@@ -36,10 +37,15 @@ struct ReplayMeasurement {
 struct ReplaySetup {
   std::string netlist;
   std::string decks_dir = "decks";
+  spice::DriverWaveform waveform = spice::straight_ramp();   // the input edge of the library under test
   std::string out_dir = "build";
   int workers = 1;
   int edges_per_deck = 16;
 };
+
+// The library's normalized_driver_waveform, or a straight ramp where it has
+// none, as Liberty reads a library without one.
+spice::DriverWaveform driver_waveform_of(const liberty::Header& header);
 
 // Time window after the input ramp and time step limit of one edge.
 struct EdgePlan {

@@ -74,6 +74,10 @@ struct Header {
   double default_max_transition = 0;
   std::vector<double> slew_index, load_index;   // delay template, library units
   std::string source_file;
+  // The tables' input edge in units of a rail-to-rail ramp, written as
+  // normalized_driver_waveform at each slew of the delay template; empty for
+  // a library without one
+  std::vector<double> driver_waveform_time, driver_waveform_share;
 };
 
 // Every field is required. A missing or unparsable one throws, naming the

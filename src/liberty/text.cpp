@@ -322,6 +322,43 @@ Header header_from_tree(const Group& library, const std::string& file) {
     check_increasing(values, file, index->line, key);
     (k == 1 ? header.slew_index : header.load_index) = std::move(values);
   }
+
+  // DRIVER WAVEFORM
+  // Every row must be one shape, scaled so that its slew lies between the
+  // slew thresholds, and the shape is kept in units of a rail-to-rail ramp.
+  const auto waveforms = find_groups(library, "normalized_driver_waveform");
+  if (waveforms.size() > 1) read.fail(waveforms[1]->line, "library has more than one normalized_driver_waveform");
+  if (waveforms.size() == 1) {
+    const Group& group = *waveforms[0];
+    std::vector<double> axes[2];
+    for (int k = 1; k <= 2; ++k) {
+      const std::string key = "index_" + std::to_string(k);
+      const Attribute* index = read.lookup(group, key);
+      if (!index) read.fail(group.line, "normalized_driver_waveform has no " + key);
+      if (!index->complex || index->values.size() != 1) read.fail(index->line, key + " must be one quoted list");
+      axes[k - 1] = number_list(index->values[0], file, index->line, key);
+      check_increasing(axes[k - 1], file, index->line, key);
+    }
+    const Attribute* values = read.lookup(group, "values");
+    if (!values || !values->complex || values->values.size() != axes[0].size())
+      read.fail(group.line, "normalized_driver_waveform needs one row of values per slew of index_1");
+    const double span = header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise;
+    for (std::size_t row = 0; row < axes[0].size(); ++row) {
+      const auto times = number_list(values->values[row], file, values->value_lines[row], "values");
+      if (times.size() != axes[1].size()) read.fail(values->value_lines[row], "a row of normalized_driver_waveform does not match index_2");
+      const double ramp = axes[0][row] * header.slew_derate_from_library * 100 / span;
+      std::vector<double> shape;
+      for (double time : times) shape.push_back(time / ramp);
+      if (row == 0) {
+        header.driver_waveform_time = shape;
+        continue;
+      }
+      for (std::size_t k = 0; k < shape.size(); ++k)
+        if (std::fabs(shape[k] - header.driver_waveform_time[k]) > 1e-5 * std::max(1.0, shape.back()))
+          read.fail(values->value_lines[row], "the rows of normalized_driver_waveform are not one shape");
+    }
+    header.driver_waveform_share = axes[1];
+  }
   return header;
 }
 

@@ -474,6 +474,32 @@ std::string assemble(const Header& header, const std::string& library_name, cons
     out.line(1, "}");
   }
 
+  // DRIVER WAVEFORM
+  if (!header.driver_waveform_time.empty()) {
+    if (header.driver_waveform_time.size() != header.driver_waveform_share.size())
+      throw Error("the driver waveform has " + std::to_string(header.driver_waveform_time.size()) + " times and " +
+                  std::to_string(header.driver_waveform_share.size()) + " shares");
+    const double span = header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise;
+    out.line(1, "lu_table_template (driver_waveform_template) {");
+    out.simple(2, "variable_1", "input_net_transition");
+    out.simple(2, "variable_2", "normalized_voltage");
+    out.line(2, "index_1 (\"" + exact_list(header.slew_index) + "\");");
+    out.line(2, "index_2 (\"" + exact_list(header.driver_waveform_share) + "\");");
+    out.line(1, "}");
+    out.line(1, "normalized_driver_waveform (driver_waveform_template) {");
+    out.line(2, "index_1 (\"" + exact_list(header.slew_index) + "\");");
+    out.line(2, "index_2 (\"" + exact_list(header.driver_waveform_share) + "\");");
+    out.line(2, "values ( \\");
+    for (std::size_t row = 0; row < header.slew_index.size(); ++row) {
+      const double ramp = header.slew_index[row] * header.slew_derate_from_library * 100 / span;
+      std::vector<double> times;
+      for (double t : header.driver_waveform_time) times.push_back(ramp * t);
+      out.line(3, "\"" + joined(times) + "\"" + (row + 1 < header.slew_index.size() ? ", \\" : " \\"));
+    }
+    out.line(2, ");");
+    out.line(1, "}");
+  }
+
   // CELLS
   std::string text = out.text();
   for (const CellText& cell : cells) {

@@ -4,12 +4,13 @@
 .temp {{temperature}}
 .option num_threads=1
 
-* 96.6 ps between 20% and 80% at a derate of 1 is a 161 ps ramp from rail to rail
+* The inputs follow the edge given by the test from 100 ps, 161 ps per rail-to-rail
+* ramp, which is 96.6 ps between 20% and 80% at a derate of 1
 .param supply={{supply}}
 VDD vdd 0 {supply}
 VSS vss 0 0
-VUP aup 0 PWL(0 0 100p 0 261p {supply})
-VDOWN adown 0 PWL(0 {supply} 100p {supply} 261p 0)
+VUP aup 0 PWL(0 0 {{up_edge}})
+VDOWN adown 0 PWL(0 {supply} {{down_edge}})
 CFALL yfall 0 1f
 CRISE yrise 0 1f
 XFALL yfall aup vdd vss sg13g2_inv_1

@@ -17,9 +17,10 @@
 .param supply=1.2
 VDD vdd 0 {supply}
 VSS vss 0 0
-* 96.6 ps between 20% and 80% is a 161 ps ramp from rail to rail
-VUP aup 0 PWL(0 0 100p 0 261p {supply})
-VDOWN adown 0 PWL(0 0 100p 0 261p {supply} 3.261n {supply} 3.422n 0)
+* The pins follow the driver waveform at 161 ps per rail-to-rail ramp, which
+* is 96.6 ps between 20% and 80%, from 100 ps and, falling, from 3.6 ns
+VUP aup 0 PWL(0 0 {{up_edge}})
+VDOWN adown 0 PWL(0 0 {{up_edge}} {{down_edge}})
 CUP yup 0 1f
 CDOWN ydown 0 1f
 XUP yup aup vss vss vss vdd vss sg13g2_nor4_2
@@ -50,9 +51,9 @@ tran 0.2p 7n 0 0.2p
 meas tran up_mid when v(aup)=0.6 rise=1
 meas tran down_mid when v(adown)=0.6 fall=1
 meas tran q_up_mid integ i(VUP) from=0 to=up_mid
-meas tran q_up integ i(VUP) from=0 to=3.2n
-meas tran q_down_mid integ i(VDOWN) from=3.2n to=down_mid
-meas tran q_down integ i(VDOWN) from=3.2n to=7n
+meas tran q_up integ i(VUP) from=0 to=3.5n
+meas tran q_down_mid integ i(VDOWN) from=3.5n to=down_mid
+meas tran q_down integ i(VDOWN) from=3.5n to=7n
 meas tran driveup_mid when v(driveup)=0.6 rise=1
 meas tran pinsfall_mid when v(pinsfall)=0.6 fall=1
 meas tran capfall_mid when v(capfall)=0.6 fall=1

@@ -1,11 +1,12 @@
-* nor4_2 Y rising as A falls from 1.2 V, B C D low, 285 ps slew, 3.65 fF, fixed 0.2 ps step
+* nor4_2 Y rising as A falls from 1.2 V, B C D low, 285 ps slew, 3.65 fF, fixed 0.2 ps step.
+* A follows the edge given by the test from 100 ps, 475 ps per rail-to-rail ramp.
 .lib cornerMOSlv.lib mos_tt
-.include sg13g2_stdcell.spice
+.include {{netlist}}
 .temp 25
 .option num_threads=1
 
 VPOWER vdd 0 1.2
-VA a 0 PWL(0 1.2 100p 1.2 575p 0)
+VA a 0 PWL(0 1.2 {{edge}})
 VB b 0 0
 VC c 0 0
 VD d 0 0
