@@ -221,7 +221,7 @@ GATE_LOAD_SLEWS = 0.05 0.5
 .PHONY: gate-loads
 gate-loads: $(LIBRARY)
 	$(left_out)
-	$(PROBEARC) gate-loads $(DECKS_OPTION) $(SCRIPTS_OPTION) --corner $(CORNER) --records $(CELL_DIR) \
+	$(PROBEARC) gate-loads $(DECKS_OPTION) $(SCRIPTS_OPTION) --corner $(CORNER) -j $(JOBS) --records $(CELL_DIR) \
 	  $(GATE_LOAD_SLEWS:%=--slew %) --pairs sta/gate_loads/unseen_loads.txt \
 	  -o $(BUILD)/gate_loads/$(SET)/$(CORNER) --report $(REPORTS)/gate_loads_$(CORNER).md \
 	  $(LIBRARY) $(sort $(wildcard sta/gate_loads/*.v))

@@ -302,7 +302,7 @@ const Command kCommands[] = {
      "Writes FILE, and in FOLDER: sta.log, and under spice/ the decks and logs of both paths with the\n"
      "corner's model section.\n",
      true, true},
-    {"gate-loads", "[--corner C] [--records DIR] --slew NS... [--pairs F] [--netlist F] -o FOLDER --report FILE LIB DESIGN.v...",
+    {"gate-loads", "[--corner C] [-j N] [--records DIR] --slew NS... [--pairs F] [--netlist F] -o FOLDER --report FILE LIB DESIGN.v...",
      "time paths into nets of gate inputs in OpenSTA and ngspice",
      "Runs design-path on each mapped DESIGN.v at each input transition, with no load of its own on any\n"
      "output port, so that each end net carries only the cell inputs on it (the designs of sta/gate_loads).\n"
@@ -317,6 +317,7 @@ const Command kCommands[] = {
      "  --corner C          a Liberty corner of the table (default tt)\n"
      "  --records DIR       the characterisation records CELL.json (default build/cells/CORNER)\n"
      "  --slew NS           an input transition, at least one (make gate-loads gives 0.05 and 0.5)\n"
+     "  -j N                design-path runs at once, each with one ngspice (default 1)\n"
      "  --pairs F           rows of DESIGN PARTNER: a chain with open copies and the same chain with\n"
      "                      loaded copies (make gate-loads gives sta/gate_loads/unseen_loads.txt)\n"
      "%NETLIST%"
@@ -854,7 +855,7 @@ int gate_loads(const Arguments& args) {
   for (double slew : args.slews_ns) slews.push_back(slew * 1e-9);
   std::vector<std::string> designs(args.names.begin() + 1, args.names.end());
   const auto pairs = args.pairs.empty() ? std::vector<checks::UnseenLoadPair>{} : checks::read_unseen_load_pairs(args.pairs);
-  return checks::gate_loads(design_path_setup(args), args.names[0], designs, slews, args.report, pairs);
+  return checks::gate_loads(design_path_setup(args), args.names[0], designs, slews, args.report, pairs, args.workers);
 }
 
 device::RunOptions device_options(const Arguments& args) {

@@ -1,11 +1,13 @@
 #include "checks/gate_loads.hpp"
 
 #include <algorithm>
+#include <atomic>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <set>
 #include <sstream>
+#include <thread>
 
 #include "common/error.hpp"
 #include "common/files.hpp"
@@ -177,7 +179,8 @@ std::string gate_loads_report(const std::vector<GateLoadRun>& runs, const std::v
 }
 
 int gate_loads(const DesignPathSetup& base, const std::string& library, const std::vector<std::string>& designs,
-               const std::vector<double>& slews, const std::string& report, const std::vector<UnseenLoadPair>& pairs) {
+               const std::vector<double>& slews, const std::string& report, const std::vector<UnseenLoadPair>& pairs,
+               int workers) {
   try {
     if (designs.empty()) throw Error("gate-loads needs at least one design");
     if (slews.empty()) throw Error("gate-loads needs at least one input transition");
@@ -191,10 +194,14 @@ int gate_loads(const DesignPathSetup& base, const std::string& library, const st
         paired.insert(name);
       }
     const auto cells = library_logic(library);
-    std::vector<GateLoadRun> runs;
     std::vector<GateLoadLeftOut> left_out;
     std::set<std::string> names;
-    int status = 0;
+    struct Job {
+      std::string design;
+      DesignPathSetup setup;
+      GateLoadRun run;
+    };
+    std::vector<Job> jobs;
     for (const auto& design : designs) {
       if (!fs::is_regular_file(design)) throw Error("design " + design + " is missing");
       const std::string name = fs::path(design).stem().string();
@@ -213,17 +220,41 @@ int gate_loads(const DesignPathSetup& base, const std::string& library, const st
           setup.bound = kUnseenLoadBound;
           setup.bound_reason = "a chain whose copies carry loads that OpenSTA does not see, paired in the summary report";
         }
-        GateLoadRun run{name, slew, {}, setup.bound};
-        if (design_path(setup, library, design, (fs::path(setup.folder) / "design_path.md").string(), &run.verdicts) != 0)
-          status = 1;
-        runs.push_back(run);
+        jobs.push_back({design, setup, GateLoadRun{name, slew, {}, setup.bound}});
       }
     }
+
+    // Each run is a design-path of its own, one ngspice at a time, so the
+    // runs share the workers
+    std::atomic<std::size_t> next{0};
+    std::atomic<int> status{0};
+    std::vector<std::exception_ptr> failures(jobs.size());
+    auto work = [&] {
+      for (std::size_t k = next++; k < jobs.size(); k = next++) {
+        Job& job = jobs[k];
+        try {
+          if (design_path(job.setup, library, job.design, (fs::path(job.setup.folder) / "design_path.md").string(),
+                          &job.run.verdicts) != 0)
+            status = 1;
+        } catch (...) {
+          failures[k] = std::current_exception();
+        }
+      }
+    };
+    std::vector<std::thread> threads;
+    for (int worker = 1; worker < std::max(workers, 1); ++worker) threads.emplace_back(work);
+    work();
+    for (auto& thread : threads) thread.join();
+    for (const auto& failure : failures)
+      if (failure) std::rethrow_exception(failure);
+    std::vector<GateLoadRun> runs;
+    for (const auto& job : jobs) runs.push_back(job.run);
+
     const auto unseen = judge_unseen_loads(runs, pairs);
     for (const auto& verdict : unseen)
       if (!verdict.pass) status = 1;
     write_text(report, gate_loads_report(runs, left_out, library, base.corner, unseen));
-    return status;
+    return status.load();
   } catch (const std::exception& error) {
     write_text(report, "# Timed paths into nets of gate inputs\n\nThe check could not run, so it fails:\n\n    " +
                            std::string(error.what()) + "\n");

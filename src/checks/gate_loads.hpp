@@ -68,15 +68,17 @@ std::string gate_loads_report(const std::vector<GateLoadRun>& runs, const std::v
                               const std::string& library, const std::string& corner,
                               const std::vector<UnseenLoadVerdict>& unseen = {});
 
-// Runs design_path on every design at every slew (base.slew is replaced and
-// base.load set to zero), each in a folder of its own under base.folder with
-// its own report there, and writes the summary report. A design with a cell
-// that the library lacks is left out and named. Returns 1 when a path misses
-// the bound. The designs of pairs are judged at kUnseenLoadBound and against
-// each other. Throws, after writing a report saying so, when a design cannot
-// be read or timed, when slews is empty, when no design can run, or when a
-// design of pairs is not among designs.
+// Runs design_path on every design at every slew, up to workers runs at once,
+// each with base.slew replaced, base.load set to zero and a folder of its own
+// under base.folder with its own report there, and writes the summary report.
+// A design with a cell that the library lacks is left out and named. Returns
+// 1 when a path misses its bound or a pair lies beyond its span. The designs
+// of pairs are judged at kUnseenLoadBound and against each other. Throws,
+// after writing a report saying so, when a design cannot be read or timed,
+// when slews is empty, when no design can run, or when a design of pairs is
+// not among designs.
 int gate_loads(const DesignPathSetup& base, const std::string& library, const std::vector<std::string>& designs,
-               const std::vector<double>& slews, const std::string& report, const std::vector<UnseenLoadPair>& pairs = {});
+               const std::vector<double>& slews, const std::string& report, const std::vector<UnseenLoadPair>& pairs = {},
+               int workers = 1);
 
 }  // namespace probearc::checks
