@@ -6,7 +6,11 @@
 * many cells whose outputs are open, and on the release chain with a fanout
 * of four at slow_1p08V_125C the first plain Newton iteration found a singular
 * matrix before gmin stepping reached the same solution as it does here.
-.option num_threads=1 noopiter
+* rshunt: 1 Tohm from every node to ground keeps the matrix regular while gmin
+* stepping runs, because on the nor4_2 D chain's fully loaded twin at
+* slow_1p08V_125C (hundreds of open outputs) dynamic gmin stepping met a
+* singular matrix. It draws about 1 pA at the rail.
+.option num_threads=1 noopiter rshunt=1e12
 
 * SUPPLIES AND TIES
 VDD vdd 0 {{vdd}}

@@ -100,7 +100,7 @@ class ReplayBench {
 };
 
 // The output pin is held at VDD/2 by an ideal source through a 0 V ammeter,
-// and the related pin is a PULSE edge. The enabled current is averaged over a
+// and the related pin follows the driver waveform. The enabled current is averaged over a
 // stretch before the edge, and the crossings are the last falls of the pin
 // current, normalised by that average, through 10% (delay) and through the
 // slew thresholds (transition).
