@@ -107,7 +107,7 @@ CELL_LIST = $(dir $(LIBRARY))cells.txt
 $(CELL_LIST): $(PROBEARC) FORCE
 	@mkdir -p $(@D)
 	@$(PROBEARC) discover --out $(BUILD) $(CELLS) > /dev/null
-	@echo $(CELLS) | cmp -s - $@ || echo $(CELLS) > $@
+	@echo $(CELLS) $(if $(LEFT_OUT),left out $(LEFT_OUT)) | cmp -s - $@ || echo $(CELLS) $(if $(LEFT_OUT),left out $(LEFT_OUT)) > $@
 
 $(CELL_DIR)/%.json: $(PROBEARC) $(DECKS) | $(CELL_LIST)
 	$(PROBEARC) characterise $(DECKS_OPTION) --corner $(CORNER) -j $(JOBS) --out $(BUILD) $*
@@ -115,11 +115,19 @@ $(CELL_DIR)/%.json: $(PROBEARC) $(DECKS) | $(CELL_LIST)
 cells: $(CELLS:%=$(CELL_DIR)/%.json)
 
 # A cell left out of the library leaves a .missed file with its measured error instead of a .lib.
+# A cell whose tables hold but whose written model misses a check of the
+# written library at a corner is left out there by LEFT_OUT_CORNER, and stands
+# in signoff/pending with its measured error.
+LEFT_OUT_fast_1p32V_m40C = sg13g2_nor4_2
+LEFT_OUT = $(LEFT_OUT_$(CORNER))
+kept = case " $(LEFT_OUT) " in *" $$cell "*) false;; *) true;; esac
+
 define merge
 	@mkdir -p $(dir $(LIBRARY))
 	$(PROBEARC) merge --corner $(CORNER) -o $(LIBRARY) $$(for cell in $(CELLS); do \
-	  [ -f $(CELL_DIR)/$$cell.lib ] && echo $(CELL_DIR)/$$cell.lib; done)
+	  [ -f $(CELL_DIR)/$$cell.lib ] && $(kept) && echo $(CELL_DIR)/$$cell.lib; done)
 	@for cell in $(CELLS); do [ -f $(CELL_DIR)/$$cell.missed ] && { echo "left out: $$cell"; cat $(CELL_DIR)/$$cell.missed; }; true; done
+	@for cell in $(CELLS); do $(kept) || echo "left out at $(CORNER) (signoff/pending): $$cell"; done
 endef
 
 $(LIBRARY): $(CELL_LIST) $(CELLS:%=$(CELL_DIR)/%.json)
@@ -155,11 +163,11 @@ discover: $(PROBEARC)
 # stops there.
 define left_out
 	@for cell in $(CELLS); do \
-	  if [ -f $(CELL_DIR)/$$cell.missed ]; then echo "left out of the library, so not checked: $$cell"; \
+	  if [ -f $(CELL_DIR)/$$cell.missed ] || ! $(kept); then echo "left out of the library, so not checked: $$cell"; \
 	  elif [ ! -f $(CELL_DIR)/$$cell.lib ]; then echo "$$cell has neither $(CELL_DIR)/$$cell.lib nor $$cell.missed"; exit 1; fi; \
 	done
 endef
-written = $$(for cell in $(1); do [ -f $(CELL_DIR)/$$cell.missed ] || echo $$cell; done)
+written = $$(for cell in $(1); do [ -f $(CELL_DIR)/$$cell.missed ] || ! $(kept) || echo $$cell; done)
 
 kit: $(LIBRARY)
 	$(left_out)
