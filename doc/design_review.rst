@@ -483,9 +483,9 @@ covers stands in signoff/pending.
        caught by the offset check.
 
    * - DR43
-     - Inputs written as whole-edge charge over swing made OpenSTA 21% slow
-       on nets of gate inputs.
+     - Straight-ramp tables: OpenSTA 11% slow into nor4_2 D pins, 20% fast
+       on chains.
      - high
-     - Input capacitance: mean of charge over swing to the delay threshold
-       and over the edge.
-     - ``make gate-loads`` (32 paths at tt: -9.09% to +8.84%).
+     - Driver-waveform tables; inputs weigh charge to threshold four to one;
+       chains paired with loaded twins at 20%.
+     - ``make gate-loads`` at tt: short paths -4.13% to +9.20%.

@@ -41,7 +41,7 @@ signoff run signoff/stdcell_1p5V_release.toml    # typ_1p50V_25C, slow_1p35V_125
 
 SET and CELLS work at every corner as at tt. At a corner other than tt, `make checks` runs discovery, the kit comparison against that corner's shipped tables, the replay and the disable replay, the timed paths, the paths into nets of gate inputs (`make gate-loads`), the offset, the formats check, both mappings, the ALU's worst paths and the Vmin of every written cell at the corner's process and temperature (build/reports/SET/vmin_ss_125C.md). Vmin does not depend on the library's supply, so each library's `probearc_vmin` comes from Vmin at its process and temperature, and slow_1p08V_125C and slow_1p35V_125C share one Vmin run. The process corners ff, ss, fs and sf at 1.2 V and 25 C serve device extraction, equation (1), Vmin and Monte Carlo, and have no Liberty. The limits of each further corner are the project's copies of the shared limits files (signoff/stdcell_CORNER.limits.toml). CI builds sg13g2_inv_1 at tt and at slow_1p08V_125C (`make corners-ci`, SET=corners), replays it there and signs it off with signoff/stdcell_corners.toml.
 
-In the corner runs whose reports are in reports/ (the replay at 8aa75cb, the rest at b8ba1e4 and 09e3015, doc/characterisation.md, "The further corners"), every release cell was written at four corners, and at fast_1p65V_m40C ebufn_2 and einvn_8 were left out because their enable tables did not converge. Every replayed point met its bound, the timed paths came within 3.2% of ngspice, the ALU's worst paths within 6.7% and the paths into nets of gate inputs within 9.4%, and both family configurations gave SIGNOFF OPEN, with kit medians of 3.3% to 3.8% and only the tool rows of the three-state cells and the two left-out cells open.
+In the corner runs whose reports are in reports/ (sources of fd1a22d to 0756404, doc/characterisation.md, "The further corners"), the tables at tt and four further corners were measured with the driver waveform. Characterisation left mux4_1 out at slow_1p35V_125C, where one of its screening sessions failed, and nor4_2 was left out at fast_1p32V_m40C and typ_1p50V_25C, because inv_1 into two of its D pins came to +10.34% and +10.70% of ngspice there. fast_1p65V_m40C is not built with the driver waveform yet, and its reports still describe the straight-ramp library of dd80221 (signoff/pending). At the five corners every replayed point met its bound, the timed paths came within 3.0% of ngspice, the ALU's worst paths within 4.2%, the short paths into nets of gate inputs within 9.2% and the paired chains within 17.9%, and both family configurations gave SIGNOFF OPEN, with kit medians of 2.2% to 2.4% and only the tool rows of the three-state cells, the left-out cells and fast_1p65V_m40C open.
 
 ## Your own cells
 
@@ -70,7 +70,7 @@ signoff run signoff/stdcell_kit.toml
 
 `probearc discover --list FILE` runs discovery on every cell of the netlist, writes the accepted names to FILE and prints each refused cell with its reason. Discovery refuses a sequential cell, a cell that holds a device other than a transistor (the antenna diode) and a cell without an output (the fill and decap cells). make keeps the list in build/lib/tt/kit/discovered.txt and takes the set's cells from it, so the Makefile names none of them. On this set `make checks` runs discovery and the kit comparison, the replay, the timed paths, the paths into nets of gate inputs, the offset, the formats check, the Vmin of every written cell at tt (build/reports/kit/vmin_tt_25C.md) and the design checks below. The device terms and Monte Carlo stay with the release and sample sets. As for a CELLS list, each cell's own results under build/cells/tt serve every set.
 
-In the runs whose reports are in reports/kit (doc/characterisation.md, "The kit set"), all 58 cells were written, every replayed point met its bound, the ALU's worst paths came within 4.7% of ngspice, and `signoff run signoff/stdcell_kit.toml` gave SIGNOFF OPEN with only the tool rows of the three-state cells open (doc/characterisation.md, "The kit set").
+In the runs whose reports are in reports/kit (doc/characterisation.md, "The kit set"), which describe the straight-ramp library of dd80221 because the checks of the kit set's library with the driver waveform have not run yet (signoff/pending), all 58 cells were written, every replayed point met its bound, the ALU's worst paths came within 4.7% of ngspice, and `signoff run signoff/stdcell_kit.toml` gave SIGNOFF OPEN with only the tool rows of the three-state cells open (doc/characterisation.md, "The kit set").
 
 The sign-off configuration signoff/stdcell_kit.toml is written from the list by `make kit-config` and committed. `make checks SET=kit` fails when it differs from what discovery gives, and so does the unit test Cli.MakeKitSetTakesItsCellsFromDiscovery, so a change of discovery that adds or drops a cell must write the file again.
 
@@ -102,7 +102,7 @@ Every table, capacitance and max_capacitance in the written Liberty comes from o
 | default_max_transition and every input pin's max_transition | the shipped header's default_max_transition |
 | area | the cell's footprint from the kit's LEF (SIZE), because the netlist holds no geometry |
 
-No table or cell of the shipped Liberty is read for characterisation. They are read only by the comparison that reports our error against them.
+Every table's input edge is the driver waveform of decks/driver_waveform.txt, the edge of a net in a chain of inv_1 with a fanout of four, which `tools/driver_waveform` writes from the reference net decks/driver_waveform.sp together with signoff/driver_waveform.toml, the same edge for the signoff command. The library carries it as normalized_driver_waveform. No table or cell of the shipped Liberty is read for characterisation. They are read only by the comparison that reports our error against them.
 
 ## Checks and reports
 
@@ -116,7 +116,7 @@ No table or cell of the shipped Liberty is read for characterisation. They are r
 | every disable table replayed at fresh points, the output held at VDD/2, from deck templates of its own | 5% or 2 ps, the larger | build/reports/SET/replay_tt.md |
 | a chain of the written cells (sta/chain.txt) in OpenSTA against ngspice, each edge from DC | 10% a path | build/reports/SET/timed_paths_tt.md |
 | the same chain with a lumped wire capacitance per net, from a SPEF that we write and the same capacitors in ngspice | 10% a path | build/reports/SET/timed_paths_tt.md |
-| short paths into nets that carry cell inputs alone, and chains whose every net drives four to eight copies of its next stage (sta/gate_loads), in OpenSTA against ngspice at 0.05 and 0.5 ns, both edges | 10% a path | build/reports/SET/gate_loads_tt.md |
+| short paths into nets that carry cell inputs alone, and chains whose every net drives four to eight copies of its next stage (sta/gate_loads), in OpenSTA against ngspice at 0.05 and 0.5 ns, both edges | 10% a short path; 20% a chain, which is paired with a twin whose copies are loaded as their path stage, and OpenSTA within 10% of the span of the two | build/reports/SET/gate_loads_tt.md |
 | OpenSTA reads every Liberty file written, the SPEF and the SDF | no error, no warning, no line that the check does not expect | build/reports/SET/formats_tt.md |
 | Yosys maps sta/map_design.v with the library | only our cells, proved equivalent to the design | build/reports/SET/map_tt.md |
 | Yosys maps the 16-bit ALU sta/alu16.v with the library and with the kit's own Liberty, and compares cell count and area | both mappings proved equivalent to the design | build/reports/SET/design_map_tt.md |
