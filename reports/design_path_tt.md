@@ -1,251 +1,819 @@
-<!-- Copied by make reports from build/reports/release/design_path_tt.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/design_path_tt.md, written by the last run of its make target at commit a8c8097, 2026-12-22. -->
 # Worst design paths
 
-OpenSTA timed the mapped netlist build/map/release/tt/alu16/mapped.v (module alu16, 779 cells) with the library build/lib/tt/probearc_tt.lib. ngspice then simulated its worst path to a rising endpoint and its worst path to a falling endpoint at transistor level, and each OpenSTA path delay must lie within the specification's 10% of the ngspice value.
+OpenSTA timed the mapped netlist build/map/release/tt/alu16/mapped.v (module alu16, 787 cells) with the library build/lib/tt/probearc_tt.lib. ngspice then simulated its worst path to a rising endpoint and its worst path to a falling endpoint at transistor level, and each OpenSTA path delay must lie within the specification's 10% of the ngspice value.
 
 - Every input has a transition of 0.0966 ns, and every output a load of 10 fF.
 - OpenSTA listed up to 400 paths to each endpoint edge (report_checks -unconstrained -rise_to or -fall_to [all_outputs]). The worst is the one of the largest arrival that ngspice can simulate. A path through a three-state disable arc is passed over, because its endpoint goes to high impedance and not to a rail, and so is a path that reconverges, because a side input on a path net cannot be held at DC. Each path passed over at or above the judged arrival is listed with its path. When several paths share that arrival, as both input edges of a non_unate arc do, ngspice simulates each and the slowest of them is judged.
-- The deck holds the path's cells from the kit's SPICE netlist, with the corner's model section. A side input of a path cell is held at DC in the first state that the cell's characterisation record lists for the arc and output edge (the slowest, which the unconditional tables hold) and that gives the edges that OpenSTA reports, or else in the first state that the Liberty function shows to sensitise the arc. Every other cell input on a path net is its cell with its other inputs tied and its outputs open, every other three-state driver of a path net is disabled, and each output port on a path net carries its load.
-- The path input is a rail-to-rail ramp of 161.00 ps from the DC operating point, and the delay runs from its 50% crossing to the endpoint's 50% crossing of the reported edge.
+- The deck holds the path's cells from the kit's SPICE netlist, with the corner's model section. A side input of a path cell is held at DC in the first state that the cell's characterisation record lists for the arc and output edge (the slowest, which the unconditional tables hold) and that gives the edges that OpenSTA reports, or else in the first state that the Liberty function shows to sensitise the arc. Every other cell input on a path net is its cell with its other inputs tied, and so is every cell that such a cell's outputs drive, down to outputs that drive nothing, which are left open. Every other three-state driver of a path net is disabled, and each output port on a path net carries its load.
+- The path input follows the library's driver waveform (build/lib/tt/probearc_tt.lib, normalized_driver_waveform) at 161.00 ps per rail-to-rail ramp, so that the set transition lies between the slew thresholds. It starts from the DC operating point, and the delay runs from its 50% crossing to the endpoint's 50% crossing of the reported edge.
 
 ## Verdict
 
 | endpoint edge | path | cells | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|---|---|
-| rise | operation[2] v to zero ^ | 27 | 3.1018 | 3.3131 | -6.38% | pass |
-| fall | operation[2] v to bus[15] v | 30 | 2.8976 | 3.0614 | -5.35% | pass |
+| rise | operation[2] v to bus[15] ^ | 30 | 3.0141 | 3.1023 | -2.84% | pass |
+| fall | operation[2] v to bus[15] v | 30 | 2.9901 | 3.1011 | -3.58% | pass |
 
 Both paths pass.
 
 ## Path to a rising endpoint
 
-operation[2] v to zero ^, 3101.76 ps in OpenSTA and 3313.10 ps in ngspice. The ngspice stage delay runs between the 50% crossings of the stage's input and output nets in the same transient.
+operation[2] v to bus[15] ^, 3014.05 ps in OpenSTA and 3102.31 ps in ngspice. The ngspice stage delay runs between the 50% crossings of the stage's input and output nets in the same transient.
 
 | stage | instance | cell | pins | edges | output net | OpenSTA arc delay (ps) | ngspice (ps) | side inputs | held from |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | _0751_ | sg13g2_inv_1 | A to Y | v to ^ | _0532_ | 305.58 | 289.14 | none | record, combinational state 1 of 1 for the rising output |
-| 2 | _0752_ | sg13g2_nand2_1 | B to Y | ^ to v | _0543_ | 502.12 | 599.34 | A=1 | record, combinational state 1 of 1 for the falling output |
-| 3 | _0809_ | sg13g2_nand2_1 | A to Y | v to ^ | _0022_ | 107.81 | 120.85 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 4 | _0813_ | sg13g2_nand2_1 | A to Y | ^ to v | _0026_ | 90.32 | 101.42 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 5 | _0814_ | sg13g2_xnor2_1 | B to Y | v to v | _0027_ | 112.23 | 122.31 | A=1 | record, combinational state 2 of 2 for the falling output |
-| 6 | _0819_ | sg13g2_nand2_1 | A to Y | v to ^ | _0032_ | 55.59 | 60.49 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 7 | _0822_ | sg13g2_nand2_1 | A to Y | ^ to v | _0035_ | 73.52 | 76.08 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 8 | _0826_ | sg13g2_nand2_1 | A to Y | v to ^ | _0039_ | 47.15 | 52.85 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 9 | _0829_ | sg13g2_nand2_1 | A to Y | ^ to v | _0042_ | 45.67 | 45.51 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 10 | _0833_ | sg13g2_nand2_1 | A to Y | v to ^ | _0046_ | 43.70 | 45.92 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 11 | _0836_ | sg13g2_nand2_1 | A to Y | ^ to v | _0049_ | 60.16 | 61.63 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 12 | _0840_ | sg13g2_nand2_1 | A to Y | v to ^ | _0053_ | 40.98 | 42.27 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 13 | _0843_ | sg13g2_nand2_1 | A to Y | ^ to v | _0056_ | 70.29 | 66.29 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 14 | _0847_ | sg13g2_nand2_1 | A to Y | v to ^ | _0060_ | 47.15 | 52.66 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 15 | _0850_ | sg13g2_nand2_1 | A to Y | ^ to v | _0063_ | 58.79 | 56.77 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 16 | _0857_ | sg13g2_a221oi_1 | B1 to Y | v to ^ | _0070_ | 147.44 | 148.67 | A1=1 A2=0 B2=1 C1=0 | record, combinational state 1 of 2 for the rising output |
-| 17 | _0858_ | sg13g2_nor4_2 | D to Y | ^ to v | _0071_ | 65.86 | 67.63 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
-| 18 | _0859_ | sg13g2_a221oi_1 | C1 to Y | v to ^ | _0072_ | 132.10 | 129.76 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 4 for the rising output |
-| 19 | _0860_ | sg13g2_nor4_2 | D to Y | ^ to v | _0073_ | 77.87 | 80.58 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
-| 20 | _0861_ | sg13g2_a221oi_1 | C1 to Y | v to ^ | _0074_ | 133.95 | 134.37 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 4 for the rising output |
-| 21 | _0862_ | sg13g2_nor4_2 | D to Y | ^ to v | _0075_ | 77.87 | 80.64 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
-| 22 | _0982_ | sg13g2_inv_1 | A to Y | v to ^ | _0193_ | 37.51 | 39.95 | none | record, combinational state 1 of 1 for the rising output |
-| 23 | _0983_ | sg13g2_nand2_1 | A to Y | ^ to v | _0194_ | 47.57 | 50.52 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 24 | _0984_ | sg13g2_xnor2_1 | B to Y | v to v | _0195_ | 89.62 | 95.53 | A=1 | record, combinational state 2 of 2 for the falling output |
-| 25 | _1027_ | sg13g2_a221oi_1 | B1 to Y | v to ^ | _0238_ | 313.72 | 303.67 | A1=1 A2=0 B2=1 C1=0 | record, combinational state 1 of 2 for the rising output |
-| 26 | _1503_ | sg13g2_nand2_1 | A to Y | ^ to v | _0725_ | 142.48 | 208.11 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 27 | _1505_ | sg13g2_nor4_2 | B to Y | v to ^ | zero | 174.72 | 180.14 | A=0 C=0 D=0 | record, combinational state 1 of 1 for the rising output |
+| 1 | _0757_ | sg13g2_inv_1 | A to Y | v to ^ | _0532_ | 329.94 | 334.13 | none | record, combinational state 1 of 1 for the rising output |
+| 2 | _0758_ | sg13g2_nand2_1 | B to Y | ^ to v | _0543_ | 508.18 | 607.93 | A=1 | record, combinational state 1 of 1 for the falling output |
+| 3 | _0815_ | sg13g2_nand2_1 | A to Y | v to ^ | _0022_ | 98.06 | 110.34 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 4 | _0819_ | sg13g2_nand2_1 | A to Y | ^ to v | _0026_ | 91.54 | 89.74 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 5 | _0820_ | sg13g2_xnor2_1 | B to Y | v to ^ | _0027_ | 108.55 | 101.49 | A=0 | record, combinational state 1 of 2 for the rising output |
+| 6 | _0825_ | sg13g2_nand2_1 | A to Y | ^ to v | _0032_ | 80.78 | 86.29 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 7 | _0828_ | sg13g2_nand2_1 | A to Y | v to ^ | _0035_ | 69.34 | 64.85 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 8 | _0832_ | sg13g2_nand2_1 | A to Y | ^ to v | _0039_ | 55.19 | 55.18 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 9 | _0835_ | sg13g2_nand2_1 | A to Y | v to ^ | _0042_ | 42.62 | 39.35 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 10 | _0839_ | sg13g2_nand2_1 | A to Y | ^ to v | _0046_ | 61.63 | 54.69 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 11 | _0842_ | sg13g2_nand2_1 | A to Y | v to ^ | _0049_ | 45.11 | 44.62 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 12 | _0846_ | sg13g2_nand2_1 | A to Y | ^ to v | _0053_ | 61.59 | 56.27 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 13 | _0849_ | sg13g2_nand2_1 | A to Y | v to ^ | _0056_ | 45.11 | 44.63 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 14 | _0853_ | sg13g2_nand2_1 | A to Y | ^ to v | _0060_ | 61.56 | 56.39 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 15 | _0856_ | sg13g2_nand2_1 | A to Y | v to ^ | _0063_ | 67.06 | 67.40 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 16 | _0863_ | sg13g2_a221oi_1 | B1 to Y | ^ to v | _0070_ | 83.56 | 83.86 | A1=1 A2=0 B2=1 C1=0 | record, combinational state 1 of 3 for the falling output |
+| 17 | _0864_ | sg13g2_nor4_2 | D to Y | v to ^ | _0071_ | 110.54 | 100.69 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the rising output |
+| 18 | _0865_ | sg13g2_a221oi_1 | C1 to Y | ^ to v | _0072_ | 69.76 | 76.10 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 7 for the falling output |
+| 19 | _0866_ | sg13g2_nor4_2 | D to Y | v to ^ | _0073_ | 143.56 | 130.54 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the rising output |
+| 20 | _0867_ | sg13g2_a221oi_1 | C1 to Y | ^ to v | _0074_ | 78.83 | 90.40 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 7 for the falling output |
+| 21 | _0868_ | sg13g2_nor4_2 | D to Y | v to ^ | _0075_ | 160.96 | 153.20 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the rising output |
+| 22 | _0869_ | sg13g2_a221oi_1 | C1 to Y | ^ to v | _0076_ | 97.18 | 116.80 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 7 for the falling output |
+| 23 | _0870_ | sg13g2_nor4_2 | D to Y | v to ^ | _0077_ | 129.05 | 127.77 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the rising output |
+| 24 | _0871_ | sg13g2_inv_1 | A to Y | ^ to v | _0078_ | 68.64 | 78.39 | none | record, combinational state 1 of 1 for the falling output |
+| 25 | _0872_ | sg13g2_nand2_1 | A to Y | v to ^ | _0079_ | 54.12 | 55.80 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 26 | _1477_ | sg13g2_nand2_1 | A to Y | ^ to v | _0688_ | 67.37 | 58.84 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 27 | _1482_ | sg13g2_nand2_1 | A to Y | v to ^ | _0694_ | 43.96 | 42.80 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 28 | _1483_ | sg13g2_nand2_1 | A to Y | ^ to v | _0695_ | 46.48 | 43.41 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 29 | _1498_ | sg13g2_nand2_1 | A to Y | v to ^ | result[15] | 40.00 | 35.99 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 30 | _1537_ | sg13g2_ebufn_2 | A to Z | ^ to ^ | bus[15] | 93.76 | 94.42 | TE_B=0 | record, combinational state 1 of 1 for the rising output |
 
-Other cells on the path's nets, simulated with their outputs open:
+Other cells on the path's nets and the cells that their outputs drive, down their fan-out:
 
-| instance | cell | role | pins on the path | tied inputs | held from |
+| instance | cell | role | switching pins | tied inputs | held from |
 |---|---|---|---|---|---|
-| _0753_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0761_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0759_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
 | _0767_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0775_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0773_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
 | _0781_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0789_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0794_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0803_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0811_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _0815_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _0820_ | sg13g2_inv_1 | load | A (_0026_) | none | every input on the path |
-| _0824_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0831_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0838_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0845_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0852_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0863_ | sg13g2_a221oi_1 | load | C1 (_0075_) | A1=1 A2=0 B1=1 B2=0 | record, state 1 of C1 for the rising output |
-| _0868_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0879_ | sg13g2_nand2_1 | load | B (_0532_) | A=1 | record, state 1 of B for the rising output |
-| _0883_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _0931_ | sg13g2_nor4_2 | load | C (_0532_) | A=0 B=0 D=0 | record, state 1 of C for the rising output |
-| _0935_ | sg13g2_nand2_1 | load | B (_0532_) | A=1 | record, state 1 of B for the rising output |
-| _0939_ | sg13g2_nand2_1 | load | B (_0532_) | A=1 | record, state 1 of B for the rising output |
-| _0944_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _0946_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
-| _0987_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
-| _1002_ | sg13g2_nor4_2 | load | D (_0532_) | A=0 B=0 C=0 | record, state 1 of D for the rising output |
-| _1004_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _0787_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0795_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0800_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0809_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0817_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _0821_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _0826_ | sg13g2_inv_1 | load | A (_0026_) | none | every input switching |
+| _0830_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0837_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0844_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0851_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0858_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0874_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0877_ | sg13g2_nand2_1 | load | A (_0079_) | B=1 | record, state 1 of A for the rising output |
+| _0881_ | sg13g2_nand2_1 | load | B (_0532_) | A=1 | record, state 1 of B for the rising output |
+| _0883_ | sg13g2_nand2_1 | load | A (_0078_) | B=1 | record, state 1 of A for the rising output |
+| _0885_ | sg13g2_inv_1 | load | A (_0076_) | none | every input switching |
+| _0916_ | sg13g2_nor4_2 | load | C (_0532_) | A=0 B=0 D=0 | record, state 1 of C for the rising output |
+| _0918_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _0942_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
+| _0954_ | sg13g2_nor4_2 | load | D (_0532_) | A=0 B=0 C=0 | record, state 1 of D for the rising output |
+| _0957_ | sg13g2_nand2_1 | load | B (_0532_) | A=1 | record, state 1 of B for the rising output |
+| _0960_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _0999_ | sg13g2_nor4_2 | load | A (_0532_) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1020_ | sg13g2_nand2_1 | load | B (_0532_) | A=1 | record, state 1 of B for the rising output |
+| _1025_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
 | _1028_ | sg13g2_nand2_1 | load | A (_0543_) | B=1 | record, state 1 of A for the rising output |
-| _1030_ | sg13g2_inv_1 | load | A (_0073_) | none | every input on the path |
-| _1035_ | sg13g2_nor4_2 | load | A (operation[2]), B (_0075_) | C=0 D=0 | record, state 1 of A for the rising output |
-| _1065_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
-| _1102_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1122_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
-| _1128_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1131_ | sg13g2_inv_1 | load | A (_0071_) | none | every input on the path |
-| _1136_ | sg13g2_nor4_2 | load | A (operation[2]), B (_0073_) | C=0 D=0 | record, state 1 of A for the rising output |
-| _1159_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1170_ | sg13g2_nand2_1 | load | A (_0063_) | B=1 | record, state 1 of A for the rising output |
-| _1187_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1200_ | sg13g2_nor4_2 | load | C (_0532_) | A=0 B=0 D=0 | record, state 1 of C for the rising output |
-| _1220_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1226_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
-| _1241_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1249_ | sg13g2_a221oi_1 | load | B1 (_0056_) | A1=1 A2=0 B2=1 C1=0 | record, state 1 of B1 for the rising output |
-| _1251_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
-| _1253_ | sg13g2_inv_1 | load | A (_0056_) | none | every input on the path |
-| _1261_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1265_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1287_ | sg13g2_inv_1 | load | A (_0046_) | none | every input on the path |
-| _1290_ | sg13g2_a221oi_1 | load | A1 (_0543_), B1 (_0049_), C1 (operation[2]) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
-| _1314_ | sg13g2_a221oi_1 | load | B1 (_0035_) | A1=1 A2=0 B2=1 C1=0 | record, state 1 of B1 for the rising output |
-| _1315_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
-| _1329_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1334_ | sg13g2_inv_1 | load | A (_0035_) | none | every input on the path |
-| _1351_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1374_ | sg13g2_inv_1 | load | A (_0027_) | none | every input on the path |
-| _1376_ | sg13g2_a221oi_1 | load | A1 (_0543_), C1 (operation[2]) | A2=1 B1=1 B2=0 | record, state 1 of A1 for the rising output |
-| _1377_ | sg13g2_nand2_1 | load | B (_0032_) | A=1 | record, state 1 of B for the rising output |
-| _1442_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
-| _1477_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1504_ | sg13g2_a221oi_1 | load | A1 (_0543_), C1 (operation[2]) | A2=1 B1=1 B2=0 | record, state 1 of A1 for the rising output |
-| _1522_ | sg13g2_einvn_8 | load | A (_0238_) | TE_B=0 | record, state 1 of A for the rising output |
-
-Output ports on the path's nets, 10 fF each: zero (1 output port).
-
-## Path to a falling endpoint
-
-operation[2] v to bus[15] v, 2897.63 ps in OpenSTA and 3061.41 ps in ngspice. The ngspice stage delay runs between the 50% crossings of the stage's input and output nets in the same transient.
-
-| stage | instance | cell | pins | edges | output net | OpenSTA arc delay (ps) | ngspice (ps) | side inputs | held from |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | _0751_ | sg13g2_inv_1 | A to Y | v to ^ | _0532_ | 305.58 | 289.14 | none | record, combinational state 1 of 1 for the rising output |
-| 2 | _0752_ | sg13g2_nand2_1 | B to Y | ^ to v | _0543_ | 502.12 | 599.31 | A=1 | record, combinational state 1 of 1 for the falling output |
-| 3 | _0809_ | sg13g2_nand2_1 | A to Y | v to ^ | _0022_ | 107.81 | 120.94 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 4 | _0813_ | sg13g2_nand2_1 | A to Y | ^ to v | _0026_ | 90.32 | 101.58 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 5 | _0814_ | sg13g2_xnor2_1 | B to Y | v to v | _0027_ | 112.23 | 122.36 | A=1 | record, combinational state 2 of 2 for the falling output |
-| 6 | _0819_ | sg13g2_nand2_1 | A to Y | v to ^ | _0032_ | 55.59 | 60.50 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 7 | _0822_ | sg13g2_nand2_1 | A to Y | ^ to v | _0035_ | 73.52 | 76.08 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 8 | _0826_ | sg13g2_nand2_1 | A to Y | v to ^ | _0039_ | 47.15 | 52.85 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 9 | _0829_ | sg13g2_nand2_1 | A to Y | ^ to v | _0042_ | 45.67 | 45.50 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 10 | _0833_ | sg13g2_nand2_1 | A to Y | v to ^ | _0046_ | 43.70 | 45.93 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 11 | _0836_ | sg13g2_nand2_1 | A to Y | ^ to v | _0049_ | 60.16 | 61.63 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 12 | _0840_ | sg13g2_nand2_1 | A to Y | v to ^ | _0053_ | 40.98 | 42.26 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 13 | _0843_ | sg13g2_nand2_1 | A to Y | ^ to v | _0056_ | 70.29 | 66.30 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 14 | _0847_ | sg13g2_nand2_1 | A to Y | v to ^ | _0060_ | 47.15 | 52.65 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 15 | _0850_ | sg13g2_nand2_1 | A to Y | ^ to v | _0063_ | 58.79 | 56.77 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 16 | _0857_ | sg13g2_a221oi_1 | B1 to Y | v to ^ | _0070_ | 147.44 | 148.68 | A1=1 A2=0 B2=1 C1=0 | record, combinational state 1 of 2 for the rising output |
-| 17 | _0858_ | sg13g2_nor4_2 | D to Y | ^ to v | _0071_ | 65.86 | 67.62 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
-| 18 | _0859_ | sg13g2_a221oi_1 | C1 to Y | v to ^ | _0072_ | 132.10 | 129.76 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 4 for the rising output |
-| 19 | _0860_ | sg13g2_nor4_2 | D to Y | ^ to v | _0073_ | 77.87 | 80.58 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
-| 20 | _0861_ | sg13g2_a221oi_1 | C1 to Y | v to ^ | _0074_ | 133.95 | 134.37 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 4 for the rising output |
-| 21 | _0862_ | sg13g2_nor4_2 | D to Y | ^ to v | _0075_ | 77.87 | 80.70 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
-| 22 | _0863_ | sg13g2_a221oi_1 | C1 to Y | v to ^ | _0076_ | 163.34 | 161.64 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 4 for the rising output |
-| 23 | _0864_ | sg13g2_nor4_2 | D to Y | ^ to v | _0077_ | 81.38 | 94.36 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
-| 24 | _0865_ | sg13g2_inv_1 | A to Y | v to ^ | _0078_ | 39.30 | 40.84 | none | record, combinational state 1 of 1 for the rising output |
-| 25 | _0866_ | sg13g2_nand2_1 | A to Y | ^ to v | _0079_ | 54.59 | 52.80 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 26 | _1469_ | sg13g2_nand2_1 | A to Y | v to ^ | _0688_ | 50.50 | 56.35 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 27 | _1474_ | sg13g2_nand2_1 | A to Y | ^ to v | _0694_ | 46.50 | 47.43 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 28 | _1475_ | sg13g2_nand2_1 | A to Y | v to ^ | _0695_ | 34.29 | 37.10 | B=1 | record, combinational state 1 of 1 for the rising output |
-| 29 | _1491_ | sg13g2_nand2_1 | A to Y | ^ to v | result[15] | 44.94 | 41.61 | B=1 | record, combinational state 1 of 1 for the falling output |
-| 30 | _1521_ | sg13g2_ebufn_2 | A to Z | v to v | bus[15] | 86.66 | 93.77 | TE_B=0 | record, combinational state 1 of 1 for the falling output |
-
-Other cells on the path's nets, simulated with their outputs open:
-
-| instance | cell | role | pins on the path | tied inputs | held from |
-|---|---|---|---|---|---|
-| _0753_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0761_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0767_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0775_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0781_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0789_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0794_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0803_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0811_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _0815_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _0820_ | sg13g2_inv_1 | load | A (_0026_) | none | every input on the path |
-| _0824_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0831_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0838_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0845_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0852_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0868_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
-| _0871_ | sg13g2_nand2_1 | load | A (_0079_) | B=1 | record, state 1 of A for the rising output |
-| _0876_ | sg13g2_inv_1 | load | A (_0076_) | none | every input on the path |
-| _0879_ | sg13g2_nand2_1 | load | B (_0532_) | A=1 | record, state 1 of B for the rising output |
-| _0883_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _0931_ | sg13g2_nor4_2 | load | C (_0532_) | A=0 B=0 D=0 | record, state 1 of C for the rising output |
-| _0935_ | sg13g2_nand2_1 | load | B (_0532_) | A=1 | record, state 1 of B for the rising output |
-| _0939_ | sg13g2_nand2_1 | load | B (_0532_) | A=1 | record, state 1 of B for the rising output |
-| _0944_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _0946_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
-| _0982_ | sg13g2_inv_1 | load | A (_0075_) | none | every input on the path |
-| _0987_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
-| _1002_ | sg13g2_nor4_2 | load | D (_0532_) | A=0 B=0 C=0 | record, state 1 of D for the rising output |
-| _1004_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
-| _1028_ | sg13g2_nand2_1 | load | A (_0543_) | B=1 | record, state 1 of A for the rising output |
-| _1030_ | sg13g2_inv_1 | load | A (_0073_) | none | every input on the path |
-| _1035_ | sg13g2_nor4_2 | load | A (operation[2]), B (_0075_) | C=0 D=0 | record, state 1 of A for the rising output |
-| _1065_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
-| _1102_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1122_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
-| _1128_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1131_ | sg13g2_inv_1 | load | A (_0071_) | none | every input on the path |
-| _1136_ | sg13g2_nor4_2 | load | A (operation[2]), B (_0073_) | C=0 D=0 | record, state 1 of A for the rising output |
-| _1159_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1170_ | sg13g2_nand2_1 | load | A (_0063_) | B=1 | record, state 1 of A for the rising output |
-| _1187_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1200_ | sg13g2_nor4_2 | load | C (_0532_) | A=0 B=0 D=0 | record, state 1 of C for the rising output |
-| _1220_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1226_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
-| _1241_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1249_ | sg13g2_a221oi_1 | load | B1 (_0056_) | A1=1 A2=0 B2=1 C1=0 | record, state 1 of B1 for the rising output |
-| _1251_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
-| _1253_ | sg13g2_inv_1 | load | A (_0056_) | none | every input on the path |
-| _1261_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1265_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1287_ | sg13g2_inv_1 | load | A (_0046_) | none | every input on the path |
-| _1290_ | sg13g2_a221oi_1 | load | A1 (_0543_), B1 (_0049_), C1 (operation[2]) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
-| _1314_ | sg13g2_a221oi_1 | load | B1 (_0035_) | A1=1 A2=0 B2=1 C1=0 | record, state 1 of B1 for the rising output |
-| _1315_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
-| _1329_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1334_ | sg13g2_inv_1 | load | A (_0035_) | none | every input on the path |
-| _1351_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1374_ | sg13g2_inv_1 | load | A (_0027_) | none | every input on the path |
-| _1376_ | sg13g2_a221oi_1 | load | A1 (_0543_), C1 (operation[2]) | A2=1 B1=1 B2=0 | record, state 1 of A1 for the rising output |
-| _1377_ | sg13g2_nand2_1 | load | B (_0032_) | A=1 | record, state 1 of B for the rising output |
-| _1442_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
-| _1472_ | sg13g2_nor4_2 | load | D (_0077_) | A=0 B=0 C=0 | record, state 1 of D for the rising output |
-| _1477_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
-| _1504_ | sg13g2_a221oi_1 | load | A1 (_0543_), B1 (_0688_), C1 (operation[2]) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1031_ | sg13g2_a221oi_1 | load | C1 (_0075_) | A1=1 A2=0 B1=1 B2=0 | record, state 1 of C1 for the rising output |
+| _1032_ | sg13g2_inv_1 | load | A (_0075_) | none | every input switching |
+| _1038_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1040_ | sg13g2_inv_1 | load | A (_0073_) | none | every input switching |
+| _1045_ | sg13g2_nor4_2 | load | A (operation[2]), B (_0075_) | C=0 D=0 | record, state 1 of A for the rising output |
+| _1075_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1113_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1132_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
+| _1138_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1141_ | sg13g2_inv_1 | load | A (_0071_) | none | every input switching |
+| _1146_ | sg13g2_nor4_2 | load | A (operation[2]), B (_0073_) | C=0 D=0 | record, state 1 of A for the rising output |
+| _1171_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1181_ | sg13g2_nand2_1 | load | A (_0063_) | B=1 | record, state 1 of A for the rising output |
+| _1192_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1212_ | sg13g2_nor4_2 | load | C (_0532_) | A=0 B=0 D=0 | record, state 1 of C for the rising output |
+| _1225_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
+| _1233_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1238_ | sg13g2_inv_1 | load | A (_0063_) | none | every input switching |
+| _1256_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1263_ | sg13g2_inv_1 | load | A (_0053_) | none | every input switching |
+| _1265_ | sg13g2_inv_1 | load | A (_0060_) | none | every input switching |
+| _1266_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1272_ | sg13g2_nor4_2 | load | A (_0532_) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1276_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1296_ | sg13g2_inv_1 | load | A (_0046_) | none | every input switching |
+| _1298_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1325_ | sg13g2_a221oi_1 | load | B1 (_0035_) | A1=1 A2=0 B2=1 C1=0 | record, state 1 of B1 for the rising output |
+| _1326_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1338_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1343_ | sg13g2_inv_1 | load | A (_0035_) | none | every input switching |
+| _1360_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1372_ | sg13g2_inv_1 | load | A (_0027_) | none | every input switching |
+| _1374_ | sg13g2_a221oi_1 | load | A1 (_0543_), C1 (operation[2]) | A2=1 B1=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1376_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1377_ | sg13g2_a221oi_1 | load | B2 (_0032_) | A1=1 A2=0 B1=1 C1=0 | record, state 1 of B2 for the rising output |
+| _1381_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1450_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
+| _1480_ | sg13g2_nor4_2 | load | D (_0077_) | A=0 B=0 C=0 | record, state 1 of D for the rising output |
+| _1485_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1501_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1516_ | sg13g2_a221oi_1 | load | A1 (_0543_), B1 (_0688_), C1 (operation[2]) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _0760_ | sg13g2_inv_1 | load | A (_0553_) | none | every input switching |
+| _0761_ | sg13g2_nand2_1 | load | A (_0564_) | B=1 | record, state 1 of A for the rising output |
+| _0762_ | sg13g2_inv_1 | load | A (_0574_) | none | every input switching |
+| _0764_ | sg13g2_nand2_1 | load | A (_0553_) | B=1 | record, state 1 of A for the rising output |
+| _0765_ | sg13g2_inv_1 | load | A (_0606_) | none | every input switching |
+| _0769_ | sg13g2_nand2_1 | load | A (_0639_) | B=1 | record, state 1 of A for the rising output |
+| _0770_ | sg13g2_inv_1 | load | A (_0660_) | none | every input switching |
+| _0771_ | sg13g2_inv_1 | load | A (_0639_) | none | every input switching |
+| _0774_ | sg13g2_inv_1 | load | A (_0703_) | none | every input switching |
+| _0775_ | sg13g2_nand2_1 | load | A (_0713_) | B=1 | record, state 1 of A for the rising output |
+| _0776_ | sg13g2_inv_1 | load | A (_0724_) | none | every input switching |
+| _0778_ | sg13g2_nand2_1 | load | A (_0703_) | B=1 | record, state 1 of A for the rising output |
+| _0779_ | sg13g2_inv_1 | load | A (_0738_) | none | every input switching |
+| _0783_ | sg13g2_nand2_1 | load | A (_0741_) | B=1 | record, state 1 of A for the rising output |
+| _0784_ | sg13g2_inv_1 | load | A (_0743_) | none | every input switching |
+| _0785_ | sg13g2_inv_1 | load | A (_0741_) | none | every input switching |
+| _0788_ | sg13g2_inv_1 | load | A (_0747_) | none | every input switching |
+| _0789_ | sg13g2_nand2_1 | load | A (_0748_) | B=1 | record, state 1 of A for the rising output |
+| _0790_ | sg13g2_inv_1 | load | A (_0749_) | none | every input switching |
+| _0792_ | sg13g2_nand2_1 | load | A (_0747_) | B=1 | record, state 1 of A for the rising output |
+| _0793_ | sg13g2_inv_1 | load | A (_0752_) | none | every input switching |
+| _0797_ | sg13g2_nand2_1 | load | A (_0002_) | B=1 | record, state 1 of A for the rising output |
+| _0798_ | sg13g2_inv_1 | load | A (_0004_) | none | every input switching |
+| _0801_ | sg13g2_inv_1 | load | A (_0007_) | none | every input switching |
+| _0802_ | sg13g2_inv_1 | load | A (_0002_) | none | every input switching |
+| _0803_ | sg13g2_nand2_1 | load | A (_0008_) | B=1 | record, state 1 of A for the rising output |
+| _0804_ | sg13g2_inv_1 | load | A (_0010_) | none | every input switching |
+| _0806_ | sg13g2_nand2_1 | load | A (_0007_) | B=1 | record, state 1 of A for the rising output |
+| _0807_ | sg13g2_inv_1 | load | A (_0013_) | none | every input switching |
+| _0811_ | sg13g2_nand2_1 | load | A (_0016_) | B=1 | record, state 1 of A for the rising output |
+| _0812_ | sg13g2_inv_1 | load | A (_0018_) | none | every input switching |
+| _0813_ | sg13g2_inv_1 | load | A (_0016_) | none | every input switching |
+| _0818_ | sg13g2_inv_1 | load | A (_0024_) | none | every input switching |
+| _0822_ | sg13g2_inv_1 | load | A (_0028_) | none | every input switching |
+| _0824_ | sg13g2_nand2_1 | load | A (_0029_) | B=1 | record, state 1 of A for the rising output |
+| _0827_ | sg13g2_nand2_1 | load | A (_0033_) | B=1 | record, state 1 of A for the rising output |
+| _0831_ | sg13g2_xnor2_1 | load | B (_0037_) | A=0 | record, state 1 of B for the rising output |
+| _0833_ | sg13g2_inv_1 | load | A (_0037_) | none | every input switching |
+| _0834_ | sg13g2_nand2_1 | load | A (_0040_) | B=1 | record, state 1 of A for the rising output |
+| _0838_ | sg13g2_xnor2_1 | load | B (_0044_) | A=0 | record, state 1 of B for the rising output |
+| _0840_ | sg13g2_inv_1 | load | A (_0044_) | none | every input switching |
+| _0841_ | sg13g2_nand2_1 | load | A (_0047_) | B=1 | record, state 1 of A for the rising output |
+| _0845_ | sg13g2_xnor2_1 | load | B (_0051_) | A=0 | record, state 1 of B for the rising output |
+| _0847_ | sg13g2_inv_1 | load | A (_0051_) | none | every input switching |
+| _0848_ | sg13g2_nand2_1 | load | A (_0054_) | B=1 | record, state 1 of A for the rising output |
+| _0852_ | sg13g2_xnor2_1 | load | B (_0058_) | A=0 | record, state 1 of B for the rising output |
+| _0854_ | sg13g2_inv_1 | load | A (_0058_) | none | every input switching |
+| _0855_ | sg13g2_nand2_1 | load | A (_0061_) | B=1 | record, state 1 of A for the rising output |
+| _0859_ | sg13g2_xnor2_1 | load | B (_0065_) | A=0 | record, state 1 of B for the rising output |
+| _0860_ | sg13g2_inv_1 | load | A (_0065_) | none | every input switching |
+| _0861_ | sg13g2_nand2_1 | load | A (_0067_) | B=1 | record, state 1 of A for the rising output |
+| _0862_ | sg13g2_inv_1 | load | A (_0068_) | none | every input switching |
+| _0876_ | sg13g2_nand2_1 | load | A (_0081_) | B=1 | record, state 1 of A for the rising output |
+| _0878_ | sg13g2_inv_1 | load | A (_0081_) | none | every input switching |
+| _0879_ | sg13g2_nand2_1 | load | A (_0085_) | B=1 | record, state 1 of A for the rising output |
+| _0880_ | sg13g2_nand2_1 | load | A (_0084_), B (_0086_) | none | every input switching |
+| _0882_ | sg13g2_inv_1 | load | A (_0087_) | none | every input switching |
+| _0884_ | sg13g2_inv_1 | load | A (_0089_) | none | every input switching |
+| _0886_ | sg13g2_nand2_1 | load | A (_0091_), B (_0660_) | none | every input switching |
+| _0887_ | sg13g2_nand2_1 | load | A (_0574_), B (_0606_) | none | every input switching |
+| _0888_ | sg13g2_nand2_1 | load | A (_0092_), B (_0093_) | none | every input switching |
+| _0889_ | sg13g2_nand2_1 | load | A (_0090_), B (_0094_) | none | every input switching |
+| _0943_ | sg13g2_inv_1 | load | A (_0148_) | none | every input switching |
+| _0958_ | sg13g2_inv_1 | load | A (_0163_) | none | every input switching |
+| _0959_ | sg13g2_nand2_1 | load | A (_0164_) | B=1 | record, state 1 of A for the rising output |
+| _0961_ | sg13g2_inv_1 | load | A (_0166_) | none | every input switching |
+| _0962_ | sg13g2_nand2_1 | load | A (_0165_), B (_0167_) | none | every input switching |
+| _0963_ | sg13g2_a221oi_1 | load | A1 (_0149_), B2 (_0160_), C1 (_0168_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _0964_ | sg13g2_inv_1 | load | A (_0169_) | none | every input switching |
+| _0965_ | sg13g2_a221oi_1 | load | A2 (_0122_), B1 (_0124_), C1 (_0170_) | A1=1 B2=0 | record, state 1 of A2 for the rising output |
+| _0966_ | sg13g2_nand2_1 | load | A (_0095_), B (_0171_) | none | every input switching |
+| _0988_ | sg13g2_inv_1 | load | A (_0122_) | none | every input switching |
+| _0989_ | sg13g2_a221oi_1 | load | C1 (_0193_) | A1=1 A2=0 B1=1 B2=0 | record, state 1 of C1 for the rising output |
+| _1017_ | sg13g2_nand2_1 | load | B (_0124_) | A=1 | record, state 1 of B for the rising output |
+| _1021_ | sg13g2_inv_1 | load | A (_0225_) | none | every input switching |
+| _1026_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0230_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1027_ | sg13g2_nand2_1 | load | A (_0222_), B (_0231_) | none | every input switching |
+| _1029_ | sg13g2_inv_1 | load | A (_0233_) | none | every input switching |
+| _1030_ | sg13g2_nand2_1 | load | A (_0682_) | B=1 | record, state 1 of A for the rising output |
+| _1033_ | sg13g2_nand2_1 | load | A (_0237_), B (_0724_) | none | every input switching |
+| _1034_ | sg13g2_nand2_1 | load | A (_0235_), B (_0660_) | none | every input switching |
+| _1035_ | sg13g2_inv_1 | load | A (_0239_) | none | every input switching |
+| _1036_ | sg13g2_nand2_1 | load | A (_0238_), B (_0240_) | none | every input switching |
+| _1037_ | sg13g2_inv_1 | load | A (_0241_) | none | every input switching |
+| _1039_ | sg13g2_nor4_2 | load | A (_0194_), B (_0204_), C (_0232_), D (_0243_) | none | every input switching |
+| _1041_ | sg13g2_nand2_1 | load | A (_0245_), B (_0749_) | none | every input switching |
+| _1042_ | sg13g2_nand2_1 | load | A (_0246_), B (_0743_) | none | every input switching |
+| _1043_ | sg13g2_inv_1 | load | A (_0247_) | none | every input switching |
+| _1044_ | sg13g2_a221oi_1 | load | A2 (_0745_), B1 (_0724_), B2 (_0738_), C1 (_0248_) | A1=1 | record, state 1 of A2 for the rising output |
+| _1046_ | sg13g2_inv_1 | load | A (_0250_) | none | every input switching |
+| _1059_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1060_ | sg13g2_inv_1 | load | A (_0264_) | none | every input switching |
+| _1072_ | sg13g2_nand2_1 | load | B (_0160_) | A=1 | record, state 1 of B for the rising output |
+| _1076_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0149_), C1 (_0280_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1077_ | sg13g2_nand2_1 | load | A (_0277_), B (_0281_) | none | every input switching |
+| _1078_ | sg13g2_a221oi_1 | load | A1 (_0124_), B1 (_0265_), C1 (_0282_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1079_ | sg13g2_nand2_1 | load | A (_0251_), B (_0283_) | none | every input switching |
+| _1080_ | sg13g2_xnor2_1 | load | B (_0741_) | A=0 | record, state 1 of B for the rising output |
+| _1081_ | sg13g2_xnor2_1 | load | A (_0284_), B (_0246_) | none | every input switching |
+| _1082_ | sg13g2_nand2_1 | load | A (_0285_), B (_0088_) | none | every input switching |
+| _1096_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1097_ | sg13g2_inv_1 | load | A (_0300_) | none | every input switching |
+| _1108_ | sg13g2_nand2_1 | load | B (_0124_) | A=1 | record, state 1 of B for the rising output |
+| _1114_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0317_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1115_ | sg13g2_nand2_1 | load | A (_0312_), B (_0318_) | none | every input switching |
+| _1116_ | sg13g2_a221oi_1 | load | A1 (_0160_), B1 (_0301_), C1 (_0319_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1117_ | sg13g2_nand2_1 | load | A (_0286_), B (_0320_) | none | every input switching |
+| _1125_ | sg13g2_nand2_1 | load | B (_0160_) | A=1 | record, state 1 of B for the rising output |
+| _1126_ | sg13g2_inv_1 | load | A (_0328_) | none | every input switching |
+| _1130_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1131_ | sg13g2_inv_1 | load | A (_0333_) | none | every input switching |
+| _1134_ | sg13g2_nor4_2 | load | C (_0335_) | A=0 B=0 D=0 | record, state 1 of C for the rising output |
+| _1135_ | sg13g2_inv_1 | load | A (_0337_) | none | every input switching |
+| _1139_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0149_), C1 (_0341_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1140_ | sg13g2_nand2_1 | load | A (_0338_), B (_0342_) | none | every input switching |
+| _1142_ | sg13g2_nand2_1 | load | A (_0344_), B (_0010_) | none | every input switching |
+| _1143_ | sg13g2_nand2_1 | load | A (_0009_) | B=1 | record, state 1 of A for the rising output |
+| _1144_ | sg13g2_inv_1 | load | A (_0346_) | none | every input switching |
+| _1145_ | sg13g2_a221oi_1 | load | A1 (_0749_), A2 (_0752_), B1 (_0345_), B2 (_0004_), C1 (_0347_) | none | every input switching |
+| _1147_ | sg13g2_nor4_2 | load | A (_0329_), B (_0334_), C (_0343_), D (_0349_) | none | every input switching |
+| _1150_ | sg13g2_nand2_1 | load | A (_0346_), B (_0004_) | none | every input switching |
+| _1151_ | sg13g2_xnor2_1 | load | A (_0353_), B (_0345_) | none | every input switching |
+| _1154_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1155_ | sg13g2_inv_1 | load | A (_0357_) | none | every input switching |
+| _1157_ | sg13g2_nand2_1 | load | A (_0358_) | B=1 | record, state 1 of A for the rising output |
+| _1158_ | sg13g2_inv_1 | load | A (_0360_) | none | every input switching |
+| _1159_ | sg13g2_a221oi_1 | load | A1 (_0226_), B1 (_0354_), B2 (_0088_), C1 (_0361_) | A2=1 | record, state 1 of A1 for the rising output |
+| _1172_ | sg13g2_inv_1 | load | A (_0374_) | none | every input switching |
+| _1173_ | sg13g2_nand2_1 | load | A (_0164_) | B=1 | record, state 1 of A for the rising output |
+| _1174_ | sg13g2_nand2_1 | load | A (_0375_), B (_0376_) | none | every input switching |
+| _1175_ | sg13g2_a221oi_1 | load | A1 (_0124_), B2 (_0160_), C1 (_0377_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1176_ | sg13g2_nand2_1 | load | A (_0362_), B (_0378_) | none | every input switching |
+| _1180_ | sg13g2_nand2_1 | load | A (_0010_), B (_0013_) | none | every input switching |
+| _1182_ | sg13g2_nand2_1 | load | A (_0383_), B (_0068_) | none | every input switching |
+| _1183_ | sg13g2_nand2_1 | load | A (_0384_), B (_0018_) | none | every input switching |
+| _1184_ | sg13g2_nand2_1 | load | A (_0020_) | B=1 | record, state 1 of A for the rising output |
+| _1185_ | sg13g2_nand2_1 | load | A (_0385_), B (_0386_) | none | every input switching |
+| _1186_ | sg13g2_xnor2_1 | load | A (_0382_), B (_0387_) | none | every input switching |
+| _1193_ | sg13g2_inv_1 | load | A (_0394_) | none | every input switching |
+| _1194_ | sg13g2_nand2_1 | load | A (_0164_) | B=1 | record, state 1 of A for the rising output |
+| _1195_ | sg13g2_nand2_1 | load | A (_0395_), B (_0396_) | none | every input switching |
+| _1196_ | sg13g2_a221oi_1 | load | A1 (_0124_), B1 (_0226_), C1 (_0397_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1197_ | sg13g2_inv_1 | load | A (_0398_) | none | every input switching |
+| _1198_ | sg13g2_a221oi_1 | load | A1 (_0122_), B1 (_0388_), B2 (_0088_), C1 (_0399_) | A2=1 | record, state 1 of A1 for the rising output |
+| _1206_ | sg13g2_nand2_1 | load | B (_0160_) | A=1 | record, state 1 of B for the rising output |
+| _1207_ | sg13g2_nand2_1 | load | A (_0400_), B (_0408_) | none | every input switching |
+| _1208_ | sg13g2_nand2_1 | load | A (_0386_), B (_0018_) | none | every input switching |
+| _1209_ | sg13g2_xnor2_1 | load | A (_0409_), B (_0384_) | none | every input switching |
+| _1210_ | sg13g2_nand2_1 | load | A (_0410_), B (_0088_) | none | every input switching |
+| _1216_ | sg13g2_inv_1 | load | A (_0335_) | none | every input switching |
+| _1217_ | sg13g2_nand2_1 | load | B (_0417_) | A=1 | record, state 1 of B for the rising output |
+| _1226_ | sg13g2_inv_1 | load | A (_0426_) | none | every input switching |
+| _1227_ | sg13g2_nand2_1 | load | B (_0427_) | A=1 | record, state 1 of B for the rising output |
+| _1228_ | sg13g2_nand2_1 | load | A (_0418_), B (_0428_) | none | every input switching |
+| _1234_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0434_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1235_ | sg13g2_inv_1 | load | A (_0435_) | none | every input switching |
+| _1236_ | sg13g2_a221oi_1 | load | A2 (_0413_), B1 (_0429_), C1 (_0436_) | A1=1 B2=0 | record, state 1 of A2 for the rising output |
+| _1237_ | sg13g2_nand2_1 | load | A (_0411_), B (_0437_) | none | every input switching |
+| _1239_ | sg13g2_xnor2_1 | load | A (_0066_), B (_0438_) | none | every input switching |
+| _1240_ | sg13g2_nand2_1 | load | A (_0439_), B (_0088_) | none | every input switching |
+| _1248_ | sg13g2_nand2_1 | load | B (_0427_) | A=1 | record, state 1 of B for the rising output |
+| _1249_ | sg13g2_nand2_1 | load | B (_0417_) | A=1 | record, state 1 of B for the rising output |
+| _1250_ | sg13g2_nand2_1 | load | A (_0448_), B (_0449_) | none | every input switching |
+| _1257_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0456_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1258_ | sg13g2_inv_1 | load | A (_0457_) | none | every input switching |
+| _1259_ | sg13g2_a221oi_1 | load | A2 (_0413_), B1 (_0450_), C1 (_0458_) | A1=1 B2=0 | record, state 1 of A2 for the rising output |
+| _1260_ | sg13g2_nand2_1 | load | A (_0440_), B (_0459_) | none | every input switching |
+| _1262_ | sg13g2_nand2_1 | load | A (_0058_) | B=1 | record, state 1 of A for the rising output |
+| _1264_ | sg13g2_a221oi_1 | load | A2 (_0054_), B1 (_0062_), B2 (_0461_), C1 (_0462_) | A1=1 | record, state 1 of A2 for the rising output |
+| _1267_ | sg13g2_inv_1 | load | A (_0465_) | none | every input switching |
+| _1273_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0471_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1274_ | sg13g2_nand2_1 | load | A (_0466_), B (_0472_) | none | every input switching |
+| _1275_ | sg13g2_inv_1 | load | A (_0473_) | none | every input switching |
+| _1277_ | sg13g2_inv_1 | load | A (_0475_) | none | every input switching |
+| _1278_ | sg13g2_inv_1 | load | A (_0160_) | none | every input switching |
+| _1279_ | sg13g2_nand2_1 | load | A (_0476_), B (_0477_) | none | every input switching |
+| _1289_ | sg13g2_nand2_1 | load | A (_0478_) | B=1 | record, state 1 of A for the rising output |
+| _1290_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1291_ | sg13g2_nand2_1 | load | A (_0488_), B (_0489_) | none | every input switching |
+| _1292_ | sg13g2_inv_1 | load | A (_0491_) | none | every input switching |
+| _1293_ | sg13g2_nand2_1 | load | A (_0474_), B (_0492_) | none | every input switching |
+| _1295_ | sg13g2_nand2_1 | load | A (_0051_) | B=1 | record, state 1 of A for the rising output |
+| _1297_ | sg13g2_a221oi_1 | load | A2 (_0047_), B1 (_0055_), B2 (_0494_), C1 (_0495_) | A1=1 | record, state 1 of A2 for the rising output |
+| _1299_ | sg13g2_inv_1 | load | A (_0497_) | none | every input switching |
+| _1311_ | sg13g2_nand2_1 | load | B (_0427_) | A=1 | record, state 1 of B for the rising output |
+| _1312_ | sg13g2_nand2_1 | load | A (_0512_), B (_0477_) | none | every input switching |
+| _1316_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1317_ | sg13g2_inv_1 | load | A (_0517_) | none | every input switching |
+| _1318_ | sg13g2_a221oi_1 | load | A1 (_0149_), B1 (_0164_), C1 (_0518_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1319_ | sg13g2_inv_1 | load | A (_0519_) | none | every input switching |
+| _1320_ | sg13g2_a221oi_1 | load | A1 (_0226_), B2 (_0513_), C1 (_0520_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1321_ | sg13g2_nand2_1 | load | A (_0498_), B (_0521_) | none | every input switching |
+| _1323_ | sg13g2_nand2_1 | load | A (_0044_) | B=1 | record, state 1 of A for the rising output |
+| _1324_ | sg13g2_inv_1 | load | A (_0041_) | none | every input switching |
+| _1327_ | sg13g2_inv_1 | load | A (_0527_) | none | every input switching |
+| _1335_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1339_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0149_), C1 (_0540_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1340_ | sg13g2_nand2_1 | load | A (_0537_), B (_0541_) | none | every input switching |
+| _1341_ | sg13g2_a221oi_1 | load | A1 (_0160_), B2 (_0413_), C1 (_0542_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1342_ | sg13g2_nand2_1 | load | A (_0528_), B (_0544_) | none | every input switching |
+| _1344_ | sg13g2_xnor2_1 | load | A (_0038_), B (_0545_) | none | every input switching |
+| _1345_ | sg13g2_nand2_1 | load | A (_0546_), B (_0088_) | none | every input switching |
+| _1353_ | sg13g2_nor4_2 | load | C (_0335_) | A=0 B=0 D=0 | record, state 1 of C for the rising output |
+| _1354_ | sg13g2_inv_1 | load | A (_0556_) | none | every input switching |
+| _1361_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0563_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1362_ | sg13g2_nand2_1 | load | A (_0557_), B (_0565_) | none | every input switching |
+| _1363_ | sg13g2_a221oi_1 | load | A1 (_0160_), B2 (_0413_), C1 (_0566_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1364_ | sg13g2_nand2_1 | load | A (_0547_), B (_0567_) | none | every input switching |
+| _1373_ | sg13g2_inv_1 | load | A (_0031_) | none | every input switching |
+| _1382_ | sg13g2_inv_1 | load | A (_0586_) | none | every input switching |
+| _1383_ | sg13g2_nand2_1 | load | A (_0164_) | B=1 | record, state 1 of A for the rising output |
+| _1384_ | sg13g2_nand2_1 | load | A (_0587_), B (_0588_) | none | every input switching |
+| _1385_ | sg13g2_a221oi_1 | load | A1 (_0122_), B2 (_0413_), C1 (_0589_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1386_ | sg13g2_nand2_1 | load | A (_0581_), B (_0590_) | none | every input switching |
+| _1451_ | sg13g2_inv_1 | load | A (_0659_) | none | every input switching |
+| _1452_ | sg13g2_nand2_1 | load | B (_0661_) | A=1 | record, state 1 of B for the rising output |
+| _1467_ | sg13g2_a221oi_1 | load | A1 (_0122_), B1 (_0226_), C1 (_0661_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1468_ | sg13g2_inv_1 | load | A (_0678_) | none | every input switching |
+| _1469_ | sg13g2_a221oi_1 | load | A1 (_0149_), B1 (_0164_), C1 (_0679_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1470_ | sg13g2_inv_1 | load | A (_0680_) | none | every input switching |
+| _1471_ | sg13g2_a221oi_1 | load | A1 (_0088_), B2 (_0160_), C1 (_0681_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1472_ | sg13g2_nand2_1 | load | B (_0413_) | A=1 | record, state 1 of B for the rising output |
+| _1473_ | sg13g2_nand2_1 | load | A (_0683_), B (_0684_) | none | every input switching |
+| _1474_ | sg13g2_nand2_1 | load | A (_0662_), B (_0685_) | none | every input switching |
+| _1475_ | sg13g2_inv_1 | load | A (_0686_) | none | every input switching |
+| _1476_ | sg13g2_nand2_1 | load | A (_0086_), B (_0083_) | none | every input switching |
+| _1478_ | sg13g2_inv_1 | load | A (_0086_) | none | every input switching |
+| _1479_ | sg13g2_inv_1 | load | A (_0083_) | none | every input switching |
+| _1481_ | sg13g2_inv_1 | load | A (_0691_) | none | every input switching |
+| _1486_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0697_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1487_ | sg13g2_inv_1 | load | A (_0698_) | none | every input switching |
+| _1488_ | sg13g2_a221oi_1 | load | A1 (_0160_), B2 (_0124_), C1 (_0699_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1494_ | sg13g2_a221oi_1 | load | C1 (_0193_) | A1=1 A2=0 B1=1 B2=0 | record, state 1 of C1 for the rising output |
+| _1495_ | sg13g2_inv_1 | load | A (_0707_) | none | every input switching |
+| _1496_ | sg13g2_nand2_1 | load | A (_0700_), B (_0708_) | none | every input switching |
+| _1497_ | sg13g2_inv_1 | load | A (_0709_) | none | every input switching |
+| _1499_ | sg13g2_inv_1 | load | A (_0283_) | none | every input switching |
+| _1500_ | sg13g2_inv_1 | load | A (result[6]) | none | every input switching |
+| _1502_ | sg13g2_nand2_1 | load | B (_0513_) | A=1 | record, state 1 of B for the rising output |
+| _1503_ | sg13g2_nand2_1 | load | A (_0519_), B (_0715_) | none | every input switching |
+| _1504_ | sg13g2_nor4_2 | load | A (_0714_), B (_0716_), C (result[2]), D (_0497_) | none | every input switching |
+| _1505_ | sg13g2_nand2_1 | load | B (_0160_) | A=1 | record, state 1 of B for the rising output |
+| _1506_ | sg13g2_nand2_1 | load | B (_0413_) | A=1 | record, state 1 of B for the rising output |
+| _1507_ | sg13g2_nand2_1 | load | A (_0718_), B (_0719_) | none | every input switching |
+| _1508_ | sg13g2_nor4_2 | load | A (_0542_), B (_0720_), C (result[1]), D (_0527_) | none | every input switching |
+| _1509_ | sg13g2_nand2_1 | load | A (_0717_), B (_0721_) | none | every input switching |
+| _1510_ | sg13g2_nor4_2 | load | A (_0491_), B (result[0]), C (_0722_), D (_0473_) | none | every input switching |
+| _1511_ | sg13g2_nand2_1 | load | A (_0712_), B (_0723_) | none | every input switching |
+| _1512_ | sg13g2_nor4_2 | load | A (result[8]), B (result[7]), C (_0725_), D (result[9]) | none | every input switching |
+| _1513_ | sg13g2_nand2_1 | load | A (_0726_), B (_0350_) | none | every input switching |
+| _1514_ | sg13g2_nor4_2 | load | A (_0711_), B (result[11]), C (_0727_), D (_0250_) | none | every input switching |
+| _1515_ | sg13g2_nand2_1 | load | A (_0244_), B (_0728_) | none | every input switching |
+| _1517_ | sg13g2_nor4_2 | load | A (_0709_), B (_0729_), C (result[14]), D (_0730_) | none | every input switching |
+| _1524_ | sg13g2_ebufn_2 | load | A (result[0]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1525_ | sg13g2_ebufn_2 | load | A (result[1]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1526_ | sg13g2_ebufn_2 | load | A (result[2]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1527_ | sg13g2_ebufn_2 | load | A (result[3]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1528_ | sg13g2_ebufn_2 | load | A (result[4]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1529_ | sg13g2_ebufn_2 | load | A (result[5]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1530_ | sg13g2_ebufn_2 | load | A (result[6]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1531_ | sg13g2_ebufn_2 | load | A (result[7]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1532_ | sg13g2_ebufn_2 | load | A (result[8]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1533_ | sg13g2_ebufn_2 | load | A (result[9]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1534_ | sg13g2_ebufn_2 | load | A (result[11]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1535_ | sg13g2_ebufn_2 | load | A (result[12]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1536_ | sg13g2_ebufn_2 | load | A (result[14]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1538_ | sg13g2_einvn_8 | load | A (_0244_) | TE_B=0 | record, state 1 of A for the rising output |
+| _1539_ | sg13g2_einvn_8 | load | A (_0350_) | TE_B=0 | record, state 1 of A for the rising output |
 
 Output ports on the path's nets, 10 fF each: bus[15] (1 output port).
 
 Paths passed over at or above this arrival:
 
-- operation[2] to zero at 2.90648 ns: stage 26 (_1504_ sg13g2_a221oi_1 B2 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
-- operation[2] to zero at 2.90648 ns: stage 26 (_1504_ sg13g2_a221oi_1 B2 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
-- operation[2] to zero at 2.90648 ns: stage 26 (_1504_ sg13g2_a221oi_1 B2 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
-- operation[2] to zero at 2.90648 ns: stage 26 (_1504_ sg13g2_a221oi_1 B2 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
-- operation[2] to zero at 2.90648 ns: stage 26 (_1504_ sg13g2_a221oi_1 B2 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
-- operation[2] to zero at 2.90648 ns: stage 26 (_1504_ sg13g2_a221oi_1 B2 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
-- operation[2] to zero at 2.90648 ns: stage 26 (_1504_ sg13g2_a221oi_1 B2 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
-- operation[2] to zero at 2.90648 ns: stage 26 (_1504_ sg13g2_a221oi_1 B2 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
-- operation[2] to zero at 2.90648 ns: stage 26 (_1504_ sg13g2_a221oi_1 B2 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
-- operation[2] to zero at 2.90648 ns: stage 26 (_1504_ sg13g2_a221oi_1 B2 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.07957 ns: stage 26 (_1038_ sg13g2_nor4_2 D to Y) has its side input A on the path net operation[2], so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.07957 ns: stage 26 (_1038_ sg13g2_nor4_2 D to Y) has its side input A on the path net operation[2], so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.07957 ns: stage 26 (_1038_ sg13g2_nor4_2 D to Y) has its side input A on the path net operation[2], so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.07957 ns: stage 26 (_1038_ sg13g2_nor4_2 D to Y) has its side input A on the path net operation[2], so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.07957 ns: stage 26 (_1038_ sg13g2_nor4_2 D to Y) has its side input A on the path net operation[2], so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.07957 ns: stage 26 (_1038_ sg13g2_nor4_2 D to Y) has its side input A on the path net operation[2], so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.07957 ns: stage 26 (_1038_ sg13g2_nor4_2 D to Y) has its side input A on the path net operation[2], so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.07957 ns: stage 26 (_1038_ sg13g2_nor4_2 D to Y) has its side input A on the path net operation[2], so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.07912 ns: stage 26 (_1038_ sg13g2_nor4_2 D to Y) has its side input A on the path net operation[2], so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.07912 ns: stage 26 (_1038_ sg13g2_nor4_2 D to Y) has its side input A on the path net operation[2], so the path reconverges and the input cannot be held at a DC level
+
+## Path to a falling endpoint
+
+operation[2] v to bus[15] v, 2990.14 ps in OpenSTA and 3101.05 ps in ngspice. The ngspice stage delay runs between the 50% crossings of the stage's input and output nets in the same transient.
+
+| stage | instance | cell | pins | edges | output net | OpenSTA arc delay (ps) | ngspice (ps) | side inputs | held from |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | _0757_ | sg13g2_inv_1 | A to Y | v to ^ | _0532_ | 329.94 | 334.13 | none | record, combinational state 1 of 1 for the rising output |
+| 2 | _0758_ | sg13g2_nand2_1 | B to Y | ^ to v | _0543_ | 508.18 | 607.86 | A=1 | record, combinational state 1 of 1 for the falling output |
+| 3 | _0815_ | sg13g2_nand2_1 | A to Y | v to ^ | _0022_ | 98.06 | 110.32 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 4 | _0819_ | sg13g2_nand2_1 | A to Y | ^ to v | _0026_ | 91.54 | 91.79 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 5 | _0820_ | sg13g2_xnor2_1 | B to Y | v to v | _0027_ | 117.84 | 118.51 | A=1 | record, combinational state 2 of 2 for the falling output |
+| 6 | _0825_ | sg13g2_nand2_1 | A to Y | v to ^ | _0032_ | 59.63 | 60.34 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 7 | _0828_ | sg13g2_nand2_1 | A to Y | ^ to v | _0035_ | 78.11 | 74.86 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 8 | _0832_ | sg13g2_nand2_1 | A to Y | v to ^ | _0039_ | 47.53 | 49.61 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 9 | _0835_ | sg13g2_nand2_1 | A to Y | ^ to v | _0042_ | 51.48 | 45.56 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 10 | _0839_ | sg13g2_nand2_1 | A to Y | v to ^ | _0046_ | 49.16 | 46.01 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 11 | _0842_ | sg13g2_nand2_1 | A to Y | ^ to v | _0049_ | 52.02 | 50.10 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 12 | _0846_ | sg13g2_nand2_1 | A to Y | v to ^ | _0053_ | 49.35 | 47.06 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 13 | _0849_ | sg13g2_nand2_1 | A to Y | ^ to v | _0056_ | 52.02 | 50.13 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 14 | _0853_ | sg13g2_nand2_1 | A to Y | v to ^ | _0060_ | 49.35 | 47.10 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 15 | _0856_ | sg13g2_nand2_1 | A to Y | ^ to v | _0063_ | 78.43 | 75.82 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 16 | _0863_ | sg13g2_a221oi_1 | B1 to Y | v to ^ | _0070_ | 152.88 | 156.22 | A1=1 A2=0 B2=1 C1=0 | record, combinational state 1 of 2 for the rising output |
+| 17 | _0864_ | sg13g2_nor4_2 | D to Y | ^ to v | _0071_ | 61.57 | 67.70 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
+| 18 | _0865_ | sg13g2_a221oi_1 | C1 to Y | v to ^ | _0072_ | 132.09 | 129.04 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 4 for the rising output |
+| 19 | _0866_ | sg13g2_nor4_2 | D to Y | ^ to v | _0073_ | 73.74 | 80.57 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
+| 20 | _0867_ | sg13g2_a221oi_1 | C1 to Y | v to ^ | _0074_ | 135.92 | 133.60 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 4 for the rising output |
+| 21 | _0868_ | sg13g2_nor4_2 | D to Y | ^ to v | _0075_ | 80.03 | 86.27 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
+| 22 | _0869_ | sg13g2_a221oi_1 | C1 to Y | v to ^ | _0076_ | 164.48 | 162.41 | A1=1 A2=0 B1=1 B2=0 | record, combinational state 1 of 4 for the rising output |
+| 23 | _0870_ | sg13g2_nor4_2 | D to Y | ^ to v | _0077_ | 74.30 | 88.98 | A=0 B=0 C=0 | record, combinational state 1 of 1 for the falling output |
+| 24 | _0871_ | sg13g2_inv_1 | A to Y | v to ^ | _0078_ | 51.71 | 52.25 | none | record, combinational state 1 of 1 for the rising output |
+| 25 | _0872_ | sg13g2_nand2_1 | A to Y | ^ to v | _0079_ | 63.02 | 59.26 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 26 | _1477_ | sg13g2_nand2_1 | A to Y | v to ^ | _0688_ | 55.13 | 55.20 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 27 | _1482_ | sg13g2_nand2_1 | A to Y | ^ to v | _0694_ | 50.85 | 47.84 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 28 | _1483_ | sg13g2_nand2_1 | A to Y | v to ^ | _0695_ | 38.79 | 37.12 | B=1 | record, combinational state 1 of 1 for the rising output |
+| 29 | _1498_ | sg13g2_nand2_1 | A to Y | ^ to v | result[15] | 49.39 | 41.61 | B=1 | record, combinational state 1 of 1 for the falling output |
+| 30 | _1537_ | sg13g2_ebufn_2 | A to Z | v to v | bus[15] | 93.60 | 93.78 | TE_B=0 | record, combinational state 1 of 1 for the falling output |
+
+Other cells on the path's nets and the cells that their outputs drive, down their fan-out:
+
+| instance | cell | role | switching pins | tied inputs | held from |
+|---|---|---|---|---|---|
+| _0759_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0767_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0773_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0781_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0787_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0795_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0800_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0809_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0817_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _0821_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _0826_ | sg13g2_inv_1 | load | A (_0026_) | none | every input switching |
+| _0830_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0837_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0844_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0851_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0858_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0874_ | sg13g2_xnor2_1 | load | B (_0543_) | A=0 | record, state 1 of B for the rising output |
+| _0877_ | sg13g2_nand2_1 | load | A (_0079_) | B=1 | record, state 1 of A for the rising output |
+| _0881_ | sg13g2_nand2_1 | load | B (_0532_) | A=1 | record, state 1 of B for the rising output |
+| _0883_ | sg13g2_nand2_1 | load | A (_0078_) | B=1 | record, state 1 of A for the rising output |
+| _0885_ | sg13g2_inv_1 | load | A (_0076_) | none | every input switching |
+| _0916_ | sg13g2_nor4_2 | load | C (_0532_) | A=0 B=0 D=0 | record, state 1 of C for the rising output |
+| _0918_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _0942_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
+| _0954_ | sg13g2_nor4_2 | load | D (_0532_) | A=0 B=0 C=0 | record, state 1 of D for the rising output |
+| _0957_ | sg13g2_nand2_1 | load | B (_0532_) | A=1 | record, state 1 of B for the rising output |
+| _0960_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _0999_ | sg13g2_nor4_2 | load | A (_0532_) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1020_ | sg13g2_nand2_1 | load | B (_0532_) | A=1 | record, state 1 of B for the rising output |
+| _1025_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1028_ | sg13g2_nand2_1 | load | A (_0543_) | B=1 | record, state 1 of A for the rising output |
+| _1031_ | sg13g2_a221oi_1 | load | C1 (_0075_) | A1=1 A2=0 B1=1 B2=0 | record, state 1 of C1 for the rising output |
+| _1032_ | sg13g2_inv_1 | load | A (_0075_) | none | every input switching |
+| _1038_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1040_ | sg13g2_inv_1 | load | A (_0073_) | none | every input switching |
+| _1045_ | sg13g2_nor4_2 | load | A (operation[2]), B (_0075_) | C=0 D=0 | record, state 1 of A for the rising output |
+| _1075_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1113_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1132_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
+| _1138_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1141_ | sg13g2_inv_1 | load | A (_0071_) | none | every input switching |
+| _1146_ | sg13g2_nor4_2 | load | A (operation[2]), B (_0073_) | C=0 D=0 | record, state 1 of A for the rising output |
+| _1171_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1181_ | sg13g2_nand2_1 | load | A (_0063_) | B=1 | record, state 1 of A for the rising output |
+| _1192_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1212_ | sg13g2_nor4_2 | load | C (_0532_) | A=0 B=0 D=0 | record, state 1 of C for the rising output |
+| _1225_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
+| _1233_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1238_ | sg13g2_inv_1 | load | A (_0063_) | none | every input switching |
+| _1256_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1263_ | sg13g2_inv_1 | load | A (_0053_) | none | every input switching |
+| _1265_ | sg13g2_inv_1 | load | A (_0060_) | none | every input switching |
+| _1266_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1272_ | sg13g2_nor4_2 | load | A (_0532_) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1276_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1296_ | sg13g2_inv_1 | load | A (_0046_) | none | every input switching |
+| _1298_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1325_ | sg13g2_a221oi_1 | load | B1 (_0035_) | A1=1 A2=0 B2=1 C1=0 | record, state 1 of B1 for the rising output |
+| _1326_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1338_ | sg13g2_nor4_2 | load | B (operation[2]) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1343_ | sg13g2_inv_1 | load | A (_0035_) | none | every input switching |
+| _1360_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1372_ | sg13g2_inv_1 | load | A (_0027_) | none | every input switching |
+| _1374_ | sg13g2_a221oi_1 | load | A1 (_0543_), C1 (operation[2]) | A2=1 B1=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1376_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1377_ | sg13g2_a221oi_1 | load | B2 (_0032_) | A1=1 A2=0 B1=1 C1=0 | record, state 1 of B2 for the rising output |
+| _1381_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1450_ | sg13g2_nand2_1 | load | B (operation[2]) | A=1 | record, state 1 of B for the rising output |
+| _1480_ | sg13g2_nor4_2 | load | D (_0077_) | A=0 B=0 C=0 | record, state 1 of D for the rising output |
+| _1485_ | sg13g2_nor4_2 | load | B (_0532_) | A=0 C=0 D=0 | record, state 1 of B for the rising output |
+| _1501_ | sg13g2_nor4_2 | load | A (operation[2]) | B=0 C=0 D=0 | record, state 1 of A for the rising output |
+| _1516_ | sg13g2_a221oi_1 | load | A1 (_0543_), B1 (_0688_), C1 (operation[2]) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _0760_ | sg13g2_inv_1 | load | A (_0553_) | none | every input switching |
+| _0761_ | sg13g2_nand2_1 | load | A (_0564_) | B=1 | record, state 1 of A for the rising output |
+| _0762_ | sg13g2_inv_1 | load | A (_0574_) | none | every input switching |
+| _0764_ | sg13g2_nand2_1 | load | A (_0553_) | B=1 | record, state 1 of A for the rising output |
+| _0765_ | sg13g2_inv_1 | load | A (_0606_) | none | every input switching |
+| _0769_ | sg13g2_nand2_1 | load | A (_0639_) | B=1 | record, state 1 of A for the rising output |
+| _0770_ | sg13g2_inv_1 | load | A (_0660_) | none | every input switching |
+| _0771_ | sg13g2_inv_1 | load | A (_0639_) | none | every input switching |
+| _0774_ | sg13g2_inv_1 | load | A (_0703_) | none | every input switching |
+| _0775_ | sg13g2_nand2_1 | load | A (_0713_) | B=1 | record, state 1 of A for the rising output |
+| _0776_ | sg13g2_inv_1 | load | A (_0724_) | none | every input switching |
+| _0778_ | sg13g2_nand2_1 | load | A (_0703_) | B=1 | record, state 1 of A for the rising output |
+| _0779_ | sg13g2_inv_1 | load | A (_0738_) | none | every input switching |
+| _0783_ | sg13g2_nand2_1 | load | A (_0741_) | B=1 | record, state 1 of A for the rising output |
+| _0784_ | sg13g2_inv_1 | load | A (_0743_) | none | every input switching |
+| _0785_ | sg13g2_inv_1 | load | A (_0741_) | none | every input switching |
+| _0788_ | sg13g2_inv_1 | load | A (_0747_) | none | every input switching |
+| _0789_ | sg13g2_nand2_1 | load | A (_0748_) | B=1 | record, state 1 of A for the rising output |
+| _0790_ | sg13g2_inv_1 | load | A (_0749_) | none | every input switching |
+| _0792_ | sg13g2_nand2_1 | load | A (_0747_) | B=1 | record, state 1 of A for the rising output |
+| _0793_ | sg13g2_inv_1 | load | A (_0752_) | none | every input switching |
+| _0797_ | sg13g2_nand2_1 | load | A (_0002_) | B=1 | record, state 1 of A for the rising output |
+| _0798_ | sg13g2_inv_1 | load | A (_0004_) | none | every input switching |
+| _0801_ | sg13g2_inv_1 | load | A (_0007_) | none | every input switching |
+| _0802_ | sg13g2_inv_1 | load | A (_0002_) | none | every input switching |
+| _0803_ | sg13g2_nand2_1 | load | A (_0008_) | B=1 | record, state 1 of A for the rising output |
+| _0804_ | sg13g2_inv_1 | load | A (_0010_) | none | every input switching |
+| _0806_ | sg13g2_nand2_1 | load | A (_0007_) | B=1 | record, state 1 of A for the rising output |
+| _0807_ | sg13g2_inv_1 | load | A (_0013_) | none | every input switching |
+| _0811_ | sg13g2_nand2_1 | load | A (_0016_) | B=1 | record, state 1 of A for the rising output |
+| _0812_ | sg13g2_inv_1 | load | A (_0018_) | none | every input switching |
+| _0813_ | sg13g2_inv_1 | load | A (_0016_) | none | every input switching |
+| _0818_ | sg13g2_inv_1 | load | A (_0024_) | none | every input switching |
+| _0822_ | sg13g2_inv_1 | load | A (_0028_) | none | every input switching |
+| _0824_ | sg13g2_nand2_1 | load | A (_0029_) | B=1 | record, state 1 of A for the rising output |
+| _0827_ | sg13g2_nand2_1 | load | A (_0033_) | B=1 | record, state 1 of A for the rising output |
+| _0831_ | sg13g2_xnor2_1 | load | B (_0037_) | A=0 | record, state 1 of B for the rising output |
+| _0833_ | sg13g2_inv_1 | load | A (_0037_) | none | every input switching |
+| _0834_ | sg13g2_nand2_1 | load | A (_0040_) | B=1 | record, state 1 of A for the rising output |
+| _0838_ | sg13g2_xnor2_1 | load | B (_0044_) | A=0 | record, state 1 of B for the rising output |
+| _0840_ | sg13g2_inv_1 | load | A (_0044_) | none | every input switching |
+| _0841_ | sg13g2_nand2_1 | load | A (_0047_) | B=1 | record, state 1 of A for the rising output |
+| _0845_ | sg13g2_xnor2_1 | load | B (_0051_) | A=0 | record, state 1 of B for the rising output |
+| _0847_ | sg13g2_inv_1 | load | A (_0051_) | none | every input switching |
+| _0848_ | sg13g2_nand2_1 | load | A (_0054_) | B=1 | record, state 1 of A for the rising output |
+| _0852_ | sg13g2_xnor2_1 | load | B (_0058_) | A=0 | record, state 1 of B for the rising output |
+| _0854_ | sg13g2_inv_1 | load | A (_0058_) | none | every input switching |
+| _0855_ | sg13g2_nand2_1 | load | A (_0061_) | B=1 | record, state 1 of A for the rising output |
+| _0859_ | sg13g2_xnor2_1 | load | B (_0065_) | A=0 | record, state 1 of B for the rising output |
+| _0860_ | sg13g2_inv_1 | load | A (_0065_) | none | every input switching |
+| _0861_ | sg13g2_nand2_1 | load | A (_0067_) | B=1 | record, state 1 of A for the rising output |
+| _0862_ | sg13g2_inv_1 | load | A (_0068_) | none | every input switching |
+| _0876_ | sg13g2_nand2_1 | load | A (_0081_) | B=1 | record, state 1 of A for the rising output |
+| _0878_ | sg13g2_inv_1 | load | A (_0081_) | none | every input switching |
+| _0879_ | sg13g2_nand2_1 | load | A (_0085_) | B=1 | record, state 1 of A for the rising output |
+| _0880_ | sg13g2_nand2_1 | load | A (_0084_), B (_0086_) | none | every input switching |
+| _0882_ | sg13g2_inv_1 | load | A (_0087_) | none | every input switching |
+| _0884_ | sg13g2_inv_1 | load | A (_0089_) | none | every input switching |
+| _0886_ | sg13g2_nand2_1 | load | A (_0091_), B (_0660_) | none | every input switching |
+| _0887_ | sg13g2_nand2_1 | load | A (_0574_), B (_0606_) | none | every input switching |
+| _0888_ | sg13g2_nand2_1 | load | A (_0092_), B (_0093_) | none | every input switching |
+| _0889_ | sg13g2_nand2_1 | load | A (_0090_), B (_0094_) | none | every input switching |
+| _0943_ | sg13g2_inv_1 | load | A (_0148_) | none | every input switching |
+| _0958_ | sg13g2_inv_1 | load | A (_0163_) | none | every input switching |
+| _0959_ | sg13g2_nand2_1 | load | A (_0164_) | B=1 | record, state 1 of A for the rising output |
+| _0961_ | sg13g2_inv_1 | load | A (_0166_) | none | every input switching |
+| _0962_ | sg13g2_nand2_1 | load | A (_0165_), B (_0167_) | none | every input switching |
+| _0963_ | sg13g2_a221oi_1 | load | A1 (_0149_), B2 (_0160_), C1 (_0168_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _0964_ | sg13g2_inv_1 | load | A (_0169_) | none | every input switching |
+| _0965_ | sg13g2_a221oi_1 | load | A2 (_0122_), B1 (_0124_), C1 (_0170_) | A1=1 B2=0 | record, state 1 of A2 for the rising output |
+| _0966_ | sg13g2_nand2_1 | load | A (_0095_), B (_0171_) | none | every input switching |
+| _0988_ | sg13g2_inv_1 | load | A (_0122_) | none | every input switching |
+| _0989_ | sg13g2_a221oi_1 | load | C1 (_0193_) | A1=1 A2=0 B1=1 B2=0 | record, state 1 of C1 for the rising output |
+| _1017_ | sg13g2_nand2_1 | load | B (_0124_) | A=1 | record, state 1 of B for the rising output |
+| _1021_ | sg13g2_inv_1 | load | A (_0225_) | none | every input switching |
+| _1026_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0230_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1027_ | sg13g2_nand2_1 | load | A (_0222_), B (_0231_) | none | every input switching |
+| _1029_ | sg13g2_inv_1 | load | A (_0233_) | none | every input switching |
+| _1030_ | sg13g2_nand2_1 | load | A (_0682_) | B=1 | record, state 1 of A for the rising output |
+| _1033_ | sg13g2_nand2_1 | load | A (_0237_), B (_0724_) | none | every input switching |
+| _1034_ | sg13g2_nand2_1 | load | A (_0235_), B (_0660_) | none | every input switching |
+| _1035_ | sg13g2_inv_1 | load | A (_0239_) | none | every input switching |
+| _1036_ | sg13g2_nand2_1 | load | A (_0238_), B (_0240_) | none | every input switching |
+| _1037_ | sg13g2_inv_1 | load | A (_0241_) | none | every input switching |
+| _1039_ | sg13g2_nor4_2 | load | A (_0194_), B (_0204_), C (_0232_), D (_0243_) | none | every input switching |
+| _1041_ | sg13g2_nand2_1 | load | A (_0245_), B (_0749_) | none | every input switching |
+| _1042_ | sg13g2_nand2_1 | load | A (_0246_), B (_0743_) | none | every input switching |
+| _1043_ | sg13g2_inv_1 | load | A (_0247_) | none | every input switching |
+| _1044_ | sg13g2_a221oi_1 | load | A2 (_0745_), B1 (_0724_), B2 (_0738_), C1 (_0248_) | A1=1 | record, state 1 of A2 for the rising output |
+| _1046_ | sg13g2_inv_1 | load | A (_0250_) | none | every input switching |
+| _1059_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1060_ | sg13g2_inv_1 | load | A (_0264_) | none | every input switching |
+| _1072_ | sg13g2_nand2_1 | load | B (_0160_) | A=1 | record, state 1 of B for the rising output |
+| _1076_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0149_), C1 (_0280_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1077_ | sg13g2_nand2_1 | load | A (_0277_), B (_0281_) | none | every input switching |
+| _1078_ | sg13g2_a221oi_1 | load | A1 (_0124_), B1 (_0265_), C1 (_0282_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1079_ | sg13g2_nand2_1 | load | A (_0251_), B (_0283_) | none | every input switching |
+| _1080_ | sg13g2_xnor2_1 | load | B (_0741_) | A=0 | record, state 1 of B for the rising output |
+| _1081_ | sg13g2_xnor2_1 | load | A (_0284_), B (_0246_) | none | every input switching |
+| _1082_ | sg13g2_nand2_1 | load | A (_0285_), B (_0088_) | none | every input switching |
+| _1096_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1097_ | sg13g2_inv_1 | load | A (_0300_) | none | every input switching |
+| _1108_ | sg13g2_nand2_1 | load | B (_0124_) | A=1 | record, state 1 of B for the rising output |
+| _1114_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0317_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1115_ | sg13g2_nand2_1 | load | A (_0312_), B (_0318_) | none | every input switching |
+| _1116_ | sg13g2_a221oi_1 | load | A1 (_0160_), B1 (_0301_), C1 (_0319_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1117_ | sg13g2_nand2_1 | load | A (_0286_), B (_0320_) | none | every input switching |
+| _1125_ | sg13g2_nand2_1 | load | B (_0160_) | A=1 | record, state 1 of B for the rising output |
+| _1126_ | sg13g2_inv_1 | load | A (_0328_) | none | every input switching |
+| _1130_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1131_ | sg13g2_inv_1 | load | A (_0333_) | none | every input switching |
+| _1134_ | sg13g2_nor4_2 | load | C (_0335_) | A=0 B=0 D=0 | record, state 1 of C for the rising output |
+| _1135_ | sg13g2_inv_1 | load | A (_0337_) | none | every input switching |
+| _1139_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0149_), C1 (_0341_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1140_ | sg13g2_nand2_1 | load | A (_0338_), B (_0342_) | none | every input switching |
+| _1142_ | sg13g2_nand2_1 | load | A (_0344_), B (_0010_) | none | every input switching |
+| _1143_ | sg13g2_nand2_1 | load | A (_0009_) | B=1 | record, state 1 of A for the rising output |
+| _1144_ | sg13g2_inv_1 | load | A (_0346_) | none | every input switching |
+| _1145_ | sg13g2_a221oi_1 | load | A1 (_0749_), A2 (_0752_), B1 (_0345_), B2 (_0004_), C1 (_0347_) | none | every input switching |
+| _1147_ | sg13g2_nor4_2 | load | A (_0329_), B (_0334_), C (_0343_), D (_0349_) | none | every input switching |
+| _1150_ | sg13g2_nand2_1 | load | A (_0346_), B (_0004_) | none | every input switching |
+| _1151_ | sg13g2_xnor2_1 | load | A (_0353_), B (_0345_) | none | every input switching |
+| _1154_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1155_ | sg13g2_inv_1 | load | A (_0357_) | none | every input switching |
+| _1157_ | sg13g2_nand2_1 | load | A (_0358_) | B=1 | record, state 1 of A for the rising output |
+| _1158_ | sg13g2_inv_1 | load | A (_0360_) | none | every input switching |
+| _1159_ | sg13g2_a221oi_1 | load | A1 (_0226_), B1 (_0354_), B2 (_0088_), C1 (_0361_) | A2=1 | record, state 1 of A1 for the rising output |
+| _1172_ | sg13g2_inv_1 | load | A (_0374_) | none | every input switching |
+| _1173_ | sg13g2_nand2_1 | load | A (_0164_) | B=1 | record, state 1 of A for the rising output |
+| _1174_ | sg13g2_nand2_1 | load | A (_0375_), B (_0376_) | none | every input switching |
+| _1175_ | sg13g2_a221oi_1 | load | A1 (_0124_), B2 (_0160_), C1 (_0377_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1176_ | sg13g2_nand2_1 | load | A (_0362_), B (_0378_) | none | every input switching |
+| _1180_ | sg13g2_nand2_1 | load | A (_0010_), B (_0013_) | none | every input switching |
+| _1182_ | sg13g2_nand2_1 | load | A (_0383_), B (_0068_) | none | every input switching |
+| _1183_ | sg13g2_nand2_1 | load | A (_0384_), B (_0018_) | none | every input switching |
+| _1184_ | sg13g2_nand2_1 | load | A (_0020_) | B=1 | record, state 1 of A for the rising output |
+| _1185_ | sg13g2_nand2_1 | load | A (_0385_), B (_0386_) | none | every input switching |
+| _1186_ | sg13g2_xnor2_1 | load | A (_0382_), B (_0387_) | none | every input switching |
+| _1193_ | sg13g2_inv_1 | load | A (_0394_) | none | every input switching |
+| _1194_ | sg13g2_nand2_1 | load | A (_0164_) | B=1 | record, state 1 of A for the rising output |
+| _1195_ | sg13g2_nand2_1 | load | A (_0395_), B (_0396_) | none | every input switching |
+| _1196_ | sg13g2_a221oi_1 | load | A1 (_0124_), B1 (_0226_), C1 (_0397_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1197_ | sg13g2_inv_1 | load | A (_0398_) | none | every input switching |
+| _1198_ | sg13g2_a221oi_1 | load | A1 (_0122_), B1 (_0388_), B2 (_0088_), C1 (_0399_) | A2=1 | record, state 1 of A1 for the rising output |
+| _1206_ | sg13g2_nand2_1 | load | B (_0160_) | A=1 | record, state 1 of B for the rising output |
+| _1207_ | sg13g2_nand2_1 | load | A (_0400_), B (_0408_) | none | every input switching |
+| _1208_ | sg13g2_nand2_1 | load | A (_0386_), B (_0018_) | none | every input switching |
+| _1209_ | sg13g2_xnor2_1 | load | A (_0409_), B (_0384_) | none | every input switching |
+| _1210_ | sg13g2_nand2_1 | load | A (_0410_), B (_0088_) | none | every input switching |
+| _1216_ | sg13g2_inv_1 | load | A (_0335_) | none | every input switching |
+| _1217_ | sg13g2_nand2_1 | load | B (_0417_) | A=1 | record, state 1 of B for the rising output |
+| _1226_ | sg13g2_inv_1 | load | A (_0426_) | none | every input switching |
+| _1227_ | sg13g2_nand2_1 | load | B (_0427_) | A=1 | record, state 1 of B for the rising output |
+| _1228_ | sg13g2_nand2_1 | load | A (_0418_), B (_0428_) | none | every input switching |
+| _1234_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0434_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1235_ | sg13g2_inv_1 | load | A (_0435_) | none | every input switching |
+| _1236_ | sg13g2_a221oi_1 | load | A2 (_0413_), B1 (_0429_), C1 (_0436_) | A1=1 B2=0 | record, state 1 of A2 for the rising output |
+| _1237_ | sg13g2_nand2_1 | load | A (_0411_), B (_0437_) | none | every input switching |
+| _1239_ | sg13g2_xnor2_1 | load | A (_0066_), B (_0438_) | none | every input switching |
+| _1240_ | sg13g2_nand2_1 | load | A (_0439_), B (_0088_) | none | every input switching |
+| _1248_ | sg13g2_nand2_1 | load | B (_0427_) | A=1 | record, state 1 of B for the rising output |
+| _1249_ | sg13g2_nand2_1 | load | B (_0417_) | A=1 | record, state 1 of B for the rising output |
+| _1250_ | sg13g2_nand2_1 | load | A (_0448_), B (_0449_) | none | every input switching |
+| _1257_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0456_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1258_ | sg13g2_inv_1 | load | A (_0457_) | none | every input switching |
+| _1259_ | sg13g2_a221oi_1 | load | A2 (_0413_), B1 (_0450_), C1 (_0458_) | A1=1 B2=0 | record, state 1 of A2 for the rising output |
+| _1260_ | sg13g2_nand2_1 | load | A (_0440_), B (_0459_) | none | every input switching |
+| _1262_ | sg13g2_nand2_1 | load | A (_0058_) | B=1 | record, state 1 of A for the rising output |
+| _1264_ | sg13g2_a221oi_1 | load | A2 (_0054_), B1 (_0062_), B2 (_0461_), C1 (_0462_) | A1=1 | record, state 1 of A2 for the rising output |
+| _1267_ | sg13g2_inv_1 | load | A (_0465_) | none | every input switching |
+| _1273_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0471_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1274_ | sg13g2_nand2_1 | load | A (_0466_), B (_0472_) | none | every input switching |
+| _1275_ | sg13g2_inv_1 | load | A (_0473_) | none | every input switching |
+| _1277_ | sg13g2_inv_1 | load | A (_0475_) | none | every input switching |
+| _1278_ | sg13g2_inv_1 | load | A (_0160_) | none | every input switching |
+| _1279_ | sg13g2_nand2_1 | load | A (_0476_), B (_0477_) | none | every input switching |
+| _1289_ | sg13g2_nand2_1 | load | A (_0478_) | B=1 | record, state 1 of A for the rising output |
+| _1290_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1291_ | sg13g2_nand2_1 | load | A (_0488_), B (_0489_) | none | every input switching |
+| _1292_ | sg13g2_inv_1 | load | A (_0491_) | none | every input switching |
+| _1293_ | sg13g2_nand2_1 | load | A (_0474_), B (_0492_) | none | every input switching |
+| _1295_ | sg13g2_nand2_1 | load | A (_0051_) | B=1 | record, state 1 of A for the rising output |
+| _1297_ | sg13g2_a221oi_1 | load | A2 (_0047_), B1 (_0055_), B2 (_0494_), C1 (_0495_) | A1=1 | record, state 1 of A2 for the rising output |
+| _1299_ | sg13g2_inv_1 | load | A (_0497_) | none | every input switching |
+| _1311_ | sg13g2_nand2_1 | load | B (_0427_) | A=1 | record, state 1 of B for the rising output |
+| _1312_ | sg13g2_nand2_1 | load | A (_0512_), B (_0477_) | none | every input switching |
+| _1316_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1317_ | sg13g2_inv_1 | load | A (_0517_) | none | every input switching |
+| _1318_ | sg13g2_a221oi_1 | load | A1 (_0149_), B1 (_0164_), C1 (_0518_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1319_ | sg13g2_inv_1 | load | A (_0519_) | none | every input switching |
+| _1320_ | sg13g2_a221oi_1 | load | A1 (_0226_), B2 (_0513_), C1 (_0520_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1321_ | sg13g2_nand2_1 | load | A (_0498_), B (_0521_) | none | every input switching |
+| _1323_ | sg13g2_nand2_1 | load | A (_0044_) | B=1 | record, state 1 of A for the rising output |
+| _1324_ | sg13g2_inv_1 | load | A (_0041_) | none | every input switching |
+| _1327_ | sg13g2_inv_1 | load | A (_0527_) | none | every input switching |
+| _1335_ | sg13g2_nand2_1 | load | B (_0122_) | A=1 | record, state 1 of B for the rising output |
+| _1339_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0149_), C1 (_0540_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1340_ | sg13g2_nand2_1 | load | A (_0537_), B (_0541_) | none | every input switching |
+| _1341_ | sg13g2_a221oi_1 | load | A1 (_0160_), B2 (_0413_), C1 (_0542_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1342_ | sg13g2_nand2_1 | load | A (_0528_), B (_0544_) | none | every input switching |
+| _1344_ | sg13g2_xnor2_1 | load | A (_0038_), B (_0545_) | none | every input switching |
+| _1345_ | sg13g2_nand2_1 | load | A (_0546_), B (_0088_) | none | every input switching |
+| _1353_ | sg13g2_nor4_2 | load | C (_0335_) | A=0 B=0 D=0 | record, state 1 of C for the rising output |
+| _1354_ | sg13g2_inv_1 | load | A (_0556_) | none | every input switching |
+| _1361_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0563_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1362_ | sg13g2_nand2_1 | load | A (_0557_), B (_0565_) | none | every input switching |
+| _1363_ | sg13g2_a221oi_1 | load | A1 (_0160_), B2 (_0413_), C1 (_0566_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1364_ | sg13g2_nand2_1 | load | A (_0547_), B (_0567_) | none | every input switching |
+| _1373_ | sg13g2_inv_1 | load | A (_0031_) | none | every input switching |
+| _1382_ | sg13g2_inv_1 | load | A (_0586_) | none | every input switching |
+| _1383_ | sg13g2_nand2_1 | load | A (_0164_) | B=1 | record, state 1 of A for the rising output |
+| _1384_ | sg13g2_nand2_1 | load | A (_0587_), B (_0588_) | none | every input switching |
+| _1385_ | sg13g2_a221oi_1 | load | A1 (_0122_), B2 (_0413_), C1 (_0589_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1386_ | sg13g2_nand2_1 | load | A (_0581_), B (_0590_) | none | every input switching |
+| _1451_ | sg13g2_inv_1 | load | A (_0659_) | none | every input switching |
+| _1452_ | sg13g2_nand2_1 | load | B (_0661_) | A=1 | record, state 1 of B for the rising output |
+| _1467_ | sg13g2_a221oi_1 | load | A1 (_0122_), B1 (_0226_), C1 (_0661_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1468_ | sg13g2_inv_1 | load | A (_0678_) | none | every input switching |
+| _1469_ | sg13g2_a221oi_1 | load | A1 (_0149_), B1 (_0164_), C1 (_0679_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1470_ | sg13g2_inv_1 | load | A (_0680_) | none | every input switching |
+| _1471_ | sg13g2_a221oi_1 | load | A1 (_0088_), B2 (_0160_), C1 (_0681_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1472_ | sg13g2_nand2_1 | load | B (_0413_) | A=1 | record, state 1 of B for the rising output |
+| _1473_ | sg13g2_nand2_1 | load | A (_0683_), B (_0684_) | none | every input switching |
+| _1474_ | sg13g2_nand2_1 | load | A (_0662_), B (_0685_) | none | every input switching |
+| _1475_ | sg13g2_inv_1 | load | A (_0686_) | none | every input switching |
+| _1476_ | sg13g2_nand2_1 | load | A (_0086_), B (_0083_) | none | every input switching |
+| _1478_ | sg13g2_inv_1 | load | A (_0086_) | none | every input switching |
+| _1479_ | sg13g2_inv_1 | load | A (_0083_) | none | every input switching |
+| _1481_ | sg13g2_inv_1 | load | A (_0691_) | none | every input switching |
+| _1486_ | sg13g2_a221oi_1 | load | A1 (_0164_), B1 (_0226_), C1 (_0697_) | A2=1 B2=0 | record, state 1 of A1 for the rising output |
+| _1487_ | sg13g2_inv_1 | load | A (_0698_) | none | every input switching |
+| _1488_ | sg13g2_a221oi_1 | load | A1 (_0160_), B2 (_0124_), C1 (_0699_) | A2=1 B1=1 | record, state 1 of A1 for the rising output |
+| _1494_ | sg13g2_a221oi_1 | load | C1 (_0193_) | A1=1 A2=0 B1=1 B2=0 | record, state 1 of C1 for the rising output |
+| _1495_ | sg13g2_inv_1 | load | A (_0707_) | none | every input switching |
+| _1496_ | sg13g2_nand2_1 | load | A (_0700_), B (_0708_) | none | every input switching |
+| _1497_ | sg13g2_inv_1 | load | A (_0709_) | none | every input switching |
+| _1499_ | sg13g2_inv_1 | load | A (_0283_) | none | every input switching |
+| _1500_ | sg13g2_inv_1 | load | A (result[6]) | none | every input switching |
+| _1502_ | sg13g2_nand2_1 | load | B (_0513_) | A=1 | record, state 1 of B for the rising output |
+| _1503_ | sg13g2_nand2_1 | load | A (_0519_), B (_0715_) | none | every input switching |
+| _1504_ | sg13g2_nor4_2 | load | A (_0714_), B (_0716_), C (result[2]), D (_0497_) | none | every input switching |
+| _1505_ | sg13g2_nand2_1 | load | B (_0160_) | A=1 | record, state 1 of B for the rising output |
+| _1506_ | sg13g2_nand2_1 | load | B (_0413_) | A=1 | record, state 1 of B for the rising output |
+| _1507_ | sg13g2_nand2_1 | load | A (_0718_), B (_0719_) | none | every input switching |
+| _1508_ | sg13g2_nor4_2 | load | A (_0542_), B (_0720_), C (result[1]), D (_0527_) | none | every input switching |
+| _1509_ | sg13g2_nand2_1 | load | A (_0717_), B (_0721_) | none | every input switching |
+| _1510_ | sg13g2_nor4_2 | load | A (_0491_), B (result[0]), C (_0722_), D (_0473_) | none | every input switching |
+| _1511_ | sg13g2_nand2_1 | load | A (_0712_), B (_0723_) | none | every input switching |
+| _1512_ | sg13g2_nor4_2 | load | A (result[8]), B (result[7]), C (_0725_), D (result[9]) | none | every input switching |
+| _1513_ | sg13g2_nand2_1 | load | A (_0726_), B (_0350_) | none | every input switching |
+| _1514_ | sg13g2_nor4_2 | load | A (_0711_), B (result[11]), C (_0727_), D (_0250_) | none | every input switching |
+| _1515_ | sg13g2_nand2_1 | load | A (_0244_), B (_0728_) | none | every input switching |
+| _1517_ | sg13g2_nor4_2 | load | A (_0709_), B (_0729_), C (result[14]), D (_0730_) | none | every input switching |
+| _1524_ | sg13g2_ebufn_2 | load | A (result[0]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1525_ | sg13g2_ebufn_2 | load | A (result[1]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1526_ | sg13g2_ebufn_2 | load | A (result[2]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1527_ | sg13g2_ebufn_2 | load | A (result[3]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1528_ | sg13g2_ebufn_2 | load | A (result[4]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1529_ | sg13g2_ebufn_2 | load | A (result[5]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1530_ | sg13g2_ebufn_2 | load | A (result[6]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1531_ | sg13g2_ebufn_2 | load | A (result[7]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1532_ | sg13g2_ebufn_2 | load | A (result[8]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1533_ | sg13g2_ebufn_2 | load | A (result[9]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1534_ | sg13g2_ebufn_2 | load | A (result[11]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1535_ | sg13g2_ebufn_2 | load | A (result[12]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1536_ | sg13g2_ebufn_2 | load | A (result[14]) | TE_B=0 | record, state 1 of A for the rising output |
+| _1538_ | sg13g2_einvn_8 | load | A (_0244_) | TE_B=0 | record, state 1 of A for the rising output |
+| _1539_ | sg13g2_einvn_8 | load | A (_0350_) | TE_B=0 | record, state 1 of A for the rising output |
+
+Output ports on the path's nets, 10 fF each: bus[15] (1 output port).
+
+Paths passed over at or above this arrival:
+
+- operation[2] to zero at 3.01411 ns: stage 27 (_1516_ sg13g2_a221oi_1 B1 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.01411 ns: stage 27 (_1516_ sg13g2_a221oi_1 B1 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.01411 ns: stage 27 (_1516_ sg13g2_a221oi_1 B1 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.01411 ns: stage 27 (_1516_ sg13g2_a221oi_1 B1 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.01411 ns: stage 27 (_1516_ sg13g2_a221oi_1 B1 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.01411 ns: stage 27 (_1516_ sg13g2_a221oi_1 B1 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.01411 ns: stage 27 (_1516_ sg13g2_a221oi_1 B1 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.01411 ns: stage 27 (_1516_ sg13g2_a221oi_1 B1 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.01411 ns: stage 27 (_1516_ sg13g2_a221oi_1 B1 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
+- operation[2] to zero at 3.01411 ns: stage 27 (_1516_ sg13g2_a221oi_1 B1 to Y) has its side input A1 on the path net _0543_, so the path reconverges and the input cannot be held at a DC level
 
 ## Runs
 
 - OpenSTA: `env LIBRARY='build/lib/tt/probearc_tt.lib' NETLIST='build/map/release/tt/alu16/mapped.v' TOP='alu16' SLEW='0.0966' LOAD='0.01' PATHS='400' ENDPOINT_PATHS='10' timeout 600 'sta' -no_init -no_splash -exit 'sta/design_path.tcl'`, output in build/design_path/release/tt/sta.log.
-- ngspice, operation[2] v to zero ^: deck build/design_path/release/tt/spice/worker0/design_path_rise_1.sp, log build/design_path/release/tt/spice/worker0/design_path_rise_1.log (`ngspice -b -o design_path_rise_1.log design_path_rise_1.sp` in its folder, with PDK=ihp-sg13g2).
+- ngspice, operation[2] v to bus[15] ^: deck build/design_path/release/tt/spice/worker0/design_path_rise_1.sp, log build/design_path/release/tt/spice/worker0/design_path_rise_1.log (`ngspice -b -o design_path_rise_1.log design_path_rise_1.sp` in its folder, with PDK=ihp-sg13g2).
 - ngspice, operation[2] v to bus[15] v: deck build/design_path/release/tt/spice/worker0/design_path_fall_1.sp, log build/design_path/release/tt/spice/worker0/design_path_fall_1.log (`ngspice -b -o design_path_fall_1.log design_path_fall_1.sp` in its folder, with PDK=ihp-sg13g2).
 - Side states: the characterisation records in build/cells/tt.

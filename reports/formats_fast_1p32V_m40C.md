@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/formats_fast_1p32V_m40C.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/formats_fast_1p32V_m40C.md, written by the last run of its make target at commit a8c8097, 2026-12-22. -->
 # Formats
 
 OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is fast_1p32V_m40C, whose header wraps each cell file and is the header of the merged library.
@@ -7,7 +7,6 @@ OpenSTA read every file below in one session with no error and no warning. Each 
 |---|---|
 | build/lib/fast_1p32V_m40C/probearc_fast_1p32V_m40C.lib | merged Liberty |
 | build/cells/fast_1p32V_m40C/sg13g2_xnor2_1.lib | cell Liberty |
-| build/cells/fast_1p32V_m40C/sg13g2_nor4_2.lib | cell Liberty |
 | build/cells/fast_1p32V_m40C/sg13g2_a221oi_1.lib | cell Liberty |
 | build/cells/fast_1p32V_m40C/sg13g2_mux4_1.lib | cell Liberty |
 | build/cells/fast_1p32V_m40C/sg13g2_inv_1.lib | cell Liberty |
@@ -23,10 +22,10 @@ OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 d
 
 | path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|
-| rise | 8 | 0.457153 | 0.458300 | +1.1474 | 0.4010 | miss |
-| fall | 8 | 0.645762 | 0.645800 | +0.0377 | 0.4010 | pass |
-| long_rise | 16 | 1.066488 | 1.070100 | +3.6120 | 0.8010 | miss |
-| long_fall | 16 | 1.071564 | 1.070700 | -0.8635 | 0.8010 | miss |
+| rise | 7 | 0.516183 | 0.516200 | +0.0170 | 0.3510 | pass |
+| fall | 7 | 0.453700 | 0.454800 | +1.0997 | 0.3510 | miss |
+| long_rise | 14 | 1.000592 | 0.998300 | -2.2916 | 0.7010 | miss |
+| long_fall | 14 | 0.871508 | 0.876400 | +4.8914 | 0.7010 | miss |
 
 3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
 

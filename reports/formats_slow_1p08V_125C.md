@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/formats_slow_1p08V_125C.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/formats_slow_1p08V_125C.md, written by the last run of its make target at commit a8c8097, 2026-12-22. -->
 # Formats
 
 OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is slow_1p08V_125C, whose header wraps each cell file and is the header of the merged library.
@@ -23,10 +23,10 @@ OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 d
 
 | path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|
-| rise | 8 | 1.074169 | 1.077000 | +2.8315 | 0.4010 | miss |
-| fall | 8 | 1.508762 | 1.508800 | +0.0375 | 0.4010 | pass |
-| long_rise | 16 | 2.538724 | 2.547300 | +8.5760 | 0.8010 | miss |
-| long_fall | 16 | 2.542834 | 2.540400 | -2.4338 | 0.8010 | miss |
+| rise | 8 | 1.137750 | 1.140700 | +2.9495 | 0.4010 | miss |
+| fall | 8 | 1.544980 | 1.545000 | +0.0195 | 0.4010 | pass |
+| long_rise | 16 | 2.631540 | 2.642900 | +11.3602 | 0.8010 | miss |
+| long_fall | 16 | 2.638520 | 2.634100 | -4.4196 | 0.8010 | miss |
 
 3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
 

@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/formats_slow_1p35V_125C.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/formats_slow_1p35V_125C.md, written by the last run of its make target at commit a8c8097, 2026-12-22. -->
 # Formats
 
 OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is slow_1p35V_125C, whose header wraps each cell file and is the header of the merged library.
@@ -9,7 +9,6 @@ OpenSTA read every file below in one session with no error and no warning. Each 
 | build/cells/slow_1p35V_125C/sg13g2_xnor2_1.lib | cell Liberty |
 | build/cells/slow_1p35V_125C/sg13g2_nor4_2.lib | cell Liberty |
 | build/cells/slow_1p35V_125C/sg13g2_a221oi_1.lib | cell Liberty |
-| build/cells/slow_1p35V_125C/sg13g2_mux4_1.lib | cell Liberty |
 | build/cells/slow_1p35V_125C/sg13g2_inv_1.lib | cell Liberty |
 | build/cells/slow_1p35V_125C/sg13g2_nand2_1.lib | cell Liberty |
 | build/cells/slow_1p35V_125C/sg13g2_ebufn_2.lib | cell Liberty |
@@ -23,10 +22,10 @@ OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 d
 
 | path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|
-| rise | 8 | 0.694872 | 0.696200 | +1.3275 | 0.4010 | miss |
-| fall | 8 | 0.968345 | 0.968400 | +0.0555 | 0.4010 | pass |
-| long_rise | 16 | 1.623768 | 1.628900 | +5.1317 | 0.8010 | miss |
-| long_fall | 16 | 1.630202 | 1.628500 | -1.7023 | 0.8010 | miss |
+| rise | 7 | 0.527081 | 0.528600 | +1.5188 | 0.3510 | miss |
+| fall | 7 | 0.812804 | 0.812900 | +0.0956 | 0.3510 | pass |
+| long_rise | 14 | 1.298885 | 1.306100 | +7.2146 | 0.7010 | miss |
+| long_fall | 14 | 1.305227 | 1.302300 | -2.9273 | 0.7010 | miss |
 
 3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
 

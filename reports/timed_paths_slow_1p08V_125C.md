@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/timed_paths_slow_1p08V_125C.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/timed_paths_slow_1p08V_125C.md, written by the last run of its make target at commit a8c8097, 2026-12-22. -->
 # Timed paths
 
 OpenSTA times the chain that `probearc chain` builds from sta/chain.txt with the library under test, and ngspice simulates the same chain at transistor level, each input edge in its own transient from its DC operating point. A stage whose cell the library lacks is left out of both. Every path is timed twice, without wires and with 2 fF on every stage output net (chain.spef in OpenSTA and the same capacitors in the deck). Each path delay must lie within 10% of the ngspice value.
@@ -7,19 +7,19 @@ OpenSTA times the chain that `probearc chain` builds from sta/chain.txt with the
 
 | path | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|
-| rise | 0.9607 | 0.9818 | -2.15% | pass |
-| fall | 1.3503 | 1.3938 | -3.12% | pass |
-| long_rise | 2.2621 | 2.3323 | -3.01% | pass |
-| long_fall | 2.2652 | 2.3367 | -3.06% | pass |
+| rise | 1.0140 | 0.9919 | +2.24% | pass |
+| fall | 1.3767 | 1.4077 | -2.20% | pass |
+| long_rise | 2.3323 | 2.3423 | -0.43% | pass |
+| long_fall | 2.3383 | 2.3506 | -0.52% | pass |
 
 ## With 2 fF wires
 
 | path | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|
-| wire_rise | 1.0742 | 1.0944 | -1.85% | pass |
-| wire_fall | 1.5088 | 1.5554 | -3.00% | pass |
-| wire_long_rise | 2.5387 | 2.6122 | -2.81% | pass |
-| wire_long_fall | 2.5428 | 2.6175 | -2.85% | pass |
+| wire_rise | 1.1378 | 1.1047 | +2.99% | pass |
+| wire_fall | 1.5450 | 1.5693 | -1.55% | pass |
+| wire_long_rise | 2.6315 | 2.6224 | +0.35% | pass |
+| wire_long_fall | 2.6385 | 2.6314 | +0.27% | pass |
 
 All 8 paths pass.
 
