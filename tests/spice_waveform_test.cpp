@@ -13,7 +13,6 @@ using probearc::spice::pwl_expression;
 using probearc::spice::pwl_numbers;
 using probearc::spice::read_driver_waveform;
 using probearc::spice::straight_ramp;
-using probearc::spice::toml_points;
 
 namespace {
 
@@ -86,8 +85,4 @@ TEST(DriverWaveform, PwlNumbersPlaceEachPointOnTheRamp) {
 TEST(DriverWaveform, PwlExpressionKeepsTheDeckParameters) {
   EXPECT_EQ(pwl_expression(straight_ramp(), "t0", "ramp", "v_from", "v_to"),
             "{t0+ramp*0} {v_from+(v_to-v_from)*0} {t0+ramp*1} {v_from+(v_to-v_from)*1}");
-}
-
-TEST(DriverWaveform, TomlPointsListTimeThenShare) {
-  EXPECT_EQ(toml_points(straight_ramp()), "[[0, 0], [1, 1]]");
 }

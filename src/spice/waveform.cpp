@@ -94,13 +94,4 @@ std::string pwl_numbers(const DriverWaveform& waveform, double start, double ram
   return out.str();
 }
 
-std::string toml_points(const DriverWaveform& waveform) {
-  std::ostringstream out;
-  out << "[";
-  for (std::size_t k = 0; k < waveform.time.size(); ++k)
-    out << (k ? ", " : "") << "[" << deck_number(waveform.time[k]) << ", " << deck_number(waveform.share[k]) << "]";
-  out << "]";
-  return out.str();
-}
-
 }  // namespace probearc::spice

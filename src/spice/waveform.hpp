@@ -35,7 +35,4 @@ std::string pwl_expression(const DriverWaveform& waveform, const std::string& st
 // The same edge with numbers, in seconds and volts.
 std::string pwl_numbers(const DriverWaveform& waveform, double start, double ramp, double from, double to);
 
-// The edge as the signoff command's [models] waveform: [[time, share], ...].
-std::string toml_points(const DriverWaveform& waveform);
-
 }  // namespace probearc::spice
