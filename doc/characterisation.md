@@ -48,7 +48,7 @@ The written weight is the one that holds every short path. No single weight hold
 
 Every output edge is its own transient, which starts from the DC operating point of its starting input vector. Internal nodes of a series stack keep the charge of an earlier edge for hundreds of nanoseconds, so an edge that follows the opposite one in the same transient is faster than an edge from the steady state (nor4_2 A to Y cell_rise at 285 ps and 3.65 fF: 179.4 ps from DC, 162.3 ps 2 ns after the opposite edge). NLDM tables assume an input that has been stable since long before the edge, and the kit's tables agree with the DC start. Both edges of a side state share an ngspice session as two transients.
 
-The maximum time step is a twentieth of the shorter of the expected delay's size (at least 10 ps, plus 1 ps) and output transition, and never below 0.05 ps. A negative delay counts by its size, because the enable rise of ebufn_2 at 2.5 ns slew and 1 fF is -189 ps, and taking it as zero ran 4 ns transients at 0.05 ps. A delay under 10 ps counts as 10 ps, because the 2 ps floor of the bound rules there. The expected values come from the screening runs of the state. The plan's fiftieth was not kept, because on mux4_1 at 2.04 ns slew and 9 to 16 fF a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, at a quarter of the run time. `stop when` ends each run once the input ramp is over and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The step test (tests/characterise_step_test.cpp, in CI) runs the costliest pin pair of mux4_1 (S1 to X, both representative states) at 18.6 ps with 0.6241 pF and at 2.5074 ns with 1 fF, at the planned step and at a tenth of it. Delay and transition agree within 0.2% (or 0.08 ps, the step's share of the 2 ps floor) at every corner and edge, at 0.32 of that allowance at worst, and ten times the step misses it by 2 to 15 times. The grid's four corner points themselves come from the screening runs, whose step is planned before any point is known, and the test does not cover them.
+The maximum time step is a twentieth of the shorter of the expected delay's size (at least 10 ps, plus 1 ps) and output transition, and never below 0.05 ps. A negative delay counts by its size, because the enable rise of ebufn_2 at 2.5 ns slew and 1 fF is -189 ps, and taking it as zero ran 4 ns transients at 0.05 ps. A delay under 10 ps counts as 10 ps, because the 2 ps floor of the bound rules there. The expected values come from the screening runs of the state. The plan's fiftieth was not kept, because on mux4_1 at 2.04 ns slew and 9 to 16 fF a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, at a quarter of the run time. `stop when` ends each run once the input edge is over, a hundredth of a ramp past its last point (a stop time on that breakpoint left ngspice with a time step too small), and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The step test (tests/characterise_step_test.cpp, in CI) runs the costliest pin pair of mux4_1 (S1 to X, both representative states) at 18.6 ps with 0.6241 pF and at 2.5074 ns with 1 fF, at the planned step and at a tenth of it. Delay and transition agree within 0.2% (or 0.08 ps, the step's share of the 2 ps floor) at every corner and edge, at 0.32 of that allowance at worst, and ten times the step misses it by 2 to 15 times. The grid's four corner points themselves come from the screening runs, whose step is planned before any point is known, and the test does not cover them.
 
 ## Three-state arcs
 
@@ -335,3 +335,6 @@ Most of the CI time outside simulation went to compiling. The planted faults tha
 | CI in all | 3279 s | 2599 s | 3285 s | 2513 s | 2541 s | 2224 s |
 
 Each pair of columns ran side by side. The run of ec87de5 had the two cores to itself while the corner runs of the release cells held the other six, and so had the run of b8ba1e4, whose checks include `make gate-loads` (three designs of the sample, 12 paths), while the corner checks, the kit set and the signoff runs held the other six. The longest fault is now ebufn_2_pfet_length_doubled, which characterises ebufn_2 from its netlist copy with no result in the cache to reuse (about 6.5 minutes of the 506 s, next to the other faults). Every run caught 7 of 7 faults. The four earlier runs signed off with SIGNOFF PASS, and the run of ec87de5 with SIGNOFF OPEN, because since DR42 the command's arcs items on ebufn_2 stand in signoff/pending for the tool reason.
+
+
+`.ci/run` on a clean clone of d24ba39, the first with the driver waveform and the gate-load twins, was not pinned: it took 2536 s on all eight cores while the corner runs and the kit set held most of them, with 103 min 49 s of user time and 4 min 27 s of system time (unit tests 429 s, sample library 1082 s, checks 455 s, sign-off of the sample 540 s). It caught 7 of 7 faults and ended with SIGNOFF OPEN for the sample and SIGNOFF PASS for the two others. It was not timed on two cores.
