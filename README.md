@@ -70,7 +70,7 @@ signoff run signoff/stdcell_kit.toml
 
 `probearc discover --list FILE` runs discovery on every cell of the netlist, writes the accepted names to FILE and prints each refused cell with its reason. Discovery refuses a sequential cell, a cell that holds a device other than a transistor (the antenna diode) and a cell without an output (the fill and decap cells). make keeps the list in build/lib/tt/kit/discovered.txt and takes the set's cells from it, so the Makefile names none of them. On this set `make checks` runs discovery and the kit comparison, the replay, the timed paths, the paths into nets of gate inputs, the offset, the formats check, the Vmin of every written cell at tt (build/reports/kit/vmin_tt_25C.md) and the design checks below. The device terms and Monte Carlo stay with the release and sample sets. As for a CELLS list, each cell's own results under build/cells/tt serve every set.
 
-In the runs whose reports are in reports/kit (doc/characterisation.md, "The kit set"), which describe the straight-ramp library of dd80221 because the checks of the kit set's library with the driver waveform have not run yet (signoff/pending), all 58 cells were written, every replayed point met its bound, the ALU's worst paths came within 4.7% of ngspice, and `signoff run signoff/stdcell_kit.toml` gave SIGNOFF OPEN with only the tool rows of the three-state cells open (doc/characterisation.md, "The kit set").
+In the runs whose reports are in reports/kit (doc/characterisation.md, "The kit set"), with the driver waveform, all 58 cells were written, every replayed point met its bound, the ALU's worst paths came within 2.3% of ngspice, and `signoff run signoff/stdcell_kit.toml` gave SIGNOFF OPEN with only the tool rows of the three-state cells open (doc/characterisation.md, "The kit set").
 
 The sign-off configuration signoff/stdcell_kit.toml is written from the list by `make kit-config` and committed. `make checks SET=kit` fails when it differs from what discovery gives, and so does the unit test Cli.MakeKitSetTakesItsCellsFromDiscovery, so a change of discovery that adds or drops a cell must write the file again.
 

@@ -274,23 +274,23 @@ The characterisation cost per corner, from `make lib CORNER=C` in the first run 
 
 ### The kit set
 
-Discovery accepts 58 of the kit's 84 cells and refuses 26 (20 sequential cells, the antenna diode, four fill cells and two decap cells), and all 58 are written, with the driver waveform too (`make lib SET=kit` with the sources of fd1a22d). That library's checks and sign-off were stopped before they finished, so the figures below still describe the straight-ramp library, and signoff/pending holds the kit set's checks. They come from `make lib SET=kit` at tt with the sources of dd80221, from every check of `make checks SET=kit` but the replay with those of b8ba1e4, whose reports are copied into reports/kit/ with the commit that made them, and from `signoff run signoff/stdcell_kit.toml` on that library. The replay rows come from the run of c62e558 (reports/kit/replay_tt.md). Its tables are those of the present library: the replay reads only the tables and max_capacitance, the input capacitance does not enter them, and the kit comparison of the two runs is the same line for line.
+Discovery accepts 58 of the kit's 84 cells and refuses 26 (20 sequential cells, the antenna diode, four fill cells and two decap cells), and all 58 are written. The figures below come from `make lib SET=kit` at tt with the sources of fd1a22d, from `make checks SET=kit` with those of 6944f7e, whose reports are copied into reports/kit/ with the commit of the copy, and from `signoff run signoff/stdcell_kit.toml` on that library.
 
 | check | bound | worst or median |
 |---|---|---|
-| unseen points, combinational delay (26406 points) | 5% or 2 ps | -2.51% (-3.45 ps), 0.50 of the bound |
-| unseen points, combinational transition (26406 points) | 5% or 2 ps | +2.74% (+3.54 ps), 0.55 of the bound (xor2_1 B to X) |
-| unseen points, three_state_enable delay (3570 points) | 5% or 2 ps | 0.44 of the bound |
-| unseen points, three_state_enable transition (3570 points) | 5% or 2 ps | +2.15% (+33.9 ps), 0.43 of the bound |
-| unseen points, three_state_disable delay (312 points) | 5% or 2 ps | -2.50% (-4.49 ps), 0.50 of the bound (einvn_4) |
-| unseen points, three_state_disable transition (312 points) | 5% or 2 ps | -7.53% (-1.81 ps), 0.91 of the bound (ebufn_2) |
-| max_capacitance, slower edge at the fastest slew | 2% of default_max_transition | -0.52% (a21oi_2) |
-| OpenSTA against ngspice on the six three-state cells (144 rows) | 5% or 2 ps | worst share 0.28 of the bound (einvn_2) |
-| kit median, signoff's reference check | 25% | 3.70% (SIGNOFF OPEN, with only the arcs items of the six three-state cells open for the tool reason above) |
-| kit median, our comparison (17402 combinational points, 441 per tri-state class) | none (report only) | combinational delay 2.8% (-2.1% signed), transition 1.8%; enable delay 6.2%, enable transition 2.2%, disable delay 12.4%, disable transition 69.9% |
+| unseen points, combinational delay (24634 points) | 5% or 2 ps | -2.80% (-3.49 ps), 0.56 of the bound (buf_8 A to X) |
+| unseen points, combinational transition (24634 points) | 5% or 2 ps | -2.50% (-1.05 ps), 0.50 of the bound (mux2_1 A0 to X) |
+| unseen points, three_state_enable delay (2492 points) | 5% or 2 ps | -2.65% (-0.95 ps), 0.47 of the bound (einvn_4) |
+| unseen points, three_state_enable transition (2492 points) | 5% or 2 ps | +1.06% (+0.49 ps), 0.21 of the bound (ebufn_4) |
+| unseen points, three_state_disable delay (258 points) | 5% or 2 ps | -2.49% (-5.53 ps), 0.50 of the bound (ebufn_8) |
+| unseen points, three_state_disable transition (258 points) | 5% or 2 ps | -2.06% (-2.20 ps), 0.41 of the bound (ebufn_8) |
+| max_capacitance, slower edge at the fastest slew | 2% of default_max_transition | -0.50% (inv_2) |
+| OpenSTA against ngspice on the six three-state cells | 5% or 2 ps | worst share 0.33 of the bound (einvn_2) |
+| kit median, signoff's reference check | 25% | 2.59% (SIGNOFF OPEN, with only the arcs items of the six three-state cells open for the tool reason above) |
+| kit median, our comparison (17402 combinational points, 441 per tri-state class) | none (report only) | combinational delay 2.1% (-1.3% signed), transition 1.4%; enable delay 5.9%, enable transition 1.7%, disable delay 13.7%, disable transition 68.1% |
 | the ALU mapped with our library and with the kit's | both proved equivalent | 483 cells and 4795.5 um2 with ours, 483 cells and 4807.7 um2 with the kit's, by ABC's default script |
-| the ALU's worst path to a rising and to a falling endpoint | 10% | -4.63% (19 cells, 2.6471 ns against 2.7755 ns), -4.67% (20 cells, 2.5823 ns against 2.7089 ns) |
-| paths into nets of gate inputs (`make gate-loads`, 32 paths) | 10% | -9.09% to +8.84%, the same cells and figures as the release |
+| the ALU's worst path to a rising and to a falling endpoint | 10% | -2.25% (19 cells, 2.6695 ns against 2.7310 ns), -2.01% (20 cells, 2.6108 ns against 2.6644 ns) |
+| paths into nets of gate inputs (`make gate-loads`, 80 paths) | 10% a short path, 20% a paired chain | the same cells and figures as the release |
 
 Functions and three_state equal the kit's in every cell. Of 197 arcs that we write and 207 that the kit holds, 176 match by pin, type and when. The rest differ only in how a pin pair's side states are split into when arcs.
 
