@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/kit/cells_tt.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/kit/cells_tt.md, written by the last run of its make target at commit a5f770a, 2026-12-22. -->
 # Cells of the kit set at tt
 
 Written by make cells-report from the results under build/cells/tt.

@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/kit/formats_tt.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/kit/formats_tt.md, written by the last run of its make target at commit a5f770a, 2026-12-22. -->
 # Formats
 
 OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is tt, whose header wraps each cell file and is the header of the merged library.
@@ -73,10 +73,10 @@ OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 d
 
 | path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|
-| rise | 8 | 0.681849 | 0.683500 | +1.6511 | 0.4010 | miss |
-| fall | 8 | 0.969910 | 0.970000 | +0.0898 | 0.4010 | pass |
-| long_rise | 16 | 1.610403 | 1.616300 | +5.8970 | 0.8010 | miss |
-| long_fall | 16 | 1.615283 | 1.613100 | -2.1829 | 0.8010 | miss |
+| rise | 8 | 0.716556 | 0.718400 | +1.8440 | 0.4010 | miss |
+| fall | 8 | 0.985771 | 0.985900 | +0.1287 | 0.4010 | pass |
+| long_rise | 16 | 1.656835 | 1.664500 | +7.6645 | 0.8010 | miss |
+| long_fall | 16 | 1.663247 | 1.660400 | -2.8466 | 0.8010 | miss |
 
 3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
 
