@@ -101,7 +101,7 @@ A design with a cell that the library lacks is named as left out, as the sample 
 
 ### Formats and mapping
 
-The timed-path design carries a lumped wire capacitance on every stage output, stated once in sta/chain.txt (2 fF). `probearc chain` writes it into a SPEF (one *D_NET per net, its loads joined to the driver by 0 ohm, because OpenSTA drops the capacitance of a net that it finds partly annotated) and puts the same capacitors into the ngspice deck, and `make paths` judges every path with and without the wires. OpenSTA writes the SDF of the same design from our Liberty and reads it back on a fresh link, and `probearc formats` then has OpenSTA read the merged library, each cell file as a one-cell library, the SPEF and the SDF, and fails on any line of its output that it does not expect. The paths that the SDF gives are compared with OpenSTA's own timing to the rounding of the SDF's four decimals. They miss by up to 8.6 ps (release long_rise at slow_1p08V_125C) wherever a pin pair has when arcs, because OpenSTA 3.1.0 writes the unconditional IOPATH after the COND IOPATHs and read_sdf applies it over them (with the unconditional entries moved first, the four release paths agree within 0.26 ps). The misses are reported and listed in signoff/pending, and do not fail the check. OpenSTA also reads a Liberty attribute name that it does not know without a message, so a planted unknown attribute cannot fail the read check; the planted warning of its test is a timing_sense value that OpenSTA rejects.
+The timed-path design carries a lumped wire capacitance on every stage output, stated once in sta/chain.txt (2 fF). `probearc chain` writes it into a SPEF (one *D_NET per net, its loads joined to the driver by 0 ohm, because OpenSTA drops the capacitance of a net that it finds partly annotated) and puts the same capacitors into the ngspice deck, and `make paths` judges every path with and without the wires. OpenSTA writes the SDF of the same design from our Liberty and reads it back on a fresh link, and `probearc formats` then has OpenSTA read the merged library, each cell file as a one-cell library, the SPEF and the SDF, and fails on any line of its output that it does not expect. The paths that the SDF gives are compared with OpenSTA's own timing to the rounding of the SDF's four decimals. They miss by up to 11.4 ps (release long_rise at slow_1p08V_125C) wherever a pin pair has when arcs, because OpenSTA 3.1.0 writes the unconditional IOPATH after the COND IOPATHs and read_sdf applies it over them (with the unconditional entries moved first, the four release paths of the straight-ramp library agreed within 0.26 ps). The misses are reported and listed in signoff/pending, and do not fail the check. OpenSTA also reads a Liberty attribute name that it does not know without a message, so a planted unknown attribute cannot fail the read check; the planted warning of its test is a timing_sense value that OpenSTA rejects.
 
 `probearc map` has Yosys map sta/map_design.v (an XNOR, a four-input NOR, an AOI221, a NAND, an inverter, a 4-to-1 mux and two bus outputs behind active-low enables) with the written library, checks that the mapped netlist holds only our cells, and proves it equivalent to the design with Yosys's SAT solver on a miter. The cells' models for the proof come from Yosys's read_liberty of our own file. A tri-state output is modelled as x while disabled, so the proof covers enable and data together. ABC's default script crashes on a library without a buffer cell, so the flow runs it only where the library holds a buffer (the kit set) and uses the classic `map` command otherwise, and the report says which ran. With the release library the design maps to one of each of the eight cells, and with the sample library to 19 cells (the mux from NAND2 gates and inverters).
 
