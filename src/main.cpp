@@ -774,8 +774,7 @@ int paths(const Arguments& args) {
 
 int chain(const Arguments& args) {
   if (args.output_file.empty() || args.names.size() != 2) usage("chain needs -o FOLDER, a description and a library");
-  const auto chain = checks::write_chain(args.names[0], args.names[1], args.netlist, args.output_file, corner_named(args.corner),
-                                         checks::driver_waveform_of(liberty::read_header(args.names[1])));
+  const auto chain = checks::write_chain(args.names[0], args.names[1], args.netlist, args.output_file, corner_named(args.corner));
   for (const auto& stage : chain.left_out)
     std::cout << "chain: stage " << stage.name << " left out, " << stage.cell << " is not in " << args.names[1] << "\n";
   std::cout << "chain:";

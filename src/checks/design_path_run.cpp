@@ -145,7 +145,8 @@ std::string report_text(const DesignPathSetup& setup, const std::string& library
       << (setup.load > 0 ? "" : " (none here)") << ".\n"
       << "- The path input follows the library's driver waveform (" << waveform_source << ") at "
       << fixed(ramp * 1e12, 2) << " ps per rail-to-rail ramp, so that the set transition lies between the slew "
-      << "thresholds. It starts from the DC operating point, and the delay runs from its 50% crossing to the endpoint's 50% crossing of the reported edge.\n\n";
+      << "thresholds. It starts from the DC operating point, and the delay runs from its 50% crossing to the "
+      << "endpoint's 50% crossing of the reported edge.\n\n";
 
   // VERDICT
   out << "## Verdict\n\n"

@@ -17,6 +17,7 @@
 
 #include "characterise/characterise.hpp"
 #include "checks/opensta.hpp"
+#include "checks/replay_bench.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/liberty.hpp"
@@ -535,6 +536,7 @@ ChainCorner chain_corner(const Corner& corner, const liberty::Header& header, co
   result.slew_upper = thresholds.slew_upper_rise;
   result.derate = thresholds.derate;
   result.ramp = result.transition * result.derate / (result.slew_upper - result.slew_lower);
+  result.waveform = driver_waveform_of(header);
   return result;
 }
 
@@ -732,13 +734,11 @@ std::string chain_spef(const Chain& chain) {
 }
 
 Chain write_chain(const std::string& description_path, const std::string& liberty_path,
-                  const std::string& netlist_path, const std::string& folder, const Corner& corner,
-                  const spice::DriverWaveform& waveform) {
+                  const std::string& netlist_path, const std::string& folder, const Corner& corner) {
   const auto description = parse_description(read_text(description_path), description_path);
   if (!description.wire_line)
     throw Error(description_path + ": no 'wire VALUE fF' line, so the chain has no SPEF");
-  ChainCorner levels = chain_corner(corner, liberty::read_header(liberty_path), liberty_path);
-  levels.waveform = waveform;
+  const ChainCorner levels = chain_corner(corner, liberty::read_header(liberty_path), liberty_path);
   Chain chain = build_chain(description.stages, chain_cells(liberty_path));
   chain.wire = description.wire;
 

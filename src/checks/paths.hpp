@@ -103,8 +103,9 @@ Chain build_chain(const std::vector<ChainStage>& stages, const std::map<std::str
 // CHAIN CORNER
 constexpr double kChainTransition = 0.1e-9;   // s, Liberty transition at port in, every corner
 
-// The corner's section, supply and temperature with the delay thresholds and
-// the input ramp of the header of the library under test.
+// The corner's section, supply and temperature with the delay thresholds,
+// the input ramp and the driver waveform of the header of the library under
+// test (a straight ramp where it has none).
 struct ChainCorner {
   Corner corner;
   double input_rise = 0, input_fall = 0;     // V, trigger level of the input edge
@@ -113,7 +114,7 @@ struct ChainCorner {
   double derate = 0;                         // slew_derate_from_library
   double transition = kChainTransition;      // s, as OpenSTA sets it on port in
   double ramp = 0;                           // s, rail to rail
-  spice::DriverWaveform waveform = spice::straight_ramp();   // the input edge, in units of ramp
+  spice::DriverWaveform waveform;            // the input edge, in units of ramp
 };
 
 // The ramp is transition x derate / (slew_upper - slew_lower), the rule of
@@ -137,8 +138,7 @@ std::vector<std::string> wire_nets(const Chain& chain);
 // the chain. Throws when the description has no wire line or the library's
 // header is not at the corner.
 Chain write_chain(const std::string& description_path, const std::string& liberty_path,
-                  const std::string& netlist_path, const std::string& folder, const Corner& corner,
-                  const spice::DriverWaveform& waveform = spice::straight_ramp());
+                  const std::string& netlist_path, const std::string& folder, const Corner& corner);
 
 // OPENSTA OUTPUT
 // Each line of the output must be the next line of expected, and every
