@@ -434,6 +434,19 @@ endif
 corners-ci:
 	for corner in $(CI_CORNERS); do $(MAKE) checks SET=corners CORNER=$$corner || exit 1; done
 
+# A corner build that a stop condition met on the last step of one point's
+# transient once lost: mux4_1 at slow_1p35V_125C, whose screening session
+# S0.X.168 then stopped the next point at time zero and left the cell out.
+# The case passes only when the merged library holds the cell. It takes
+# about a quarter of an hour on 3 workers, so CI does not run it.
+LAST_STEP_LIBRARY = $(BUILD)/lib/slow_1p35V_125C/cells/probearc_slow_1p35V_125C.lib
+.PHONY: last-step-case
+last-step-case:
+	$(MAKE) lib CORNER=slow_1p35V_125C CELLS=sg13g2_mux4_1
+	@grep -q 'cell *( *"*sg13g2_mux4_1"* *)' $(LAST_STEP_LIBRARY) || \
+	  { echo "last-step-case: $(LAST_STEP_LIBRARY) does not hold sg13g2_mux4_1" >&2; exit 1; }
+	@echo "last-step-case: sg13g2_mux4_1 is written at slow_1p35V_125C"
+
 # The short reports of the last checks of SET, copied into reports/ with the
 # run that made them and with the project root taken out of their paths.
 REPORT_COPIES = reports$(if $(filter kit,$(SET)),/kit)

@@ -278,6 +278,55 @@ TEST(ArcBench, WindowRetriesStopAfterTwoRetries) {
   fs::remove_all(folder);
 }
 
+// A STOP MET ON THE LAST STEP
+// inv_1 at tt, A rising into 50 fF at 18.6 ps and 1 ps steps: with a window
+// of 219.6 ps the output reaches the stop level (0.12 V, after 74.4 ps) on
+// the last step of the first point's transient, which then ends at its stop
+// time with the stop met. The second point of the same session must still
+// give every measure, and the same edge as the first. With the templates of
+// a56f82e ngspice kept that stop pending and stopped the second point at
+// time zero (tests/cases/spice/inv_1_last_step_pending.txt is that log).
+TEST(ArcBench, StopMetOnTheLastStepLeavesTheNextPointWhole) {
+  auto folder = scratch("last_step");
+  Characteriser characteriser(corner_named("tt"), options_in(folder));
+  Stimulus hit;
+  hit.slew = 18.6e-12;
+  hit.load = 50e-15;
+  hit.rises_with_input = false;
+  hit.rise = false;
+  hit.max_step = 1e-12;
+  hit.window = 219.6e-12;
+  Stimulus next = hit;
+  next.window = 200e-12;
+  long before = characteriser.transients();
+  std::vector<std::string> errors;
+  auto results = characteriser.measure("sg13g2_inv_1", {"Y", "A", "VDD", "VSS"}, "A", "Y", {hit, next}, &errors);
+  EXPECT_TRUE(results[0]) << (errors.empty() ? "" : errors.front());
+  ASSERT_TRUE(results[1]) << (errors.empty() ? "" : errors.back());
+  // The first output is still at 0.1195 V when its transient ends, so that
+  // point runs again with four times its window, in a deck of its own
+  EXPECT_EQ(characteriser.transients() - before, 3);
+  if (results[0]) {
+    EXPECT_NEAR(results[1]->cell_fall, results[0]->cell_fall, 1e-3 * results[0]->cell_fall);
+  }
+
+  // The case still hits: the first point's transient met its stop and was
+  // not interrupted before its results
+  std::string log = read((folder / "runs/tt/worker0/sg13g2_inv_1.A.Y.1.log").string());
+  auto begin = log.find("probearc begin p0f");
+  auto result = log.find("probearc p0f delay =");
+  ASSERT_NE(begin, std::string::npos);
+  ASSERT_NE(result, std::string::npos);
+  std::string first = log.substr(begin, result - begin);
+  EXPECT_NE(first.find("condition met: stop"), std::string::npos) << first;
+  EXPECT_EQ(first.find("simulation interrupted"), std::string::npos) << first;
+  // and the second point gave its delay in that same session
+  auto second = log.find("probearc p1f delay = ");
+  ASSERT_NE(second, std::string::npos);
+  EXPECT_NE(std::string("0123456789").find(log[second + 21]), std::string::npos) << log.substr(second, 40);
+  fs::remove_all(folder);
+}
+
 // A WRONG SENSE
 // The output does not start where the requested edge needs it, so the point fails.
 TEST(ArcBench, SwappedSenseFails) {
