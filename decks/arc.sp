@@ -13,6 +13,10 @@ VIN {{related}} 0 PWL(0 {v_from} {{input_pwl}})
 CLOAD {{output}} 0 {load}
 {{hold}}XDUT {{ports}} {{cell}}
 
+* Each point ends with a drain: after `delete all`, a 2 ps transient takes
+* the stop that ngspice keeps pending when a stop condition is met on the last
+* step of a transient, which would otherwise stop the next point's transient
+* at time zero. With no stop pending the drain runs to its end.
 .control
 set noaskquit
 {{points}}

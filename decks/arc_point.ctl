@@ -27,4 +27,8 @@ echo probearc {{tag}} echo_vdd = $&echo_vdd
 echo probearc {{tag}} echo_input_start = $&echo_input_start
 {{side_prints}}
 destroy all
+delete all
+echo probearc drain {{tag}}
+tran 1e-12 2e-12 0 1e-12
+destroy all
 echo probearc end {{tag}}

@@ -13,6 +13,10 @@ VEDGE {{related}} 0 PWL(0 {edge_from} {{edge_pwl}})
 {{hold}}CREPLAY {{output}} 0 {load_cap}
 XCELL {{nets}} {{cell}}
 
+* Each point ends with a drain: after `delete all`, a 2 ps transient takes
+* the stop that ngspice keeps pending when a stop condition is met on the last
+* step of a transient, which would otherwise stop the next point's transient
+* at time zero. With no stop pending the drain runs to its end.
 .control
 set noaskquit
 {{points}}

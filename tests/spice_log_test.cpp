@@ -307,3 +307,59 @@ TEST(SpiceLog, NonConvergenceWithoutOurStopConditionFails) {
   auto points = parse_log(log, mux4_points(), deck_path, log_path).points;
   for (const auto& point : points) EXPECT_FALSE(point.ok);
 }
+
+// A STOP MET ON THE LAST STEP
+// Real logs of one session of two inv_1 arc points at tt, in which the first
+// point's stop condition is met on the last step of its transient
+// (ArcBench.StopMetOnTheLastStepLeavesTheNextPointWhole). With the point
+// template of a56f82e the stop stays pending and stops the second point's
+// transient at time zero; with the drain at the end of each point, the
+// first point's drain takes it.
+namespace {
+
+std::vector<Point> last_step_points() {
+  std::vector<Point> points;
+  for (const char* tag : {"p0f", "p1f"}) {
+    points.push_back(Point{tag, {{"load", 50e-15}, {"vdd", 1.2}, {"slew", 18.6e-12}, {"input_start", 0}}, 1e-3,
+                           {"delay", "transition", "level_start", "level_end"}});
+  }
+  return points;
+}
+
+}  // namespace
+
+TEST(SpiceLog, PendingStopFailsTheNextPoint) {
+  auto points = parse_log(read_case("inv_1_last_step_pending.txt"), last_step_points(), deck_path, log_path).points;
+  ASSERT_EQ(points.size(), 2u);
+  EXPECT_FALSE(points[1].ok);
+  EXPECT_TRUE(mentions(points[1].error, "tran simulation interrupted")) << points[1].error;
+}
+
+TEST(SpiceLog, DrainedStopIsPlanned) {
+  auto points = parse_log(read_case("inv_1_last_step_drained.txt"), last_step_points(), deck_path, log_path).points;
+  ASSERT_EQ(points.size(), 2u);
+  EXPECT_TRUE(points[0].ok) << points[0].error;
+  EXPECT_TRUE(points[1].ok) << points[1].error;
+  EXPECT_DOUBLE_EQ(points[1].values.at("delay"), 1.30719e-10);
+}
+
+TEST(SpiceLog, DrainInterruptionWithoutItsMarkerFails) {
+  std::string log = drop_line(read_case("inv_1_last_step_drained.txt"), "probearc drain p0f");
+  auto points = parse_log(log, last_step_points(), deck_path, log_path).points;
+  EXPECT_FALSE(points[0].ok);
+  EXPECT_TRUE(mentions(points[0].error, "interrupted")) << points[0].error;
+}
+
+TEST(SpiceLog, ErrorBetweenDrainAndInterruptionFails) {
+  std::string log = replace(read_case("inv_1_last_step_drained.txt"), "probearc drain p0f\n",
+                            "probearc drain p0f\nError: no such vector y\n");
+  auto points = parse_log(log, last_step_points(), deck_path, log_path).points;
+  EXPECT_FALSE(points[0].ok);
+}
+
+TEST(SpiceLog, DrainMarkerOfAnotherPointFails) {
+  std::string log = replace(read_case("inv_1_last_step_drained.txt"), "probearc drain p0f\n", "probearc drain p1f\n");
+  auto points = parse_log(log, last_step_points(), deck_path, log_path).points;
+  EXPECT_FALSE(points[0].ok);
+  EXPECT_TRUE(mentions(points[0].error, "drain marker of point p1f")) << points[0].error;
+}

@@ -14,7 +14,7 @@ namespace probearc::spice {
 namespace {
 
 // LINE CLASSES
-enum class Kind { other, marker, result, garbled };
+enum class Kind { other, marker, drain, result, garbled };
 
 struct Line {
   Kind kind = Kind::other;
@@ -83,6 +83,9 @@ Line classify(const std::string& raw) {
     if (words.size() == 3 && (words[1] == "begin" || words[1] == "end")) {
       line.kind = Kind::marker;
       line.begin = words[1] == "begin";
+      line.tag = words[2];
+    } else if (words.size() == 3 && words[1] == "drain") {
+      line.kind = Kind::drain;
       line.tag = words[2];
     } else if (words.size() >= 4 && words[3] == "=") {
       line.kind = Kind::result;
@@ -170,6 +173,34 @@ LogResult parse_log(const std::string& log_text, const std::vector<Point>& point
     }
   }
 
+  // A stop condition met on a transient's last step ends that transient at
+  // its stop time, and ngspice keeps the stop pending until the next
+  // analysis asks for it, which would then stop at time zero. So each point
+  // that may leave one ends with a short transient after `delete all`,
+  // announced by `probearc drain TAG`, which takes the pending stop: it
+  // prints "pause requested" and "simulation interrupted" right after its
+  // initial solution, and nothing when no stop was pending. That
+  // interruption is planned when no other line of ours or error comes
+  // between the drain marker and it.
+  for (size_t l = 0; l < lines.size(); ++l) {
+    if (!lines[l].fatal || !contains(lower(lines[l].text), "simulation interrupted")) continue;
+    size_t k = l;
+    while (k-- > 0 && lines[k].text.empty()) {}
+    if (k >= l || !contains(lower(lines[k].text), "doanalyses: pause requested")) continue;
+    bool drained = false;
+    for (size_t m = k; m-- > 0;) {
+      if (lines[m].kind == Kind::drain) {
+        drained = true;
+        break;
+      }
+      if (lines[m].kind != Kind::other || lines[m].error) break;
+    }
+    if (drained) {
+      lines[l].error = false;
+      lines[l].fatal = false;
+    }
+  }
+
   std::map<std::string, size_t> index_of;
   for (size_t i = 0; i < points.size(); ++i) index_of[points[i].tag] = i;
 
@@ -231,6 +262,8 @@ LogResult parse_log(const std::string& log_text, const std::vector<Point>& point
         const Line& line = lines[l];
         if (line.kind == Kind::marker) {
           reason = at_line(l, "marker of point " + line.tag + " inside this point");
+        } else if (line.kind == Kind::drain) {
+          if (line.tag != point.tag) reason = at_line(l, "drain marker of point " + line.tag + " inside this point");
         } else if (line.kind == Kind::garbled) {
           reason = at_line(l, "garbled probearc line '" + line.text + "'");
         } else if (line.kind == Kind::result) {
