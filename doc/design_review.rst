@@ -489,3 +489,11 @@ covers stands in signoff/pending.
      - Driver-waveform tables; inputs weigh charge to threshold four to one;
        chains paired with loaded twins at 20%.
      - ``make gate-loads`` at tt: short paths -4.13% to +9.20%.
+
+   * - DR44
+     - A stop met on a transient's last step stopped the next point at time
+       zero; mux4_1 lost at slow_1p35V_125C.
+     - high
+     - Each point ends with a drain transient that takes a pending stop.
+     - ArcBench.StopMetOnTheLastStepLeavesTheNextPointWhole; ``make
+       last-step-case``.

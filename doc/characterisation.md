@@ -48,7 +48,7 @@ The written weight is the one that holds every short path. No single weight hold
 
 Every output edge is its own transient, which starts from the DC operating point of its starting input vector. Internal nodes of a series stack keep the charge of an earlier edge for hundreds of nanoseconds, so an edge that follows the opposite one in the same transient is faster than an edge from the steady state (nor4_2 A to Y cell_rise at 285 ps and 3.65 fF: 179.4 ps from DC, 162.3 ps 2 ns after the opposite edge). NLDM tables assume an input that has been stable since long before the edge, and the kit's tables agree with the DC start. Both edges of a side state share an ngspice session as two transients.
 
-The maximum time step is a twentieth of the shorter of the expected delay's size (at least 10 ps, plus 1 ps) and output transition, and never below 0.05 ps. A negative delay counts by its size, because the enable rise of ebufn_2 at 2.5 ns slew and 1 fF is -189 ps, and taking it as zero ran 4 ns transients at 0.05 ps. A delay under 10 ps counts as 10 ps, because the 2 ps floor of the bound rules there. The expected values come from the screening runs of the state. The plan's fiftieth was not kept, because on mux4_1 at 2.04 ns slew and 9 to 16 fF a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, at a quarter of the run time. `stop when` ends each run once the input edge is over, a hundredth of a ramp past its last point (a stop time on that breakpoint left ngspice with a time step too small), and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The step test (tests/characterise_step_test.cpp, in CI) runs the costliest pin pair of mux4_1 (S1 to X, both representative states) at 18.6 ps with 0.6241 pF and at 2.5074 ns with 1 fF, at the planned step and at a tenth of it. Delay and transition agree within 0.2% (or 0.08 ps, the step's share of the 2 ps floor) at every corner and edge, at 0.32 of that allowance at worst, and ten times the step misses it by 2 to 15 times. The grid's four corner points themselves come from the screening runs, whose step is planned before any point is known, and the test does not cover them.
+The maximum time step is a twentieth of the shorter of the expected delay's size (at least 10 ps, plus 1 ps) and output transition, and never below 0.05 ps. A negative delay counts by its size, because the enable rise of ebufn_2 at 2.5 ns slew and 1 fF is -189 ps, and taking it as zero ran 4 ns transients at 0.05 ps. A delay under 10 ps counts as 10 ps, because the 2 ps floor of the bound rules there. The expected values come from the screening runs of the state. The plan's fiftieth was not kept, because on mux4_1 at 2.04 ns slew and 9 to 16 fF a fortieth and a tenth gave delays within 0.01% and transitions within 0.15% of each other, at a quarter of the run time. `stop when` ends each run once the input edge is over, a hundredth of a ramp past its last point (a stop time on that breakpoint left ngspice with a time step too small), and the output has passed its last slew threshold by half the distance to the rail, so the output is then within 10% of the rail. When the condition is met on the last step of a transient, the transient ends at its stop time and ngspice keeps the stop pending: `delete all` and `reset` do not clear it, and the next transient of the session stops at time zero. So each arc and replay point ends with a drain, a 2 ps transient after `delete all`, which takes such a stop, and the log check takes its interruption as planned only right after the drain's marker (tests/characterise_bench_test.cpp runs a session of inv_1 whose first point meets its stop on its last step). An edge whose output does not get there, or whose last crossing falls past the stop time, is run again with four times the window, twice at most. The step test (tests/characterise_step_test.cpp, in CI) runs the costliest pin pair of mux4_1 (S1 to X, both representative states) at 18.6 ps with 0.6241 pF and at 2.5074 ns with 1 fF, at the planned step and at a tenth of it. Delay and transition agree within 0.2% (or 0.08 ps, the step's share of the 2 ps floor) at every corner and edge, at 0.32 of that allowance at worst, and ten times the step misses it by 2 to 15 times. The grid's four corner points themselves come from the screening runs, whose step is planned before any point is known, and the test does not cover them.
 
 ## Three-state arcs
 
@@ -97,7 +97,7 @@ In the chain every net carries one gate input beside its driver's own output cap
 
 OpenSTA sees a copy only by its input pin, so the loads that a copy drives change the path in ngspice and not in OpenSTA. Each chain is therefore paired in sta/gate_loads/unseen_loads.txt with a twin (named with `_full`) in which every copy and end load is loaded as its path stage, by copies of the next stage tied as that stage, or by the end net's own loads after the end net. OpenSTA times the two alike, and the check refuses a pair that it does not. The span of the two ngspice figures is what the unseen loads alone move. It is the measured reason for the bound of the paired chains, 20%, twice the specification's and the most it allows for a class of arcs. A bias of the library is not excused by it, because OpenSTA must also lie within 10% of the nearer end of the span.
 
-A design with a cell that the library lacks is named as left out, as the sample leaves out the designs that hold einvn_8 or mux4_1, fast_1p32V_m40C and typ_1p50V_25C those that hold nor4_2, and slow_1p35V_125C those that hold mux4_1. On the library of 45648d6's sources the check gave the figures of a separate run of the same six short paths, written apart from design-path, within 0.0001 ns (nand2_1 into eight inv_1, falling end at 0.05 ns: 0.1921 ns in OpenSTA against 0.1586 ns in ngspice). That run drove the port with a straight ramp, as design-path then did.
+A design with a cell that the library lacks is named as left out, as the sample leaves out the designs that hold einvn_8 or mux4_1, and fast_1p32V_m40C and typ_1p50V_25C those that hold nor4_2. On the library of 45648d6's sources the check gave the figures of a separate run of the same six short paths, written apart from design-path, within 0.0001 ns (nand2_1 into eight inv_1, falling end at 0.05 ns: 0.1921 ns in OpenSTA against 0.1586 ns in ngspice). That run drove the port with a straight ramp, as design-path then did.
 
 ### Formats and mapping
 
@@ -239,7 +239,7 @@ The second release indexed the three-state tables by the external load, the conv
 
 ### The further corners
 
-The release cells were characterised at four of the kit's five further Liberty corners by `make lib CORNER=C` with the sources of fd1a22d, the cache holding none of their tables, two to three corners at a time with four to five workers each beside the checks and the kit set. Each corner was checked by `make checks CORNER=C` with the sources of afbf60d, whose path decks hold every node to ground through 1 Tohm, and of the later commits of this run, which changed only the Makefile's list of cells left out and signoff/pending. At slow_1p08V_125C the replay, the kit comparison and the timed paths ran with the sources of 2f3d5a4, which differ from afbf60d only in that deck. The reports are copied into reports/ with their corner in the name and their run in the first line. The kit medians come from `signoff run signoff/stdcell_1p2V_release.toml` and `signoff/stdcell_1p5V_release.toml` on the new libraries, which gave SIGNOFF OPEN, with only the arcs items of the three-state outputs open for the tool reason above, the cells left out, and fast_1p65V_m40C, which has no library. Both pass every pin capacitance item, which the command holds within a factor of 1.35 of the whole edge's charge over swing.
+The release cells were characterised at four of the kit's five further Liberty corners by `make lib CORNER=C` with the sources of fd1a22d, the cache holding none of their tables, two to three corners at a time with four to five workers each beside the checks and the kit set. Each corner was checked by `make checks CORNER=C` with the sources of afbf60d, whose path decks hold every node to ground through 1 Tohm, and of the later commits of this run, which changed only the Makefile's list of cells left out and signoff/pending. At slow_1p08V_125C the replay, the kit comparison and the timed paths ran with the sources of 2f3d5a4, which differ from afbf60d only in that deck. The reports are copied into reports/ with their corner in the name and their run in the first line. The kit medians come from `signoff run signoff/stdcell_1p2V_release.toml` and `signoff/stdcell_1p5V_release.toml` on the new libraries, which gave SIGNOFF OPEN, with only the arcs items of the three-state outputs open for the tool reason above, the cells left out, and fast_1p65V_m40C, which has no library. Both pass every pin capacitance item, which the command holds within a factor of 1.35 of the whole edge's charge over swing. slow_1p35V_125C was built and checked again with the sources of 81f86bb, whose point templates end with the drain above (`make lib CORNER=slow_1p35V_125C` with four workers and the cache holding none of its tables, beside two other corner builds, then `make checks CORNER=slow_1p35V_125C` and `signoff run signoff/stdcell_1p5V_release.toml`), and its row comes from that run.
 
 | corner | cells written | kit median, signoff | replay worst share of the bound: combinational delay / transition, enable delay / transition, disable delay / transition | timed paths, eight cells (rise, fall) | with 2 fF wires | short paths into gate inputs (10%) | paired chains (20%), and beyond the span of the pair (10%) | widest span | the ALU's worst paths (rise, fall) | offset worst share |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -247,12 +247,12 @@ The release cells were characterised at four of the kit's five further Liberty c
 | slow_1p08V_125C | 8 | 2.42% | 0.49 / 0.48 / 0.49 / 0.24 / 0.48 / 0.41 | +2.24%, -2.20% | +2.99%, -1.55% | 40 paths, -4.65% to +8.94% | 40 paths, -17.65% to +3.72%; -9.37% to +0.63% | 13.52% | -2.89%, -3.35% | 0.150 |
 | fast_1p32V_m40C | 7 (nor4_2 left out) | 2.34% | 0.57 / 0.47 / 0.50 / 0.19 / 0.47 / 0.38 | +1.07%, +0.40% | +1.37%, +0.53% | 16 paths, -3.19% to +8.90% | 16 paths, -13.76% to +1.88%; within the span | 14.20% | -0.04%, +1.98% | 0.194 |
 | typ_1p50V_25C | 7 (nor4_2 left out) | 2.20% | 0.52 / 0.51 / 0.46 / 0.16 / 0.49 / 0.35 | +0.85%, +0.58% | +1.06%, +0.69% | 16 paths, -8.48% to +8.01% | 16 paths, -13.83% to +2.31%; within the span | 14.95% | +0.13%, +2.33% | 0.134 |
-| slow_1p35V_125C | 7 (mux4_1 left out) | 2.30% | 0.50 / 0.56 / 0.45 / 0.19 / 0.47 / 0.45 | +2.24%, -2.08% | +2.60%, -1.82% | 36 paths, -7.76% to +8.98% | 24 paths, -17.59% to +1.89%; -5.02% to +0.00% | 14.64% | -4.12%, -2.79% | 0.367 |
+| slow_1p35V_125C | 8 | 2.15% | 0.50 / 0.56 / 0.45 / 0.19 / 0.47 / 0.45 | +1.69%, -2.05% | +1.96%, -1.76% | 32 paths, -7.76% to +8.98% | 48 paths, -17.59% to +2.76%; -8.37% to +0.00% | 14.64% | -3.40%, -3.29% | 0.367 |
 | fast_1p65V_m40C | not built with the driver waveform (signoff/pending) | | | | | | | | | |
 
 With nor4_2 in, the short path inv_1, inv_1 into two nor4_2 D pins at 0.05 ns (rising end) came to +10.34% at fast_1p32V_m40C and +10.70% at typ_1p50V_25C, so the cell is left out there (LEFT_OUT_CORNER in the Makefile, signoff/pending), and the designs that hold it are named as left out by the check. At the slow corners and tt every short path holds, the closest being +9.20% at tt. The paired chains come closest to their class bound on the nor4_2 D chain with open copies (-17.88% at tt), whose fully loaded twin lies 5.59% from OpenSTA.
 
-Every written cell's max_capacitance lies within 0.5% of default_max_transition at every corner checked (nand2_1 at -0.39% at fast_1p32V_m40C at worst), and functions and three_state equal the kit's Liberty of each corner. The build of fast_1p65V_m40C with the driver waveform was stopped before its checks could run, so that corner has no library of the present method, and its reports in reports/ still describe the straight-ramp library of dd80221, which left ebufn_2 and einvn_8 out because their TE_B to Z enable tables did not converge (189% and 193% of the bound at the slowest template slew). signoff/pending holds the corner. At slow_1p35V_125C characterisation left mux4_1 out: one of its screening sessions failed, because the stop condition of one point was met on the last step of its transient and ngspice carried the pause into the next point's transient, which stopped at time zero. With straight-ramp edges the cell was written there.
+Every written cell's max_capacitance lies within 0.5% of default_max_transition at every corner checked (nand2_1 at -0.39% at fast_1p32V_m40C at worst), and functions and three_state equal the kit's Liberty of each corner. The build of fast_1p65V_m40C with the driver waveform was stopped before its checks could run, so that corner has no library of the present method, and its reports in reports/ still describe the straight-ramp library of dd80221, which left ebufn_2 and einvn_8 out because their TE_B to Z enable tables did not converge (189% and 193% of the bound at the slowest template slew). signoff/pending holds the corner. At slow_1p35V_125C all eight cells are written. There the stop condition of one screening point of mux4_1 (deck sg13g2_mux4_1.S0.X.168, point p50f) is met on the last step of its transient, and its drain took the pending stop; it was the only drain of the corner's 24911 that found one.
 
 The highest Vmin of each cell in mV, from `make checks` at each corner in the first run (reports/vmin_ss_125C.md and vmin_ff_m40C.md), beside tt at 25 C (reports/vmin_tt_25C.md, which the run of typ_1p50V_25C gave again). Each report is the last corner's run of its condition, and ff at -40 C was run again for fast_1p32V_m40C after fast_1p65V_m40C had judged only its six written cells, with the same values:
 
