@@ -120,6 +120,7 @@ cells: $(CELLS:%=$(CELL_DIR)/%.json)
 # in signoff/pending with its measured error.
 LEFT_OUT_fast_1p32V_m40C = sg13g2_nor4_2
 LEFT_OUT_typ_1p50V_25C   = sg13g2_nor4_2
+LEFT_OUT_fast_1p65V_m40C = sg13g2_nor4_2
 LEFT_OUT = $(LEFT_OUT_$(CORNER))
 kept = case " $(LEFT_OUT) " in *" $$cell "*) false;; *) true;; esac
 

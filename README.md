@@ -41,7 +41,7 @@ signoff run signoff/stdcell_1p5V_release.toml    # typ_1p50V_25C, slow_1p35V_125
 
 SET and CELLS work at every corner as at tt. At a corner other than tt, `make checks` runs discovery, the kit comparison against that corner's shipped tables, the replay and the disable replay, the timed paths, the paths into nets of gate inputs (`make gate-loads`), the offset, the formats check, both mappings, the ALU's worst paths and the Vmin of every written cell at the corner's process and temperature (build/reports/SET/vmin_ss_125C.md). Vmin does not depend on the library's supply, so each library's `probearc_vmin` comes from Vmin at its process and temperature, and slow_1p08V_125C and slow_1p35V_125C share one Vmin run. The process corners ff, ss, fs and sf at 1.2 V and 25 C serve device extraction, equation (1), Vmin and Monte Carlo, and have no Liberty. The limits of each further corner are the project's copies of the shared limits files (signoff/stdcell_CORNER.limits.toml). CI builds sg13g2_inv_1 at tt and at slow_1p08V_125C (`make corners-ci`, SET=corners), replays it there and signs it off with signoff/stdcell_corners.toml.
 
-In the corner runs whose reports are in reports/ (sources of fd1a22d to 0756404, doc/characterisation.md, "The further corners"), the tables at tt and four further corners were measured with the driver waveform. slow_1p35V_125C was built and checked again with the sources of 81f86bb, and every release cell is written there. nor4_2 was left out at fast_1p32V_m40C and typ_1p50V_25C, because inv_1 into two of its D pins came to +10.34% and +10.70% of ngspice there. fast_1p65V_m40C is not built with the driver waveform yet, and its reports still describe the straight-ramp library of dd80221 (signoff/pending). At the five corners every replayed point met its bound, the timed paths came within 3.0% of ngspice, the ALU's worst paths within 4.2%, the short paths into nets of gate inputs within 9.2% and the paired chains within 17.9%, and both family configurations gave SIGNOFF OPEN, with kit medians of 2.2% to 2.4% and only the tool rows of the three-state cells, the left-out cells and fast_1p65V_m40C open.
+In the corner runs whose reports are in reports/ (doc/characterisation.md, "The further corners"), the tables at tt and the kit's five further corners were measured with the driver waveform: tt, slow_1p08V_125C and fast_1p32V_m40C with the sources of fd1a22d to 0756404, and slow_1p35V_125C, typ_1p50V_25C and fast_1p65V_m40C built and checked again with the sources of 81f86bb. nor4_2 was left out at fast_1p32V_m40C, typ_1p50V_25C and fast_1p65V_m40C, because inv_1 into two of its D pins came to +10.34%, +10.70% and +12.87% of ngspice there. At the six corners every replayed point met its bound, the timed paths came within 3.0% of ngspice, the ALU's worst paths within 3.6%, the short paths into nets of gate inputs within 9.2% and the paired chains within 17.9%, and both family configurations gave SIGNOFF OPEN, with kit medians of 2.15% to 2.83% and only the tool rows of the three-state cells and the left-out cells open.
 
 ## Your own cells
 

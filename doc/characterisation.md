@@ -239,7 +239,7 @@ The second release indexed the three-state tables by the external load, the conv
 
 ### The further corners
 
-The release cells were characterised at four of the kit's five further Liberty corners by `make lib CORNER=C` with the sources of fd1a22d, the cache holding none of their tables, two to three corners at a time with four to five workers each beside the checks and the kit set. Each corner was checked by `make checks CORNER=C` with the sources of afbf60d, whose path decks hold every node to ground through 1 Tohm, and of the later commits of this run, which changed only the Makefile's list of cells left out and signoff/pending. At slow_1p08V_125C the replay, the kit comparison and the timed paths ran with the sources of 2f3d5a4, which differ from afbf60d only in that deck. The reports are copied into reports/ with their corner in the name and their run in the first line. The kit medians come from `signoff run signoff/stdcell_1p2V_release.toml` and `signoff/stdcell_1p5V_release.toml` on the new libraries, which gave SIGNOFF OPEN, with only the arcs items of the three-state outputs open for the tool reason above, the cells left out, and fast_1p65V_m40C, which has no library. Both pass every pin capacitance item, which the command holds within a factor of 1.35 of the whole edge's charge over swing. slow_1p35V_125C was built and checked again with the sources of 81f86bb, whose point templates end with the drain above (`make lib CORNER=slow_1p35V_125C` with four workers and the cache holding none of its tables, beside two other corner builds, then `make checks CORNER=slow_1p35V_125C` and `signoff run signoff/stdcell_1p5V_release.toml`), and its row comes from that run.
+The release cells were characterised at four of the kit's five further Liberty corners by `make lib CORNER=C` with the sources of fd1a22d, the cache holding none of their tables, two to three corners at a time with four to five workers each beside the checks and the kit set. Each corner was checked by `make checks CORNER=C` with the sources of afbf60d, whose path decks hold every node to ground through 1 Tohm, and of the later commits of this run, which changed only the Makefile's list of cells left out and signoff/pending. At slow_1p08V_125C the replay, the kit comparison and the timed paths ran with the sources of 2f3d5a4, which differ from afbf60d only in that deck. The reports are copied into reports/ with their corner in the name and their run in the first line. The kit medians come from `signoff run signoff/stdcell_1p2V_release.toml` and `signoff/stdcell_1p5V_release.toml` on the new libraries, which gave SIGNOFF OPEN, with only the arcs items of the three-state outputs open for the tool reason above, and the cells left out. Both pass every pin capacitance item, which the command holds within a factor of 1.35 of the whole edge's charge over swing. slow_1p35V_125C, typ_1p50V_25C and fast_1p65V_m40C were built and checked again with the sources of 81f86bb, whose point templates end with the drain above (`make lib CORNER=C` with four, two and four workers side by side and the cache holding none of their tables, then `make checks CORNER=C`, at fast_1p65V_m40C a second time with nor4_2 left out, and `signoff run signoff/stdcell_1p5V_release.toml`). The rows of slow_1p35V_125C and fast_1p65V_m40C come from that run; at typ_1p50V_25C it gave every figure of the row below again, and the command gave the same three-state tool rows at typ_1p50V_25C and slow_1p35V_125C.
 
 | corner | cells written | kit median, signoff | replay worst share of the bound: combinational delay / transition, enable delay / transition, disable delay / transition | timed paths, eight cells (rise, fall) | with 2 fF wires | short paths into gate inputs (10%) | paired chains (20%), and beyond the span of the pair (10%) | widest span | the ALU's worst paths (rise, fall) | offset worst share |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -248,11 +248,11 @@ The release cells were characterised at four of the kit's five further Liberty c
 | fast_1p32V_m40C | 7 (nor4_2 left out) | 2.34% | 0.57 / 0.47 / 0.50 / 0.19 / 0.47 / 0.38 | +1.07%, +0.40% | +1.37%, +0.53% | 16 paths, -3.19% to +8.90% | 16 paths, -13.76% to +1.88%; within the span | 14.20% | -0.04%, +1.98% | 0.194 |
 | typ_1p50V_25C | 7 (nor4_2 left out) | 2.20% | 0.52 / 0.51 / 0.46 / 0.16 / 0.49 / 0.35 | +0.85%, +0.58% | +1.06%, +0.69% | 16 paths, -8.48% to +8.01% | 16 paths, -13.83% to +2.31%; within the span | 14.95% | +0.13%, +2.33% | 0.134 |
 | slow_1p35V_125C | 8 | 2.15% | 0.50 / 0.56 / 0.45 / 0.19 / 0.47 / 0.45 | +1.69%, -2.05% | +1.96%, -1.76% | 32 paths, -7.76% to +8.98% | 48 paths, -17.59% to +2.76%; -8.37% to +0.00% | 14.64% | -3.40%, -3.29% | 0.367 |
-| fast_1p65V_m40C | not built with the driver waveform (signoff/pending) | | | | | | | | | |
+| fast_1p65V_m40C | 7 (nor4_2 left out) | 2.83% | 0.50 / 0.42 / 0.47 / 0.14 / 0.47 / 0.33 | +1.07%, +0.50% | +0.96%, +0.20% | 16 paths, -6.02% to +7.92% | 16 paths, -12.95% to +2.99%; within the span | 15.20% | +0.64%, +2.84% | 0.127 |
 
-With nor4_2 in, the short path inv_1, inv_1 into two nor4_2 D pins at 0.05 ns (rising end) came to +10.34% at fast_1p32V_m40C and +10.70% at typ_1p50V_25C, so the cell is left out there (LEFT_OUT_CORNER in the Makefile, signoff/pending), and the designs that hold it are named as left out by the check. At the slow corners and tt every short path holds, the closest being +9.20% at tt. The paired chains come closest to their class bound on the nor4_2 D chain with open copies (-17.88% at tt), whose fully loaded twin lies 5.59% from OpenSTA.
+With nor4_2 in, the short path inv_1, inv_1 into two nor4_2 D pins at 0.05 ns (rising end) came to +10.34% at fast_1p32V_m40C, +10.70% at typ_1p50V_25C and +12.87% at fast_1p65V_m40C, so the cell is left out there (LEFT_OUT_CORNER in the Makefile, signoff/pending), and the designs that hold it are named as left out by the check. At the slow corners and tt every short path holds, the closest being +9.20% at tt. The paired chains come closest to their class bound on the nor4_2 D chain with open copies (-17.88% at tt), whose fully loaded twin lies 5.59% from OpenSTA.
 
-Every written cell's max_capacitance lies within 0.5% of default_max_transition at every corner checked (nand2_1 at -0.39% at fast_1p32V_m40C at worst), and functions and three_state equal the kit's Liberty of each corner. The build of fast_1p65V_m40C with the driver waveform was stopped before its checks could run, so that corner has no library of the present method, and its reports in reports/ still describe the straight-ramp library of dd80221, which left ebufn_2 and einvn_8 out because their TE_B to Z enable tables did not converge (189% and 193% of the bound at the slowest template slew). signoff/pending holds the corner. At slow_1p35V_125C all eight cells are written. There the stop condition of one screening point of mux4_1 (deck sg13g2_mux4_1.S0.X.168, point p50f) is met on the last step of its transient, and its drain took the pending stop; it was the only drain of the corner's 24911 that found one.
+Every written cell's max_capacitance lies within 0.5% of default_max_transition at every corner checked (nand2_1 at -0.39% at fast_1p32V_m40C at worst), and functions and three_state equal the kit's Liberty of each corner. At fast_1p65V_m40C the enable tables of ebufn_2 and einvn_8 converge with the driver waveform, so both are written there; with straight-ramp edges they had missed their bound (189% and 193% of it at the slowest template slew, library of dd80221). At slow_1p35V_125C all eight cells are written. There the stop condition of one screening point of mux4_1 (deck sg13g2_mux4_1.S0.X.168, point p50f) is met on the last step of its transient, and its drain took the pending stop; it was the only drain of the corner's 24911 that found one.
 
 The highest Vmin of each cell in mV, from `make checks` at each corner in the first run (reports/vmin_ss_125C.md and vmin_ff_m40C.md), beside tt at 25 C (reports/vmin_tt_25C.md, which the run of typ_1p50V_25C gave again). Each report is the last corner's run of its condition, and ff at -40 C was run again for fast_1p32V_m40C after fast_1p65V_m40C had judged only its six written cells, with the same values:
 
