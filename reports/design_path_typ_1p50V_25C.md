@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/design_path_typ_1p50V_25C.md, written by the last run of its make target at commit a8c8097, 2026-12-22. -->
+<!-- Copied by make reports from build/reports/release/design_path_typ_1p50V_25C.md, written by the last run of its make target at commit 2a18e51, 2026-12-23. -->
 # Worst design paths
 
 OpenSTA timed the mapped netlist build/map/release/typ_1p50V_25C/alu16/mapped.v (module alu16, 783 cells) with the library build/lib/typ_1p50V_25C/probearc_typ_1p50V_25C.lib. ngspice then simulated its worst path to a rising endpoint and its worst path to a falling endpoint at transistor level, and each OpenSTA path delay must lie within the specification's 10% of the ngspice value.

@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/formats_fast_1p65V_m40C.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/formats_fast_1p65V_m40C.md, written by the last run of its make target at commit 2a18e51, 2026-12-23. -->
 # Formats
 
 OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is fast_1p65V_m40C, whose header wraps each cell file and is the header of the merged library.
@@ -7,11 +7,12 @@ OpenSTA read every file below in one session with no error and no warning. Each 
 |---|---|
 | build/lib/fast_1p65V_m40C/probearc_fast_1p65V_m40C.lib | merged Liberty |
 | build/cells/fast_1p65V_m40C/sg13g2_xnor2_1.lib | cell Liberty |
-| build/cells/fast_1p65V_m40C/sg13g2_nor4_2.lib | cell Liberty |
 | build/cells/fast_1p65V_m40C/sg13g2_a221oi_1.lib | cell Liberty |
 | build/cells/fast_1p65V_m40C/sg13g2_mux4_1.lib | cell Liberty |
 | build/cells/fast_1p65V_m40C/sg13g2_inv_1.lib | cell Liberty |
 | build/cells/fast_1p65V_m40C/sg13g2_nand2_1.lib | cell Liberty |
+| build/cells/fast_1p65V_m40C/sg13g2_ebufn_2.lib | cell Liberty |
+| build/cells/fast_1p65V_m40C/sg13g2_einvn_8.lib | cell Liberty |
 | build/formats/release/fast_1p65V_m40C/chain/chain.spef | SPEF |
 | build/formats/release/fast_1p65V_m40C/chain/chain.sdf | SDF |
 
@@ -21,11 +22,11 @@ OpenSTA timed the chain from the library and the SPEF and wrote the SDF with 4 d
 
 | path | cell arcs | Liberty and SPEF (ns) | SDF (ns) | difference (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|
-| rise | 6 | 0.299243 | 0.301000 | +1.7574 | 0.3010 | miss |
-| fall | 6 | 0.315069 | 0.315300 | +0.2308 | 0.3010 | pass |
-| long_rise | 12 | 0.576468 | 0.577800 | +1.3320 | 0.6010 | miss |
-| long_fall | 12 | 0.602680 | 0.604700 | +2.0196 | 0.6010 | miss |
+| rise | 7 | 0.354667 | 0.354600 | -0.0672 | 0.3510 | pass |
+| fall | 7 | 0.316158 | 0.316400 | +0.2425 | 0.3510 | pass |
+| long_rise | 14 | 0.688746 | 0.687700 | -1.0463 | 0.7010 | miss |
+| long_fall | 14 | 0.606612 | 0.608600 | +1.9877 | 0.7010 | miss |
 
-3 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
+2 of 4 paths miss the bound. OpenSTA 3.1.0 writes a pin pair's unconditional IOPATH after its COND IOPATHs, and read_sdf applies it over them, so a path through a pin pair with when arcs takes the unconditional delay. The misses are listed in signoff/pending and do not fail the check.
 
 The logs and the path reports of both sessions are in build/formats/release/fast_1p65V_m40C.

@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/formats_typ_1p50V_25C.md, written by the last run of its make target at commit a8c8097, 2026-12-22. -->
+<!-- Copied by make reports from build/reports/release/formats_typ_1p50V_25C.md, written by the last run of its make target at commit 2a18e51, 2026-12-23. -->
 # Formats
 
 OpenSTA read every file below in one session with no error and no warning. Each cell file of the characterisation is read as the one-cell library that `probearc merge` makes of it, and the timed-path design is linked to the merged library. The corner is typ_1p50V_25C, whose header wraps each cell file and is the header of the merged library.

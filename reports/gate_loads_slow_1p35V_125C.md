@@ -1,14 +1,26 @@
-<!-- Copied by make reports from build/reports/release/gate_loads_slow_1p35V_125C.md, written by the last run of its make target at commit a8c8097, 2026-12-22. -->
+<!-- Copied by make reports from build/reports/release/gate_loads_slow_1p35V_125C.md, written by the last run of its make target at commit 2a18e51, 2026-12-23. -->
 # Timed paths into nets of gate inputs
 
 Each design of sta/gate_loads ends on an output port that has no load of its own, so its end net carries only the cell inputs on it: short paths into many gate inputs, and chains whose every net also drives copies of its next stage. `probearc design-path` timed each with the library build/lib/slow_1p35V_125C/probearc_slow_1p35V_125C.lib at slow_1p35V_125C in OpenSTA and at transistor level in ngspice, at each input transition, and each OpenSTA path delay must lie within the specification's 10% of the ngspice value over whole timed paths, or within 20% for the chains of a pair below, whose copies carry loads that OpenSTA does not see. The path's side inputs are tied by the design's constants, and every cell of the design is in the deck, the loads of the copies too, with the free inputs of off-path cells tied. Each run's own report, with its stages, is design_path.md in the run folder DESIGN_TRANSITION.
 
 | design | input transition (ns) | endpoint edge | cells | OpenSTA (ns) | ngspice (ns) | error | bound | result |
 |---|---|---|---|---|---|---|---|---|
+| combinational_chain_fanout4 | 0.05 | rise | 6 | 0.9015 | 0.9187 | -1.87% | 20% | pass |
+| combinational_chain_fanout4 | 0.05 | fall | 6 | 0.9335 | 0.9750 | -4.25% | 20% | pass |
+| combinational_chain_fanout4 | 0.5 | rise | 6 | 0.9883 | 0.9939 | -0.56% | 20% | pass |
+| combinational_chain_fanout4 | 0.5 | fall | 6 | 1.0305 | 1.0620 | -2.97% | 20% | pass |
+| combinational_chain_fanout4_full | 0.05 | rise | 6 | 0.9015 | 0.8867 | +1.67% | 20% | pass |
+| combinational_chain_fanout4_full | 0.05 | fall | 6 | 0.9335 | 0.9460 | -1.32% | 20% | pass |
+| combinational_chain_fanout4_full | 0.5 | rise | 6 | 0.9883 | 0.9618 | +2.76% | 20% | pass |
+| combinational_chain_fanout4_full | 0.5 | fall | 6 | 1.0305 | 1.0330 | -0.24% | 20% | pass |
 | ebufn_four_einvn8 | 0.05 | rise | 2 | 0.3289 | 0.3566 | -7.76% | 10% | pass |
 | ebufn_four_einvn8 | 0.05 | fall | 2 | 0.2611 | 0.2582 | +1.16% | 10% | pass |
 | ebufn_four_einvn8 | 0.5 | rise | 2 | 0.3928 | 0.4192 | -6.30% | 10% | pass |
 | ebufn_four_einvn8 | 0.5 | fall | 2 | 0.3244 | 0.3192 | +1.63% | 10% | pass |
+| ebufn_four_mux4_select | 0.05 | rise | 2 | 0.1792 | 0.1855 | -3.42% | 10% | pass |
+| ebufn_four_mux4_select | 0.05 | fall | 2 | 0.1570 | 0.1553 | +1.08% | 10% | pass |
+| ebufn_four_mux4_select | 0.5 | rise | 2 | 0.2430 | 0.2480 | -2.03% | 10% | pass |
+| ebufn_four_mux4_select | 0.5 | fall | 2 | 0.2201 | 0.2162 | +1.80% | 10% | pass |
 | inv_chain_fanout4_loaded | 0.05 | rise | 9 | 0.6428 | 0.6781 | -5.21% | 20% | pass |
 | inv_chain_fanout4_loaded | 0.05 | fall | 9 | 0.6346 | 0.6690 | -5.14% | 20% | pass |
 | inv_chain_fanout4_loaded | 0.5 | rise | 9 | 0.7622 | 0.8028 | -5.06% | 20% | pass |
@@ -57,6 +69,14 @@ Each design of sta/gate_loads ends on an output port that has no load of its own
 | nor4_d_chain_fanout6_full | 0.05 | fall | 9 | 1.7676 | 1.8610 | -5.02% | 20% | pass |
 | nor4_d_chain_fanout6_full | 0.5 | rise | 9 | 1.9069 | 1.9964 | -4.48% | 20% | pass |
 | nor4_d_chain_fanout6_full | 0.5 | fall | 9 | 1.9388 | 2.0157 | -3.81% | 20% | pass |
+| release_chain_fanout4 | 0.05 | rise | 8 | 1.5626 | 1.7743 | -11.93% | 20% | pass |
+| release_chain_fanout4 | 0.05 | fall | 8 | 1.0123 | 1.0657 | -5.01% | 20% | pass |
+| release_chain_fanout4 | 0.5 | rise | 8 | 1.6631 | 1.8620 | -10.68% | 20% | pass |
+| release_chain_fanout4 | 0.5 | fall | 8 | 1.0968 | 1.1402 | -3.81% | 20% | pass |
+| release_chain_fanout4_full | 0.05 | rise | 8 | 1.5626 | 1.7053 | -8.37% | 20% | pass |
+| release_chain_fanout4_full | 0.05 | fall | 8 | 1.0123 | 1.0192 | -0.67% | 20% | pass |
+| release_chain_fanout4_full | 0.5 | rise | 8 | 1.6631 | 1.7930 | -7.25% | 20% | pass |
+| release_chain_fanout4_full | 0.5 | fall | 8 | 1.0968 | 1.0937 | +0.28% | 20% | pass |
 | sample_chain_fanout4 | 0.05 | rise | 6 | 0.8151 | 0.8661 | -5.90% | 20% | pass |
 | sample_chain_fanout4 | 0.05 | fall | 6 | 0.7950 | 0.8405 | -5.41% | 20% | pass |
 | sample_chain_fanout4 | 0.5 | rise | 6 | 0.8994 | 0.9406 | -4.39% | 20% | pass |
@@ -72,6 +92,10 @@ Each pair is one chain, first with the copies' outputs open and then with each c
 
 | chain | partner | input transition (ns) | endpoint edge | OpenSTA (ns) | ngspice, open (ns) | ngspice, loaded (ns) | span | beyond the span | result |
 |---|---|---|---|---|---|---|---|---|---|
+| combinational_chain_fanout4 | combinational_chain_fanout4_full | 0.05 | rise | 0.9015 | 0.9187 | 0.8867 | +3.49% | +0.00% | pass |
+| combinational_chain_fanout4 | combinational_chain_fanout4_full | 0.05 | fall | 0.9335 | 0.9750 | 0.9460 | +2.98% | -1.32% | pass |
+| combinational_chain_fanout4 | combinational_chain_fanout4_full | 0.5 | rise | 0.9883 | 0.9939 | 0.9618 | +3.23% | +0.00% | pass |
+| combinational_chain_fanout4 | combinational_chain_fanout4_full | 0.5 | fall | 1.0305 | 1.0620 | 1.0330 | +2.73% | -0.24% | pass |
 | inv_chain_fanout4_loaded | inv_chain_fanout4_loaded_full | 0.05 | rise | 0.6428 | 0.6781 | 0.6338 | +6.54% | +0.00% | pass |
 | inv_chain_fanout4_loaded | inv_chain_fanout4_loaded_full | 0.05 | fall | 0.6346 | 0.6690 | 0.6248 | +6.60% | +0.00% | pass |
 | inv_chain_fanout4_loaded | inv_chain_fanout4_loaded_full | 0.5 | rise | 0.7622 | 0.8028 | 0.7516 | +6.38% | +0.00% | pass |
@@ -84,6 +108,10 @@ Each pair is one chain, first with the copies' outputs open and then with each c
 | nor4_d_chain_fanout6 | nor4_d_chain_fanout6_full | 0.05 | fall | 1.7676 | 2.1448 | 1.8610 | +13.23% | -5.02% | pass |
 | nor4_d_chain_fanout6 | nor4_d_chain_fanout6_full | 0.5 | rise | 1.9069 | 2.2800 | 1.9964 | +12.44% | -4.48% | pass |
 | nor4_d_chain_fanout6 | nor4_d_chain_fanout6_full | 0.5 | fall | 1.9388 | 2.3158 | 2.0157 | +12.96% | -3.81% | pass |
+| release_chain_fanout4 | release_chain_fanout4_full | 0.05 | rise | 1.5626 | 1.7743 | 1.7053 | +3.89% | -8.37% | pass |
+| release_chain_fanout4 | release_chain_fanout4_full | 0.05 | fall | 1.0123 | 1.0657 | 1.0192 | +4.37% | -0.67% | pass |
+| release_chain_fanout4 | release_chain_fanout4_full | 0.5 | rise | 1.6631 | 1.8620 | 1.7930 | +3.70% | -7.25% | pass |
+| release_chain_fanout4 | release_chain_fanout4_full | 0.5 | fall | 1.0968 | 1.1402 | 1.0937 | +4.08% | +0.00% | pass |
 | sample_chain_fanout4 | sample_chain_fanout4_full | 0.05 | rise | 0.8151 | 0.8661 | 0.8115 | +6.31% | +0.00% | pass |
 | sample_chain_fanout4 | sample_chain_fanout4_full | 0.05 | fall | 0.7950 | 0.8405 | 0.8035 | +4.40% | -1.05% | pass |
 | sample_chain_fanout4 | sample_chain_fanout4_full | 0.5 | rise | 0.8994 | 0.9406 | 0.8860 | +5.81% | +0.00% | pass |
@@ -91,12 +119,4 @@ Each pair is one chain, first with the copies' outputs open and then with each c
 
 The widest span is +14.64%, and every pair lies within the bound of its span.
 
-All 60 paths pass. The largest error is -17.59%, nor4_d_chain_fanout6 at 0.05 ns, fall.
-
-Left out, because the library lacks a cell of the design:
-
-- combinational_chain_fanout4: sg13g2_mux4_1
-- combinational_chain_fanout4_full: sg13g2_mux4_1
-- ebufn_four_mux4_select: sg13g2_mux4_1
-- release_chain_fanout4: sg13g2_mux4_1
-- release_chain_fanout4_full: sg13g2_mux4_1
+All 80 paths pass. The largest error is -17.59%, nor4_d_chain_fanout6 at 0.05 ns, fall.

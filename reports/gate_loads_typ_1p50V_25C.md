@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/gate_loads_typ_1p50V_25C.md, written by the last run of its make target at commit a8c8097, 2026-12-22. -->
+<!-- Copied by make reports from build/reports/release/gate_loads_typ_1p50V_25C.md, written by the last run of its make target at commit 2a18e51, 2026-12-23. -->
 # Timed paths into nets of gate inputs
 
 Each design of sta/gate_loads ends on an output port that has no load of its own, so its end net carries only the cell inputs on it: short paths into many gate inputs, and chains whose every net also drives copies of its next stage. `probearc design-path` timed each with the library build/lib/typ_1p50V_25C/probearc_typ_1p50V_25C.lib at typ_1p50V_25C in OpenSTA and at transistor level in ngspice, at each input transition, and each OpenSTA path delay must lie within the specification's 10% of the ngspice value over whole timed paths, or within 20% for the chains of a pair below, whose copies carry loads that OpenSTA does not see. The path's side inputs are tied by the design's constants, and every cell of the design is in the deck, the loads of the copies too, with the free inputs of off-path cells tied. Each run's own report, with its stages, is design_path.md in the run folder DESIGN_TRANSITION.

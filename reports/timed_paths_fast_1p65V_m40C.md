@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/timed_paths_fast_1p65V_m40C.md, written by the last run of its make target at commit b8ba1e4, 2026-12-21. -->
+<!-- Copied by make reports from build/reports/release/timed_paths_fast_1p65V_m40C.md, written by the last run of its make target at commit 2a18e51, 2026-12-23. -->
 # Timed paths
 
 OpenSTA times the chain that `probearc chain` builds from sta/chain.txt with the library under test, and ngspice simulates the same chain at transistor level, each input edge in its own transient from its DC operating point. A stage whose cell the library lacks is left out of both. Every path is timed twice, without wires and with 2 fF on every stage output net (chain.spef in OpenSTA and the same capacitors in the deck). Each path delay must lie within 10% of the ngspice value.
@@ -7,19 +7,19 @@ OpenSTA times the chain that `probearc chain` builds from sta/chain.txt with the
 
 | path | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|
-| rise | 0.2680 | 0.2643 | +1.40% | pass |
-| fall | 0.2854 | 0.2916 | -2.11% | pass |
-| long_rise | 0.5130 | 0.5083 | +0.92% | pass |
-| long_fall | 0.5422 | 0.5565 | -2.58% | pass |
+| rise | 0.3196 | 0.3162 | +1.07% | pass |
+| fall | 0.2881 | 0.2867 | +0.50% | pass |
+| long_rise | 0.6180 | 0.6145 | +0.56% | pass |
+| long_fall | 0.5496 | 0.5489 | +0.13% | pass |
 
 ## With 2 fF wires
 
 | path | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|
-| wire_rise | 0.2992 | 0.2966 | +0.90% | pass |
-| wire_fall | 0.3151 | 0.3233 | -2.54% | pass |
-| wire_long_rise | 0.5765 | 0.5744 | +0.36% | pass |
-| wire_long_fall | 0.6027 | 0.6215 | -3.03% | pass |
+| wire_rise | 0.3547 | 0.3513 | +0.96% | pass |
+| wire_fall | 0.3162 | 0.3155 | +0.20% | pass |
+| wire_long_rise | 0.6887 | 0.6858 | +0.42% | pass |
+| wire_long_fall | 0.6066 | 0.6076 | -0.17% | pass |
 
 All 8 paths pass.
 

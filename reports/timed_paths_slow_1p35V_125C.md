@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/timed_paths_slow_1p35V_125C.md, written by the last run of its make target at commit a8c8097, 2026-12-22. -->
+<!-- Copied by make reports from build/reports/release/timed_paths_slow_1p35V_125C.md, written by the last run of its make target at commit 2a18e51, 2026-12-23. -->
 # Timed paths
 
 OpenSTA times the chain that `probearc chain` builds from sta/chain.txt with the library under test, and ngspice simulates the same chain at transistor level, each input edge in its own transient from its DC operating point. A stage whose cell the library lacks is left out of both. Every path is timed twice, without wires and with 2 fF on every stage output net (chain.spef in OpenSTA and the same capacitors in the deck). Each path delay must lie within 10% of the ngspice value.
@@ -7,19 +7,19 @@ OpenSTA times the chain that `probearc chain` builds from sta/chain.txt with the
 
 | path | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|
-| rise | 0.4633 | 0.4531 | +2.24% | pass |
-| fall | 0.7238 | 0.7392 | -2.08% | pass |
-| long_rise | 1.1415 | 1.1486 | -0.62% | pass |
-| long_fall | 1.1485 | 1.1572 | -0.76% | pass |
+| rise | 0.6448 | 0.6342 | +1.69% | pass |
+| fall | 0.8782 | 0.8966 | -2.05% | pass |
+| long_rise | 1.4772 | 1.4870 | -0.67% | pass |
+| long_fall | 1.4845 | 1.4955 | -0.73% | pass |
 
 ## With 2 fF wires
 
 | path | OpenSTA (ns) | ngspice (ns) | error | result |
 |---|---|---|---|---|
-| wire_rise | 0.5271 | 0.5137 | +2.60% | pass |
-| wire_fall | 0.8128 | 0.8279 | -1.82% | pass |
-| wire_long_rise | 1.2989 | 1.3010 | -0.16% | pass |
-| wire_long_fall | 1.3052 | 1.3096 | -0.34% | pass |
+| wire_rise | 0.7197 | 0.7058 | +1.96% | pass |
+| wire_fall | 0.9783 | 0.9959 | -1.76% | pass |
+| wire_long_rise | 1.6567 | 1.6611 | -0.27% | pass |
+| wire_long_fall | 1.6632 | 1.6696 | -0.39% | pass |
 
 All 8 paths pass.
 

@@ -1,4 +1,4 @@
-<!-- Copied by make reports from build/reports/release/timed_paths_typ_1p50V_25C.md, written by the last run of its make target at commit a8c8097, 2026-12-22. -->
+<!-- Copied by make reports from build/reports/release/timed_paths_typ_1p50V_25C.md, written by the last run of its make target at commit 2a18e51, 2026-12-23. -->
 # Timed paths
 
 OpenSTA times the chain that `probearc chain` builds from sta/chain.txt with the library under test, and ngspice simulates the same chain at transistor level, each input edge in its own transient from its DC operating point. A stage whose cell the library lacks is left out of both. Every path is timed twice, without wires and with 2 fF on every stage output net (chain.spef in OpenSTA and the same capacitors in the deck). Each path delay must lie within 10% of the ngspice value.
